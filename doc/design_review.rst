@@ -1,0 +1,198 @@
+Design review findings
+======================
+
+This is the project's own table of the design-review findings, with the fix
+that the code carries and the test or run that covers each. The first fifteen
+rows are the review of the first architecture. Rows R1 to R3 are the cases of
+the second review of the plan, and rows D1 to D7 are decisions this step took
+where a measurement showed the plan's number would not hold. A row whose part
+is not built yet names the later step and stands in ``signoff/pending``.
+
+Severity: *high* breaks a gate or ships a wrong number, *medium* costs CI time
+or hides a fault, *low* is a documentation or naming risk.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30
+
+   * - #
+     - severity
+     - fix in the code
+     - covered by
+   * - 1
+     - high
+     - LUT box Vgs -2.9 to 2.9 V, Vds 0 to 2.9 V, Vbs -3.0 to 0.9 V (wider
+       than planned, see D1). A lookup outside it raises ``LutRangeError``
+       naming the device and the bias. Newton iterates are held within
+       0.895 V of the rails so that only a converged state can leave the box.
+     - ``tests/test_lut.py::test_lookup_on_each_face_works_and_just_past_it_raises``.
+       MUX2 A0 to X unseen points: the MUX2 step (pending).
+   * - 2
+     - high
+     - Currents are interpolated as asinh of (Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)),
+       with the junction part Id(Vds=0) kept apart and points at 0.1, 2 and
+       5 mV. Settling is judged against the solver's own DC state.
+     - ``test_lut.py::test_small_vds_drain_current_matches_ngspice`` (2, 5
+       and 8 mV), ``test_solver.py::test_high_output_level_at_half_a_volt_and_125c``.
+       NOR2 high level: the NOR2 step (pending).
+   * - 3
+     - high
+     - Timed-path gate from the first cells: OpenSTA on each CI corner library
+       against flat ngspice decks with the real fanout gates, 10 %.
+       The monotonicity scan is not built yet.
+     - ``reports/paths.md``; the scan is ``ifvtlut:design:monotonicity_scan``
+       in ``signoff/pending``.
+   * - 4
+     - medium
+     - CI builds a fixed sample (five grid corners and the 16 kit corners),
+       one unseen-point session per temperature, and prints each stage's time.
+     - The CI log on two cores (closing note of this step).
+   * - 5
+     - high
+     - A miss is recorded per cell and corner with its reason, the build goes
+       on, the cell is left out of the corner library, and the build prints
+       the ``signoff/pending`` rows it needs.
+     - ``test_solver.py::test_a_corner_that_cannot_settle_records_its_misses``.
+   * - 6
+     - high
+     - The kit comparison is signoff's reference check on ``signoff/kit.toml``
+       at all 16 kit corners, built from LUTs at each corner's process and
+       temperature.
+     - ``signoff run signoff/kit.toml`` in CI.
+   * - 7
+     - high
+     - The cache holds only ngspice's own output, keyed by the deck, every
+       included file and ``ngspice -v``. Every derived number is recomputed.
+     - ``test_spice.py::test_unchanged_deck_hits_and_a_changed_byte_misses``,
+       ``test_a_changed_byte_in_an_included_file_changes_the_key``, the charge fault.
+   * - 8
+     - medium
+     - Not built yet: Monte Carlo with whitened samples, X(99) and the sample
+       maximum.
+     - The Monte Carlo step (``ifvtlut:design:monte_carlo``).
+   * - 9
+     - medium
+     - Eight temperatures drawn once with seed 20261220, every arc and edge at
+       each, one ngspice session per temperature.
+     - ``ifvtlut/judge.py``; the judge stage time in the CI log.
+   * - 10
+     - medium
+     - Each planted fault rebuilds only its corners. LUTs are float32 ``.npy``.
+       CI keeps no ngspice cache and the run folders keep no raw files.
+     - The two ``[[fault]]`` entries of ``signoff/ci.toml`` in CI.
+   * - 11
+     - medium
+     - One memory bound for the whole pool (``POOL_MEMORY_BYTES``), split by
+       the worker count into a batch size. LUTs are memory-mapped and shared.
+     - ``test_solver.py::test_pool_stays_within_its_memory_bound`` (2 and 8
+       workers), ``test_batch_peak_memory_is_within_the_per_circuit_figure``.
+   * - 12
+     - medium
+     - Temperature by ``option temp`` after ``reset`` is proven equal to a
+       ``.temp`` deck. The sensitivity sessions that use it are not built yet.
+     - ``test_spice.py::test_in_session_temperature_matches_a_separate_deck``.
+   * - 13
+     - high
+     - Not built yet: sigma of each transistor from the kit's whole delvto
+       expression, and the tt_mm comparison.
+     - The mismatch step (``ifvtlut:design:sigma_per_transistor``,
+       ``ifvtlut:design:tt_mm_check``).
+   * - 14
+     - high
+     - Charges come from terminal currents over transient ramps at 1 V/ns,
+       less the conduction current that BSIM4 reports at the same time point
+       (id, ibd, ibs, isub, igidl, igisl), integrated by the trapezoidal
+       rule. Each ramp's DC start checks that sum.
+     - ``test_lut.py::test_charge_jacobian_matches_ac_capacitance``.
+   * - 15
+     - high
+     - The LUT stores forward operation in a sign-flipped frame for pfets and
+       uses the driving sources' currents, so BSIM4's own polarity never
+       enters. Negative Vds swaps source and drain.
+     - ``test_lut.py::test_terminal_currents_match_ngspice_in_both_directions``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30
+
+   * - #
+     - severity
+     - what the project does
+     - covered by
+   * - R1
+     - high
+     - No gate takes a wider bound for a class of arcs. An arc, cell or corner
+       that misses is left out and listed with its measured error.
+     - The gates' own bounds in ``ifvtlut/settings.py``; no wider bound exists.
+   * - R2
+     - high
+     - No kit corner is left out or listed for its median. ``signoff/kit.toml``
+       keeps all 16 corners, and a median miss fails CI.
+     - ``signoff run signoff/kit.toml`` in CI.
+   * - R3
+     - high
+     - internal_power is the supply energy less leakage and less the load's
+       C VDD^2 where the cell charges it. Leakage comes from DC terminal
+       currents, junction and GIDL included. Pin capacitance, leakage and
+       internal energy are each compared with a direct ngspice run at one
+       point, and the path decks load each net with its real fanout gates.
+     - ``tests/test_figures.py``.
+
+Decisions of this step
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - decision and the measurement behind it
+     - covered by
+   * - D1
+     - The LUT box is wider than planned. The kit corners reach 1.95 V, and a
+       fast input at light load couples an output up to a third of VDD past a
+       rail (ngspice: 0.62 V for ifvt_inv_4 at 1.8 V, -40 C, 0.5 fF and a
+       2.9 ps input), where a swapped device sees Vbs and Vgs beyond the rails.
+     - test of finding 1.
+   * - D2
+     - Between two LUT temperatures the solver interpolates linearly in 1/T,
+       not in T. Subthreshold log-current is nearly linear in 1/T, and at
+       37 C and 0.73 V the inverter's slew error against ngspice fell from
+       3.6 % to 1.6 %.
+     - ``reports/judge.md``.
+   * - D3
+     - Each corner library carries a driver waveform (Liberty's
+       normalized_driver_waveform), and signoff re-simulates with it. It blends
+       a ramp with the measured fanout-four shape, calibrated per corner. With
+       a straight ramp, paths at tt_n40C_0v50 were 9 % to 14 % fast against
+       ngspice, because near threshold a receiver follows its input's tail.
+     - ``reports/waveform.md``, ``reports/paths.md``.
+   * - D4
+     - Pin capacitance is the charge an input draws up to its own 50 % point,
+       over half the swing, at the middle of the index. A driver's delay ends
+       at its 50 % point, before most of the receiver's Miller charge. It is
+       0.83 to 0.93 of the charge over the whole swing, within signoff's factor.
+     - ``tests/test_figures.py``; signoff's capacitance items.
+   * - D5
+     - Index points are added where linear interpolation at an interval's
+       midpoint misses the solver by more than 40 % of the 5 % or 2 ps bound,
+       up to 16 points an axis. On 7-point geometric axes signoff's point
+       between index points missed by up to 8 %.
+     - signoff's ``between`` items.
+   * - D6
+     - The Vds charge ramps run down from the top of the box, so that each
+       ramp's DC start exercises the high-field conduction terms. ngspice's
+       trapezoidal currents ring after a ramp stops, although their integral
+       is exact, so the hold after a ramp is not used as a check.
+     - test of finding 14.
+   * - D7
+     - The DC current and the charge of every LUT are kept apart per
+       terminal (drain, body). Gate current is checked to be zero, since the
+       kit's 1.8 V devices model no gate tunnelling.
+     - ``ifvtlut/lut.py`` raises if a sweep shows gate current.

@@ -1,0 +1,147 @@
+The method
+==========
+
+This guide describes how ifvtlut turns the kit's device models into Liberty
+tables, and how each number is judged. The architecture of the whole product,
+with its later steps, is the project's design; this page covers what the code
+does now.
+
+Cells
+-----
+
+``python -m ifvtlut.cellgen`` writes ``cells/<cell>.spice`` from the matching
+hd netlist: hd's ports, order, topology and sizes, with
+``sky130_fd_pr__pfet_01v8`` where hd uses ``pfet_01v8_hvt``. The netlists are
+committed, and signoff simulates the very same files. ``--kit FOLDER`` writes
+copies under the hd names for the kit comparison only.
+
+Device LUTs
+-----------
+
+One ngspice session sweeps one device at one process and temperature
+(``ifvtlut/decks/lut.sp``). One instance per body plane follows two master
+sources through unity-gain VCVS copies, so the copies' branch currents are the
+terminal currents. A pfet is driven with every sign flipped, so one code path
+serves both types.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - range
+     - step
+   * - Vgs
+     - -2.9 to 2.9 V
+     - 10 mV
+   * - Vds
+     - 0 to 2.9 V
+     - 10 mV, with points at 0.1, 2 and 5 mV
+   * - Vbs
+     - -3.0 to 0.9 V
+     - 0.3 V
+   * - charge ramps
+     - one per 25 mV of Vgs at each Vbs
+     - Vds ramped down at 1 V/ns
+
+LUT temperatures are -40, -10, 25, 55, 85, 100 and 125 C for tt, and -40 and
+100 C for ss and ff. Currents are interpolated as asinh of
+(Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)) over 1 fA, trilinearly, and linearly
+in 1/T between LUT temperatures. Charges are interpolated trilinearly. A
+lookup outside the box raises an error that names the device and its bias.
+
+The arrays are float32 ``.npy`` files under ``build/lut``, opened
+memory-mapped. The cache under ``build/cache`` holds only what ngspice wrote,
+keyed by the deck, every file it includes and ``ngspice -v``; set
+``IFVT_CACHE=off`` to run without it, as CI does.
+
+Solver
+------
+
+The solver integrates one cell driving a capacitor, many circuits at once as
+numpy arrays, each with its own step. At every output and internal node the
+terminal currents plus the time derivative of the terminal charges plus
+C_load dV/dt sum to zero. The charges are integrated by the trapezoidal rule,
+with backward Euler on the first step after each breakpoint of the input
+edge, and a damped Newton iteration solves each step. A step is bounded by a
+1 % of VDD change on any node, by 60 steps across the input edge, and lands on
+the edge's breakpoints. A point has settled when every node lies within 1 % of
+VDD of the solver's own DC state for the final input. A point that takes more
+than 20,000 steps, or whose Newton iteration does not converge in 60
+iterations, is a miss.
+
+Driver waveform
+---------------
+
+Every input edge follows the corner's driver waveform, which each library
+carries as ``normalized_driver_waveform``. It blends a straight ramp with the
+measured output shape of an ifvt_inv_1 stage at fanout four, and each
+corner's blend is calibrated so that an ideal source gives the same mean
+stage delay as real drivers over a family of driver and fanout pairs
+(``python -m ifvtlut.waveform calibrate``, committed in
+``ifvtlut/data/driver_blend.csv``, reported in ``reports/waveform.md``).
+
+Tables and Liberty
+------------------
+
+For each corner, the slew index starts as a 7-point geometric axis over the
+output slews the cell set itself produces there, and each cell's load index
+over its hd match's own load range. Index points are then added, up to 16 an
+axis, where linear interpolation at an interval's midpoint misses the solver
+by more than 40 % of the 5 % or 2 ps bound. Each arc's tables take the worst
+over the input edges and side states that give an output edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty figure
+     - definition
+   * - cell_rise, cell_fall
+     - input 50 % to output 50 %
+   * - rise_transition, fall_transition
+     - output 20 % to 80 %, derate 1.0
+   * - rise_power, fall_power
+     - supply energy of the event less leakage and less C_load VDD^2 where
+       the cell charges the load, in pJ
+   * - rise_capacitance, fall_capacitance
+     - charge the input draws up to its 50 % point over half the swing, at
+       the middle of the index
+   * - leakage_power
+     - VDD times the DC supply current in each input state, in nW
+
+``python -m ifvtlut.tables grid|ci|kit|CORNER`` writes
+``build/tables/<corner>/<cell>.json``, one Liberty file per cell in
+``build/lib/<corner>/`` and the merged corner library ``build/lib/<corner>.lib``
+(``build/kit/lib`` for the kit corners). A cell with a missed point is left
+out of its corner library, its reason is written to ``misses.json``, and the
+build prints the ``signoff/pending`` rows it needs.
+
+Gates
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - command
+     - bound
+   * - unseen points
+     - ``python -m ifvtlut.judge``
+     - each delay and slew within 5 % or 2 ps of ngspice
+   * - timed paths
+     - ``python -m ifvtlut.paths``
+     - each path and edge within 10 % of flat ngspice
+   * - Yosys mapping
+     - ``python -m ifvtlut.paths yosys``
+     - every corner library maps ``synth/chain.v``
+   * - kit median
+     - ``signoff run signoff/kit.toml`` (reference check)
+     - median within 25 % at every kit corner
+   * - signoff
+     - ``signoff run signoff/ci.toml`` and ``signoff/kit.toml``
+     - SIGNOFF PASS, or OPEN with only left-out rows
+
+The unseen points use eight temperatures drawn once with seed 20261220, off
+the LUT temperatures, and one point per arc and edge at each, with VDD off
+the grid and slew and load off the index. One ngspice session per temperature
+holds them all, each point with its own supply and its own transient
+analysis.

@@ -1,0 +1,1 @@
+"""ifvtlut: delay against supply and temperature for six sky130 cells."""

@@ -1,0 +1,727 @@
+"""Timed paths gate
+
+OpenSTA times the inverter chains of sta/chain.v on each corner library, a
+flat ngspice deck of the same netlist times the same paths, and every path
+and input edge must agree within settings.PATH_ERROR_PCT. A second command
+maps synth/chain.v to each corner library with Yosys.
+
+Command line (from the checkout's root):
+    python -m ifvtlut.paths [CORNER ...]          timed paths, default CI corners
+    python -m ifvtlut.paths yosys [CORNER ...]    Yosys mapping, default CI corners
+"""
+import csv
+import functools
+import hashlib
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, liberty, pool, settings, spice, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARIES = ROOT / "build" / "lib"
+CELLS = ROOT / "cells"
+CHAIN = ROOT / "sta" / "chain.v"
+STA_SCRIPT = ROOT / "sta" / "paths.tcl"
+STA_FOLDER = ROOT / "build" / "paths"
+CSV_FILE = ROOT / "build" / "paths.csv"
+REPORT = ROOT / "reports" / "paths.md"
+SYNTH_CHAIN = ROOT / "synth" / "chain.v"
+MAP_SCRIPT = ROOT / "synth" / "map.tcl"
+YOSYS_FOLDER = ROOT / "build" / "yosys"
+YOSYS_SUMMARY = YOSYS_FOLDER / "summary.csv"
+
+EDGES = ("rise", "fall")
+STAGES_MIN, STAGES_MAX = 3, 6
+FANOUT_MIN, FANOUT_MAX = 2, 4
+
+# Each edge gets this many times the longest OpenSTA arrival to settle
+WINDOW_FACTOR = 4.0
+
+# Largest ngspice step, as a share of the shorter of input slew and arrival
+STEP_SHARE = 0.01
+
+# Tighten tolerances for the pA currents at 0.5 V and -40 C, but keep abstol
+# at 1e-15, since 1e-16 stalls the first step at 1.8 V and 125 C
+SPICE_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7"
+
+
+class PathsError(RuntimeError):
+    """A netlist, OpenSTA report, deck or mapping that the gate cannot use."""
+
+
+# Netlist
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    input: str    # net on pin A
+    output: str   # net on pin Y
+
+
+@dataclass(frozen=True)
+class Netlist:
+    inputs: tuple
+    outputs: tuple
+    instances: tuple
+
+    def fanout(self, net):
+        return [instance for instance in self.instances if instance.input == net]
+
+    def driver(self, net):
+        drivers = [instance for instance in self.instances if instance.output == net]
+        return drivers[0] if drivers else None
+
+
+_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(\s*\.A\s*\(\s*(\w+)\s*\)\s*,"
+                       r"\s*\.Y\s*\(\s*(\w+)\s*\)\s*\)\s*;", re.MULTILINE)
+_STATEMENT = re.compile(r"^\s*(\w+)\s+\w+\s*\(", re.MULTILINE)
+_KEYWORDS = {"module", "endmodule", "input", "output", "wire"}
+
+
+def read_netlist(path=CHAIN):
+    """Read the structural Verilog of one module of A-to-Y cells."""
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    ports = {}
+    for direction in ("input", "output"):
+        names = []
+        for match in re.finditer(rf"\b{direction}\s+([^;]+);", text):
+            names += [name.strip() for name in match.group(1).split(",")]
+        ports[direction] = tuple(names)
+    instances = tuple(Instance(name, cell, net_a, net_y)
+                      for cell, name, net_a, net_y in _INSTANCE.findall(text))
+    # Check that every line that starts an instance was read as one
+    statements = [match for match in _STATEMENT.finditer(text)
+                  if match.group(1) not in _KEYWORDS]
+    if len(statements) != len(instances):
+        raise PathsError(f"{path}: read {len(instances)} instances from {len(statements)} "
+                         f"statements; connect only pins A and Y, one instance a line")
+    outputs = [instance.output for instance in instances]
+    doubled = sorted({net for net in outputs if outputs.count(net) > 1})
+    if doubled:
+        raise PathsError(f"{path}: nets with more than one driver: {doubled}")
+    return Netlist(ports["input"], ports["output"], instances)
+
+
+def trace_paths(netlist, where=CHAIN):
+    """Follow each in_<name> port to its out_<name> port; return {name: [Instance]}."""
+    paths = {}
+    for port in netlist.inputs:
+        if not port.startswith("in_"):
+            continue
+        name = port[3:]
+        target = f"out_{name}"
+        if target not in netlist.outputs:
+            raise PathsError(f"{where}: input {port} has no output port {target}")
+        stages = _walk(netlist, port, target)
+        if stages is None:
+            raise PathsError(f"{where}: no path from {port} to {target}")
+        paths[name] = stages
+    if not paths:
+        raise PathsError(f"{where}: no in_* input ports")
+    return paths
+
+
+def _walk(netlist, net, target):
+    if net == target:
+        return []
+    for instance in netlist.fanout(net):
+        rest = _walk(netlist, instance.output, target)
+        if rest is not None:
+            return [instance] + rest
+    return None
+
+
+def check_design(netlist, paths, where=CHAIN):
+    """Check the rules of the gate's design: stage counts, cell mix and fanout."""
+    if len(paths) < 3:
+        raise PathsError(f"{where}: {len(paths)} paths, the gate needs at least 3")
+    for name, stages in paths.items():
+        if not STAGES_MIN <= len(stages) <= STAGES_MAX:
+            raise PathsError(f"{where}: path {name} has {len(stages)} stages, "
+                             f"not {STAGES_MIN} to {STAGES_MAX}")
+        if len({stage.cell for stage in stages}) < 2:
+            raise PathsError(f"{where}: path {name} uses one cell only")
+    fanouts = {instance.output: len(netlist.fanout(instance.output))
+               for instance in netlist.instances}
+    if max(fanouts.values()) < FANOUT_MIN:
+        raise PathsError(f"{where}: no net drives {FANOUT_MIN} or more gate inputs")
+    crowded = sorted(net for net, count in fanouts.items() if count > FANOUT_MAX)
+    if crowded:
+        raise PathsError(f"{where}: nets drive more than {FANOUT_MAX} gate inputs: {crowded}")
+    dangling = sorted(net for net, count in fanouts.items()
+                      if count == 0 and net not in netlist.outputs)
+    if dangling:
+        raise PathsError(f"{where}: nets drive nothing and reach no port: {dangling}")
+
+
+# Library
+
+def library_file(corner, folder=LIBRARIES):
+    path = Path(folder) / f"{corner}.lib"
+    if not path.is_file():
+        raise PathsError(f"library missing: {path}; build it before running this gate")
+    return path
+
+
+def cell_axes(tables):
+    """Slew axis (index_1) and load axis (index_2) of a cell's cell_rise tables."""
+    slews = {tuple(arc.get("index_1", tables["index_1"])) for arc in tables["arcs"]}
+    loads = {tuple(arc.get("index_2", tables["index_2"])) for arc in tables["arcs"]}
+    if len(slews) != 1 or len(loads) != 1:
+        raise PathsError(f"cell {tables['cell']}: arcs have different table axes")
+    return list(slews.pop()), list(loads.pop())
+
+
+def operating_point(library, cells):
+    """Input slew and output load (ns, pF) at middle points of the library's axes.
+
+    The slew is the middle point of the first cell's index_1 and the load the
+    middle point of the shortest index_2, so both lie inside every cell's axes.
+    """
+    axes = {cell: cell_axes(_cell(library, cell)) for cell in sorted(cells)}
+    first_slews = axes[sorted(cells)[0]][0]
+    slew = first_slews[(len(first_slews) - 1) // 2]
+    shortest = min((loads for _, loads in axes.values()), key=lambda loads: loads[-1])
+    load = shortest[(len(shortest) - 1) // 2]
+    for cell, (slews, loads) in axes.items():
+        if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+            raise PathsError(f"slew {slew} ns or load {load} pF lies outside the axes of {cell}")
+    return slew, load
+
+
+def _cell(library, cell):
+    if cell not in library["cells"]:
+        raise PathsError(f"library {library['library']} has no cell {cell}")
+    return library["cells"][cell]
+
+
+def net_loads(netlist, library, load):
+    """Capacitance (pF) on each instance output: fanout pins plus the port load."""
+    loads = {}
+    for instance in netlist.instances:
+        total = load if instance.output in netlist.outputs else 0.0
+        for reader in netlist.fanout(instance.output):
+            pin = _cell(library, reader.cell)["pins"]["A"]
+            total += max(pin["rise_capacitance"], pin["fall_capacitance"])
+        loads[instance.output] = total
+    return loads
+
+
+def check_ranges(netlist, library, load, slews):
+    """Fail if any instance sees a slew or a load outside its cell's table axes."""
+    loads = net_loads(netlist, library, load)
+    outside = []
+    for instance in netlist.instances:
+        slew_axis, load_axis = cell_axes(_cell(library, instance.cell))
+        if not load_axis[0] <= loads[instance.output] <= load_axis[-1]:
+            outside.append(f"{instance.name} load {loads[instance.output]:.6g} pF")
+        for edge in EDGES:
+            key = (f"{instance.name}/A", edge)
+            if key not in slews:
+                raise PathsError(f"OpenSTA printed no {edge} slew for {instance.name}/A")
+            if not slew_axis[0] <= slews[key] <= slew_axis[-1]:
+                outside.append(f"{instance.name}/A {edge} slew {slews[key]:.6g} ns")
+    if outside:
+        raise PathsError(f"outside the table axes, so OpenSTA extrapolates: {outside[:6]}")
+
+
+# OpenSTA
+
+def sta_wrapper(liberty_file, netlist_file, slew, load):
+    """Tcl that sets the inputs of sta/paths.tcl and sources it."""
+    return (f"# Timed paths at one corner, written by ifvtlut.paths\n"
+            f"set liberty_file {{{liberty_file}}}\n"
+            f"set netlist_file {{{netlist_file}}}\n"
+            f"set input_slew {slew!r}\n"
+            f"set output_load {load!r}\n"
+            f"source {{{STA_SCRIPT}}}\n")
+
+
+def run_sta(folder, liberty_file, slew, load, netlist_file=CHAIN):
+    """Run OpenSTA on sta/paths.tcl in folder; return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "sta.tcl"
+    wrapper.write_text(sta_wrapper(liberty_file, netlist_file, slew, load))
+    done = subprocess.run(["sta", "-no_splash", "-exit", str(wrapper)], cwd=folder,
+                          capture_output=True, text=True, check=False)
+    text = done.stdout + done.stderr
+    (folder / "sta.log").write_text(text)
+    if done.returncode != 0:
+        raise PathsError(f"OpenSTA exited {done.returncode} on {wrapper}: "
+                         f"{' | '.join(text.strip().splitlines()[-4:])}")
+    return text
+
+
+def parse_sta(text, names):
+    """Read the path and slew lines of sta/paths.tcl.
+
+    Returns ({(path, edge): arrival_ns}, {(pin, edge): slew_ns}). Any Error or
+    Warning line, a missing or doubled path line and any other path fail.
+    """
+    arrivals, slews = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if re.search(r"\b(error|warning)\b", line, re.IGNORECASE):
+            raise PathsError(f"OpenSTA line {number}: {line.strip()}")
+        words = line.split()
+        if not words or words[0] not in ("path", "slew"):
+            continue
+        if len(words) != 4 or words[2] not in EDGES:
+            raise PathsError(f"OpenSTA line {number} is malformed: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise PathsError(f"OpenSTA line {number}: {words[3]!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0.0:
+            raise PathsError(f"OpenSTA line {number}: {value} is not a positive time")
+        found = arrivals if words[0] == "path" else slews
+        key = (words[1], words[2])
+        if key in found:
+            raise PathsError(f"OpenSTA line {number} repeats {words[0]} {words[1]} {words[2]}")
+        found[key] = value
+    expected = {(name, edge) for name in names for edge in EDGES}
+    missing = sorted(expected - set(arrivals))
+    if missing:
+        raise PathsError(f"OpenSTA printed no path line for {missing}")
+    extra = sorted(set(arrivals) - expected)
+    if extra:
+        raise PathsError(f"OpenSTA printed unexpected path lines for {extra}")
+    return arrivals, slews
+
+
+# ngspice
+
+def subckt_ports(cell):
+    """Port order of one cell's .subckt line in cells/<cell>.spice."""
+    path = CELLS / f"{cell}.spice"
+    if not path.is_file():
+        raise PathsError(f"cell netlist missing: {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return path, words[2:]
+    raise PathsError(f"{path}: no .subckt {cell}")
+
+
+def render_deck(corner, netlist, paths, slew, load, arrivals, shape):
+    """The flat ngspice deck of the netlist at one corner."""
+    point = kit.parse_corner(corner)
+    vdd = point.vdd
+    half = vdd / 2
+    seconds = 1e-9
+
+    # Set the edges and the window from the slew and OpenSTA's longest arrival
+    swing = float(shape.duration(slew * seconds))
+    window = WINDOW_FACTOR * max(arrivals.values()) * seconds
+    rise_start = swing
+    fall_start = rise_start + swing + window
+    stop = fall_start + swing + window
+    max_step = STEP_SHARE * min(slew, min(arrivals.values())) * seconds
+
+    # Connect supplies by port name: VPWR and VPB high, VGND and VNB low
+    supply = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    includes, instances = [], []
+    for cell in sorted({instance.cell for instance in netlist.instances}):
+        path, _ = subckt_ports(cell)
+        includes.append(f'.include "{path}"')
+    for instance in netlist.instances:
+        _, ports = subckt_ports(instance.cell)
+        nodes = []
+        for port in ports:
+            if port == "A":
+                nodes.append(instance.input)
+            elif port == "Y":
+                nodes.append(instance.output)
+            elif port in supply:
+                nodes.append(supply[port])
+            else:
+                raise PathsError(f"cell {instance.cell}: port {port} has no connection rule")
+        instances.append(f"x{instance.name} {' '.join(nodes)} {instance.cell}")
+
+    sources = []
+    for port in netlist.inputs:
+        # Drive each input with the library's driver waveform, rising then falling
+        points = " ".join(["0 0", shape.pwl(rise_start, slew * seconds, 0.0, vdd, True),
+                           shape.pwl(fall_start, slew * seconds, 0.0, vdd, False)])
+        sources.append(f"v{port} {port} 0 pwl({points})")
+    loads = [f"c{port} {port} 0 {load * 1e-12:.9g}" for port in netlist.outputs]
+
+    measures, prints = [], []
+    for name, stages in sorted(paths.items()):
+        for edge in EDGES:
+            other = "fall" if edge == "rise" else "rise"
+            out_edge = other if len(stages) % 2 else edge
+            measure = measure_name(name, edge)
+            measures.append(f"meas tran {measure} trig v(in_{name}) val={half:.6g} {edge}=1 "
+                            f"targ v(out_{name}) val={half:.6g} {out_edge}=1")
+            prints.append(f"print {measure}")
+
+    return spice.render(
+        "paths.sp", corner=corner, library=kit.model_library(), process=point.process,
+        temp=f"{point.temp:g}", vdd=f"{vdd:g}", includes="\n".join(includes),
+        rise_start=f"{rise_start:.6g}", fall_start=f"{fall_start:.6g}",
+        sources="\n".join(sources), instances="\n".join(instances), loads="\n".join(loads),
+        options=SPICE_OPTIONS, step=f"{max_step:.6g}", stop=f"{stop:.9g}",
+        max_step=f"{max_step:.6g}", measures="\n".join(measures), prints="\n".join(prints))
+
+
+def measure_name(path, edge):
+    return f"delay_{path}_{edge}"
+
+
+# Comparison
+
+def error_pct(sta_ns, spice_ns):
+    """OpenSTA's error on ngspice, in percent."""
+    if spice_ns <= 0.0:
+        raise PathsError(f"ngspice delay {spice_ns} ns is not positive")
+    return (sta_ns - spice_ns) / spice_ns * 100.0
+
+
+def worst(rows):
+    """The row with the largest |error_pct|."""
+    if not rows:
+        raise PathsError("no rows to compare")
+    return max(rows, key=lambda row: abs(row["error_pct"]))
+
+
+def passes(rows, bound=settings.PATH_ERROR_PCT):
+    """True when every row lies within the bound."""
+    return bool(rows) and abs(worst(rows)["error_pct"]) <= bound
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    slew: float = math.nan
+    load: float = math.nan
+    rows: list = field(default_factory=list)
+    failure: str = ""
+
+
+def time_corner(corner, folder=LIBRARIES):
+    """Time every path at one corner with OpenSTA and ngspice, recording any gate fault."""
+    result = CornerResult(corner)
+    try:
+        kit.parse_corner(corner)
+        liberty_file = library_file(corner, folder)
+        library = liberty.read(liberty_file)
+        if library["corner"] != corner:
+            raise PathsError(f"{liberty_file} holds corner {library['corner']}, not {corner}")
+        netlist = read_netlist()
+        paths = trace_paths(netlist)
+        check_design(netlist, paths)
+        cells = {instance.cell for instance in netlist.instances}
+        result.slew, result.load = operating_point(library, cells)
+        print(f"{corner}: slew {result.slew} ns, load {result.load} pF, running OpenSTA",
+              flush=True)
+
+        # Time the paths with OpenSTA
+        text = run_sta(STA_FOLDER / corner, liberty_file, result.slew, result.load)
+        arrivals, slews = parse_sta(text, paths)
+        check_ranges(netlist, library, result.load, slews)
+
+        # Time the same paths with ngspice
+        print(f"{corner}: running ngspice", flush=True)
+        if not library.get("driver_waveform"):
+            raise PathsError(f"{liberty_file} has no normalized_driver_waveform")
+        shape = waveform.Shape(library["driver_waveform"])
+        deck = render_deck(corner, netlist, paths, result.slew, result.load, arrivals, shape)
+        files = spice.run(deck, pool.run_folder(), name="paths")
+        names = [measure_name(name, edge) for name in sorted(paths) for edge in EDGES]
+        values = spice.read_values(files["paths.out"], names)
+        for name in sorted(paths):
+            for edge in EDGES:
+                spice_ns = values[measure_name(name, edge)] * 1e9
+                sta_ns = arrivals[(name, edge)]
+                result.rows.append({
+                    "corner": corner, "path": name, "edge": edge,
+                    "stages": len(paths[name]), "sta_ns": sta_ns, "spice_ns": spice_ns,
+                    "error_pct": error_pct(sta_ns, spice_ns)})
+        print(f"{corner}: worst error {worst(result.rows)['error_pct']:+.2f} %", flush=True)
+    except (PathsError, spice.SpiceError, liberty.LibertyError, kit.KitError, OSError) as error:
+        result.failure = str(error)
+        print(f"{corner}: FAILED: {error}", flush=True)
+    return result
+
+
+def gate(results, bound=settings.PATH_ERROR_PCT):
+    """True when every corner ran and every path and edge lies within the bound."""
+    return bool(results) and all(not result.failure and passes(result.rows, bound)
+                                 for result in results)
+
+
+# Yosys
+
+def expected_inverters(path=SYNTH_CHAIN):
+    """Count of inverter instances in synth/chain.v."""
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    return len(re.findall(r"^\s*inverter\s+\w+\s*\(", text, re.MULTILINE))
+
+
+_MAPPED_INSTANCE = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\($")
+_ALIAS = re.compile(r"^\s*assign\s+(\\\S+\s|\w+)\s*=\s*(\\\S+\s|\w+)\s*;$")
+
+
+def mapped_cells(path):
+    """Cell types instantiated in a netlist that Yosys wrote; fail on any logic left."""
+    counts = Counter()
+    modules = 0
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("module "):
+            modules += 1
+            continue
+        if line.lstrip().startswith("assign"):
+            if not _ALIAS.match(line):
+                raise PathsError(f"{path}: logic left unmapped: {line.strip()}")
+            continue
+        match = _MAPPED_INSTANCE.match(line)
+        if match and match.group(1) != "module":
+            counts[match.group(1)] += 1
+    if modules != 1:
+        raise PathsError(f"{path}: {modules} modules; the mapped design must be flat")
+    return counts
+
+
+def map_corner(corner, folder=LIBRARIES):
+    """Map synth/chain.v to one corner library with Yosys and check the cells."""
+    liberty_file = library_file(corner, folder)
+    library = liberty.read(liberty_file)
+    YOSYS_FOLDER.mkdir(parents=True, exist_ok=True)
+    netlist_file = YOSYS_FOLDER / f"{corner}.v"
+    log = YOSYS_FOLDER / f"{corner}.log"
+    netlist_file.unlink(missing_ok=True)
+
+    # Use a short TMPDIR, since ABC hangs on a long one
+    env = dict(os.environ, TMPDIR="/tmp")
+    command = ["yosys", "-q", "-l", str(log), "-p",
+               f"tcl {MAP_SCRIPT} {liberty_file} {netlist_file}"]
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True,
+                          check=False)
+    if done.returncode != 0 or not netlist_file.is_file():
+        text = (done.stdout + done.stderr).strip().splitlines()
+        raise PathsError(f"yosys exited {done.returncode} for {corner}, log {log}: "
+                         f"{' | '.join(text[-4:])}")
+    counts = mapped_cells(netlist_file)
+    foreign = sorted(set(counts) - set(library["cells"]))
+    if foreign:
+        raise PathsError(f"{netlist_file}: cells not in {liberty_file.name}: {foreign}")
+    expected = expected_inverters()
+    if sum(counts.values()) != expected:
+        raise PathsError(f"{netlist_file}: {sum(counts.values())} inverters, "
+                         f"synth/chain.v has {expected}")
+    return {"corner": corner, "library": library["library"],
+            "library_sha256": hashlib.sha256(liberty_file.read_bytes()).hexdigest(),
+            "inverters": sum(counts.values()), "expected": expected,
+            "cells": " ".join(f"{cell}:{count}" for cell, count in sorted(counts.items()))}
+
+
+def run_yosys(corners, folder=LIBRARIES):
+    """Map for each corner; print progress; return (rows, failures)."""
+    rows, failures = [], []
+    for corner in corners:
+        try:
+            row = map_corner(corner, folder)
+            rows.append(row)
+            print(f"yosys {corner}: {row['inverters']} of {row['expected']} inverters "
+                  f"mapped to {row['cells']}", flush=True)
+        except (PathsError, liberty.LibertyError, kit.KitError, OSError) as error:
+            failures.append((corner, str(error)))
+            print(f"yosys {corner}: FAILED: {error}", flush=True)
+    return rows, failures
+
+
+# Outputs
+
+CSV_COLUMNS = ("corner", "path", "edge", "stages", "sta_ns", "spice_ns", "error_pct")
+
+
+def write_csv(results, path=CSV_FILE):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=CSV_COLUMNS)
+        writer.writeheader()
+        for result in results:
+            for row in result.rows:
+                writer.writerow({key: (f"{row[key]:.6g}" if isinstance(row[key], float) else row[key])
+                                 for key in CSV_COLUMNS})
+    return path
+
+
+def _yosys_rows():
+    """Rows of the last Yosys run whose library is still the one on disk."""
+    if not YOSYS_SUMMARY.is_file():
+        return []
+    rows = []
+    with YOSYS_SUMMARY.open() as handle:
+        for row in csv.DictReader(handle):
+            path = LIBRARIES / f"{row['corner']}.lib"
+            current = path.is_file() and hashlib.sha256(path.read_bytes()).hexdigest() == row["library_sha256"]
+            rows.append(dict(row, current=current))
+    return rows
+
+
+def write_report(results, command, path=REPORT):
+    """Write reports/paths.md."""
+    netlist = read_netlist()
+    paths = trace_paths(netlist)
+    bound = settings.PATH_ERROR_PCT
+    lines = [
+        "# Timed paths",
+        "",
+        "You use this gate to check that OpenSTA, reading the ifvt libraries, times real paths",
+        "as ngspice does. The design is `sta/chain.v`, module `chain`: inverter chains from",
+        "port `in_<path>` to port `out_<path>` that mix `ifvt_inv_1` and `ifvt_inv_4`. Off-path",
+        "inverters give some nets a fanout of 2 to 4 and end in their own `side_*` ports.",
+        "",
+        "| Path | Stages | Cells from input to output | Gate inputs on each inner net |",
+        "|---|---|---|---|",
+    ]
+    for name, stages in sorted(paths.items()):
+        cells = ", ".join(stage.cell.replace("ifvt_", "") for stage in stages)
+        fanout = ", ".join(str(len(netlist.fanout(stage.output))) for stage in stages[:-1])
+        lines.append(f"| {name} | {len(stages)} | {cells} | {fanout} |")
+    lines += [
+        "",
+        "`sta/paths.tcl` reads one corner library, sets the input transition on every input and",
+        "`set_load` on every output, and prints the arrival at `out_<path>` for a rising and a",
+        "falling input. `ifvtlut/paths.py` builds a flat ngspice deck of the same netlist from",
+        "`cells/*.spice` (template `ifvtlut/decks/paths.sp`), drives each input with an",
+        "edge in the driver waveform whose 20 % to 80 % time is the OpenSTA input slew, loads each output with the same",
+        "capacitor and measures 50 % to 50 % delays. The input slew is the middle point of the",
+        "cell_rise index_1 and the load the middle point of the shorter index_2, and the gate",
+        "fails if any instance sees a slew or load outside its table axes.",
+        "",
+        "## Running",
+        "",
+        "From the checkout's root you run",
+        "",
+        "```",
+        command,
+        "```",
+        "",
+        "which wrote this report and `build/paths.csv`. OpenSTA's wrapper and log for each corner",
+        "are in `build/paths/<corner>/`, and ngspice's deck and output in `build/runs/w<N>/paths.*`.",
+        "Error is (OpenSTA - ngspice) / ngspice.",
+        f"The gate fails if any |error| exceeds {bound:g} % (settings.PATH_ERROR_PCT) or anything",
+        "fails to run, and then exits with a non-zero status.",
+        "",
+        "## Results",
+        "",
+        "| Corner | Input slew (ns) | Output load (pF) | Worst error (%) | Status |",
+        "|---|---|---|---|---|",
+    ]
+    for result in results:
+        if result.failure:
+            lines.append(f"| {result.corner} | | | | failed to run |")
+            continue
+        bad = worst(result.rows)["error_pct"]
+        status = "pass" if passes(result.rows, bound) else "fail"
+        lines.append(f"| {result.corner} | {result.slew:.6g} | {result.load:.6g} | "
+                     f"{bad:+.2f} | {status} |")
+    lines += ["", "| Corner | Path | Edge | OpenSTA (ns) | ngspice (ns) | Error (%) |",
+              "|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result.rows:
+            lines.append(f"| {row['corner']} | {row['path']} | {row['edge']} | "
+                         f"{row['sta_ns']:.6g} | {row['spice_ns']:.6g} | {row['error_pct']:+.2f} |")
+    failures = [result for result in results if result.failure]
+    if failures:
+        lines += ["", "Corners that failed to run:", ""]
+        lines += [f"- {result.corner}: {result.failure}" for result in failures]
+    missed = sum(1 for result in results if result.failure or not passes(result.rows, bound))
+    verdict = "passes" if gate(results, bound) else "fails"
+    verb = "is" if missed == 1 else "are"
+    lines += ["", f"The gate {verdict}: {missed} of {len(results)} corners {verb} outside the "
+                  f"bound or did not run.", ""]
+
+    # Add the last Yosys mapping, marking any whose library has changed since
+    lines += [
+        "## Mapping with Yosys",
+        "",
+        f"`{_command(['yosys'])}` maps `synth/chain.v` (module `chain_behav`, the same",
+        "chains with each inverter in a kept module) to each corner library with",
+        "`synth/map.tcl`. ABC refuses a library whose cells all have one function, so the",
+        "script matches inverters with `extract` against the cells that `read_liberty` builds",
+        "from the library's own functions. The check fails unless the flat netlist",
+        "`build/yosys/<corner>.v` holds only cells of that library and one per inverter.",
+        "",
+    ]
+    yosys_rows = _yosys_rows()
+    if yosys_rows:
+        lines += ["| Corner | Inverters | Expected | Cells | Library unchanged since the mapping |",
+                  "|---|---|---|---|---|"]
+        for row in yosys_rows:
+            current = "yes" if row["current"] else "no, run it again"
+            lines.append(f"| {row['corner']} | {row['inverters']} | {row['expected']} | "
+                         f"{row['cells']} | {current} |")
+    else:
+        lines.append("No Yosys mapping has been recorded yet.")
+    lines.append("")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def write_yosys_summary(rows):
+    YOSYS_FOLDER.mkdir(parents=True, exist_ok=True)
+    columns = ("corner", "library", "library_sha256", "inverters", "expected", "cells")
+    with YOSYS_SUMMARY.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# Command line
+
+def _command(argv):
+    """The command line as you type it from the checkout's root."""
+    python = Path(sys.executable)
+    try:
+        python = python.relative_to(ROOT)
+    except ValueError:
+        python = Path("python")
+    return " ".join([str(python), "-m", "ifvtlut.paths"] + [shlex.quote(word) for word in argv])
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    # Run from the checkout's root, where pool and spice keep build/runs and build/cache
+    os.chdir(ROOT)
+    if argv and argv[0] == "yosys":
+        corners = argv[1:] or list(settings.CI_CORNERS)
+        rows, failures = run_yosys(corners)
+        write_yosys_summary(rows)
+        if failures:
+            print(f"yosys: {len(failures)} of {len(corners)} corners failed", flush=True)
+            return 1
+        print(f"yosys: all {len(corners)} corners mapped", flush=True)
+        return 0
+
+    corners = argv or list(settings.CI_CORNERS)
+    results = pool.run_all(functools.partial(time_corner, folder=LIBRARIES), corners, "paths")
+    write_csv(results)
+    report = write_report(results, _command(argv))
+    print(f"{'corner':14} {'path':4} {'edge':4} {'OpenSTA ns':>12} {'ngspice ns':>12} {'error %':>8}")
+    for result in results:
+        for row in result.rows:
+            print(f"{row['corner']:14} {row['path']:4} {row['edge']:4} {row['sta_ns']:12.6g} "
+                  f"{row['spice_ns']:12.6g} {row['error_pct']:+8.2f}")
+        if result.failure:
+            print(f"{result.corner}: failed to run: {result.failure}")
+    ok = gate(results)
+    print(f"wrote {CSV_FILE.relative_to(ROOT)} and {report.relative_to(ROOT)}; gate "
+          f"{'passes' if ok else 'FAILS'} (bound {settings.PATH_ERROR_PCT:g} %)", flush=True)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+"""Project settings
+
+Every count, step, range and seed that the method uses is set here, once.
+Limits are counts of points, steps and iterations, never seconds.
+"""
+
+# Supply and temperature grid of the product
+GRID_VDD = (1.80, 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.50)
+GRID_TEMP = (-40, 25, 125)
+
+# LUT temperatures per kit process
+LUT_TEMPS = {
+    "tt": (-40, -10, 25, 55, 85, 100, 125),
+    "ss": (-40, 100),
+    "ff": (-40, 100),
+}
+
+# LUT box, source-referred, in volts
+# A fast input at light load couples an output up to a third of VDD past a
+# rail (0.62 V for ifvt_inv_4 at 1.8 V, -40 C, 0.5 fF and a 2.9 ps input in
+# ngspice). Newton iterates may reach SOLVER_NODE_MARGIN past either rail,
+# so the box holds every bias that nodes within [-0.9, VDD + 0.9] V give at
+# VDD = 1.95 V, the highest kit supply.
+VGS_MIN, VGS_MAX, VGS_STEP = -2.90, 2.90, 0.010
+VDS_MAX, VDS_STEP = 2.90, 0.010
+VDS_EXTRA = (0.0001, 0.002, 0.005)
+VBS_POINTS = (-3.00, -2.70, -2.40, -2.10, -1.80, -1.50, -1.20, -0.90, -0.60, -0.30, 0.00, 0.30,
+              0.60, 0.90)
+
+# Charge ramps: one per step of Vgs at each Vbs, Vds ramped at 1 V/ns
+CHARGE_VGS_STEP = 0.025
+CHARGE_VDS_STEP = 0.010
+RAMP_RATE = 1e9
+RAMP_LEAD = 0.1e-9
+RAMP_HOLD = 0.1e-9
+RAMP_TSTEP = 10e-12
+
+# Current normalisation of the asinh interpolation
+CURRENT_SCALE = 1e-15
+
+# Transient solver
+SOLVER_DV_FRACTION = 0.01     # largest node change per step, share of VDD
+SOLVER_RAMP_STEPS = 60        # least steps across the input edge
+SOLVER_MAX_STEPS = 20000      # steps before a point counts as a miss
+SOLVER_MAX_NEWTON = 60        # Newton iterations per step
+SOLVER_NEWTON_TOL = 1e-6      # share of VDD
+SOLVER_DAMP = 0.2             # largest Newton update, share of VDD
+SOLVER_NODE_MARGIN = 0.895    # V past a rail that a Newton iterate may reach
+SETTLE_FRACTION = 0.01        # settled: every node within this share of VDD of DC
+
+# Memory bound for the whole worker pool, in bytes
+POOL_MEMORY_BYTES = 8 * 2**30
+
+# Seeds
+SEED_UNSEEN = 20261220
+
+# Unseen points
+UNSEEN_TEMPS = 8
+UNSEEN_DELAY_PCT = 5.0
+UNSEEN_DELAY_PS = 2.0
+
+# Timed paths
+PATH_ERROR_PCT = 10.0
+
+# Corners built in CI and on the grid
+CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "tt_125C_0v50")
+KIT_CORNERS = (
+    "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
+    "ss_100C_1v40", "ss_100C_1v60", "ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44",
+    "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80",
+)
+
+# Cells built so far
+CELLS = ("ifvt_inv_1", "ifvt_inv_4")
+
+# Measured driver shape: (time in units of the 20 % to 80 % time, share of
+# swing), the output of an ifvt_inv_1 stage at fanout four in ngspice,
+# averaged over both edges at tt_025C_1v80, tt_025C_1v00, tt_n40C_0v50 and
+# tt_125C_0v50 (`python -m ifvtlut.waveform shape`). Each corner blends it
+# with a straight ramp, calibrated in ifvtlut/data/driver_blend.csv.
+DRIVER_SHAPE = (
+    (0.0, 0.0),
+    (0.0183, 0.005),
+    (0.0367, 0.01),
+    (0.0662, 0.02),
+    (0.133, 0.05),
+    (0.2189, 0.1),
+    (0.3631, 0.2),
+    (0.4981, 0.3),
+    (0.6365, 0.4),
+    (0.7858, 0.5),
+    (0.9433, 0.6),
+    (1.1187, 0.7),
+    (1.3631, 0.8),
+    (1.7053, 0.9),
+    (1.9862, 0.95),
+    (2.2903, 0.98),
+    (2.5087, 0.99),
+    (2.7477, 0.995),
+    (2.9867, 1.0),
+)
+
+# Blend of the unseen points' edges, where solver and ngspice see one input
+JUDGE_BLEND = 0.5

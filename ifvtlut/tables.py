@@ -1,0 +1,452 @@
+"""Index choice, table build and corner libraries
+
+For one corner, the slew index spans the output slews that the cell set
+itself produces there, and each cell's load index spans its hd match's own
+load range; both are 7-point geometric axes in hd's del_1_7_7 style. The
+solver then fills every arc's delay, slew and internal energy tables, takes
+the worst over the sensitising side states, and this module writes the
+tables as JSON, one Liberty file per cell and the merged corner library.
+A cell with a missed point is recorded with its figure and left out.
+"""
+import itertools
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import circuit, kit, liberty, settings, solver, waveform
+from .cellgen import HD_MATCH
+
+BUILD = Path("build")
+PROBE_SLEW = 10e-12          # s, the first input of the index probe
+POINTS = 7
+
+
+def geometric(low, high, count=POINTS):
+    """A geometric axis, rounded to 5 significant digits."""
+    values = np.geomspace(low, high, count)
+    return [float(f"{value:.5g}") for value in values]
+
+
+def _side_levels(states, names):
+    """Side-input level arrays for a list of states (tuples of (input, level))."""
+    return {name: np.array([dict(state)[name] for state in states], dtype=float) for name in names}
+
+
+def probe_span(cells, process, temp, vdds, shape):
+    """Output slew range of the cell set at one temperature, for each supply in vdds.
+
+    Each cell's output slew at its lightest load, driven by its own output
+    slew there, gives the low end; at its heaviest load, driven the same way,
+    the high end. Returns arrays (low, high) in s, one entry per supply.
+    """
+    vdds = np.asarray(vdds, dtype=float)
+    count = len(vdds)
+    low, high = np.full(count, np.inf), np.zeros(count)
+    for cell in cells:
+        network = solver.Network(cell, process, temp)
+        loads = kit.hd_cell(HD_MATCH[cell.name])["loads"]
+        for arc in circuit.arcs(cell):
+            for load, pick in ((loads[0] * 1e-12, np.minimum), (loads[-1] * 1e-12, np.maximum)):
+                slew = np.full(count, PROBE_SLEW)
+                # Drive twice, the second time with the first output slew
+                for _ in range(2):
+                    result = _probe(network, cell, arc, vdds, slew, load, shape)
+                    slew = result
+                if pick is np.minimum:
+                    low = np.minimum(low, slew)
+                else:
+                    high = np.maximum(high, slew)
+    return low, high
+
+
+def _probe(network, cell, arc, vdds, slews, load, shape):
+    """Worst output slew over edges and side states per supply."""
+    states = list(arc.side_states)
+    others = [name for name in cell.inputs if name != arc.related]
+    rows = [(i, edge, k) for i in range(len(vdds)) for edge in (1, -1) for k in range(len(states))]
+    stimulus = solver.Stimulus(
+        related=arc.related,
+        vdd=np.array([vdds[i] for i, _, _ in rows]),
+        slew=np.array([slews[i] for i, _, _ in rows]),
+        load=np.full(len(rows), load),
+        edge=np.array([edge for _, edge, _ in rows]),
+        side=_side_levels([states[k] for _, _, k in rows], others), shape=shape)
+    result = solver.transient(network, stimulus, arc.output)
+    if (result.miss != "").any():
+        position = int(np.flatnonzero(result.miss != "")[0])
+        raise ProbeMiss(f"{cell.name} at {vdds[rows[position][0]]:g} V, {network_temp(network):g} C: "
+                        f"slew probe missed: {result.miss[position]}")
+    worst = np.zeros(len(vdds))
+    for position, (i, _, _) in enumerate(rows):
+        worst[i] = max(worst[i], result.slew[position])
+    return worst
+
+
+def network_temp(network):
+    return next(iter(network.models.values())).temp
+
+
+def probe_slews(corner, cells, shape):
+    """Output slew range (s) of the cell set at one corner, for the slew index."""
+    low, high = probe_span(cells, corner.process, corner.temp, [corner.vdd], shape)
+    return float(low[0]), float(high[0])
+
+
+class ProbeMiss(RuntimeError):
+    """A slew probe point that did not settle."""
+
+
+def _when(levels):
+    return "&".join(name if level else f"!{name}" for name, level in levels)
+
+
+def _state_text(state):
+    return " ".join(f"{name}={level}" for name, level in state)
+
+
+REFINE_TARGET = 0.4          # midpoint interpolation error, share of the 5 % or 2 ps bound
+REFINE_ROUNDS = 4
+REFINE_MAX_POINTS = 16
+
+
+class PointSolver:
+    """Solves (slew, load) points of every arc of one cell at one corner, once each.
+
+    For each point and arc it keeps, per output edge, the worst delay over
+    input edges and side states with that state's slew and energy, and the
+    charge each input draws.
+    """
+
+    def __init__(self, network, cell, corner, shape):
+        self.network, self.cell, self.corner, self.shape = network, cell, corner, shape
+        self.arcs = circuit.arcs(cell)
+        self.cache = {}
+        self.charges = {name: {} for name in cell.inputs}
+        self.half_charges = {}
+        self.misses = []
+
+    def solve(self, pairs):
+        todo = sorted(set(pairs) - set(self.cache))
+        if not todo:
+            return
+        results = {pair: {} for pair in todo}
+        for arc_index, arc in enumerate(self.arcs):
+            states = list(arc.side_states)
+            others = [name for name in self.cell.inputs if name != arc.related]
+            rows = [(pair, edge, k) for pair in todo for edge in (1, -1) for k in range(len(states))]
+            stimulus = solver.Stimulus(
+                related=arc.related,
+                vdd=np.full(len(rows), self.corner.vdd),
+                slew=np.array([pair[0] for pair, _, _ in rows]),
+                load=np.array([pair[1] for pair, _, _ in rows]),
+                edge=np.array([edge for _, edge, _ in rows]),
+                side=_side_levels([states[k] for _, _, k in rows], others), shape=self.shape)
+            result = solver.transient(self.network, stimulus, arc.output)
+            missed = result.miss != ""
+            if missed.any():
+                self.misses.append(f"{arc.related}->{arc.output}: {missed.sum()} of {len(rows)} "
+                                   f"points missed, first: {result.miss[missed][0]}")
+                continue
+            for position, (pair, edge, k) in enumerate(rows):
+                self.charges[arc.related].setdefault(edge, []).append(result.input_charge[position])
+                self.half_charges.setdefault((arc.related, edge, pair), []).append(
+                    result.input_charge_half[position])
+                word = "rise" if result.output_edge[position] > 0 else "fall"
+                key = (arc_index, word)
+                text = _state_text(states[k])
+                state = (f"{text}, " if text else "") + f"input {'rise' if edge > 0 else 'fall'}"
+                best = results[pair].get(key)
+                delay, slew, energy = (result.delay[position], result.slew[position],
+                                       result.energy[position])
+                # Take the worst over input edges and side states
+                if best is None or delay > best[0]:
+                    results[pair][key] = (delay, max(slew, best[1]) if best else slew, energy, state)
+                elif slew > best[1]:
+                    results[pair][key] = (best[0], slew, best[2], best[3])
+        self.cache.update(results)
+
+    def grid(self, slews, loads):
+        """Tables per (arc index, output edge) on slews x loads, in s and J."""
+        self.solve([(s, l) for s in slews for l in loads])
+        found = {}
+        keys = set().union(*(self.cache[(s, l)].keys() for s in slews for l in loads))
+        for key in keys:
+            delay = np.full((len(slews), len(loads)), np.nan)
+            slew, energy = delay.copy(), delay.copy()
+            votes = {}
+            for i, s in enumerate(slews):
+                for j, l in enumerate(loads):
+                    item = self.cache[(s, l)].get(key)
+                    if item is None:
+                        continue
+                    delay[i, j], slew[i, j], energy[i, j] = item[:3]
+                    votes[item[3]] = votes.get(item[3], 0) + 1
+            if not (np.isfinite(delay).all() and np.isfinite(slew).all()):
+                self.misses.append(f"arc {key}: table incomplete")
+                continue
+            found[key] = {"delay": delay, "slew": slew, "energy": energy,
+                          "state": max(votes, key=votes.get)}
+        return found
+
+
+def _midpoints(axis):
+    return [0.5 * (low + high) for low, high in zip(axis[:-1], axis[1:])]
+
+
+def _interpolation_ratio(coarse, fine, along):
+    """Error of linear interpolation at midpoints, as a share of the arc bound.
+
+    coarse holds tables on the axes, fine the solved values at midpoints
+    along axis 0 (slew), 1 (load) or both (None).
+    """
+    worst = None
+    for key, tables in coarse.items():
+        for kind in ("delay", "slew"):
+            grid = tables[kind]
+            if along == 0:
+                guess = 0.5 * (grid[:-1, :] + grid[1:, :])
+            elif along == 1:
+                guess = 0.5 * (grid[:, :-1] + grid[:, 1:])
+            else:
+                guess = 0.25 * (grid[:-1, :-1] + grid[1:, :-1] + grid[:-1, 1:] + grid[1:, 1:])
+            solved = fine[key][kind]
+            bound = np.maximum(settings.UNSEEN_DELAY_PCT / 100 * np.abs(solved),
+                               settings.UNSEEN_DELAY_PS * 1e-12)
+            ratio = np.abs(guess - solved) / bound
+            worst = ratio if worst is None else np.maximum(worst, ratio)
+    return worst
+
+
+def refine_axes(points, slews, loads):
+    """Add index points until linear interpolation at every midpoint is close.
+
+    signoff checks one point between index points; linear interpolation on
+    a 7-point geometric axis can miss it by 8 % where the slew reacts to a
+    slow input. Each round solves the midpoints of every interval and
+    splits the intervals whose midpoint error passes REFINE_TARGET. The
+    split points were solved as midpoints, so a new grid costs nothing.
+    """
+    for _ in range(REFINE_ROUNDS):
+        coarse = points.grid(slews, loads)
+        if points.misses:
+            return slews, loads, coarse
+        mid_slews, mid_loads = _midpoints(slews), _midpoints(loads)
+        points.solve([(s, l) for s in mid_slews for l in loads]
+                     + [(s, l) for s in slews for l in mid_loads]
+                     + [(s, l) for s in mid_slews for l in mid_loads])
+        along_slew = points.grid(mid_slews, loads)
+        along_load = points.grid(slews, mid_loads)
+        centre = points.grid(mid_slews, mid_loads)
+        if points.misses:
+            return slews, loads, coarse
+        ratio_slew = _interpolation_ratio(coarse, along_slew, 0)     # (n-1, m)
+        ratio_load = _interpolation_ratio(coarse, along_load, 1)     # (n, m-1)
+        ratio_centre = _interpolation_ratio(coarse, centre, None)    # (n-1, m-1)
+        split_slew = (ratio_slew.max(axis=1) > REFINE_TARGET) | (ratio_centre.max(axis=1) > REFINE_TARGET)
+        split_load = (ratio_load.max(axis=0) > REFINE_TARGET) | (ratio_centre.max(axis=0) > REFINE_TARGET)
+        if len(slews) + split_slew.sum() > REFINE_MAX_POINTS:
+            split_slew[:] = False
+        if len(loads) + split_load.sum() > REFINE_MAX_POINTS:
+            split_load[:] = False
+        if not split_slew.any() and not split_load.any():
+            return slews, loads, coarse
+        slews = sorted(slews + [value for value, split in zip(mid_slews, split_slew) if split])
+        loads = sorted(loads + [value for value, split in zip(mid_loads, split_load) if split])
+    return slews, loads, points.grid(slews, loads)
+
+
+def characterise(cell, corner, index_1, index_2, shape):
+    """Tables of one cell at one corner, or a miss record.
+
+    index_1 is in ns and index_2 in pF, the starting axes; the tables come
+    back in hd units on the refined axes.
+    """
+    network = solver.Network(cell, corner.process, corner.temp)
+    vdd = corner.vdd
+    points = PointSolver(network, cell, corner, shape)
+    slews = [value * 1e-9 for value in index_1]
+    loads = [value * 1e-12 for value in index_2]
+    slews, loads, found = refine_axes(points, slews, loads)
+    if points.misses:
+        return None, points.misses
+    tables = {"cell": cell.name, "corner": corner.name, "process": corner.process,
+              "vdd": vdd, "temp": corner.temp, "area": kit.hd_cell(HD_MATCH[cell.name])["area"],
+              "index_1": [float(f"{value * 1e9:.6g}") for value in slews],
+              "index_2": [float(f"{value * 1e12:.6g}") for value in loads],
+              "pins": {}, "arcs": [], "leakage": [], "driver_waveform": shape.points}
+    for arc_index, arc in enumerate(circuit.arcs(cell)):
+        entry = {"pin": arc.output, "related_pin": arc.related, "timing_sense": arc.sense,
+                 "timing_type": "combinational", "side_state": {}}
+        for word in ("rise", "fall"):
+            if (arc_index, word) not in found:
+                continue
+            item = found[(arc_index, word)]
+            entry[f"cell_{word}"] = (item["delay"] * 1e9).tolist()
+            entry[f"{word}_transition"] = (item["slew"] * 1e9).tolist()
+            entry[f"{word}_power"] = (item["energy"] * 1e12).tolist()
+            entry["side_state"][word] = item["state"]
+        tables["arcs"].append(entry)
+
+    # Pin capacitance: charge to the input's 50 % point over half the swing
+    tables["pins"].update(pin_capacitances(points, cell, slews, loads))
+    for output in cell.outputs:
+        tables["pins"][output] = {"direction": "output", "function": cell.functions[output]}
+
+    # Leakage power of every input state
+    tables["leakage"], misses = leakage_states(network, cell, vdd)
+    if misses:
+        return None, misses
+    tables["cell_leakage_power"] = float(np.mean([item["value"] for item in tables["leakage"]]))
+    return tables, []
+
+
+def pin_capacitances(points, cell, slews, loads):
+    """rise_capacitance and fall_capacitance of each input, in pF.
+
+    A driver's delay is the time its output takes to reach 50 %, so the
+    load that counts is the charge a receiver's input draws up to its own
+    50 % point. The receiver's Miller charge mostly comes later, as its
+    output swings. The capacitance is that charge over half the swing, at
+    the middle of the index. signoff compares it with the charge over the
+    whole swing within its factor of 1.35.
+    """
+    middle = (slews[len(slews) // 2], loads[len(loads) // 2])
+    half_swing = points.corner.vdd / 2
+    pins = {}
+    for name in cell.inputs:
+        values = {}
+        for edge, word in ((1, "rise"), (-1, "fall")):
+            charges = points.half_charges.get((name, edge, middle))
+            if not charges or not np.isfinite(charges).all():
+                raise solver.SolverError(f"{cell.name}: input {name} has no {word} charge at "
+                                         f"the middle of the index")
+            values[f"{word}_capacitance"] = float(edge * np.mean(charges) / half_swing * 1e12)
+        pins[name] = {"direction": "input", **values}
+    return pins
+
+
+def leakage_states(network, cell, vdd):
+    """Supply power (nW) of each input state at DC."""
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    count = len(states)
+    inputs = {name: np.array([state[i] * vdd for state in states], dtype=float)
+              for i, name in enumerate(cell.inputs)}
+    known = network.known_levels(np.full(count, vdd), inputs)
+    guess = np.zeros((count, len(network.unknown)))
+    for position, node in enumerate(network.unknown):
+        for row, state in enumerate(states):
+            levels = dict(zip(cell.inputs, state))
+            guess[row, position] = vdd * circuit.evaluate(cell.functions[node], levels) \
+                if node in cell.functions else 0.5 * vdd
+    voltages, converged = solver.dc_solve(network, np.full(count, vdd), known, guess)
+    if not converged.all():
+        return [], [f"leakage: DC state {states[int(np.flatnonzero(~converged)[0])]} did not converge"]
+    currents, _, _, _ = network.evaluate(voltages)
+    power = vdd * network.rail_current(currents) * 1e9
+    return [{"when": _when(zip(cell.inputs, state)), "value": float(value)}
+            for state, value in zip(states, power)], []
+
+
+def configurations(corner_name, kit_names=False):
+    """The signoff configurations that judge a corner's library."""
+    if kit_names:
+        return ["kit"]
+    return (["ci"] if corner_name in settings.CI_CORNERS else []) + ["ifvt"]
+
+
+def pending_keys(cell, corner_name, kit_names=False):
+    """The signoff/pending keys that a missed cell at a corner needs."""
+    return [f"{config}:liberty:{cell}/{corner_name}/present"
+            for config in configurations(corner_name, kit_names)]
+
+
+def corner_paths(corner_name, root=BUILD):
+    folder = Path(root) / "lib" / corner_name
+    return folder, Path(root) / "lib" / f"{corner_name}.lib"
+
+
+def build_corner(corner_name, cells=None, root=BUILD, rename=None):
+    """Characterise every cell at one corner, write tables, Liberty and misses."""
+    started = time.time()
+    corner = kit.parse_corner(corner_name)
+    cell_objects = [circuit.read_cell(name) for name in (cells or settings.CELLS)]
+    folder, merged = corner_paths(corner_name, root)
+    tables_folder = Path(root) / "tables" / corner_name
+    for path in (folder, tables_folder):
+        path.mkdir(parents=True, exist_ok=True)
+        for stale in list(path.glob("*.lib")) + list(path.glob("*.json")):
+            stale.unlink()
+    merged.unlink(missing_ok=True)
+    misses = {}
+    shape = waveform.corner_shape(corner_name)
+    try:
+        low, high = probe_slews(corner, cell_objects, shape)
+    except ProbeMiss as error:
+        misses = {cell.name: [str(error)] for cell in cell_objects}
+        low = high = None
+    written = []
+    if low is not None:
+        index_1 = geometric(low * 1e9, high * 1e9)
+        for cell in cell_objects:
+            loads = kit.hd_cell(HD_MATCH[cell.name])["loads"]
+            index_2 = geometric(loads[0], loads[-1])
+            tables, cell_misses = characterise(cell, corner, index_1, index_2, shape)
+            if cell_misses:
+                misses[cell.name] = cell_misses
+                continue
+            name = (rename or {}).get(cell.name, cell.name)
+            tables["cell"] = name
+            (tables_folder / f"{name}.json").write_text(json.dumps(tables, indent=1))
+            path = folder / f"{name}.lib"
+            liberty.write_cell(tables, path)
+            written.append(path)
+    kit_names = bool(rename)
+    record = {cell: {"reasons": reasons,
+                     "pending": pending_keys((rename or {}).get(cell, cell), corner_name, kit_names)}
+              for cell, reasons in misses.items()}
+    (tables_folder / "misses.json").write_text(json.dumps(record, indent=1))
+    if written:
+        liberty.merge(written, merged, corner_name)
+    for cell, item in record.items():
+        print(f"tables: MISS {cell} at {corner_name}: {'; '.join(item['reasons'])}", flush=True)
+        for key in item["pending"]:
+            print(f"tables: signoff/pending needs the row: {key}  {item['reasons'][0]}", flush=True)
+    print(f"tables: {corner_name}: {len(written)} cells written, {len(misses)} missed "
+          f"({time.time() - started:.0f} s)", flush=True)
+    return {"corner": corner_name, "written": [str(path) for path in written], "misses": misses}
+
+
+def _corner_job(job):
+    corner_name, root, kit_names = job
+    from .cellgen import kit_names as hd_names
+    return build_corner(corner_name, root=root, rename=hd_names() if kit_names else None)
+
+
+def main(argv=None):
+    from . import pool
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|CORNER ...")
+    jobs = []
+    for word in argv:
+        if word == "grid":
+            jobs += [(kit.corner_name("tt", temp, vdd), str(BUILD), False)
+                     for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD]
+        elif word == "ci":
+            jobs += [(name, str(BUILD), False) for name in settings.CI_CORNERS]
+        elif word == "kit":
+            jobs += [(name, str(BUILD / "kit"), True) for name in settings.KIT_CORNERS]
+        else:
+            kit.parse_corner(word)
+            jobs.append((word, str(BUILD), False))
+    started = time.time()
+    results = pool.run_all(_corner_job, jobs, "tables", name=lambda job: job[0])
+    missed = sum(len(result["misses"]) for result in results)
+    print(f"tables: {len(results)} corners, {missed} cell misses, {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+# Timed paths of the chain netlist
+#
+# Set these Tcl variables before you source this script:
+#   liberty_file  merged library of one corner
+#   netlist_file  structural Verilog of module chain (sta/chain.v)
+#   input_slew    transition of every input port, ns
+#   output_load   load on every output port, pF
+# Each path runs from port in_<name> to port out_<name>. The script prints
+#   path <name> <rise|fall> <arrival_ns>   per path and input edge
+#   slew <pin> <rise|fall> <ns>            per instance input pin
+foreach variable {liberty_file netlist_file input_slew output_load} {
+  if {![info exists $variable]} {
+    error "paths.tcl needs the Tcl variable $variable"
+  }
+}
+
+# Read and link the design
+read_liberty $liberty_file
+read_verilog $netlist_file
+link_design chain
+
+# Set the input transition and the output loads
+set_input_transition $input_slew [all_inputs]
+set_load $output_load [all_outputs]
+
+# Report each path for both input edges
+set path_count 0
+foreach input [get_ports in_*] {
+  set input_name [get_full_name $input]
+  set name [string range $input_name 3 end]
+  set output [get_ports out_$name]
+  if {[llength $output] != 1} {
+    error "no output port out_$name for input port $input_name"
+  }
+  foreach edge {rise fall} {
+    set path_ends [find_timing_paths -${edge}_from $input -to $output -unconstrained]
+    if {[llength $path_ends] != 1} {
+      error "found [llength $path_ends] paths from $input_name ($edge) to out_$name"
+    }
+    set points [get_property [lindex $path_ends 0] points]
+    set arrival [get_property [lindex $points end] arrival]
+    puts "path $name $edge $arrival"
+    incr path_count
+  }
+}
+if {$path_count == 0} {
+  error "no in_* input ports in $netlist_file"
+}
+
+# Report the slews at every instance input
+foreach pin [get_pins */A] {
+  foreach edge {rise fall} {
+    puts "slew [get_full_name $pin] $edge [get_property $pin slew_max_$edge]"
+  }
+}

@@ -1,0 +1,189 @@
+"""Tight checks of figures that signoff checks only loosely
+
+signoff compares pin capacitance within a factor of 1.35, so a small error
+in the solver's charge, leakage or energy would pass it. These tests take
+ifvt_inv_1 at tt_025C_1v00, solve one point with the solver on the tt LUTs
+at 25 C, and compare it with ngspice on the same cell, edge and load.
+
+| figure | solver | ngspice | bound |
+|---|---|---|---|
+| pin capacitance | input_charge_half / (VDD / 2) | input source charge to its 50 % point | 2 % |
+| leakage | tables.leakage_states | VDD times the VPWR source current at .op | 2 % |
+| internal energy | Result.energy | supply energy less leakage and C_load VDD^2 | 3 % |
+
+Run with
+    build/venv/bin/python -m pytest -q -s tests/test_figures.py
+"""
+import numpy as np
+import pytest
+
+from conftest import deck_head, run_deck
+from ifvtlut import circuit, kit, solver, spice, tables, waveform
+from ifvtlut.cellgen import HD_MATCH
+
+CELL = "ifvt_inv_1"
+CORNER = kit.parse_corner("tt_025C_1v00")
+VDD, TEMP = CORNER.vdd, CORNER.temp
+EDGES = {1: "rise", -1: "fall"}
+# Hold the input flat this long before its edge, so the edge starts from DC
+LEAD = 50e-12
+CAPACITANCE_PCT = 2.0
+LEAKAGE_PCT = 2.0
+ENERGY_PCT = 3.0
+
+
+def middle_point():
+    """Slew and load at the middle of a 3-point geometric index."""
+    slews = tables.geometric(0.02, 0.5, 3)
+    loads = kit.hd_cell(HD_MATCH[CELL])["loads"]
+    index_2 = tables.geometric(loads[0], loads[-1], 3)
+    return slews[len(slews) // 2] * 1e-9, index_2[len(index_2) // 2] * 1e-12
+
+
+def corner_shape():
+    """The corner's driver waveform; fail, never skip, when it is not calibrated."""
+    try:
+        return waveform.corner_shape(CORNER.name)
+    except waveform.WaveformError as error:
+        pytest.fail(str(error), pytrace=False)
+
+
+def solve(network, shape, slew, load):
+    """One solver point per input edge, rise first."""
+    stimulus = solver.Stimulus(related="A", vdd=np.full(2, VDD), slew=np.full(2, slew),
+                               load=np.full(2, load), edge=np.array([1, -1]), side={},
+                               shape=shape)
+    result = solver.transient(network, stimulus, "Y", workers=1)
+    assert (result.miss == "").all(), f"solver missed: {list(result.miss)}"
+    return result
+
+
+def stage_lines(cell_path, shape, slew, load):
+    """One inverter per input edge, each on its own supply source."""
+    lines = [f'.include "{cell_path}"', ".options reltol=1e-4"]
+    for edge, word in EDGES.items():
+        start, end = (0.0, VDD) if edge > 0 else (VDD, 0.0)
+        edge_text = shape.pwl(LEAD, slew, 0.0, VDD, edge > 0)
+        lines += [f"* input {word}",
+                  f"vp{word} vp{word} 0 {VDD:g}",
+                  f"vin{word} in{word} 0 pwl(0 {start:g} {edge_text})",
+                  f"x{word} in{word} 0 0 vp{word} vp{word} out{word} {CELL}",
+                  f"c{word} out{word} 0 {load:.6g}"]
+    return lines
+
+
+# Pin capacitance
+
+def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
+    shape = corner_shape()
+    slew, load = middle_point()
+    network = solver.Network(circuit.read_cell(CELL), CORNER.process, TEMP, luts)
+    result = solve(network, shape, slew, load)
+    model = {word: edge * result.input_charge_half[k] / (VDD / 2)
+             for k, (edge, word) in enumerate(EDGES.items())}
+
+    # Integrate the input source's current from the edge start to its 50 % point
+    half = LEAD + shape.half_time(slew)
+    step = slew / 500
+    lines = deck_head(f"{CELL} input charge to the 50 % point", TEMP, CORNER.process)
+    lines += stage_lines(in_repo / circuit.CELLS / f"{CELL}.spice", shape, slew, load)
+    lines += [".control", "set num_threads=1",
+              f"tran {step:.4g} {half + slew:.6g} 0 {step:.4g}"]
+    for word in EDGES.values():
+        lines += [f"meas tran q{word} integ i(vin{word}) from={LEAD:.6g} to={half:.9g}",
+                  f"print q{word}"]
+    lines += [".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "pin_charge")
+    values = spice.read_values(files["pin_charge.out"], [f"q{word}" for word in EDGES.values()])
+
+    failures = []
+    for edge, word in EDGES.items():
+        # ngspice's source current flows into its positive node, so the input draws -i
+        reference = edge * -values[f"q{word}"] / (VDD / 2)
+        error = 100 * (model[word] / reference - 1)
+        print(f"{CELL} {word}_capacitance at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF: "
+              f"solver {model[word] * 1e15:.5f} fF, ngspice {reference * 1e15:.5f} fF, "
+              f"{error:+.3f} %")
+        if not abs(error) <= CAPACITANCE_PCT:
+            failures.append(f"{word}_capacitance {error:+.3f} %")
+    assert not failures, f"beyond {CAPACITANCE_PCT:g} %: {failures}"
+
+
+# Leakage
+
+def test_leakage_matches_ngspice(luts, in_repo, tmp_path):
+    cell = circuit.read_cell(CELL)
+    network = solver.Network(cell, CORNER.process, TEMP, luts)
+    states, misses = tables.leakage_states(network, cell, VDD)
+    assert not misses, misses
+    model = {item["when"]: item["value"] * 1e-9 for item in states}
+
+    # Hold the input at a rail, each state on its own supply
+    lines = deck_head(f"{CELL} leakage of each input state", TEMP, CORNER.process)
+    lines += [f'.include "{in_repo / circuit.CELLS / (CELL + ".spice")}"',
+              ".options reltol=1e-6 abstol=1e-16 vntol=1e-9"]
+    for name, level in (("low", 0.0), ("high", VDD)):
+        lines += [f"vp{name} vp{name} 0 {VDD:g}", f"vin{name} in{name} 0 {level:g}",
+                  f"x{name} in{name} 0 0 vp{name} vp{name} out{name} {CELL}"]
+    lines += [".control", "set num_threads=1", "op",
+              "let plow = -v(vplow) * i(vplow)", "let phigh = -v(vphigh) * i(vphigh)",
+              "print plow", "print phigh", ".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "leakage")
+    values = spice.read_values(files["leakage.out"], ["plow", "phigh"])
+
+    failures = []
+    for when, name in (("!A", "plow"), ("A", "phigh")):
+        error = 100 * (model[when] / values[name] - 1)
+        print(f"{CELL} leakage when {when}: solver {model[when] * 1e9:.6g} nW, "
+              f"ngspice {values[name] * 1e9:.6g} nW, {error:+.3f} %")
+        if not abs(error) <= LEAKAGE_PCT:
+            failures.append(f"{when} {error:+.3f} %")
+    assert not failures, f"beyond {LEAKAGE_PCT:g} %: {failures}"
+
+
+# Internal energy
+
+def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path):
+    # Use the judge edge, which needs no calibrated blend
+    shape = waveform.judge_shape()
+    slew, load = middle_point()
+    network = solver.Network(circuit.read_cell(CELL), CORNER.process, TEMP, luts)
+    result = solve(network, shape, slew, load)
+    model = {word: result.energy[k] for k, word in enumerate(EDGES.values())}
+    output_edge = {word: int(result.output_edge[k]) for k, word in enumerate(EDGES.values())}
+    assert output_edge == {"rise": -1, "fall": 1}
+
+    # Run well past the solver's settling time
+    half = LEAD + shape.half_time(slew)
+    stop = LEAD + 4 * float(result.end_time.max())
+    step = slew / 500
+    lines = deck_head(f"{CELL} supply energy of each edge", TEMP, CORNER.process)
+    lines += stage_lines(in_repo / circuit.CELLS / f"{CELL}.spice", shape, slew, load)
+    lines += [".control", "set num_threads=1",
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+    names = []
+    for word in EDGES.values():
+        lines += [f"meas tran q{word} integ i(vp{word}) from={LEAD:.6g} to={stop:.9g}",
+                  f"meas tran i{word}start find i(vp{word}) at={LEAD / 2:.6g}",
+                  f"meas tran i{word}end find i(vp{word}) at={stop:.9g}"]
+        names += [f"q{word}", f"i{word}start", f"i{word}end"]
+    lines += [f"print {name}" for name in names] + [".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "energy")
+    values = spice.read_values(files["energy.out"], names)
+
+    failures = []
+    for word in EDGES.values():
+        # The supply source delivers -i; leakage counts from each DC state
+        supply = VDD * -values[f"q{word}"]
+        leakage = VDD * (-values[f"i{word}start"] * (half - LEAD)
+                         - values[f"i{word}end"] * (stop - half))
+        load_energy = load * VDD ** 2 if output_edge[word] > 0 else 0.0
+        reference = supply - leakage - load_energy
+        error = 100 * (model[word] / reference - 1)
+        print(f"{CELL} input {word}, output {EDGES[output_edge[word]]}: solver "
+              f"{model[word] * 1e15:.5f} fJ, ngspice {reference * 1e15:.5f} fJ (supply "
+              f"{supply * 1e15:.5f}, leakage {leakage * 1e15:.2e}, load "
+              f"{load_energy * 1e15:.5f} fJ), {error:+.3f} %")
+        if not abs(error) <= ENERGY_PCT:
+            failures.append(f"input {word} {error:+.3f} %")
+    assert not failures, f"beyond {ENERGY_PCT:g} %: {failures}"

@@ -1,0 +1,270 @@
+"""Liberty writer, merger and reader tests
+
+The tables in tests/cases/liberty are synthetic, made for these tests. Run with
+    build/venv/bin/python -m pytest -q tests/test_liberty.py
+"""
+import copy
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ifvtlut import liberty
+from ifvtlut.liberty import LibertyError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "liberty"
+CORNER = "tt_025C_1v00"
+MERGED_CELLS = ("ifvt_inv_1", "ifvt_inv_4", "ifvt_nor2_1")
+
+
+def load(cell, corner=CORNER):
+    return json.loads((CASES / f"{cell}__{corner}.json").read_text())
+
+
+def assert_same(expected, found, where="tables"):
+    """Compare two table trees, numbers to rel 1e-9."""
+    if isinstance(expected, dict):
+        assert isinstance(found, dict), where
+        assert sorted(found) == sorted(expected), f"{where}: keys differ"
+        for key in expected:
+            assert_same(expected[key], found[key], f"{where}.{key}")
+    elif isinstance(expected, (list, tuple)):
+        assert isinstance(found, (list, tuple)) and len(found) == len(expected), f"{where}: length differs"
+        for index, (item, other) in enumerate(zip(expected, found)):
+            assert_same(item, other, f"{where}[{index}]")
+    elif isinstance(expected, str):
+        assert found == expected, where
+    else:
+        assert found == pytest.approx(expected, rel=1e-9, abs=0.0), where
+
+
+@pytest.fixture(scope="module")
+def merged(tmp_path_factory):
+    """Per-cell files of three cells at one corner and their merged library."""
+    folder = tmp_path_factory.mktemp("liberty")
+    paths = [liberty.write_cell(load(cell), folder / f"{cell}.lib") for cell in MERGED_CELLS]
+    # Give the files in reverse order to check that merge sorts the cells
+    out = liberty.merge(list(reversed(paths)), folder / f"ifvt__{CORNER}.lib", CORNER)
+    print(f"merged {len(paths)} cells into {out.name}")
+    return out
+
+
+# Round trip
+
+def test_round_trip_gives_back_the_numbers(tmp_path):
+    tables = load("ifvt_inv_1")
+    arc = tables["arcs"][0]
+    for table in liberty.ARC_TABLES:
+        values = [value for row in arc[table] for value in row]
+        assert len(set(values)) == 49, f"{table} needs 49 distinct entries"
+    path = liberty.write_cell(tables, tmp_path / "ifvt_inv_1.lib")
+    library = liberty.read(path)
+    print(f"read back {path.name}: {list(library['cells'])}")
+    assert library["library"] == f"ifvt__{CORNER}"
+    assert library["vdd"] == 1.0 and library["temp"] == 25.0
+    assert_same(tables, library["cells"]["ifvt_inv_1"])
+
+
+def test_round_trip_keeps_side_state_and_arc_axes(tmp_path):
+    tables = load("ifvt_nor2_1")
+    found = liberty.read(liberty.write_cell(tables, tmp_path / "ifvt_nor2_1.lib"))["cells"]["ifvt_nor2_1"]
+    print(f"side_state read back: {[arc['side_state'] for arc in found['arcs']]}")
+    assert_same(tables, found)
+
+
+def test_numbers_are_plain_decimals(tmp_path):
+    text = liberty.write_cell(load("ifvt_inv_1"), tmp_path / "ifvt_inv_1.lib").read_text()
+    assert "value : 0.000019;" in text
+    assert not re.search(r"\d[eE][-+]?\d", text), "an exponent was written"
+    assert liberty.number(1e-05) == "0.00001"
+    assert liberty.number(0.012345678951) == "0.01234567895"
+
+
+# Validation
+
+def _set(table, row, column, value):
+    def change(tables):
+        tables["arcs"][0][table][row][column] = value
+    return change
+
+
+def _drop_column(tables):
+    tables["arcs"][0]["cell_rise"][3].pop()
+
+
+def _drop_row(tables):
+    tables["arcs"][0]["fall_power"].pop()
+
+
+def _repeat_index(tables):
+    tables["index_1"][3] = tables["index_1"][2]
+
+
+def _zero_load(tables):
+    tables["index_2"][0] = 0.0
+
+
+def _drop_area(tables):
+    del tables["area"]
+
+
+def _drop_table(tables):
+    del tables["arcs"][0]["cell_fall"]
+
+
+def _zero_capacitance(tables):
+    tables["pins"]["A"]["rise_capacitance"] = 0.0
+
+
+def _wrong_corner(tables):
+    tables["vdd"] = 1.1
+
+
+FAULTS = {
+    "NaN in cell_fall": (_set("cell_fall", 2, 3, math.nan), ("arc 0", "cell_fall")),
+    "inf in rise_power": (_set("rise_power", 6, 6, math.inf), ("arc 0", "rise_power")),
+    "zero slew": (_set("rise_transition", 0, 0, 0.0), ("arc 0", "rise_transition")),
+    "7x6 table": (_drop_column, ("arc 0", "cell_rise", "row 3")),
+    "6x7 table": (_drop_row, ("arc 0", "fall_power")),
+    "repeated index_1 point": (_repeat_index, ("index_1",)),
+    "zero load in index_2": (_zero_load, ("index_2",)),
+    "missing area": (_drop_area, ("area",)),
+    "missing arc table": (_drop_table, ("arc 0", "cell_fall")),
+    "zero capacitance": (_zero_capacitance, ("pin A", "rise_capacitance")),
+    "vdd off the corner": (_wrong_corner, ("vdd",)),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_fault_raises(fault, tmp_path):
+    change, words = FAULTS[fault]
+    tables = copy.deepcopy(load("ifvt_inv_1"))
+    change(tables)
+    with pytest.raises(LibertyError) as error:
+        liberty.write_cell(tables, tmp_path / "fault.lib")
+    message = str(error.value)
+    print(f"{fault}: {message}")
+    for word in ("ifvt_inv_1", CORNER) + words:
+        assert word in message
+    assert not (tmp_path / "fault.lib").exists()
+
+
+def test_negative_delay_is_written(tmp_path):
+    tables = load("ifvt_inv_1")
+    tables["arcs"][0]["cell_rise"][6][0] = -0.004
+    found = liberty.read(liberty.write_cell(tables, tmp_path / "negative.lib"))
+    assert found["cells"]["ifvt_inv_1"]["arcs"][0]["cell_rise"][6][0] == pytest.approx(-0.004, rel=1e-9)
+
+
+# Merge
+
+def test_merge_keeps_one_header_and_every_cell(merged):
+    text = merged.read_text()
+    assert text.count("library (") == 1
+    assert text.count("operating_conditions (") == 1
+    assert text.count("lu_table_template (") == 1
+    assert re.findall(r'\bcell \("(\w+)"\)', text) == list(MERGED_CELLS)
+    library = liberty.read(merged)
+    print(f"merged cells: {list(library['cells'])}")
+    for cell in MERGED_CELLS:
+        assert_same(load(cell), library["cells"][cell], cell)
+
+
+def test_merge_of_two_corners_raises(tmp_path):
+    near = liberty.write_cell(load("ifvt_inv_4"), tmp_path / "ifvt_inv_4.lib")
+    far = liberty.write_cell(load("ifvt_inv_1", "tt_n40C_1v80"), tmp_path / "ifvt_inv_1_cold.lib")
+    with pytest.raises(LibertyError, match="ifvt_inv_1_cold.lib") as error:
+        liberty.merge([near, far], tmp_path / "merged.lib", CORNER)
+    print(f"two corners: {error.value}")
+    assert not (tmp_path / "merged.lib").exists()
+
+
+def test_merge_of_one_cell_twice_raises(tmp_path):
+    path = liberty.write_cell(load("ifvt_inv_1"), tmp_path / "ifvt_inv_1.lib")
+    with pytest.raises(LibertyError, match="ifvt_inv_1"):
+        liberty.merge([path, path], tmp_path / "merged.lib", CORNER)
+
+
+def test_merge_of_nothing_raises(tmp_path):
+    with pytest.raises(LibertyError, match="no cell files"):
+        liberty.merge([], tmp_path / "merged.lib", CORNER)
+
+
+# Garbled files
+
+@pytest.mark.parametrize("place", ["inside cell_fall values", "before the last brace"])
+def test_truncated_file_fails(place, tmp_path):
+    text = liberty.write_cell(load("ifvt_inv_1"), tmp_path / "whole.lib").read_text()
+    cut = text.index("cell_fall") + 300 if place.startswith("inside") else text.rindex("}")
+    garbled = tmp_path / "truncated.lib"
+    garbled.write_text(text[:cut])
+    with pytest.raises(LibertyError, match="truncated.lib") as error:
+        liberty.read(garbled)
+    print(f"truncated {place}: {error.value}")
+
+
+def test_non_number_in_table_fails(tmp_path):
+    text = liberty.write_cell(load("ifvt_inv_1"), tmp_path / "whole.lib").read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace('values("', 'values("0.0x1, ', 1))
+    with pytest.raises(LibertyError, match="0.0x1") as error:
+        liberty.read(garbled)
+    print(f"garbled: {error.value}")
+
+
+# Tools
+
+def _run(command, where):
+    tool = shutil.which(command[0])
+    assert tool, f"{command[0]} is not on PATH"
+    result = subprocess.run(command, cwd=where, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_opensta_reads_merged_library(merged):
+    script = merged.parent / "read_liberty.tcl"
+    script.write_text(
+        f"read_liberty {merged}\n"
+        "foreach cell [get_lib_cells */*] {\n"
+        '    puts "lib_cell [get_name $cell]"\n'
+        "}\n")
+    code, output = _run(["sta", "-no_splash", "-exit", str(script)], merged.parent)
+    cells = sorted(re.findall(r"lib_cell (\S+)", output))
+    print(f"OpenSTA exit {code}, cells: {cells}")
+    assert code == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert cells == list(MERGED_CELLS)
+
+
+def test_yosys_reads_merged_library(merged):
+    code, output = _run(["yosys", "-p", f"read_liberty -lib {merged}"], merged.parent)
+    print(f"Yosys exit {code}")
+    assert code == 0, output
+    assert "ERROR" not in output, output
+    assert f"Imported {len(MERGED_CELLS)} cell types" in output, output
+
+
+# Command line
+
+def test_command_line_writes_and_merges(tmp_path):
+    outputs = []
+    for cell in ("ifvt_inv_1", "ifvt_inv_4"):
+        out = tmp_path / f"{cell}.lib"
+        result = subprocess.run([sys.executable, "-m", "ifvtlut.liberty", "write",
+                                 str(CASES / f"{cell}__{CORNER}.json"), str(out)],
+                                cwd=ROOT, capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, result.stderr
+        assert f"wrote {out}" in result.stdout
+        outputs.append(str(out))
+    merged = tmp_path / "merged.lib"
+    result = subprocess.run([sys.executable, "-m", "ifvtlut.liberty", "merge", str(merged), CORNER]
+                            + outputs, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    assert "ifvt_inv_1 ifvt_inv_4" in result.stdout

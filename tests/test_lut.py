@@ -1,0 +1,343 @@
+"""Device LUT tests
+
+Box limits, interpolation on a synthetic LUT, and the built tt LUTs against
+ngspice at small Vds, at swapped source and drain and in their charges.
+The built LUTs come from build/lut; a test that needs them fails if they
+are missing. Run with
+    build/venv/bin/python -m pytest -q -s tests/test_lut.py
+"""
+import itertools
+import json
+import math
+
+import numpy as np
+import pytest
+
+from conftest import NFET, PFET, deck_head, instance, run_deck
+from ifvtlut import lut, settings, spice
+from ifvtlut.lut import LutError, LutRangeError
+
+# Approach each face from this bias, in the stored frame
+CENTRE = {"vgs": 0.6, "vds": 0.6, "vbs": -0.3}
+PAST = 1e-4      # V past a face, far beyond the box's 1e-6 step tolerance
+FACES = (
+    ("vgs", "Vgs", settings.VGS_MIN, -1),
+    ("vgs", "Vgs", settings.VGS_MAX, +1),
+    ("vds", "Vds", 0.0, -1),
+    ("vds", "Vds", settings.VDS_MAX, +1),
+    ("vbs", "Vbs", settings.VBS_POINTS[0], -1),
+    ("vbs", "Vbs", settings.VBS_POINTS[-1], +1),
+)
+
+
+def lookup(table, **bias):
+    values = {**CENTRE, **bias}
+    return table.raw(*(np.array([values[key]]) for key in ("vgs", "vds", "vbs")))
+
+
+# LUT box
+
+@pytest.mark.parametrize("device", (NFET, PFET))
+def test_lookup_on_each_face_works_and_just_past_it_raises(luts, device):
+    table = lut.Lut(lut.folder(device, "tt", 25, luts))
+    for key, word, face, direction in FACES:
+        on_face = lookup(table, **{key: face})
+        assert all(np.isfinite(value).all() and np.isfinite(grad).all()
+                   for value, grad in on_face.values()), f"{word} = {face:g} V"
+        past = face + direction * PAST
+        with pytest.raises(LutRangeError) as caught:
+            lookup(table, **{key: past})
+        message = str(caught.value)
+        print(f"{device} {word} face {face:g} V works; {past:.6g} V raises: {message}")
+        assert device in message and f"{word} = {past:.6g} V" in message
+
+
+@pytest.mark.parametrize("process", sorted(settings.LUT_TEMPS))
+def test_temperature_just_outside_the_luts_raises(process):
+    temps = settings.LUT_TEMPS[process]
+    for face, direction in ((temps[0], -1), (temps[-1], +1)):
+        assert lut.bracket(process, face) == (face, face, 0.0)
+        past = face + direction * 0.1
+        with pytest.raises(LutRangeError) as caught:
+            lut.bracket(process, past)
+        print(f"{process}: {face:g} C works; {past:g} C raises: {caught.value}")
+        assert f"{past:g} C" in str(caught.value) and process in str(caught.value)
+
+
+# Interpolation on a synthetic LUT
+
+# Use dyadic axes and values so that float32 storage is exact
+AXES = {
+    "vgs": [-0.5, 0.25, 6],
+    "vbs": [-1.0, 0.5, 4],
+    "vds": [0.0, 0.0625, 0.25, 0.5, 1.0],
+    "charge_vgs": [-0.5, 0.125, 11],
+    "charge_vds": [0.0, 0.125, 9],
+}
+
+
+def axis_points(name):
+    axis = AXES[name]
+    if name == "vds":
+        return np.array(axis)
+    start, step, count = axis
+    return start + step * np.arange(count)
+
+
+def synthetic_arrays(seed=1):
+    """Distinct values on every grid point, so each cell's eight corners differ."""
+    rng = np.random.default_rng(seed)
+    current = (len(axis_points("vbs")), len(axis_points("vgs")), len(axis_points("vds")))
+    charge = (len(axis_points("vbs")), len(axis_points("charge_vgs")), len(axis_points("charge_vds")))
+    shapes = {"ich": current, "ib": current, "i0": current[:2],
+              "qg": charge, "qd": charge, "qb": charge}
+    arrays = {}
+    for name, shape in shapes.items():
+        size = int(np.prod(shape))
+        arrays[name] = ((rng.permutation(size) - size // 2) * 0.125).reshape(shape)
+    return arrays
+
+
+def write_lut(folder, arrays):
+    folder.mkdir(parents=True, exist_ok=True)
+    meta = {"device": "nfet_test_w1_l1", "process": "tt", "temp": 25, "polarity": 1,
+            "phi_t": 0.025, "current_scale": 1e-15, **AXES}
+    (folder / "axes.json").write_text(json.dumps(meta))
+    for name, array in arrays.items():
+        np.save(folder / f"{name}.npy", array.astype(np.float32))
+    return folder
+
+
+def reference(array, axes, point):
+    """Trilinear (or bilinear) value and gradient as a weighted sum of cell corners."""
+    cells = []
+    for axis, x in zip(axes, point):
+        i = max(k for k in range(len(axis) - 1) if axis[k] <= x)
+        width = axis[i + 1] - axis[i]
+        cells.append((i, (x - axis[i]) / width, width))
+    value, grad = 0.0, np.zeros(len(axes))
+    for corner in itertools.product((0, 1), repeat=len(axes)):
+        weights = [f if c else 1 - f for c, (_, f, _) in zip(corner, cells)]
+        slopes = [(1 if c else -1) / w for c, (_, _, w) in zip(corner, cells)]
+        entry = array[tuple(i + c for c, (i, _, _) in zip(corner, cells))]
+        value += entry * math.prod(weights)
+        for k in range(len(axes)):
+            grad[k] += entry * slopes[k] * math.prod(weights[:k] + weights[k + 1:])
+    return value, grad
+
+
+def query_points():
+    """Off-grid points in every axis, the last interval of each axis and the top corner."""
+    vgs, vds, vbs = (axis_points(name) for name in ("vgs", "vds", "vbs"))
+    inner = [(-0.3125, 0.1875, -0.8125), (0.0625, 0.40625, -0.3125), (0.3, 0.7, 0.1)]
+    last = [(0.5 + 0.1875, 0.3, -0.3),       # last Vgs interval
+            (0.2, 0.5 + 0.3125, -0.3),       # last Vds interval
+            (0.2, 0.3, 0.0 + 0.4375),        # last Vbs interval
+            (0.70, 0.9, 0.3),                # last interval of every axis
+            (vgs[-1], vds[-1], vbs[-1])]     # top corner of the box
+    points = np.array(inner + last)
+    assert ((points[:, 0] >= vgs[0]) & (points[:, 0] <= vgs[-1])).all()
+    return points
+
+
+def test_raw_reproduces_the_piecewise_trilinear_function(tmp_path):
+    arrays = synthetic_arrays()
+    table = lut.Lut(write_lut(tmp_path / "lut", arrays))
+    points = query_points()
+    found = table.raw(points[:, 0], points[:, 1], points[:, 2])
+    current_axes = [axis_points(name) for name in ("vbs", "vgs", "vds")]
+    charge_axes = [axis_points(name) for name in ("vbs", "charge_vgs", "charge_vds")]
+    worst = 0.0
+    for name, array in arrays.items():
+        value, grad = found[name]
+        for k, (vgs, vds, vbs) in enumerate(points):
+            if name == "i0":
+                expected, slope = reference(array, current_axes[:2], (vbs, vgs))
+                # Reorder the reference's d/dvbs, d/dvgs as raw's d/dvgs, d/dvbs
+                expected_grad = slope[[1, 0]]
+            else:
+                axes = charge_axes if name.startswith("q") else current_axes
+                expected, slope = reference(array, axes, (vbs, vgs, vds))
+                # Reorder the reference's d/dvbs, d/dvgs, d/dvds as raw's order
+                expected_grad = slope[[1, 2, 0]]
+            where = f"{name} at Vgs {vgs:g}, Vds {vds:g}, Vbs {vbs:g}"
+            assert value[k] == pytest.approx(expected, rel=1e-12, abs=1e-12), where
+            assert grad[:, k] == pytest.approx(expected_grad, rel=1e-12, abs=1e-9), where
+            worst = max(worst, abs(value[k] - expected))
+    print(f"synthetic LUT: {len(points)} points x {len(arrays)} arrays, worst value error {worst:.3g}")
+
+
+def _missing_axes(folder):
+    (folder / "axes.json").unlink()
+
+
+def _garbled_axes(folder):
+    (folder / "axes.json").write_text('{"device": "nfet_test_w1_l1", "vgs": [')
+
+
+def _axes_without_vds(folder):
+    meta = json.loads((folder / "axes.json").read_text())
+    del meta["vds"]
+    (folder / "axes.json").write_text(json.dumps(meta))
+
+
+def _garbled_array(folder):
+    (folder / "ich.npy").write_bytes(b"not an array, written over ich.npy" * 8)
+
+
+def _array_cut_short(folder):
+    data = (folder / "qd.npy").read_bytes()
+    (folder / "qd.npy").write_bytes(data[: len(data) // 2])
+
+
+def _charge_array_of_wrong_shape(folder):
+    np.save(folder / "qg.npy", np.zeros((4, 11, 5), dtype=np.float32))
+
+
+def _junction_array_of_wrong_shape(folder):
+    np.save(folder / "i0.npy", np.zeros((4, 5), dtype=np.float32))
+
+
+def _charge_array_larger_than_its_axes(folder):
+    # Keep every flat index in range, so that a lookup reads wrong values silently
+    np.save(folder / "qb.npy", np.zeros((4, 12, 9), dtype=np.float32))
+
+
+DAMAGE = {"axes.json missing": _missing_axes,
+          "axes.json garbled": _garbled_axes,
+          "axes.json without vds": _axes_without_vds,
+          "ich.npy garbled": _garbled_array,
+          "qd.npy cut short": _array_cut_short,
+          "qg.npy of the wrong shape": _charge_array_of_wrong_shape,
+          "i0.npy of the wrong shape": _junction_array_of_wrong_shape,
+          "qb.npy larger than its axes": _charge_array_larger_than_its_axes}
+DAMAGE.update({f"{name}.npy missing": (lambda folder, name=name: (folder / f"{name}.npy").unlink())
+               for name in lut.ARRAYS})
+
+
+@pytest.mark.parametrize("damage", sorted(DAMAGE))
+def test_a_damaged_lut_raises_luterror(tmp_path, damage):
+    folder = write_lut(tmp_path / "lut", synthetic_arrays())
+    DAMAGE[damage](folder)
+    points = query_points()
+    # Accept the error when the LUT opens or at its first lookup
+    with pytest.raises(LutError) as caught:
+        lut.Lut(folder).raw(points[:, 0], points[:, 1], points[:, 2])
+    print(f"{damage}: {caught.value}")
+
+
+# Small Vds against ngspice
+
+def test_small_vds_drain_current_matches_ngspice(luts, tmp_path):
+    points = [(device, vgs, vds) for device in (NFET, PFET) for vgs in (0.3, 1.2)
+              for vds in (0.002, 0.005, 0.008)]
+    lines = deck_head("Drain current at small Vds", 25)
+    found = []
+    for k, (device, vgs, vds) in enumerate(points):
+        model = lut.DeviceModel(device, "tt", 25, luts)
+        sign = model.polarity
+        currents, _, _, _ = model.terminals(np.array([sign * vds]), np.array([sign * vgs]),
+                                            np.zeros(1), np.zeros(1))
+        found.append(currents[0, 0])
+        lines += [f"vd{k} d{k} 0 dc {sign * vds:g}", f"vg{k} g{k} 0 dc {sign * vgs:g}",
+                  instance(device, f"x{k}", f"d{k}", f"g{k}", "0", "0")]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print i(vd{k})" for k in range(len(points))] + [".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "small_vds")
+    values = spice.read_values(files["small_vds.out"], [f"i(vd{k})" for k in range(len(points))])
+    failed = []
+    for k, (device, vgs, vds) in enumerate(points):
+        # Negate the source current to get the current into the drain
+        expected = -values[f"i(vd{k})"]
+        error = found[k] / expected - 1
+        print(f"{device} Vgs {vgs:g} V, Vds {vds * 1e3:g} mV: LUT {found[k]:.5e} A, "
+              f"ngspice {expected:.5e} A, {100 * error:+.3f} %")
+        if abs(error) > 0.01:
+            failed.append((device, vgs, vds, error))
+    assert not failed, f"outside 1 %: {failed}"
+
+
+# Charges against ngspice's AC capacitances
+
+FREQUENCY = 1e6
+
+
+def test_charge_jacobian_matches_ac_capacitance(luts, tmp_path):
+    # Place points off every charge grid line (Vgs 25 mV, Vds 10 mV and Vbs 0.3 V steps)
+    points = [(NFET, 1.012, 0.437, -0.15),     # strong inversion
+              (NFET, 0.513, 1.234, -0.45),     # moderate inversion, saturated
+              (NFET, 0.237, 0.0535, -0.75),    # subthreshold, near Vds = 0
+              (PFET, 0.887, 0.662, -0.35)]
+    lines = deck_head("Small-signal capacitances at 1 MHz", 25)
+    found = []
+    for k, (device, vgs, vds, vbs) in enumerate(points):
+        model = lut.DeviceModel(device, "tt", 25, luts)
+        sign = model.polarity
+        _, _, _, charge_jacobian = model.terminals(np.array([sign * vds]), np.array([sign * vgs]),
+                                         np.zeros(1), np.array([sign * vbs]))
+        found.append((charge_jacobian[0, 0, 0], charge_jacobian[1, 1, 0]))
+        # Drive one copy with AC on the drain and one with AC on the gate
+        for terminal in ("d", "g"):
+            drain_ac = " ac 1" if terminal == "d" else ""
+            gate_ac = " ac 1" if terminal == "g" else ""
+            name = f"{terminal}{k}"
+            lines += [f"vd{name} nd{name} 0 dc {sign * vds:g}{drain_ac}",
+                      f"vg{name} ng{name} 0 dc {sign * vgs:g}{gate_ac}",
+                      f"vb{name} nb{name} 0 dc {sign * vbs:g}",
+                      instance(device, f"x{name}", f"nd{name}", f"ng{name}", "0", f"nb{name}")]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    for k in range(len(points)):
+        # Negate the source current to get the current into the terminal
+        lines += [f"let cdd{k} = -imag(i(vdd{k})) / (2 * pi * {FREQUENCY:g})",
+                  f"let cgg{k} = -imag(i(vgg{k})) / (2 * pi * {FREQUENCY:g})",
+                  f"print cdd{k} cgg{k}"]
+    lines += [".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "capacitance")
+    names = [f"{kind}{k}" for k in range(len(points)) for kind in ("cdd", "cgg")]
+    values = spice.read_values(files["capacitance.out"], names)
+    failed = []
+    for k, (device, vgs, vds, vbs) in enumerate(points):
+        for position, kind in enumerate(("cdd", "cgg")):
+            expected, from_lut = values[f"{kind}{k}"], found[k][position]
+            error = from_lut / expected - 1
+            print(f"{device} Vgs {vgs:g}, Vds {vds:g}, Vbs {vbs:g} V: {kind} LUT "
+                  f"{from_lut * 1e15:.4f} fF, ngspice {expected * 1e15:.4f} fF, {100 * error:+.2f} %")
+            if abs(error) > 0.03:
+                failed.append((device, vgs, vds, vbs, kind, error))
+    assert not failed, f"outside 3 %: {failed}"
+
+
+# Swapped source and drain against ngspice
+
+def test_terminal_currents_match_ngspice_in_both_directions(luts, tmp_path):
+    # Choose real-frame (Vd, Vg, Vs, Vb) that map onto LUT grid points in the stored frame
+    points = [(NFET, "reverse", (0.3, 1.5, 0.9, 0.0)),     # stored 1.2, 0.6, -0.3 from D
+              (NFET, "forward", (1.1, 0.9, 0.2, -0.4)),    # stored 0.7, 0.9, -0.6
+              (PFET, "reverse", (1.5, 0.0, 0.6, 1.8)),     # stored 1.5, 0.9, -0.3 from D
+              (PFET, "forward", (0.4, 0.2, 1.6, 1.9))]     # stored 1.4, 1.2, -0.3
+    lines = deck_head("Terminal currents in both directions", 25)
+    found = []
+    for k, (device, direction, bias) in enumerate(points):
+        model = lut.DeviceModel(device, "tt", 25, luts)
+        vds = model.polarity * (bias[0] - bias[2])
+        assert (vds < 0) == (direction == "reverse"), f"point {k} has Vds {vds:g} V"
+        currents, _, _, _ = model.terminals(*(np.array([value]) for value in bias))
+        found.append(currents[:, 0])
+        lines += [f"v{terminal}{k} {terminal}{k} 0 dc {value:g}"
+                  for terminal, value in zip("dgsb", bias)]
+        lines.append(instance(device, f"x{k}", f"d{k}", f"g{k}", f"s{k}", f"b{k}"))
+    names = [f"i(v{terminal}{k})" for k in range(len(points)) for terminal in "dgsb"]
+    lines += [".control", "set num_threads=1", "op"] + [f"print {name}" for name in names]
+    lines += [".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "directions")
+    values = spice.read_values(files["directions.out"], names)
+    failed = []
+    for k, (device, direction, bias) in enumerate(points):
+        for position, terminal in enumerate("dgsb"):
+            expected = -values[f"i(v{terminal}{k})"]
+            from_lut = found[k][position]
+            print(f"{device} {direction} {bias}: I{terminal} LUT {from_lut:+.5e} A, "
+                  f"ngspice {expected:+.5e} A")
+            if abs(from_lut - expected) > 0.01 * abs(expected):
+                failed.append((device, direction, terminal, from_lut, expected))
+    assert not failed, f"outside 1 %: {failed}"

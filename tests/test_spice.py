@@ -1,0 +1,167 @@
+"""ngspice runner, cache and reader tests
+
+The cache tests run small resistor and RC decks that need no kit, each with
+a cache folder of its own. The temperature test runs the kit's nfet_01v8.
+Run with
+    build/venv/bin/python -m pytest -q -s tests/test_spice.py
+"""
+import json
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import NFET, deck_head, instance, run_deck
+from ifvtlut import spice
+from ifvtlut.spice import SpiceError
+
+PROBE = """* cache probe
+v1 in 0 dc 1 pulse(0 1 1n 1n 1n 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set filetype=binary
+tran 0.1n 20n
+write probe.raw v(out) v(in)
+op
+print v(out)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def counted(monkeypatch):
+    """Count the ngspice runs that spice.run starts."""
+    calls = []
+    original = subprocess.run
+
+    def run(command, *args, **kwargs):
+        if command[:2] == ["ngspice", "-b"]:
+            calls.append(command)
+        return original(command, *args, **kwargs)
+    spice.ngspice_version()
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    return calls
+
+
+def entries(cache):
+    return sorted(path for path in cache.glob("*/*") if path.is_dir())
+
+
+def run_probe(deck, tmp_path):
+    return spice.run(deck, tmp_path / "run", outputs=("probe.raw",), cache=tmp_path / "cache",
+                     name="probe")
+
+
+# Cache hits and misses
+
+def test_unchanged_deck_hits_and_a_changed_byte_misses(tmp_path, counted):
+    cache = tmp_path / "cache"
+    first = run_probe(PROBE, tmp_path)
+    again = run_probe(PROBE, tmp_path)
+    print(f"same deck twice: {len(counted)} ngspice run, {len(entries(cache))} cache entry")
+    assert len(counted) == 1 and len(entries(cache)) == 1
+    assert again == first
+
+    # Change one byte of the title, which no analysis reads
+    changed = PROBE.replace("* cache probe", "* cache probf")
+    assert len(changed) == len(PROBE)
+    assert spice.cache_key(changed, tmp_path) != spice.cache_key(PROBE, tmp_path)
+    run_probe(changed, tmp_path)
+    print(f"one byte changed: {len(counted)} ngspice runs, {len(entries(cache))} cache entries")
+    assert len(counted) == 2 and len(entries(cache)) == 2
+
+
+def test_a_changed_byte_in_an_included_file_changes_the_key(tmp_path):
+    part = tmp_path / "part.sp"
+    part.write_text("r9 a 0 1k\n")
+    deck = f'* include probe\n.include "{part}"\nv1 a 0 1\n.end\n'
+    before = spice.cache_key(deck, tmp_path)
+    # Rewrite at once with the same size, so only the content tells them apart
+    part.write_text("r9 a 0 2k\n")
+    after = spice.cache_key(deck, tmp_path)
+    print(f"included file changed: key {before[:12]} -> {after[:12]}")
+    assert before != after
+
+
+def test_an_entry_without_manifest_raises(tmp_path):
+    run_probe(PROBE, tmp_path)
+    (entry,) = entries(tmp_path / "cache")
+    (entry / "manifest.json").unlink()
+    with pytest.raises(SpiceError) as caught:
+        run_probe(PROBE, tmp_path)
+    print(f"no manifest: {caught.value}")
+
+
+def test_an_entry_with_a_wrong_checksum_raises(tmp_path):
+    run_probe(PROBE, tmp_path)
+    (entry,) = entries(tmp_path / "cache")
+    manifest = json.loads((entry / "manifest.json").read_text())
+    assert set(manifest) == {"probe.raw", "probe.out"}
+    with (entry / "probe.raw").open("ab") as handle:
+        handle.write(b"\0")
+    with pytest.raises(SpiceError) as caught:
+        run_probe(PROBE, tmp_path)
+    print(f"wrong checksum: {caught.value}")
+
+
+# Raw and printed values
+
+def test_a_truncated_raw_file_raises(tmp_path):
+    files = run_probe(PROBE, tmp_path)
+    data = files["probe.raw"].read_bytes()
+    plots = spice.read_raw(files["probe.raw"])
+    assert len(plots) == 1 and len(plots[0]["vectors"]["time"]) > 10
+    body = data.index(b"Binary:\n") + len(b"Binary:\n")
+    cuts = {"in the data": len(data) - 100, "just after Binary:": body,
+            "inside the header": body // 2, "inside the Binary: line": body - 4}
+    failed = []
+    for where, cut in cuts.items():
+        path = tmp_path / "cut.raw"
+        path.write_bytes(data[:cut])
+        try:
+            spice.read_raw(path)
+        except SpiceError as error:
+            print(f"raw file cut {where} ({cut} of {len(data)} bytes): {error}")
+            continue
+        except Exception as error:
+            print(f"raw file cut {where} ({cut} of {len(data)} bytes): "
+                  f"{type(error).__name__} instead of SpiceError: {error}")
+            failed.append(f"{where}: {type(error).__name__}")
+            continue
+        print(f"raw file cut {where} ({cut} of {len(data)} bytes): read without error")
+        failed.append(f"{where}: no error")
+    assert not failed, f"truncated raw files that raise no SpiceError: {failed}"
+
+
+def test_read_values_with_a_missing_name_raises(tmp_path):
+    files = run_probe(PROBE, tmp_path)
+    assert spice.read_values(files["probe.out"], ["v(out)"])["v(out)"] == pytest.approx(1.0)
+    with pytest.raises(SpiceError) as caught:
+        spice.read_values(files["probe.out"], ["v(out)", "v(nowhere)"])
+    print(f"missing name: {caught.value}")
+
+
+# Temperature set inside a session
+
+def test_in_session_temperature_matches_a_separate_deck(tmp_path):
+    device = [instance(NFET, "x1", "d", "g", "0", "0"), "vd d 0 dc 0.9", "vg g 0 dc 0.9"]
+    # Run 25 C first, then reset and set 100 C in the same session
+    session = deck_head("Temperature set in the session", 25) + device + [
+        ".control", "set num_threads=1", "set filetype=binary",
+        "op", "write cool.raw i(vd)",
+        "reset", "option temp=100",
+        "op", "write hot.raw i(vd)", ".endc", ".end"]
+    separate = deck_head("Temperature set by .temp", 100) + device + [
+        ".control", "set num_threads=1", "set filetype=binary",
+        "op", "write separate.raw i(vd)", ".endc", ".end"]
+    files = run_deck("\n".join(session) + "\n", tmp_path, "session", ("cool.raw", "hot.raw"))
+    files.update(run_deck("\n".join(separate) + "\n", tmp_path, "separate", ("separate.raw",)))
+    current = {name: float(spice.read_raw(files[f"{name}.raw"])[0]["vectors"]["i(vd)"][0])
+               for name in ("cool", "hot", "separate")}
+    print(f"nfet drain current: 25 C {current['cool']:.9e} A, option temp=100 "
+          f"{current['hot']:.9e} A, .temp 100 {current['separate']:.9e} A")
+    assert abs(current["hot"] / current["cool"] - 1) > 0.01, "option temp=100 changed nothing"
+    assert current["hot"] == pytest.approx(current["separate"], rel=1e-9, abs=0.0)
+    assert np.isfinite(list(current.values())).all()

@@ -1,0 +1,51 @@
+# ifvtlut
+
+ifvtlut gives an EDA developer trusted delay-versus-(VDD, T) data to test a timer's voltage and
+temperature scaling code. It characterises its own sky130 cells from the kit's nominal 1.8 V down
+to 0.5 V at -40, 25 and 125 C, near threshold included. A transient solver that runs on device
+look-up tables (LUTs) writes the Liberty tables, and ngspice judges every number it writes.
+
+This step holds the first two cells, `ifvt_inv_1` and `ifvt_inv_4`. The other four cells, the
+adder and the statistical parts are listed in `signoff/pending`.
+
+## Design
+
+| stage | command | writes |
+|---|---|---|
+| cells | `python -m ifvtlut.cellgen` | `cells/*.spice` from the hd netlists, with `pfet_01v8` pull-ups (committed) |
+| LUTs | `python -m ifvtlut.lut` | `build/lut/<process>/<device>/T<t>/`, float32 arrays from one ngspice session each |
+| tables | `python -m ifvtlut.tables grid\|ci\|kit\|CORNER` | `build/tables/<corner>/`, `build/lib/<corner>/<cell>.lib`, `build/lib/<corner>.lib` |
+| unseen points | `python -m ifvtlut.judge` | `build/judge.csv`, `reports/judge.md` |
+| timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` |
+| Yosys mapping | `python -m ifvtlut.paths yosys` | `build/yosys/` |
+
+The method, the LUT box and the gates are described in `doc/method.rst`, and the project's table of
+design-review findings, with the test or run that covers each, is in `doc/design_review.rst`.
+
+## Set-up and use
+
+You need Python 3.11, ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the machine's sign-off command. Two commands do everything on a fresh machine:
+
+```
+make          # the main job: LUTs and the 30-corner grid library in build/lib
+make test     # the CI job: the CI sample, unit tests, gates, signoff, and signoff/pending
+```
+
+Both create the virtual environment in `build/venv` first. `IFVT_JOBS` sets the worker count
+(default: the cores this process may use). CI runs `.ci/run`, which installs what is missing and
+then runs `make test`.
+
+## Sign-off
+
+`signoff` is the project's sign-off and a tool the project needs. `make test` runs
+`signoff run signoff/ci.toml` (the five CI corners) and `signoff run signoff/kit.toml` (the
+cells under their hd names at the 16 kit corners). Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists
+every unmet figure and every part of the design not built yet, each with its reason. No release
+is cut while it holds a row.
+
+## Results
+
+Each report names the run that made it: `reports/judge.md` (unseen points), `reports/paths.md`
+(timed paths) and the signoff verdicts in `reports/signoff.md`.
