@@ -19,7 +19,7 @@ endef
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp) cells/ifvt_inv_1.spice cells/ifvt_inv_4.spice
 
 .PHONY: all grid venv lut ci-lib kit-lib liberty-samples unit judge paths yosys \
-	signoff-ci signoff-kit signoff-grid pending test clean
+	signoff-ci signoff-kit signoff-report signoff-grid pending test clean
 
 all: grid
 
@@ -68,6 +68,9 @@ signoff-ci:
 signoff-kit:
 	$(call timed,signoff-kit,$(SIGNOFF) run signoff/kit.toml)
 
+signoff-report:
+	$(PYTHON) -m ifvtlut.report ci kit
+
 signoff-grid: grid
 	$(call timed,signoff-grid,$(SIGNOFF) run signoff/ifvt.toml)
 
@@ -75,7 +78,7 @@ pending:
 	@echo "== signoff/pending: every unmet figure and every part not built yet"
 	@cat signoff/pending
 
-test: venv lut ci-lib kit-lib unit judge paths yosys signoff-ci signoff-kit pending
+test: venv lut ci-lib kit-lib unit judge paths yosys signoff-ci signoff-kit signoff-report pending
 
 clean:
 	rm -rf build/lib build/kit build/tables build/runs build/signoff

@@ -78,12 +78,15 @@ def read_cell(name, folder=CELLS):
                 raise CircuitError(f"{path}: device before .subckt")
             if len(words) < 8:
                 raise CircuitError(f"{path}: cannot read device line {line!r}")
-            params = dict(word.split("=", 1) for word in words[6:])
             model = words[5]
             if not model.startswith("sky130_fd_pr__"):
                 raise CircuitError(f"{path}: device model {model} is not a sky130_fd_pr model")
-            device = Device(model[len("sky130_fd_pr__"):], round(_number(params["w"]), 4),
-                            round(_number(params["l"]), 4))
+            try:
+                params = dict(word.split("=", 1) for word in words[6:])
+                device = Device(model[len("sky130_fd_pr__"):], round(_number(params["w"]), 4),
+                                round(_number(params["l"]), 4))
+            except (ValueError, KeyError, kit.KitError):
+                raise CircuitError(f"{path}: cannot read the size on device line {line!r}") from None
             instances.append(Instance(words[0], words[1], words[2], words[3], words[4], device))
         else:
             raise CircuitError(f"{path}: cannot read line {line!r}")

@@ -77,11 +77,15 @@ def _off_index(rng, index):
 
 def place_slews(points, cells):
     """Draw each point's slew inside the index span that the table rule gives there."""
-    for temp in sorted({point["temp"] for point in points}):
-        members = [point for point in points if point["temp"] == temp]
-        vdds = sorted({point["vdd"] for point in members})
-        low, high = tables.probe_span(cells, "tt", temp, vdds, waveform.judge_shape())
-        for point in members:
+    from . import pool
+    temps = sorted({point["temp"] for point in points})
+    jobs = [(temp, sorted({point["vdd"] for point in points if point["temp"] == temp}))
+            for temp in temps]
+    spans = pool.run_all(_span_job, jobs, "judge: slew span", name=lambda job: f"{job[0]:g} C")
+    for (temp, vdds), (low, high) in zip(jobs, spans):
+        for point in points:
+            if point["temp"] != temp:
+                continue
             k = vdds.index(point["vdd"])
             index = tables.geometric(low[k] * 1e9, high[k] * 1e9)
             value = float(np.exp(np.log(index[0]) + point["slew_draw"]
@@ -90,35 +94,55 @@ def place_slews(points, cells):
             while min(abs(value / item - 1) for item in index) < 0.02:
                 value *= 1.03
             point["slew"] = min(value, index[-1] * 0.99) * 1e-9
-        print(f"judge: slews placed at {temp:g} C", flush=True)
     return points
 
 
+def _span_job(job):
+    temp, vdds = job
+    cells = [circuit.read_cell(name) for name in settings.CELLS]
+    return tables.probe_span(cells, "tt", temp, vdds, waveform.judge_shape())
+
+
 def solve(points, cells):
-    """Solver delay and slew at each point."""
-    by_cell = {cell.name: cell for cell in cells}
+    """Solver delay and slew at each point, one worker job per temperature."""
+    from . import pool
+    temps = sorted({point["temp"] for point in points})
+    jobs = [(temp, [(i, point) for i, point in enumerate(points) if point["temp"] == temp])
+            for temp in temps]
+    for updates in pool.run_all(_solve_job, jobs, "judge: solver", name=lambda job: f"{job[0]:g} C"):
+        for i, values in updates:
+            points[i].update(values)
+    return points
+
+
+def _solve_job(job):
+    temp, members = job
+    by_cell = {name: circuit.read_cell(name) for name in settings.CELLS}
     groups = {}
-    for position, point in enumerate(points):
-        groups.setdefault((point["cell"], point["temp"], point["related"], point["output"]), []).append(position)
-    for (cell_name, temp, related, output), members in groups.items():
+    for i, point in members:
+        groups.setdefault((point["cell"], point["related"], point["output"]), []).append((i, point))
+    updates = []
+    for (cell_name, related, output), items in groups.items():
         cell = by_cell[cell_name]
         network = solver.Network(cell, "tt", temp)
         others = [name for name in cell.inputs if name != related]
         stimulus = solver.Stimulus(
             related=related,
-            vdd=np.array([points[i]["vdd"] for i in members]),
-            slew=np.array([points[i]["slew"] for i in members]),
-            load=np.array([points[i]["load"] for i in members]),
-            edge=np.array([points[i]["edge"] for i in members]),
-            side={name: np.array([points[i]["side"][name] for i in members], dtype=float)
+            vdd=np.array([point["vdd"] for _, point in items]),
+            slew=np.array([point["slew"] for _, point in items]),
+            load=np.array([point["load"] for _, point in items]),
+            edge=np.array([point["edge"] for _, point in items]),
+            side={name: np.array([point["side"][name] for _, point in items], dtype=float)
                   for name in others}, shape=waveform.judge_shape())
         result = solver.transient(network, stimulus, output)
-        for k, i in enumerate(members):
+        for k, (i, point) in enumerate(items):
             if result.miss[k]:
-                raise JudgeError(f"solver missed unseen point {points[i]}: {result.miss[k]}")
-            points[i].update(solver_delay=float(result.delay[k]), solver_slew=float(result.slew[k]),
-                             output_edge=int(result.output_edge[k]), end_time=float(result.end_time[k]))
-    return points
+                raise JudgeError(f"solver missed unseen point {point}: {result.miss[k]}")
+            updates.append((i, {"solver_delay": float(result.delay[k]),
+                                "solver_slew": float(result.slew[k]),
+                                "output_edge": int(result.output_edge[k]),
+                                "end_time": float(result.end_time[k])}))
+    return updates
 
 
 def deck(temp, members, points):
@@ -219,7 +243,7 @@ def write(rows, command):
     failed = [row for row in rows if not row["passed"]]
     top = worst(rows)
     lines = ["# Unseen points", "",
-             f"Run: `{command}` on commit {commit}, {date.today().isoformat()}.", "",
+             f"Generated by `{command}` on commit {commit}, {date.today().isoformat()}.", "",
              "The solver against ngspice at points off every grid: eight temperatures drawn with "
              f"seed {settings.SEED_UNSEEN}, off the LUT temperatures, one point per arc and edge at "
              "each, VDD off the grid and slew and load off the index. A point passes within "

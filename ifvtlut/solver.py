@@ -427,7 +427,9 @@ def _transient(network, stimulus, output=None):
     supply = vdd * (rail_dc + network.rail_charge(node_charges) - charge_rail_start)
     input_half = shape.half_time(slew)
     leakage = leak_start * input_half + leak_end * (time - input_half)
-    load_energy = np.where(out_edge > 0, load * vdd * (final_out - start_out), 0.0)
+    # Take the load's energy at the level the output reached: the solver stops
+    # within SETTLE_FRACTION of the rail, before the supply pays the last of it
+    load_energy = np.where(out_edge > 0, load * vdd * (voltages[:, out_node] - start_out), 0.0)
     energy = supply - leakage - load_energy
     delay = crossing[:, 1] - shape.half_time(slew)
     slew_out = np.abs(crossing[:, 2] - crossing[:, 0])

@@ -91,7 +91,7 @@ def test_sense_that_changes_with_side_state_is_non_unate():
 
 
 def test_positive_and_negative_sides_of_a_mux():
-    # Y = S ? B : A, so S is non_unate and A, B are positive_unate
+    # Build a mux that gives B when S is high and A otherwise, so only S is non_unate
     found = circuit.arcs(synthetic("(A&!S)|(B&S)", inputs=("A", "B", "S")))
     print(f"mux: {[(arc.related, arc.sense, arc.side_states) for arc in found]}")
     senses = {arc.related: arc.sense for arc in found}
@@ -119,15 +119,16 @@ def test_good_netlist_reads(in_repo, tmp_path):
 ])
 def test_garbled_device_line_raises(in_repo, tmp_path, line, problem):
     write_netlist(tmp_path, "ifvt_inv_1", "ifvt_inv_1", [line, GOOD_DEVICES[1]])
+    # Report any other exception as a fault of read_cell, not of the test
+    outcome = f"read_cell accepted {line!r}"
     try:
         circuit.read_cell("ifvt_inv_1", folder=tmp_path)
     except CircuitError as error:
         print(f"{problem}: {error}")
+        return
     except Exception as error:
-        pytest.fail(f"{problem}: read_cell raised {type(error).__name__} ({error}), "
-                    f"not CircuitError", pytrace=False)
-    else:
-        pytest.fail(f"{problem}: read_cell accepted {line!r}", pytrace=False)
+        outcome = f"read_cell raised {type(error).__name__} ({error}), not CircuitError"
+    pytest.fail(f"{problem}: {outcome}", pytrace=False)
 
 
 def test_model_outside_sky130_fd_pr_raises(in_repo, tmp_path):

@@ -45,7 +45,8 @@ def corner_shape():
     try:
         return waveform.corner_shape(CORNER.name)
     except waveform.WaveformError as error:
-        pytest.fail(str(error), pytrace=False)
+        problem = str(error)
+    pytest.fail(problem, pytrace=False)
 
 
 def solve(network, shape, slew, load):
@@ -77,10 +78,18 @@ def stage_lines(cell_path, shape, slew, load):
 def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
     shape = corner_shape()
     slew, load = middle_point()
-    network = solver.Network(circuit.read_cell(CELL), CORNER.process, TEMP, luts)
+    cell = circuit.read_cell(CELL)
+    network = solver.Network(cell, CORNER.process, TEMP, luts)
     result = solve(network, shape, slew, load)
     model = {word: edge * result.input_charge_half[k] / (VDD / 2)
              for k, (edge, word) in enumerate(EDGES.items())}
+
+    # Check that the table build takes the same figure, in pF
+    points = tables.PointSolver(network, cell, CORNER, shape)
+    points.solve([(slew, load)])
+    pins = tables.pin_capacitances(points, cell, [slew], [load])
+    for word in EDGES.values():
+        assert pins["A"][f"{word}_capacitance"] * 1e-12 == pytest.approx(model[word], rel=1e-9)
 
     # Integrate the input source's current from the edge start to its 50 % point
     half = LEAD + shape.half_time(slew)
@@ -98,7 +107,7 @@ def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
 
     failures = []
     for edge, word in EDGES.items():
-        # ngspice's source current flows into its positive node, so the input draws -i
+        # Take the input's charge as -i, since ngspice's source current flows into its plus node
         reference = edge * -values[f"q{word}"] / (VDD / 2)
         error = 100 * (model[word] / reference - 1)
         print(f"{CELL} {word}_capacitance at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF: "
@@ -173,7 +182,7 @@ def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path):
 
     failures = []
     for word in EDGES.values():
-        # The supply source delivers -i; leakage counts from each DC state
+        # Count the supply's charge as -i, and leakage from each DC state
         supply = VDD * -values[f"q{word}"]
         leakage = VDD * (-values[f"i{word}start"] * (half - LEAD)
                          - values[f"i{word}end"] * (stop - half))

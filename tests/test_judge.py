@@ -84,3 +84,28 @@ def test_drawn_temperatures_are_off_the_luts_and_repeat():
     assert len(first) == settings.UNSEEN_TEMPS == 8 and len(set(first)) == 8
     assert all(min(abs(value - temp) for temp in temps) >= 1.0 for value in first)
     assert all(temps[0] < value < temps[-1] for value in first)
+
+
+# One session per temperature (design-review finding 9)
+
+def test_one_deck_per_temperature_holds_every_point(monkeypatch):
+    from ifvtlut import circuit
+    cells = [circuit.read_cell(name) for name in settings.CELLS]
+    points = judge.draw_points(cells)
+    for position, item in enumerate(points):
+        item.update(slew=(position + 1) * 1e-11, solver_delay=2e-11, solver_slew=3e-11,
+                    output_edge=-item["edge"], end_time=1e-9)
+    temps = sorted({item["temp"] for item in points})
+    print(f"{len(points)} points at {len(temps)} temperatures")
+    assert len(temps) == settings.UNSEEN_TEMPS
+    # Each arc and edge has one point at each temperature
+    assert len(points) == settings.UNSEEN_TEMPS * sum(2 * len(arc.side_states)
+                                                     for cell in cells for arc in circuit.arcs(cell))
+    for temp in temps:
+        members = [i for i, item in enumerate(points) if item["temp"] == temp]
+        text = judge.deck(temp, members, points)
+        assert text.count(".temp ") == 1 and f".temp {temp:g}" in text
+        assert text.count("\ntran ") == len(members)
+        for i in members:
+            assert f"vdd{i} vdd{i} 0 {points[i]['vdd']:g}" in text
+            assert f"meas tran delay{i} " in text and f"meas tran slew{i} " in text

@@ -268,3 +268,34 @@ def test_command_line_writes_and_merges(tmp_path):
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
     assert "ifvt_inv_1 ifvt_inv_4" in result.stdout
+
+
+# Driver waveform
+
+def test_driver_waveform_round_trips_and_opensta_reads_it(tmp_path):
+    tables = load("ifvt_inv_1")
+    points = [[0.0, 0.0], [0.3, 0.2], [0.8, 0.5], [1.3, 0.8], [2.5, 1.0]]
+    tables["driver_waveform"] = points
+    path = liberty.write_cell(tables, tmp_path / "one.lib")
+    text = path.read_text()
+    print(f"wrote {path} with a driver waveform of {len(points)} points")
+    assert "normalized_driver_waveform" in text and 'driver_waveform_rise : "ifvt_driver"' in text
+    library = liberty.read(path)
+    found = library["driver_waveform"]
+    assert [share for _, share in found] == [share for _, share in points]
+    for (time, _), (expected, _) in zip(found, points):
+        assert time == pytest.approx(expected, rel=1e-9, abs=1e-12)
+    # Check that OpenSTA reads the group without a word
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    code, output = _run(["sta", "-no_splash", "-exit", str(script)], tmp_path)
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+
+
+def test_cells_with_different_driver_waveforms_do_not_merge(tmp_path):
+    first, second = load("ifvt_inv_1"), load("ifvt_inv_4")
+    first["driver_waveform"] = [[0.0, 0.0], [0.4, 0.2], [1.4, 0.8], [2.0, 1.0]]
+    second["driver_waveform"] = [[0.0, 0.0], [0.5, 0.2], [1.5, 0.8], [2.0, 1.0]]
+    paths = [liberty.write_cell(first, tmp_path / "a.lib"), liberty.write_cell(second, tmp_path / "b.lib")]
+    with pytest.raises(LibertyError, match="driver waveform"):
+        liberty.merge(paths, tmp_path / "merged.lib", CORNER)

@@ -341,3 +341,20 @@ def test_terminal_currents_match_ngspice_in_both_directions(luts, tmp_path):
             if abs(from_lut - expected) > 0.01 * abs(expected):
                 failed.append((device, direction, terminal, from_lut, expected))
     assert not failed, f"outside 1 %: {failed}"
+
+
+# Temperature interpolation
+
+def test_bracket_weighs_in_inverse_temperature_in_every_interval():
+    temps = lut.lut_temps("tt")
+    for low, high in zip(temps[:-1], temps[1:]):
+        temp = low + 0.37 * (high - low)
+        found_low, found_high, weight = lut.bracket("tt", temp)
+        expected = (1 / (temp + 273.15) - 1 / (low + 273.15)) / (1 / (high + 273.15) - 1 / (low + 273.15))
+        print(f"{temp:.2f} C between {low} and {high} C: weight {weight:.6f}")
+        assert (found_low, found_high) == (low, high)
+        assert weight == pytest.approx(expected, rel=1e-12)
+        # Check that 1/T weighs differently from T, so a swap to T would show
+        assert abs(weight - 0.37) > 1e-4
+    for temp in temps:
+        assert lut.bracket("tt", temp) == (temp, temp, 0.0)

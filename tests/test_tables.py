@@ -61,19 +61,19 @@ def solve_one_point(monkeypatch, cell, figures):
 
 @pytest.mark.parametrize("worse", (0, 1))
 def test_worst_side_state_keeps_the_larger_delay(monkeypatch, worse):
-    # Y = !A with B ignored: both side states of B give the same edges
+    # Ignore B in Y = !A, so both side states of B give the same edges
     cell = synthetic("!A")
     slow, fast = 30 * PS, 20 * PS
     figures = {}
     for level in (0, 1):
-        # The faster state has the larger slew, so delay and slew come from different states
+        # Give the faster state the larger slew, so delay and slew come from different states
         delay, slew, energy = (slow, 40 * PS, 7e-15) if level == worse else (fast, 55 * PS, 3e-15)
         figures[(1, (level,))] = (delay, slew, energy)
         figures[(-1, (level,))] = (delay + 1 * PS, slew + 1 * PS, energy + 1e-15)
     found = solve_one_point(monkeypatch, cell, figures)
     fall, rise = found[(0, "fall")], found[(0, "rise")]
     print(f"slower state B={worse}: fall delay {fall['delay'] / PS:.1f} ps, slew "
-          f"{fall['slew'] / PS:.1f} ps, energy {fall['energy']:.3g} J, state '{fall['state']}'; "
+          f"{fall['slew'] / PS:.1f} ps, energy {fall['energy']:.3g} J, state '{fall['state']}', "
           f"rise delay {rise['delay'] / PS:.1f} ps, state '{rise['state']}'")
     assert fall["delay"] == slow and fall["slew"] == 55 * PS and fall["energy"] == 7e-15
     assert fall["state"] == f"B={worse}, input rise"
@@ -83,7 +83,7 @@ def test_worst_side_state_keeps_the_larger_delay(monkeypatch, worse):
 
 @pytest.mark.parametrize("worse", (1, -1))
 def test_worst_input_edge_keeps_the_larger_delay(monkeypatch, worse):
-    # Y = A^B: input rise at B=0 and input fall at B=1 both give a rising output
+    # Use Y = A^B, where input rise at B=0 and input fall at B=1 both give a rising output
     cell = synthetic("(A^B)")
     slow, fast = 42 * PS, 35 * PS
     figures = {(1, (1,)): (10 * PS, 10 * PS, 1e-15), (-1, (0,)): (11 * PS, 11 * PS, 1e-15)}
@@ -135,7 +135,7 @@ def ratio_case(grid, place, along, distance, bound):
 @pytest.mark.parametrize("bound, scale", [("pct", 1.0), ("ps", 0.05)])
 @pytest.mark.parametrize("along, place", [(0, (1, 2)), (1, (2, 0)), (None, (1, 1))])
 def test_ratio_just_past_and_just_inside_the_bound(bound, scale, along, place):
-    # Corners all differ, so no midpoint is exact by symmetry
+    # Make every corner differ, so no midpoint is exact by symmetry
     grid = scale * np.array([[80.0, 100.0, 130.0], [95.0, 121.0, 163.0], [112.0, 149.0, 204.0]]) * PS
     ratios = {}
     for distance in (1.01, 0.99):
@@ -175,7 +175,7 @@ def test_table_linear_in_both_axes_has_ratio_zero():
 
 def test_probe_span_takes_least_low_and_greatest_high(monkeypatch):
     vdds = [1.8, 0.5]
-    # Cell inv_1's values are bigger than inv_4's at 1.8 V and smaller at 0.5 V
+    # Make inv_1's values bigger than inv_4's at 1.8 V and smaller at 0.5 V
     answers = {("ifvt_inv_1", "light"): [5 * PS, 2 * PS], ("ifvt_inv_1", "heavy"): [90 * PS, 300 * PS],
                ("ifvt_inv_4", "light"): [3 * PS, 4 * PS], ("ifvt_inv_4", "heavy"): [70 * PS, 400 * PS]}
     cells = [synthetic("(!A)", inputs=("A",), name=name) for name in ("ifvt_inv_1", "ifvt_inv_4")]

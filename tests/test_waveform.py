@@ -120,13 +120,13 @@ def test_two_crossings_give_the_last():
     values = np.array([0.0, 0.0, 1.0, 0.0, 0.0, 2.0])
     found = waveform.crossing(time, values, 0.5, True)
     falling = waveform.crossing(time, values, 0.5, False)
-    print(f"two rising crossings: last at {found * 1e9:.6f} ns; falling at {falling * 1e9:.6f} ns")
+    print(f"two rising crossings: last at {found * 1e9:.6f} ns, falling at {falling * 1e9:.6f} ns")
     assert found == pytest.approx(4.25e-9, rel=1e-12)
     assert falling == pytest.approx(2.5e-9, rel=1e-12)
 
 
 def test_ramp_crossing_is_exact():
-    # A ramp of 0.8 V/ns from 0.1 ns reaches 0.3 V at 0.1 ns + 0.375 ns
+    # Ramp at 0.8 V/ns from 0.1 ns, so 0.3 V comes 0.375 ns after the start
     slope, start, level = 0.8e9, 0.1e-9, 0.3
     time = np.linspace(0.0, 1e-9, 7)
     values = np.clip((time - start) * slope, 0.0, None)
