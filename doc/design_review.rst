@@ -157,33 +157,44 @@ Decisions of this step
    * - D1
      - The LUT box is wider than planned. The kit corners reach 1.95 V, and a
        fast input at light load couples an output up to a third of VDD past a
-       rail (ngspice: 0.62 V for ifvt_inv_4 at 1.8 V, -40 C, 0.5 fF and a
-       2.9 ps input), where a swapped device sees Vbs and Vgs beyond the rails.
+       rail, where a swapped device sees Vbs and Vgs beyond the rails. One
+       ngspice deck run during this step and not kept (ifvt_inv_4 at tt,
+       -40 C, 1.8 V, 0.5 fF, a 2.9 ps input) overshot VDD by 0.62 V.
      - test of finding 1.
    * - D2
      - Between two LUT temperatures the solver interpolates linearly in 1/T,
-       not in T. Subthreshold log-current is nearly linear in 1/T, and at
-       37 C and 0.73 V the inverter's slew error against ngspice fell from
-       3.6 % to 1.6 %.
+       not in T. Subthreshold log-current is nearly linear in 1/T. In a
+       one-off comparison during this step (ifvt_inv_1, 37 C, 0.73 V, 1 ns
+       input, 3 fF) the solver's rise slew against ngspice went from 3.6 %
+       off with T to 1.6 % with 1/T.
      - ``reports/judge.md``.
    * - D3
      - Each corner library carries a driver waveform (Liberty's
        normalized_driver_waveform), and signoff re-simulates with it. It blends
-       a ramp with the measured fanout-four shape, calibrated per corner. With
-       a straight ramp, paths at tt_n40C_0v50 were 9 % to 14 % fast against
-       ngspice, because near threshold a receiver follows its input's tail.
+       a ramp with the measured fanout-four shape, calibrated per corner on
+       driver and fanout pairs that are not the timed paths. In the first gate
+       runs of this step, with a straight ramp, paths at tt_n40C_0v50 were 9 %
+       to 14 % fast against ngspice,
+       because near threshold a receiver follows its input's tail. One blend
+       for all corners left two paths just past 10 % (tt_n40C_0v50 and
+       tt_125C_0v50, in opposite directions), since the tail of a real edge
+       grows as the temperature falls. With a blend per corner the worst path
+       is +6.17 % (run of commit 0fc90a8, ``reports/paths.md``).
      - ``reports/waveform.md``, ``reports/paths.md``.
    * - D4
      - Pin capacitance is the charge an input draws up to its own 50 % point,
        over half the swing, at the middle of the index. A driver's delay ends
-       at its 50 % point, before most of the receiver's Miller charge. It is
-       0.83 to 0.93 of the charge over the whole swing, within signoff's factor.
+       at its 50 % point, before most of the receiver's Miller charge. At the
+       middle of each CI corner's index the solver gave 0.83 to 0.93 of the
+       charge over the whole swing (a run during this step), within signoff's
+       factor of 1.35.
      - ``tests/test_figures.py``; signoff's capacitance items.
    * - D5
      - Index points are added where linear interpolation at an interval's
        midpoint misses the solver by more than 40 % of the 5 % or 2 ps bound,
-       up to 16 points an axis. On 7-point geometric axes signoff's point
-       between index points missed by up to 8 %.
+       up to 16 points an axis. On 7-point geometric axes, the first
+       ``signoff run signoff/ci.toml`` of this step failed five of its points
+       between index points, by 5.4 % to 8.3 %.
      - signoff's ``between`` items.
    * - D6
      - The Vds charge ramps run down from the top of the box, so that each

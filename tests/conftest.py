@@ -56,3 +56,13 @@ def run_deck(text, folder, name, outputs=()):
     print(f"ngspice: running {name}.sp", flush=True)
     return spice.run(text, Path(folder) / "run", outputs=outputs, cache=Path(folder) / "cache",
                      name=name)
+
+
+def bilinear(index_1, index_2, values, slew, load):
+    """Liberty table lookup: rows follow index_1 (slew), columns index_2 (load)."""
+    row = max(i for i in range(len(index_1) - 1) if index_1[i] <= slew)
+    column = max(j for j in range(len(index_2) - 1) if index_2[j] <= load)
+    x = (slew - index_1[row]) / (index_1[row + 1] - index_1[row])
+    y = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
+    return ((1 - x) * (1 - y) * values[row][column] + x * (1 - y) * values[row + 1][column]
+            + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])

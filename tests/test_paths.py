@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ifvtlut import waveform, liberty, paths, settings
+from conftest import bilinear
+from ifvtlut import liberty, paths, settings, waveform
 from ifvtlut.paths import PathsError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,16 +35,6 @@ def rows_of(*pairs):
     return [{"path": f"p{index}", "edge": "rise", "sta_ns": sta, "spice_ns": spice,
              "error_pct": paths.error_pct(sta, spice)}
             for index, (sta, spice) in enumerate(pairs)]
-
-
-def bilinear(index_1, index_2, values, slew, load):
-    """Liberty table lookup: rows follow index_1 (slew), columns index_2 (load)."""
-    row = max(i for i in range(len(index_1) - 1) if index_1[i] <= slew)
-    column = max(j for j in range(len(index_2) - 1) if index_2[j] <= load)
-    x = (slew - index_1[row]) / (index_1[row + 1] - index_1[row])
-    y = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
-    return ((1 - x) * (1 - y) * values[row][column] + x * (1 - y) * values[row + 1][column]
-            + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])
 
 
 # OpenSTA output parser

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import deck_head, run_deck
-from ifvtlut import waveform, circuit, settings, solver, spice, tables
+from ifvtlut import circuit, settings, solver, spice, tables, waveform
 
 # Allow for the fixed part of a traced batch, whatever its size: the driver
 # shape and its breakpoint table, the network's index arrays, the step loop's

@@ -9,23 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, deck_head, run_deck
+from conftest import ROOT, bilinear, deck_head, run_deck
 from ifvtlut import liberty, settings, spice, waveform
 
 # (configuration folder, corner, cell, table, slew ns, load pF) of each tool row
 POINTS = [
     ("build/kit/lib", "ff_n40C_1v76", "sky130_fd_sc_hd__inv_4", "cell_rise", 0.02767, 0.3688),
 ]
-
-
-def bilinear(index_1, index_2, values, slew, load):
-    """Liberty table lookup: rows follow index_1 (slew), columns index_2 (load)."""
-    row = max(i for i in range(len(index_1) - 1) if index_1[i] <= slew)
-    column = max(j for j in range(len(index_2) - 1) if index_2[j] <= load)
-    x = (slew - index_1[row]) / (index_1[row + 1] - index_1[row])
-    y = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
-    return ((1 - x) * (1 - y) * values[row][column] + x * (1 - y) * values[row + 1][column]
-            + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])
 
 
 @pytest.mark.parametrize("folder, corner, cell, table, slew, load", POINTS)

@@ -47,5 +47,17 @@ is cut while it holds a row.
 
 ## Results
 
-Each report names the run that made it: `reports/judge.md` (unseen points), `reports/paths.md`
-(timed paths) and the signoff verdicts in `reports/signoff.md`.
+Each figure below comes from a run on commit 0fc90a8 on 2026-12-20, and each report names its
+command and commit.
+
+| gate | command | result | report |
+|---|---|---|---|
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 64 of 64 delays and slews within bound, worst +0.88 % (ifvt_inv_1 slew, -19.8 C, 0.986 V) | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.paths` | worst per corner -3.53, -3.68, +4.34, -4.02 and +6.17 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00, tt_n40C_0v50, tt_125C_0v50) | `reports/paths.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | 8.6 to 24.8 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF PASS, both planted faults caught | `reports/signoff.md` |
+| signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF OPEN, one arcs item on a `tool:` row | `reports/signoff.md` |
+
+The driver waveform of each corner and its calibration are in `reports/waveform.md`. The kit
+medians are highest at the ss corners, where the kit's cells use hvt pull-ups and these use
+pfet_01v8, and where the kit's tables include layout parasitics that plain netlists lack.
