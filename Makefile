@@ -19,7 +19,7 @@ endef
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp) cells/ifvt_inv_1.spice cells/ifvt_inv_4.spice
 
 .PHONY: all grid venv lut ci-lib kit-lib liberty-samples unit judge paths yosys \
-	signoff-ci signoff-kit signoff-report signoff-grid pending test clean
+	signoff-validate signoff-ci signoff-kit signoff-report signoff-grid pending test clean
 
 all: grid
 
@@ -62,6 +62,10 @@ paths: ci-lib
 yosys: ci-lib
 	$(call timed,yosys,$(PYTHON) -m ifvtlut.paths yosys)
 
+# Check that the grid configuration reads; its first whole run comes with all six cells
+signoff-validate:
+	$(call timed,signoff-validate,$(SIGNOFF) validate signoff/ifvt.toml && $(SIGNOFF) validate signoff/ci.toml && $(SIGNOFF) validate signoff/kit.toml)
+
 signoff-ci:
 	$(call timed,signoff-ci,$(SIGNOFF) run signoff/ci.toml)
 
@@ -78,7 +82,7 @@ pending:
 	@echo "== signoff/pending: every unmet figure and every part not built yet"
 	@cat signoff/pending
 
-test: venv lut ci-lib kit-lib unit judge paths yosys signoff-ci signoff-kit signoff-report pending
+test: venv signoff-validate lut ci-lib kit-lib unit judge paths yosys signoff-ci signoff-kit signoff-report pending
 
 clean:
 	rm -rf build/lib build/kit build/tables build/runs build/signoff

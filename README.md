@@ -33,7 +33,8 @@ make test     # the CI job: the CI sample, unit tests, gates, signoff, and signo
 ```
 
 Both create the virtual environment in `build/venv` first. `IFVT_JOBS` sets the worker count
-(default: the cores this process may use). CI runs `.ci/run`, which installs what is missing and
+(default: the cores this process may use). ngspice's output is cached in `build/cache`;
+`IFVT_CACHE` names another folder, or `off` runs without a cache. CI runs `.ci/run`, which installs what is missing and
 then runs `make test`.
 
 ## Sign-off
