@@ -75,7 +75,7 @@ def _off_index(rng, index):
             return value
 
 
-def place_slews(points, cells):
+def place_slews(points):
     """Draw each point's slew inside the index span that the table rule gives there."""
     from . import pool
     temps = sorted({point["temp"] for point in points})
@@ -103,7 +103,7 @@ def _span_job(job):
     return tables.probe_span(cells, "tt", temp, vdds, waveform.judge_shape())
 
 
-def solve(points, cells):
+def solve(points):
     """Solver delay and slew at each point, one worker job per temperature."""
     from . import pool
     temps = sorted({point["temp"] for point in points})
@@ -268,9 +268,9 @@ def main(argv=None):
     cells = [circuit.read_cell(name) for name in settings.CELLS]
     points = draw_points(cells)
     print(f"judge: {len(points)} points at {len(draw_temperatures())} temperatures", flush=True)
-    place_slews(points, cells)
+    place_slews(points)
     print(f"judge: slews placed ({time.time() - started:.0f} s)", flush=True)
-    solve(points, cells)
+    solve(points)
     print(f"judge: solver done ({time.time() - started:.0f} s)", flush=True)
     judge(points)
     rows = score(points)

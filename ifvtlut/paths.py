@@ -42,15 +42,6 @@ EDGES = ("rise", "fall")
 STAGES_MIN, STAGES_MAX = 3, 6
 FANOUT_MIN, FANOUT_MAX = 2, 4
 
-# Each edge gets this many times the longest OpenSTA arrival to settle
-WINDOW_FACTOR = 4.0
-
-# Largest ngspice step, as a share of the shorter of input slew and arrival
-STEP_SHARE = 0.01
-
-# Tighten tolerances for the pA currents at 0.5 V and -40 C, but keep abstol
-# at 1e-15, since 1e-16 stalls the first step at 1.8 V and 125 C
-SPICE_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7"
 
 
 class PathsError(RuntimeError):
@@ -321,11 +312,11 @@ def render_deck(corner, netlist, paths, slew, load, arrivals, shape):
 
     # Set the edges and the window from the slew and OpenSTA's longest arrival
     swing = float(shape.duration(slew * seconds))
-    window = WINDOW_FACTOR * max(arrivals.values()) * seconds
+    window = settings.PATH_WINDOW_FACTOR * max(arrivals.values()) * seconds
     rise_start = swing
     fall_start = rise_start + swing + window
     stop = fall_start + swing + window
-    max_step = STEP_SHARE * min(slew, min(arrivals.values())) * seconds
+    max_step = settings.PATH_STEP_SHARE * min(slew, min(arrivals.values())) * seconds
 
     # Connect supplies by port name: VPWR and VPB high, VGND and VNB low
     supply = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -370,7 +361,7 @@ def render_deck(corner, netlist, paths, slew, load, arrivals, shape):
         temp=f"{point.temp:g}", vdd=f"{vdd:g}", includes="\n".join(includes),
         rise_start=f"{rise_start:.6g}", fall_start=f"{fall_start:.6g}",
         sources="\n".join(sources), instances="\n".join(instances), loads="\n".join(loads),
-        options=SPICE_OPTIONS, step=f"{max_step:.6g}", stop=f"{stop:.9g}",
+        options=settings.PATH_SPICE_OPTIONS, step=f"{max_step:.6g}", stop=f"{stop:.9g}",
         max_step=f"{max_step:.6g}", measures="\n".join(measures), prints="\n".join(prints))
 
 

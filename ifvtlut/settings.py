@@ -61,6 +61,11 @@ UNSEEN_DELAY_PS = 2.0
 
 # Timed paths
 PATH_ERROR_PCT = 10.0
+PATH_WINDOW_FACTOR = 4.0      # each edge settles over this many longest arrivals
+PATH_STEP_SHARE = 0.01        # largest ngspice step, share of min(input slew, arrival)
+# Tighten tolerances for the pA currents at 0.5 V and -40 C, but keep abstol
+# at 1e-15, since 1e-16 stalls the first step at 1.8 V and 125 C
+PATH_SPICE_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7"
 
 # Corners built in CI and on the grid
 CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "tt_125C_0v50")

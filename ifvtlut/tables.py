@@ -117,14 +117,13 @@ class PointSolver:
 
     For each point and arc it keeps, per output edge, the worst delay over
     input edges and side states with that state's slew and energy, and the
-    charge each input draws.
+    charge each input draws up to its 50 % point.
     """
 
     def __init__(self, network, cell, corner, shape):
         self.network, self.cell, self.corner, self.shape = network, cell, corner, shape
         self.arcs = circuit.arcs(cell)
         self.cache = {}
-        self.charges = {name: {} for name in cell.inputs}
         self.half_charges = {}
         self.misses = []
 
@@ -151,7 +150,6 @@ class PointSolver:
                                    f"points missed, first: {result.miss[missed][0]}")
                 continue
             for position, (pair, edge, k) in enumerate(rows):
-                self.charges[arc.related].setdefault(edge, []).append(result.input_charge[position])
                 self.half_charges.setdefault((arc.related, edge, pair), []).append(
                     result.input_charge_half[position])
                 word = "rise" if result.output_edge[position] > 0 else "fall"
