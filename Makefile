@@ -16,10 +16,11 @@ define timed
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s (exit $$status)"; exit $$status
 endef
 
-SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp) cells/ifvt_inv_1.spice cells/ifvt_inv_4.spice
+SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv) cells/ifvt_inv_1.spice cells/ifvt_inv_4.spice
 
-.PHONY: all grid venv lut ci-lib kit-lib liberty-samples unit judge paths yosys \
-	signoff-validate signoff-ci signoff-kit signoff-report signoff-grid pending test clean
+.PHONY: all grid venv lut lut-kit-own ci-lib kit-lib kit-own-lib kit-own merge liberty-samples \
+	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoff-report signoff-grid \
+	kit-report pending test clean
 
 all: grid
 
@@ -30,20 +31,55 @@ build/venv/.installed: pyproject.toml
 		$$(python3 -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))"))
 	@touch $@
 
-# Sweep every device LUT the cells need (cached by deck, includes and ngspice version)
+# Sweep the LUTs of the own cells (tt) and of hd's own cells (kit corners);
+# ngspice's output is cached by deck, includes, init and ngspice version
 lut: build/lut/.built
 build/lut/.built: build/venv/.installed $(SOURCES)
-	$(call timed,lut,$(PYTHON) -m ifvtlut.lut)
+	$(call timed,lut,$(PYTHON) -m ifvtlut.lut own kit)
 	@touch $@
 
+# Sweep the LUTs of the own cells at the kit corners (outside CI)
+lut-kit-own: build/lut/.built-kit-own
+build/lut/.built-kit-own: build/lut/.built
+	$(call timed,lut-kit-own,$(PYTHON) -m ifvtlut.lut kit-own)
+	@touch $@
+
+# Merge each corner library from its per-cell files. A corner whose cells
+# all missed has no per-cell file and no library. The sub-make after each
+# tables run sees the files that run wrote.
+merged = $(patsubst %/,%.lib,$(sort $(dir $(wildcard $(1)/lib/*/*.lib))))
+LIB_ROOT ?= build
+
+# Write one rule per root, since a pattern rule with several targets would
+# claim that one run makes them all
+.SECONDEXPANSION:
+build/lib/%.lib: $$(wildcard build/lib/$$*/*.lib)
+	$(PYTHON) -m ifvtlut.liberty merge $@ $* $^
+build/kit/lib/%.lib: $$(wildcard build/kit/lib/$$*/*.lib)
+	$(PYTHON) -m ifvtlut.liberty merge $@ $* $^
+build/kit_own/lib/%.lib: $$(wildcard build/kit_own/lib/$$*/*.lib)
+	$(PYTHON) -m ifvtlut.liberty merge $@ $* $^
+
+merge: $(call merged,$(LIB_ROOT))
+
 grid: lut
-	$(call timed,grid,$(PYTHON) -m ifvtlut.tables grid)
+	$(call timed,grid,$(PYTHON) -m ifvtlut.tables grid && $(MAKE) -s --no-print-directory merge)
 
 ci-lib: lut
-	$(call timed,ci-lib,$(PYTHON) -m ifvtlut.tables ci)
+	$(call timed,ci-lib,$(PYTHON) -m ifvtlut.tables ci && $(MAKE) -s --no-print-directory merge)
 
 kit-lib: lut
-	$(call timed,kit-lib,$(PYTHON) -m ifvtlut.cellgen --kit build/kit/cells && $(PYTHON) -m ifvtlut.tables kit)
+	$(call timed,kit-lib,$(PYTHON) -m ifvtlut.cellgen --hd build/kit/cells && $(PYTHON) -m ifvtlut.tables kit \
+		&& $(MAKE) -s --no-print-directory merge LIB_ROOT=build/kit)
+
+# The own cells under hd names at the kit corners, and signoff's reference
+# check on them: their offset from the kit, reported and not gated
+kit-own-lib: lut-kit-own
+	$(call timed,kit-own-lib,$(PYTHON) -m ifvtlut.cellgen --renamed build/kit_own/cells \
+		&& $(PYTHON) -m ifvtlut.tables kit-own && $(MAKE) -s --no-print-directory merge LIB_ROOT=build/kit_own)
+
+kit-own: kit-own-lib
+	$(call timed,signoff-kit-own,$(SIGNOFF) run signoff/kit_own.toml --only reference)
 
 # Refresh the two committed Liberty samples from the build
 liberty-samples:
@@ -62,9 +98,9 @@ paths: ci-lib
 yosys: ci-lib
 	$(call timed,yosys,$(PYTHON) -m ifvtlut.paths yosys)
 
-# Check that the grid configuration reads; its first whole run comes with all six cells
+# Check that every configuration reads, the ones that run outside CI too
 signoff-validate:
-	$(call timed,signoff-validate,$(SIGNOFF) validate signoff/ifvt.toml && $(SIGNOFF) validate signoff/ci.toml && $(SIGNOFF) validate signoff/kit.toml)
+	$(call timed,signoff-validate,for name in ifvt ci kit kit_own; do $(SIGNOFF) validate signoff/$$name.toml || exit 1; done)
 
 signoff-ci:
 	$(call timed,signoff-ci,$(SIGNOFF) run signoff/ci.toml)
@@ -78,6 +114,10 @@ signoff-report:
 signoff-grid: grid
 	$(call timed,signoff-grid,$(SIGNOFF) run signoff/ifvt.toml)
 
+# Kit medians per corner, cell and table of hd's netlists and the own cells
+kit-report:
+	$(PYTHON) -m ifvtlut.report kit-medians
+
 pending:
 	@echo "== signoff/pending: every unmet figure and every part not built yet"
 	@cat signoff/pending
@@ -85,4 +125,4 @@ pending:
 test: venv signoff-validate lut ci-lib kit-lib unit judge paths yosys signoff-ci signoff-kit signoff-report pending
 
 clean:
-	rm -rf build/lib build/kit build/tables build/runs build/signoff
+	rm -rf build/lib build/kit build/kit_own build/tables build/runs build/signoff

@@ -4,9 +4,11 @@ Design review findings
 This is the project's own table of the design-review findings, with the fix
 that the code carries and the test or run that covers each. The first fifteen
 rows are the review of the first architecture. Rows R1 to R3 are the cases of
-the second review of the plan, and rows D1 to D7 are decisions this step took
-where a measurement showed the plan's number would not hold. A row whose part
-is not built yet names the later step and stands in ``signoff/pending``.
+the second review of the plan, rows M1 to M4 the findings of the first step's
+review, rows V1 to V4 the review of the changed plan, and rows D1 to D7 are
+decisions the first step took where a measurement showed the plan's number
+would not hold. A row whose part is not built yet names the later step and
+stands in ``signoff/pending``.
 
 Severity: *high* breaks a gate or ships a wrong number, *medium* costs CI time
 or hides a fault, *low* is a documentation or naming risk.
@@ -142,10 +144,106 @@ Cases of the second review
        currents, junction and GIDL included. Pin capacitance, leakage and
        internal energy are each compared with a direct ngspice run at one
        point, and the path decks load each net with its real fanout gates.
-     - ``tests/test_figures.py``.
+     - ``tests/test_figures.py``: pin capacitance and internal energy of
+       both inverters at tt_025C_1v00, leakage of every input state at
+       tt_025C_1v00 and tt_n40C_1v80, each against a direct ngspice run
+       within 2 %, 2 % and 3 %.
 
-Decisions of this step
-----------------------
+Findings of the first step's review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30
+
+   * - #
+     - severity
+     - what the project does
+     - covered by
+   * - M1
+     - high
+     - Every ngspice run reads the kit's own init. ``spice.run`` writes the
+       lines of ``libs.tech/ngspice/spinit`` (``ngbehavior=hsa``,
+       ``ng_nomodcheck``), read from ``$PDK_ROOT`` at run time, and then
+       ``set num_threads=1`` into the run folder's ``.spiceinit``. The cache
+       key covers it. A missing or unreadable init, or one that selects no
+       mode, stops the run with its path. The ``tool:`` row that blamed
+       signoff for the ifvt_inv_4 rise at ff_n40C_1v76 and its stand-in test
+       are gone.
+     - ``tests/test_spice.py``: a run names the hsa mode, the inv_4 point
+       lies within 1 % of signoff's 556.8 ps and more than 3 % from 587.6 ps,
+       a missing or garbled init fails.
+   * - M2
+     - high
+     - The kit comparison characterises hd's own netlists (pfet_01v8_hvt
+       pull-ups included) under their own names with the same LUTs and
+       solver, and ``signoff/kit.toml`` names no netlist, so signoff
+       simulates the kit's SPICE. The own cells' offset from the kit is
+       ``signoff/kit_own.toml``, run outside CI and reported.
+     - ``signoff run signoff/kit.toml`` in CI; ``reports/kit.md``. hd's
+       nand3_1, nor2_1, a22oi_1 and mux2_1 join with their own cells.
+   * - M3
+     - medium
+     - ``default_max_transition`` is the library's largest slew index point
+       and each output's ``max_capacitance`` its cell's largest load index
+       point.
+     - ``tests/test_limits.py`` (OpenSTA on ``sta/chain.v`` at
+       tt_n40C_0v50), ``tests/test_liberty.py``.
+   * - M4
+     - high
+     - The index refinement splits the intervals whose midpoint misses
+       linear interpolation by more than 40 % of the arcs bound, up to 64
+       points an axis. A refinement that would need more points ends with its
+       target unmet: a miss with its measured interpolation error, the cell
+       left out at that corner and listed. The solver takes at least 240
+       steps across the input edge (60 before): for ifvt_inv_1 rise at
+       tt_125C_0v70 with a 20 ns input and 1.5 fF, it gave 15.9 ps with 60
+       steps and 19.1 ps with 240, where a direct ngspice deck gave 19.4 ps
+       (runs made during this step and not kept).
+     - ``tests/test_tables.py`` (a table past its cap misses, the same table
+       under a higher cap passes), ``tests/test_grid_point.py`` (the
+       tt_125C_0v70 point against ngspice), ``reports/grid.md``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30
+
+   * - #
+     - severity
+     - what the project does
+     - covered by
+   * - V1
+     - high
+     - No kit cell or corner is left out or listed for its median, and
+       ``signoff/kit.toml`` must give SIGNOFF PASS. A kit cell that cannot
+       be solved at a corner is still left out and listed, since that is a
+       solver miss and not a median.
+     - ``signoff run signoff/kit.toml`` in CI.
+   * - V2
+     - medium
+     - The own cells are built at the 16 kit corners under hd names by
+       ``make kit-own``, and signoff's reference check on them is reported
+       beside the gated medians.
+     - ``reports/kit.md``, naming both runs.
+   * - V3
+     - high
+     - The LUT box is -2.9 to 2.9 V in Vgs, 0 to 2.9 V in Vds and -3.0 to
+       0.9 V in Vbs (decision D1), wide enough for an inner node at 2.18 V.
+     - ``tests/test_lut.py`` face test today. The NOR2 inner-node case of hd's
+       nor2_1 at ff_n40C_1v95 comes with the NOR2 cell (NAND3, NOR2 and
+       AOI22 issue), listed as ``ifvtlut:cells:ifvt_nor2_1``.
+   * - V4
+     - medium
+     - Stage times are printed in the CI log. The stage budgets, the
+       unseen-point deck with each point alone and a cheaper LUT sweep come
+       with the NAND3, NOR2 and AOI22 issue.
+     - The CI log on two cores.
+
+Decisions of the first step
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +290,9 @@ Decisions of this step
    * - D5
      - Index points are added where linear interpolation at an interval's
        midpoint misses the solver by more than 40 % of the 5 % or 2 ps bound,
-       up to 16 points an axis. On 7-point geometric axes, the first
-       ``signoff run signoff/ci.toml`` of this step failed five of its points
-       between index points, by 5.4 % to 8.3 %.
+       up to 16 points an axis (64 since finding M4). On 7-point geometric
+       axes, the first ``signoff run signoff/ci.toml`` of this step failed five
+       of its points between index points, by 5.4 % to 8.3 %.
      - signoff's ``between`` items.
    * - D6
      - The Vds charge ramps run down from the top of the box, so that each

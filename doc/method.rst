@@ -12,8 +12,23 @@ Cells
 ``python -m ifvtlut.cellgen`` writes ``cells/<cell>.spice`` from the matching
 hd netlist: hd's ports, order, topology and sizes, with
 ``sky130_fd_pr__pfet_01v8`` where hd uses ``pfet_01v8_hvt``. The netlists are
-committed, and signoff simulates the very same files. ``--kit FOLDER`` writes
-copies under the hd names for the kit comparison only.
+committed, and signoff simulates the very same files. ``--hd FOLDER`` writes
+hd's own netlists under their own names, with hd's devices, for the kit
+comparison, and ``--renamed FOLDER`` writes the own cells under hd names for
+their offset from the kit.
+
+ngspice
+-------
+
+Every ngspice run, from the LUT sweeps to the test decks, reads the kit's own
+init as the kit and signoff do. ``ifvtlut/spice.py`` writes the lines of
+``$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`` (``set ngbehavior=hsa`` and
+``set ng_nomodcheck``), read when the run is made, and then
+``set num_threads=1`` into the run folder's ``.spiceinit``. ngspice then
+prints ``Compatibility modes selected: hs a``. Without this init, BSIM4's
+parameter check clamps A1 and A2 in several pfet bins and the ifvt_inv_4 rise
+at ff_n40C_1v76 (27.67 ps input, 368.8 fF) moves from 556.8 ps to 587.6 ps. A
+missing or unreadable init stops the run with its path.
 
 Device LUTs
 -----------
@@ -44,14 +59,17 @@ serves both types.
      - Vds ramped down at 1 V/ns
 
 LUT temperatures are -40, -10, 25, 55, 85, 100 and 125 C for tt, and -40 and
-100 C for ss and ff. Currents are interpolated as asinh of
+100 C for ss and ff. ``python -m ifvtlut.lut own kit`` sweeps what CI and the
+grid need: the own cells' devices at every tt temperature, and hd's own
+devices (pfet_01v8_hvt included) at the temperatures that bracket the kit
+corners. ``kit-own`` adds the own devices at the kit corners. Currents are interpolated as asinh of
 (Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)) over 1 fA, trilinearly, and linearly
 in 1/T between LUT temperatures. Charges are interpolated trilinearly. A
 lookup outside the box raises an error that names the device and its bias.
 
 The arrays are float32 ``.npy`` files under ``build/lut``, opened
 memory-mapped. The cache under ``build/cache`` holds only what ngspice wrote,
-keyed by the deck, every file it includes and ``ngspice -v``; set
+keyed by the deck, every file it includes, the init and ``ngspice -v``; set
 ``IFVT_CACHE=off`` to run without it, as CI does.
 
 Solver
@@ -63,7 +81,7 @@ terminal currents plus the time derivative of the terminal charges plus
 C_load dV/dt sum to zero. The charges are integrated by the trapezoidal rule,
 with backward Euler on the first step after each breakpoint of the input
 edge, and a damped Newton iteration solves each step. A step is bounded by a
-1 % of VDD change on any node, by 60 steps across the input edge, and lands on
+1 % of VDD change on any node, by 240 steps across the input edge, and lands on
 the edge's breakpoints. A point has settled when every node lies within 1 % of
 VDD of the solver's own DC state for the final input. A point that takes more
 than 20,000 steps, or whose Newton iteration does not converge in 60
@@ -85,10 +103,16 @@ Tables and Liberty
 
 For each corner, the slew index starts as a 7-point geometric axis over the
 output slews the cell set itself produces there, and each cell's load index
-over its hd match's own load range. Index points are then added, up to 16 an
-axis, where linear interpolation at an interval's midpoint misses the solver
-by more than 40 % of the 5 % or 2 ps bound. Each arc's tables take the worst
-over the input edges and side states that give an output edge.
+over its hd match's own load range. Index points are then added where linear
+interpolation at an interval's midpoint misses the solver by more than 40 %
+of the 5 % or 2 ps bound, by halving those intervals, up to 64 an axis. A
+refinement that would need more points is a miss: the cell is left out at
+that corner with the measured interpolation error. Where a delay crosses zero
+under a slow input, the bound falls to 2 ps on delays that change by hundreds
+of picoseconds per nanosecond of slew, and the grid corners tt_025C_0v50,
+tt_125C_0v50 and tt_125C_0v60 miss this way (``reports/grid.md``).
+Each arc's tables take the worst over the input edges and side states that
+give an output edge.
 
 .. list-table::
    :header-rows: 1
@@ -107,13 +131,35 @@ over the input edges and side states that give an output edge.
        the middle of the index
    * - leakage_power
      - VDD times the DC supply current in each input state, in nW
+   * - default_max_transition
+     - the library's largest slew index point
+   * - max_capacitance
+     - each output's largest load index point
 
-``python -m ifvtlut.tables grid|ci|kit|CORNER`` writes
-``build/tables/<corner>/<cell>.json``, one Liberty file per cell in
-``build/lib/<corner>/`` and the merged corner library ``build/lib/<corner>.lib``
-(``build/kit/lib`` for the kit corners). A cell with a missed point is left
-out of its corner library, its reason is written to ``misses.json``, and the
-build prints the ``signoff/pending`` rows it needs.
+``python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER`` writes
+``build/tables/<corner>/<cell>.json`` and one Liberty file per cell in
+``build/lib/<corner>/`` (``build/kit`` for hd's cells at the kit corners,
+``build/kit_own`` for the own cells under hd names). A pattern rule of the
+Makefile merges each corner library, ``build/lib/<corner>.lib``, from its
+per-cell files with ``python -m ifvtlut.liberty merge``, so a changed cell
+remerges only its corners. A cell with a missed point is left out of its
+corner library, its reason is written to ``misses.json``, and the build
+prints the ``signoff/pending`` rows it needs.
+
+Kit comparison
+--------------
+
+``signoff/kit.toml`` judges hd's own netlists of the cells the own cells
+match, built by the same LUTs and solver at the 16 corners where hd ships
+Liberty. It names no netlist, so signoff simulates the kit's SPICE, and its
+reference check sets the tables against the kit's with nothing changed but
+the layout parasitics that plain netlists lack. Every corner and cell stays
+in this gate, and a median above 25 % fails CI.
+
+The own cells use pfet_01v8 where hd uses pfet_01v8_hvt, so their offset
+from the kit is by design. ``make kit-own`` builds them under hd names at the
+kit corners and runs ``signoff run signoff/kit_own.toml --only reference``.
+``make kit-report`` writes both sets of medians to ``reports/kit.md``.
 
 Gates
 -----

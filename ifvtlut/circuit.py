@@ -102,18 +102,32 @@ def read_cell(name, folder=CELLS):
 
 
 def hd_functions(name, outputs):
-    """Liberty function of each output, from the hd match of the cell."""
-    from .cellgen import HD_MATCH
-    if name not in HD_MATCH:
-        raise CircuitError(f"cell {name} has no hd match and no function")
-    block = kit._cell_block(kit.hd_liberty().read_text(), f"{kit.HD}__{HD_MATCH[name]}")
+    """Liberty function of each output, from the hd cell that the cell is or matches."""
+    from .cellgen import hd_name
+    try:
+        full_name = hd_name(name)
+    except kit.KitError:
+        raise CircuitError(f"cell {name} has no hd match and no function") from None
+    block = kit._cell_block(kit.hd_liberty().read_text(), full_name)
     functions = {}
     for output in outputs:
         match = re.search(rf'pin \("{output}"\)\s*\{{(.*?)function\s*:\s*"([^"]+)"', block, re.S)
         if not match:
-            raise CircuitError(f"hd cell {HD_MATCH[name]} has no function for {output}")
+            raise CircuitError(f"hd cell {full_name} has no function for {output}")
         functions[output] = match.group(2)
     return functions
+
+
+def hd_devices(name):
+    """Devices of hd's own netlist of an hd cell, read from the kit's SPICE."""
+    from .cellgen import HD_MODELS, hd_short
+    _, transistors = kit.hd_subckt(hd_short(name))
+    devices = set()
+    for transistor in transistors:
+        if transistor.model not in HD_MODELS:
+            raise CircuitError(f"{name}: device model {transistor.model} has no LUT")
+        devices.add(Device(transistor.model[len("sky130_fd_pr__"):], transistor.w, transistor.l))
+    return sorted(devices, key=lambda device: device.name)
 
 
 def evaluate(function, values):

@@ -8,7 +8,6 @@ own supply. Each point's delay and slew must lie within 5 % or 2 ps of
 ngspice, whichever is larger.
 """
 import csv
-import subprocess
 import sys
 import time
 from datetime import date
@@ -16,8 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuit, kit, lut, settings, solver, spice, tables, waveform
-from .cellgen import HD_MATCH
+from . import cellgen, circuit, kit, lut, settings, solver, spice, tables, waveform
 
 CSV = Path("build/judge.csv")
 REPORT = Path("reports/judge.md")
@@ -46,7 +44,7 @@ def draw_points(cells, seed=settings.SEED_UNSEEN):
     points = []
     for temp in draw_temperatures(seed=seed):
         for cell in cells:
-            loads = kit.hd_cell(HD_MATCH[cell.name])["loads"]
+            loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
             index_2 = tables.geometric(loads[0], loads[-1])
             for arc in circuit.arcs(cell):
                 for state in arc.side_states:
@@ -238,8 +236,8 @@ def write(rows, command):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    from .report import commit as checkout_commit
+    commit = checkout_commit()
     failed = [row for row in rows if not row["passed"]]
     top = worst(rows)
     lines = ["# Unseen points", "",

@@ -149,7 +149,7 @@ def hd_header():
             "output_threshold_pct_fall", "output_threshold_pct_rise",
             "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
             "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
-            "slew_derate_from_library", "default_max_transition")
+            "slew_derate_from_library")
     header = {key: _liberty_attribute(head, key) for key in keys}
     match = re.search(r"capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*\"?(\w+)\"?\s*\)", head)
     if not match:

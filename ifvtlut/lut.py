@@ -190,8 +190,11 @@ def build(device, process, temp, files, out_root=LUT_ROOT):
     out.mkdir(parents=True, exist_ok=True)
     arrays = {"ich": ich, "i0": i0, "ib": ib,
               "qd": charges[0], "qg": charges[1], "qb": charges[2]}
+    # Replace each file whole, since other workers may hold the old one memory-mapped
     for name, array in arrays.items():
-        np.save(out / f"{name}.npy", array.astype(np.float32))
+        partial = out / f"{name}.partial.npy"
+        np.save(partial, array.astype(np.float32))
+        partial.replace(out / f"{name}.npy")
     meta = {"device": device.name, "process": process, "temp": temp, "polarity": sign,
             "phi_t": phi, "current_scale": scale,
             "vgs": [float(grid["vgs"][0]), settings.VGS_STEP, n_vgs],
@@ -199,7 +202,9 @@ def build(device, process, temp, files, out_root=LUT_ROOT):
             "vds": [float(v) for v in vds],
             "charge_vgs": [float(charge_vgs[0]), settings.CHARGE_VGS_STEP, len(charge_vgs)],
             "charge_vds": [float(charge_vds[0]), settings.CHARGE_VDS_STEP, len(charge_vds)]}
-    (out / "axes.json").write_text(json.dumps(meta, indent=1))
+    partial = out / "axes.partial.json"
+    partial.write_text(json.dumps(meta, indent=1))
+    partial.replace(out / "axes.json")
     return out
 
 
@@ -480,16 +485,44 @@ def _sweep_job(job):
     return str(out)
 
 
-def needed(cells=None, processes=None):
-    """Every (device, process, temperature) LUT that the cells need."""
-    from . import circuit
-    devices = sorted({device.name for name in (cells or settings.CELLS)
-                      for device in circuit.read_cell(name).devices})
-    jobs = []
-    for process in processes or settings.LUT_TEMPS:
-        for temp in lut_temps(process):
-            jobs += [(device, process, temp) for device in devices]
-    return jobs
+# LUT groups: what each use of the LUTs needs
+#   own       the own cells at every tt LUT temperature (grid, CI corners, unseen points)
+#   kit       hd's own cells at the kit corners (signoff/kit.toml, in CI)
+#   kit-own   the own cells at the kit corners (signoff/kit_own.toml, outside CI)
+GROUPS = ("own", "kit", "kit-own")
+DEFAULT_GROUPS = ("own", "kit")
+
+
+def corner_temps(corner_names):
+    """(process, LUT temperature) pairs that bracket each corner."""
+    from . import kit
+    pairs = set()
+    for name in corner_names:
+        corner = kit.parse_corner(name)
+        low, high, _ = bracket(corner.process, corner.temp)
+        pairs |= {(corner.process, low), (corner.process, high)}
+    return pairs
+
+
+def needed(groups=DEFAULT_GROUPS):
+    """Every (device, process, temperature) LUT that the groups need, sorted."""
+    from . import cellgen, circuit
+    own_devices = {device.name for name in settings.CELLS
+                   for device in circuit.read_cell(name).devices}
+    hd_devices = {device.name for name in cellgen.kit_cells(settings.CELLS)
+                  for device in circuit.hd_devices(name)}
+    kit_pairs = corner_temps(settings.KIT_CORNERS)
+    jobs = set()
+    for group in groups:
+        if group == "own":
+            jobs |= {(device, "tt", temp) for device in own_devices for temp in lut_temps("tt")}
+        elif group == "kit":
+            jobs |= {(device, process, temp) for device in hd_devices for process, temp in kit_pairs}
+        elif group == "kit-own":
+            jobs |= {(device, process, temp) for device in own_devices for process, temp in kit_pairs}
+        else:
+            raise LutError(f"no LUT group {group!r}; the groups are {', '.join(GROUPS)}")
+    return sorted(jobs)
 
 
 def main(argv=None):
@@ -497,10 +530,11 @@ def main(argv=None):
     import time
     from . import pool
     argv = sys.argv[1:] if argv is None else argv
-    processes = argv or None
+    groups = argv or DEFAULT_GROUPS
     started = time.time()
-    jobs = needed(processes=processes)
-    print(f"lut: {len(jobs)} LUTs on {pool.worker_count()} workers", flush=True)
+    jobs = needed(groups)
+    print(f"lut: {len(jobs)} LUTs for {', '.join(groups)} on {pool.worker_count()} workers",
+          flush=True)
     pool.run_all(_sweep_job, jobs, "lut")
     print(f"lut: done in {time.time() - started:.0f} s", flush=True)
 

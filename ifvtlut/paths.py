@@ -12,6 +12,7 @@ Command line (from the checkout's root):
 import csv
 import functools
 import hashlib
+import json
 import math
 import os
 import re
@@ -37,6 +38,8 @@ SYNTH_CHAIN = ROOT / "synth" / "chain.v"
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 YOSYS_FOLDER = ROOT / "build" / "yosys"
 YOSYS_SUMMARY = YOSYS_FOLDER / "summary.csv"
+TABLES = ROOT / "build" / "tables"
+PENDING = ROOT / "signoff" / "pending"
 
 EDGES = ("rise", "fall")
 STAGES_MIN, STAGES_MAX = 3, 6
@@ -397,6 +400,42 @@ class CornerResult:
     load: float = math.nan
     rows: list = field(default_factory=list)
     failure: str = ""
+    left_out: str = ""
+
+
+# Cells left out by the table build
+
+def pending_keys(path=PENDING):
+    """The keys of signoff/pending, the first word of each row."""
+    if not Path(path).is_file():
+        raise PathsError(f"{path} missing")
+    return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()}
+
+
+def left_out(corner, cells, tables=TABLES, pending=PENDING):
+    """Why the gate cannot run at a corner whose cells the table build left out, or ''.
+
+    Each cell the design needs and misses.json names must stand in
+    signoff/pending under every key that the build asked for; otherwise the
+    gate fails here.
+    """
+    record_path = Path(tables) / corner / "misses.json"
+    if not record_path.is_file():
+        raise PathsError(f"{record_path} missing; build the corner before running this gate")
+    try:
+        record = json.loads(record_path.read_text())
+        missed = {cell: record[cell] for cell in sorted(cells) if cell in record}
+        keys = {key for item in missed.values() for key in item["pending"]}
+    except (ValueError, KeyError, TypeError) as error:
+        raise PathsError(f"{record_path}: unreadable: {error!r}") from None
+    if not missed:
+        return ""
+    unlisted = sorted(keys - pending_keys(pending))
+    if unlisted:
+        raise PathsError(f"{', '.join(missed)} left out at {corner} but not listed in "
+                         f"{Path(pending).name}: {unlisted}")
+    return (f"{', '.join(missed)} left out of the library ({'; '.join(sorted(keys))}): "
+            f"{next(iter(missed.values()))['reasons'][0]}")
 
 
 def time_corner(corner, folder=LIBRARIES):
@@ -404,6 +443,12 @@ def time_corner(corner, folder=LIBRARIES):
     result = CornerResult(corner)
     try:
         kit.parse_corner(corner)
+        # Record a corner whose cells are left out and listed, and time nothing there
+        needed = {instance.cell for instance in read_netlist().instances}
+        result.left_out = left_out(corner, needed)
+        if result.left_out:
+            print(f"{corner}: not timed: {result.left_out}", flush=True)
+            return result
         liberty_file = library_file(corner, folder)
         library = liberty.read(liberty_file)
         if library["corner"] != corner:
@@ -446,9 +491,10 @@ def time_corner(corner, folder=LIBRARIES):
 
 
 def gate(results, bound=settings.PATH_ERROR_PCT):
-    """True when every corner ran and every path and edge lies within the bound."""
-    return bool(results) and all(not result.failure and passes(result.rows, bound)
-                                 for result in results)
+    """True when every corner ran, or was left out and listed, and every path lies within the bound."""
+    timed = [result for result in results if not result.left_out]
+    return bool(timed) and all(not result.failure and passes(result.rows, bound)
+                               for result in timed)
 
 
 # Yosys
@@ -517,10 +563,17 @@ def map_corner(corner, folder=LIBRARIES):
 
 
 def run_yosys(corners, folder=LIBRARIES):
-    """Map for each corner; print progress; return (rows, failures)."""
-    rows, failures = [], []
+    """Map for each corner; print progress; return (rows, failures, left out)."""
+    rows, failures, outside = [], [], []
     for corner in corners:
         try:
+            # Map nothing at a corner whose every cell is left out and listed
+            if not (Path(folder) / f"{corner}.lib").is_file():
+                reason = left_out(corner, settings.CELLS)
+                if reason and all(cell in reason for cell in settings.CELLS):
+                    print(f"yosys {corner}: not mapped: {reason}", flush=True)
+                    outside.append(corner)
+                    continue
             row = map_corner(corner, folder)
             rows.append(row)
             print(f"yosys {corner}: {row['inverters']} of {row['expected']} inverters "
@@ -528,7 +581,7 @@ def run_yosys(corners, folder=LIBRARIES):
         except (PathsError, liberty.LibertyError, kit.KitError, OSError) as error:
             failures.append((corner, str(error)))
             print(f"yosys {corner}: FAILED: {error}", flush=True)
-    return rows, failures
+    return rows, failures, outside
 
 
 # Outputs
@@ -566,8 +619,8 @@ def write_report(results, command, path=REPORT):
     netlist = read_netlist()
     paths = trace_paths(netlist)
     bound = settings.PATH_ERROR_PCT
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    from .report import commit as checkout_commit
+    commit = checkout_commit()
     lines = [
         "# Timed paths",
         "",
@@ -619,6 +672,9 @@ def write_report(results, command, path=REPORT):
         if result.failure:
             lines.append(f"| {result.corner} | | | | failed to run |")
             continue
+        if result.left_out:
+            lines.append(f"| {result.corner} | | | | not timed: cells left out and listed |")
+            continue
         bad = worst(result.rows)["error_pct"]
         status = "pass" if passes(result.rows, bound) else "fail"
         lines.append(f"| {result.corner} | {result.slew:.6g} | {result.load:.6g} | "
@@ -633,11 +689,18 @@ def write_report(results, command, path=REPORT):
     if failures:
         lines += ["", "Corners that failed to run:", ""]
         lines += [f"- {result.corner}: {result.failure}" for result in failures]
-    missed = sum(1 for result in results if result.failure or not passes(result.rows, bound))
+    outside = [result for result in results if result.left_out]
+    if outside:
+        lines += ["", "Corners not timed, because the table build left the chain's cells out and "
+                      "`signoff/pending` lists them:", ""]
+        lines += [f"- {result.corner}: {result.left_out}" for result in outside]
+    timed = [result for result in results if not result.left_out]
+    missed = sum(1 for result in timed if result.failure or not passes(result.rows, bound))
     verdict = "passes" if gate(results, bound) else "fails"
     verb = "is" if missed == 1 else "are"
-    lines += ["", f"The gate {verdict}: {missed} of {len(results)} corners {verb} outside the "
-                  f"bound or did not run.", ""]
+    lines += ["", f"The gate {verdict}: {missed} of {len(timed)} timed corners {verb} outside the "
+                  f"bound or did not run, and {len(outside)} {'is' if len(outside) == 1 else 'are'} "
+                  f"left out.", ""]
 
     # Add the last Yosys mapping, marking any whose library has changed since
     lines += [
@@ -694,12 +757,16 @@ def main(argv=None):
     os.chdir(ROOT)
     if argv and argv[0] == "yosys":
         corners = argv[1:] or list(settings.CI_CORNERS)
-        rows, failures = run_yosys(corners)
+        rows, failures, outside = run_yosys(corners)
         write_yosys_summary(rows)
         if failures:
             print(f"yosys: {len(failures)} of {len(corners)} corners failed", flush=True)
             return 1
-        print(f"yosys: all {len(corners)} corners mapped", flush=True)
+        if not rows:
+            print("yosys: no corner mapped", flush=True)
+            return 1
+        print(f"yosys: {len(rows)} of {len(corners)} corners mapped, {len(outside)} left out and "
+              f"listed in signoff/pending", flush=True)
         return 0
 
     corners = argv or list(settings.CI_CORNERS)
@@ -713,6 +780,8 @@ def main(argv=None):
                   f"{row['spice_ns']:12.6g} {row['error_pct']:+8.2f}")
         if result.failure:
             print(f"{result.corner}: failed to run: {result.failure}")
+        if result.left_out:
+            print(f"{result.corner}: not timed: {result.left_out}")
     ok = gate(results)
     print(f"wrote {CSV_FILE.relative_to(ROOT)} and {report.relative_to(ROOT)}; gate "
           f"{'passes' if ok else 'FAILS'} (bound {settings.PATH_ERROR_PCT:g} %)", flush=True)

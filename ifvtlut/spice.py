@@ -3,8 +3,15 @@
 Renders deck templates, runs ngspice in batch mode in the caller's run
 folder, reads its binary raw files and printed values, and caches what
 ngspice wrote. The cache key is a SHA-256 of the rendered deck, every file
-the deck includes and `ngspice -v`. Only ngspice's own output is cached:
-every derived number is recomputed by the current code.
+the deck includes, the run folder's .spiceinit and `ngspice -v`. Only
+ngspice's own output is cached: every derived number is recomputed by the
+current code.
+
+Every run reads the kit's own ngspice init, as the kit and signoff do. Its
+lines (`ngbehavior=hsa`, `ng_nomodcheck`) go into the run folder's
+.spiceinit, read from $PDK_ROOT when the run is made, then one thread a run.
+Without them BSIM4's parameter check clamps A1 and A2 in several pfet bins
+and delays move by up to 5 %.
 """
 import hashlib
 import json
@@ -18,11 +25,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kit
+
 DECKS = Path(__file__).parent / "decks"
 CACHE = Path("build/cache")
 # IFVT_CACHE names another cache folder, or turns the cache off with "off"
 CACHE_SETTING = "IFVT_CACHE"
-SPICEINIT = "set num_threads=1\n"
+THREADS_LINE = "set num_threads=1\n"
 
 
 class SpiceError(RuntimeError):
@@ -38,6 +47,26 @@ def render(template_name, **values):
         return string.Template(path.read_text()).substitute(values)
     except KeyError as missing:
         raise SpiceError(f"deck template {template_name} needs {missing}") from None
+
+
+def kit_spinit_path():
+    """The kit's own ngspice init file."""
+    return kit.kit_root() / "libs.tech" / "ngspice" / "spinit"
+
+
+def spiceinit_text(path=None):
+    """The run folder's .spiceinit: the kit's init lines, then one thread a run."""
+    path = Path(path) if path is not None else kit_spinit_path()
+    if not path.is_file():
+        raise SpiceError(f"kit ngspice init missing: {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"kit ngspice init unreadable: {path}: {error}") from None
+    # Refuse an init that would not select the kit's compatibility mode
+    if not re.search(r"^\s*set\s+ngbehavior\s*=\s*\w+", text, re.MULTILINE):
+        raise SpiceError(f"kit ngspice init {path} sets no ngbehavior")
+    return text.rstrip("\n") + "\n" + THREADS_LINE
 
 
 @lru_cache(maxsize=1)
@@ -81,11 +110,11 @@ def included_files(text, base):
     return found
 
 
-def cache_key(deck_text, base=Path(".")):
-    """SHA-256 of the deck, each file it includes (recursively) and ngspice -v."""
+def cache_key(deck_text, base=Path("."), init_text=None):
+    """SHA-256 of the deck, each file it includes (recursively), the init and ngspice -v."""
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
-    digest.update(SPICEINIT.encode())
+    digest.update((init_text if init_text is not None else spiceinit_text()).encode())
     digest.update(deck_text.encode())
     for path in included_files(deck_text, base):
         stat = path.stat()
@@ -118,7 +147,8 @@ def run(deck_text, run_dir, outputs=(), cache="default", name="deck"):
     run_dir.mkdir(parents=True, exist_ok=True)
     if cache == "default":
         cache = cache_folder()
-    key = cache_key(deck_text, run_dir)
+    init_text = spiceinit_text()
+    key = cache_key(deck_text, run_dir, init_text)
     names = list(outputs) + [f"{name}.out"]
     entry = Path(cache) / key[:2] / key if cache is not None else None
     if entry is not None and entry.exists():
@@ -127,7 +157,7 @@ def run(deck_text, run_dir, outputs=(), cache="default", name="deck"):
     # Clear the run folder of an earlier run's files
     for stale in names + [f"{name}.sp"]:
         (run_dir / stale).unlink(missing_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(init_text)
     (run_dir / f"{name}.sp").write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env,

@@ -12,12 +12,12 @@ import itertools
 import json
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import circuit, kit, liberty, settings, solver, waveform
-from .cellgen import HD_MATCH
+from . import cellgen, circuit, kit, liberty, settings, solver, waveform
 
 BUILD = Path("build")
 PROBE_SLEW = 10e-12          # s, the first input of the index probe
@@ -47,7 +47,7 @@ def probe_span(cells, process, temp, vdds, shape):
     low, high = np.full(count, np.inf), np.zeros(count)
     for cell in cells:
         network = solver.Network(cell, process, temp)
-        loads = kit.hd_cell(HD_MATCH[cell.name])["loads"]
+        loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
         for arc in circuit.arcs(cell):
             for load, pick in ((loads[0] * 1e-12, np.minimum), (loads[-1] * 1e-12, np.maximum)):
                 slew = np.full(count, PROBE_SLEW)
@@ -108,8 +108,7 @@ def _state_text(state):
 
 
 REFINE_TARGET = 0.4          # midpoint interpolation error, share of the 5 % or 2 ps bound
-REFINE_ROUNDS = 4
-REFINE_MAX_POINTS = 16
+REFINE_MAX_POINTS = 64       # index points an axis, as many as the Liberty writer takes
 
 
 class PointSolver:
@@ -194,13 +193,15 @@ def _midpoints(axis):
     return [0.5 * (low + high) for low, high in zip(axis[:-1], axis[1:])]
 
 
-def _interpolation_ratio(coarse, fine, along):
+def _interpolation_ratio(coarse, fine, along, where):
     """Error of linear interpolation at midpoints, as a share of the arc bound.
 
     coarse holds tables on the axes, fine the solved values at midpoints
-    along axis 0 (slew), 1 (load) or both (None).
+    along axis 0 (slew), 1 (load) or both (None). where(i, j) gives the
+    (slew, load) of midpoint (i, j). Returns the ratio at each midpoint and
+    the worst midpoint as a dict.
     """
-    worst = None
+    worst, top = None, None
     for key, tables in coarse.items():
         for kind in ("delay", "slew"):
             grid = tables[kind]
@@ -215,19 +216,57 @@ def _interpolation_ratio(coarse, fine, along):
                                settings.UNSEEN_DELAY_PS * 1e-12)
             ratio = np.abs(guess - solved) / bound
             worst = ratio if worst is None else np.maximum(worst, ratio)
-    return worst
+            i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+            if top is None or ratio[i, j] > top["ratio"]:
+                slew, load = where(i, j)
+                top = {"ratio": float(ratio[i, j]), "arc": key, "kind": kind, "slew": slew,
+                       "load": load, "table": float(guess[i, j]), "solver": float(solved[i, j])}
+    return worst, top
 
 
-def refine_axes(points, slews, loads):
+def _choose(ratios):
+    """A new point in the middle of each interval whose midpoint passes the target.
+
+    Halving, rather than cutting into as many parts as the error's square
+    law asks for, keeps the solver's own scatter near a zero-crossing delay
+    from adding points that the curve does not need.
+    """
+    return (ratios > REFINE_TARGET).astype(int)
+
+
+def _split(axis, counts):
+    """The axis with counts[i] equally spaced points added inside interval i."""
+    points = list(axis)
+    for low, high, count in zip(axis[:-1], axis[1:], counts):
+        points += [float(f"{low + (high - low) * k / (count + 1):.6g}") for k in range(1, count + 1)]
+    return sorted(set(points))
+
+
+def _miss_text(top, cap):
+    """A refinement miss with its measured interpolation error."""
+    error = top["table"] - top["solver"]
+    arc_index, edge = top["arc"]
+    share = f"{100 * error / abs(top['solver']):+.2f} %" if top["solver"] else "at zero"
+    return (f"index refinement ended with its target unmet: arc {arc_index} {edge} {top['kind']} "
+            f"between index points at ({top['slew'] * 1e9:.4g} ns, {top['load'] * 1e15:.4g} fF): "
+            f"table {top['table'] * 1e12:.4g} ps, solver {top['solver'] * 1e12:.4g} ps "
+            f"({share}, {error * 1e12:+.3g} ps), "
+            f"{top['ratio']:.2f} of the 5 % or 2 ps bound, target {REFINE_TARGET:g}, "
+            f"cap {cap} points an axis")
+
+
+def refine_axes(points, slews, loads, cap=None):
     """Add index points until linear interpolation at every midpoint is close.
 
     signoff checks one point between index points; linear interpolation on
     a 7-point geometric axis can miss it by 8 % where the slew reacts to a
     slow input. Each round solves the midpoints of every interval and
-    splits the intervals whose midpoint error passes REFINE_TARGET. The
-    split points were solved as midpoints, so a new grid costs nothing.
+    halves the intervals whose midpoint error passes REFINE_TARGET. Once an
+    axis would need more than cap points, the refinement stops with the
+    target unmet and adds a miss to points.misses with its measured error.
     """
-    for _ in range(REFINE_ROUNDS):
+    cap = cap or REFINE_MAX_POINTS
+    while True:
         coarse = points.grid(slews, loads)
         if points.misses:
             return slews, loads, coarse
@@ -240,38 +279,51 @@ def refine_axes(points, slews, loads):
         centre = points.grid(mid_slews, mid_loads)
         if points.misses:
             return slews, loads, coarse
-        ratio_slew = _interpolation_ratio(coarse, along_slew, 0)     # (n-1, m)
-        ratio_load = _interpolation_ratio(coarse, along_load, 1)     # (n, m-1)
-        ratio_centre = _interpolation_ratio(coarse, centre, None)    # (n-1, m-1)
-        split_slew = (ratio_slew.max(axis=1) > REFINE_TARGET) | (ratio_centre.max(axis=1) > REFINE_TARGET)
-        split_load = (ratio_load.max(axis=0) > REFINE_TARGET) | (ratio_centre.max(axis=0) > REFINE_TARGET)
-        if len(slews) + split_slew.sum() > REFINE_MAX_POINTS:
-            split_slew[:] = False
-        if len(loads) + split_load.sum() > REFINE_MAX_POINTS:
-            split_load[:] = False
-        if not split_slew.any() and not split_load.any():
+        ratio_slew, top_slew = _interpolation_ratio(
+            coarse, along_slew, 0, lambda i, j: (mid_slews[i], loads[j]))
+        ratio_load, top_load = _interpolation_ratio(
+            coarse, along_load, 1, lambda i, j: (slews[i], mid_loads[j]))
+        ratio_centre, top_centre = _interpolation_ratio(
+            coarse, centre, None, lambda i, j: (mid_slews[i], mid_loads[j]))
+        by_slew = ratio_slew.max(axis=1)
+        by_load = ratio_load.max(axis=0)
+        # Charge a centre miss that neither axis explains to the axis whose
+        # edges of that cell miss more: bilinear interpolation is exact for
+        # the cross term, so the centre's error is the two axes' errors added
+        unexplained = np.where((by_slew[:, None] <= REFINE_TARGET)
+                               & (by_load[None, :] <= REFINE_TARGET), ratio_centre, 0.0)
+        slew_edges = ratio_slew[:, :-1] + ratio_slew[:, 1:]
+        load_edges = ratio_load[:-1, :] + ratio_load[1:, :]
+        to_slew = slew_edges >= load_edges
+        by_slew = np.maximum(by_slew, np.where(to_slew, unexplained, 0.0).max(axis=1))
+        by_load = np.maximum(by_load, np.where(to_slew, 0.0, unexplained).max(axis=0))
+        if by_slew.max() <= REFINE_TARGET and by_load.max() <= REFINE_TARGET:
             return slews, loads, coarse
-        slews = sorted(slews + [value for value, split in zip(mid_slews, split_slew) if split])
-        loads = sorted(loads + [value for value, split in zip(mid_loads, split_load) if split])
-    return slews, loads, points.grid(slews, loads)
+        split_slew, split_load = _choose(by_slew), _choose(by_load)
+        # Stop once the points these intervals need would pass the cap
+        if len(slews) + split_slew.sum() > cap or len(loads) + split_load.sum() > cap:
+            top = max((top_slew, top_load, top_centre), key=lambda item: item["ratio"])
+            points.misses.append(_miss_text(top, cap))
+            return slews, loads, coarse
+        slews, loads = _split(slews, split_slew), _split(loads, split_load)
 
 
-def characterise(cell, corner, index_1, index_2, shape):
+def characterise(cell, corner, index_1, index_2, shape, cap=None):
     """Tables of one cell at one corner, or a miss record.
 
     index_1 is in ns and index_2 in pF, the starting axes; the tables come
-    back in hd units on the refined axes.
+    back in hd units on the refined axes, with at most cap points an axis.
     """
     network = solver.Network(cell, corner.process, corner.temp)
     vdd = corner.vdd
     points = PointSolver(network, cell, corner, shape)
     slews = [value * 1e-9 for value in index_1]
     loads = [value * 1e-12 for value in index_2]
-    slews, loads, found = refine_axes(points, slews, loads)
+    slews, loads, found = refine_axes(points, slews, loads, cap)
     if points.misses:
         return None, points.misses
     tables = {"cell": cell.name, "corner": corner.name, "process": corner.process,
-              "vdd": vdd, "temp": corner.temp, "area": kit.hd_cell(HD_MATCH[cell.name])["area"],
+              "vdd": vdd, "temp": corner.temp, "area": kit.hd_cell(cellgen.hd_short(cell.name))["area"],
               "index_1": [float(f"{value * 1e9:.6g}") for value in slews],
               "index_2": [float(f"{value * 1e12:.6g}") for value in loads],
               "pins": {}, "arcs": [], "leakage": [], "driver_waveform": shape.points}
@@ -348,17 +400,47 @@ def leakage_states(network, cell, vdd):
             for state, value in zip(states, power)], []
 
 
-def configurations(corner_name, kit_names=False):
+@dataclass(frozen=True)
+class CellSet:
+    """Cells built together at a list of corners, and where they go.
+
+    config names the signoff configuration that judges them (None: ci and
+    ifvt, by corner), and rename writes the own cells under hd names.
+    """
+    name: str
+    cells: tuple
+    folder: str
+    root: str
+    config: str = None
+    rename: bool = False
+
+
+def cell_sets():
+    own = tuple(settings.CELLS)
+    return {
+        "own": CellSet("own", own, str(circuit.CELLS), str(BUILD)),
+        "kit": CellSet("kit", tuple(cellgen.kit_cells(own)), str(BUILD / "kit" / "cells"),
+                       str(BUILD / "kit"), config="kit"),
+        "kit-own": CellSet("kit-own", own, str(circuit.CELLS), str(BUILD / "kit_own"),
+                           config="kit_own", rename=True),
+    }
+
+
+def configurations(corner_name, config=None):
     """The signoff configurations that judge a corner's library."""
-    if kit_names:
-        return ["kit"]
+    if config:
+        return [config]
     return (["ci"] if corner_name in settings.CI_CORNERS else []) + ["ifvt"]
 
 
-def pending_keys(cell, corner_name, kit_names=False):
-    """The signoff/pending keys that a missed cell at a corner needs."""
-    return [f"{config}:liberty:{cell}/{corner_name}/present"
-            for config in configurations(corner_name, kit_names)]
+def pending_keys(cell, corner_name, config=None):
+    """The signoff/pending keys that a missed cell at a corner needs.
+
+    cell None names the whole corner, left out with its library dropped
+    from the configuration.
+    """
+    item = f"{cell}/{corner_name}" if cell else corner_name
+    return [f"{name}:liberty:{item}/present" for name in configurations(corner_name, config)]
 
 
 def corner_paths(corner_name, root=BUILD):
@@ -366,13 +448,20 @@ def corner_paths(corner_name, root=BUILD):
     return folder, Path(root) / "lib" / f"{corner_name}.lib"
 
 
-def build_corner(corner_name, cells=None, root=BUILD, rename=None):
-    """Characterise every cell at one corner, write tables, Liberty and misses."""
+def build_corner(corner_name, cell_set=None):
+    """Characterise every cell of a set at one corner; write tables, Liberty and misses.
+
+    Each cell's library goes to <root>/lib/<corner>/<cell>.lib. The merged
+    corner library is make's (a pattern rule on these files), so this
+    removes the old one and leaves the merge to make.
+    """
     started = time.time()
+    cell_set = cell_set or cell_sets()["own"]
     corner = kit.parse_corner(corner_name)
-    cell_objects = [circuit.read_cell(name) for name in (cells or settings.CELLS)]
-    folder, merged = corner_paths(corner_name, root)
-    tables_folder = Path(root) / "tables" / corner_name
+    cell_objects = [circuit.read_cell(name, cell_set.folder) for name in cell_set.cells]
+    rename = cellgen.kit_names() if cell_set.rename else {}
+    folder, merged = corner_paths(corner_name, cell_set.root)
+    tables_folder = Path(cell_set.root) / "tables" / corner_name
     for path in (folder, tables_folder):
         path.mkdir(parents=True, exist_ok=True)
         for stale in list(path.glob("*.lib")) + list(path.glob("*.json")):
@@ -389,59 +478,67 @@ def build_corner(corner_name, cells=None, root=BUILD, rename=None):
     if low is not None:
         index_1 = geometric(low * 1e9, high * 1e9)
         for cell in cell_objects:
-            loads = kit.hd_cell(HD_MATCH[cell.name])["loads"]
+            loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
             index_2 = geometric(loads[0], loads[-1])
             tables, cell_misses = characterise(cell, corner, index_1, index_2, shape)
             if cell_misses:
                 misses[cell.name] = cell_misses
                 continue
-            name = (rename or {}).get(cell.name, cell.name)
+            name = rename.get(cell.name, cell.name)
             tables["cell"] = name
             (tables_folder / f"{name}.json").write_text(json.dumps(tables, indent=1))
             path = folder / f"{name}.lib"
             liberty.write_cell(tables, path)
             written.append(path)
-    kit_names = bool(rename)
+    # Name the whole corner once every cell of it is left out
+    whole = bool(misses) and not written
     record = {cell: {"reasons": reasons,
-                     "pending": pending_keys((rename or {}).get(cell, cell), corner_name, kit_names)}
+                     "pending": pending_keys(None if whole else rename.get(cell, cell), corner_name,
+                                             cell_set.config)}
               for cell, reasons in misses.items()}
     (tables_folder / "misses.json").write_text(json.dumps(record, indent=1))
-    if written:
-        liberty.merge(written, merged, corner_name)
     for cell, item in record.items():
         print(f"tables: MISS {cell} at {corner_name}: {'; '.join(item['reasons'])}", flush=True)
         for key in item["pending"]:
             print(f"tables: signoff/pending needs the row: {key}  {item['reasons'][0]}", flush=True)
-    print(f"tables: {corner_name}: {len(written)} cells written, {len(misses)} missed "
-          f"({time.time() - started:.0f} s)", flush=True)
+    print(f"tables: {corner_name} ({cell_set.name}): {len(written)} cells written, "
+          f"{len(misses)} missed ({time.time() - started:.0f} s)", flush=True)
     return {"corner": corner_name, "written": [str(path) for path in written], "misses": misses}
 
 
 def _corner_job(job):
-    corner_name, root, kit_names = job
-    from .cellgen import kit_names as hd_names
-    return build_corner(corner_name, root=root, rename=hd_names() if kit_names else None)
+    corner_name, set_name = job
+    return build_corner(corner_name, cell_sets()[set_name])
+
+
+def jobs_for(words):
+    """(corner, cell set) jobs for grid, ci, kit, kit-own and corner names."""
+    jobs = []
+    for word in words:
+        if word == "grid":
+            jobs += [(kit.corner_name("tt", temp, vdd), "own")
+                     for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD]
+        elif word == "ci":
+            jobs += [(name, "own") for name in settings.CI_CORNERS]
+        elif word in ("kit", "kit-own"):
+            jobs += [(name, word) for name in settings.KIT_CORNERS]
+        else:
+            kit.parse_corner(word)
+            jobs.append((word, "own"))
+    return jobs
 
 
 def main(argv=None):
     from . import pool
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
-        raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|CORNER ...")
-    jobs = []
-    for word in argv:
-        if word == "grid":
-            jobs += [(kit.corner_name("tt", temp, vdd), str(BUILD), False)
-                     for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD]
-        elif word == "ci":
-            jobs += [(name, str(BUILD), False) for name in settings.CI_CORNERS]
-        elif word == "kit":
-            jobs += [(name, str(BUILD / "kit"), True) for name in settings.KIT_CORNERS]
-        else:
-            kit.parse_corner(word)
-            jobs.append((word, str(BUILD), False))
+        raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER ...")
+    jobs = jobs_for(argv)
     started = time.time()
-    results = pool.run_all(_corner_job, jobs, "tables", name=lambda job: job[0])
+    # Start the slowest corners first, so that no worker is left with one at the end
+    order = sorted(range(len(jobs)), key=lambda k: kit.parse_corner(jobs[k][0]).vdd)
+    results = pool.run_all(_corner_job, [jobs[k] for k in order], "tables",
+                           name=lambda job: f"{job[0]} ({job[1]})")
     missed = sum(len(result["misses"]) for result in results)
     print(f"tables: {len(results)} corners, {missed} cell misses, {time.time() - started:.0f} s")
 

@@ -2,8 +2,10 @@
 
 signoff compares pin capacitance within a factor of 1.35, so a small error
 in the solver's charge, leakage or energy would pass it. These tests take
-ifvt_inv_1 at tt_025C_1v00, solve one point with the solver on the tt LUTs
-at 25 C, and compare it with ngspice on the same cell, edge and load.
+each own cell at tt_025C_1v00, solve one point with the solver on the tt
+LUTs at 25 C, and compare it with ngspice on the same cell, edge and load.
+Leakage is also compared at tt_n40C_1v80, where channel current collapses
+and junction current counts.
 
 | figure | solver | ngspice | bound |
 |---|---|---|---|
@@ -18,12 +20,12 @@ import numpy as np
 import pytest
 
 from conftest import deck_head, run_deck
-from ifvtlut import circuit, kit, solver, spice, tables, waveform
+from ifvtlut import circuit, kit, settings, solver, spice, tables, waveform
 from ifvtlut.cellgen import HD_MATCH
 
-CELL = "ifvt_inv_1"
 CORNER = kit.parse_corner("tt_025C_1v00")
 VDD, TEMP = CORNER.vdd, CORNER.temp
+COLD = kit.parse_corner("tt_n40C_1v80")
 EDGES = {1: "rise", -1: "fall"}
 # Hold the input flat this long before its edge, so the edge starts from DC
 LEAD = 50e-12
@@ -32,10 +34,10 @@ LEAKAGE_PCT = 2.0
 ENERGY_PCT = 3.0
 
 
-def middle_point():
+def middle_point(cell):
     """Slew and load at the middle of a 3-point geometric index."""
     slews = tables.geometric(0.02, 0.5, 3)
-    loads = kit.hd_cell(HD_MATCH[CELL])["loads"]
+    loads = kit.hd_cell(HD_MATCH[cell])["loads"]
     index_2 = tables.geometric(loads[0], loads[-1], 3)
     return slews[len(slews) // 2] * 1e-9, index_2[len(index_2) // 2] * 1e-12
 
@@ -59,7 +61,7 @@ def solve(network, shape, slew, load):
     return result
 
 
-def stage_lines(cell_path, shape, slew, load):
+def stage_lines(cell, cell_path, shape, slew, load):
     """One inverter per input edge, each on its own supply source."""
     lines = [f'.include "{cell_path}"', ".options reltol=1e-4"]
     for edge, word in EDGES.items():
@@ -68,17 +70,18 @@ def stage_lines(cell_path, shape, slew, load):
         lines += [f"* input {word}",
                   f"vp{word} vp{word} 0 {VDD:g}",
                   f"vin{word} in{word} 0 pwl(0 {start:g} {edge_text})",
-                  f"x{word} in{word} 0 0 vp{word} vp{word} out{word} {CELL}",
+                  f"x{word} in{word} 0 0 vp{word} vp{word} out{word} {cell}",
                   f"c{word} out{word} 0 {load:.6g}"]
     return lines
 
 
 # Pin capacitance
 
-def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
+@pytest.mark.parametrize("name", settings.CELLS)
+def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path, name):
     shape = corner_shape()
-    slew, load = middle_point()
-    cell = circuit.read_cell(CELL)
+    slew, load = middle_point(name)
+    cell = circuit.read_cell(name)
     network = solver.Network(cell, CORNER.process, TEMP, luts)
     result = solve(network, shape, slew, load)
     model = {word: edge * result.input_charge_half[k] / (VDD / 2)
@@ -94,8 +97,8 @@ def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
     # Integrate the input source's current from the edge start to its 50 % point
     half = LEAD + shape.half_time(slew)
     step = slew / 500
-    lines = deck_head(f"{CELL} input charge to the 50 % point", TEMP, CORNER.process)
-    lines += stage_lines(in_repo / circuit.CELLS / f"{CELL}.spice", shape, slew, load)
+    lines = deck_head(f"{name} input charge to the 50 % point", TEMP, CORNER.process)
+    lines += stage_lines(name, in_repo / circuit.CELLS / f"{name}.spice", shape, slew, load)
     lines += [".control", "set num_threads=1",
               f"tran {step:.4g} {half + slew:.6g} 0 {step:.4g}"]
     for word in EDGES.values():
@@ -110,7 +113,7 @@ def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
         # Take the input's charge as -i, since ngspice's source current flows into its plus node
         reference = edge * -values[f"q{word}"] / (VDD / 2)
         error = 100 * (model[word] / reference - 1)
-        print(f"{CELL} {word}_capacitance at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF: "
+        print(f"{name} {word}_capacitance at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF: "
               f"solver {model[word] * 1e15:.5f} fF, ngspice {reference * 1e15:.5f} fF, "
               f"{error:+.3f} %")
         if not abs(error) <= CAPACITANCE_PCT:
@@ -120,20 +123,23 @@ def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path):
 
 # Leakage
 
-def test_leakage_matches_ngspice(luts, in_repo, tmp_path):
-    cell = circuit.read_cell(CELL)
-    network = solver.Network(cell, CORNER.process, TEMP, luts)
-    states, misses = tables.leakage_states(network, cell, VDD)
+@pytest.mark.parametrize("corner", (CORNER, COLD), ids=lambda corner: corner.name)
+@pytest.mark.parametrize("name", settings.CELLS)
+def test_leakage_matches_ngspice(luts, in_repo, tmp_path, name, corner):
+    cell = circuit.read_cell(name)
+    vdd = corner.vdd
+    network = solver.Network(cell, corner.process, corner.temp, luts)
+    states, misses = tables.leakage_states(network, cell, vdd)
     assert not misses, misses
     model = {item["when"]: item["value"] * 1e-9 for item in states}
 
     # Hold the input at a rail, each state on its own supply
-    lines = deck_head(f"{CELL} leakage of each input state", TEMP, CORNER.process)
-    lines += [f'.include "{in_repo / circuit.CELLS / (CELL + ".spice")}"',
+    lines = deck_head(f"{name} leakage of each input state", corner.temp, corner.process)
+    lines += [f'.include "{in_repo / circuit.CELLS / (name + ".spice")}"',
               ".options reltol=1e-6 abstol=1e-16 vntol=1e-9"]
-    for name, level in (("low", 0.0), ("high", VDD)):
-        lines += [f"vp{name} vp{name} 0 {VDD:g}", f"vin{name} in{name} 0 {level:g}",
-                  f"x{name} in{name} 0 0 vp{name} vp{name} out{name} {CELL}"]
+    for state, level in (("low", 0.0), ("high", vdd)):
+        lines += [f"vp{state} vp{state} 0 {vdd:g}", f"vin{state} in{state} 0 {level:g}",
+                  f"x{state} in{state} 0 0 vp{state} vp{state} out{state} {name}"]
     lines += [".control", "set num_threads=1", "op",
               "let plow = -v(vplow) * i(vplow)", "let phigh = -v(vphigh) * i(vphigh)",
               "print plow", "print phigh", ".endc", ".end"]
@@ -141,10 +147,10 @@ def test_leakage_matches_ngspice(luts, in_repo, tmp_path):
     values = spice.read_values(files["leakage.out"], ["plow", "phigh"])
 
     failures = []
-    for when, name in (("!A", "plow"), ("A", "phigh")):
-        error = 100 * (model[when] / values[name] - 1)
-        print(f"{CELL} leakage when {when}: solver {model[when] * 1e9:.6g} nW, "
-              f"ngspice {values[name] * 1e9:.6g} nW, {error:+.3f} %")
+    for when, power in (("!A", "plow"), ("A", "phigh")):
+        error = 100 * (model[when] / values[power] - 1)
+        print(f"{name} at {corner.name} leakage when {when}: solver {model[when] * 1e9:.6g} nW, "
+              f"ngspice {values[power] * 1e9:.6g} nW, {error:+.3f} %")
         if not abs(error) <= LEAKAGE_PCT:
             failures.append(f"{when} {error:+.3f} %")
     assert not failures, f"beyond {LEAKAGE_PCT:g} %: {failures}"
@@ -152,11 +158,12 @@ def test_leakage_matches_ngspice(luts, in_repo, tmp_path):
 
 # Internal energy
 
-def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path):
+@pytest.mark.parametrize("name", settings.CELLS)
+def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path, name):
     # Use the judge edge, which needs no calibrated blend
     shape = waveform.judge_shape()
-    slew, load = middle_point()
-    network = solver.Network(circuit.read_cell(CELL), CORNER.process, TEMP, luts)
+    slew, load = middle_point(name)
+    network = solver.Network(circuit.read_cell(name), CORNER.process, TEMP, luts)
     result = solve(network, shape, slew, load)
     model = {word: result.energy[k] for k, word in enumerate(EDGES.values())}
     output_edge = {word: int(result.output_edge[k]) for k, word in enumerate(EDGES.values())}
@@ -166,10 +173,11 @@ def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path):
     half = LEAD + shape.half_time(slew)
     stop = LEAD + 4 * float(result.end_time.max())
     step = slew / 500
-    lines = deck_head(f"{CELL} supply energy of each edge", TEMP, CORNER.process)
-    lines += stage_lines(in_repo / circuit.CELLS / f"{CELL}.spice", shape, slew, load)
+    lines = deck_head(f"{name} supply energy of each edge", TEMP, CORNER.process)
+    lines += stage_lines(name, in_repo / circuit.CELLS / f"{name}.spice", shape, slew, load)
+    # Run a little past stop, so that the last find lands inside the analysis
     lines += [".control", "set num_threads=1",
-              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+              f"tran {step:.4g} {1.01 * stop:.6g} 0 {step:.4g}"]
     names = []
     for word in EDGES.values():
         lines += [f"meas tran q{word} integ i(vp{word}) from={LEAD:.6g} to={stop:.9g}",
@@ -189,7 +197,7 @@ def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path):
         load_energy = load * VDD ** 2 if output_edge[word] > 0 else 0.0
         reference = supply - leakage - load_energy
         error = 100 * (model[word] / reference - 1)
-        print(f"{CELL} input {word}, output {EDGES[output_edge[word]]}: solver "
+        print(f"{name} input {word}, output {EDGES[output_edge[word]]}: solver "
               f"{model[word] * 1e15:.5f} fJ, ngspice {reference * 1e15:.5f} fJ (supply "
               f"{supply * 1e15:.5f}, leakage {leakage * 1e15:.2e}, load "
               f"{load_energy * 1e15:.5f} fJ), {error:+.3f} %")

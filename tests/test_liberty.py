@@ -27,6 +27,22 @@ def load(cell, corner=CORNER):
     return json.loads((CASES / f"{cell}__{corner}.json").read_text())
 
 
+def largest(tables, axis):
+    """Largest point of index_1 or index_2 over a cell's arcs."""
+    return max(point for arc in tables["arcs"] for point in arc.get(axis, tables[axis]))
+
+
+def with_limits(tables):
+    """Tables as read() gives them back, with the pin limits taken from the index."""
+    expected = copy.deepcopy(tables)
+    for pin in expected["pins"].values():
+        if pin["direction"] == "input":
+            pin["max_transition"] = largest(tables, "index_1")
+        else:
+            pin["max_capacitance"] = largest(tables, "index_2")
+    return expected
+
+
 def assert_same(expected, found, where="tables"):
     """Compare two table trees, numbers to rel 1e-9."""
     if isinstance(expected, dict):
@@ -68,14 +84,14 @@ def test_round_trip_gives_back_the_numbers(tmp_path):
     print(f"read back {path.name}: {list(library['cells'])}")
     assert library["library"] == f"ifvt__{CORNER}"
     assert library["vdd"] == 1.0 and library["temp"] == 25.0
-    assert_same(tables, library["cells"]["ifvt_inv_1"])
+    assert_same(with_limits(tables), library["cells"]["ifvt_inv_1"])
 
 
 def test_round_trip_keeps_side_state_and_arc_axes(tmp_path):
     tables = load("ifvt_nor2_1")
     found = liberty.read(liberty.write_cell(tables, tmp_path / "ifvt_nor2_1.lib"))["cells"]["ifvt_nor2_1"]
     print(f"side_state read back: {[arc['side_state'] for arc in found['arcs']]}")
-    assert_same(tables, found)
+    assert_same(with_limits(tables), found)
 
 
 def test_numbers_are_plain_decimals(tmp_path):
@@ -126,6 +142,10 @@ def _wrong_corner(tables):
     tables["vdd"] = 1.1
 
 
+def _wrong_max_capacitance(tables):
+    tables["pins"]["Y"]["max_capacitance"] = 0.1
+
+
 FAULTS = {
     "NaN in cell_fall": (_set("cell_fall", 2, 3, math.nan), ("arc 0", "cell_fall")),
     "inf in rise_power": (_set("rise_power", 6, 6, math.inf), ("arc 0", "rise_power")),
@@ -138,6 +158,7 @@ FAULTS = {
     "missing arc table": (_drop_table, ("arc 0", "cell_fall")),
     "zero capacitance": (_zero_capacitance, ("pin A", "rise_capacitance")),
     "vdd off the corner": (_wrong_corner, ("vdd",)),
+    "max_capacitance off the index": (_wrong_max_capacitance, ("pin Y", "max_capacitance")),
 }
 
 
@@ -162,6 +183,103 @@ def test_negative_delay_is_written(tmp_path):
     assert found["cells"]["ifvt_inv_1"]["arcs"][0]["cell_rise"][6][0] == pytest.approx(-0.004, rel=1e-9)
 
 
+# Design limits
+
+@pytest.mark.parametrize("case", sorted(path.stem for path in CASES.glob("*.json")))
+def test_limits_are_the_largest_index_points(case, tmp_path):
+    cell, corner = case.split("__")
+    tables = load(cell, corner)
+    path = liberty.write_cell(tables, tmp_path / f"{case}.lib")
+    text = path.read_text()
+    slew, capacitance = largest(tables, "index_1"), largest(tables, "index_2")
+    print(f"{case}: default_max_transition {slew} ns, max_capacitance {capacitance} pF")
+    outputs = [name for name, pin in tables["pins"].items() if pin["direction"] == "output"]
+    assert re.findall(r"default_max_transition : (\S+);", text) == [liberty.number(slew)]
+    assert len(re.findall(r"max_capacitance : ", text)) == len(outputs)
+    library = liberty.read(path)
+    assert library["default_max_transition"] == slew
+    for name, pin in library["cells"][cell]["pins"].items():
+        key, expected = ("max_capacitance", capacitance) if name in outputs else ("max_transition", slew)
+        assert pin[key] == expected, f"{name} {key}"
+
+
+@pytest.mark.parametrize("arc", [0, 1])
+def test_limits_take_the_larger_arc_axes(arc, tmp_path):
+    tables = load("ifvt_nor2_1")
+    for other in tables["arcs"]:
+        other.pop("index_1", None)
+        other.pop("index_2", None)
+    # Stretch the last point of both axes of one arc only
+    slews, loads = list(tables["index_1"]), list(tables["index_2"])
+    slews[-1], loads[-1] = 1.2 * slews[-1], 1.5 * loads[-1]
+    tables["arcs"][arc]["index_1"], tables["arcs"][arc]["index_2"] = slews, loads
+    library = liberty.read(liberty.write_cell(tables, tmp_path / "ifvt_nor2_1.lib"))
+    pins = library["cells"]["ifvt_nor2_1"]["pins"]
+    print(f"larger axes on arc {arc}: default_max_transition {library['default_max_transition']} ns, "
+          f"max_capacitance {pins['Y']['max_capacitance']} pF")
+    assert library["default_max_transition"] == pytest.approx(slews[-1], rel=1e-9)
+    assert pins["Y"]["max_capacitance"] == pytest.approx(loads[-1], rel=1e-9)
+    assert pins["A"]["max_transition"] == pins["B"]["max_transition"] == library["default_max_transition"]
+
+
+@pytest.mark.parametrize("larger", ["ifvt_inv_1", "ifvt_inv_4"])
+def test_merge_takes_the_larger_slew_index(larger, tmp_path):
+    cells = {cell: load(cell) for cell in ("ifvt_inv_1", "ifvt_inv_4")}
+    cells[larger]["index_1"][-1] = 2.0
+    paths = [liberty.write_cell(tables, tmp_path / f"{cell}.lib") for cell, tables in cells.items()]
+    # Merge with the larger cell given first and last; the file sorts ifvt_inv_1 first
+    for order in (paths, paths[::-1]):
+        library = liberty.read(liberty.merge(order, tmp_path / "merged.lib", CORNER))
+        print(f"larger {larger}, inputs {[path.stem for path in order]}: "
+              f"default_max_transition {library['default_max_transition']} ns")
+        assert library["default_max_transition"] == 2.0
+        for cell, tables in cells.items():
+            pins = library["cells"][cell]["pins"]
+            assert pins["A"]["max_transition"] == (2.0 if cell == larger else 1.45)
+            assert pins["Y"]["max_capacitance"] == largest(tables, "index_2")
+
+
+def _drop(key):
+    def change(text):
+        return re.sub(rf"\n\s*{key} : [^;]+;", "", text, count=1)
+    return change
+
+
+def _put(key, value):
+    def change(text):
+        return re.sub(rf"\b{key} : [^;]+;", f"{key} : {value};", text, count=1)
+    return change
+
+
+LIMIT_FAULTS = {
+    "missing max_capacitance": (_drop("max_capacitance"), ("cell ifvt_inv_1", "pin Y", "max_capacitance")),
+    "garbled max_capacitance": (_put("max_capacitance", "0.1x8"), ("cell ifvt_inv_1", "pin Y", "0.1x8")),
+    "max_capacitance off the index": (_put("max_capacitance", "0.09"),
+                                      ("cell ifvt_inv_1", "pin Y", "max_capacitance")),
+    "missing max_transition": (_drop("max_transition"), ("cell ifvt_inv_1", "pin A", "max_transition")),
+    "max_transition off the index": (_put("max_transition", "1.5"),
+                                     ("cell ifvt_inv_1", "pin A", "max_transition")),
+    "missing default_max_transition": (_drop("default_max_transition"), ("default_max_transition",)),
+    "default_max_transition off the index": (_put("default_max_transition", "1.5"),
+                                             ("default_max_transition", "cell ifvt_inv_1")),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(LIMIT_FAULTS))
+def test_limit_fault_in_a_file_fails(fault, tmp_path):
+    change, words = LIMIT_FAULTS[fault]
+    text = liberty.write_cell(load("ifvt_inv_1"), tmp_path / "whole.lib").read_text()
+    garbled = tmp_path / "limits.lib"
+    garbled.write_text(change(text))
+    assert garbled.read_text() != text
+    with pytest.raises(LibertyError) as error:
+        liberty.read(garbled)
+    message = str(error.value)
+    print(f"{fault}: {message}")
+    for word in ("limits.lib",) + words:
+        assert word in message
+
+
 # Merge
 
 def test_merge_keeps_one_header_and_every_cell(merged):
@@ -173,7 +291,11 @@ def test_merge_keeps_one_header_and_every_cell(merged):
     library = liberty.read(merged)
     print(f"merged cells: {list(library['cells'])}")
     for cell in MERGED_CELLS:
-        assert_same(load(cell), library["cells"][cell], cell)
+        assert_same(with_limits(load(cell)), library["cells"][cell], cell)
+    # Expect the slew limit of ifvt_nor2_1's B arc, the largest of the three cells
+    expected = max(largest(load(cell), "index_1") for cell in MERGED_CELLS)
+    print(f"merged default_max_transition {library['default_max_transition']} ns")
+    assert expected == 1.5 and library["default_max_transition"] == expected
 
 
 def test_merge_of_two_corners_raises(tmp_path):

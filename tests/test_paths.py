@@ -4,6 +4,7 @@ The OpenSTA output in tests/cases/paths is synthetic. The table check reads
 build/lib/tt_025C_1v00.lib and fails if it is missing. Run with
     build/venv/bin/python -m pytest -q tests/test_paths.py
 """
+import json
 import re
 from pathlib import Path
 
@@ -171,3 +172,52 @@ def test_sta_delay_equals_the_table_interpolation(tmp_path):
     assert abs(expected["rise"] / expected["fall"] - 1) > 0.05
     for edge in paths.EDGES:
         assert arrivals[("x", edge)] == pytest.approx(expected[edge], rel=0.01), edge
+
+
+# Corners whose cells the table build left out
+
+def write_misses(folder, corner, record):
+    (folder / corner).mkdir(parents=True, exist_ok=True)
+    (folder / corner / "misses.json").write_text(json.dumps(record))
+
+
+def test_a_left_out_corner_is_not_timed_only_when_listed(tmp_path):
+    corner = "tt_125C_0v50"
+    record = {cell: {"reasons": [f"{cell} missed"], "pending": [f"ci:liberty:{corner}/present"]}
+              for cell in ("ifvt_inv_1", "ifvt_inv_4")}
+    write_misses(tmp_path, corner, record)
+    listed = tmp_path / "pending"
+    listed.write_text(f"ci:liberty:{corner}/present the refinement missed\nother:row reason\n")
+    reason = paths.left_out(corner, {"ifvt_inv_1", "ifvt_inv_4"}, tmp_path, listed)
+    print(f"listed: {reason}")
+    assert "ifvt_inv_1, ifvt_inv_4 left out" in reason
+    unlisted = tmp_path / "unlisted"
+    unlisted.write_text("other:row reason\n")
+    with pytest.raises(PathsError, match="not listed"):
+        paths.left_out(corner, {"ifvt_inv_1"}, tmp_path, unlisted)
+    # Time a corner whose misses name no cell of the design
+    write_misses(tmp_path, "tt_025C_1v00", {})
+    assert paths.left_out("tt_025C_1v00", {"ifvt_inv_1"}, tmp_path, unlisted) == ""
+
+
+@pytest.mark.parametrize("text", [None, "{not json", '{"ifvt_inv_1": {"why": []}}'])
+def test_a_missing_or_garbled_miss_record_fails(tmp_path, text):
+    corner = "tt_125C_0v50"
+    if text is not None:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "misses.json").write_text(text)
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    with pytest.raises(PathsError) as caught:
+        paths.left_out(corner, {"ifvt_inv_1"}, tmp_path, pending)
+    print(f"refused: {caught.value}")
+
+
+def test_gate_passes_over_left_out_corners_but_not_on_them_alone():
+    timed = paths.CornerResult("tt_025C_1v00", rows=rows_of((1.05, 1.0)))
+    outside = paths.CornerResult("tt_125C_0v50", left_out="cells left out")
+    bad = paths.CornerResult("tt_n40C_0v50", rows=rows_of((1.2, 1.0)))
+    for results in ([timed, outside], [outside, timed]):
+        assert paths.gate(results)
+    assert not paths.gate([outside])
+    assert not paths.gate([outside, bad]) and not paths.gate([bad, outside])

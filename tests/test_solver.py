@@ -98,7 +98,8 @@ def test_a_corner_that_cannot_settle_records_its_misses(luts, tmp_path, monkeypa
     corner = "tt_025C_1v00"
     steps = 5
     monkeypatch.setattr(settings, "SOLVER_MAX_STEPS", steps)
-    result = tables.build_corner(corner, root=tmp_path)
+    own = tables.cell_sets()["own"]
+    result = tables.build_corner(corner, tables.CellSet("own", own.cells, own.folder, str(tmp_path)))
     record = json.loads((tmp_path / "tables" / corner / "misses.json").read_text())
     print(f"misses.json: {json.dumps(record)}")
     assert sorted(record) == sorted(settings.CELLS) == sorted(result["misses"])
@@ -106,8 +107,9 @@ def test_a_corner_that_cannot_settle_records_its_misses(luts, tmp_path, monkeypa
         reasons = record[cell]["reasons"]
         assert reasons and all(f"did not settle within {steps} steps" in reason
                                for reason in reasons), f"{cell}: {reasons}"
-        assert record[cell]["pending"] == [f"ci:liberty:{cell}/{corner}/present",
-                                           f"ifvt:liberty:{cell}/{corner}/present"]
+        # Name the corner, since every cell of it is left out
+        assert record[cell]["pending"] == [f"ci:liberty:{corner}/present",
+                                           f"ifvt:liberty:{corner}/present"]
     assert result["written"] == []
     assert not (tmp_path / "lib" / f"{corner}.lib").exists()
     assert not list((tmp_path / "lib" / corner).glob("*.lib"))

@@ -11,8 +11,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import NFET, deck_head, instance, run_deck
-from ifvtlut import spice
+from conftest import NFET, ROOT, deck_head, instance, run_deck
+from ifvtlut import kit, spice, waveform
 from ifvtlut.spice import SpiceError
 
 PROBE = """* cache probe
@@ -165,3 +165,74 @@ def test_in_session_temperature_matches_a_separate_deck(tmp_path):
     assert abs(current["hot"] / current["cool"] - 1) > 0.01, "option temp=100 changed nothing"
     assert current["hot"] == pytest.approx(current["separate"], rel=1e-9, abs=0.0)
     assert np.isfinite(list(current.values())).all()
+
+
+# The kit's own ngspice init
+
+def test_a_run_reads_the_kit_init_and_names_the_hsa_mode(tmp_path):
+    files = run_deck(PROBE, tmp_path, "probe", outputs=("probe.raw",))
+    text = files["probe.out"].read_text()
+    init = (tmp_path / "run" / ".spiceinit").read_text()
+    print(f"run folder .spiceinit: {init.strip().splitlines()}")
+    assert "Compatibility modes selected: hs a" in text
+    assert "No compatibility mode selected" not in text
+    assert init.startswith(spice.kit_spinit_path().read_text().rstrip("\n"))
+    assert init.rstrip("\n").endswith("set num_threads=1")
+
+
+def test_a_changed_init_changes_the_cache_key(tmp_path):
+    init = spice.spiceinit_text()
+    plain = spice.cache_key(PROBE, tmp_path, init)
+    changed = spice.cache_key(PROBE, tmp_path, init.replace("hsa", "hs"))
+    print(f"key with the kit's init {plain[:12]}, with another mode {changed[:12]}")
+    assert plain != changed
+
+
+def test_a_missing_kit_init_fails_with_its_path(tmp_path, monkeypatch):
+    missing = tmp_path / "no_such" / "spinit"
+    with pytest.raises(SpiceError, match="kit ngspice init missing: .*no_such/spinit"):
+        spice.spiceinit_text(missing)
+    # Check that a run stops before ngspice starts
+    monkeypatch.setattr(spice, "kit_spinit_path", lambda: missing)
+    with pytest.raises(SpiceError, match="missing"):
+        spice.run(PROBE, tmp_path / "run", cache=None, name="probe")
+    print(f"missing init refused: {missing}")
+    assert not (tmp_path / "run" / "probe.out").exists()
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"\xff\xfe set ngbehavior=hsa\n", "unreadable"),
+    (b"* an init with no mode\nset ng_nomodcheck\n", "sets no ngbehavior"),
+])
+def test_a_garbled_kit_init_fails(tmp_path, content, message):
+    path = tmp_path / "spinit"
+    path.write_bytes(content)
+    with pytest.raises(SpiceError, match=message) as caught:
+        spice.spiceinit_text(path)
+    print(f"garbled init refused: {caught.value}")
+
+
+def test_kit_init_gives_signoffs_figure_for_the_inv_4_rise_at_ff_n40c_1v76(tmp_path):
+    # The point of the old tool row: ifvt_inv_4, input falling in 27.67 ps, 368.8 fF.
+    # signoff's deck gives 556.8 ps with the kit's init and 587.6 ps without it.
+    corner = kit.parse_corner("ff_n40C_1v76")
+    vdd, slew, load, lead = corner.vdd, 27.67e-12, 368.8e-15, 20e-12
+    shape = waveform.corner_shape(corner.name)
+    edge = shape.pwl(lead, slew, 0.0, vdd, rising=False)
+    lines = deck_head("ifvt_inv_4 rise at ff_n40C_1v76", corner.temp, corner.process) + [
+        f'.include "{ROOT / "cells" / "ifvt_inv_4.spice"}"',
+        f"vdd vdd 0 {vdd:g}",
+        f"vin a 0 pwl(0 {vdd:g} {edge})",
+        "x1 a 0 0 vdd vdd y ifvt_inv_4",
+        f"c1 y 0 {load:.6g}",
+        ".control", "tran 0.1p 3n 0 0.5p",
+        f"meas tran rise_delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1",
+        "print rise_delay", ".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "inv4")
+    text = files["inv4.out"].read_text()
+    delay = spice.read_values(files["inv4.out"], ["rise_delay"])["rise_delay"]
+    print(f"ifvt_inv_4 rise at ff_n40C_1v76: {delay * 1e12:.1f} ps (kit init 556.8 ps, "
+          f"default mode 587.6 ps)")
+    assert "Compatibility modes selected: hs a" in text
+    assert abs(delay / 556.8e-12 - 1) <= 0.01
+    assert abs(delay / 587.6e-12 - 1) > 0.03

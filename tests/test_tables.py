@@ -140,7 +140,9 @@ def test_ratio_just_past_and_just_inside_the_bound(bound, scale, along, place):
     ratios = {}
     for distance in (1.01, 0.99):
         coarse, fine = ratio_case(grid, place, along, distance, bound)
-        ratio = tables._interpolation_ratio(coarse, fine, along)
+        ratio, top = tables._interpolation_ratio(coarse, fine, along, lambda i, j: (i, j))
+        assert top["ratio"] == pytest.approx(distance, rel=1e-9) and top["kind"] == "delay"
+        assert (top["slew"], top["load"]) == place
         others = np.delete(ratio.ravel(), np.ravel_multi_index(place, ratio.shape))
         ratios[distance] = ratio[place]
         assert ratio[place] == pytest.approx(distance, rel=1e-9)
@@ -164,11 +166,73 @@ def test_table_linear_in_both_axes_has_ratio_zero():
     worst = {}
     for along, fine in ((0, table(mid_slews, loads)), (1, table(slews, mid_loads)),
                         (None, table(mid_slews, mid_loads))):
-        ratio = tables._interpolation_ratio(coarse, fine, along)
+        ratio, _ = tables._interpolation_ratio(coarse, fine, along, lambda i, j: (i, j))
         worst[along] = float(ratio.max())
     print(f"linear table: worst ratio along slew {worst[0]:.2e}, load {worst[1]:.2e}, "
           f"centre {worst[None]:.2e}")
     assert all(value < 1e-9 for value in worst.values())
+
+
+# Index refinement and its cap
+
+def curved_transient(delay_of):
+    """A solver.transient for Y = !A whose delay is delay_of(slew, load) on both edges."""
+    def transient(network, stimulus, output=None, workers=None):
+        count = len(stimulus.vdd)
+        delay = np.array([delay_of(s, l) for s, l in zip(stimulus.slew, stimulus.load)])
+        zeros = np.zeros(count)
+        return solver.Result(delay=delay, slew=0.5 * delay + 10 * PS, output_edge=-stimulus.edge,
+                             energy=zeros, input_charge=zeros, input_charge_half=zeros,
+                             leakage_start=zeros, leakage_end=zeros,
+                             steps=np.ones(count, dtype=int), miss=np.full(count, "", dtype=object),
+                             dc_start=zeros[:, None], dc_end=zeros[:, None], end_time=zeros)
+    return transient
+
+
+def bent_delay(slew, load):
+    """A delay with a sharp bend near 8 ns of input slew, linear in load."""
+    return 50 * PS + 100 * PS * np.exp(-((slew - 8e-9) / 2.5e-9) ** 2) + 1e4 * load
+
+
+def refine(monkeypatch, cap):
+    monkeypatch.setattr(solver, "transient", curved_transient(bent_delay))
+    cell = synthetic("(!A)", inputs=("A",))
+    points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
+    slews = [value * 1e-9 for value in tables.geometric(0.3, 20.0)]
+    loads = [value * 1e-12 for value in tables.geometric(0.0005, 0.07)]
+    slews, loads, _ = tables.refine_axes(points, slews, loads, cap)
+    return points, slews, loads
+
+
+def test_refinement_past_its_cap_records_a_miss_and_a_higher_cap_passes(monkeypatch):
+    points, slews, loads = refine(monkeypatch, 10)
+    print(f"cap 10: {len(slews)} slews, {len(loads)} loads, misses {points.misses}")
+    assert len(points.misses) == 1 and "target unmet" in points.misses[0]
+    assert len(slews) <= 10 and len(loads) == 7
+    points, slews, loads = refine(monkeypatch, 25)
+    print(f"cap 25: {len(slews)} slews, {len(loads)} loads, misses {points.misses}")
+    assert not points.misses and 10 < len(slews) <= 25 and len(loads) == 7
+    # Check the refined axis against the curve between its points
+    for low, high in zip(slews[:-1], slews[1:]):
+        middle = 0.5 * (low + high)
+        guess = 0.5 * (bent_delay(low, loads[0]) + bent_delay(high, loads[0]))
+        bound = max(0.05 * abs(bent_delay(middle, loads[0])), 2 * PS)
+        assert abs(guess - bent_delay(middle, loads[0])) <= tables.REFINE_TARGET * bound
+
+
+def test_refinement_halves_the_intervals_past_the_target():
+    target = tables.REFINE_TARGET
+    ratios = target * np.array([0.5, 10.0, 1.0, 1.001, 5.0])
+    counts = tables._choose(ratios)
+    print(f"ratios {ratios.tolist()}: new points {counts.tolist()}")
+    assert counts.tolist() == [0, 1, 0, 1, 1]
+    assert tables._choose(ratios[::-1]).tolist() == [1, 1, 0, 1, 0]
+
+
+def test_split_adds_equal_parts_inside_each_interval():
+    axis = tables._split([1.0, 2.0, 5.0], np.array([1, 2]))
+    print(f"split axis {axis}")
+    assert axis == [1.0, 1.5, 2.0, 3.0, 4.0, 5.0]
 
 
 # Probe span
@@ -199,11 +263,16 @@ def test_pending_keys_name_the_configurations_that_judge_a_corner():
     ci = tables.pending_keys("ifvt_inv_1", "tt_025C_1v00")
     grid = tables.pending_keys("ifvt_inv_4", "tt_025C_0v90")
     hd_name = kit_names()["ifvt_inv_1"]
-    kit_rows = tables.pending_keys(hd_name, "ff_100C_1v65", kit_names=True)
-    for rows in (ci, grid, kit_rows):
+    kit_rows = tables.pending_keys(hd_name, "ff_100C_1v65", "kit")
+    own_rows = tables.pending_keys(hd_name, "ff_100C_1v65", "kit_own")
+    for rows in (ci, grid, kit_rows, own_rows):
         print(f"pending: {rows}")
     assert "tt_025C_1v00" in settings.CI_CORNERS and "tt_025C_0v90" not in settings.CI_CORNERS
     assert ci == ["ci:liberty:ifvt_inv_1/tt_025C_1v00/present",
                   "ifvt:liberty:ifvt_inv_1/tt_025C_1v00/present"]
     assert grid == ["ifvt:liberty:ifvt_inv_4/tt_025C_0v90/present"]
     assert kit_rows == [f"kit:liberty:{hd_name}/ff_100C_1v65/present"]
+    assert own_rows == [f"kit_own:liberty:{hd_name}/ff_100C_1v65/present"]
+    whole = tables.pending_keys(None, "tt_125C_0v50")
+    print(f"pending for a whole corner: {whole}")
+    assert whole == ["ci:liberty:tt_125C_0v50/present", "ifvt:liberty:tt_125C_0v50/present"]

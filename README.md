@@ -13,14 +13,18 @@ adder and the statistical parts are listed in `signoff/pending`.
 | stage | command | writes |
 |---|---|---|
 | cells | `python -m ifvtlut.cellgen` | `cells/*.spice` from the hd netlists, with `pfet_01v8` pull-ups (committed) |
-| LUTs | `python -m ifvtlut.lut` | `build/lut/<process>/<device>/T<t>/`, float32 arrays from one ngspice session each |
-| tables | `python -m ifvtlut.tables grid\|ci\|kit\|CORNER` | `build/tables/<corner>/`, `build/lib/<corner>/<cell>.lib`, `build/lib/<corner>.lib` |
+| LUTs | `python -m ifvtlut.lut own kit` | `build/lut/<process>/<device>/T<t>/`, float32 arrays from one ngspice session each |
+| tables | `python -m ifvtlut.tables grid\|ci\|kit\|kit-own\|CORNER` | `build/tables/<corner>/`, `build/lib/<corner>/<cell>.lib` |
+| corner libraries | `make`, a pattern rule on `python -m ifvtlut.liberty merge` | `build/lib/<corner>.lib` |
 | unseen points | `python -m ifvtlut.judge` | `build/judge.csv`, `reports/judge.md` |
 | timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` |
 | Yosys mapping | `python -m ifvtlut.paths yosys` | `build/yosys/` |
 
-The method, the LUT box and the gates are described in `doc/method.rst`, and the project's table of
-design-review findings, with the test or run that covers each, is in `doc/design_review.rst`.
+Every ngspice run reads the kit's own init (`libs.tech/ngspice/spinit`, the hsa compatibility
+mode), as signoff does. The kit comparison characterises hd's own netlists, `pfet_01v8_hvt`
+pull-ups included, with the same LUTs and solver (`build/kit`). The method, the LUT box and the
+gates are described in `doc/method.rst`, and the project's table of design-review findings, with
+the test or run that covers each, is in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -34,31 +38,23 @@ make test     # the CI job: the CI sample, unit tests, gates, signoff, and signo
 
 Both create the virtual environment in `build/venv` first. `IFVT_JOBS` sets the worker count
 (default: the cores this process may use). ngspice's output is cached in `build/cache`;
-`IFVT_CACHE` names another folder, or `off` runs without a cache. CI runs `.ci/run`, which installs what is missing and
-then runs `make test`.
+`IFVT_CACHE` names another folder, or `off` runs without a cache. CI runs `.ci/run`, which
+installs what is missing and then runs `make test`.
+
+Three more targets run outside CI. `make signoff-grid` signs off the whole grid
+(`reports/grid.md` through `python -m ifvtlut.report grid`). `make kit-own` builds the own cells
+under hd names at the 16 kit corners and runs signoff's reference check on them, and
+`make kit-report` writes both sets of kit medians to `reports/kit.md`.
 
 ## Sign-off
 
 `signoff` is the project's sign-off and a tool the project needs. `make test` runs
-`signoff run signoff/ci.toml` (the five CI corners) and `signoff run signoff/kit.toml` (the
-cells under their hd names at the 16 kit corners). Only a last line of `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists
-every unmet figure and every part of the design not built yet, each with its reason. No release
-is cut while it holds a row.
+`signoff run signoff/ci.toml` (the five CI corners) and `signoff run signoff/kit.toml` (hd's own
+netlists at the 16 kit corners). Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every
+unmet figure, every cell or corner left out of a library and every part of the design not built
+yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from a run on commit 0fc90a8 on 2026-12-20, and each report names its
-command and commit.
-
-| gate | command | result | report |
-|---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 64 of 64 delays and slews within bound, worst +0.88 % (ifvt_inv_1 slew, -19.8 C, 0.986 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.paths` | worst per corner -3.53, -3.68, +4.34, -4.02 and +6.17 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00, tt_n40C_0v50, tt_125C_0v50) | `reports/paths.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | 8.6 to 24.8 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF PASS, both planted faults caught | `reports/signoff.md` |
-| signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF OPEN, one arcs item on a `tool:` row | `reports/signoff.md` |
-
-The driver waveform of each corner and its calibration are in `reports/waveform.md`. The kit
-medians are highest at the ss corners, where the kit's cells use hvt pull-ups and these use
-pfet_01v8, and where the kit's tables include layout parasitics that plain netlists lack.
+RESULTS_TABLE
