@@ -305,3 +305,29 @@ Decisions of the first step
        terminal (drain, body). Gate current is checked to be zero, since the
        kit's 1.8 V devices model no gate tunnelling.
      - ``ifvtlut/lut.py`` raises if a sweep shows gate current.
+
+Decisions of the second step
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - decision and the measurement behind it
+     - covered by
+   * - D8
+     - The LUT sweeps Vgs at 20 mV, not 10 mV. Under the kit's init ngspice
+       takes about four times the Newton iterations a DC point (2.16 million
+       against 0.51 million on one pfet sweep, runs made during this step and
+       not kept), and the LUT stage of the CI run of commit 702b4db took
+       1,521 s of the 60 minutes on two cores. On a 5 by 5 table of each
+       inverter at 25 C and 1.8, 1.0, 0.7 and 0.5 V, the solver on 20 mV LUTs
+       moved delays and slews by at most 0.2 of the 5 % or 2 ps bound against
+       the 10 mV LUTs, most near zero-crossing delays at 0.5 V, and by at most
+       0.03 of it elsewhere (a comparison made during this step, not kept).
+     - ``tests/test_lut.py`` against ngspice off the grid;
+       ``reports/judge.md``; signoff's arcs check.
+   * - D9
+     - The solver takes at least 240 steps across the input edge (finding M4).
+     - ``tests/test_grid_point.py``.

@@ -47,7 +47,7 @@ serves both types.
      - step
    * - Vgs
      - -2.9 to 2.9 V
-     - 10 mV
+     - 20 mV
    * - Vds
      - 0 to 2.9 V
      - 10 mV, with points at 0.1, 2 and 5 mV

@@ -21,7 +21,10 @@ LUT_TEMPS = {
 # ngspice). Newton iterates may reach SOLVER_NODE_MARGIN past either rail,
 # so the box holds every bias that nodes within [-0.9, VDD + 0.9] V give at
 # VDD = 1.95 V, the highest kit supply.
-VGS_MIN, VGS_MAX, VGS_STEP = -2.90, 2.90, 0.010
+# Sweep Vgs at 20 mV: under the kit's init (hsa) ngspice takes about four
+# times the Newton iterations a DC point, and at 10 mV the LUTs alone took
+# 25 minutes of the CI's 60 on two cores
+VGS_MIN, VGS_MAX, VGS_STEP = -2.90, 2.90, 0.020
 VDS_MAX, VDS_STEP = 2.90, 0.010
 VDS_EXTRA = (0.0001, 0.002, 0.005)
 VBS_POINTS = (-3.00, -2.70, -2.40, -2.10, -1.80, -1.50, -1.20, -0.90, -0.60, -0.30, 0.00, 0.30,

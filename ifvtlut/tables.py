@@ -225,21 +225,19 @@ def _interpolation_ratio(coarse, fine, along, where):
 
 
 def _choose(ratios):
-    """A new point in the middle of each interval whose midpoint passes the target.
+    """The intervals whose midpoint passes the target, to be halved.
 
     Halving, rather than cutting into as many parts as the error's square
     law asks for, keeps the solver's own scatter near a zero-crossing delay
-    from adding points that the curve does not need.
+    from adding points that the curve does not need, and the new points
+    are the midpoints already solved.
     """
-    return (ratios > REFINE_TARGET).astype(int)
+    return ratios > REFINE_TARGET
 
 
-def _split(axis, counts):
-    """The axis with counts[i] equally spaced points added inside interval i."""
-    points = list(axis)
-    for low, high, count in zip(axis[:-1], axis[1:], counts):
-        points += [float(f"{low + (high - low) * k / (count + 1):.6g}") for k in range(1, count + 1)]
-    return sorted(set(points))
+def _split(axis, chosen):
+    """The axis with the midpoint of each chosen interval added."""
+    return sorted(axis + [middle for middle, split in zip(_midpoints(axis), chosen) if split])
 
 
 def _miss_text(top, cap):

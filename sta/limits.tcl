@@ -10,20 +10,9 @@
 #   limits violations max_slew <count>
 #   limits violations max_capacitance <count>
 # With no violator the report between the two lines is empty.
-foreach variable {liberty_file netlist_file input_slew output_load} {
-  if {![info exists $variable]} {
-    error "limits.tcl needs the Tcl variable $variable"
-  }
-}
 
-# Read and link the design
-read_liberty $liberty_file
-read_verilog $netlist_file
-link_design chain
-
-# Set the input transition and the output loads
-set_input_transition $input_slew [all_inputs]
-set_load $output_load [all_outputs]
+# Read, link and constrain the design
+source [file join [file dirname [info script]] setup.tcl]
 
 # Report the violators with 6 digits, since 2 round a limit of 0.0005 pF away
 puts "limits report begin"

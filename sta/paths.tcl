@@ -8,20 +8,9 @@
 # Each path runs from port in_<name> to port out_<name>. The script prints
 #   path <name> <rise|fall> <arrival_ns>   per path and input edge
 #   slew <pin> <rise|fall> <ns>            per instance input pin
-foreach variable {liberty_file netlist_file input_slew output_load} {
-  if {![info exists $variable]} {
-    error "paths.tcl needs the Tcl variable $variable"
-  }
-}
 
-# Read and link the design
-read_liberty $liberty_file
-read_verilog $netlist_file
-link_design chain
-
-# Set the input transition and the output loads
-set_input_transition $input_slew [all_inputs]
-set_load $output_load [all_outputs]
+# Read, link and constrain the design
+source [file join [file dirname [info script]] setup.tcl]
 
 # Report each path for both input edges
 set path_count 0

@@ -257,6 +257,41 @@ def test_small_vds_drain_current_matches_ngspice(luts, tmp_path):
     assert not failed, f"outside 1 %: {failed}"
 
 
+# Currents between Vgs grid lines against ngspice
+
+def test_drain_current_between_vgs_lines_matches_ngspice(luts, tmp_path):
+    # Put Vgs midway between two 20 mV grid lines, where interpolation errs most
+    half = settings.VGS_STEP / 2
+    points = [(device, round(settings.VGS_MIN + settings.VGS_STEP * k + half, 4), vds, vbs)
+              for device in (NFET, PFET)
+              for k, vds, vbs in ((160, 0.055, 0.0), (170, 0.437, 0.0), (175, 1.234, -0.3),
+                                  (180, 0.905, 0.0), (200, 1.5, 0.0), (230, 0.205, -0.3))]
+    lines = deck_head("Drain current between Vgs grid lines", 25)
+    found = []
+    for k, (device, vgs, vds, vbs) in enumerate(points):
+        model = lut.DeviceModel(device, "tt", 25, luts)
+        sign = model.polarity
+        currents, _, _, _ = model.terminals(np.array([sign * vds]), np.array([sign * vgs]),
+                                            np.zeros(1), np.array([sign * vbs]))
+        found.append(currents[0, 0])
+        lines += [f"vd{k} d{k} 0 dc {sign * vds:g}", f"vg{k} g{k} 0 dc {sign * vgs:g}",
+                  f"vb{k} b{k} 0 dc {sign * vbs:g}",
+                  instance(device, f"x{k}", f"d{k}", f"g{k}", "0", f"b{k}")]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print i(vd{k})" for k in range(len(points))] + [".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "between_vgs")
+    values = spice.read_values(files["between_vgs.out"], [f"i(vd{k})" for k in range(len(points))])
+    failed = []
+    for k, (device, vgs, vds, vbs) in enumerate(points):
+        expected = -values[f"i(vd{k})"]
+        error = found[k] / expected - 1
+        print(f"{device} Vgs {vgs:g}, Vds {vds:g}, Vbs {vbs:g} V: LUT {found[k]:.5e} A, "
+              f"ngspice {expected:.5e} A, {100 * error:+.3f} %")
+        if abs(error) > 0.01:
+            failed.append((device, vgs, vds, error))
+    assert not failed, f"outside 1 %: {failed}"
+
+
 # Charges against ngspice's AC capacitances
 
 FREQUENCY = 1e6

@@ -223,16 +223,18 @@ def test_refinement_past_its_cap_records_a_miss_and_a_higher_cap_passes(monkeypa
 def test_refinement_halves_the_intervals_past_the_target():
     target = tables.REFINE_TARGET
     ratios = target * np.array([0.5, 10.0, 1.0, 1.001, 5.0])
-    counts = tables._choose(ratios)
-    print(f"ratios {ratios.tolist()}: new points {counts.tolist()}")
-    assert counts.tolist() == [0, 1, 0, 1, 1]
-    assert tables._choose(ratios[::-1]).tolist() == [1, 1, 0, 1, 0]
+    chosen = tables._choose(ratios)
+    print(f"ratios {ratios.tolist()}: halved {chosen.tolist()}")
+    assert chosen.tolist() == [False, True, False, True, True]
+    assert tables._choose(ratios[::-1]).tolist() == [True, True, False, True, False]
 
 
-def test_split_adds_equal_parts_inside_each_interval():
-    axis = tables._split([1.0, 2.0, 5.0], np.array([1, 2]))
-    print(f"split axis {axis}")
-    assert axis == [1.0, 1.5, 2.0, 3.0, 4.0, 5.0]
+def test_split_adds_the_solved_midpoints():
+    axis = [1.0, 2.0, 5.0, 5.3]
+    split = tables._split(axis, np.array([True, False, True]))
+    print(f"split axis {split}")
+    assert split == [1.0, 1.5, 2.0, 5.0, 5.15, 5.3]
+    assert split[4] == tables._midpoints(axis)[2]
 
 
 # Probe span
