@@ -9,6 +9,9 @@ PYTHON := build/venv/bin/python
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
+# Use bash, whose PIPESTATUS the unit stage reads
+SHELL := /bin/bash
+
 # Print each stage's wall time; keep the stage's exit status
 define timed
 	@start=$$(date +%s); echo "== stage $(1)"; \
@@ -18,7 +21,7 @@ endef
 
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv) cells/ifvt_inv_1.spice cells/ifvt_inv_4.spice
 
-.PHONY: all grid venv lut lut-kit-own ci-lib kit-lib kit-own-lib kit-own merge liberty-samples \
+.PHONY: all grid venv lut lut-kit-own ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
 	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoff-report signoff-grid \
 	kit-report pending test clean
 
@@ -72,6 +75,12 @@ kit-lib: lut
 	$(call timed,kit-lib,$(PYTHON) -m ifvtlut.cellgen --hd build/kit/cells && $(PYTHON) -m ifvtlut.tables kit \
 		&& $(MAKE) -s --no-print-directory merge LIB_ROOT=build/kit)
 
+# Build the CI corners and the kit corners in one pool, so that no worker
+# idles while the other finishes the last corner of a set
+libs: lut
+	$(call timed,libs,$(PYTHON) -m ifvtlut.cellgen --hd build/kit/cells && $(PYTHON) -m ifvtlut.tables ci kit \
+		&& $(MAKE) -s --no-print-directory merge && $(MAKE) -s --no-print-directory merge LIB_ROOT=build/kit)
+
 # The own cells under hd names at the kit corners, and signoff's reference
 # check on them: their offset from the kit, reported and not gated
 kit-own-lib: lut-kit-own
@@ -86,16 +95,23 @@ liberty-samples:
 	cp build/lib/tt_025C_1v00.lib liberty/tt_025C_1v00.lib
 	cp build/lib/tt_n40C_0v50.lib liberty/tt_n40C_0v50.lib
 
+# Run the slowest test file beside the rest, one pytest a core, and
+# prefix each line with its group
+SLOW_TESTS := tests/test_grid_point.py
 unit: venv
-	$(call timed,unit,$(PYTHON) -m pytest -q -s tests)
+	$(call timed,unit,( $(PYTHON) -m pytest -q -s $(SLOW_TESTS) 2>&1 | sed -u 's/^/[slow] /'; \
+		exit $${PIPESTATUS[0]} ) & slow=$$!; \
+		$(PYTHON) -m pytest -q -s $(addprefix --ignore=,$(SLOW_TESTS)) tests 2>&1 | sed -u 's/^/[rest] /'; \
+		rest=$${PIPESTATUS[0]}; wait $$slow; slow=$$?; test $$rest -eq 0 -a $$slow -eq 0)
 
 judge: lut
 	$(call timed,judge,$(PYTHON) -m ifvtlut.judge)
 
-paths: ci-lib
+# Time and map the CI corner libraries that ci-lib or libs built
+paths: venv
 	$(call timed,paths,$(PYTHON) -m ifvtlut.paths)
 
-yosys: ci-lib
+yosys: venv
 	$(call timed,yosys,$(PYTHON) -m ifvtlut.paths yosys)
 
 # Check that every configuration reads, the ones that run outside CI too
@@ -122,7 +138,7 @@ pending:
 	@echo "== signoff/pending: every unmet figure and every part not built yet"
 	@cat signoff/pending
 
-test: venv signoff-validate lut ci-lib kit-lib unit judge paths yosys signoff-ci signoff-kit signoff-report pending
+test: venv signoff-validate lut libs unit judge paths yosys signoff-ci signoff-kit signoff-report pending
 
 clean:
 	rm -rf build/lib build/kit build/kit_own build/tables build/runs build/signoff

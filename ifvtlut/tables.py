@@ -48,22 +48,21 @@ def probe_span(cells, process, temp, vdds, shape):
     for cell in cells:
         network = solver.Network(cell, process, temp)
         loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
+        # Probe both loads in one batch, since a batch costs its step count, not its size
+        case_vdds = np.concatenate([vdds, vdds])
+        case_loads = np.concatenate([np.full(count, loads[0] * 1e-12), np.full(count, loads[-1] * 1e-12)])
         for arc in circuit.arcs(cell):
-            for load, pick in ((loads[0] * 1e-12, np.minimum), (loads[-1] * 1e-12, np.maximum)):
-                slew = np.full(count, PROBE_SLEW)
-                # Drive twice, the second time with the first output slew
-                for _ in range(2):
-                    result = _probe(network, cell, arc, vdds, slew, load, shape)
-                    slew = result
-                if pick is np.minimum:
-                    low = np.minimum(low, slew)
-                else:
-                    high = np.maximum(high, slew)
+            slew = np.full(2 * count, PROBE_SLEW)
+            # Drive twice, the second time with the first output slew
+            for _ in range(2):
+                slew = _probe(network, cell, arc, case_vdds, slew, case_loads, shape)
+            low = np.minimum(low, slew[:count])
+            high = np.maximum(high, slew[count:])
     return low, high
 
 
-def _probe(network, cell, arc, vdds, slews, load, shape):
-    """Worst output slew over edges and side states per supply."""
+def _probe(network, cell, arc, vdds, slews, loads, shape):
+    """Worst output slew over edges and side states of each (supply, slew, load) case."""
     states = list(arc.side_states)
     others = [name for name in cell.inputs if name != arc.related]
     rows = [(i, edge, k) for i in range(len(vdds)) for edge in (1, -1) for k in range(len(states))]
@@ -71,7 +70,7 @@ def _probe(network, cell, arc, vdds, slews, load, shape):
         related=arc.related,
         vdd=np.array([vdds[i] for i, _, _ in rows]),
         slew=np.array([slews[i] for i, _, _ in rows]),
-        load=np.full(len(rows), load),
+        load=np.array([loads[i] for i, _, _ in rows]),
         edge=np.array([edge for _, edge, _ in rows]),
         side=_side_levels([states[k] for _, _, k in rows], others), shape=shape)
     result = solver.transient(network, stimulus, arc.output)

@@ -247,9 +247,13 @@ def test_probe_span_takes_least_low_and_greatest_high(monkeypatch):
     cells = [synthetic("(!A)", inputs=("A",), name=name) for name in ("ifvt_inv_1", "ifvt_inv_4")]
     lightest = {cell.name: kit.hd_cell(HD_MATCH[cell.name])["loads"][0] * 1e-12 for cell in cells}
 
-    def probe(network, cell, arc, probe_vdds, slews, load, shape):
-        kind = "light" if load == lightest[cell.name] else "heavy"
-        return np.array(answers[(cell.name, kind)])
+    def probe(network, cell, arc, probe_vdds, slews, loads, shape):
+        # Answer each (supply, load) case of the batch
+        count = len(vdds)
+        assert list(probe_vdds) == vdds + vdds and len(loads) == 2 * count
+        kinds = ["light" if load == lightest[cell.name] else "heavy" for load in loads]
+        assert kinds == ["light"] * count + ["heavy"] * count
+        return np.concatenate([answers[(cell.name, "light")], answers[(cell.name, "heavy")]])
     monkeypatch.setattr(tables, "_probe", probe)
     monkeypatch.setattr(solver, "Network", lambda cell, process, temp: None)
     for order in (cells, cells[::-1]):
