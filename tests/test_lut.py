@@ -226,47 +226,14 @@ def test_a_damaged_lut_raises_luterror(tmp_path, damage):
     print(f"{damage}: {caught.value}")
 
 
-# Small Vds against ngspice
+# Drain current against ngspice
 
-def test_small_vds_drain_current_matches_ngspice(luts, tmp_path):
-    points = [(device, vgs, vds) for device in (NFET, PFET) for vgs in (0.3, 1.2)
-              for vds in (0.002, 0.005, 0.008)]
-    lines = deck_head("Drain current at small Vds", 25)
-    found = []
-    for k, (device, vgs, vds) in enumerate(points):
-        model = lut.DeviceModel(device, "tt", 25, luts)
-        sign = model.polarity
-        currents, _, _, _ = model.terminals(np.array([sign * vds]), np.array([sign * vgs]),
-                                            np.zeros(1), np.zeros(1))
-        found.append(currents[0, 0])
-        lines += [f"vd{k} d{k} 0 dc {sign * vds:g}", f"vg{k} g{k} 0 dc {sign * vgs:g}",
-                  instance(device, f"x{k}", f"d{k}", f"g{k}", "0", "0")]
-    lines += [".control", "set num_threads=1", "op"]
-    lines += [f"print i(vd{k})" for k in range(len(points))] + [".endc", ".end"]
-    files = run_deck("\n".join(lines) + "\n", tmp_path, "small_vds")
-    values = spice.read_values(files["small_vds.out"], [f"i(vd{k})" for k in range(len(points))])
-    failed = []
-    for k, (device, vgs, vds) in enumerate(points):
-        # Negate the source current to get the current into the drain
-        expected = -values[f"i(vd{k})"]
-        error = found[k] / expected - 1
-        print(f"{device} Vgs {vgs:g} V, Vds {vds * 1e3:g} mV: LUT {found[k]:.5e} A, "
-              f"ngspice {expected:.5e} A, {100 * error:+.3f} %")
-        if abs(error) > 0.01:
-            failed.append((device, vgs, vds, error))
-    assert not failed, f"outside 1 %: {failed}"
+def drain_current_failures(luts, tmp_path, name, points, bound=0.01):
+    """LUT drain current against ngspice's at (device, Vgs, Vds, Vbs) points, stored frame.
 
-
-# Currents between Vgs grid lines against ngspice
-
-def test_drain_current_between_vgs_lines_matches_ngspice(luts, tmp_path):
-    # Put Vgs midway between two 20 mV grid lines, where interpolation errs most
-    half = settings.VGS_STEP / 2
-    points = [(device, round(settings.VGS_MIN + settings.VGS_STEP * k + half, 4), vds, vbs)
-              for device in (NFET, PFET)
-              for k, vds, vbs in ((160, 0.055, 0.0), (170, 0.437, 0.0), (175, 1.234, -0.3),
-                                  (180, 0.905, 0.0), (200, 1.5, 0.0), (230, 0.205, -0.3))]
-    lines = deck_head("Drain current between Vgs grid lines", 25)
+    Prints each point and returns those whose relative error passes bound.
+    """
+    lines = deck_head(f"Drain current, {name}", 25)
     found = []
     for k, (device, vgs, vds, vbs) in enumerate(points):
         model = lut.DeviceModel(device, "tt", 25, luts)
@@ -279,16 +246,35 @@ def test_drain_current_between_vgs_lines_matches_ngspice(luts, tmp_path):
                   instance(device, f"x{k}", f"d{k}", f"g{k}", "0", f"b{k}")]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"print i(vd{k})" for k in range(len(points))] + [".endc", ".end"]
-    files = run_deck("\n".join(lines) + "\n", tmp_path, "between_vgs")
-    values = spice.read_values(files["between_vgs.out"], [f"i(vd{k})" for k in range(len(points))])
+    files = run_deck("\n".join(lines) + "\n", tmp_path, name)
+    values = spice.read_values(files[f"{name}.out"], [f"i(vd{k})" for k in range(len(points))])
     failed = []
     for k, (device, vgs, vds, vbs) in enumerate(points):
+        # Negate the source current to get the current into the drain
         expected = -values[f"i(vd{k})"]
         error = found[k] / expected - 1
-        print(f"{device} Vgs {vgs:g}, Vds {vds:g}, Vbs {vbs:g} V: LUT {found[k]:.5e} A, "
+        print(f"{device} Vgs {vgs:g}, Vds {vds * 1e3:g} mV, Vbs {vbs:g} V: LUT {found[k]:.5e} A, "
               f"ngspice {expected:.5e} A, {100 * error:+.3f} %")
-        if abs(error) > 0.01:
-            failed.append((device, vgs, vds, error))
+        if abs(error) > bound:
+            failed.append((device, vgs, vds, vbs, error))
+    return failed
+
+
+def test_small_vds_drain_current_matches_ngspice(luts, tmp_path):
+    points = [(device, vgs, vds, 0.0) for device in (NFET, PFET) for vgs in (0.3, 1.2)
+              for vds in (0.002, 0.005, 0.008)]
+    failed = drain_current_failures(luts, tmp_path, "small_vds", points)
+    assert not failed, f"outside 1 %: {failed}"
+
+
+def test_drain_current_between_vgs_lines_matches_ngspice(luts, tmp_path):
+    # Put Vgs midway between two grid lines, where interpolation errs most
+    half = settings.VGS_STEP / 2
+    points = [(device, round(settings.VGS_MIN + settings.VGS_STEP * k + half, 4), vds, vbs)
+              for device in (NFET, PFET)
+              for k, vds, vbs in ((160, 0.055, 0.0), (170, 0.437, 0.0), (175, 1.234, -0.3),
+                                  (180, 0.905, 0.0), (200, 1.5, 0.0), (230, 0.205, -0.3))]
+    failed = drain_current_failures(luts, tmp_path, "between_vgs", points)
     assert not failed, f"outside 1 %: {failed}"
 
 
