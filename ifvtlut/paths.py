@@ -405,7 +405,7 @@ class CornerResult:
 
 # Cells left out by the table build
 
-def pending_keys(path=PENDING):
+def listed_keys(path=PENDING):
     """The keys of signoff/pending, the first word of each row."""
     if not Path(path).is_file():
         raise PathsError(f"{path} missing")
@@ -430,7 +430,7 @@ def left_out(corner, cells, tables=TABLES, pending=PENDING):
         raise PathsError(f"{record_path}: unreadable: {error!r}") from None
     if not missed:
         return ""
-    unlisted = sorted(keys - pending_keys(pending))
+    unlisted = sorted(keys - listed_keys(pending))
     if unlisted:
         raise PathsError(f"{', '.join(missed)} left out at {corner} but not listed in "
                          f"{Path(pending).name}: {unlisted}")

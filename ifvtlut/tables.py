@@ -522,7 +522,8 @@ def jobs_for(words):
         else:
             kit.parse_corner(word)
             jobs.append((word, "own"))
-    return jobs
+    # Build a corner named twice once, as grid and ci share five corners
+    return list(dict.fromkeys(jobs))
 
 
 def main(argv=None):

@@ -1,0 +1,113 @@
+"""Report figure tests: signed kit medians and the whole grid's worst items
+
+The figures come from files that signoff writes, made here by hand in a
+temporary folder, so these tests need no signoff run. Run with
+    build/venv/bin/python -m pytest -q -s tests/test_report.py
+"""
+import json
+
+import pytest
+
+from ifvtlut import report, tables
+from ifvtlut.report import ReportError
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+@pytest.fixture
+def signoff_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "SIGNOFF", tmp_path)
+    return tmp_path
+
+
+def write_reference(folder, corner, lines):
+    path = folder / "kit" / "models" / f"reference.{corner}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+
+
+# Signed kit medians
+
+def test_signed_median_matches_a_hand_calculation(signoff_folder):
+    # Errors of cell_rise: +10 %, -20 %, +5 %, median +5 %; cell_fall +50 % and +10 %, median +30 %
+    write_reference(signoff_folder, "tt_025C_1v80", [
+        "c,A-Y,combinational,cell_rise,0 0,110,100",
+        "c,A-Y,combinational,cell_rise,0 1,160,200",
+        "c,A-Y,combinational,cell_rise,0 2,21,20",
+        "c,A-Y,combinational,cell_fall,0 0,15,10",
+        "c,A-Y,combinational,cell_fall,0 1,11,10",
+        "c,A-Y,combinational,rise_power,0 0,99,1"])
+    medians = report.signed_medians(report.reference_rows("kit", "tt_025C_1v80"))
+    print(f"signed medians: {medians}")
+    assert medians[("c", "cell_rise")] == pytest.approx(5.0)
+    assert medians[("c", "cell_fall")] == pytest.approx(30.0)
+    assert ("c", "rise_power") not in medians
+
+
+def test_a_faster_table_gives_a_negative_median(signoff_folder):
+    write_reference(signoff_folder, "ss_n40C_1v28", ["c,A-Y,combinational,cell_fall,0 0,80,100"])
+    medians = report.signed_medians(report.reference_rows("kit", "ss_n40C_1v28"))
+    assert medians[("c", "cell_fall")] == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("lines", [None, [], ["c,A-Y,combinational,cell_rise,0 0,ten,100"]])
+def test_a_missing_empty_or_garbled_reference_fails(signoff_folder, lines):
+    if lines is not None:
+        write_reference(signoff_folder, "tt_025C_1v80", lines)
+    with pytest.raises(ReportError) as caught:
+        report.reference_rows("kit", "tt_025C_1v80")
+    print(f"refused: {caught.value}")
+
+
+def test_a_zero_in_the_kit_table_fails():
+    with pytest.raises(ReportError, match="zero"):
+        report.signed_medians([("c", "cell_rise", 10.0, 0.0)])
+
+
+# Worst items of the whole grid
+
+def item(name, table, ngspice, status="pass"):
+    return {"name": name, "status": status, "table_ps": table, "ngspice_ps": [ngspice, ngspice]}
+
+
+def test_bound_ratio_uses_the_larger_of_five_percent_and_two_ps():
+    # 5 % of 1000 ps is 50 ps; 5 % of 10 ps is 0.5 ps, so 2 ps holds
+    assert report.bound_ratio(item("c/k/delay/A-Y/rise", 1025, 1000))[0] == pytest.approx(0.5)
+    assert report.bound_ratio(item("c/k/delay/A-Y/rise", 11, 10))[0] == pytest.approx(0.5)
+
+
+def test_worst_item_is_the_one_nearest_its_bound_in_either_order():
+    near = item("c/tt_025C_1v00/delay/A-Y/rise", 1040, 1000)      # 0.8 of the bound
+    far = item("c/tt_025C_1v00/slew/A-Y/rise/between", 101, 100)   # 0.2 of the bound
+    failed = item("c/tt_025C_1v00/slew/A-Y/fall", 3, 10, "fail")   # 3.5 of the bound
+    other = item("c/tt_n40C_0v50/delay/A-Y/fall", 10, 10)
+    for items in ([near, far, other], [other, far, near]):
+        worst = report.worst_items(items + [{"name": "c/tt_025C_1v00/leakage/A", "status": "pass"}])
+        print(f"worst at tt_025C_1v00: {worst['tt_025C_1v00']['top'][1]['name']}")
+        assert worst["tt_025C_1v00"]["top"][1] is near and worst["tt_025C_1v00"]["items"] == 2
+    worst = report.worst_items([near, failed])
+    assert worst["tt_025C_1v00"]["top"][1] is failed and worst["tt_025C_1v00"]["failed"] == 1
+
+
+@pytest.mark.parametrize("bad", [{"name": "c/k/delay", "table_ps": 1.0},
+                                 {"name": "c/k/delay", "table_ps": 1.0, "ngspice_ps": []},
+                                 {"name": "nameless", "table_ps": 1.0, "ngspice_ps": [1.0]}])
+def test_a_garbled_arcs_item_fails(bad):
+    with pytest.raises(ReportError) as caught:
+        report.worst_items([bad])
+    print(f"refused: {caught.value}")
+
+
+def test_a_grid_report_without_arcs_fails(signoff_folder):
+    (signoff_folder / "ifvt").mkdir()
+    (signoff_folder / "ifvt" / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(ReportError, match="no arcs check"):
+        report.grid()
+
+
+# Corner jobs
+
+def test_a_corner_named_twice_is_built_once():
+    jobs = tables.jobs_for(["ci", "grid", "tt_025C_1v00"])
+    print(f"{len(jobs)} jobs")
+    assert len(jobs) == len(set(jobs)) == 30
