@@ -19,11 +19,11 @@ define timed
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s (exit $$status)"; exit $$status
 endef
 
-SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv) cells/ifvt_inv_1.spice cells/ifvt_inv_4.spice
+SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv cells/*.spice)
 
 .PHONY: all grid venv lut lut-kit-own ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
 	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoff-report signoff-grid \
-	kit-report pending test clean
+	kit-report performance pending test clean
 
 all: grid
 
@@ -130,6 +130,11 @@ signoff-report:
 signoff-grid: grid
 	$(call timed,signoff-grid,$(SIGNOFF) run signoff/ifvt.toml)
 
+# Time the solver against ngspice on the table points of two corners, one
+# core each (outside CI); prefix taskset -c N to choose the core
+performance: lut
+	$(call timed,performance,$(PYTHON) -m ifvtlut.performance)
+
 # Kit medians per corner, cell and table of hd's netlists and the own cells
 kit-report:
 	$(PYTHON) -m ifvtlut.report kit-medians
@@ -138,7 +143,7 @@ pending:
 	@echo "== signoff/pending: every unmet figure and every part not built yet"
 	@cat signoff/pending
 
-test: venv signoff-validate lut libs unit judge paths yosys signoff-ci signoff-kit signoff-report pending
+test: venv signoff-validate lut libs unit judge yosys paths signoff-ci signoff-kit signoff-report pending
 
 clean:
 	rm -rf build/lib build/kit build/kit_own build/tables build/runs build/signoff

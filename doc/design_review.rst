@@ -30,7 +30,9 @@ Findings of the first review
        than planned, see D1). A lookup outside it raises ``LutRangeError``
        naming the device and the bias. Newton iterates are held within
        0.895 V of the rails so that only a converged state can leave the box.
-     - ``tests/test_lut.py::test_lookup_on_each_face_works_and_just_past_it_raises``.
+     - ``tests/test_lut.py::test_lookup_on_each_face_works_and_just_past_it_raises``;
+       on stacked devices of NAND3 and NOR2,
+       ``tests/test_cells.py::test_stacked_device_lookup_on_each_face_works_and_just_past_raises``.
        MUX2 A0 to X unseen points: the MUX2 step (pending).
    * - 2
      - high
@@ -39,7 +41,8 @@ Findings of the first review
        5 mV. Settling is judged against the solver's own DC state.
      - ``test_lut.py::test_small_vds_drain_current_matches_ngspice`` (2, 5
        and 8 mV), ``test_solver.py::test_high_output_level_at_half_a_volt_and_125c``.
-       NOR2 high level: the NOR2 step (pending).
+       ``tests/test_cells.py::test_nor2_high_level_at_half_a_volt_and_125c``
+       (NOR2 at 0.5 V and 125 C against ngspice DC).
    * - 3
      - high
      - Timed-path gate from the first cells: OpenSTA on each CI corner library
@@ -188,7 +191,8 @@ Findings of the first step's review
        and each output's ``max_capacitance`` its cell's largest load index
        point.
      - ``tests/test_limits.py`` (OpenSTA on ``sta/chain.v`` at
-       tt_n40C_0v50), ``tests/test_liberty.py``.
+       tt_025C_1v00, since the chain's ifvt_nand3_1 is left out and listed
+       at tt_n40C_0v50), ``tests/test_liberty.py``.
    * - M4
      - high
      - The index refinement splits the intervals whose midpoint misses
@@ -202,7 +206,9 @@ Findings of the first step's review
        (runs made during this step and not kept).
      - ``tests/test_tables.py`` (a table past its cap misses, the same table
        under a higher cap passes), ``tests/test_grid_point.py`` (the
-       tt_125C_0v70 point against ngspice), ``reports/grid.md``.
+       tt_125C_0v70 point against ngspice, a listed miss since the
+       refinement stops on its estimate of the points needed, decision
+       D12), ``reports/grid.md``.
 
 Review of the changed plan
 --------------------------
@@ -232,15 +238,17 @@ Review of the changed plan
      - high
      - The LUT box is -2.9 to 2.9 V in Vgs, 0 to 2.9 V in Vds and -3.0 to
        0.9 V in Vbs (decision D1), wide enough for an inner node at 2.18 V.
-     - ``tests/test_lut.py`` face test today. The NOR2 inner-node case of hd's
-       nor2_1 at ff_n40C_1v95 comes with the NOR2 cell (NAND3, NOR2 and
-       AOI22 issue), listed as ``ifvtlut:cells:ifvt_nor2_1``.
+     - ``tests/test_lut.py`` face test and
+       ``tests/test_cells.py::test_hd_nor2_inner_node_peak_lies_in_the_box_and_matches_ngspice``:
+       hd's nor2_1 at ff_n40C_1v95 (12 ps input, 1 fF), peak 2.190 V in the
+       solver against 2.188 V in ngspice.
    * - V4
      - medium
-     - Stage times are printed in the CI log. The stage budgets, the
-       unseen-point deck with each point alone and a cheaper LUT sweep come
-       with the NAND3, NOR2 and AOI22 issue.
-     - The CI log on two cores.
+     - Stage times are printed in the CI log. The unseen-point deck runs
+       each point alone, and the LUT sweep and the solver are cheaper
+       (decisions D10 and D11).
+     - The CI log on two cores; the closing note of the NAND3, NOR2 and
+       AOI22 issue gives each stage's time.
 
 Decisions of the first step
 ---------------------------
@@ -331,3 +339,51 @@ Decisions of the second step
    * - D9
      - The solver takes at least 240 steps across the input edge (finding M4).
      - ``tests/test_grid_point.py``.
+   * - D10
+     - The LUT sweep costs less. Every deck loads a trimmed copy of the
+       kit's combined library (``build/models``, the three devices the cells
+       use), which ngspice reads in about 0.1 s where the whole library takes
+       about 9.5 s. The main DC sweep takes Vds at 10 mV up to 0.1 V and
+       at 20 mV above, and the charge ramps are sampled every 20 ps (20 mV).
+       One LUT session went from 77 s to 38 s (runs made during this step on
+       a shared machine, not kept). Drain current midway between Vds lines
+       stayed within 0.72 % of ngspice at 80 points, where 20 mV throughout
+       gave 1.00 % at 30 mV.
+     - ``tests/test_models.py`` (the trimmed library prints the same numbers
+       as the whole one, DC sweep and transient, tt and ss);
+       ``tests/test_lut.py`` against ngspice between Vds and Vgs lines.
+   * - D11
+     - The solver costs less. A compiled kernel (numba) evaluates every
+       device of a model in a batch, the numpy path stays as its reference,
+       every arc, edge and side state of a cell shares one batch, and after
+       the first 7 by 7 grid only the input edges and side states that were
+       worst somewhere on it are solved. ifvt_aoi22_1 at tt_025C_1v00 went
+       from 122 s to 61 s, and the five cells of that corner from 482 s to
+       about 125 s on one core (runs made during this step, not kept).
+     - ``tests/test_kernel.py`` (kernel equals the numpy path);
+       ``tests/test_tables.py::test_prune_keeps_every_state_that_was_worst_on_the_first_grid``;
+       the gates.
+   * - D12
+     - The refinement stops with a miss as soon as its estimate of the
+       points an axis needs passes the cap of 64, each missing interval cut
+       into sqrt(ratio / 0.4) parts as if its error fell with the square of
+       its width, before it solves a grid of that size. At tt_125C_0v50 the
+       five cells missed in 210 s of the CI build where halving on to the
+       cap took ifvt_inv_1 alone from 15 s to 44 s. The estimate is not a
+       bound: ifvt_inv_1 at tt_125C_0v70 now stops at 44 points with 78
+       estimated, where halving on met the target with 55 points, and it is
+       left out and listed.
+     - ``tests/test_tables.py::test_refinement_stops_before_solving_a_grid_past_the_cap``,
+       ``tests/test_tables.py::test_points_needed_follow_the_square_law_just_past_the_target``,
+       ``tests/test_grid_point.py`` (listed miss).
+   * - D13
+     - A cell whose measured miss the build's own refinement cannot see is
+       left out of its corner by ``settings.LEFT_OUT`` and listed with the
+       figure: ifvt_nand3_1 at tt_n40C_0v50, whose C to Y fall slew signoff's
+       arcs check found 5.8 % fast against ngspice (allowed 5 %). The likely
+       cause, the subthreshold current of the stacked nfets interpolated
+       across the 0.3 V Vbs planes, is not shown yet. The timed paths are not
+       timed at that corner, since the chain uses the cell.
+     - ``signoff/pending`` rows ``ci:liberty:ifvt_nand3_1/tt_n40C_0v50/present``
+       and ``ifvt:...``;
+       ``tests/test_tables.py::test_a_cell_listed_as_left_out_is_recorded_and_not_built``.

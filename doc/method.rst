@@ -10,7 +10,9 @@ Cells
 -----
 
 ``python -m ifvtlut.cellgen`` writes ``cells/<cell>.spice`` from the matching
-hd netlist: hd's ports, order, topology and sizes, with
+hd netlist (ifvt_inv_1, ifvt_inv_4, ifvt_nand3_1, ifvt_nor2_1 and
+ifvt_aoi22_1 from hd's inv_1, inv_4, nand3_1, nor2_1 and a22oi_1): hd's ports,
+order, topology and sizes, with
 ``sky130_fd_pr__pfet_01v8`` where hd uses ``pfet_01v8_hvt``. The netlists are
 committed, and signoff simulates the very same files. ``--hd FOLDER`` writes
 hd's own netlists under their own names, with hd's devices, for the kit
@@ -29,6 +31,13 @@ prints ``Compatibility modes selected: hs a``. Without this init, BSIM4's
 parameter check clamps A1 and A2 in several pfet bins and the ifvt_inv_4 rise
 at ff_n40C_1v76 (27.67 ps input, 368.8 fF) moves from 556.8 ps to 587.6 ps. A
 missing or unreadable init stops the run with its path.
+
+Every project deck loads ``build/models/sky130.lib.spice``, which
+``kit.model_library`` writes from the kit's combined library: each corner
+section keeps its parameters and the global model file and loads only the
+three devices the cells use. ngspice reads it in about 0.1 s, where the whole
+library takes about 9.5 s, and ``tests/test_models.py`` shows that a DC sweep
+and a transient print the same numbers with either.
 
 Device LUTs
 -----------
@@ -50,13 +59,13 @@ serves both types.
      - 20 mV
    * - Vds
      - 0 to 2.9 V
-     - 10 mV, with points at 0.1, 2 and 5 mV
+     - 10 mV up to 0.1 V and 20 mV above, with points at 0.1, 2 and 5 mV
    * - Vbs
      - -3.0 to 0.9 V
      - 0.3 V
    * - charge ramps
      - one per 25 mV of Vgs at each Vbs
-     - Vds ramped down at 1 V/ns
+     - Vds ramped down at 1 V/ns, sampled every 20 ps
 
 LUT temperatures are -40, -10, 25, 55, 85, 100 and 125 C for tt, and -40 and
 100 C for ss and ff. ``python -m ifvtlut.lut own kit`` sweeps what CI and the
@@ -76,7 +85,10 @@ Solver
 ------
 
 The solver integrates one cell driving a capacitor, many circuits at once as
-numpy arrays, each with its own step. At every output and internal node the
+numpy arrays, each with its own step. Every arc, input edge and side state
+of a cell shares one batch. A compiled kernel (``ifvtlut/kernel.py``, numba)
+evaluates the devices, and the numpy path it replaces stays as its reference
+in ``tests/test_kernel.py``. At every output and internal node the
 terminal currents plus the time derivative of the terminal charges plus
 C_load dV/dt sum to zero. The charges are integrated by the trapezoidal rule,
 with backward Euler on the first step after each breakpoint of the input
@@ -112,7 +124,11 @@ under a slow input, the bound falls to 2 ps on delays that change by hundreds
 of picoseconds per nanosecond of slew, and the grid corners tt_025C_0v50,
 tt_125C_0v50 and tt_125C_0v60 miss this way (``reports/grid.md``).
 Each arc's tables take the worst over the input edges and side states that
-give an output edge.
+give an output edge, at each table point, and the state that gave the delay
+is recorded in the tables. The first 7 by 7 grid solves every input edge and
+side state; the points added after it solve, for each arc, the edges and
+states that gave the worst delay or slew somewhere on that grid. ifvt_aoi22_1
+has three side states for each of its four arcs.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +144,7 @@ give an output edge.
        the cell charges the load, in pJ
    * - rise_capacitance, fall_capacitance
      - charge the input draws up to its 50 % point over half the swing, at
-       the middle of the index
+       the middle of the starting 7-point index
    * - leakage_power
      - VDD times the DC supply current in each input state, in nW
    * - default_max_transition
@@ -187,7 +203,7 @@ Gates
      - SIGNOFF PASS, or OPEN with only left-out rows
 
 The unseen points use eight temperatures drawn once with seed 20261220, off
-the LUT temperatures, and one point per arc and edge at each, with VDD off
-the grid and slew and load off the index. One ngspice session per temperature
-holds them all, each point with its own supply and its own transient
-analysis.
+the LUT temperatures, and one point per arc and edge at each, at one of the
+arc's sensitising side states drawn with the seed, with VDD off the grid and
+slew and load off the index. One ngspice session per temperature holds them
+all, and each point runs alone in its own transient analysis.

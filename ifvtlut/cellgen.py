@@ -20,6 +20,9 @@ from . import kit
 HD_MATCH = {
     "ifvt_inv_1": "inv_1",
     "ifvt_inv_4": "inv_4",
+    "ifvt_nand3_1": "nand3_1",
+    "ifvt_nor2_1": "nor2_1",
+    "ifvt_aoi22_1": "a22oi_1",
 }
 
 # Swap hd's threshold flavour for the one the product names

@@ -164,7 +164,12 @@ class Arc:
 
 
 def arcs(cell):
-    """Every arc of a cell, from its function."""
+    """Every arc of a cell, from its function.
+
+    An input that no side state lets through to any output would be an arc
+    that the library cannot carry, so it stops the cell with a message that
+    names the input.
+    """
     found = []
     for output in cell.outputs:
         function = cell.functions[output]
@@ -184,4 +189,12 @@ def arcs(cell):
             found.append(Arc(output, related, sense, tuple(states)))
     if not found:
         raise CircuitError(f"cell {cell.name}: no input sensitises any output")
+
+    # Stop on an input that no side state sensitises
+    related = {arc.related for arc in found}
+    for name in cell.inputs:
+        if name not in related:
+            functions = ", ".join(f"{output} = {cell.functions[output]}" for output in cell.outputs)
+            raise CircuitError(f"cell {cell.name}: input {name} sensitises no output in any side "
+                               f"state ({functions}), so no arc from it can be characterised")
     return found

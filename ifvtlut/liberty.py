@@ -463,14 +463,28 @@ def _output_arcs(tables, pin):
     return lines
 
 
+# Times of a driver waveform read back from two files with other slew
+# indices differ in the last written digit, within this many slews
+WAVEFORM_TIME_TOLERANCE = 1e-8
+
+
+def _same_waveform(first, second):
+    """Whether two driver waveforms, as (time in slews, share) pairs, are one."""
+    if first is None or second is None:
+        return first is None and second is None
+    if len(first) != len(second):
+        return False
+    return all(share_a == share_b and abs(time_a - time_b) <= WAVEFORM_TIME_TOLERANCE
+               for (time_a, share_a), (time_b, share_b) in zip(first, second))
+
+
 def _write_library(path, corner, vdd, temp, cells):
     path = Path(path)
     if not cells:
         raise LibertyError(f"{path}: no cells for {corner}")
-    waveforms = {json.dumps(tables.get("driver_waveform")) for tables in cells}
-    if len(waveforms) != 1:
-        raise LibertyError(f"{path}: cells of {corner} disagree on the driver waveform")
     waveform = cells[0].get("driver_waveform")
+    if not all(_same_waveform(waveform, tables.get("driver_waveform")) for tables in cells):
+        raise LibertyError(f"{path}: cells of {corner} disagree on the driver waveform")
     # Set the slew limit to the largest slew index point of all cells
     slews = [value for tables in cells for arc in tables["arcs"]
              for value in arc.get("index_1", tables["index_1"])]

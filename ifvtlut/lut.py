@@ -110,18 +110,26 @@ def build(device, process, temp, files, out_root=LUT_ROOT):
     phi = float(thermal_voltage(temp))
     n_vbs, n_vgs = len(grid["vbs"]), len(grid["vgs"])
 
-    # Read DC terminal currents, Vds inner and Vgs outer
+    # Read DC terminal currents, Vds inner and Vgs outer, one plot a Vds segment
     main = spice.read_raw(files["dc.raw"])
-    if len(main) != 1:
-        raise LutError(f"{label}: dc.raw holds {len(main)} plots, expected 1")
-    vectors = main[0]["vectors"]
+    segments = sweep.vds_segments()
+    if len(main) != len(segments):
+        raise LutError(f"{label}: dc.raw holds {len(main)} plots, expected {len(segments)}")
     n_main = len(grid["vds_main"])
-    sweep_values = vectors.get("v(v-sweep)")
-    if sweep_values is None or len(sweep_values) != n_vgs * n_main:
-        raise LutError(f"{label}: dc.raw has {0 if sweep_values is None else len(sweep_values)} "
-                       f"points, expected {n_vgs * n_main}")
-    if not np.allclose(sweep_values[:n_main], grid["vds_main"], atol=1e-9):
-        raise LutError(f"{label}: dc.raw inner sweep is not the Vds grid")
+    vectors = {}
+    for plot, segment in zip(main, segments):
+        sweep_values = plot["vectors"].get("v(v-sweep)")
+        if sweep_values is None or len(sweep_values) != n_vgs * len(segment):
+            raise LutError(f"{label}: dc.raw plot has "
+                           f"{0 if sweep_values is None else len(sweep_values)} points, "
+                           f"expected {n_vgs * len(segment)}")
+        if not np.allclose(sweep_values[:len(segment)], segment, atol=1e-9):
+            raise LutError(f"{label}: dc.raw inner sweep is not the Vds grid")
+        for name, values in plot["vectors"].items():
+            vectors.setdefault(name, []).append(np.asarray(values).reshape(n_vgs, len(segment)))
+    # Join the segments along Vds, each row one Vgs
+    vectors = {name: np.concatenate(parts, axis=1).reshape(-1) for name, parts in vectors.items()
+               if len(parts) == len(segments)}
     small = spice.read_raw(files["dc_small.raw"])
     if len(small) != len(settings.VDS_EXTRA):
         raise LutError(f"{label}: dc_small.raw holds {len(small)} plots, "
@@ -424,6 +432,34 @@ class DeviceModel:
         charges = np.stack([blended[name][0] for name in ("qg", "qd", "qb")])
         charge_grad = np.stack([blended[name][1] for name in ("qg", "qd", "qb")])
         return Evaluation(drain, body, charges, drain_grad, body_grad, charge_grad)
+
+    def kernel_tables(self):
+        """Arrays that kernel.accumulate reads, built once: (low, high, axes, vds axis, weight).
+
+        low and high are each LUT's (currents, junction, charges) tables,
+        with ich and ib side by side in one array and qg, qd and qb in
+        another, so that one lookup reads one cache line for them. Both
+        LUTs of a blend must share their axes.
+        """
+        if getattr(self, "_kernel_tables", None) is None:
+            packed = []
+            for lut, _ in self.luts:
+                # Read the flat views that the numpy path reads, so both see the same values
+                flat = lut.flat
+                currents = np.stack([flat[name] for name in ("ich", "ib")], axis=1)
+                charges = np.stack([flat[name] for name in ("qg", "qd", "qb")], axis=1)
+                packed.append((currents, np.ascontiguousarray(flat["i0"]), charges))
+            first = self.luts[0][0]
+            for lut, _ in self.luts[1:]:
+                for key in ("vbs", "vgs", "vds", "charge_vgs", "charge_vds"):
+                    if lut.meta[key] != first.meta[key]:
+                        raise LutError(f"{self.device_name}: LUTs at {first.temp:g} and {lut.temp:g} C "
+                                       f"differ in their {key} axis")
+            axes = np.array([first.meta[key] for key in ("vbs", "vgs", "charge_vgs", "charge_vds")],
+                            dtype=float)
+            weight = self.luts[1][1] if len(self.luts) > 1 else 0.0
+            self._kernel_tables = (packed[0], packed[-1], axes, first.vds_axis.astype(float), float(weight))
+        return self._kernel_tables
 
     def terminals(self, vd, vg, vs, vb):
         """Terminal currents and charges in the circuit's own frame.

@@ -1,9 +1,11 @@
 """Timed paths gate
 
-OpenSTA times the inverter chains of sta/chain.v on each corner library, a
-flat ngspice deck of the same netlist times the same paths, and every path
-and input edge must agree within settings.PATH_ERROR_PCT. A second command
-maps synth/chain.v to each corner library with Yosys.
+OpenSTA times the paths of sta/chain.v on each corner library, a flat
+ngspice deck of the same netlist times the same paths, and every path and
+input edge must agree within settings.PATH_ERROR_PCT. Side inputs are tied
+to levels that sensitise each gate's timed arc, and the gate checks that
+OpenSTA takes the same arcs. A second command maps synth/chain.v to each
+corner library with Yosys.
 
 Command line (from the checkout's root):
     python -m ifvtlut.paths [CORNER ...]          timed paths, default CI corners
@@ -23,8 +25,9 @@ from collections import Counter
 from datetime import date
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
-from . import kit, liberty, pool, settings, spice, waveform
+from . import circuit, kit, liberty, pool, settings, spice, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = ROOT / "build" / "lib"
@@ -53,12 +56,18 @@ class PathsError(RuntimeError):
 
 # Netlist
 
+TIES = {"1'b0": 0, "1'b1": 1}
+
+
 @dataclass(frozen=True)
 class Instance:
     name: str
     cell: str
-    input: str    # net on pin A
-    output: str   # net on pin Y
+    pin: str         # the one input pin on a net
+    input: str       # its net
+    output: str      # net on the output pin
+    output_pin: str
+    ties: tuple = ()  # (pin, level) of every other input, tied to 1'b0 or 1'b1
 
 
 @dataclass(frozen=True)
@@ -75,14 +84,51 @@ class Netlist:
         return drivers[0] if drivers else None
 
 
-_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(\s*\.A\s*\(\s*(\w+)\s*\)\s*,"
-                       r"\s*\.Y\s*\(\s*(\w+)\s*\)\s*\)\s*;", re.MULTILINE)
+@functools.lru_cache(maxsize=None)
+def cell_netlist(cell):
+    """The cell read from cells/<cell>.spice, with its pins and arcs."""
+    try:
+        found = circuit.read_cell(cell, CELLS)
+        return found, tuple(circuit.arcs(found))
+    except circuit.CircuitError as error:
+        raise PathsError(f"cell {cell}: {error}") from None
+
+
+_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", re.MULTILINE)
+_CONNECTION = re.compile(r"^\s*\.(\w+)\s*\(\s*(\w+|\d+'b\w+)\s*\)\s*$")
 _STATEMENT = re.compile(r"^\s*(\w+)\s+\w+\s*\(", re.MULTILINE)
 _KEYWORDS = {"module", "endmodule", "input", "output", "wire"}
 
 
+def _instance(path, cell, name, text):
+    """One instance from its named connections: one input on a net, the rest tied."""
+    connections = {}
+    for part in text.split(","):
+        match = _CONNECTION.match(part)
+        if not match or match.group(1) in connections:
+            raise PathsError(f"{path}: instance {name}: cannot read connection {part.strip()!r}")
+        connections[match.group(1)] = match.group(2)
+    found, _ = cell_netlist(cell)
+    expected = set(found.inputs) | set(found.outputs)
+    if set(connections) != expected:
+        raise PathsError(f"{path}: instance {name} connects {sorted(connections)}, "
+                         f"{cell} has signal pins {sorted(expected)}")
+    for pin, net in connections.items():
+        if "'" in net and (net not in TIES or pin not in found.inputs):
+            raise PathsError(f"{path}: instance {name} pin {pin}: {net} is not a tie of an input "
+                             f"to 1'b0 or 1'b1")
+    nets = [pin for pin in found.inputs if connections[pin] not in TIES]
+    if len(nets) != 1 or len(found.outputs) != 1:
+        raise PathsError(f"{path}: instance {name} has inputs {nets} on nets; tie every input "
+                         f"but one to 1'b0 or 1'b1")
+    output_pin = found.outputs[0]
+    ties = tuple((pin, TIES[connections[pin]]) for pin in sorted(found.inputs) if pin != nets[0])
+    return Instance(name, cell, nets[0], connections[nets[0]], connections[output_pin],
+                    output_pin, ties)
+
+
 def read_netlist(path=CHAIN):
-    """Read the structural Verilog of one module of A-to-Y cells."""
+    """Read the structural Verilog of one module of single-output cells."""
     text = re.sub(r"//[^\n]*", "", Path(path).read_text())
     ports = {}
     for direction in ("input", "output"):
@@ -90,19 +136,54 @@ def read_netlist(path=CHAIN):
         for match in re.finditer(rf"\b{direction}\s+([^;]+);", text):
             names += [name.strip() for name in match.group(1).split(",")]
         ports[direction] = tuple(names)
-    instances = tuple(Instance(name, cell, net_a, net_y)
-                      for cell, name, net_a, net_y in _INSTANCE.findall(text))
+    instances = tuple(_instance(path, cell, name, connections)
+                      for cell, name, connections in _INSTANCE.findall(text)
+                      if cell not in _KEYWORDS)
     # Check that every line that starts an instance was read as one
     statements = [match for match in _STATEMENT.finditer(text)
                   if match.group(1) not in _KEYWORDS]
     if len(statements) != len(instances):
         raise PathsError(f"{path}: read {len(instances)} instances from {len(statements)} "
-                         f"statements; connect only pins A and Y, one instance a line")
+                         f"statements; use named connections, one instance a statement")
     outputs = [instance.output for instance in instances]
     doubled = sorted({net for net in outputs if outputs.count(net) > 1})
     if doubled:
         raise PathsError(f"{path}: nets with more than one driver: {doubled}")
     return Netlist(ports["input"], ports["output"], instances)
+
+
+def timed_arc(instance):
+    """The cell's arc from the instance's input pin to its output."""
+    _, arcs = cell_netlist(instance.cell)
+    for arc in arcs:
+        if arc.related == instance.pin and arc.output == instance.output_pin:
+            return arc
+    raise PathsError(f"{instance.cell} has no arc from {instance.pin} to {instance.output_pin}")
+
+
+def check_ties(netlist, where=CHAIN):
+    """Fail unless every instance's ties form a side state that sensitises its arc."""
+    for instance in netlist.instances:
+        arc = timed_arc(instance)
+        if instance.ties not in arc.side_states:
+            text = " ".join(f"{pin}={level}" for pin, level in instance.ties)
+            states = "; ".join(" ".join(f"{pin}={level}" for pin, level in state)
+                               for state in arc.side_states)
+            raise PathsError(f"{where}: {instance.name} ({instance.cell}) ties {text}, which "
+                             f"block its arc {instance.pin} to {instance.output_pin}; the arc "
+                             f"needs one of: {states}")
+
+
+def output_edge(stages, edge):
+    """The edge at a path's output for an input edge, from the senses of its arcs."""
+    for stage in stages:
+        sense = timed_arc(stage).sense
+        if sense not in ("negative_unate", "positive_unate"):
+            raise PathsError(f"{stage.name} ({stage.cell}): arc {stage.pin} to "
+                             f"{stage.output_pin} is {sense}; the gate times unate arcs only")
+        if sense == "negative_unate":
+            edge = "fall" if edge == "rise" else "rise"
+    return edge
 
 
 def trace_paths(netlist, where=CHAIN):
@@ -135,7 +216,7 @@ def _walk(netlist, net, target):
 
 
 def check_design(netlist, paths, where=CHAIN):
-    """Check the rules of the gate's design: stage counts, cell mix and fanout."""
+    """Check the rules of the gate's design: stage counts, cell mix, fanout and ties."""
     if len(paths) < 3:
         raise PathsError(f"{where}: {len(paths)} paths, the gate needs at least 3")
     for name, stages in paths.items():
@@ -155,6 +236,18 @@ def check_design(netlist, paths, where=CHAIN):
                       if count == 0 and net not in netlist.outputs)
     if dangling:
         raise PathsError(f"{where}: nets drive nothing and reach no port: {dangling}")
+
+    # Time every built cell on a path and load an inner net with each
+    staged = {stage for stages in paths.values() for stage in stages}
+    inner = {stage.output for stages in paths.values() for stage in stages[:-1]}
+    loading = {instance.cell for instance in netlist.instances
+               if instance not in staged and instance.input in inner}
+    for what, cells in (("on no path", {stage.cell for stage in staged}),
+                        ("loads no inner net off the paths", loading)):
+        missing = sorted(set(settings.CELLS) - cells)
+        if missing:
+            raise PathsError(f"{where}: {', '.join(missing)} {what}")
+    check_ties(netlist, where)
 
 
 # Library
@@ -204,7 +297,7 @@ def net_loads(netlist, library, load):
     for instance in netlist.instances:
         total = load if instance.output in netlist.outputs else 0.0
         for reader in netlist.fanout(instance.output):
-            pin = _cell(library, reader.cell)["pins"]["A"]
+            pin = _cell(library, reader.cell)["pins"][reader.pin]
             total += max(pin["rise_capacitance"], pin["fall_capacitance"])
         loads[instance.output] = total
     return loads
@@ -219,11 +312,11 @@ def check_ranges(netlist, library, load, slews):
         if not load_axis[0] <= loads[instance.output] <= load_axis[-1]:
             outside.append(f"{instance.name} load {loads[instance.output]:.6g} pF")
         for edge in EDGES:
-            key = (f"{instance.name}/A", edge)
+            key = (f"{instance.name}/{instance.pin}", edge)
             if key not in slews:
-                raise PathsError(f"OpenSTA printed no {edge} slew for {instance.name}/A")
+                raise PathsError(f"OpenSTA printed no {edge} slew for {key[0]}")
             if not slew_axis[0] <= slews[key] <= slew_axis[-1]:
-                outside.append(f"{instance.name}/A {edge} slew {slews[key]:.6g} ns")
+                outside.append(f"{key[0]} {edge} slew {slews[key]:.6g} ns")
     if outside:
         raise PathsError(f"outside the table axes, so OpenSTA extrapolates: {outside[:6]}")
 
@@ -256,40 +349,77 @@ def run_sta(folder, liberty_file, slew, load, netlist_file=CHAIN):
     return text
 
 
-def parse_sta(text, names):
-    """Read the path and slew lines of sta/paths.tcl.
+class StaReport(NamedTuple):
+    arrivals: dict   # (path, edge): arrival, ns
+    slews: dict      # (pin, edge): slew, ns
+    throughs: dict   # (path, edge): pins from the input port to the output port
+    levels: dict     # pin: 0 or 1, the constant OpenSTA holds on a tied input
 
-    Returns ({(path, edge): arrival_ns}, {(pin, edge): slew_ns}). Any Error or
-    Warning line, a missing or doubled path line and any other path fail.
+
+def parse_sta(text, names):
+    """Read the path, through, slew and level lines of sta/paths.tcl.
+
+    Any Error or Warning line, a malformed, missing or doubled line and any
+    path not asked for fail.
     """
-    arrivals, slews = {}, {}
+    found = StaReport({}, {}, {}, {})
     for number, line in enumerate(text.splitlines(), 1):
+        where = f"OpenSTA line {number}"
         if re.search(r"\b(error|warning)\b", line, re.IGNORECASE):
-            raise PathsError(f"OpenSTA line {number}: {line.strip()}")
+            raise PathsError(f"{where}: {line.strip()}")
         words = line.split()
-        if not words or words[0] not in ("path", "slew"):
+        if not words or words[0] not in ("path", "through", "slew", "level"):
             continue
-        if len(words) != 4 or words[2] not in EDGES:
-            raise PathsError(f"OpenSTA line {number} is malformed: {line.strip()}")
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise PathsError(f"OpenSTA line {number}: {words[3]!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0.0:
-            raise PathsError(f"OpenSTA line {number}: {value} is not a positive time")
-        found = arrivals if words[0] == "path" else slews
-        key = (words[1], words[2])
-        if key in found:
-            raise PathsError(f"OpenSTA line {number} repeats {words[0]} {words[1]} {words[2]}")
-        found[key] = value
+        if words[0] == "level":
+            if len(words) != 3 or words[2] not in ("0", "1"):
+                raise PathsError(f"{where} is malformed: {line.strip()}")
+            table, key, value = found.levels, words[1], int(words[2])
+        elif len(words) < 4 or words[2] not in EDGES:
+            raise PathsError(f"{where} is malformed: {line.strip()}")
+        elif words[0] == "through":
+            table, key, value = found.throughs, (words[1], words[2]), tuple(words[3:])
+        else:
+            if len(words) != 4:
+                raise PathsError(f"{where} is malformed: {line.strip()}")
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise PathsError(f"{where}: {words[3]!r} is not a number") from None
+            if not math.isfinite(value) or value <= 0.0:
+                raise PathsError(f"{where}: {value} is not a positive time")
+            table = found.arrivals if words[0] == "path" else found.slews
+            key = (words[1], words[2])
+        if key in table:
+            raise PathsError(f"{where} repeats {words[0]} {' '.join(words[1:3])}")
+        table[key] = value
     expected = {(name, edge) for name in names for edge in EDGES}
-    missing = sorted(expected - set(arrivals))
-    if missing:
-        raise PathsError(f"OpenSTA printed no path line for {missing}")
-    extra = sorted(set(arrivals) - expected)
-    if extra:
-        raise PathsError(f"OpenSTA printed unexpected path lines for {extra}")
-    return arrivals, slews
+    for kind, table in (("path", found.arrivals), ("through", found.throughs)):
+        missing = sorted(expected - set(table))
+        if missing:
+            raise PathsError(f"OpenSTA printed no {kind} line for {missing}")
+        extra = sorted(set(table) - expected)
+        if extra:
+            raise PathsError(f"OpenSTA printed unexpected {kind} lines for {extra}")
+    return found
+
+
+def check_sta_arcs(netlist, paths, report, where=CHAIN):
+    """Fail unless OpenSTA timed the arcs the deck measures and holds the netlist's ties."""
+    for name, stages in sorted(paths.items()):
+        pins = (f"in_{name}",
+                *[f"{stage.name}/{pin}" for stage in stages for pin in (stage.pin, stage.output_pin)],
+                f"out_{name}")
+        for edge in EDGES:
+            if report.throughs[(name, edge)] != pins:
+                raise PathsError(f"OpenSTA timed path {name} ({edge} input) through "
+                                 f"{' '.join(report.throughs[(name, edge)])}, {Path(where).name} "
+                                 f"through {' '.join(pins)}")
+    ties = {f"{instance.name}/{pin}": level for instance in netlist.instances
+            for pin, level in instance.ties}
+    differ = sorted(set(ties.items()) ^ set(report.levels.items()))
+    if differ:
+        raise PathsError(f"OpenSTA's constant inputs differ from the ties of {Path(where).name}: "
+                         f"{differ[:6]}")
 
 
 # ngspice
@@ -321,7 +451,7 @@ def render_deck(corner, netlist, paths, slew, load, arrivals, shape):
     stop = fall_start + swing + window
     max_step = settings.PATH_STEP_SHARE * min(slew, min(arrivals.values())) * seconds
 
-    # Connect supplies by port name: VPWR and VPB high, VGND and VNB low
+    # Connect supplies by port name (VPWR and VPB high, VGND and VNB low) and ties to the rails
     supply = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     includes, instances = [], []
     for cell in sorted({instance.cell for instance in netlist.instances}):
@@ -329,16 +459,12 @@ def render_deck(corner, netlist, paths, slew, load, arrivals, shape):
         includes.append(f'.include "{path}"')
     for instance in netlist.instances:
         _, ports = subckt_ports(instance.cell)
-        nodes = []
-        for port in ports:
-            if port == "A":
-                nodes.append(instance.input)
-            elif port == "Y":
-                nodes.append(instance.output)
-            elif port in supply:
-                nodes.append(supply[port])
-            else:
-                raise PathsError(f"cell {instance.cell}: port {port} has no connection rule")
+        rules = dict(supply, **{pin: ("vpwr" if level else "0") for pin, level in instance.ties},
+                     **{instance.pin: instance.input, instance.output_pin: instance.output})
+        unknown = [port for port in ports if port not in rules]
+        if unknown:
+            raise PathsError(f"cell {instance.cell}: ports {unknown} have no connection rule")
+        nodes = [rules[port] for port in ports]
         instances.append(f"x{instance.name} {' '.join(nodes)} {instance.cell}")
 
     sources = []
@@ -352,8 +478,7 @@ def render_deck(corner, netlist, paths, slew, load, arrivals, shape):
     measures, prints = [], []
     for name, stages in sorted(paths.items()):
         for edge in EDGES:
-            other = "fall" if edge == "rise" else "rise"
-            out_edge = other if len(stages) % 2 else edge
+            out_edge = output_edge(stages, edge)
             measure = measure_name(name, edge)
             measures.append(f"meas tran {measure} trig v(in_{name}) val={half:.6g} {edge}=1 "
                             f"targ v(out_{name}) val={half:.6g} {out_edge}=1")
@@ -401,6 +526,26 @@ class CornerResult:
     rows: list = field(default_factory=list)
     failure: str = ""
     left_out: str = ""
+    states: list = field(default_factory=list)
+
+
+def other_states(paths, library):
+    """Timed arcs whose ties differ from the side state the library took as worst, per edge."""
+    found = []
+    for stages in paths.values():
+        for stage in (stage for stage in stages if stage.ties):
+            ties = " ".join(f"{pin}={level}" for pin, level in stage.ties)
+            arc = [arc for arc in _cell(library, stage.cell)["arcs"]
+                   if arc["related_pin"] == stage.pin and arc["pin"] == stage.output_pin]
+            if len(arc) != 1:
+                raise PathsError(f"{library['library']}: {len(arc)} arcs {stage.pin} to "
+                                 f"{stage.output_pin} in {stage.cell}")
+            for edge in EDGES:
+                text = arc[0]["side_state"][edge]
+                if not text.startswith(f"{ties}, "):
+                    found.append({"stage": stage.name, "cell": stage.cell, "pin": stage.pin,
+                                  "ties": ties, "edge": edge, "state": text or "not recorded"})
+    return found
 
 
 # Cells left out by the table build
@@ -438,14 +583,19 @@ def left_out(corner, cells, tables=TABLES, pending=PENDING):
             f"{next(iter(missed.values()))['reasons'][0]}")
 
 
-def time_corner(corner, folder=LIBRARIES):
+def time_corner(corner, folder=LIBRARIES, chain=CHAIN):
     """Time every path at one corner with OpenSTA and ngspice, recording any gate fault."""
     result = CornerResult(corner)
     try:
         kit.parse_corner(corner)
+        # Check the design first, so that a blocking tie fails at every corner
+        netlist = read_netlist(chain)
+        paths = trace_paths(netlist, chain)
+        check_design(netlist, paths, chain)
+        cells = {instance.cell for instance in netlist.instances}
+
         # Record a corner whose cells are left out and listed, and time nothing there
-        needed = {instance.cell for instance in read_netlist().instances}
-        result.left_out = left_out(corner, needed)
+        result.left_out = left_out(corner, cells)
         if result.left_out:
             print(f"{corner}: not timed: {result.left_out}", flush=True)
             return result
@@ -453,18 +603,17 @@ def time_corner(corner, folder=LIBRARIES):
         library = liberty.read(liberty_file)
         if library["corner"] != corner:
             raise PathsError(f"{liberty_file} holds corner {library['corner']}, not {corner}")
-        netlist = read_netlist()
-        paths = trace_paths(netlist)
-        check_design(netlist, paths)
-        cells = {instance.cell for instance in netlist.instances}
         result.slew, result.load = operating_point(library, cells)
         print(f"{corner}: slew {result.slew} ns, load {result.load} pF, running OpenSTA",
               flush=True)
 
-        # Time the paths with OpenSTA
-        text = run_sta(STA_FOLDER / corner, liberty_file, result.slew, result.load)
-        arrivals, slews = parse_sta(text, paths)
-        check_ranges(netlist, library, result.load, slews)
+        # Time the paths with OpenSTA and check that it took the deck's arcs
+        text = run_sta(STA_FOLDER / corner, liberty_file, result.slew, result.load, chain)
+        report = parse_sta(text, paths)
+        check_sta_arcs(netlist, paths, report, chain)
+        check_ranges(netlist, library, result.load, report.slews)
+        result.states = other_states(paths, library)
+        arrivals = report.arrivals
 
         # Time the same paths with ngspice
         print(f"{corner}: running ngspice", flush=True)
@@ -614,6 +763,13 @@ def _yosys_rows():
     return rows
 
 
+def _stage_text(stage):
+    """A stage as the report names it: cell, timed pin and ties."""
+    ties = " ".join(f"{pin}={level}" for pin, level in stage.ties)
+    cell = stage.cell.replace("ifvt_", "")
+    return f"{cell} {stage.pin} ({ties})" if ties else cell
+
+
 def write_report(results, command, path=REPORT):
     """Write reports/paths.md."""
     netlist = read_netlist()
@@ -627,27 +783,33 @@ def write_report(results, command, path=REPORT):
         f"Generated by `{command}` on commit {commit}, {date.today().isoformat()}.",
         "",
         "You use this gate to check that OpenSTA, reading the ifvt libraries, times real paths",
-        "as ngspice does. The design is `sta/chain.v`, module `chain`: inverter chains from",
-        "port `in_<path>` to port `out_<path>` that mix `ifvt_inv_1` and `ifvt_inv_4`. Off-path",
-        "inverters give some nets a fanout of 2 to 4 and end in their own `side_*` ports.",
+        "as ngspice does. The design is `sta/chain.v`, module `chain`: paths from port",
+        "`in_<path>` to port `out_<path>` through every cell of the set, which together time",
+        "every input pin of the multi-input cells. Every other input of a gate is tied to",
+        "`1'b1` or `1'b0`, at a level that sensitises the timed arc (`ifvtlut.circuit.arcs`).",
+        "Off-path gates of every cell give some inner nets a fanout of 2 to 4 and end in their",
+        "own `side_*` ports.",
         "",
-        "| Path | Stages | Cells from input to output | Gate inputs on each inner net |",
+        "| Path | Stages | Cell and timed pin of each stage, with its ties | Gate inputs on each inner net |",
         "|---|---|---|---|",
     ]
     for name, stages in sorted(paths.items()):
-        cells = ", ".join(stage.cell.replace("ifvt_", "") for stage in stages)
+        cells = ", ".join(_stage_text(stage) for stage in stages)
         fanout = ", ".join(str(len(netlist.fanout(stage.output))) for stage in stages[:-1])
         lines.append(f"| {name} | {len(stages)} | {cells} | {fanout} |")
     lines += [
         "",
         "`sta/paths.tcl` reads one corner library, sets the input transition on every input and",
         "`set_load` on every output, and prints the arrival at `out_<path>` for a rising and a",
-        "falling input. `ifvtlut/paths.py` builds a flat ngspice deck of the same netlist from",
-        "`cells/*.spice` (template `ifvtlut/decks/paths.sp`), drives each input with an",
-        "edge in the driver waveform whose 20 % to 80 % time is the OpenSTA input slew, loads each output with the same",
-        "capacitor and measures 50 % to 50 % delays. The input slew is the middle point of the",
-        "cell_rise index_1 and the load the middle point of the shorter index_2, and the gate",
-        "fails if any instance sees a slew or load outside its table axes.",
+        "falling input, the pins of each path and the constant OpenSTA holds on each tied pin.",
+        "`ifvtlut/paths.py` builds a flat ngspice deck of the same netlist from `cells/*.spice`",
+        "(template `ifvtlut/decks/paths.sp`) with tied pins on the supply rails, drives each",
+        "input with an edge in the driver waveform whose 20 % to 80 % time is the OpenSTA input",
+        "slew, loads each output with the same capacitor and measures 50 % to 50 % delays. The",
+        "input slew is the middle point of the first cell's cell_rise index_1 and the load the",
+        "middle point of the shortest index_2. The gate fails if a tie blocks its gate's arc, if",
+        "OpenSTA times a path through other pins or holds other constants than the netlist ties,",
+        "or if any instance sees a slew or load outside its table axes.",
         "",
         "## Running",
         "",
@@ -685,6 +847,16 @@ def write_report(results, command, path=REPORT):
         for row in result.rows:
             lines.append(f"| {row['corner']} | {row['path']} | {row['edge']} | "
                          f"{row['sta_ns']:.6g} | {row['spice_ns']:.6g} | {row['error_pct']:+.2f} |")
+    states = [(result.corner, row) for result in results for row in result.states]
+    if states:
+        lines += ["", "Each table holds the worst delay over the sensitising side states, and a tie",
+                  "holds one state. Where the library took another state as worst, OpenSTA times",
+                  "that state and ngspice the tied one:", "",
+                  "| Corner | Gate | Timed pin | Ties | Output edge | Library's worst state |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {corner} | {row['stage']} ({row['cell'].replace('ifvt_', '')}) | "
+                  f"{row['pin']} | {row['ties']} | {row['edge']} | {row['state']} |"
+                  for corner, row in states]
     failures = [result for result in results if result.failure]
     if failures:
         lines += ["", "Corners that failed to run:", ""]
@@ -706,11 +878,11 @@ def write_report(results, command, path=REPORT):
     lines += [
         "## Mapping with Yosys",
         "",
-        f"`{_command(['yosys'])}` maps `synth/chain.v` (module `chain_behav`, the same",
-        "chains with each inverter in a kept module) to each corner library with",
-        "`synth/map.tcl`. ABC refuses a library whose cells all have one function, so the",
-        "script matches inverters with `extract` against the cells that `read_liberty` builds",
-        "from the library's own functions. The check fails unless the flat netlist",
+        f"`{_command(['yosys'])}` maps `synth/chain.v` (module `chain_behav`, four",
+        "inverter chains with each inverter in a kept module) to each corner library with",
+        "`synth/map.tcl`. The script matches inverters with `extract` against the cells that",
+        "`read_liberty` builds from the library's own functions, which also serves a library",
+        "of inverters alone, where ABC finds no two-input gate. The check fails unless the flat netlist",
         "`build/yosys/<corner>.v` holds only cells of that library and one per inverter.",
         "",
     ]

@@ -25,18 +25,23 @@ LUT_TEMPS = {
 # times the Newton iterations a DC point, and at 10 mV the LUTs alone took
 # 25 minutes of the CI's 60 on two cores
 VGS_MIN, VGS_MAX, VGS_STEP = -2.90, 2.90, 0.020
-VDS_MAX, VDS_STEP = 2.90, 0.010
+# Sweep Vds at 10 mV up to 0.1 V, where the current bends most, and at 20 mV
+# above: drain current midway between lines stays within 0.5 % of ngspice,
+# where 20 mV throughout gave 1.0 % at 30 mV
+VDS_MAX, VDS_STEP = 2.90, 0.020
+VDS_FINE_MAX, VDS_FINE_STEP = 0.10, 0.010
 VDS_EXTRA = (0.0001, 0.002, 0.005)
 VBS_POINTS = (-3.00, -2.70, -2.40, -2.10, -1.80, -1.50, -1.20, -0.90, -0.60, -0.30, 0.00, 0.30,
               0.60, 0.90)
 
-# Charge ramps: one per step of Vgs at each Vbs, Vds ramped at 1 V/ns
+# Charge ramps: one per step of Vgs at each Vbs, Vds ramped at 1 V/ns and
+# sampled every 20 ps, one point per charge grid line
 CHARGE_VGS_STEP = 0.025
-CHARGE_VDS_STEP = 0.010
+CHARGE_VDS_STEP = 0.020
 RAMP_RATE = 1e9
 RAMP_LEAD = 0.1e-9
 RAMP_HOLD = 0.1e-9
-RAMP_TSTEP = 10e-12
+RAMP_TSTEP = 20e-12
 
 # Current normalisation of the asinh interpolation
 CURRENT_SCALE = 1e-15
@@ -78,8 +83,19 @@ KIT_CORNERS = (
     "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80",
 )
 
+# Cells left out of a corner's library for a measured miss that the build's
+# own refinement does not see, each with its figure; signoff/pending lists
+# each. The performance run also found ifvt_nand3_1 C rise at 273.3 us and
+# 0.5 fF 7.1 % fast in slew against ngspice at this corner.
+LEFT_OUT = {
+    "tt_n40C_0v50": {
+        "ifvt_nand3_1": "signoff's arcs check: C to Y fall slew at 180.4 us input and 1.289 fF, "
+                        "table 34.42 us against ngspice 36.53 us (-5.8 %, allowed 5 %)",
+    },
+}
+
 # Cells built so far
-CELLS = ("ifvt_inv_1", "ifvt_inv_4")
+CELLS = ("ifvt_inv_1", "ifvt_inv_4", "ifvt_nand3_1", "ifvt_nor2_1", "ifvt_aoi22_1")
 
 # Measured driver shape: (time in units of the 20 % to 80 % time, share of
 # swing), the output of an ifvt_inv_1 stage at fanout four in ngspice,

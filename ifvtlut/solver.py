@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import lut, settings
+from . import kernel, lut, settings
 from .circuit import SUPPLY_PORTS
 
 THRESHOLDS = (0.2, 0.5, 0.8)
@@ -25,11 +25,13 @@ class SolverError(RuntimeError):
 class Stimulus:
     """One batch of circuits of one cell at one process and temperature.
 
-    Arrays have one entry per circuit. `edge` is +1 where the related input
-    rises and -1 where it falls; `side` maps each other input to its level
-    (0 or 1) per circuit.
+    Arrays have one entry per circuit. `related` names the switching input,
+    one name for the batch or one per circuit, so that every arc of a cell
+    shares a batch. `edge` is +1 where the related input rises and -1 where
+    it falls; `side` maps each other input to its level (0 or 1) per
+    circuit, and its entry is not read where that input is the related one.
     """
-    related: str
+    related: object       # str, or an array of input names
     vdd: np.ndarray
     slew: np.ndarray      # 20 % to 80 % time of the input edge (driver waveform), s
     load: np.ndarray      # F
@@ -53,6 +55,10 @@ class Result:
     dc_start: np.ndarray      # node voltages of the start state
     dc_end: np.ndarray
     end_time: np.ndarray      # s, when the circuit settled
+    # Highest and lowest level of each unknown node (outputs, then internal
+    # nodes, as Network.unknown) over the accepted steps, DC start included
+    node_max: np.ndarray = None
+    node_min: np.ndarray = None
 
 
 class Network:
@@ -78,25 +84,81 @@ class Network:
         self.groups = [(name, np.array([self.index[channel[0]], self.index[gate],
                                         self.index[channel[1]], self.index[body]]), count)
                        for (name, channel, gate, body), count in groups.items()]
+        self.by_model = self._scatter_matrices()
+
+    def _scatter_matrices(self):
+        """Per device model: its groups' nodes and the matrices that add their terms.
+
+        One LUT lookup serves every group of a model, and a matrix product
+        adds each group's terminal terms into the node sums, since a lookup
+        call per group made the numpy overhead grow with the transistors.
+        The Jacobian matrix keeps only the unknown nodes' block, the only
+        part that Newton's method reads.
+        """
+        size = len(self.nodes)
+        unknown = len(self.unknown)
+        members = {}
+        for name, terminals, multiple in self.groups:
+            members.setdefault(name, []).append((terminals, multiple))
+        found = []
+        for name, items in members.items():
+            nodes = np.array([terminals for terminals, _ in items])
+            vector = np.zeros((4 * len(items), size))
+            matrix = np.zeros((16 * len(items), unknown * unknown))
+            for group, (terminals, multiple) in enumerate(items):
+                for a, node_a in enumerate(terminals):
+                    vector[4 * group + a, node_a] += multiple
+                    for b, node_b in enumerate(terminals):
+                        if node_a < unknown and node_b < unknown:
+                            matrix[16 * group + 4 * a + b, node_a * unknown + node_b] += multiple
+            multiples = np.array([float(multiple) for _, multiple in items])
+            found.append((name, nodes, vector, matrix, multiples))
+        return found
 
     def evaluate(self, voltages):
-        """Node currents and charges with their Jacobians, for (n, nodes) voltages."""
+        """Node currents and charges for (n, nodes) voltages.
+
+        Returns currents and charges (n, nodes) and their Jacobians with
+        respect to the unknown nodes, (n, unknown, unknown). The compiled
+        kernel does the work; where a bias leaves the LUT box, the numpy
+        path runs instead and raises the error that names it.
+        """
         count, size = voltages.shape
+        unknown = len(self.unknown)
         currents = np.zeros((count, size))
         charges = np.zeros((count, size))
-        d_currents = np.zeros((count, size, size))
-        d_charges = np.zeros((count, size, size))
-        for name, terminals, multiple in self.groups:
+        d_currents = np.zeros((count, unknown, unknown))
+        d_charges = np.zeros((count, unknown, unknown))
+        voltages = np.ascontiguousarray(voltages, dtype=float)
+        for name, nodes, _, _, multiples in self.by_model:
             model = self.models[name]
-            vd, vg, vs, vb = (voltages[:, node] for node in terminals)
-            current, charge, jac_i, jac_q = model.terminals(vd, vg, vs, vb)
-            for a, node_a in enumerate(terminals):
-                currents[:, node_a] += multiple * current[a]
-                charges[:, node_a] += multiple * charge[a]
-                for b, node_b in enumerate(terminals):
-                    d_currents[:, node_a, node_b] += multiple * jac_i[a, b]
-                    d_charges[:, node_a, node_b] += multiple * jac_q[a, b]
+            low, high, axes, vds_axis, weight = model.kernel_tables()
+            status = kernel.accumulate(voltages, nodes, multiples, unknown, float(model.polarity),
+                                       model.phi_t, model.scale, low, high, axes, vds_axis, weight,
+                                       currents, charges, d_currents, d_charges)
+            if status != 0:
+                return self.evaluate_numpy(voltages)
         return currents, charges, d_currents, d_charges
+
+    def evaluate_numpy(self, voltages):
+        """The numpy path of evaluate, the kernel's reference."""
+        count, size = voltages.shape
+        unknown = len(self.unknown)
+        currents = np.zeros((count, size))
+        charges = np.zeros((count, size))
+        d_currents = np.zeros((count, unknown * unknown))
+        d_charges = np.zeros((count, unknown * unknown))
+        for name, nodes, vector, matrix, _ in self.by_model:
+            groups = len(nodes)
+            # Stack every group of this model, circuit-major
+            terminal_voltages = voltages[:, nodes].reshape(count * groups, 4)
+            current, charge, jac_i, jac_q = self.models[name].terminals(*terminal_voltages.T)
+            currents += current.reshape(4, count, groups).transpose(1, 2, 0).reshape(count, -1) @ vector
+            charges += charge.reshape(4, count, groups).transpose(1, 2, 0).reshape(count, -1) @ vector
+            d_currents += jac_i.reshape(16, count, groups).transpose(1, 2, 0).reshape(count, -1) @ matrix
+            d_charges += jac_q.reshape(16, count, groups).transpose(1, 2, 0).reshape(count, -1) @ matrix
+        return (currents, charges, d_currents.reshape(count, unknown, unknown),
+                d_charges.reshape(count, unknown, unknown))
 
     def known_levels(self, vdd, inputs):
         """Voltages of the supply and input nodes; inputs maps input to (n,) volts."""
@@ -239,7 +301,7 @@ def transient(network, stimulus, output=None, workers=None):
         def take(values):
             array = np.asarray(values)
             return array[chunk] if array.ndim else array
-        part = Stimulus(stimulus.related, take(stimulus.vdd), take(stimulus.slew), take(stimulus.load),
+        part = Stimulus(take(stimulus.related), take(stimulus.vdd), take(stimulus.slew), take(stimulus.load),
                         take(stimulus.edge), {name: take(levels) for name, levels in stimulus.side.items()},
                         stimulus.shape)
         parts.append(_transient(network, part, output))
@@ -261,31 +323,45 @@ def _transient(network, stimulus, output=None):
     corners = shape.breakpoints(slew)             # (points, circuits)
     n_unknown = len(network.unknown)
     out_node = network.index[output]
-    related = stimulus.related
+    related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
+    unknown_inputs = set(related) - set(cell.inputs)
+    if unknown_inputs:
+        raise SolverError(f"{cell.name}: related input {sorted(unknown_inputs)[0]} is not an input")
+    switching = {name: related == name for name in cell.inputs}
+    side_levels = {}
+    for name in cell.inputs:
+        if name in stimulus.side:
+            side_levels[name] = np.broadcast_to(np.asarray(stimulus.side[name], dtype=float), (count,))
+        elif not switching[name].all():
+            raise SolverError(f"{cell.name}: input {name} has no side level")
+        else:
+            side_levels[name] = np.zeros(count)
 
     def known_at(time, subset):
-        inputs = {related: _edge(shape, time, vdd[subset], slew[subset], edge[subset])}
-        for name, levels in stimulus.side.items():
-            inputs[name] = np.broadcast_to(np.asarray(levels, dtype=float), (count,))[subset] * vdd[subset]
+        ramp = _edge(shape, time, vdd[subset], slew[subset], edge[subset])
+        inputs = {name: np.where(switching[name][subset], ramp, side_levels[name][subset] * vdd[subset])
+                  for name in cell.inputs}
         return network.known_levels(vdd[subset], inputs)
 
     everyone = np.arange(count)
     from .circuit import evaluate as logic
     start_levels, end_levels = {}, {}
     for name in cell.inputs:
-        if name == related:
-            start_levels[name] = (edge < 0).astype(float)
-            end_levels[name] = (edge > 0).astype(float)
-        else:
-            side = np.broadcast_to(np.asarray(stimulus.side[name], dtype=float), (count,))
-            start_levels[name] = end_levels[name] = side
+        start_levels[name] = np.where(switching[name], (edge < 0).astype(float), side_levels[name])
+        end_levels[name] = np.where(switching[name], (edge > 0).astype(float), side_levels[name])
 
     def guess_for(levels):
         values = np.zeros((count, n_unknown))
+        known = {}
         for position, node in enumerate(network.unknown):
             if node in cell.functions:
-                values[:, position] = [vdd[i] * logic(cell.functions[node], {k: v[i] for k, v in levels.items()})
-                                       for i in range(count)]
+                for i in range(count):
+                    # Evaluate each input state's function once
+                    state = tuple(float(levels[name][i]) for name in cell.inputs)
+                    if (node, state) not in known:
+                        known[(node, state)] = float(logic(cell.functions[node],
+                                                           dict(zip(cell.inputs, state))))
+                    values[i, position] = vdd[i] * known[(node, state)]
             else:
                 values[:, position] = 0.5 * vdd
         return values
@@ -302,10 +378,11 @@ def _transient(network, stimulus, output=None):
     currents, charges, _, _ = network.evaluate(dc_start)
     leak_start = vdd * network.rail_current(currents)
     charge_rail_start = network.rail_charge(charges)
-    input_start = charges[:, network.index[related]]
+    input_node = np.array([network.index[name] for name in related])
+    input_start = charges[everyone, input_node]
     currents_end, charges_end, _, _ = network.evaluate(dc_end)
     leak_end = vdd * network.rail_current(currents_end)
-    input_charge = charges_end[:, network.index[related]] - input_start
+    input_charge = charges_end[everyone, input_node] - input_start
 
     final_out = dc_end[:, out_node]
     start_out = dc_start[:, out_node]
@@ -323,10 +400,11 @@ def _transient(network, stimulus, output=None):
     crossing = np.full((count, len(THRESHOLDS)), np.nan)
     rail_dc = np.zeros(count)
     half_charge = np.full(count, np.nan)
-    input_node = network.index[related]
     half = shape.half_time(slew)
     active = miss == ""
     finished = np.zeros(count, dtype=bool)
+    node_max = dc_start[:, :n_unknown].copy()
+    node_min = dc_start[:, :n_unknown].copy()
     dv_max = settings.SOLVER_DV_FRACTION * vdd
     tolerance = settings.SOLVER_NEWTON_TOL * vdd
     damp = settings.SOLVER_DAMP * vdd
@@ -350,25 +428,35 @@ def _transient(network, stimulus, output=None):
         converged = np.zeros(len(who), dtype=bool)
         loads = load[who]
         out_is_unknown = out_node < n_unknown
+        weight = np.where(euler, 1.0, 0.5)
+        cur = np.zeros((len(who), len(network.nodes)))
+        chg = np.zeros_like(cur)
         for _ in range(settings.SOLVER_MAX_NEWTON):
-            cur, chg, d_cur, d_chg = network.evaluate(trial)
+            # Iterate only the circuits that have not converged yet
+            open_rows = np.flatnonzero(~converged)
+            sub = trial[open_rows]
+            cur_open, chg_open, d_cur, d_chg = network.evaluate(sub)
             if out_is_unknown:
-                chg[:, out_node] += loads * trial[:, out_node]
-                d_chg[:, out_node, out_node] += loads
-            weight = np.where(euler, 1.0, 0.5)
-            residual = (chg[:, :n_unknown] - old_charge
-                        + (h * weight)[:, None] * cur[:, :n_unknown]
-                        + np.where(euler, 0.0, 0.5 * h)[:, None] * old_current)
-            jacobian = d_chg[:, :n_unknown, :n_unknown] + \
-                (h * weight)[:, None, None] * d_cur[:, :n_unknown, :n_unknown]
+                chg_open[:, out_node] += loads[open_rows] * sub[:, out_node]
+                d_chg[:, out_node, out_node] += loads[open_rows]
+            cur[open_rows], chg[open_rows] = cur_open, chg_open
+            step_weight = (h * weight)[open_rows]
+            residual = (chg_open[:, :n_unknown] - old_charge[open_rows]
+                        + step_weight[:, None] * cur_open[:, :n_unknown]
+                        + np.where(euler, 0.0, 0.5 * h)[open_rows, None] * old_current[open_rows])
+            jacobian = d_chg + step_weight[:, None, None] * d_cur
             update = -_solve(jacobian, residual)
             biggest = np.abs(update).max(axis=1)
-            converged = (biggest < tolerance[who]) & ~_at_limit(trial[:, :n_unknown], vdd[who])
+            done = (biggest < tolerance[who][open_rows]) & ~_at_limit(sub[:, :n_unknown],
+                                                                      vdd[who][open_rows])
             # Accept the evaluated iterate once the update is below tolerance
+            converged[open_rows] = done
             if converged.all():
                 break
-            scale = np.minimum(1.0, damp[who] / np.maximum(biggest, 1e-300))
-            trial[:, :n_unknown] = _limit(trial[:, :n_unknown] + update * scale[:, None], vdd[who])
+            moving = open_rows[~done]
+            scale = np.minimum(1.0, damp[who][moving] / np.maximum(biggest[~done], 1e-300))
+            trial[moving, :n_unknown] = _limit(trial[moving, :n_unknown]
+                                               + update[~done] * scale[:, None], vdd[who][moving])
         change = np.abs(trial[:, :n_unknown] - voltages[who, :n_unknown]).max(axis=1)
         reject = ~converged | (change > 2 * dv_max[who])
         steps[who] += 1
@@ -401,11 +489,13 @@ def _transient(network, stimulus, output=None):
             rail_dc[taken] += np.where(euler_good, h_good * rail_now, 0.5 * h_good * (rail_now + rail_old))
             time[taken] += h_good
             voltages[taken] = trial[good]
+            node_max[taken] = np.maximum(node_max[taken], trial[good, :n_unknown])
+            node_min[taken] = np.minimum(node_min[taken], trial[good, :n_unknown])
             node_currents[taken] = cur[good]
             node_charges[taken] = chg[good]
             # Record the input's charge at its 50 % point, a breakpoint of the edge
             at_half = np.abs(time[taken] - half[taken]) < 1e-12 * duration[taken]
-            half_charge[taken[at_half]] = chg[good][at_half, input_node]
+            half_charge[taken[at_half]] = chg[good][at_half, input_node[taken[at_half]]]
             at_corner = (np.abs(corners[:, taken] - time[taken]) < 1e-12 * duration[taken]).any(axis=0)
             after_break[taken] = at_corner
             ratio = np.where(change[good] > 0, 0.9 * dv_max[taken] / np.maximum(change[good], 1e-300), 2.0)
@@ -434,4 +524,4 @@ def _transient(network, stimulus, output=None):
     delay = crossing[:, 1] - shape.half_time(slew)
     slew_out = np.abs(crossing[:, 2] - crossing[:, 0])
     return Result(delay, slew_out, out_edge, energy, input_charge, half_charge - input_start,
-                  leak_start, leak_end, steps, miss, dc_start, dc_end, time)
+                  leak_start, leak_end, steps, miss, dc_start, dc_end, time, node_max, node_min)

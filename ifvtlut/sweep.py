@@ -52,10 +52,21 @@ def parse_device(name):
         raise kit.KitError(f"not a device name: {name!r}") from None
 
 
+def vds_segments():
+    """The Vds points of the two main DC sweeps: fine near zero, then coarse."""
+    fine = np.round(np.arange(0.0, settings.VDS_FINE_MAX + 1e-9, settings.VDS_FINE_STEP), 6)
+    start = settings.VDS_FINE_MAX + settings.VDS_STEP
+    coarse = np.round(np.arange(start, settings.VDS_MAX + 1e-9, settings.VDS_STEP), 6)
+    if abs(coarse[-1] - settings.VDS_MAX) > 1e-9:
+        raise kit.KitError(f"Vds step {settings.VDS_STEP:g} V does not reach {settings.VDS_MAX:g} V")
+    return fine, coarse
+
+
 def axes():
     """Grids of the LUT, in the stored frame."""
     vgs = np.round(np.arange(settings.VGS_MIN, settings.VGS_MAX + 1e-9, settings.VGS_STEP), 6)
-    vds_main = np.round(np.arange(0.0, settings.VDS_MAX + 1e-9, settings.VDS_STEP), 6)
+    fine, coarse = vds_segments()
+    vds_main = np.concatenate([fine, coarse])
     vds = np.unique(np.concatenate([vds_main, settings.VDS_EXTRA]))
     vbs = np.array(settings.VBS_POINTS, dtype=float)
     charge_vgs = np.round(np.arange(settings.VGS_MIN, settings.VGS_MAX + 1e-9,
@@ -110,6 +121,8 @@ def deck(device, process, temp):
         "lut.sp", device=device.name, process=process, temp=f"{temp:g}",
         library=str(kit.model_library()), instances="\n".join(instances),
         dc_saves=_wrap(dc_saves), tran_saves=_wrap(tran_saves),
+        vds_fine_max=f"{settings.VDS_FINE_MAX:g}", vds_fine_step=f"{settings.VDS_FINE_STEP:g}",
+        vds_start=f"{settings.VDS_FINE_MAX + settings.VDS_STEP:g}",
         vds_max=f"{settings.VDS_MAX:g}", vds_step=f"{settings.VDS_STEP:g}",
         vgs_min=f"{settings.VGS_MIN:g}", vgs_max=f"{settings.VGS_MAX:g}",
         vgs_step=f"{settings.VGS_STEP:g}", dc_small="\n".join(small),

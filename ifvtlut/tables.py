@@ -31,8 +31,13 @@ def geometric(low, high, count=POINTS):
 
 
 def _side_levels(states, names):
-    """Side-input level arrays for a list of states (tuples of (input, level))."""
-    return {name: np.array([dict(state)[name] for state in states], dtype=float) for name in names}
+    """Side-input level arrays for a list of states (tuples of (input, level)).
+
+    An input that a state leaves out is that row's related input, whose
+    side level the solver does not read; it is written as NaN.
+    """
+    return {name: np.array([dict(state).get(name, np.nan) for state in states], dtype=float)
+            for name in names}
 
 
 def probe_span(cells, process, temp, vdds, shape):
@@ -48,39 +53,40 @@ def probe_span(cells, process, temp, vdds, shape):
     for cell in cells:
         network = solver.Network(cell, process, temp)
         loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
-        # Probe both loads in one batch, since a batch costs its step count, not its size
+        # Probe both loads and every arc in one batch, since a batch costs
+        # its step count more than its size
         case_vdds = np.concatenate([vdds, vdds])
         case_loads = np.concatenate([np.full(count, loads[0] * 1e-12), np.full(count, loads[-1] * 1e-12)])
-        for arc in circuit.arcs(cell):
-            slew = np.full(2 * count, PROBE_SLEW)
-            # Drive twice, the second time with the first output slew
-            for _ in range(2):
-                slew = _probe(network, cell, arc, case_vdds, slew, case_loads, shape)
-            low = np.minimum(low, slew[:count])
-            high = np.maximum(high, slew[count:])
+        arcs = circuit.arcs(cell)
+        slew = np.full((len(arcs), 2 * count), PROBE_SLEW)
+        # Drive twice, the second time with the first output slew
+        for _ in range(2):
+            slew = _probe(network, cell, arcs, case_vdds, slew, case_loads, shape)
+        low = np.minimum(low, slew[:, :count].min(axis=0))
+        high = np.maximum(high, slew[:, count:].max(axis=0))
     return low, high
 
 
-def _probe(network, cell, arc, vdds, slews, loads, shape):
-    """Worst output slew over edges and side states of each (supply, slew, load) case."""
-    states = list(arc.side_states)
-    others = [name for name in cell.inputs if name != arc.related]
-    rows = [(i, edge, k) for i in range(len(vdds)) for edge in (1, -1) for k in range(len(states))]
+def _probe(network, cell, arcs, vdds, slews, loads, shape):
+    """Worst output slew over edges and side states, per arc and (supply, slew, load) case."""
+    rows = [(a, i, edge, state) for a, arc in enumerate(arcs) for i in range(len(vdds))
+            for edge in (1, -1) for state in arc.side_states]
     stimulus = solver.Stimulus(
-        related=arc.related,
-        vdd=np.array([vdds[i] for i, _, _ in rows]),
-        slew=np.array([slews[i] for i, _, _ in rows]),
-        load=np.array([loads[i] for i, _, _ in rows]),
-        edge=np.array([edge for _, edge, _ in rows]),
-        side=_side_levels([states[k] for _, _, k in rows], others), shape=shape)
-    result = solver.transient(network, stimulus, arc.output)
+        related=np.array([arcs[a].related for a, _, _, _ in rows], dtype=object),
+        vdd=np.array([vdds[i] for _, i, _, _ in rows]),
+        slew=np.array([slews[a, i] for a, i, _, _ in rows]),
+        load=np.array([loads[i] for _, i, _, _ in rows]),
+        edge=np.array([edge for _, _, edge, _ in rows]),
+        side=_side_levels([state for _, _, _, state in rows], cell.inputs), shape=shape)
+    result = solver.transient(network, stimulus, arcs[0].output)
     if (result.miss != "").any():
         position = int(np.flatnonzero(result.miss != "")[0])
-        raise ProbeMiss(f"{cell.name} at {vdds[rows[position][0]]:g} V, {network_temp(network):g} C: "
-                        f"slew probe missed: {result.miss[position]}")
-    worst = np.zeros(len(vdds))
-    for position, (i, _, _) in enumerate(rows):
-        worst[i] = max(worst[i], result.slew[position])
+        a, i = rows[position][:2]
+        raise ProbeMiss(f"{cell.name} at {vdds[i]:g} V, {network_temp(network):g} C: "
+                        f"{arcs[a].related} slew probe missed: {result.miss[position]}")
+    worst = np.zeros((len(arcs), len(vdds)))
+    for position, (a, i, _, _) in enumerate(rows):
+        worst[a, i] = max(worst[a, i], result.slew[position])
     return worst
 
 
@@ -116,6 +122,12 @@ class PointSolver:
     For each point and arc it keeps, per output edge, the worst delay over
     input edges and side states with that state's slew and energy, and the
     charge each input draws up to its 50 % point.
+
+    The first call solves every input edge and side state. Once `prune` is
+    called, later points solve, for each arc, only the (input edge, side
+    state) pairs that gave the worst delay or the worst slew somewhere on
+    the points solved so far; an arc whose worst changes across them keeps
+    every pair that was worst anywhere.
     """
 
     def __init__(self, network, cell, corner, shape):
@@ -124,43 +136,69 @@ class PointSolver:
         self.cache = {}
         self.half_charges = {}
         self.misses = []
+        self.worst = {}          # pair -> {(arc, output word, kind): (input edge, state)}
+        self.needed = None       # arc -> set of (input edge, state), None for all
+
+    def prune(self):
+        """Keep, for each arc, the input edges and states that were ever worst."""
+        needed = {a: set() for a in range(len(self.arcs))}
+        for records in self.worst.values():
+            for (a, _, _), choice in records.items():
+                needed[a].add(choice)
+        self.needed = needed
+
+    def _rows(self, todo):
+        rows = []
+        for a, arc in enumerate(self.arcs):
+            for pair in todo:
+                for edge in (1, -1):
+                    for state in arc.side_states:
+                        if self.needed is None or (edge, state) in self.needed[a]:
+                            rows.append((pair, edge, a, state))
+        return rows
 
     def solve(self, pairs):
         todo = sorted(set(pairs) - set(self.cache))
         if not todo:
             return
         results = {pair: {} for pair in todo}
-        for arc_index, arc in enumerate(self.arcs):
-            states = list(arc.side_states)
-            others = [name for name in self.cell.inputs if name != arc.related]
-            rows = [(pair, edge, k) for pair in todo for edge in (1, -1) for k in range(len(states))]
-            stimulus = solver.Stimulus(
-                related=arc.related,
-                vdd=np.full(len(rows), self.corner.vdd),
-                slew=np.array([pair[0] for pair, _, _ in rows]),
-                load=np.array([pair[1] for pair, _, _ in rows]),
-                edge=np.array([edge for _, edge, _ in rows]),
-                side=_side_levels([states[k] for _, _, k in rows], others), shape=self.shape)
-            result = solver.transient(self.network, stimulus, arc.output)
-            missed = result.miss != ""
-            if missed.any():
-                self.misses.append(f"{arc.related}->{arc.output}: {missed.sum()} of {len(rows)} "
-                                   f"points missed, first: {result.miss[missed][0]}")
+        # Solve every arc, edge and side state of the cell in one batch
+        rows = self._rows(todo)
+        stimulus = solver.Stimulus(
+            related=np.array([self.arcs[a].related for _, _, a, _ in rows], dtype=object),
+            vdd=np.full(len(rows), self.corner.vdd),
+            slew=np.array([pair[0] for pair, _, _, _ in rows]),
+            load=np.array([pair[1] for pair, _, _, _ in rows]),
+            edge=np.array([edge for _, edge, _, _ in rows]),
+            side=_side_levels([state for _, _, _, state in rows], self.cell.inputs), shape=self.shape)
+        result = solver.transient(self.network, stimulus, self.arcs[0].output)
+        missed = result.miss != ""
+        for a, arc in enumerate(self.arcs):
+            mine = np.array([row[2] == a for row in rows])
+            if (missed & mine).any():
+                self.misses.append(f"{arc.related}->{arc.output}: {(missed & mine).sum()} of "
+                                   f"{mine.sum()} points missed, first: {result.miss[missed & mine][0]}")
+        for position, (pair, edge, arc_index, state) in enumerate(rows):
+            if missed[position]:
                 continue
-            for position, (pair, edge, k) in enumerate(rows):
-                self.half_charges.setdefault((arc.related, edge, pair), []).append(
-                    result.input_charge_half[position])
-                word = "rise" if result.output_edge[position] > 0 else "fall"
-                key = (arc_index, word)
-                text = _state_text(states[k])
-                state = (f"{text}, " if text else "") + f"input {'rise' if edge > 0 else 'fall'}"
-                best = results[pair].get(key)
-                delay, slew, energy = (result.delay[position], result.slew[position],
-                                       result.energy[position])
-                # Take the worst over input edges and side states
-                if best is None or delay > best[0]:
-                    results[pair][key] = (delay, max(slew, best[1]) if best else slew, energy, state)
-                elif slew > best[1]:
+            arc = self.arcs[arc_index]
+            self.half_charges.setdefault((arc.related, edge, pair), []).append(
+                result.input_charge_half[position])
+            word = "rise" if result.output_edge[position] > 0 else "fall"
+            key = (arc_index, word)
+            text = _state_text(state)
+            label = (f"{text}, " if text else "") + f"input {'rise' if edge > 0 else 'fall'}"
+            best = results[pair].get(key)
+            delay, slew, energy = (result.delay[position], result.slew[position],
+                                   result.energy[position])
+            worst = self.worst.setdefault(pair, {})
+            # Take the worst over input edges and side states
+            if best is None or delay > best[0]:
+                results[pair][key] = (delay, max(slew, best[1]) if best else slew, energy, label)
+                worst[(arc_index, word, "delay")] = (edge, state)
+            if best is None or slew > best[1]:
+                worst[(arc_index, word, "slew")] = (edge, state)
+                if best is not None and delay <= best[0]:
                     results[pair][key] = (best[0], slew, best[2], best[3])
         self.cache.update(results)
 
@@ -252,6 +290,26 @@ def _miss_text(top, cap):
             f"cap {cap} points an axis")
 
 
+def points_needed(axis, ratios):
+    """Points an axis needs if each interval's error falls with its width squared.
+
+    Each interval whose midpoint misses is cut into sqrt(ratio / target)
+    parts, and at least two. Linear interpolation of a smooth curve errs by
+    the square of the width. Where a delay bends sharply or crosses zero it
+    falls slower: at tt_125C_0v50 the worst ratio of ifvt_inv_1 went 67,
+    37, 30 and 10 over four halvings, where the square law gives 67, 17, 4
+    and 1. The refinement stops with a miss once this estimate passes the
+    cap, before it solves a grid of that size. The estimate is not a bound:
+    where a midpoint sat on a sharp bend the error can fall faster, and
+    ifvt_inv_1 at tt_125C_0v70 now stops at 44 points an axis with 78
+    estimated, where halving on to the cap met the target with 55 points
+    (grid run of commit c73a6c9).
+    """
+    parts = np.maximum(np.ceil(np.sqrt(np.asarray(ratios) / REFINE_TARGET)), 1)
+    parts = np.where(np.asarray(ratios) > REFINE_TARGET, np.maximum(parts, 2), 1)
+    return int(len(axis) + (parts - 1).sum())
+
+
 def refine_axes(points, slews, loads, cap=None):
     """Add index points until linear interpolation at every midpoint is close.
 
@@ -267,6 +325,9 @@ def refine_axes(points, slews, loads, cap=None):
         coarse = points.grid(slews, loads)
         if points.misses:
             return slews, loads, coarse
+        # Solve later points at the edges and states that were worst on the first grid
+        if points.needed is None:
+            points.prune()
         mid_slews, mid_loads = _midpoints(slews), _midpoints(loads)
         points.solve([(s, l) for s in mid_slews for l in loads]
                      + [(s, l) for s in slews for l in mid_loads]
@@ -298,9 +359,10 @@ def refine_axes(points, slews, loads, cap=None):
             return slews, loads, coarse
         split_slew, split_load = _choose(by_slew), _choose(by_load)
         # Stop once the points these intervals need would pass the cap
-        if len(slews) + split_slew.sum() > cap or len(loads) + split_load.sum() > cap:
+        need = (points_needed(slews, by_slew), points_needed(loads, by_load))
+        if max(need) > cap:
             top = max((top_slew, top_load, top_centre), key=lambda item: item["ratio"])
-            points.misses.append(_miss_text(top, cap))
+            points.misses.append(_miss_text(top, cap) + f", at least {max(need)} points needed")
             return slews, loads, coarse
         slews, loads = _split(slews, split_slew), _split(loads, split_load)
 
@@ -314,9 +376,9 @@ def characterise(cell, corner, index_1, index_2, shape, cap=None):
     network = solver.Network(cell, corner.process, corner.temp)
     vdd = corner.vdd
     points = PointSolver(network, cell, corner, shape)
-    slews = [value * 1e-9 for value in index_1]
-    loads = [value * 1e-12 for value in index_2]
-    slews, loads, found = refine_axes(points, slews, loads, cap)
+    start_slews = [value * 1e-9 for value in index_1]
+    start_loads = [value * 1e-12 for value in index_2]
+    slews, loads, found = refine_axes(points, start_slews, start_loads, cap)
     if points.misses:
         return None, points.misses
     tables = {"cell": cell.name, "corner": corner.name, "process": corner.process,
@@ -338,7 +400,7 @@ def characterise(cell, corner, index_1, index_2, shape, cap=None):
         tables["arcs"].append(entry)
 
     # Pin capacitance: charge to the input's 50 % point over half the swing
-    tables["pins"].update(pin_capacitances(points, cell, slews, loads))
+    tables["pins"].update(pin_capacitances(points, cell, start_slews, start_loads))
     for output in cell.outputs:
         tables["pins"][output] = {"direction": "output", "function": cell.functions[output]}
 
@@ -357,8 +419,9 @@ def pin_capacitances(points, cell, slews, loads):
     load that counts is the charge a receiver's input draws up to its own
     50 % point. The receiver's Miller charge mostly comes later, as its
     output swings. The capacitance is that charge over half the swing, at
-    the middle of the index. signoff compares it with the charge over the
-    whole swing within its factor of 1.35.
+    the middle of the starting index, where every side state was solved.
+    signoff compares it with the charge over the whole swing within its
+    factor of 1.35.
     """
     middle = (slews[len(slews) // 2], loads[len(loads) // 2])
     half_swing = points.corner.vdd / 2
@@ -445,29 +508,41 @@ def corner_paths(corner_name, root=BUILD):
     return folder, Path(root) / "lib" / f"{corner_name}.lib"
 
 
-def build_corner(corner_name, cell_set=None):
+def build_corner(corner_name, cell_set=None, only=None):
     """Characterise every cell of a set at one corner; write tables, Liberty and misses.
 
     Each cell's library goes to <root>/lib/<corner>/<cell>.lib. The merged
     corner library is make's (a pattern rule on these files), so this
-    removes the old one and leaves the merge to make.
+    removes the old one and leaves the merge to make. only names a subset
+    of the set's cells, whose files alone are rebuilt (a planted fault's
+    narrow rebuild); the slew index still comes from the whole set, so
+    that the rebuilt files carry the index and driver waveform of the rest.
     """
     started = time.time()
     cell_set = cell_set or cell_sets()["own"]
     corner = kit.parse_corner(corner_name)
-    cell_objects = [circuit.read_cell(name, cell_set.folder) for name in cell_set.cells]
+    names = list(cell_set.cells)
+    probed = [circuit.read_cell(name, cell_set.folder) for name in names]
+    if only:
+        unknown = sorted(set(only) - set(names))
+        if unknown:
+            raise circuit.CircuitError(f"cell {unknown[0]} is not in the {cell_set.name} set")
+        names = [name for name in names if name in only]
+    cell_objects = [circuit.read_cell(name, cell_set.folder) for name in names]
     rename = cellgen.kit_names() if cell_set.rename else {}
     folder, merged = corner_paths(corner_name, cell_set.root)
     tables_folder = Path(cell_set.root) / "tables" / corner_name
+    rebuilt = {rename.get(name, name) for name in names}
     for path in (folder, tables_folder):
         path.mkdir(parents=True, exist_ok=True)
         for stale in list(path.glob("*.lib")) + list(path.glob("*.json")):
-            stale.unlink()
+            if not only or stale.stem in rebuilt:
+                stale.unlink()
     merged.unlink(missing_ok=True)
     misses = {}
     shape = waveform.corner_shape(corner_name)
     try:
-        low, high = probe_slews(corner, cell_objects, shape)
+        low, high = probe_slews(corner, probed, shape)
     except ProbeMiss as error:
         misses = {cell.name: [str(error)] for cell in cell_objects}
         low = high = None
@@ -475,6 +550,11 @@ def build_corner(corner_name, cell_set=None):
     if low is not None:
         index_1 = geometric(low * 1e9, high * 1e9)
         for cell in cell_objects:
+            # Leave out a cell whose measured miss the refinement cannot see
+            reason = settings.LEFT_OUT.get(corner_name, {}).get(cell.name)
+            if reason:
+                misses[cell.name] = [f"left out for a measured miss: {reason}"]
+                continue
             loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
             index_2 = geometric(loads[0], loads[-1])
             tables, cell_misses = characterise(cell, corner, index_1, index_2, shape)
@@ -488,12 +568,18 @@ def build_corner(corner_name, cell_set=None):
             liberty.write_cell(tables, path)
             written.append(path)
     # Name the whole corner once every cell of it is left out
-    whole = bool(misses) and not written
+    whole = bool(misses) and not list(folder.glob("*.lib"))
     record = {cell: {"reasons": reasons,
                      "pending": pending_keys(None if whole else rename.get(cell, cell), corner_name,
                                              cell_set.config)}
               for cell, reasons in misses.items()}
-    (tables_folder / "misses.json").write_text(json.dumps(record, indent=1))
+    # Keep the other cells' records on a narrow rebuild
+    record_path = tables_folder / "misses.json"
+    if only and record_path.is_file():
+        kept = {cell: item for cell, item in json.loads(record_path.read_text()).items()
+                if cell not in names}
+        record = {**kept, **record}
+    record_path.write_text(json.dumps(record, indent=1))
     for cell, item in record.items():
         print(f"tables: MISS {cell} at {corner_name}: {'; '.join(item['reasons'])}", flush=True)
         for key in item["pending"]:
@@ -504,8 +590,8 @@ def build_corner(corner_name, cell_set=None):
 
 
 def _corner_job(job):
-    corner_name, set_name = job
-    return build_corner(corner_name, cell_sets()[set_name])
+    corner_name, set_name, only = job
+    return build_corner(corner_name, cell_sets()[set_name], only)
 
 
 def jobs_for(words):
@@ -529,9 +615,18 @@ def jobs_for(words):
 def main(argv=None):
     from . import pool
     argv = sys.argv[1:] if argv is None else argv
+    only = None
+    # Rebuild only the named cells, for a planted fault's narrow rebuild
+    if "--cells" in argv:
+        position = argv.index("--cells")
+        if position + 1 >= len(argv):
+            raise SystemExit("--cells needs a comma-separated list of cells")
+        only = tuple(argv[position + 1].split(","))
+        argv = argv[:position] + argv[position + 2:]
     if not argv:
-        raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER ...")
-    jobs = jobs_for(argv)
+        raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER ... "
+                         "[--cells CELL,...]")
+    jobs = [(corner, set_name, only) for corner, set_name in jobs_for(argv)]
     started = time.time()
     # Start the slowest corners first, so that no worker is left with one at the end
     order = sorted(range(len(jobs)), key=lambda k: kit.parse_corner(jobs[k][0]).vdd)

@@ -1,9 +1,9 @@
 // Inverter chains for synthesis
 //
-// The behavioural twin of sta/chain.v: four chains of 3 to 6 inverters, and
-// off-path inverters that give some nets a fanout of 2 to 4. Synthesis folds
-// ~~x to x even across (* keep *) nets, so each inverter sits in its own
-// kept module and every net between inverters is kept as well.
+// Four chains of 3 to 6 inverters, and off-path inverters that give some
+// nets a fanout of 2 to 4, which the Yosys check maps to each corner library.
+// Synthesis folds ~~x to x even across (* keep *) nets, so each inverter sits
+// in its own kept module and every net between inverters is kept as well.
 (* keep_hierarchy *)
 module inverter (input a, output y);
   assign y = ~a;

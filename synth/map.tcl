@@ -1,10 +1,10 @@
 # Inverter chains mapped to one corner library
 #
 # Run as: yosys -q -l LOG -p "tcl synth/map.tcl LIBERTY NETLIST"
-# ABC refuses a library whose cells all have one function (it needs a
-# two-input gate to map an AIG), so the library's inverters are matched
-# with extract against the cells that read_liberty builds from their
-# Liberty functions.
+# The library's inverters are matched with extract against the cells that
+# read_liberty builds from their Liberty functions, since ABC refuses a
+# library whose cells all have one function (it needs a two-input gate to
+# map an AIG) and the libraries of a partial build may hold inverters alone.
 yosys -import
 if {[llength $argv] != 2} {
   error "usage: tcl synth/map.tcl LIBERTY NETLIST"

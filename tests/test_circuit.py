@@ -1,6 +1,6 @@
 """Cell netlist and function tests: logic, arcs and netlist errors
 
-Needs the kit's hd Liberty for the inverter's function, no LUT and no
+Needs the kit's hd Liberty for the own cells' functions, no LUT and no
 ngspice. Netlists with errors are written in each test's tmp_path. Run with
     build/venv/bin/python -m pytest -q -s tests/test_circuit.py
 """
@@ -63,11 +63,23 @@ def test_inverter_has_one_negative_unate_arc(in_repo):
     assert found == [circuit.Arc("Y", "A", "negative_unate", ((),))]
 
 
-def test_input_the_function_ignores_has_no_arc():
-    found = circuit.arcs(synthetic("!A"))
-    print(f"Y = !A with inputs A, B: {found}")
-    assert [(arc.related, arc.sense) for arc in found] == [("A", "negative_unate")]
-    assert found[0].side_states == ((("B", 0),), (("B", 1),))
+def test_input_the_function_ignores_raises_naming_cell_and_input():
+    # Expect a stop, since the library could not carry an arc from B
+    with pytest.raises(CircuitError) as caught:
+        circuit.arcs(synthetic("!A"))
+    message = str(caught.value)
+    print(f"Y = !A with inputs A, B: {message}")
+    assert "cell synthetic" in message and "input B" in message
+    assert "input A" not in message
+
+
+def test_only_the_input_that_sensitises_nothing_is_named():
+    # Give B a sensitising state and C none, with C listed before B
+    cell = synthetic("!(A&B)", inputs=("A", "C", "B"))
+    with pytest.raises(CircuitError) as caught:
+        circuit.arcs(cell)
+    print(f"Y = !(A&B) with inputs A, C, B: {caught.value}")
+    assert "input C" in str(caught.value) and "input B" not in str(caught.value)
 
 
 def test_nand_arcs_need_the_other_input_high():
@@ -98,6 +110,39 @@ def test_positive_and_negative_sides_of_a_mux():
     assert senses == {"A": "positive_unate", "B": "positive_unate", "S": "non_unate"}
     by_input = {arc.related: arc for arc in found}
     assert by_input["A"].side_states == ((("B", 0), ("S", 0)), (("B", 1), ("S", 0)))
+
+
+# Arcs of the own cells, by hand from each cell's logic
+
+NOR2_ARCS = [("A", ((("B", 0),),)), ("B", ((("A", 0),),))]
+NAND3_ARCS = [("A", ((("B", 1), ("C", 1)),)), ("B", ((("A", 1), ("C", 1)),)),
+              ("C", ((("A", 1), ("B", 1)),))]
+# An AND pair passes its input when its partner is high and the other pair is not both high
+AOI22_ARCS = [
+    ("A1", ((("A2", 1), ("B1", 0), ("B2", 0)), (("A2", 1), ("B1", 0), ("B2", 1)),
+            (("A2", 1), ("B1", 1), ("B2", 0)))),
+    ("A2", ((("A1", 1), ("B1", 0), ("B2", 0)), (("A1", 1), ("B1", 0), ("B2", 1)),
+            (("A1", 1), ("B1", 1), ("B2", 0)))),
+    ("B1", ((("A1", 0), ("A2", 0), ("B2", 1)), (("A1", 0), ("A2", 1), ("B2", 1)),
+            (("A1", 1), ("A2", 0), ("B2", 1)))),
+    ("B2", ((("A1", 0), ("A2", 0), ("B1", 1)), (("A1", 0), ("A2", 1), ("B1", 1)),
+            (("A1", 1), ("A2", 0), ("B1", 1)))),
+]
+
+
+@pytest.mark.parametrize("name, inputs, expected", [
+    ("ifvt_nor2_1", ["A", "B"], NOR2_ARCS),
+    ("ifvt_nand3_1", ["A", "B", "C"], NAND3_ARCS),
+    ("ifvt_aoi22_1", ["A1", "A2", "B1", "B2"], AOI22_ARCS),
+])
+def test_own_cell_arcs_follow_the_function(in_repo, name, inputs, expected):
+    cell = circuit.read_cell(name)
+    found = circuit.arcs(cell)
+    print(f"{name} ({cell.functions['Y']}): "
+          + "; ".join(f"{arc.related} {arc.sense} {len(arc.side_states)} states" for arc in found))
+    assert cell.inputs == inputs and cell.outputs == ["Y"]
+    assert [(arc.related, arc.side_states) for arc in found] == expected
+    assert {(arc.output, arc.sense) for arc in found} == {("Y", "negative_unate")}
 
 
 # Netlist errors

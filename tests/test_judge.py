@@ -1,14 +1,19 @@
-"""Unseen-point scoring tests
+"""Unseen-point tests: scoring, drawing, slew placement and the one-instance session
 
 Synthetic solver and ngspice numbers against the 5 % or 2 ps bound, the
-worst-row pick and the drawn temperatures. Run with
+worst-row pick, the drawn temperatures and side states, and the slew
+placement. The session deck is read as text, and one small session runs in
+ngspice against a deck of its own for each point. Run with
     build/venv/bin/python -m pytest -q -s tests/test_judge.py
 """
 import math
+import time
 
 import pytest
 
-from ifvtlut import judge, settings
+from conftest import deck_head, run_deck
+from ifvtlut import circuit, judge, settings, spice, waveform
+from ifvtlut.spice import SpiceError
 
 
 def point(reference, model, slew_reference=None, slew_model=None):
@@ -25,6 +30,8 @@ def delay_row(rows):
     (row,) = [row for row in rows if row["kind"] == "delay"]
     return row
 
+
+# Bound and worst pick
 
 CASES = (
     # (name, ngspice delay, solver delay, passes)
@@ -76,6 +83,8 @@ def test_a_non_finite_value_raises(where, value):
     print(f"{where} = {value}: {str(caught.value)[:60]}")
 
 
+# Drawn temperatures and points
+
 def test_drawn_temperatures_are_off_the_luts_and_repeat():
     first, second = judge.draw_temperatures(), judge.draw_temperatures()
     temps = settings.LUT_TEMPS["tt"]
@@ -86,26 +95,301 @@ def test_drawn_temperatures_are_off_the_luts_and_repeat():
     assert all(temps[0] < value < temps[-1] for value in first)
 
 
-# One session per temperature (design-review finding 9)
+@pytest.fixture(scope="module")
+def root():
+    """Run the module's tests from the checkout root, which the package reads by relative paths."""
+    import os
+    from conftest import ROOT
+    old = os.getcwd()
+    os.chdir(ROOT)
+    yield ROOT
+    os.chdir(old)
 
-def test_one_deck_per_temperature_holds_every_point(monkeypatch):
-    from ifvtlut import circuit
-    cells = [circuit.read_cell(name) for name in settings.CELLS]
+
+@pytest.fixture(scope="module")
+def cells(root):
+    return [circuit.read_cell(name) for name in settings.CELLS]
+
+
+def test_each_arc_and_edge_has_one_point_a_temperature_at_one_of_its_states(cells):
     points = judge.draw_points(cells)
-    for position, item in enumerate(points):
+    temps = judge.draw_temperatures()
+    arcs = [(cell.name, arc) for cell in cells for arc in circuit.arcs(cell)]
+    print(f"{len(points)} points for {len(arcs)} arcs at {len(temps)} temperatures")
+    assert len(points) == 2 * len(arcs) * settings.UNSEEN_TEMPS == 176
+    for cell_name, arc in arcs:
+        for edge in (1, -1):
+            mine = [item for item in points if (item["cell"], item["related"], item["edge"])
+                    == (cell_name, arc.related, edge)]
+            assert sorted(item["temp"] for item in mine) == sorted(temps)
+            for item in mine:
+                assert tuple(sorted(item["side"].items())) in arc.side_states
+    # AOI22 has three states an arc, and the draw must use more than one
+    drawn = {tuple(sorted(item["side"].items())) for item in points if item["cell"] == "ifvt_aoi22_1"}
+    print(f"ifvt_aoi22_1: {len(drawn)} side states drawn")
+    assert len(drawn) > 4
+
+
+def test_the_draw_repeats_with_the_seed_and_changes_with_another(cells):
+    first, second = judge.draw_points(cells), judge.draw_points(cells)
+    other = judge.draw_points(cells, seed=settings.SEED_UNSEEN + 7)
+    states = [tuple(sorted(item["side"].items())) for item in first if item["cell"] == "ifvt_aoi22_1"]
+    other_states = [tuple(sorted(item["side"].items())) for item in other if item["cell"] == "ifvt_aoi22_1"]
+    assert first == second
+    assert states != other_states
+    assert [item["vdd"] for item in first] != [item["vdd"] for item in other]
+
+
+# Slew placement: index from 10 ps to 1 ns is 0.01, 0.021544, 0.046416, 0.1, ... ns
+
+@pytest.mark.parametrize("draw, expected_ns, case", (
+    (0.5, 0.1 * 1.03, "on the middle index point, stepped up 3 %"),
+    (math.log10(0.1 * 1.019 / 0.01) / 2, 0.1 * 1.019 * 1.03, "1.9 % above an index point, stepped up"),
+    (math.log10(0.1 * 1.021 / 0.01) / 2, 0.1 * 1.021, "2.1 % above an index point, kept"),
+    (1.0, 0.99, "at the top, held under it"),
+    (0.0, 0.01 * 1.03, "at the bottom, stepped up"),
+))
+def test_slew_lies_in_the_span_and_off_the_index(draw, expected_ns, case):
+    value = judge.slew_in_span(draw, 10e-12, 1e-9)
+    print(f"draw {draw:.4f} ({case}): {value * 1e9:.6g} ns, expected {expected_ns:.6g} ns")
+    assert value == pytest.approx(expected_ns * 1e-9, rel=1e-4)
+
+
+# Session deck
+
+def solved(items):
+    """Give points the solver's figures that set the analysis's time scale."""
+    for position, item in enumerate(items):
         item.update(slew=(position + 1) * 1e-11, solver_delay=2e-11, solver_slew=3e-11,
-                    output_edge=-item["edge"], end_time=1e-9)
-    temps = sorted({item["temp"] for item in points})
-    print(f"{len(points)} points at {len(temps)} temperatures")
-    assert len(temps) == settings.UNSEEN_TEMPS
-    # Each arc and edge has one point at each temperature
-    assert len(points) == settings.UNSEEN_TEMPS * sum(2 * len(arc.side_states)
-                                                     for cell in cells for arc in circuit.arcs(cell))
-    for temp in temps:
-        members = [i for i, item in enumerate(points) if item["temp"] == temp]
-        text = judge.deck(temp, members, points)
-        assert text.count(".temp ") == 1 and f".temp {temp:g}" in text
-        assert text.count("\ntran ") == len(members)
-        for i in members:
-            assert f"vdd{i} vdd{i} 0 {points[i]['vdd']:g}" in text
-            assert f"meas tran delay{i} " in text and f"meas tran slew{i} " in text
+                    output_edge=-item["edge"])
+    return items
+
+
+def test_one_session_per_temperature_holds_one_instance_a_cell(cells):
+    points = judge.draw_points(cells)
+    temp = judge.draw_temperatures()[0]
+    members = solved([item for item in points if item["temp"] == temp])
+    text = judge.session_deck("tt", temp, list(enumerate(members)), waveform.judge_shape(), "test")
+    lines = text.splitlines()
+    print(f"{len(members)} points at {temp:g} C in {len(lines)} lines")
+    assert sum(line.startswith(".lib ") for line in lines) == 1
+    assert text.count(".temp ") == 1 and f".temp {temp:g}" in text
+    assert [line.split()[-1] for line in lines if line.startswith("x_")] == list(settings.CELLS)
+    assert sum(line.startswith("tran ") for line in lines) == len(members)
+    for key, item in enumerate(members):
+        name, cell = item["cell"], next(cell for cell in cells if cell.name == item["cell"])
+        assert f"alter v_{name}_vdd dc = {item['vdd']:.9g}" in text
+        assert f"alter c_{name} = {item['load']:.9g}" in text
+        assert f"meas tran delay{key} " in text and f"meas tran slew{key} " in text
+        for port in cell.inputs:
+            assert f"alter @v_{name}_{port}[pwl]" in text
+    # Each point leaves its cell at 0 V
+    for cell in cells:
+        count = sum(item["cell"] == cell.name for item in members)
+        assert text.count(f"alter v_{cell.name}_vdd dc = 0\n") == count
+
+
+def test_a_point_that_names_no_arc_of_its_cell_fails(cells):
+    bad = solved([{"cell": "ifvt_inv_1", "related": "B", "output": "Y", "side": {}, "edge": 1,
+                   "temp": 25.0, "vdd": 1.0, "load": 1e-15}])
+    with pytest.raises(judge.JudgeError, match="names no arc"):
+        judge.session_deck("tt", 25.0, list(enumerate(bad)), waveform.judge_shape(), "test")
+
+
+def test_analysis_resolves_the_output_and_stops_after_it():
+    shape = waveform.judge_shape()
+    item = {"slew": 40e-12, "solver_delay": -5e-12, "solver_slew": 100e-12}
+    # Largest step 100 ps / 50, stop twice the edge, |delay| and two output slews
+    stop = 2 * (shape.times[-1] * 40e-12 + 5e-12 + 200e-12)
+    expected = f"tran {0.5e-12:.4g} {stop:.4g} 0 {2e-12:.4g}"
+    print(f"analysis: {judge.analysis(item, shape)}; by hand: {expected}")
+    assert judge.analysis(item, shape) == expected
+
+
+def test_the_step_rule_agrees_with_a_step_ten_times_finer(cells, tmp_path):
+    # A fast input into a heavy load: the input slew no longer bounds the step
+    shape = waveform.judge_shape()
+    items = [{"cell": "ifvt_nand3_1", "related": "C", "output": "Y", "side": {"A": 1, "B": 1},
+              "edge": 1, "temp": -20.0, "vdd": 0.62, "slew": 20e-12, "load": 30e-15}]
+    judge.solve_points(items, -20.0, cells, shape)
+    text = judge.session_deck("tt", -20.0, list(enumerate(items)), shape, "step rule")
+    words = judge.analysis(items[0], shape).split()
+    finer = f"tran {float(words[1]) / 10:.4g} {words[2]} 0 {float(words[4]) / 10:.4g}"
+    print(f"ngspice: {' '.join(words)} against {finer}", flush=True)
+    rule, _ = judge.run_session(text, [0], tmp_path / "rule", cache=tmp_path / "cache")
+    fine, _ = judge.run_session(text.replace(" ".join(words), finer), [0], tmp_path / "fine",
+                                cache=tmp_path / "cache")
+    for kind, got, reference in zip(("delay", "slew"), rule[0], fine[0]):
+        print(f"{kind}: {got:.6e} s, ten times finer {reference:.6e} s")
+        assert got == pytest.approx(reference, rel=1e-3)
+
+
+# ngspice's printed times
+
+TIMES = "Netlist loading time= 0.84\nd0 = 1e-10\nTotal elapsed time (seconds) = 5.25 \n"
+
+
+def test_session_times_read_load_and_total():
+    assert judge.session_times(TIMES) == (0.84, 5.25)
+
+
+@pytest.mark.parametrize("text, case", (
+    (TIMES.replace("Netlist loading time= 0.84\n", ""), "no loading time"),
+    (TIMES + "Total elapsed time (seconds) = 6.0\n", "two totals"),
+    (TIMES.replace("= 5.25", "= five"), "a garbled total"),
+    (TIMES.replace("= 5.25", "= 0.5"), "a load longer than the total"),
+))
+def test_missing_or_garbled_session_times_fail(text, case):
+    with pytest.raises(judge.JudgeError) as caught:
+        judge.session_times(text)
+    print(f"{case}: {caught.value}")
+
+
+def test_a_value_ngspice_did_not_print_fails(monkeypatch, tmp_path):
+    output = tmp_path / "unseen.out"
+    output.write_text("delay0 = 1e-10\nslew0 = 2e-10\ndelay1 = 1e-10\n" + TIMES)
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: {"unseen.out": output})
+    with pytest.raises(SpiceError, match="slew1"):
+        judge.run_session("deck", [0, 1], tmp_path)
+
+
+def test_part_totals_add_each_part_over_the_jobs():
+    timing = [{"times": {"slew placement": 60.0, "solver": 3.0, "ngspice": 5.0}},
+              {"times": {"slew placement": 70.5, "solver": 2.5, "ngspice": 6.5}}]
+    assert judge.part_totals(timing) == {"slew placement": 130.5, "solver": 5.5, "ngspice": 11.5}
+
+
+# The session against a deck of its own for each point
+
+SESSION_TEMP = 25.0
+
+
+def session_points():
+    """Two inverter points at unequal supplies and loads, then an AOI22 point with side inputs."""
+    return [
+        {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": 1,
+         "temp": SESSION_TEMP, "vdd": 1.23, "slew": 80e-12, "load": 40e-15},
+        {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": -1,
+         "temp": SESSION_TEMP, "vdd": 0.87, "slew": 30e-12, "load": 2e-15},
+        {"cell": "ifvt_aoi22_1", "related": "B1", "output": "Y", "side": {"A1": 1, "A2": 0, "B2": 1},
+         "edge": 1, "temp": SESSION_TEMP, "vdd": 0.95, "slew": 60e-12, "load": 8e-15},
+    ]
+
+
+def own_deck(item, shape):
+    """One point alone in a deck of plain sources, written without the session code."""
+    cell = circuit.read_cell(item["cell"])
+    vdd = item["vdd"]
+    nets = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", item["related"]: "in",
+            item["output"]: "out"}
+    sources = [f"vdd vdd 0 {vdd}",
+               f"vin in 0 pwl({shape.pwl(0.0, item['slew'], 0.0, vdd, item['edge'] > 0)})"]
+    for name, level in item["side"].items():
+        nets[name] = name.lower()
+        sources.append(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0}")
+    in_word = "rise" if item["edge"] > 0 else "fall"
+    out_word = "rise" if item["output_edge"] > 0 else "fall"
+    low, high = (0.2, 0.8) if item["output_edge"] > 0 else (0.8, 0.2)
+    return "\n".join(deck_head("one point alone", SESSION_TEMP) + [
+        ".options reltol=1e-4", f'.include "{(circuit.CELLS / (item["cell"] + ".spice")).resolve()}"',
+        *sources, f"x1 {' '.join(nets[port] for port in cell.ports)} {item['cell']}",
+        f"c1 out 0 {item['load']}", ".control", judge.analysis(item, shape),
+        f"meas tran delay trig v(in) val={vdd / 2} {in_word}=1 targ v(out) val={vdd / 2} {out_word}=1",
+        f"meas tran slew trig v(out) val={low * vdd} {out_word}=1 targ v(out) val={high * vdd} {out_word}=1",
+        "print delay", "print slew", ".endc", ".end"]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory, cells):
+    """The three points in one session, with its wall time, and each in a deck of its own."""
+    folder = tmp_path_factory.mktemp("session")
+    shape = waveform.judge_shape()
+    items = session_points()
+    judge.solve_points(items, SESSION_TEMP, cells, shape)
+    text = judge.session_deck("tt", SESSION_TEMP, list(enumerate(items)), shape, "session test")
+    print("ngspice: running the session of three points", flush=True)
+    started = time.perf_counter()
+    values, times = judge.run_session(text, range(len(items)), folder / "run", cache=folder / "cache")
+    wall = time.perf_counter() - started
+    # Load the same library and cells for one operating point of the idle
+    # cells, for a second look at the load; batch mode refuses a deck with no analysis
+    lines = text.splitlines()
+    first, last = lines.index("rusage netloadtime"), lines.index("rusage totalcputime")
+    load_only = "\n".join(lines[:first + 1] + ["op"] + lines[last:]) + "\n"
+    started = time.perf_counter()
+    spice.run(load_only, folder / "load", cache=folder / "cache", name="load")
+    load_wall = time.perf_counter() - started
+    alone = []
+    for position, item in enumerate(items):
+        files = run_deck(own_deck(item, shape), folder / f"alone{position}", "alone")
+        printed = spice.read_values(files["alone.out"], ["delay", "slew"])
+        alone.append((printed["delay"], printed["slew"]))
+    return items, values, times, (wall, load_wall), alone
+
+
+def test_each_session_point_matches_its_own_deck(session):
+    # A load, supply or side level left from the point before would move a figure by far more
+    items, values, _, _, alone = session
+    for position, item in enumerate(items):
+        for kind, got, own in zip(("delay", "slew"), values[position], alone[position]):
+            print(f"{judge.describe(item)}: {kind} session {got:.6e} s, own deck {own:.6e} s, "
+                  f"solver {item['solver_' + kind]:.6e} s")
+            assert got == pytest.approx(own, rel=1e-3)
+    # The two inverter points differ by far more than the bound above, so a
+    # state left from the first would show in the second
+    assert abs(values[0][0] / values[1][0] - 1) > 0.2 and abs(values[0][1] / values[1][1] - 1) > 0.2
+
+
+def test_each_session_point_lies_within_the_gate_bound_of_the_solver(session):
+    items, values, _, _, _ = session
+    for position, item in enumerate(items):
+        item["ngspice_delay"], item["ngspice_slew"] = values[position]
+    rows = judge.score(items)
+    for row in rows:
+        print(f"{row['cell']} {row['kind']}: {row['error_pct']:+.3f} % ({row['error_ps']:+.3f} ps)")
+    assert all(row["passed"] for row in rows)
+
+
+def test_session_times_agree_with_the_wall_time_outside(session):
+    _, _, (load, total), (wall, load_wall), _ = session
+    print(f"ngspice: model load {load:.3f} s, total {total:.3f} s; wall time outside {wall:.3f} s, "
+          f"of a run that only loads {load_wall:.3f} s")
+    assert 0 < load < total
+    assert 0.5 * wall < total <= wall * 1.02
+    assert 0.5 * load_wall < load < 2 * load_wall
+
+
+# Report and verdict
+
+def timing_records():
+    return [{"temp": 31.7, "times": {"slew placement": 60.0, "solver": 3.0, "ngspice": 5.0},
+             "load": 0.8, "total": 4.9, "cached": False}]
+
+
+def test_a_failed_point_is_listed_with_its_figures_and_fails_the_gate(in_repo, monkeypatch, tmp_path):
+    monkeypatch.setattr(judge, "CSV", tmp_path / "judge.csv")
+    monkeypatch.setattr(judge, "REPORT", tmp_path / "judge.md")
+    # 1 ns against 1.06 ns misses by 6 %; the other point passes
+    points = [point(1e-9, 1.06e-9), point(2e-9, 2.01e-9)]
+    monkeypatch.setattr(judge, "draw_points", lambda cells: [dict(item) for item in points])
+    monkeypatch.setattr(judge, "run", lambda drawn: (drawn, timing_records()))
+    with pytest.raises(SystemExit) as caught:
+        judge.main([])
+    text = (tmp_path / "judge.md").read_text()
+    failed = text.split("## Failed points")[1].split("## Nearest their bound")[0]
+    print(failed.strip())
+    assert caught.value.code == 1
+    assert "Failed: 1." in text and failed.count("| ifvt_inv_1 |") == 1
+    assert "| 1 | 1.06 | +6.00 | +60 |" in failed
+    assert "| 31.7 | 60.0 | 3.0 | 5.0 | 0.8 | 4.9 | run now |" in text
+
+
+def test_a_gate_with_every_point_within_bound_passes(in_repo, monkeypatch, tmp_path):
+    monkeypatch.setattr(judge, "CSV", tmp_path / "judge.csv")
+    monkeypatch.setattr(judge, "REPORT", tmp_path / "judge.md")
+    points = [point(1e-9, 1.049e-9), point(2e-9, 2.01e-9)]
+    monkeypatch.setattr(judge, "draw_points", lambda cells: [dict(item) for item in points])
+    monkeypatch.setattr(judge, "run", lambda drawn: (drawn, timing_records()))
+    judge.main([])
+    text = (tmp_path / "judge.md").read_text()
+    assert "Failed: 0." in text and "## Failed points" not in text

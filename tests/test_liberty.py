@@ -1,9 +1,13 @@
 """Liberty writer, merger and reader tests
 
-The tables in tests/cases/liberty are synthetic, made for these tests. Run with
+The tables in tests/cases/liberty are synthetic, made for these tests. The
+timing groups of the NAND3, NOR2 and AOI22 cells take their arcs from
+circuit.arcs on the committed netlists and hd's functions, and their numbers
+from the NOR2 case. Run with
     build/venv/bin/python -m pytest -q tests/test_liberty.py
 """
 import copy
+import itertools
 import json
 import math
 import re
@@ -14,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from ifvtlut import liberty
+from ifvtlut import circuit, liberty
 from ifvtlut.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -421,3 +425,102 @@ def test_cells_with_different_driver_waveforms_do_not_merge(tmp_path):
     paths = [liberty.write_cell(first, tmp_path / "a.lib"), liberty.write_cell(second, tmp_path / "b.lib")]
     with pytest.raises(LibertyError, match="driver waveform"):
         liberty.merge(paths, tmp_path / "merged.lib", CORNER)
+
+
+# Timing groups of the NAND3, NOR2 and AOI22 cells
+
+# hd's functions, written out by hand; every arc of these cells is negative_unate
+OWN_FUNCTIONS = {
+    "ifvt_nand3_1": "(!A) | (!B) | (!C)",
+    "ifvt_nor2_1": "(!A&!B)",
+    "ifvt_aoi22_1": "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)",
+}
+OWN_INPUTS = {"ifvt_nand3_1": ["A", "B", "C"], "ifvt_nor2_1": ["A", "B"],
+              "ifvt_aoi22_1": ["A1", "A2", "B1", "B2"]}
+
+
+def own_cell_tables(name):
+    """Tables of one own cell: pins, arcs and function from circuit, numbers from the NOR2 case."""
+    cell = circuit.read_cell(name, ROOT / circuit.CELLS)
+    template = load("ifvt_nor2_1")
+    numbers = {key: template["arcs"][0][key] for key in liberty.ARC_TABLES}
+    tables = copy.deepcopy(template)
+    tables["cell"] = name
+    tables["pins"] = {pin: dict(template["pins"]["A"]) for pin in cell.inputs}
+    tables["pins"].update({output: {"direction": "output", "function": cell.functions[output]}
+                           for output in cell.outputs})
+    tables["arcs"] = [{"pin": arc.output, "related_pin": arc.related, "timing_sense": arc.sense,
+                       "timing_type": "combinational", **copy.deepcopy(numbers)}
+                      for arc in circuit.arcs(cell)]
+    # Give every input state a leakage group on the cell's own pins
+    value = template["leakage"][0]["value"]
+    states = itertools.product((0, 1), repeat=len(cell.inputs))
+    tables["leakage"] = [{"when": "&".join(pin if level else f"!{pin}"
+                                           for pin, level in zip(cell.inputs, state)), "value": value}
+                         for state in states]
+    return tables
+
+
+@pytest.mark.parametrize("name", sorted(OWN_FUNCTIONS))
+def test_own_cell_timing_groups_follow_the_function(name, tmp_path):
+    path = liberty.write_cell(own_cell_tables(name), tmp_path / f"{name}.lib")
+    found = liberty.read(path)["cells"][name]
+    text = path.read_text()
+    arcs = [(arc["pin"], arc["related_pin"], arc["timing_sense"], arc["timing_type"])
+            for arc in found["arcs"]]
+    print(f"{name}: function {found['pins']['Y']['function']!r}, timing groups {arcs}")
+    assert found["pins"]["Y"]["function"] == OWN_FUNCTIONS[name]
+    assert f'function : "{OWN_FUNCTIONS[name]}";' in text
+    assert arcs == [("Y", pin, "negative_unate", "combinational") for pin in OWN_INPUTS[name]]
+    assert text.count("timing () {") == text.count('timing_sense : "negative_unate";') \
+        == len(OWN_INPUTS[name])
+
+
+def test_opensta_and_yosys_read_the_own_cells(tmp_path):
+    paths = [liberty.write_cell(own_cell_tables(name), tmp_path / f"{name}.lib")
+             for name in sorted(OWN_FUNCTIONS)]
+    merged = liberty.merge(paths, tmp_path / f"ifvt__{CORNER}.lib", CORNER)
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {merged}\n"
+        "foreach cell [get_lib_cells */*] {\n"
+        '    puts "lib_cell [get_name $cell]"\n'
+        "}\n")
+    code, output = _run(["sta", "-no_splash", "-exit", str(script)], tmp_path)
+    cells = sorted(re.findall(r"lib_cell (\S+)", output))
+    print(f"OpenSTA exit {code}, cells: {cells}")
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+    assert cells == sorted(OWN_FUNCTIONS)
+    code, output = _run(["yosys", "-p", f"read_liberty -lib {merged}"], tmp_path)
+    print(f"Yosys exit {code}")
+    assert code == 0 and "ERROR" not in output, output
+    assert f"Imported {len(OWN_FUNCTIONS)} cell types" in output, output
+
+
+def test_fault_build_command_writes_nor2_negative_unate(tmp_path):
+    # Run the command that the nor2_positive_unate fault of signoff/ci.toml runs, unpatched
+    tables = tmp_path / "ifvt_nor2_1.json"
+    tables.write_text(json.dumps(own_cell_tables("ifvt_nor2_1")))
+    out = tmp_path / "ifvt_nor2_1.lib"
+    result = subprocess.run([sys.executable, "-m", "ifvtlut.liberty", "write", str(tables), str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    senses = re.findall(r'timing_sense : "(\w+)";', out.read_text())
+    assert senses == ["negative_unate", "negative_unate"]
+
+
+def test_driver_waveforms_read_back_from_other_indices_are_one():
+    from ifvtlut.liberty import WAVEFORM_TIME_TOLERANCE, _same_waveform
+    shape = [(0.0, 0.0), (0.5, 0.2), (1.6667, 1.0)]
+    just_inside = [(0.0, 0.0), (0.5 + WAVEFORM_TIME_TOLERANCE * 0.9, 0.2), (1.6667, 1.0)]
+    just_past = [(0.0, 0.0), (0.5 + WAVEFORM_TIME_TOLERANCE * 1.1, 0.2), (1.6667, 1.0)]
+    other_share = [(0.0, 0.0), (0.5, 0.3), (1.6667, 1.0)]
+    for first, second in ((shape, just_inside), (just_inside, shape)):
+        assert _same_waveform(first, second)
+    for first, second in ((shape, just_past), (just_past, shape), (shape, other_share),
+                          (shape, shape[:2]), (shape, None), (None, shape)):
+        assert not _same_waveform(first, second)
+    assert _same_waveform(None, None)
+    print(f"waveforms within {WAVEFORM_TIME_TOLERANCE:g} slews are one; past it, or with another "
+          "share, length or none, they differ")

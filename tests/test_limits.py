@@ -1,7 +1,9 @@
 """OpenSTA check of the design limits
 
 Runs sta/limits.tcl on the chain netlist with the corner library that the flow
-builds, build/lib/tt_n40C_0v50.lib, and reads report_check_types strictly. A
+builds, build/lib/tt_025C_1v00.lib, and reads report_check_types strictly. Its
+slew index reaches 10 ns, past hd's 1.5 ns default_max_transition. The chain
+does not link at tt_n40C_0v50, where ifvt_nand3_1 is left out and listed. A
 missing library, a missing sta, a lost report section or any line that does
 not parse fails the test. Run with
     build/venv/bin/python -m pytest -q -s tests/test_limits.py
@@ -17,7 +19,7 @@ from conftest import ROOT
 from ifvtlut import liberty, paths
 from ifvtlut.liberty import LibertyError
 
-CORNER = "tt_n40C_0v50"
+CORNER = "tt_025C_1v00"
 LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
 SCRIPT = ROOT / "sta" / "limits.tcl"
 CHAIN = ROOT / "sta" / "chain.v"
@@ -143,15 +145,15 @@ def parse_report(text):
 
 
 def first_stage_pins():
-    """Input pin of each instance that an input port drives, with its cell."""
-    return {f"{instance.name}/A": instance.cell for instance in NETLIST.instances
+    """Switching input pin of each instance that an input port drives, with its cell."""
+    return {f"{instance.name}/{instance.pin}": instance.cell for instance in NETLIST.instances
             if instance.input in NETLIST.inputs}
 
 
 def output_drivers():
     """Output pin of each instance that drives an output port, with its cell."""
-    return {f"{instance.name}/Y": instance.cell for instance in NETLIST.instances
-            if instance.output in NETLIST.outputs}
+    return {f"{instance.name}/{instance.output_pin}": instance.cell
+            for instance in NETLIST.instances if instance.output in NETLIST.outputs}
 
 
 def used_cells():
@@ -160,9 +162,11 @@ def used_cells():
 
 
 def slew_limit(library, pin, cell):
-    """The limit OpenSTA should hold a pin to: max_transition on A, the default on Y."""
-    if pin.endswith("/A"):
-        return library["cells"][cell]["pins"]["A"]["max_transition"]
+    """The limit OpenSTA should hold a pin to: max_transition on an input, the default on Y."""
+    pins = library["cells"][cell]["pins"]
+    name = pin.split("/")[1]
+    if pins[name]["direction"] == "input":
+        return pins[name]["max_transition"]
     return library["default_max_transition"]
 
 
@@ -196,8 +200,9 @@ def test_input_slew_past_the_index_violates_max_slew(tmp_path):
     load = max(min(loads(library["cells"][cell])) for cell in output_drivers().values())
     found = parse_report(run_limits(tmp_path, slew, load))
     violators = found["max_slew"]
+    # Expect no violation on a tied input, which holds a constant
     instances = {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
-                 for pin in ("A", "Y")}
+                 for pin in (instance.pin, instance.output_pin)}
     # Expect every first-stage input, held to its cell's max_transition
     missing = sorted(set(first_stage_pins()) - set(violators))
     assert not missing, f"no max_slew violation on {missing}"

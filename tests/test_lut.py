@@ -278,6 +278,18 @@ def test_drain_current_between_vgs_lines_matches_ngspice(luts, tmp_path):
     assert not failed, f"outside 1 %: {failed}"
 
 
+def test_drain_current_between_vds_lines_matches_ngspice(luts, tmp_path):
+    # Put Vds midway between two lines of the fine (10 mV) and the coarse (20 mV) part
+    fine, coarse = settings.VDS_FINE_STEP, settings.VDS_STEP
+    middles = [round(fine * k + fine / 2, 4) for k in (1, 3, 9)]
+    middles += [round(settings.VDS_FINE_MAX + coarse * k + coarse / 2, 4) for k in (1, 7, 25, 56)]
+    points = [(device, vgs, vds, vbs) for device in (NFET, PFET)
+              for vgs, vbs in ((0.45, 0.0), (0.71, -0.3), (1.13, 0.0), (1.79, -0.3))
+              for vds in middles]
+    failed = drain_current_failures(luts, tmp_path, "between_vds", points)
+    assert not failed, f"outside 1 %: {failed}"
+
+
 # Charges against ngspice's AC capacitances
 
 FREQUENCY = 1e6

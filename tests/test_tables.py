@@ -22,22 +22,29 @@ def synthetic(function, inputs=("A", "B"), name="synthetic"):
     return Cell(name, inputs + ["Y"], [], inputs=inputs, outputs=["Y"], functions={"Y": function})
 
 
+OTHER_ARCS = (10 * PS, 10 * PS, 1e-15)
+
+
 def fake_transient(cell, figures):
     """A solver.transient that answers each row from figures[(edge, side levels)].
 
     figures maps the input edge and the side levels (a tuple in input order)
-    to (delay, slew, energy); the output edge follows the cell's function.
+    of input A's arc to (delay, slew, energy); the rows of the other arcs,
+    which share the batch, get OTHER_ARCS. The output edge follows the
+    cell's function.
     """
     def transient(network, stimulus, output=None, workers=None):
         count = len(stimulus.vdd)
-        others = [name for name in cell.inputs if name != stimulus.related]
+        related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
         rows = []
         for position in range(count):
+            others = [name for name in cell.inputs if name != related[position]]
             edge = int(stimulus.edge[position])
             side = tuple(int(stimulus.side[name][position]) for name in others)
             levels = dict(zip(others, side))
-            before = circuit.evaluate(cell.functions[output], {**levels, stimulus.related: edge < 0})
-            rows.append((*figures[(edge, side)], 1 if not before else -1))
+            before = circuit.evaluate(cell.functions[output], {**levels, related[position]: edge < 0})
+            answer = figures[(edge, side)] if related[position] == "A" else OTHER_ARCS
+            rows.append((*answer, 1 if not before else -1))
         delay, slew, energy, out_edge = (np.array(column) for column in zip(*rows))
         zeros = np.zeros(count)
         return solver.Result(delay=delay, slew=slew, output_edge=out_edge, energy=energy,
@@ -59,26 +66,30 @@ def solve_one_point(monkeypatch, cell, figures):
 
 # Worst over side states and input edges
 
-@pytest.mark.parametrize("worse", (0, 1))
+@pytest.mark.parametrize("worse", ((0, 1), (1, 1)))
 def test_worst_side_state_keeps_the_larger_delay(monkeypatch, worse):
-    # Ignore B in Y = !A, so both side states of B give the same edges
-    cell = synthetic("!A")
+    # Use Y = !(A & (B | C)), whose arc from A has the side states (B, C) = 01, 10, 11;
+    # the slower state is the first of them, then the last
+    cell = synthetic("!(A&(B|C))", inputs=("A", "B", "C"))
+    states = [tuple(level for _, level in state) for state in circuit.arcs(cell)[0].side_states]
+    assert states == [(0, 1), (1, 0), (1, 1)]
     slow, fast = 30 * PS, 20 * PS
     figures = {}
-    for level in (0, 1):
-        # Give the faster state the larger slew, so delay and slew come from different states
-        delay, slew, energy = (slow, 40 * PS, 7e-15) if level == worse else (fast, 55 * PS, 3e-15)
-        figures[(1, (level,))] = (delay, slew, energy)
-        figures[(-1, (level,))] = (delay + 1 * PS, slew + 1 * PS, energy + 1e-15)
+    for state in states:
+        # Give the faster states the larger slew, so delay and slew come from different states
+        delay, slew, energy = (slow, 40 * PS, 7e-15) if state == worse else (fast, 55 * PS, 3e-15)
+        figures[(1, state)] = (delay, slew, energy)
+        figures[(-1, state)] = (delay + 1 * PS, slew + 1 * PS, energy + 1e-15)
     found = solve_one_point(monkeypatch, cell, figures)
     fall, rise = found[(0, "fall")], found[(0, "rise")]
-    print(f"slower state B={worse}: fall delay {fall['delay'] / PS:.1f} ps, slew "
+    text = f"B={worse[0]} C={worse[1]}"
+    print(f"slower state {text}: fall delay {fall['delay'] / PS:.1f} ps, slew "
           f"{fall['slew'] / PS:.1f} ps, energy {fall['energy']:.3g} J, state '{fall['state']}', "
           f"rise delay {rise['delay'] / PS:.1f} ps, state '{rise['state']}'")
     assert fall["delay"] == slow and fall["slew"] == 55 * PS and fall["energy"] == 7e-15
-    assert fall["state"] == f"B={worse}, input rise"
+    assert fall["state"] == f"{text}, input rise"
     assert rise["delay"] == slow + PS and rise["slew"] == 56 * PS and rise["energy"] == 8e-15
-    assert rise["state"] == f"B={worse}, input fall"
+    assert rise["state"] == f"{text}, input fall"
 
 
 @pytest.mark.parametrize("worse", (1, -1))
@@ -247,13 +258,15 @@ def test_probe_span_takes_least_low_and_greatest_high(monkeypatch):
     cells = [synthetic("(!A)", inputs=("A",), name=name) for name in ("ifvt_inv_1", "ifvt_inv_4")]
     lightest = {cell.name: kit.hd_cell(HD_MATCH[cell.name])["loads"][0] * 1e-12 for cell in cells}
 
-    def probe(network, cell, arc, probe_vdds, slews, loads, shape):
-        # Answer each (supply, load) case of the batch
+    def probe(network, cell, arcs, probe_vdds, slews, loads, shape):
+        # Answer each (supply, load) case of the batch, one row an arc
         count = len(vdds)
         assert list(probe_vdds) == vdds + vdds and len(loads) == 2 * count
+        assert slews.shape == (len(arcs), 2 * count)
         kinds = ["light" if load == lightest[cell.name] else "heavy" for load in loads]
         assert kinds == ["light"] * count + ["heavy"] * count
-        return np.concatenate([answers[(cell.name, "light")], answers[(cell.name, "heavy")]])
+        return np.array([np.concatenate([answers[(cell.name, "light")],
+                                         answers[(cell.name, "heavy")]])] * len(arcs))
     monkeypatch.setattr(tables, "_probe", probe)
     monkeypatch.setattr(solver, "Network", lambda cell, process, temp: None)
     for order in (cells, cells[::-1]):
@@ -282,3 +295,141 @@ def test_pending_keys_name_the_configurations_that_judge_a_corner():
     whole = tables.pending_keys(None, "tt_125C_0v50")
     print(f"pending for a whole corner: {whole}")
     assert whole == ["ci:liberty:tt_125C_0v50/present", "ifvt:liberty:tt_125C_0v50/present"]
+
+
+# Side states solved after the first grid
+
+def test_prune_keeps_every_state_that_was_worst_on_the_first_grid(monkeypatch):
+    # Make B=0 C=1 the slower state at the faster slew and B=1 C=1 at the slower one;
+    # B=1 C=0 is never the slowest and must drop out
+    cell = synthetic("!(A&(B|C))", inputs=("A", "B", "C"))
+    fast_slew, slow_slew = 50 * PS, 70 * PS
+    solved = []
+
+    def transient(network, stimulus, output=None, workers=None):
+        count = len(stimulus.vdd)
+        related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
+        delay = np.full(count, 10 * PS)
+        for position in range(count):
+            side = tuple(int(stimulus.side[name][position]) for name in cell.inputs
+                         if name != related[position])
+            solved.append((related[position], int(stimulus.edge[position]), side,
+                           float(stimulus.slew[position])))
+            if related[position] != "A":
+                continue
+            slowest = (0, 1) if stimulus.slew[position] < 60 * PS else (1, 1)
+            delay[position] = 30 * PS if side == slowest else 20 * PS
+        zeros = np.zeros(count)
+        return solver.Result(delay=delay, slew=delay, output_edge=-np.asarray(stimulus.edge),
+                             energy=zeros, input_charge=zeros, input_charge_half=zeros,
+                             leakage_start=zeros, leakage_end=zeros, steps=np.ones(count, dtype=int),
+                             miss=np.full(count, "", dtype=object), dc_start=zeros[:, None],
+                             dc_end=zeros[:, None], end_time=zeros)
+    monkeypatch.setattr(solver, "transient", transient)
+    points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
+    points.grid([fast_slew, slow_slew], [LOAD])
+    first = {(row[0], row[1], row[2]) for row in solved if row[0] == "A"}
+    assert len(first) == 6
+    points.prune()
+    solved.clear()
+    points.solve([(60 * PS, LOAD)])
+    later = sorted({(row[1], row[2]) for row in solved if row[0] == "A"})
+    others = {row[0] for row in solved if row[0] != "A"}
+    print(f"arc A solved {len(first)} edge and state pairs on the first grid, then {later}; "
+          f"arcs {sorted(others)} kept")
+    assert later == [(-1, (0, 1)), (-1, (1, 1)), (1, (0, 1)), (1, (1, 1))]
+    assert others == {"B", "C"}
+
+
+# Narrow rebuild of a planted fault
+
+def test_narrow_rebuild_keeps_the_other_cells_files_and_records(monkeypatch, tmp_path):
+    corner = "tt_025C_1v00"
+    cell_set = tables.CellSet("own", ("ifvt_inv_1", "ifvt_inv_4"), "cells", str(tmp_path))
+    folder, _ = tables.corner_paths(corner, tmp_path)
+    records = tmp_path / "tables" / corner
+    for path in (folder, records):
+        path.mkdir(parents=True)
+    for name in ("ifvt_inv_1", "ifvt_inv_4"):
+        (folder / f"{name}.lib").write_text("old\n")
+        (records / f"{name}.json").write_text("{}\n")
+    (records / "misses.json").write_text('{"ifvt_inv_4": {"reasons": ["kept"], "pending": []}}')
+    monkeypatch.setattr(tables, "probe_slews", lambda corner, cells, shape: (1e-11, 1e-9))
+    monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
+    monkeypatch.setattr(tables, "characterise",
+                        lambda cell, *args, **kwargs: (None, [f"{cell.name} planted miss"]))
+    result = tables.build_corner(corner, cell_set, only=("ifvt_inv_1",))
+    kept = sorted(path.name for path in folder.glob("*.lib"))
+    record = (records / "misses.json").read_text()
+    print(f"left after a narrow rebuild of ifvt_inv_1: {kept}; misses.json {record}")
+    assert kept == ["ifvt_inv_4.lib"] and (records / "ifvt_inv_4.json").is_file()
+    assert '"kept"' in record and "planted miss" in record
+    assert list(result["misses"]) == ["ifvt_inv_1"]
+    # Name only that cell, since another cell of the corner is still written
+    assert "ifvt_inv_1/tt_025C_1v00" in record
+    with pytest.raises(circuit.CircuitError):
+        tables.build_corner(corner, cell_set, only=("ifvt_nocell_1",))
+
+
+def test_points_needed_follow_the_square_law_just_past_the_target():
+    target = tables.REFINE_TARGET
+    axis = [1.0, 2.0, 3.0, 4.0]
+    # Keep an interval at the target, cut one just past it in two, and one at 16 times it in four
+    ratios = [target, target * 1.001, target * 16]
+    needed = tables.points_needed(axis, ratios)
+    print(f"ratios {ratios}: {needed} points for a 4-point axis")
+    assert needed == 4 + 1 + 3
+    assert tables.points_needed(axis, [target * 16.1, 0, 0]) == 4 + 4
+
+
+def test_refinement_stops_before_solving_a_grid_past_the_cap(monkeypatch):
+    # Make every midpoint miss by 100 times the target, 10 parts an interval: a 7-point axis
+    # needs 61 points and is halved once, a 13-point axis needs 121 and stops there
+    solved = []
+
+    class Points:
+        misses = []
+        needed = {}
+
+        def grid(self, slews, loads):
+            solved.append(len(slews))
+            values = np.outer(np.arange(len(slews)), np.ones(len(loads)))
+            return {(0, "rise"): {"delay": values * PS, "slew": values * PS}}
+
+        def solve(self, pairs):
+            pass
+
+        def prune(self):
+            pass
+    points = Points()
+    def ratio(coarse, fine, along, where):
+        rows, columns = coarse[(0, "rise")]["delay"].shape
+        shape = {0: (rows - 1, columns), 1: (rows, columns - 1), None: (rows - 1, columns - 1)}[along]
+        return np.full(shape, 100 * tables.REFINE_TARGET), {
+            "ratio": 100 * tables.REFINE_TARGET, "arc": (0, "rise"), "kind": "delay",
+            "slew": 1e-9, "load": 1e-15, "table": 1e-12, "solver": 2e-12}
+    monkeypatch.setattr(tables, "_interpolation_ratio", ratio)
+    slews = [1e-9 * k for k in range(1, 8)]
+    loads = [1e-15 * k for k in range(1, 8)]
+    tables.refine_axes(points, slews, loads, cap=64)
+    print(f"grids solved: {solved}; miss: {points.misses[-1]}")
+    assert solved == [7, 6, 7, 6, 13, 12, 13, 12]
+    assert "at least 121 points needed" in points.misses[-1]
+
+
+def test_a_cell_listed_as_left_out_is_recorded_and_not_built(monkeypatch, tmp_path):
+    corner = "tt_025C_1v00"
+    cell_set = tables.CellSet("own", ("ifvt_inv_1", "ifvt_inv_4"), "cells", str(tmp_path))
+    monkeypatch.setattr(settings, "LEFT_OUT", {corner: {"ifvt_inv_4": "planted figure"}})
+    monkeypatch.setattr(tables, "probe_slews", lambda corner, cells, shape: (1e-11, 1e-9))
+    monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
+    built = []
+
+    def characterise(cell, *args, **kwargs):
+        built.append(cell.name)
+        return None, ["not built here"]
+    monkeypatch.setattr(tables, "characterise", characterise)
+    result = tables.build_corner(corner, cell_set)
+    print(f"characterised {built}; misses {result['misses']}")
+    assert built == ["ifvt_inv_1"]
+    assert result["misses"]["ifvt_inv_4"] == ["left out for a measured miss: planted figure"]

@@ -15,9 +15,12 @@ set filetype=binary
 set appendwrite
 option reltol=1e-5 abstol=1e-15 vntol=1e-9
 
-* Currents: Vds inner, Vgs outer, every body plane at once
+* Currents: Vds inner, Vgs outer, every body plane at once, in two sweeps
+* with a finer Vds step near zero
 save ${dc_saves}
-dc vdm 0 ${vds_max} ${vds_step} vgm ${vgs_min} ${vgs_max} ${vgs_step}
+dc vdm 0 ${vds_fine_max} ${vds_fine_step} vgm ${vgs_min} ${vgs_max} ${vgs_step}
+write dc.raw
+dc vdm ${vds_start} ${vds_max} ${vds_step} vgm ${vgs_min} ${vgs_max} ${vgs_step}
 write dc.raw
 ${dc_small}
 delete all

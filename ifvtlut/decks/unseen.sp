@@ -1,6 +1,6 @@
-* Unseen points at ${temp} C: each instance on its own supply
-* Each point has its own transient analysis on its own time scale.
-.lib "${library}" tt
+* ${title}: one instance a cell, each point alone by alter
+* Every cell idles at 0 V until a point alters its supply, inputs and load.
+.lib "${library}" ${process}
 .temp ${temp}
 .options reltol=1e-4
 ${includes}

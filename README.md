@@ -5,8 +5,9 @@ temperature scaling code. It characterises its own sky130 cells from the kit's n
 to 0.5 V at -40, 25 and 125 C, near threshold included. A transient solver that runs on device
 look-up tables (LUTs) writes the Liberty tables, and ngspice judges every number it writes.
 
-This step holds the first two cells, `ifvt_inv_1` and `ifvt_inv_4`. The other four cells, the
-adder and the statistical parts are listed in `signoff/pending`.
+This step holds five cells: `ifvt_inv_1`, `ifvt_inv_4`, `ifvt_nand3_1`, `ifvt_nor2_1` and
+`ifvt_aoi22_1`. The transmission-gate MUX2, the adder and the statistical parts are listed in
+`signoff/pending`.
 
 ## Design
 
@@ -19,12 +20,15 @@ adder and the statistical parts are listed in `signoff/pending`.
 | unseen points | `python -m ifvtlut.judge` | `build/judge.csv`, `reports/judge.md` |
 | timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` |
 | Yosys mapping | `python -m ifvtlut.paths yosys` | `build/yosys/` |
+| performance | `make performance` (outside CI) | `reports/performance.md`, the solver's time against ngspice's |
 
 Every ngspice run reads the kit's own init (`libs.tech/ngspice/spinit`, the hsa compatibility
-mode), as signoff does. The kit comparison characterises hd's own netlists, `pfet_01v8_hvt`
-pull-ups included, with the same LUTs and solver (`build/kit`). The method, the LUT box and the
-gates are described in `doc/method.rst`, and the project's table of design-review findings, with
-the test or run that covers each, is in `doc/design_review.rst`.
+mode), as signoff does, and loads a trimmed copy of the kit's combined library that holds the
+three devices the cells use (`build/models`, shown to print the same numbers as the whole one).
+The solver evaluates devices in a compiled kernel (numba). The kit comparison characterises hd's
+own netlists, `pfet_01v8_hvt` pull-ups included, with the same LUTs and solver (`build/kit`). The
+method, the LUT box and the gates are described in `doc/method.rst`, and the project's table of
+design-review findings, with the test or run that covers each, is in `doc/design_review.rst`.
 
 ## Set-up and use
 
