@@ -61,23 +61,26 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from runs on commit c73a6c9 on 2026-12-21, and each report names its
-command and commit.
+Each figure below comes from runs on commit 79301eb on 2026-12-21, unless the row names another
+run, and each report names its command and commit.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 64 of 64 delays and slews within bound, worst +0.99 % (ifvt_inv_1 slew, -19.8 C, 0.986 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.paths` | worst per corner +3.08, -4.04, +4.47 and +6.07 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00, tt_n40C_0v50); tt_125C_0v50 not timed, its cells left out and listed | `reports/paths.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists: 7.3 to 21.6 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN: only tt_125C_0v50, left out whole and listed; arcs 104 of 104, both planted faults caught | `reports/signoff.md` |
-| signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS, arcs 416 of 416 | `reports/signoff.md` |
-| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: arcs 689 of 689 at 27 corners; tt_025C_0v50, tt_125C_0v50 and tt_125C_0v60 left out whole and ifvt_inv_4 at tt_125C_0v70, each listed | `reports/grid.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 352 of 352 delays and slews of 176 points within bound, worst +1.71 % (ifvt_nor2_1 B to Y, input fall, delay, -32.4 C, 0.986 V) | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.paths` | worst per corner -4.26, -4.60 and +4.95 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00); tt_n40C_0v50 and tt_125C_0v50 not timed, a cell of the chain left out and listed | `reports/paths.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the five cells: 7.9 to 20.2 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN: open rows only, tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed; arcs 455 of 455, the three planted faults caught | `reports/signoff.md` |
+| signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS, arcs 1941 of 1941 | `reports/signoff.md` |
+| signoff, whole grid | `make signoff-grid` | the two inverters only, commit c73a6c9: SIGNOFF OPEN, arcs 689 of 689 at 27 corners, the rest left out and listed; the run with every cell is pending | `reports/grid.md` |
 
 Where a delay crosses zero under a slow input, the 2 ps floor of the bound meets delays that
 change by hundreds of picoseconds per nanosecond of input slew. No table of up to 64 points an
-axis meets the refinement's target there at 0.5 V (25 and 125 C) and 0.6 V (125 C), so those
-corners are left out and listed with their measured interpolation errors.
+axis meets the refinement's target there at 0.5 V and 125 C, so that corner is left out whole and
+listed with its measured interpolation error. ifvt_nand3_1 is left out at tt_n40C_0v50, where
+signoff's arcs check found its C to Y fall slew 5.8 % fast against ngspice.
 
-The own cells lie 8.2 to 24.6 % (median) from the kit's tables at the kit corners (`make
-kit-own`, reported and not gated), since they use pfet_01v8 where hd uses pfet_01v8_hvt. The
-driver waveform of each corner and its calibration are in `reports/waveform.md`.
+The solver runs 5.7 to 6.0 times faster than ngspice on the same table points at tt_025C_1v00 and
+tt_n40C_0v50 (`reports/performance.md`). The own cells lie 8.2 to 24.6 % (median) from the kit's
+tables at the kit corners (`make kit-own`, reported and not gated), since they use pfet_01v8 where
+hd uses pfet_01v8_hvt. The driver waveform of each corner and its calibration are in
+`reports/waveform.md`.
