@@ -61,8 +61,8 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from runs on commit 79301eb on 2026-12-21, unless the row names another
-run, and each report names its command and commit.
+Each figure below comes from runs on commits 79301eb and cd31f97 (the same code) on 2026-12-21,
+unless the row names another run, and each report names its command and commit.
 
 | gate | command | result | report |
 |---|---|---|---|
@@ -79,8 +79,8 @@ axis meets the refinement's target there at 0.5 V and 125 C, so that corner is l
 listed with its measured interpolation error. ifvt_nand3_1 is left out at tt_n40C_0v50, where
 signoff's arcs check found its C to Y fall slew 5.8 % fast against ngspice.
 
-The solver runs 5.7 to 6.0 times faster than ngspice on the same table points at tt_025C_1v00 and
-tt_n40C_0v50 (`reports/performance.md`). The own cells lie 8.2 to 24.6 % (median) from the kit's
+The solver runs 5.6 times faster than ngspice on the same table points at tt_025C_1v00 and
+tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 8.2 to 24.6 % (median) from the kit's
 tables at the kit corners (`make kit-own`, reported and not gated), since they use pfet_01v8 where
 hd uses pfet_01v8_hvt. The driver waveform of each corner and its calibration are in
 `reports/waveform.md`.
