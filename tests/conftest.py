@@ -7,9 +7,11 @@ test run asks ngspice again and leaves build/cache alone.
 """
 from pathlib import Path
 
+import numpy as np
+
 import pytest
 
-from ifvtlut import kit, lut, settings, spice, sweep
+from ifvtlut import kit, lut, settings, solver, spice, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 NFET = sweep.Device("nfet_01v8", 0.65, 0.15).name
@@ -66,3 +68,16 @@ def bilinear(index_1, index_2, values, slew, load):
     y = (load - index_2[column]) / (index_2[column + 1] - index_2[column])
     return ((1 - x) * (1 - y) * values[row][column] + x * (1 - y) * values[row + 1][column]
             + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])
+
+
+def solver_result(delay, slew, output_edge, energy=None):
+    """A solver.Result that stub solvers return: the given figures, the rest zero."""
+    count = len(delay)
+    zeros = np.zeros(count)
+    return solver.Result(delay=np.asarray(delay), slew=np.asarray(slew),
+                         output_edge=np.asarray(output_edge),
+                         energy=zeros if energy is None else np.asarray(energy),
+                         input_charge=zeros, input_charge_half=zeros, leakage_start=zeros,
+                         leakage_end=zeros, steps=np.ones(count, dtype=int),
+                         miss=np.full(count, "", dtype=object), dc_start=zeros[:, None],
+                         dc_end=zeros[:, None], end_time=zeros)

@@ -14,6 +14,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from conftest import solver_result
 from ifvtlut import circuit, kit, solver, tables, waveform
 from ifvtlut.circuit import CircuitError
 
@@ -48,12 +49,7 @@ def stub_transient(cell, figures, calls):
             calls.append((arc.related, state, edge, point))
             rows.append(figures(arc.related, state, edge, point))
         delay, slew, energy = (np.array(column) for column in zip(*rows))
-        zeros = np.zeros(count)
-        return solver.Result(delay=delay, slew=slew, output_edge=-np.asarray(stimulus.edge),
-                             energy=energy, input_charge=zeros, input_charge_half=zeros,
-                             leakage_start=zeros, leakage_end=zeros,
-                             steps=np.ones(count, dtype=int), miss=np.full(count, "", dtype=object),
-                             dc_start=zeros[:, None], dc_end=zeros[:, None], end_time=zeros)
+        return solver_result(delay, slew, -np.asarray(stimulus.edge), energy)
     return transient
 
 

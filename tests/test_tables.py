@@ -7,6 +7,7 @@ tests need no LUT and no ngspice. Run with
 import numpy as np
 import pytest
 
+from conftest import solver_result
 from ifvtlut import circuit, kit, settings, solver, tables, waveform
 from ifvtlut.cellgen import HD_MATCH, kit_names
 from ifvtlut.circuit import Cell
@@ -46,12 +47,7 @@ def fake_transient(cell, figures):
             answer = figures[(edge, side)] if related[position] == "A" else OTHER_ARCS
             rows.append((*answer, 1 if not before else -1))
         delay, slew, energy, out_edge = (np.array(column) for column in zip(*rows))
-        zeros = np.zeros(count)
-        return solver.Result(delay=delay, slew=slew, output_edge=out_edge, energy=energy,
-                             input_charge=zeros, input_charge_half=zeros, leakage_start=zeros,
-                             leakage_end=zeros, steps=np.ones(count, dtype=int),
-                             miss=np.full(count, "", dtype=object), dc_start=zeros[:, None],
-                             dc_end=zeros[:, None], end_time=zeros)
+        return solver_result(delay, slew, out_edge, energy)
     return transient
 
 
@@ -189,14 +185,8 @@ def test_table_linear_in_both_axes_has_ratio_zero():
 def curved_transient(delay_of):
     """A solver.transient for Y = !A whose delay is delay_of(slew, load) on both edges."""
     def transient(network, stimulus, output=None, workers=None):
-        count = len(stimulus.vdd)
         delay = np.array([delay_of(s, l) for s, l in zip(stimulus.slew, stimulus.load)])
-        zeros = np.zeros(count)
-        return solver.Result(delay=delay, slew=0.5 * delay + 10 * PS, output_edge=-stimulus.edge,
-                             energy=zeros, input_charge=zeros, input_charge_half=zeros,
-                             leakage_start=zeros, leakage_end=zeros,
-                             steps=np.ones(count, dtype=int), miss=np.full(count, "", dtype=object),
-                             dc_start=zeros[:, None], dc_end=zeros[:, None], end_time=zeros)
+        return solver_result(delay, 0.5 * delay + 10 * PS, -stimulus.edge)
     return transient
 
 
@@ -319,12 +309,7 @@ def test_prune_keeps_every_state_that_was_worst_on_the_first_grid(monkeypatch):
                 continue
             slowest = (0, 1) if stimulus.slew[position] < 60 * PS else (1, 1)
             delay[position] = 30 * PS if side == slowest else 20 * PS
-        zeros = np.zeros(count)
-        return solver.Result(delay=delay, slew=delay, output_edge=-np.asarray(stimulus.edge),
-                             energy=zeros, input_charge=zeros, input_charge_half=zeros,
-                             leakage_start=zeros, leakage_end=zeros, steps=np.ones(count, dtype=int),
-                             miss=np.full(count, "", dtype=object), dc_start=zeros[:, None],
-                             dc_end=zeros[:, None], end_time=zeros)
+        return solver_result(delay, delay, -np.asarray(stimulus.edge))
     monkeypatch.setattr(solver, "transient", transient)
     points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
     points.grid([fast_slew, slow_slew], [LOAD])
