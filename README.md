@@ -80,7 +80,7 @@ listed with its measured interpolation error. ifvt_nand3_1 is left out at tt_n40
 signoff's arcs check found its C to Y fall slew 5.8 % fast against ngspice.
 
 The solver runs 5.6 times faster than ngspice on the same table points at tt_025C_1v00 and
-tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 8.2 to 24.6 % (median) from the kit's
+tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 9.6 to 30.7 % (median) from the kit's
 tables at the kit corners (`make kit-own`, reported and not gated), since they use pfet_01v8 where
 hd uses pfet_01v8_hvt. The driver waveform of each corner and its calibration are in
 `reports/waveform.md`.
