@@ -337,8 +337,15 @@ Decisions of the second step
      - ``tests/test_lut.py`` against ngspice off the grid;
        ``reports/judge.md``; signoff's arcs check.
    * - D9
-     - The solver takes at least 240 steps across the input edge (finding M4).
-     - ``tests/test_grid_point.py``.
+     - The solver takes at least 120 steps across the input edge (finding
+       M4; 240 until the NAND3, NOR2 and AOI22 issue, whose CI took 60
+       minutes with 240). For ifvt_inv_1 rise at tt_125C_0v70 with a 20 ns
+       input and 1.5 fF, ngspice gives 19.4 ps and the solver 19.04 ps with
+       120 steps, 16.75 ps with 160 and 19.64 ps with 240; over a 7 by 7
+       table there, 120 steps moved delays by at most 0.06 of the 5 % or
+       2 ps bound against 240 (runs made during this step, not kept).
+     - ``tests/test_grid_point.py`` (a listed miss, decision D12);
+       ``reports/judge.md``; signoff's arcs check.
    * - D10
      - The LUT sweep costs less. Every deck loads a trimmed copy of the
        kit's combined library (``build/models``, the three devices the cells
@@ -356,12 +363,16 @@ Decisions of the second step
      - The solver costs less. A compiled kernel (numba) evaluates every
        device of a model in a batch, the numpy path stays as its reference,
        every arc, edge and side state of a cell shares one batch, and after
-       the first 7 by 7 grid only the input edges and side states that were
-       worst somewhere on it are solved. ifvt_aoi22_1 at tt_025C_1v00 went
-       from 122 s to 61 s, and the five cells of that corner from 482 s to
-       about 125 s on one core (runs made during this step, not kept).
+       the first 7 by 7 grid each later point solves only the input edges
+       and side states that were worst at the solved points around it.
+       ifvt_aoi22_1 at tt_025C_1v00 went from 122 s to 61 s with every state
+       that was worst on the first grid, and to 39 s with the states around
+       each point and 120 steps an edge (decision D9); the five cells of
+       that corner went from 482 s to about 125 s on one core with the first
+       of these (runs made during this step, not kept).
      - ``tests/test_kernel.py`` (kernel equals the numpy path);
-       ``tests/test_tables.py::test_prune_keeps_every_state_that_was_worst_on_the_first_grid``;
+       ``tests/test_tables.py::test_prune_keeps_every_state_that_was_worst_on_the_first_grid``,
+       ``tests/test_tables.py::test_a_point_solves_the_states_worst_at_its_neighbours``;
        the gates.
    * - D12
      - The refinement stops with a miss as soon as its estimate of the
@@ -370,9 +381,9 @@ Decisions of the second step
        its width, before it solves a grid of that size. At tt_125C_0v50 the
        five cells missed in 210 s of the CI build where halving on to the
        cap took ifvt_inv_1 alone from 15 s to 44 s. The estimate is not a
-       bound: ifvt_inv_1 at tt_125C_0v70 now stops at 44 points with 78
-       estimated, where halving on met the target with 55 points, and it is
-       left out and listed.
+       bound: ifvt_inv_1 at tt_125C_0v70 now stops with 74 points
+       estimated, where halving on met the target with 55 points (grid run
+       of commit c73a6c9), and it is left out and listed.
      - ``tests/test_tables.py::test_refinement_stops_before_solving_a_grid_past_the_cap``,
        ``tests/test_tables.py::test_points_needed_follow_the_square_law_just_past_the_target``,
        ``tests/test_grid_point.py`` (listed miss).

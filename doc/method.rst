@@ -93,7 +93,7 @@ terminal currents plus the time derivative of the terminal charges plus
 C_load dV/dt sum to zero. The charges are integrated by the trapezoidal rule,
 with backward Euler on the first step after each breakpoint of the input
 edge, and a damped Newton iteration solves each step. A step is bounded by a
-1 % of VDD change on any node, by 240 steps across the input edge, and lands on
+1 % of VDD change on any node, by 120 steps across the input edge, and lands on
 the edge's breakpoints. A point has settled when every node lies within 1 % of
 VDD of the solver's own DC state for the final input. A point that takes more
 than 20,000 steps, or whose Newton iteration does not converge in 60
@@ -126,9 +126,10 @@ tt_125C_0v50 and tt_125C_0v60 miss this way (``reports/grid.md``).
 Each arc's tables take the worst over the input edges and side states that
 give an output edge, at each table point, and the state that gave the delay
 is recorded in the tables. The first 7 by 7 grid solves every input edge and
-side state; the points added after it solve, for each arc, the edges and
-states that gave the worst delay or slew somewhere on that grid. ifvt_aoi22_1
-has three side states for each of its four arcs.
+side state; each point added after it solves, for each arc, the edges and
+states that gave the worst delay or slew at the solved points around it, the
+nearest below and above on each axis. ifvt_aoi22_1 has three side states for
+each of its four arcs.
 
 .. list-table::
    :header-rows: 1

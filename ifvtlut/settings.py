@@ -48,7 +48,7 @@ CURRENT_SCALE = 1e-15
 
 # Transient solver
 SOLVER_DV_FRACTION = 0.01     # largest node change per step, share of VDD
-SOLVER_RAMP_STEPS = 240       # least steps across the input edge
+SOLVER_RAMP_STEPS = 120       # least steps across the input edge (decision D9)
 SOLVER_MAX_STEPS = 20000      # steps before a point counts as a miss
 SOLVER_MAX_NEWTON = 60        # Newton iterations per step
 SOLVER_NEWTON_TOL = 1e-6      # share of VDD

@@ -8,6 +8,7 @@ the worst over the sensitising side states, and this module writes the
 tables as JSON, one Liberty file per cell and the merged corner library.
 A cell with a missed point is recorded with its figure and left out.
 """
+import bisect
 import itertools
 import json
 import sys
@@ -124,10 +125,12 @@ class PointSolver:
     charge each input draws up to its 50 % point.
 
     The first call solves every input edge and side state. Once `prune` is
-    called, later points solve, for each arc, only the (input edge, side
-    state) pairs that gave the worst delay or the worst slew somewhere on
-    the points solved so far; an arc whose worst changes across them keeps
-    every pair that was worst anywhere.
+    called, a later point solves, for each arc, only the (input edge, side
+    state) pairs that gave the worst delay or the worst slew at the solved
+    points around it, the nearest below and above on each axis; where none
+    is solved, those that were worst anywhere before `prune`. A state can
+    be worst between two points and at neither only where it lies close to
+    the states that are worst there.
     """
 
     def __init__(self, network, cell, corner, shape):
@@ -147,13 +150,30 @@ class PointSolver:
                 needed[a].add(choice)
         self.needed = needed
 
+    def _around(self, pair):
+        """Per arc, the (input edge, state) choices worst at the solved points around pair."""
+        def nearest(values, value):
+            k = bisect.bisect_left(values, value)
+            if k < len(values) and values[k] == value:
+                return [value]
+            return values[max(k - 1, 0):k + 1]
+        slews = sorted({point[0] for point in self.worst})
+        loads = sorted({point[1] for point in self.worst})
+        found = {a: set() for a in range(len(self.arcs))}
+        for point in itertools.product(nearest(slews, pair[0]), nearest(loads, pair[1])):
+            for (a, _, _), choice in self.worst.get(point, {}).items():
+                found[a].add(choice)
+        return found
+
     def _rows(self, todo):
         rows = []
-        for a, arc in enumerate(self.arcs):
-            for pair in todo:
+        for pair in todo:
+            around = self._around(pair) if self.needed is not None else None
+            for a, arc in enumerate(self.arcs):
+                allowed = (around[a] or self.needed[a]) if around is not None else None
                 for edge in (1, -1):
                     for state in arc.side_states:
-                        if self.needed is None or (edge, state) in self.needed[a]:
+                        if allowed is None or (edge, state) in allowed:
                             rows.append((pair, edge, a, state))
         return rows
 
@@ -301,9 +321,9 @@ def points_needed(axis, ratios):
     and 1. The refinement stops with a miss once this estimate passes the
     cap, before it solves a grid of that size. The estimate is not a bound:
     where a midpoint sat on a sharp bend the error can fall faster, and
-    ifvt_inv_1 at tt_125C_0v70 now stops at 44 points an axis with 78
-    estimated, where halving on to the cap met the target with 55 points
-    (grid run of commit c73a6c9).
+    ifvt_inv_1 at tt_125C_0v70 now stops with 74 points estimated, where
+    halving on to the cap met the target with 55 points (grid run of
+    commit c73a6c9).
     """
     parts = np.maximum(np.ceil(np.sqrt(np.asarray(ratios) / REFINE_TARGET)), 1)
     parts = np.where(np.asarray(ratios) > REFINE_TARGET, np.maximum(parts, 2), 1)

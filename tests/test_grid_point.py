@@ -19,10 +19,10 @@ SLEW, LOAD = 11.03e-9, 0.709e-15
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the refinement now stops at 44 points an axis where its square-law "
-    "estimate asks for 78 (4.35 of the 5 % or 2 ps bound at 82.72 ns, 8.404 fF), where "
-    "halving on to the cap met the target with 55 points; signoff/pending row "
-    "ifvt:liberty:ifvt_inv_1/tt_125C_0v70/present"))
+    "listed miss: the refinement now stops where its square-law estimate asks for 74 points "
+    "an axis (2.95 of the 5 % or 2 ps bound at 32.87 ns, 2.868 fF), where halving on to the "
+    "cap met the target with 55 points in the grid run of commit c73a6c9; signoff/pending "
+    "row ifvt:liberty:ifvt_inv_1/tt_125C_0v70/present"))
 def test_rise_between_index_points_at_tt_125c_0v70(luts, in_repo, tmp_path):
     # Build the index as the corner build does, over the whole cell set
     shape = waveform.corner_shape(CORNER.name)

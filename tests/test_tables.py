@@ -418,3 +418,36 @@ def test_a_cell_listed_as_left_out_is_recorded_and_not_built(monkeypatch, tmp_pa
     print(f"characterised {built}; misses {result['misses']}")
     assert built == ["ifvt_inv_1"]
     assert result["misses"]["ifvt_inv_4"] == ["left out for a measured miss: planted figure"]
+
+
+def test_a_point_solves_the_states_worst_at_its_neighbours(monkeypatch):
+    # Make B=0 C=1 the slower state below 60 ps and B=1 C=1 above: a point between
+    # 50 and 55 ps solves only the first, a point between 55 and 70 ps both
+    cell = synthetic("!(A&(B|C))", inputs=("A", "B", "C"))
+    solved = []
+
+    def transient(network, stimulus, output=None, workers=None):
+        count = len(stimulus.vdd)
+        related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
+        delay = np.full(count, 10 * PS)
+        for position in range(count):
+            side = tuple(int(stimulus.side[name][position]) for name in cell.inputs
+                         if name != related[position])
+            solved.append((related[position], float(stimulus.slew[position]), side))
+            if related[position] == "A":
+                slowest = (0, 1) if stimulus.slew[position] < 60 * PS else (1, 1)
+                delay[position] = 30 * PS if side == slowest else 20 * PS
+        return solver_result(delay, delay, -np.asarray(stimulus.edge))
+    monkeypatch.setattr(solver, "transient", transient)
+    points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
+    points.grid([50 * PS, 55 * PS, 70 * PS], [LOAD])
+    points.prune()
+    found = {}
+    for middle in (52.5 * PS, 62.5 * PS):
+        solved.clear()
+        points.solve([(middle, LOAD)])
+        found[middle] = sorted({row[2] for row in solved if row[0] == "A"})
+    print(f"states of arc A solved between 50 and 55 ps: {found[52.5 * PS]}; "
+          f"between 55 and 70 ps: {found[62.5 * PS]}")
+    assert found[52.5 * PS] == [(0, 1)]
+    assert found[62.5 * PS] == [(0, 1), (1, 1)]
