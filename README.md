@@ -61,12 +61,13 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from runs on commits 79301eb and cd31f97 (the same code) on 2026-12-21,
-unless the row names another run, and each report names its command and commit.
+Each figure below comes from runs on 2026-12-21, and each report names its command and commit:
+the unseen points and the performance run on commit 20df4b0, the others on commits 79301eb and
+cd31f97, whose solver took 240 steps across each input edge where 20df4b0 takes 120.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 352 of 352 delays and slews of 176 points within bound, worst +1.71 % (ifvt_nor2_1 B to Y, input fall, delay, -32.4 C, 0.986 V) | `reports/judge.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 352 of 352 delays and slews of 176 points within bound, worst +1.70 % (ifvt_nor2_1 B to Y, input fall, delay, -32.4 C, 0.986 V) | `reports/judge.md` |
 | timed paths (10 %) | `python -m ifvtlut.paths` | worst per corner -4.26, -4.60 and +4.95 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00); tt_n40C_0v50 and tt_125C_0v50 not timed, a cell of the chain left out and listed | `reports/paths.md` |
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the five cells: 7.9 to 20.2 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN: open rows only, tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed; arcs 455 of 455, the three planted faults caught | `reports/signoff.md` |
@@ -79,7 +80,7 @@ axis meets the refinement's target there at 0.5 V and 125 C, so that corner is l
 listed with its measured interpolation error. ifvt_nand3_1 is left out at tt_n40C_0v50, where
 signoff's arcs check found its C to Y fall slew 5.8 % fast against ngspice.
 
-The solver runs 5.6 times faster than ngspice on the same table points at tt_025C_1v00 and
+The solver runs 7.6 times faster than ngspice on the same table points at tt_025C_1v00 and
 tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 9.6 to 30.7 % (median) from the kit's
 tables at the kit corners (`make kit-own`, reported and not gated), since they use pfet_01v8 where
 hd uses pfet_01v8_hvt. The driver waveform of each corner and its calibration are in
