@@ -548,7 +548,7 @@ def build_corner(corner_name, cell_set=None, only=None):
         if unknown:
             raise circuit.CircuitError(f"cell {unknown[0]} is not in the {cell_set.name} set")
         names = [name for name in names if name in only]
-    cell_objects = [circuit.read_cell(name, cell_set.folder) for name in names]
+    cell_objects = [cell for cell in probed if cell.name in names]
     rename = cellgen.kit_names() if cell_set.rename else {}
     folder, merged = corner_paths(corner_name, cell_set.root)
     tables_folder = Path(cell_set.root) / "tables" / corner_name

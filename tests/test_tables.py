@@ -289,13 +289,13 @@ def test_pending_keys_name_the_configurations_that_judge_a_corner():
 
 # Side states solved after the first grid
 
-def test_prune_keeps_every_state_that_was_worst_on_the_first_grid(monkeypatch):
-    # Make B=0 C=1 the slower state at the faster slew and B=1 C=1 at the slower one;
-    # B=1 C=0 is never the slowest and must drop out
-    cell = synthetic("!(A&(B|C))", inputs=("A", "B", "C"))
-    fast_slew, slow_slew = 50 * PS, 70 * PS
-    solved = []
+def slower_state_transient(cell, solved):
+    """A solver.transient for arc A of Y = !(A & (B | C)) whose slowest state turns at 60 ps.
 
+    B=0 C=1 is the slower state below 60 ps of input slew and B=1 C=1 above;
+    B=1 C=0 is never the slowest. Each row solved is appended to solved as
+    (related input, input edge, side levels, input slew).
+    """
     def transient(network, stimulus, output=None, workers=None):
         count = len(stimulus.vdd)
         related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
@@ -305,12 +305,20 @@ def test_prune_keeps_every_state_that_was_worst_on_the_first_grid(monkeypatch):
                          if name != related[position])
             solved.append((related[position], int(stimulus.edge[position]), side,
                            float(stimulus.slew[position])))
-            if related[position] != "A":
-                continue
-            slowest = (0, 1) if stimulus.slew[position] < 60 * PS else (1, 1)
-            delay[position] = 30 * PS if side == slowest else 20 * PS
+            if related[position] == "A":
+                slowest = (0, 1) if stimulus.slew[position] < 60 * PS else (1, 1)
+                delay[position] = 30 * PS if side == slowest else 20 * PS
         return solver_result(delay, delay, -np.asarray(stimulus.edge))
-    monkeypatch.setattr(solver, "transient", transient)
+    return transient
+
+
+def test_prune_keeps_every_state_that_was_worst_on_the_first_grid(monkeypatch):
+    # Make B=0 C=1 the slower state at the faster slew and B=1 C=1 at the slower one;
+    # B=1 C=0 is never the slowest and must drop out
+    cell = synthetic("!(A&(B|C))", inputs=("A", "B", "C"))
+    fast_slew, slow_slew = 50 * PS, 70 * PS
+    solved = []
+    monkeypatch.setattr(solver, "transient", slower_state_transient(cell, solved))
     points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
     points.grid([fast_slew, slow_slew], [LOAD])
     first = {(row[0], row[1], row[2]) for row in solved if row[0] == "A"}
@@ -425,20 +433,7 @@ def test_a_point_solves_the_states_worst_at_its_neighbours(monkeypatch):
     # 50 and 55 ps solves only the first, a point between 55 and 70 ps both
     cell = synthetic("!(A&(B|C))", inputs=("A", "B", "C"))
     solved = []
-
-    def transient(network, stimulus, output=None, workers=None):
-        count = len(stimulus.vdd)
-        related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
-        delay = np.full(count, 10 * PS)
-        for position in range(count):
-            side = tuple(int(stimulus.side[name][position]) for name in cell.inputs
-                         if name != related[position])
-            solved.append((related[position], float(stimulus.slew[position]), side))
-            if related[position] == "A":
-                slowest = (0, 1) if stimulus.slew[position] < 60 * PS else (1, 1)
-                delay[position] = 30 * PS if side == slowest else 20 * PS
-        return solver_result(delay, delay, -np.asarray(stimulus.edge))
-    monkeypatch.setattr(solver, "transient", transient)
+    monkeypatch.setattr(solver, "transient", slower_state_transient(cell, solved))
     points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
     points.grid([50 * PS, 55 * PS, 70 * PS], [LOAD])
     points.prune()
