@@ -398,3 +398,18 @@ Decisions of the second step
      - ``signoff/pending`` rows ``ci:liberty:ifvt_nand3_1/tt_n40C_0v50/present``
        and ``ifvt:...``;
        ``tests/test_tables.py::test_a_cell_listed_as_left_out_is_recorded_and_not_built``.
+   * - D14
+     - The LUT sweep runs in two ngspice sessions a device: the body planes up
+       to Vbs = 0.6 V in one, and the forward-biased plane at 0.9 V alone.
+       Every instance of a session iterates until the slowest converges.
+       Under the kit's init, a DC sweep of the 0.9 V plane alone took 11.5
+       Newton iterations a point and one of the other planes alone 4.6 to
+       5.3. The 14 planes together took 11.5 (0.42 um nfet, tt, 25 C, Vds
+       0.12 to 2.9 V, runs made during this step, not kept). In two paired
+       runs on one core of a shared machine, one LUT of the 0.65 um nfet at
+       tt and 25 C took 44.3 and 56.5 s in one session and 29.5 and 37.8 s in
+       two, a third less. Its arrays moved by at most 1.1e-4 in asinh units
+       of current and 5.7e-19 C of charge.
+     - ``tests/test_lut.py`` (sessions hold each plane once, a session deck
+       holds only its planes, a build with a plane missing or repeated
+       fails), and every LUT test against ngspice.

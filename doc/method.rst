@@ -19,6 +19,17 @@ hd's own netlists under their own names, with hd's devices, for the kit
 comparison, and ``--renamed FOLDER`` writes the own cells under hd names for
 their offset from the kit.
 
+ifvt_mux2_1 takes only hd mux2_1's ports and sizes. Its topology is the
+architecture's: A0 and A1 are inverted, transmission gates on S and S_N pass
+A0_N while S is low and A1_N while S is high onto an inner node Z, an
+inverter makes S_N, and the output inverter drives X, so X = S ? A1 : A0.
+The output inverter has hd's sizes on X (0.65 and 1.0 um) and the other ten
+devices hd's inner size (0.42 um), so the set needs the 0.42 um LUTs.
+A0 to X and A1 to X are positive_unate. S to X is non_unate, and each of
+its two side states (A0 and A1 unequal) gives one output edge for each
+input edge. hd's own mux2_1, a pair of clocked inverters with hvt pull-ups,
+joins the kit comparison with its own topology.
+
 ngspice
 -------
 
@@ -42,11 +53,15 @@ and a transient print the same numbers with either.
 Device LUTs
 -----------
 
-One ngspice session sweeps one device at one process and temperature
+Two ngspice sessions sweep one device at one process and temperature
 (``ifvtlut/decks/lut.sp``). One instance per body plane follows two master
 sources through unity-gain VCVS copies, so the copies' branch currents are the
 terminal currents. A pfet is driven with every sign flipped, so one code path
-serves both types.
+serves both types. The first session holds the planes up to Vbs = 0.6 V and
+the second the forward-biased plane at 0.9 V alone, since every plane of a
+session iterates until the slowest converges. Under the kit's init the
+forward-biased plane takes about 11 Newton iterations a DC point and the
+others about 5, so the split halves the DC sweep (decision D14).
 
 .. list-table::
    :header-rows: 1

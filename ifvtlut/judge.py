@@ -2,7 +2,8 @@
 
 Eight temperatures are drawn once with the project's seed, all off the LUT
 temperatures. Every arc and edge gets one point at each, at one of the
-arc's sensitising side states drawn with the seed, with VDD off the grid
+arc's sensitising side states drawn with the seed (a non_unate arc gets one
+for each output edge of each input edge), with VDD off the grid
 and slew and load off the index that the table rule would give there.
 One ngspice session per temperature holds one instance of each cell and
 runs each point alone in it, by altering that cell's sources and load
@@ -13,6 +14,7 @@ The stage runs one job per temperature (slew placement, solver, ngspice)
 and prints each part's time as each job ends.
 """
 import csv
+import itertools
 import os
 import re
 import sys
@@ -22,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cellgen, circuit, kit, lut, settings, solver, spice, tables, waveform
+from . import cellgen, circuit, index, kit, lut, settings, solver, spice, waveform
 
 CSV = Path("build/judge.csv")
 REPORT = Path("reports/judge.md")
@@ -46,11 +48,26 @@ def draw_temperatures(count=settings.UNSEEN_TEMPS, seed=settings.SEED_UNSEEN):
     return chosen
 
 
+def sense_groups(cell, arc):
+    """The arc's side states split by the output edge that a rising input gives.
+
+    A unate arc has one group. A non_unate arc has two, so that every
+    input edge is drawn with each output edge.
+    """
+    groups = {}
+    function = cell.functions[arc.output]
+    for state in arc.side_states:
+        high = circuit.evaluate(function, {**dict(state), arc.related: 1})
+        groups.setdefault(high, []).append(state)
+    return [groups[key] for key in sorted(groups, reverse=True)]
+
+
 def draw_points(cells, seed=settings.SEED_UNSEEN):
     """Every (cell, arc, input edge) at every drawn temperature.
 
     Each point takes one of its arc's sensitising side states, drawn with
-    the seed, and its own VDD, load and slew draw.
+    the seed, and its own VDD, load and slew draw. A non_unate arc gets a
+    point for each output edge of each input edge.
     """
     rng = np.random.default_rng(seed + 1)
     # Read each cell's arcs and hd loads once, since the hd Liberty is large
@@ -58,14 +75,14 @@ def draw_points(cells, seed=settings.SEED_UNSEEN):
     for cell in cells:
         arcs[cell.name] = circuit.arcs(cell)
         loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
-        load_index[cell.name] = tables.geometric(loads[0], loads[-1])
+        load_index[cell.name] = index.geometric(loads[0], loads[-1])
     points = []
     for temp in draw_temperatures(seed=seed):
         for cell in cells:
             index_2 = load_index[cell.name]
             for arc in arcs[cell.name]:
-                for edge in (1, -1):
-                    state = arc.side_states[int(rng.integers(len(arc.side_states)))]
+                for edge, group in itertools.product((1, -1), sense_groups(cell, arc)):
+                    state = group[int(rng.integers(len(group)))]
                     vdd = _off_grid(rng)
                     load = _off_index(rng, index_2) * 1e-12
                     points.append({"cell": cell.name, "related": arc.related,
@@ -82,11 +99,11 @@ def _off_grid(rng):
             return vdd
 
 
-def _off_index(rng, index):
+def _off_index(rng, axis):
     """A value log-uniform over the index span, at least 2 % from every index point."""
     while True:
-        value = float(np.exp(rng.uniform(np.log(index[0]), np.log(index[-1]))))
-        if min(abs(value / point - 1) for point in index) >= 0.02:
+        value = float(np.exp(rng.uniform(np.log(axis[0]), np.log(axis[-1]))))
+        if min(abs(value / point - 1) for point in axis) >= 0.02:
             return value
 
 
@@ -95,7 +112,7 @@ def _off_index(rng, index):
 def place_slews(points, temp, cells):
     """Draw each point's slew inside the index span that the table rule gives there."""
     vdds = sorted({point["vdd"] for point in points})
-    low, high = tables.probe_span(cells, "tt", temp, vdds, waveform.judge_shape())
+    low, high = index.probe_span(cells, "tt", temp, vdds, waveform.judge_shape())
     for point in points:
         k = vdds.index(point["vdd"])
         point["slew"] = slew_in_span(point["slew_draw"], low[k], high[k])
@@ -107,12 +124,12 @@ def slew_in_span(draw, low, high):
 
     The value keeps 2 % away from every index point and below the top one.
     """
-    index = tables.geometric(low * 1e9, high * 1e9)
-    value = float(np.exp(np.log(index[0]) + draw * (np.log(index[-1]) - np.log(index[0]))))
+    axis = index.geometric(low * 1e9, high * 1e9)
+    value = float(np.exp(np.log(axis[0]) + draw * (np.log(axis[-1]) - np.log(axis[0]))))
     # Step up past an index point that the draw lands within 2 % of
-    while min(abs(value / item - 1) for item in index) < 0.02:
+    while min(abs(value / item - 1) for item in axis) < 0.02:
         value *= 1.03
-    return min(value, index[-1] * 0.99) * 1e-9
+    return min(value, axis[-1] * 0.99) * 1e-9
 
 
 def solve_points(points, temp, cells, shape, process="tt"):
@@ -387,7 +404,8 @@ def write(rows, command, timing, wall, workers, loads):
              "You read here how far the solver lies from ngspice at points it never saw: eight "
              "temperatures drawn with "
              f"seed {settings.SEED_UNSEEN}, off the LUT temperatures, one point per arc and edge at "
-             "each, at one of the arc's sensitising side states drawn with the seed, VDD off the grid "
+             "each, at one of the arc's sensitising side states drawn with the seed (a non_unate arc "
+             "gets one for each output edge of each input edge), VDD off the grid "
              "and slew and load off the index. One ngspice session per temperature holds one "
              "instance of each cell and runs each point alone by `alter`. A point passes within "
              f"{settings.UNSEEN_DELAY_PCT:g} % or {settings.UNSEEN_DELAY_PS:g} ps, whichever is larger.",

@@ -102,38 +102,58 @@ def _ramp_charges(plot, plane, device, start, sample_values, label):
     return np.stack([np.interp(sample_times, time, row) for row in charge])
 
 
-def build(device, process, temp, files, out_root=LUT_ROOT):
-    """Turn one sweep's raw files into LUT arrays under out_root."""
+def _session_of(sessions, plane, label):
+    """The raw files of the session that swept one plane."""
+    for planes, files in sessions:
+        if plane in planes:
+            return files
+    raise LutError(f"{label}: no sweep session holds plane {plane}")
+
+
+def build(device, process, temp, sessions, out_root=LUT_ROOT):
+    """Turn one device's sweep sessions into LUT arrays under out_root.
+
+    sessions is [(planes, {file name: path})], as sweep.run returns it.
+    """
     grid = sweep.axes()
     sign = device.polarity
     label = f"{device.name} at {process}, {temp:g} C"
     phi = float(thermal_voltage(temp))
     n_vbs, n_vgs = len(grid["vbs"]), len(grid["vgs"])
+    covered = sorted(plane for planes, _ in sessions for plane in planes)
+    if covered != list(range(n_vbs)):
+        raise LutError(f"{label}: sweep sessions hold planes {covered}, expected 0 to {n_vbs - 1} "
+                       f"once each")
 
     # Read DC terminal currents, Vds inner and Vgs outer, one plot a Vds segment
-    main = spice.read_raw(files["dc.raw"])
     segments = sweep.vds_segments()
-    if len(main) != len(segments):
-        raise LutError(f"{label}: dc.raw holds {len(main)} plots, expected {len(segments)}")
-    n_main = len(grid["vds_main"])
     vectors = {}
-    for plot, segment in zip(main, segments):
-        sweep_values = plot["vectors"].get("v(v-sweep)")
-        if sweep_values is None or len(sweep_values) != n_vgs * len(segment):
-            raise LutError(f"{label}: dc.raw plot has "
-                           f"{0 if sweep_values is None else len(sweep_values)} points, "
-                           f"expected {n_vgs * len(segment)}")
-        if not np.allclose(sweep_values[:len(segment)], segment, atol=1e-9):
-            raise LutError(f"{label}: dc.raw inner sweep is not the Vds grid")
-        for name, values in plot["vectors"].items():
-            vectors.setdefault(name, []).append(np.asarray(values).reshape(n_vgs, len(segment)))
-    # Join the segments along Vds, each row one Vgs
-    vectors = {name: np.concatenate(parts, axis=1).reshape(-1) for name, parts in vectors.items()
-               if len(parts) == len(segments)}
-    small = spice.read_raw(files["dc_small.raw"])
-    if len(small) != len(settings.VDS_EXTRA):
-        raise LutError(f"{label}: dc_small.raw holds {len(small)} plots, "
-                       f"expected {len(settings.VDS_EXTRA)}")
+    for _, files in sessions:
+        main = spice.read_raw(files["dc.raw"])
+        if len(main) != len(segments):
+            raise LutError(f"{label}: dc.raw holds {len(main)} plots, expected {len(segments)}")
+        parts_of = {}
+        for plot, segment in zip(main, segments):
+            sweep_values = plot["vectors"].get("v(v-sweep)")
+            if sweep_values is None or len(sweep_values) != n_vgs * len(segment):
+                raise LutError(f"{label}: dc.raw plot has "
+                               f"{0 if sweep_values is None else len(sweep_values)} points, "
+                               f"expected {n_vgs * len(segment)}")
+            if not np.allclose(sweep_values[:len(segment)], segment, atol=1e-9):
+                raise LutError(f"{label}: dc.raw inner sweep is not the Vds grid")
+            for name, values in plot["vectors"].items():
+                parts_of.setdefault(name, []).append(np.asarray(values).reshape(n_vgs, len(segment)))
+        # Join the segments along Vds, each row one Vgs
+        vectors.update({name: np.concatenate(parts, axis=1).reshape(-1)
+                        for name, parts in parts_of.items() if len(parts) == len(segments)})
+    small_of = {}
+    for planes, files in sessions:
+        small = spice.read_raw(files["dc_small.raw"])
+        if len(small) != len(settings.VDS_EXTRA):
+            raise LutError(f"{label}: dc_small.raw holds {len(small)} plots, "
+                           f"expected {len(settings.VDS_EXTRA)}")
+        small_of.update({plane: small for plane in planes})
+    n_main = len(grid["vds_main"])
     vds = grid["vds"]
     drain = np.empty((n_vbs, n_vgs, len(vds)))
     body = np.empty_like(drain)
@@ -147,11 +167,12 @@ def build(device, process, temp, files, out_root=LUT_ROOT):
         gate = np.abs(vectors[f"i(eg{plane})"]).max()
         if gate > 1e-21:
             raise LutError(f"{label}: gate current {gate:.3g} A; the LUT has no gate current")
-        for extra, plot in zip(settings.VDS_EXTRA, small):
+        for extra, plot in zip(settings.VDS_EXTRA, small_of[plane]):
             column = int(np.searchsorted(vds, extra))
             values = plot["vectors"]
-            if len(values[f"i(ed{plane})"]) != n_vgs:
-                raise LutError(f"{label}: dc_small.raw plot has the wrong length")
+            if f"i(ed{plane})" not in values or len(values[f"i(ed{plane})"]) != n_vgs:
+                raise LutError(f"{label}: dc_small.raw plot lacks plane {plane} or has the wrong "
+                               f"length")
             drain[plane][:, column] = -sign * values[f"i(ed{plane})"]
             body[plane][:, column] = -sign * values[f"i(vb{plane})"]
     if not (np.isfinite(drain).all() and np.isfinite(body).all()):
@@ -169,18 +190,24 @@ def build(device, process, temp, files, out_root=LUT_ROOT):
     ib = np.arcsinh(body / scale)
 
     # Integrate charges: the Vbs ramp ties the planes, Vgs ramps tie each plane
-    ramp_vbs = spice.read_raw(files["ramp_vbs.raw"])
-    ramp_vgs = spice.read_raw(files["ramp_vgs.raw"])
-    ramp_vds = spice.read_raw(files["ramp_vds.raw"])
     charge_vgs, charge_vds = grid["charge_vgs"], grid["charge_vds"]
-    if len(ramp_vbs) != 1 or len(ramp_vgs) != 1 or len(ramp_vds) != len(charge_vgs):
-        raise LutError(f"{label}: ramp files hold {len(ramp_vbs)}, {len(ramp_vgs)}, "
-                       f"{len(ramp_vds)} plots, expected 1, 1, {len(charge_vgs)}")
+    ramps_of = {}
+    for planes, files in sessions:
+        ramp_vgs = spice.read_raw(files["ramp_vgs.raw"])
+        ramp_vds = spice.read_raw(files["ramp_vds.raw"])
+        if len(ramp_vgs) != 1 or len(ramp_vds) != len(charge_vgs):
+            raise LutError(f"{label}: ramp files hold {len(ramp_vgs)}, {len(ramp_vds)} plots, "
+                           f"expected 1, {len(charge_vgs)}")
+        ramps_of.update({plane: (ramp_vgs, ramp_vds) for plane in planes})
+    ramp_vbs = spice.read_raw(_session_of(sessions, 0, label)["ramp_vbs.raw"])
+    if len(ramp_vbs) != 1:
+        raise LutError(f"{label}: ramp_vbs.raw holds {len(ramp_vbs)} plots, expected 1")
     # Charge is zero at (lowest Vgs, Vds = 0, lowest Vbs), where Qd = Qs
     plane_start = _ramp_charges(ramp_vbs[0], 0, device, grid["vbs"][0], grid["vbs"],
                                 f"{label} Vbs ramp")           # (3, n_vbs)
     charges = np.empty((3, n_vbs, len(charge_vgs), len(charge_vds)))
     for plane in range(n_vbs):
+        ramp_vgs, ramp_vds = ramps_of[plane]
         gate_start = plane_start[:, plane][:, None] + _ramp_charges(
             ramp_vgs[0], plane, device, settings.VGS_MIN, charge_vgs,
             f"{label} Vgs ramp, plane {plane}")
@@ -512,12 +539,13 @@ def _sweep_job(job):
     from . import pool
     device_name, process, temp = job
     device = sweep.parse_device(device_name)
-    files = sweep.run(device, process, temp, pool.run_folder())
-    out = build(device, process, temp, files)
-    # Drop raw files left in the run folder when the cache is off
-    for path in files.values():
-        if path.parent == pool.run_folder() and path.suffix == ".raw":
-            path.unlink(missing_ok=True)
+    sessions = sweep.run(device, process, temp, pool.run_folder())
+    out = build(device, process, temp, sessions)
+    # Drop raw files left in the run folders when the cache is off
+    for _, files in sessions:
+        for path in files.values():
+            if path.parent.parent == pool.run_folder() and path.suffix == ".raw":
+                path.unlink(missing_ok=True)
     return str(out)
 
 

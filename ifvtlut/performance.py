@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cellgen, circuit, judge, kit, settings, tables, waveform
+from . import cellgen, circuit, index, judge, kit, settings, waveform
 
 CORNERS = ("tt_025C_1v00", "tt_n40C_0v50")
 FOLDER = Path("build/perf")
@@ -42,14 +42,14 @@ def pin_one_core():
 
 def starting_index(corner, cells, shape):
     """The 7-point slew (ns) index of a corner, as tables.build_corner makes it."""
-    low, high = tables.probe_slews(corner, cells, shape)
-    return tables.geometric(low * 1e9, high * 1e9)
+    low, high = index.probe_slews(corner, cells, shape)
+    return index.geometric(low * 1e9, high * 1e9)
 
 
 def load_index(cell):
     """The 7-point load (pF) index of a cell, over its hd cell's loads."""
     loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
-    return tables.geometric(loads[0], loads[-1])
+    return index.geometric(loads[0], loads[-1])
 
 
 def table_points(cell, corner, index_1, index_2):

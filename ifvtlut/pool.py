@@ -1,8 +1,9 @@
 """Worker pool
 
-Each worker has its own run folder under build/runs and runs one ngspice or
-one solver batch at a time. The worker count comes from IFVT_JOBS, else
-the machine's core count.
+Each worker has its own run folder under build/runs/p<pid>, where pid is
+the process that started the pool, and runs one ngspice or one solver batch
+at a time. Two stages run at once in one checkout therefore never share a
+folder. The worker count comes from IFVT_JOBS, else the machine's core count.
 """
 import os
 import time
@@ -23,19 +24,19 @@ def worker_count():
     return len(os.sched_getaffinity(0))
 
 
-def _start(counter):
+def _start(counter, owner):
     global _worker_folder
     with counter.get_lock():
         index = counter.value
         counter.value += 1
-    _worker_folder = RUNS / f"w{index}"
+    _worker_folder = RUNS / f"p{owner}" / f"w{index}"
     _worker_folder.mkdir(parents=True, exist_ok=True)
 
 
 def run_folder():
-    """This worker's own run folder (the main process uses w0)."""
+    """This worker's own run folder (the main process uses its own w0)."""
     if _worker_folder is None:
-        folder = RUNS / "w0"
+        folder = RUNS / f"p{os.getpid()}" / "w0"
         folder.mkdir(parents=True, exist_ok=True)
         return folder
     return _worker_folder
@@ -60,7 +61,8 @@ def run_all(function, jobs, label, workers=None, name=None):
                   flush=True)
         return results
     counter = multiprocessing.Value("i", 0)
-    with ProcessPoolExecutor(max_workers=workers, initializer=_start, initargs=(counter,)) as pool:
+    with ProcessPoolExecutor(max_workers=workers, initializer=_start,
+                             initargs=(counter, os.getpid())) as pool:
         futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
         done = 0
         for future in as_completed(futures):

@@ -1,11 +1,12 @@
 """Device sweeps
 
-One ngspice session sweeps one device at one process and temperature: DC
-terminal currents over (Vgs, Vds, Vbs), then transient ramps for the charges.
-The session's raw files are cached by spice.run; lut.build turns them into
-LUT arrays.
+Each ngspice session sweeps one device at one process and temperature over
+a group of body bias planes: DC terminal currents over (Vgs, Vds, Vbs), then
+transient ramps for the charges. The sessions' raw files are cached by
+spice.run; lut.build turns them into LUT arrays.
 """
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -89,12 +90,36 @@ def _ramp(start, stop):
     return text, lead + duration + hold
 
 
-def deck(device, process, temp):
-    """Render the sweep deck of one device at one process and temperature."""
+def plane_groups():
+    """Body bias planes of each sweep session.
+
+    Every plane of a session iterates until the slowest converges, and a
+    forward-biased body takes about 11 Newton iterations a DC point under
+    the kit's init where the others take about 5. Each plane above
+    settings.VBS_SHARED_MAX therefore runs in a session of its own, which
+    halves the sweep time.
+    """
+    vbs = axes()["vbs"]
+    shared = tuple(int(k) for k in range(len(vbs)) if vbs[k] <= settings.VBS_SHARED_MAX + 1e-9)
+    alone = [(int(k),) for k in range(len(vbs)) if vbs[k] > settings.VBS_SHARED_MAX + 1e-9]
+    if 0 not in shared:
+        raise kit.KitError("the lowest body bias plane must be in the shared session")
+    return [shared] + alone
+
+
+def deck(device, process, temp, planes=None):
+    """Render the sweep deck of one device at one process and temperature.
+
+    planes selects the body bias planes of the session, all by default.
+    The Vbs ramp, which ties the planes' charges together, runs on plane 0
+    and only in the session that holds it.
+    """
     grid = axes()
     sign = device.polarity
+    planes = tuple(range(len(grid["vbs"]))) if planes is None else tuple(planes)
     instances, dc_saves, tran_saves = [], [], []
-    for plane, vbs in enumerate(grid["vbs"]):
+    for plane in planes:
+        vbs = grid["vbs"][plane]
         body = sign * vbs
         instances += [
             f"* plane {plane}: Vbs = {vbs:g} V (stored frame)",
@@ -117,6 +142,14 @@ def deck(device, process, temp):
     vgs_ramp, vgs_stop = _ramp(settings.VGS_MIN, settings.VGS_MAX)
     body_low, body_high = sign * grid["vbs"][0], sign * grid["vbs"][-1]
     vbs_ramp, vbs_stop = _ramp(body_low, body_high)
+    vbs_block = ""
+    if 0 in planes:
+        vbs_block = "\n".join([
+            f"alter @vgm[pwl] = [ 0 {settings.VGS_MIN:g} 1 {settings.VGS_MIN:g} ]",
+            f"alter vb0 dc = {body_low:g}",
+            f"alter @vb0[pwl] = [ {vbs_ramp} ]",
+            f"tran {settings.RAMP_TSTEP:g} {vbs_stop:.6g} 0 {settings.RAMP_TSTEP:g}",
+            "write ramp_vbs.raw"])
     return spice.render(
         "lut.sp", device=device.name, process=process, temp=f"{temp:g}",
         library=str(kit.model_library()), instances="\n".join(instances),
@@ -128,8 +161,7 @@ def deck(device, process, temp):
         vgs_step=f"{settings.VGS_STEP:g}", dc_small="\n".join(small),
         charge_vgs=" ".join(f"{v:g}" for v in grid["charge_vgs"]),
         vds_ramp=vds_ramp, vds_stop=f"{vds_stop:.6g}",
-        vgs_ramp=vgs_ramp, vgs_stop=f"{vgs_stop:.6g}",
-        vbs_ramp=vbs_ramp, vbs_stop=f"{vbs_stop:.6g}", body_low=f"{body_low:g}",
+        vgs_ramp=vgs_ramp, vgs_stop=f"{vgs_stop:.6g}", vbs_block=vbs_block,
         tstep=f"{settings.RAMP_TSTEP:g}")
 
 
@@ -139,9 +171,20 @@ def _wrap(names, per_line=12):
     return "\nsave ".join(lines)
 
 
-OUTPUTS = ("dc.raw", "dc_small.raw", "ramp_vds.raw", "ramp_vgs.raw", "ramp_vbs.raw")
+OUTPUTS = ("dc.raw", "dc_small.raw", "ramp_vds.raw", "ramp_vgs.raw")
 
 
 def run(device, process, temp, run_dir):
-    """Sweep one device; return the raw files ngspice wrote (cached)."""
-    return spice.run(deck(device, process, temp), run_dir, outputs=OUTPUTS, name="lut")
+    """Sweep one device, one session a plane group.
+
+    Returns [(planes, {file name: path})], the raw files each session
+    wrote (cached). Each session has a folder of its own, so that one
+    session's run does not clear another's files when the cache is off.
+    """
+    sessions = []
+    for index, planes in enumerate(plane_groups()):
+        outputs = OUTPUTS + (("ramp_vbs.raw",) if 0 in planes else ())
+        files = spice.run(deck(device, process, temp, planes), Path(run_dir) / f"planes{index}",
+                          outputs=outputs, name="lut")
+        sessions.append((planes, files))
+    return sessions

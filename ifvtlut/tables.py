@@ -19,90 +19,9 @@ from pathlib import Path
 import numpy as np
 
 from . import cellgen, circuit, kit, liberty, settings, solver, waveform
+from .index import ProbeMiss, geometric, probe_slews, side_levels
 
 BUILD = Path("build")
-PROBE_SLEW = 10e-12          # s, the first input of the index probe
-POINTS = 7
-
-
-def geometric(low, high, count=POINTS):
-    """A geometric axis, rounded to 5 significant digits."""
-    values = np.geomspace(low, high, count)
-    return [float(f"{value:.5g}") for value in values]
-
-
-def _side_levels(states, names):
-    """Side-input level arrays for a list of states (tuples of (input, level)).
-
-    An input that a state leaves out is that row's related input, whose
-    side level the solver does not read; it is written as NaN.
-    """
-    return {name: np.array([dict(state).get(name, np.nan) for state in states], dtype=float)
-            for name in names}
-
-
-def probe_span(cells, process, temp, vdds, shape):
-    """Output slew range of the cell set at one temperature, for each supply in vdds.
-
-    Each cell's output slew at its lightest load, driven by its own output
-    slew there, gives the low end; at its heaviest load, driven the same way,
-    the high end. Returns arrays (low, high) in s, one entry per supply.
-    """
-    vdds = np.asarray(vdds, dtype=float)
-    count = len(vdds)
-    low, high = np.full(count, np.inf), np.zeros(count)
-    for cell in cells:
-        network = solver.Network(cell, process, temp)
-        loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
-        # Probe both loads and every arc in one batch, since a batch costs
-        # its step count more than its size
-        case_vdds = np.concatenate([vdds, vdds])
-        case_loads = np.concatenate([np.full(count, loads[0] * 1e-12), np.full(count, loads[-1] * 1e-12)])
-        arcs = circuit.arcs(cell)
-        slew = np.full((len(arcs), 2 * count), PROBE_SLEW)
-        # Drive twice, the second time with the first output slew
-        for _ in range(2):
-            slew = _probe(network, cell, arcs, case_vdds, slew, case_loads, shape)
-        low = np.minimum(low, slew[:, :count].min(axis=0))
-        high = np.maximum(high, slew[:, count:].max(axis=0))
-    return low, high
-
-
-def _probe(network, cell, arcs, vdds, slews, loads, shape):
-    """Worst output slew over edges and side states, per arc and (supply, slew, load) case."""
-    rows = [(a, i, edge, state) for a, arc in enumerate(arcs) for i in range(len(vdds))
-            for edge in (1, -1) for state in arc.side_states]
-    stimulus = solver.Stimulus(
-        related=np.array([arcs[a].related for a, _, _, _ in rows], dtype=object),
-        vdd=np.array([vdds[i] for _, i, _, _ in rows]),
-        slew=np.array([slews[a, i] for a, i, _, _ in rows]),
-        load=np.array([loads[i] for _, i, _, _ in rows]),
-        edge=np.array([edge for _, _, edge, _ in rows]),
-        side=_side_levels([state for _, _, _, state in rows], cell.inputs), shape=shape)
-    result = solver.transient(network, stimulus, arcs[0].output)
-    if (result.miss != "").any():
-        position = int(np.flatnonzero(result.miss != "")[0])
-        a, i = rows[position][:2]
-        raise ProbeMiss(f"{cell.name} at {vdds[i]:g} V, {network_temp(network):g} C: "
-                        f"{arcs[a].related} slew probe missed: {result.miss[position]}")
-    worst = np.zeros((len(arcs), len(vdds)))
-    for position, (a, i, _, _) in enumerate(rows):
-        worst[a, i] = max(worst[a, i], result.slew[position])
-    return worst
-
-
-def network_temp(network):
-    return next(iter(network.models.values())).temp
-
-
-def probe_slews(corner, cells, shape):
-    """Output slew range (s) of the cell set at one corner, for the slew index."""
-    low, high = probe_span(cells, corner.process, corner.temp, [corner.vdd], shape)
-    return float(low[0]), float(high[0])
-
-
-class ProbeMiss(RuntimeError):
-    """A slew probe point that did not settle."""
 
 
 def _when(levels):
@@ -190,7 +109,7 @@ class PointSolver:
             slew=np.array([pair[0] for pair, _, _, _ in rows]),
             load=np.array([pair[1] for pair, _, _, _ in rows]),
             edge=np.array([edge for _, edge, _, _ in rows]),
-            side=_side_levels([state for _, _, _, state in rows], self.cell.inputs), shape=self.shape)
+            side=side_levels([state for _, _, _, state in rows], self.cell.inputs), shape=self.shape)
         result = solver.transient(self.network, stimulus, self.arcs[0].output)
         missed = result.miss != ""
         for a, arc in enumerate(self.arcs):
@@ -528,7 +447,7 @@ def corner_paths(corner_name, root=BUILD):
     return folder, Path(root) / "lib" / f"{corner_name}.lib"
 
 
-def build_corner(corner_name, cell_set=None, only=None):
+def build_corner(corner_name, cell_set=None, only=None, left_out=None):
     """Characterise every cell of a set at one corner; write tables, Liberty and misses.
 
     Each cell's library goes to <root>/lib/<corner>/<cell>.lib. The merged
@@ -537,6 +456,8 @@ def build_corner(corner_name, cell_set=None, only=None):
     of the set's cells, whose files alone are rebuilt (a planted fault's
     narrow rebuild); the slew index still comes from the whole set, so
     that the rebuilt files carry the index and driver waveform of the rest.
+    left_out, a reason, leaves the whole corner out without building it
+    (settings.CI_LEFT_OUT).
     """
     started = time.time()
     cell_set = cell_set or cell_sets()["own"]
@@ -561,11 +482,14 @@ def build_corner(corner_name, cell_set=None, only=None):
     merged.unlink(missing_ok=True)
     misses = {}
     shape = waveform.corner_shape(corner_name)
-    try:
-        low, high = probe_slews(corner, probed, shape)
-    except ProbeMiss as error:
-        misses = {cell.name: [str(error)] for cell in cell_objects}
-        low = high = None
+    low = high = None
+    if left_out:
+        misses = {cell.name: [f"left out whole in CI, not built: {left_out}"] for cell in cell_objects}
+    else:
+        try:
+            low, high = probe_slews(corner, probed, shape)
+        except ProbeMiss as error:
+            misses = {cell.name: [str(error)] for cell in cell_objects}
     written = []
     if low is not None:
         index_1 = geometric(low * 1e9, high * 1e9)
@@ -610,26 +534,34 @@ def build_corner(corner_name, cell_set=None, only=None):
 
 
 def _corner_job(job):
-    corner_name, set_name, only = job
-    return build_corner(corner_name, cell_sets()[set_name], only)
+    corner_name, set_name, only, left_out = job
+    return build_corner(corner_name, cell_sets()[set_name], only, left_out)
 
 
 def jobs_for(words):
-    """(corner, cell set) jobs for grid, ci, kit, kit-own and corner names."""
+    """(corner, cell set, CI leave-out reason) jobs for grid, ci, kit, kit-own and corner names.
+
+    ci leaves out the corners of settings.CI_LEFT_OUT without building
+    them. A corner that another word names too is built.
+    """
     jobs = []
     for word in words:
         if word == "grid":
-            jobs += [(kit.corner_name("tt", temp, vdd), "own")
+            jobs += [(kit.corner_name("tt", temp, vdd), "own", None)
                      for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD]
         elif word == "ci":
-            jobs += [(name, "own") for name in settings.CI_CORNERS]
+            jobs += [(name, "own", settings.CI_LEFT_OUT.get(name)) for name in settings.CI_CORNERS]
         elif word in ("kit", "kit-own"):
-            jobs += [(name, word) for name in settings.KIT_CORNERS]
+            jobs += [(name, word, None) for name in settings.KIT_CORNERS]
         else:
             kit.parse_corner(word)
-            jobs.append((word, "own"))
+            jobs.append((word, "own", None))
     # Build a corner named twice once, as grid and ci share five corners
-    return list(dict.fromkeys(jobs))
+    reasons = {}
+    for corner, set_name, reason in jobs:
+        key = (corner, set_name)
+        reasons[key] = reason if reasons.get(key, reason) is not None else None
+    return [(corner, set_name, reason) for (corner, set_name), reason in reasons.items()]
 
 
 def main(argv=None):
@@ -646,7 +578,7 @@ def main(argv=None):
     if not argv:
         raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER ... "
                          "[--cells CELL,...]")
-    jobs = [(corner, set_name, only) for corner, set_name in jobs_for(argv)]
+    jobs = [(corner, set_name, only, reason) for corner, set_name, reason in jobs_for(argv)]
     started = time.time()
     # Start the slowest corners first, so that no worker is left with one at the end
     order = sorted(range(len(jobs)), key=lambda k: kit.parse_corner(jobs[k][0]).vdd)

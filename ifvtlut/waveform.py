@@ -25,7 +25,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, settings, spice
+from . import circuit, kit, settings, spice
+from .index import probe_slews
 
 SHAPE_CORNERS = ("tt_025C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "tt_125C_0v50")
 SHAPE_LEVELS = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95,
@@ -158,9 +159,8 @@ def _normalized(time, values, vdd, rising):
 
 def stage_scale(corner):
     """A typical stage slew at a corner (s), from the solver's slew probe."""
-    from . import circuit, tables
     cells = [circuit.read_cell(name) for name in settings.CELLS]
-    low, high = tables.probe_slews(corner, cells, judge_shape())
+    low, high = probe_slews(corner, cells, judge_shape())
     return float(np.sqrt(low * high) / 3)
 
 

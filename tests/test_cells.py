@@ -1,4 +1,4 @@
-"""NAND3, NOR2 and AOI22 cell tests: netlists and design-review cases
+"""NAND3, NOR2, AOI22 and MUX2 cell tests: netlists and design-review cases
 
 The netlists that cellgen writes are held against hd's SPICE, read here
 without cellgen's reader. The design-review cases run the solver on these
@@ -6,7 +6,8 @@ cells and compare it with ngspice or with the LUT box.
 
 | case | cell and corner | compared | bound |
 |---|---|---|---|
-| finding 1 | NAND3 X1 and NOR2 X3 (stacked), tt, 25 C | lookups on and past each box face | names device, bias |
+| finding 1 | NAND3 X1, NOR2 X3 (stacked), MUX2 X6, X9 (transmission gates), tt, 25 C | lookups on and past each box face | names device, bias |
+| MUX2 | ifvt_mux2_1 netlist | switch-level function, hd sizes | X = S ? A1 : A0 |
 | finding 2 | ifvt_nor2_1, tt, 125 C, 0.5 V, A = B = 0 | DC output level, ngspice op | 0.5 mV, drop 5 % |
 | V3 | hd's nor2_1, ff_n40C_1v95, A rises, B low, 12 ps, 1 fF | inner node peak, ngspice | in the box; 20 mV |
 
@@ -14,6 +15,7 @@ The tt LUTs and the ff LUTs at -40 C of hd's devices come from build/lut,
 and a test that needs them fails if they are missing. Run with
     build/venv/bin/python -m pytest -q -s tests/test_cells.py
 """
+import itertools
 import subprocess
 import sys
 
@@ -108,7 +110,66 @@ def test_committed_netlists_are_what_cellgen_writes(generated):
         assert (generated["own"] / name).read_text() == (ROOT / circuit.CELLS / name).read_text(), name
 
 
-@pytest.mark.parametrize("short", sorted(NEW_CELLS.values()))
+def switch_level(devices, levels):
+    """Node levels of a netlist with the inputs at levels, by switch-level propagation.
+
+    An nfet conducts with its gate at 1 and a pfet with its gate at 0. Each
+    conducting device copies a known level across its channel until nothing
+    changes, and two levels meeting on one node fail the test.
+    """
+    known = {"VPWR": 1, "VGND": 0, **levels}
+    changed = True
+    while changed:
+        changed = False
+        for _, drain, gate, source, _, model, _, _ in devices:
+            if gate not in known or known[gate] != (1 if "nfet" in model else 0):
+                continue
+            for node, other in ((drain, source), (source, drain)):
+                if other in known and node not in known:
+                    known[node], changed = known[other], True
+                assert known.get(node, known.get(other)) == known.get(other, known.get(node)), \
+                    f"{drain} and {source} fight at {levels}"
+    return known
+
+
+def test_mux2_netlist_is_the_transmission_gate_mux_on_hd_sizes():
+    first, name, ports, devices = read_netlist(ROOT / circuit.CELLS / "ifvt_mux2_1.spice")
+    hd_ports, hd_devices = hd_netlist("mux2_1")
+    print(f"ifvt_mux2_1: ports {' '.join(ports)}, {len(devices)} transistors")
+    assert first.startswith(GENERATOR) and f"{kit.HD}__mux2_1" in first
+    assert name == "ifvt_mux2_1" and ports == hd_ports and len(devices) == len(hd_devices) == 12
+    # Expect the output inverter on hd's output sizes and every other device on hd's inner sizes
+    def sizes(rows, on_output):
+        return {("nfet" if "nfet" in row[5] else "pfet", row[6], row[7]) for row in rows
+                if ("X" in (row[1], row[3])) == on_output}
+    assert sizes(devices, True) == sizes(hd_devices, True)
+    assert sizes(devices, False) == sizes(hd_devices, False)
+    assert {row[5] for row in devices} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+    # Expect an nfet and a pfet between each inverted input and Z, gated by S and S_N
+    for data, on_gate in (("A0_N", {"nfet": "S_N", "pfet": "S"}), ("A1_N", {"nfet": "S", "pfet": "S_N"})):
+        gates = {("nfet" if "nfet" in row[5] else "pfet"): row[2] for row in devices
+                 if {row[1], row[3]} == {data, "Z"}}
+        assert gates == on_gate, f"transmission gate on {data}: {gates}"
+    # Expect X = S ? A1 : A0 in every input state
+    for a0, a1, s in itertools.product((0, 1), repeat=3):
+        levels = switch_level(devices, {"A0": a0, "A1": a1, "S": s})
+        assert levels.get("X") == (a1 if s else a0), f"A0={a0} A1={a1} S={s}: X = {levels.get('X')}"
+    print("ifvt_mux2_1: X = S ? A1 : A0 in all 8 input states at switch level")
+
+
+def test_switch_level_sees_a_swapped_transmission_gate():
+    # Swap the gates of one transmission gate, which makes X follow A0 and A1 at once
+    _, _, _, devices = read_netlist(ROOT / circuit.CELLS / "ifvt_mux2_1.spice")
+    swapped = [(row[0], row[1], {"S_N": "S", "S": "S_N"}[row[2]], *row[3:])
+               if {row[1], row[3]} == {"A0_N", "Z"} else row for row in devices]
+    with pytest.raises(AssertionError) as caught:
+        for a0, a1, s in itertools.product((0, 1), repeat=3):
+            levels = switch_level(swapped, {"A0": a0, "A1": a1, "S": s})
+            assert levels.get("X") == (a1 if s else a0)
+    print(f"swapped A0 transmission gate: {str(caught.value).splitlines()[0]}")
+
+
+@pytest.mark.parametrize("short", sorted(NEW_CELLS.values()) + ["mux2_1"])
 def test_hd_option_writes_hd_own_netlist(generated, short):
     full = f"{kit.HD}__{short}"
     first, name, ports, devices = read_netlist(generated["hd"] / f"{full}.spice")
@@ -130,8 +191,10 @@ FACES = (
     ("Vbs", settings.VBS_POINTS[0], -1),
     ("Vbs", settings.VBS_POINTS[-1], +1),
 )
-# Stacked devices: neither end of the channel is a rail at its source
-STACKED = (("ifvt_nand3_1", "X1"), ("ifvt_nor2_1", "X3"))
+# Stacked devices and MUX2's transmission gates: neither end of the channel
+# is a rail. An off transmission gate sits at Vgs = -VDD (finding 1).
+STACKED = (("ifvt_nand3_1", "X1"), ("ifvt_nor2_1", "X3"), ("ifvt_mux2_1", "X6"),
+           ("ifvt_mux2_1", "X9"))
 BODY_LEVEL = 1.95   # V on a pfet's body, the highest kit supply
 
 

@@ -145,6 +145,20 @@ def test_own_cell_arcs_follow_the_function(in_repo, name, inputs, expected):
     assert {(arc.output, arc.sense) for arc in found} == {("Y", "negative_unate")}
 
 
+def test_mux2_arcs_are_positive_unate_on_data_and_non_unate_on_select(in_repo):
+    cell = circuit.read_cell("ifvt_mux2_1")
+    found = circuit.arcs(cell)
+    print("ifvt_mux2_1 (" + cell.functions["X"] + "): "
+          + "; ".join(f"{arc.related} {arc.sense} {arc.side_states}" for arc in found))
+    assert cell.inputs == ["A0", "A1", "S"] and cell.outputs == ["X"]
+    assert [(arc.related, arc.sense, arc.side_states) for arc in found] == [
+        ("A0", "positive_unate", ((("A1", 0), ("S", 0)), (("A1", 1), ("S", 0)))),
+        ("A1", "positive_unate", ((("A0", 0), ("S", 1)), (("A0", 1), ("S", 1)))),
+        # The select passes only where the data inputs differ, in either sense
+        ("S", "non_unate", ((("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0)))),
+    ]
+
+
 # Netlist errors
 
 def test_good_netlist_reads(in_repo, tmp_path):

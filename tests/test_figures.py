@@ -20,7 +20,7 @@ import numpy as np
 import pytest
 
 from conftest import deck_head, run_deck
-from ifvtlut import circuit, kit, settings, solver, spice, tables, waveform
+from ifvtlut import circuit, index, kit, settings, solver, spice, tables, waveform
 from ifvtlut.cellgen import HD_MATCH
 
 CORNER = kit.parse_corner("tt_025C_1v00")
@@ -39,9 +39,9 @@ ENERGY_FLOOR = 0.01e-15
 
 def middle_point(cell):
     """Slew and load at the middle of a 3-point geometric index."""
-    slews = tables.geometric(0.02, 0.5, 3)
+    slews = index.geometric(0.02, 0.5, 3)
     loads = kit.hd_cell(HD_MATCH[cell])["loads"]
-    index_2 = tables.geometric(loads[0], loads[-1], 3)
+    index_2 = index.geometric(loads[0], loads[-1], 3)
     return slews[len(slews) // 2] * 1e-9, index_2[len(index_2) // 2] * 1e-12
 
 
@@ -209,8 +209,9 @@ def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path, name):
     result = solve(network, shape, slew, load)
     model = {word: result.energy[k] for k, word in enumerate(EDGES.values())}
     output_edge = {word: int(result.output_edge[k]) for k, word in enumerate(EDGES.values())}
-    # Expect an inverting arc, as every own cell's is
-    assert output_edge == {"rise": -1, "fall": 1}
+    # Expect the output edges of the first arc's sense (MUX2's A0 is positive_unate)
+    sign = 1 if first_arc(cell)[0].sense == "positive_unate" else -1
+    assert output_edge == {"rise": sign, "fall": -sign}
 
     # Run well past the solver's settling time
     half = LEAD + shape.half_time(slew)

@@ -12,7 +12,7 @@ Run with
 import pytest
 
 from conftest import ROOT, bilinear, deck_head, run_deck
-from ifvtlut import cellgen, circuit, kit, settings, spice, tables, waveform
+from ifvtlut import cellgen, circuit, index, kit, settings, spice, tables, waveform
 
 CORNER = kit.parse_corner("tt_125C_0v70")
 SLEW, LOAD = 11.03e-9, 0.709e-15
@@ -27,10 +27,10 @@ def test_rise_between_index_points_at_tt_125c_0v70(luts, in_repo, tmp_path):
     # Build the index as the corner build does, over the whole cell set
     shape = waveform.corner_shape(CORNER.name)
     cells = [circuit.read_cell(name) for name in settings.CELLS]
-    low, high = tables.probe_slews(CORNER, cells, shape)
-    index_1 = tables.geometric(low * 1e9, high * 1e9)
+    low, high = index.probe_slews(CORNER, cells, shape)
+    index_1 = index.geometric(low * 1e9, high * 1e9)
     loads = kit.hd_cell(cellgen.hd_short("ifvt_inv_1"))["loads"]
-    index_2 = tables.geometric(loads[0], loads[-1])
+    index_2 = index.geometric(loads[0], loads[-1])
     print(f"index_1 {index_1} ns, index_2 {index_2} pF", flush=True)
     result, misses = tables.characterise(cells[0], CORNER, index_1, index_2, shape)
     assert not misses, misses

@@ -114,20 +114,80 @@ def cells(root):
 def test_each_arc_and_edge_has_one_point_a_temperature_at_one_of_its_states(cells):
     points = judge.draw_points(cells)
     temps = judge.draw_temperatures()
-    arcs = [(cell.name, arc) for cell in cells for arc in circuit.arcs(cell)]
-    print(f"{len(points)} points for {len(arcs)} arcs at {len(temps)} temperatures")
-    assert len(points) == 2 * len(arcs) * settings.UNSEEN_TEMPS == 176
-    for cell_name, arc in arcs:
+    arcs = [(cell, arc) for cell in cells for arc in circuit.arcs(cell)]
+    unate = [item for item in arcs if item[1].sense != "non_unate"]
+    print(f"{len(points)} points for {len(arcs)} arcs ({len(arcs) - len(unate)} non_unate) at "
+          f"{len(temps)} temperatures")
+    # Expect one point an input edge for a unate arc and one an output edge too for a non_unate one
+    assert len(points) == 2 * (len(unate) + 2 * (len(arcs) - len(unate))) * settings.UNSEEN_TEMPS == 240
+    for cell, arc in arcs:
         for edge in (1, -1):
             mine = [item for item in points if (item["cell"], item["related"], item["edge"])
-                    == (cell_name, arc.related, edge)]
-            assert sorted(item["temp"] for item in mine) == sorted(temps)
+                    == (cell.name, arc.related, edge)]
+            per_temp = 1 if arc.sense != "non_unate" else 2
+            assert sorted(item["temp"] for item in mine) == sorted(temps * per_temp)
             for item in mine:
                 assert tuple(sorted(item["side"].items())) in arc.side_states
+            if arc.sense == "non_unate":
+                # Expect each temperature to hold one point of each output edge
+                for temp in temps:
+                    outputs = {circuit.evaluate(cell.functions[arc.output],
+                                                {**item["side"], arc.related: int(edge > 0)})
+                               for item in mine if item["temp"] == temp}
+                    assert outputs == {False, True}, f"{arc.related} edge {edge} at {temp} C"
     # AOI22 has three states an arc, and the draw must use more than one
     drawn = {tuple(sorted(item["side"].items())) for item in points if item["cell"] == "ifvt_aoi22_1"}
     print(f"ifvt_aoi22_1: {len(drawn)} side states drawn")
     assert len(drawn) > 4
+
+
+def test_sense_groups_split_a_non_unate_arc_by_output_edge(cells):
+    mux2 = next(cell for cell in cells if cell.name == "ifvt_mux2_1")
+    by_input = {arc.related: judge.sense_groups(mux2, arc) for arc in circuit.arcs(mux2)}
+    print(f"ifvt_mux2_1 sense groups: {by_input}")
+    assert by_input["A0"] == [[(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]]
+    # A rising S raises X with A0=0 A1=1 and lowers it with A0=1 A1=0
+    assert by_input["S"] == [[(("A0", 0), ("A1", 1))], [(("A0", 1), ("A1", 0))]]
+
+
+def test_mux2_a0_points_put_the_off_transmission_gate_at_minus_vdd(cells, luts):
+    # Finding 1: with S low, the A1 transmission gate is off, and one of its
+    # devices sees Vgs = -VDD at one end of each A0 edge, whichever A1 is
+    from ifvtlut import solver
+    import numpy as np
+    mux2 = next(cell for cell in cells if cell.name == "ifvt_mux2_1")
+    points = [item for item in judge.draw_points(cells)
+              if item["cell"] == "ifvt_mux2_1" and item["related"] == "A0"]
+    drawn = {item["side"]["A1"] for item in points}
+    print(f"{len(points)} A0 to X points, A1 levels drawn {sorted(drawn)}")
+    assert drawn == {0, 1} and all(item["side"]["S"] == 0 for item in points)
+    # Solve one point of each A1 level and read the off gate's bias at both ends
+    network = solver.Network(mux2, "tt", 25, luts)
+    devices = {instance.name: instance for instance in mux2.instances}
+    for a1 in (0, 1):
+        item = next(point for point in points if point["side"]["A1"] == a1)
+        vdd = item["vdd"]
+        stimulus = solver.Stimulus(related="A0", vdd=np.array([vdd]), slew=np.array([50e-12]),
+                                   load=np.array([2e-15]), edge=np.array([item["edge"]]),
+                                   side={name: np.array([float(level)])
+                                         for name, level in item["side"].items()},
+                                   shape=waveform.judge_shape())
+        result = solver.transient(network, stimulus, "X")
+        assert result.miss[0] == ""
+        off = devices["X8"] if a1 == 0 else devices["X9"]
+        lowest = 0.0
+        for state in (result.dc_start[0], result.dc_end[0]):
+            level = {name: state[network.index[name]] for name in network.nodes}
+            gate, ends = level[off.gate], (level[off.drain], level[off.source])
+            # Take the source-referred Vgs in the stored frame, source at the end nearer the bulk rail
+            if off.device.polarity > 0:
+                vgs = gate - min(ends)
+            else:
+                vgs = -(gate - max(ends))
+            lowest = min(lowest, vgs)
+        print(f"A1={a1}: off device {off.name} ({off.device.name}) reaches Vgs {lowest:.4f} V "
+              f"at VDD {vdd:.3f} V")
+        assert lowest == pytest.approx(-vdd, abs=0.01 * vdd)
 
 
 def test_the_draw_repeats_with_the_seed_and_changes_with_another(cells):

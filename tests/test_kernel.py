@@ -29,7 +29,8 @@ def biases(network, count, vdd=1.8, seed=7):
 
 
 @pytest.mark.parametrize("name, temp", (("ifvt_aoi22_1", 25.0), ("ifvt_nand3_1", 7.4),
-                                        ("ifvt_inv_4", -32.4), ("ifvt_nor2_1", 123.3)))
+                                        ("ifvt_inv_4", -32.4), ("ifvt_nor2_1", 123.3),
+                                        ("ifvt_mux2_1", 61.9)))
 def test_kernel_equals_the_numpy_path(luts, name, temp):
     network = solver.Network(circuit.read_cell(name), "tt", temp, luts)
     voltages = biases(network, 500)

@@ -427,16 +427,19 @@ def test_cells_with_different_driver_waveforms_do_not_merge(tmp_path):
         liberty.merge(paths, tmp_path / "merged.lib", CORNER)
 
 
-# Timing groups of the NAND3, NOR2 and AOI22 cells
+# Timing groups of the NAND3, NOR2, AOI22 and MUX2 cells
 
-# hd's functions, written out by hand; every arc of these cells is negative_unate
+# hd's functions and senses, written out by hand
 OWN_FUNCTIONS = {
     "ifvt_nand3_1": "(!A) | (!B) | (!C)",
     "ifvt_nor2_1": "(!A&!B)",
     "ifvt_aoi22_1": "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)",
+    "ifvt_mux2_1": "(A0&!S) | (A1&S)",
 }
 OWN_INPUTS = {"ifvt_nand3_1": ["A", "B", "C"], "ifvt_nor2_1": ["A", "B"],
-              "ifvt_aoi22_1": ["A1", "A2", "B1", "B2"]}
+              "ifvt_aoi22_1": ["A1", "A2", "B1", "B2"], "ifvt_mux2_1": ["A0", "A1", "S"]}
+OWN_OUTPUT = {"ifvt_mux2_1": "X"}
+OWN_SENSES = {"ifvt_mux2_1": ["positive_unate", "positive_unate", "non_unate"]}
 
 
 def own_cell_tables(name):
@@ -468,12 +471,16 @@ def test_own_cell_timing_groups_follow_the_function(name, tmp_path):
     text = path.read_text()
     arcs = [(arc["pin"], arc["related_pin"], arc["timing_sense"], arc["timing_type"])
             for arc in found["arcs"]]
-    print(f"{name}: function {found['pins']['Y']['function']!r}, timing groups {arcs}")
-    assert found["pins"]["Y"]["function"] == OWN_FUNCTIONS[name]
+    output = OWN_OUTPUT.get(name, "Y")
+    senses = OWN_SENSES.get(name, ["negative_unate"] * len(OWN_INPUTS[name]))
+    print(f"{name}: function {found['pins'][output]['function']!r}, timing groups {arcs}")
+    assert found["pins"][output]["function"] == OWN_FUNCTIONS[name]
     assert f'function : "{OWN_FUNCTIONS[name]}";' in text
-    assert arcs == [("Y", pin, "negative_unate", "combinational") for pin in OWN_INPUTS[name]]
-    assert text.count("timing () {") == text.count('timing_sense : "negative_unate";') \
-        == len(OWN_INPUTS[name])
+    assert arcs == [(output, pin, sense, "combinational")
+                    for pin, sense in zip(OWN_INPUTS[name], senses)]
+    assert text.count("timing () {") == len(OWN_INPUTS[name])
+    for sense in set(senses):
+        assert text.count(f'timing_sense : "{sense}";') == senses.count(sense)
 
 
 def test_opensta_and_yosys_read_the_own_cells(tmp_path):

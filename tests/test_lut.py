@@ -9,6 +9,7 @@ are missing. Run with
 import itertools
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -391,3 +392,43 @@ def test_bracket_weighs_in_inverse_temperature_in_every_interval():
         assert abs(weight - 0.37) > 1e-4
     for temp in temps:
         assert lut.bracket("tt", temp) == (temp, temp, 0.0)
+
+
+# Sweep sessions by body bias plane
+
+def test_plane_groups_hold_every_plane_once_with_forward_planes_alone():
+    from ifvtlut import sweep
+    groups = sweep.plane_groups()
+    vbs = settings.VBS_POINTS
+    print(f"sweep sessions: {[[vbs[k] for k in group] for group in groups]} V")
+    assert sorted(k for group in groups for k in group) == list(range(len(vbs)))
+    assert 0 in groups[0]
+    for group in groups[1:]:
+        assert len(group) == 1 and vbs[group[0]] > settings.VBS_SHARED_MAX
+    assert all(vbs[k] <= settings.VBS_SHARED_MAX for k in groups[0])
+
+
+def test_a_session_deck_holds_only_its_planes_and_the_vbs_ramp_only_with_plane_0():
+    from ifvtlut import sweep
+    device = sweep.parse_device(NFET)
+    groups = sweep.plane_groups()
+    for group in groups:
+        text = sweep.deck(device, "tt", 25, group)
+        present = sorted(int(k) for k in re.findall(r"^x(\d+) ", text, flags=re.MULTILINE))
+        print(f"session with planes {list(group)}: instances {present}, "
+              f"Vbs ramp {'yes' if 'ramp_vbs.raw' in text else 'no'}")
+        assert present == sorted(group)
+        assert ("write ramp_vbs.raw" in text) == (0 in group)
+
+
+@pytest.mark.parametrize("damage", ("plane missing", "plane twice"))
+def test_build_refuses_sessions_that_miss_or_repeat_a_plane(tmp_path, damage):
+    from ifvtlut import sweep
+    groups = sweep.plane_groups()
+    if damage == "plane missing":
+        sessions = [(groups[0], {})]
+    else:
+        sessions = [(group, {}) for group in groups] + [((groups[0][0],), {})]
+    with pytest.raises(LutError, match="sweep sessions hold planes") as caught:
+        lut.build(sweep.parse_device(NFET), "tt", 25, sessions, out_root=tmp_path)
+    print(f"{damage}: {caught.value}")

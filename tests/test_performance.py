@@ -15,7 +15,7 @@ import time
 import pytest
 
 from conftest import ROOT
-from ifvtlut import circuit, judge, kit, performance, tables, waveform
+from ifvtlut import circuit, index, judge, kit, performance, waveform
 from ifvtlut.performance import PerformanceError
 
 CORNER = kit.parse_corner("tt_025C_1v00")
@@ -49,7 +49,7 @@ def test_load_index_spans_the_hd_cells_loads(in_repo):
 
 
 def test_slew_index_is_the_probe_span_as_the_table_build_takes_it(monkeypatch):
-    monkeypatch.setattr(tables, "probe_slews", lambda corner, cells, shape: (10e-12, 1e-9))
+    monkeypatch.setattr(index, "probe_slews", lambda corner, cells, shape: (10e-12, 1e-9))
     assert performance.starting_index(CORNER, [], None) == INDEX_1
 
 

@@ -111,3 +111,17 @@ def test_a_corner_named_twice_is_built_once():
     jobs = tables.jobs_for(["ci", "grid", "tt_025C_1v00"])
     print(f"{len(jobs)} jobs")
     assert len(jobs) == len(set(jobs)) == 30
+    # Expect the grid to build every corner that CI leaves out
+    assert all(reason is None for _, _, reason in jobs)
+
+
+def test_ci_leaves_out_its_listed_corners_unless_another_word_builds_them(monkeypatch):
+    monkeypatch.setattr(tables.settings, "CI_LEFT_OUT", {"tt_125C_0v50": "planted figure"})
+    for words in (["ci"], ["ci", "kit"]):
+        reasons = {corner: reason for corner, _, reason in tables.jobs_for(words)}
+        print(f"{' '.join(words)}: left out {[name for name, reason in reasons.items() if reason]}")
+        assert reasons["tt_125C_0v50"] == "planted figure"
+        assert [name for name, reason in reasons.items() if reason] == ["tt_125C_0v50"]
+    for words in (["ci", "tt_125C_0v50"], ["tt_125C_0v50", "ci"], ["grid", "ci"]):
+        reasons = {corner: reason for corner, _, reason in tables.jobs_for(words)}
+        assert reasons["tt_125C_0v50"] is None, words

@@ -5,7 +5,9 @@ edge, the worst delay over the side-input states that sensitise the arc,
 the worst slew over the same states, and records the state of the worst
 delay. These tests replace solver.transient by a stub that answers chosen
 figures per side state, so they need no LUT and no ngspice. The cell is
-ifvt_aoi22_1, whose every arc has three sensitising states. A cell with an
+ifvt_aoi22_1, whose every arc has three sensitising states, and
+ifvt_mux2_1 for its non_unate S to X, whose two states give opposite
+output edges. A cell with an
 input that no state sensitises must stop before anything is solved. Run with
     build/venv/bin/python -m pytest -q -s tests/test_side_states.py
 """
@@ -29,16 +31,17 @@ def stub_transient(cell, figures, calls):
     """A solver.transient that answers figures(arc input, state index, input edge, point).
 
     figures returns (delay, slew, energy) in s and J. The related input may
-    be one name for the batch or one per row. The output edge is the
-    opposite of the input edge, as every arc of the cell is negative_unate.
-    Each row asked is appended to calls as (input, state index, edge, point).
+    be one name for the batch or one per row. The output edge follows the
+    cell's function in each row's side state, so a non_unate arc gives
+    both. Each row asked is appended to calls as (input, state index, edge,
+    point).
     """
     arcs = {arc.related: arc for arc in circuit.arcs(cell)}
 
     def transient(network, stimulus, output=None, workers=None):
         count = len(stimulus.vdd)
         related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
-        rows = []
+        rows, output_edges = [], []
         for position in range(count):
             arc = arcs[related[position]]
             others = [name for name in cell.inputs if name != arc.related]
@@ -48,8 +51,10 @@ def stub_transient(cell, figures, calls):
             point = (float(stimulus.slew[position]), float(stimulus.load[position]))
             calls.append((arc.related, state, edge, point))
             rows.append(figures(arc.related, state, edge, point))
+            follows = circuit.evaluate(cell.functions[arc.output], {**dict(levels), arc.related: 1})
+            output_edges.append(edge if follows else -edge)
         delay, slew, energy = (np.array(column) for column in zip(*rows))
-        return solver_result(delay, slew, -np.asarray(stimulus.edge), energy)
+        return solver_result(delay, slew, np.array(output_edges), energy)
     return transient
 
 
@@ -139,6 +144,45 @@ def test_each_table_point_takes_its_own_worst_state(monkeypatch, aoi22):
     print(f"{arcs[0].related} fall delays {np.round(table['delay'] / PS, 3).tolist()} ps; at "
           f"{grid[1][0] / PS:g} ps, {grid[1][1] / FJ:g} fF from "
           f"'{points.cache[grid[1]][(0, 'fall')][3]}'; table state '{table['state']}'")
+
+
+# Both output edges of a non_unate arc
+
+@pytest.mark.parametrize("slower", ("input rise", "input fall"))
+def test_non_unate_arc_has_both_output_edges_and_takes_the_slower_input_edge(monkeypatch, in_repo,
+                                                                            slower):
+    # MUX2's S to X: with A0=0 A1=1 the output follows S, with A0=1 A1=0 it inverts S
+    mux2 = circuit.read_cell("ifvt_mux2_1")
+    arcs = circuit.arcs(mux2)
+    s_arc = next(k for k, arc in enumerate(arcs) if arc.related == "S")
+    assert arcs[s_arc].sense == "non_unate"
+    states = arcs[s_arc].side_states
+    follows = states.index((("A0", 0), ("A1", 1)))
+    inverts = states.index((("A0", 1), ("A1", 0)))
+    slow_edge = 1 if slower == "input rise" else -1
+    # Give the slower input edge more delay but less slew, so each is taken on its own
+    def figures(related, state, edge, point):
+        if related != "S":
+            return 10 * PS, 10 * PS, 1 * FJ
+        slow = edge == slow_edge
+        return (37 * PS if slow else 29 * PS), (41 * PS if slow else 53 * PS), (5 if slow else 3) * FJ
+
+    monkeypatch.setattr(solver, "transient", stub_transient(mux2, figures, []))
+    points = tables.PointSolver(None, mux2, CORNER, waveform.judge_shape())
+    points.solve(POINTS[:1])
+    assert not points.misses, points.misses
+    for output in ("rise", "fall"):
+        delay, slew, energy, state = points.cache[POINTS[0]][(s_arc, output)]
+        # Expect the output edge's slower input edge and the state that gives it
+        output_sign = 1 if output == "rise" else -1
+        chosen = follows if slow_edge == output_sign else inverts
+        expected = state_text(states[chosen], slow_edge)
+        print(f"{slower} slower: S to X {output}: delay {delay / PS:.1f} ps, slew {slew / PS:.1f} ps, "
+              f"energy {energy / FJ:.1f} fJ, recorded '{state}'")
+        assert delay == pytest.approx(37 * PS, rel=1e-12, abs=0.0)
+        assert slew == pytest.approx(53 * PS, rel=1e-12, abs=0.0)
+        assert energy == 5 * FJ
+        assert state == expected
 
 
 # No sensitising state

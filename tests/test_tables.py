@@ -4,11 +4,13 @@ The solver and the slew probe are replaced by hand-made results, so these
 tests need no LUT and no ngspice. Run with
     build/venv/bin/python -m pytest -q -s tests/test_tables.py
 """
+import json
+
 import numpy as np
 import pytest
 
 from conftest import solver_result
-from ifvtlut import circuit, kit, settings, solver, tables, waveform
+from ifvtlut import circuit, index, kit, settings, solver, tables, waveform
 from ifvtlut.cellgen import HD_MATCH, kit_names
 from ifvtlut.circuit import Cell
 
@@ -199,8 +201,8 @@ def refine(monkeypatch, cap):
     monkeypatch.setattr(solver, "transient", curved_transient(bent_delay))
     cell = synthetic("(!A)", inputs=("A",))
     points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
-    slews = [value * 1e-9 for value in tables.geometric(0.3, 20.0)]
-    loads = [value * 1e-12 for value in tables.geometric(0.0005, 0.07)]
+    slews = [value * 1e-9 for value in index.geometric(0.3, 20.0)]
+    loads = [value * 1e-12 for value in index.geometric(0.0005, 0.07)]
     slews, loads, _ = tables.refine_axes(points, slews, loads, cap)
     return points, slews, loads
 
@@ -257,10 +259,10 @@ def test_probe_span_takes_least_low_and_greatest_high(monkeypatch):
         assert kinds == ["light"] * count + ["heavy"] * count
         return np.array([np.concatenate([answers[(cell.name, "light")],
                                          answers[(cell.name, "heavy")]])] * len(arcs))
-    monkeypatch.setattr(tables, "_probe", probe)
+    monkeypatch.setattr(index, "_probe", probe)
     monkeypatch.setattr(solver, "Network", lambda cell, process, temp: None)
     for order in (cells, cells[::-1]):
-        low, high = tables.probe_span(order, "tt", 25, vdds, waveform.judge_shape())
+        low, high = index.probe_span(order, "tt", 25, vdds, waveform.judge_shape())
         print(f"cells {[cell.name for cell in order]}: low {low / PS} ps, high {high / PS} ps")
         assert low.tolist() == [3 * PS, 2 * PS]
         assert high.tolist() == [90 * PS, 400 * PS]
@@ -426,6 +428,23 @@ def test_a_cell_listed_as_left_out_is_recorded_and_not_built(monkeypatch, tmp_pa
     print(f"characterised {built}; misses {result['misses']}")
     assert built == ["ifvt_inv_1"]
     assert result["misses"]["ifvt_inv_4"] == ["left out for a measured miss: planted figure"]
+
+
+def test_a_corner_left_out_in_ci_is_recorded_whole_and_not_built(monkeypatch, tmp_path):
+    corner = "tt_025C_1v00"
+    cell_set = tables.CellSet("own", ("ifvt_inv_1", "ifvt_inv_4"), "cells", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(tables, "probe_slews", lambda *args: calls.append("probe"))
+    monkeypatch.setattr(tables, "characterise", lambda *args, **kwargs: calls.append("characterise"))
+    monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
+    result = tables.build_corner(corner, cell_set, left_out="planted figure")
+    record = json.loads((tmp_path / "tables" / corner / "misses.json").read_text())
+    print(f"calls {calls}; record {record['ifvt_inv_1']}")
+    assert calls == [] and result["written"] == []
+    for name in ("ifvt_inv_1", "ifvt_inv_4"):
+        assert result["misses"][name] == ["left out whole in CI, not built: planted figure"]
+        # Expect the whole corner's rows, not the cell's
+        assert record[name]["pending"] == [f"ci:liberty:{corner}/present", f"ifvt:liberty:{corner}/present"]
 
 
 def test_a_point_solves_the_states_worst_at_its_neighbours(monkeypatch):

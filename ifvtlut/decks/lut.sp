@@ -1,5 +1,5 @@
 * LUT sweep: ${device} at ${process}, ${temp} C
-* One instance per body bias plane. Drain and gate follow the masters vdm and
+* One instance per body bias plane of this session. Drain and gate follow the masters vdm and
 * vgm through unity-gain VCVS copies, whose branch currents are the terminal
 * currents. A pfet is driven with every sign flipped (gain -1), so the masters
 * run in the source-referred, sign-flipped frame that the LUT stores.
@@ -26,7 +26,7 @@ ${dc_small}
 delete all
 
 * Charges: Vds ramps down from the top at each charge Vgs, then one Vgs ramp
-* and one Vbs ramp
+* and, in the session that holds plane 0, one Vbs ramp
 * The initial operating point takes each source's dc value, so dc and pwl
 * are altered together.
 save ${tran_saves}
@@ -46,10 +46,6 @@ alter @vgm[pwl] = [ ${vgs_ramp} ]
 tran ${tstep} ${vgs_stop} 0 ${tstep}
 write ramp_vgs.raw
 destroy all
-alter @vgm[pwl] = [ 0 ${vgs_min} 1 ${vgs_min} ]
-alter vb0 dc = ${body_low}
-alter @vb0[pwl] = [ ${vbs_ramp} ]
-tran ${tstep} ${vbs_stop} 0 ${tstep}
-write ramp_vbs.raw
+${vbs_block}
 .endc
 .end

@@ -5,8 +5,8 @@ temperature scaling code. It characterises its own sky130 cells from the kit's n
 to 0.5 V at -40, 25 and 125 C, near threshold included. A transient solver that runs on device
 look-up tables (LUTs) writes the Liberty tables, and ngspice judges every number it writes.
 
-This step holds five cells: `ifvt_inv_1`, `ifvt_inv_4`, `ifvt_nand3_1`, `ifvt_nor2_1` and
-`ifvt_aoi22_1`. The transmission-gate MUX2, the adder and the statistical parts are listed in
+This step holds six cells: `ifvt_inv_1`, `ifvt_inv_4`, `ifvt_nand3_1`, `ifvt_nor2_1`,
+`ifvt_aoi22_1` and the transmission-gate `ifvt_mux2_1`. The statistical parts are listed in
 `signoff/pending`.
 
 ## Design
