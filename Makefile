@@ -107,12 +107,13 @@ unit: venv
 judge: lut
 	$(call timed,judge,$(PYTHON) -m ifvtlut.judge)
 
-# Time and map the CI corner libraries that ci-lib or libs built
+# Map the adder to the CI corner libraries that ci-lib or libs built, then
+# time its worst paths; paths reads the netlists that yosys wrote
 paths: venv
 	$(call timed,paths,$(PYTHON) -m ifvtlut.paths)
 
 yosys: venv
-	$(call timed,yosys,$(PYTHON) -m ifvtlut.paths yosys)
+	$(call timed,yosys,$(PYTHON) -m ifvtlut.synth)
 
 # Check that every configuration reads, the ones that run outside CI too
 signoff-validate:

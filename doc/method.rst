@@ -190,12 +190,12 @@ Gates
    * - unseen points
      - ``python -m ifvtlut.judge``
      - each delay and slew within 5 % or 2 ps of ngspice
+   * - Yosys mapping
+     - ``python -m ifvtlut.synth``
+     - every corner library maps ``synth/adder.v`` to at least four cell kinds
    * - timed paths
      - ``python -m ifvtlut.paths``
-     - each path and edge within 10 % of flat ngspice
-   * - Yosys mapping
-     - ``python -m ifvtlut.paths yosys``
-     - every corner library maps ``synth/chain.v``
+     - each worst path of the adder within 10 % of flat ngspice
    * - kit median
      - ``signoff run signoff/kit.toml`` (reference check)
      - median within 25 % at every kit corner
@@ -208,3 +208,37 @@ the LUT temperatures, and one point per arc and edge at each, at one of the
 arc's sensitising side states drawn with the seed, with VDD off the grid and
 slew and load off the index. One ngspice session per temperature holds them
 all, and each point runs alone in its own transient analysis.
+
+Timed paths
+-----------
+
+The design is ``synth/adder.v``, a four-bit ripple-carry adder of four mirror
+full adders. Each full adder is a carry block and a sum block that keep their
+hierarchy through ABC, since ABC maps a flat adder to NOR2 gates and
+inverters only. ``python -m ifvtlut.synth`` maps it to each corner library
+with ``synth/map.tcl`` (``abc -liberty`` and ABC's default script), flattens
+it and writes ``build/yosys/<corner>.v``. ABC's mapper crashes on a library
+without a buffer, so it also reads a placeholder buffer copied from the
+library's smallest inverter at 100 times its area, and the stage fails if the
+netlist uses it. The stage fails unless every cell is from the corner library
+and ``cells/``, and the netlist holds at least four cell kinds, or fewer only
+where the missing kinds are left out of that library and listed.
+
+``python -m ifvtlut.paths`` then runs ``sta/paths.tcl``, which reports
+OpenSTA's worst path to each output for each output edge. For each path a
+logic simulation of the mapped netlist (``ifvtlut.circuit.evaluate`` on each
+cell's Liberty function) tries every level of the other inputs and keeps the
+vectors under which a toggle of the start input moves every pin of the path
+with OpenSTA's edges. It takes the vector with the most stages whose side
+inputs hold the library's worst side state for that arc and output edge,
+then the most stages whose side inputs do not switch, then the lowest vector
+read as a binary number. A path without a sensitising vector fails.
+
+A held input does not switch, but OpenSTA carries its input transition into
+the output slew of each gate it reaches, which made OpenSTA up to 15 % slow
+at tt_025C_1v00. ``sta/held.tcl`` therefore times each path again through the
+same pins with the held inputs at the smallest slew index point, and the gate
+compares that arrival. A flat ngspice deck of the whole netlist drives the
+start input with one edge in the driver waveform, holds the other inputs at
+the vector, loads each output with the ``set_load`` capacitor and measures the
+50 % to 50 % delay to the output's last crossing.

@@ -69,11 +69,16 @@ UNSEEN_DELAY_PS = 2.0
 
 # Timed paths
 PATH_ERROR_PCT = 10.0
-PATH_WINDOW_FACTOR = 4.0      # each edge settles over this many longest arrivals
-PATH_STEP_SHARE = 0.01        # largest ngspice step, share of min(input slew, arrival)
+PATH_WINDOW_FACTOR = 1.5      # the window after the input edge, in the path's arrivals
+PATH_SETTLED_SHARE = 0.1      # the output ends the window within this share of VDD of its rail
+# Take ngspice steps of up to 5 % of min(input slew, arrival): the longest adder path
+# at tt_025C_1v00 moves by 0.13 % against 1 %, and the decks run four times faster
+PATH_STEP_SHARE = 0.05
 # Tighten tolerances for the pA currents at 0.5 V and -40 C, but keep abstol
 # at 1e-15, since 1e-16 stalls the first step at 1.8 V and 125 C
 PATH_SPICE_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7"
+# Least cell kinds in the mapped adder
+PATH_CELL_KINDS = 4
 
 # Corners built in CI and on the grid
 CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "tt_125C_0v50")

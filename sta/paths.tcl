@@ -1,59 +1,34 @@
-# Timed paths of the chain netlist
+# Worst paths of a mapped design
 #
 # Set these Tcl variables before you source this script:
 #   liberty_file  merged library of one corner
-#   netlist_file  structural Verilog of module chain (sta/chain.v)
+#   netlist_file  structural Verilog of the design (build/yosys/<corner>.v)
+#   top_module    its module name
 #   input_slew    transition of every input port, ns
 #   output_load   load on every output port, pF
-# Each path runs from port in_<name> to port out_<name>. The script prints
-#   path <name> <rise|fall> <arrival_ns>        per path and input edge
-#   through <name> <rise|fall> <pin> ...        the pins of that path, port to port
-#   slew <pin> <rise|fall> <ns>                 per switching instance input
-#   level <pin> <0|1>                           per instance input tied to a constant
+# For each output port and each edge at it, the script prints the worst
+# unconstrained path that ends there with that edge, between the lines
+#   path begin <port> <rise|fall>
+#   path end <port> <rise|fall>
+# as report_checks writes it with the slew of every pin, then
+#   paths <count>
 
 # Read, link and constrain the design
 source [file join [file dirname [info script]] setup.tcl]
 
-# Report each path for both input edges, with the pins it passes
+# Report the worst path to each output port for each output edge
 set path_count 0
-foreach input [get_ports in_*] {
-  set input_name [get_full_name $input]
-  set name [string range $input_name 3 end]
-  set output [get_ports out_$name]
-  if {[llength $output] != 1} {
-    error "no output port out_$name for input port $input_name"
-  }
+set names {}
+foreach port [all_outputs] {
+  lappend names [get_full_name $port]
+}
+foreach output [lsort $names] {
   foreach edge {rise fall} {
-    set path_ends [find_timing_paths -${edge}_from $input -to $output -unconstrained]
-    if {[llength $path_ends] != 1} {
-      error "found [llength $path_ends] paths from $input_name ($edge) to out_$name"
-    }
-    set points [get_property [lindex $path_ends 0] points]
-    set arrival [get_property [lindex $points end] arrival]
-    puts "path $name $edge $arrival"
-    set pins {}
-    foreach point $points {
-      lappend pins [get_full_name [get_property $point pin]]
-    }
-    puts "through $name $edge [join $pins]"
+    puts "path begin $output $edge"
+    report_checks -unconstrained -path_delay max -${edge}_to [get_ports $output] \
+      -group_path_count 1 -endpoint_path_count 1 -fields {slew input_pins} -digits 6
+    puts "path end $output $edge"
     incr path_count
   }
 }
-if {$path_count == 0} {
-  error "no in_* input ports in $netlist_file"
-}
-
-# Report the slew at every switching input and the level of every constant one
-foreach pin [get_pins */*] {
-  if {[get_property $pin direction] != "input"} {
-    continue
-  }
-  set level [sta::pin_sim_logic_value $pin]
-  if {$level == "X"} {
-    foreach edge {rise fall} {
-      puts "slew [get_full_name $pin] $edge [get_property $pin slew_max_$edge]"
-    }
-  } else {
-    puts "level [get_full_name $pin] $level"
-  }
-}
+puts "paths $path_count"

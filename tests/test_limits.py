@@ -16,14 +16,14 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from ifvtlut import liberty, paths
+from ifvtlut import liberty, synth
 from ifvtlut.liberty import LibertyError
 
 CORNER = "tt_025C_1v00"
 LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
 SCRIPT = ROOT / "sta" / "limits.tcl"
 CHAIN = ROOT / "sta" / "chain.v"
-NETLIST = paths.read_netlist(CHAIN)
+NETLIST = synth.read_netlist(CHAIN)
 PAST = 1.1
 
 # Name each report section by its title and the column of its measured value
@@ -67,6 +67,7 @@ def run_limits(folder, slew, load):
     wrapper = folder / "limits.tcl"
     wrapper.write_text(f"set liberty_file {{{LIBRARY}}}\n"
                        f"set netlist_file {{{CHAIN}}}\n"
+                       f"set top_module chain\n"
                        f"set input_slew {slew!r}\n"
                        f"set output_load {load!r}\n"
                        f"source {{{SCRIPT}}}\n")
@@ -146,14 +147,14 @@ def parse_report(text):
 
 def first_stage_pins():
     """Switching input pin of each instance that an input port drives, with its cell."""
-    return {f"{instance.name}/{instance.pin}": instance.cell for instance in NETLIST.instances
-            if instance.input in NETLIST.inputs}
+    return {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
+            for pin in instance.inputs if instance.net(pin) in NETLIST.inputs}
 
 
 def output_drivers():
     """Output pin of each instance that drives an output port, with its cell."""
-    return {f"{instance.name}/{instance.output_pin}": instance.cell
-            for instance in NETLIST.instances if instance.output in NETLIST.outputs}
+    return {f"{instance.name}/{instance.output}": instance.cell
+            for instance in NETLIST.instances if instance.output_net in NETLIST.outputs}
 
 
 def used_cells():
@@ -202,7 +203,7 @@ def test_input_slew_past_the_index_violates_max_slew(tmp_path):
     violators = found["max_slew"]
     # Expect no violation on a tied input, which holds a constant
     instances = {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
-                 for pin in (instance.pin, instance.output_pin)}
+                 for pin, net in instance.connections if net not in synth.CONSTANTS}
     # Expect every first-stage input, held to its cell's max_transition
     missing = sorted(set(first_stage_pins()) - set(violators))
     assert not missing, f"no max_slew violation on {missing}"

@@ -1,8 +1,9 @@
-* Timed paths of sta/chain.v at ${corner}
-* Every instance of the netlist, taken from cells/*.spice with the same
-* connectivity. Each input is an edge in the library's driver waveform whose
-* 20 % to 80 % time is the OpenSTA input slew, and each output carries the
-* set_load capacitance.
+* Timed path of module ${module} from ${start} to ${end} at ${corner}
+* Every instance of the mapped netlist, taken from cells/*.spice with the
+* same connectivity. The start input is one edge in the library's driver
+* waveform whose 20 % to 80 % time is the OpenSTA input slew, the other
+* inputs hold the path's vector, and each output carries the set_load
+* capacitance.
 .lib "${library}" ${process}
 .temp ${temp}
 ${includes}
@@ -10,7 +11,7 @@ ${includes}
 * Supplies: VPWR and VPB on vpwr, VGND and VNB on ground
 vpwr vpwr 0 ${vdd}
 
-* Inputs rise at ${rise_start} s and fall at ${fall_start} s
+* Inputs
 ${sources}
 
 * Cells
@@ -22,7 +23,7 @@ ${loads}
 .control
 option ${options}
 tran ${step} ${stop} 0 ${max_step}
-${measures}
-${prints}
+${measure}
+print delay settled
 .endc
 .end

@@ -1,8 +1,8 @@
 // One inverter for the table check
 //
-// A single ifvt_inv_1 from port in_x to port out_x, named as sta/paths.tcl
-// expects, so OpenSTA times path x for both input edges.
-module chain (in_x, out_x);
+// A single ifvt_inv_1 from port in_x to port out_x, which sta/paths.tcl
+// times for both output edges.
+module single (in_x, out_x);
   input in_x;
   output out_x;
   ifvt_inv_1 ux1 (.A(in_x), .Y(out_x));

@@ -6,7 +6,8 @@ to 0.5 V at -40, 25 and 125 C, near threshold included. A transient solver that 
 look-up tables (LUTs) writes the Liberty tables, and ngspice judges every number it writes.
 
 This step holds five cells: `ifvt_inv_1`, `ifvt_inv_4`, `ifvt_nand3_1`, `ifvt_nor2_1` and
-`ifvt_aoi22_1`. The transmission-gate MUX2, the adder and the statistical parts are listed in
+`ifvt_aoi22_1`. The timed-path gate runs on a four-bit ripple-carry adder that Yosys and ABC map
+to each corner library. The transmission-gate MUX2 and the statistical parts are listed in
 `signoff/pending`.
 
 ## Design
@@ -18,8 +19,8 @@ This step holds five cells: `ifvt_inv_1`, `ifvt_inv_4`, `ifvt_nand3_1`, `ifvt_no
 | tables | `python -m ifvtlut.tables grid\|ci\|kit\|kit-own\|CORNER` | `build/tables/<corner>/`, `build/lib/<corner>/<cell>.lib` |
 | corner libraries | `make`, a pattern rule on `python -m ifvtlut.liberty merge` | `build/lib/<corner>.lib` |
 | unseen points | `python -m ifvtlut.judge` | `build/judge.csv`, `reports/judge.md` |
+| Yosys mapping | `python -m ifvtlut.synth` | `build/yosys/<corner>.v`, the adder mapped to each corner library |
 | timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` |
-| Yosys mapping | `python -m ifvtlut.paths yosys` | `build/yosys/` |
 | performance | `make performance` (outside CI) | `reports/performance.md`, the solver's time against ngspice's |
 
 Every ngspice run reads the kit's own init (`libs.tech/ngspice/spinit`, the hsa compatibility
@@ -62,13 +63,14 @@ yet, each with its reason. No release is cut while it holds a row.
 ## Results
 
 Each figure below comes from runs on 2026-12-21, and each report names its command and commit:
-the unseen points and the performance run on commit 20df4b0, the others on commits 79301eb and
-cd31f97, whose solver took 240 steps across each input edge where 20df4b0 takes 120.
+the unseen points and the performance run on commit 20df4b0, the timed paths on the commit that
+`reports/paths.md` names, the others on commits 79301eb and cd31f97,
+whose solver took 240 steps across each input edge where 20df4b0 takes 120.
 
 | gate | command | result | report |
 |---|---|---|---|
 | unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 352 of 352 delays and slews of 176 points within bound, worst +1.70 % (ifvt_nor2_1 B to Y, input fall, delay, -32.4 C, 0.986 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.paths` | worst per corner -4.26, -4.60 and +4.95 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00); tt_n40C_0v50 and tt_125C_0v50 not timed, a cell of the chain left out and listed | `reports/paths.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner, worst per corner +5.88, +4.02, +6.64 and +9.57 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00, tt_n40C_0v50); tt_125C_0v50 not timed, no library, listed; the tt_n40C_0v50 mapping holds 3 cell kinds, listed | `reports/paths.md` |
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the five cells: 7.9 to 20.2 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN: open rows only, tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed; arcs 455 of 455, the three planted faults caught | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS, arcs 1941 of 1941 | `reports/signoff.md` |
