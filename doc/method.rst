@@ -235,10 +235,14 @@ then the most stages whose side inputs do not switch, then the lowest vector
 read as a binary number. A path without a sensitising vector fails.
 
 A held input does not switch, but OpenSTA carries its input transition into
-the output slew of each gate it reaches, which made OpenSTA up to 15 % slow
-at tt_025C_1v00. ``sta/held.tcl`` therefore times each path again through the
-same pins with the held inputs at the smallest slew index point, and the gate
-compares that arrival. A flat ngspice deck of the whole netlist drives the
-start input with one edge in the driver waveform, holds the other inputs at
-the vector, loads each output with the ``set_load`` capacitor and measures the
-50 % to 50 % delay to the output's last crossing.
+the output slew of each gate it reaches. With every input at the input slew,
+OpenSTA was up to 15 % slow at tt_025C_1v00 and 41 % at tt_n40C_0v50
+(``reports/paths.md`` shows this error beside the gated one). ``sta/held.tcl``
+therefore times each path again through the same pins with the held inputs
+at the smallest slew index point, and the gate compares that arrival.
+
+A flat ngspice deck of the whole netlist drives the start input with one edge
+in the driver waveform, holds the other inputs at the vector, loads each
+output with the ``set_load`` capacitor and measures the 50 % to 50 % delay to
+the output's last crossing. Each path must lie within 10 %
+(``settings.PATH_ERROR_PCT``).

@@ -676,14 +676,15 @@ def write_report(results, command, path=REPORT):
 
     # Add the last mapping, marking any whose library has changed since
     lines += ["## Mapping with Yosys", "",
-              "`synth/map.tcl` reads the corner library, maps the adder with",
-              "`abc -liberty` and ABC's default script, flattens it and names the instances",
-              "`u<N>` and the inner nets `n<N>`. ABC's mapper crashes on a library without a",
-              "buffer, so ABC also reads a placeholder buffer copied from the library's smallest",
-              "inverter at 100 times its area, and the stage fails if the netlist uses it. The",
-              f"stage fails unless every cell comes from the corner library and `cells/`, and the",
-              f"netlist holds at least {settings.PATH_CELL_KINDS} cell kinds, or fewer only where",
-              "the missing kinds are left out of that library and listed in `signoff/pending`.",
+              "`synth/map.tcl` reads the corner library, maps the adder with `abc -liberty` and",
+              "ABC's default script, flattens it and names the instances `u<N>` and the inner",
+              "nets `n<N>`. ABC's mapper crashes on a library without a buffer, so ABC also reads",
+              "a placeholder buffer copied from the library's smallest inverter at 100 times its",
+              "area, and the stage fails if the netlist uses it. The stage fails unless every",
+              "cell comes from the corner library and `cells/`, and the netlist holds at least",
+              f"{settings.PATH_CELL_KINDS} cell kinds, or fewer only where the missing kinds are "
+              "left out of",
+              "that library and listed in `signoff/pending`.",
               ""]
     rows = synth.read_summary()
     if rows:
