@@ -322,7 +322,7 @@ def write_report(rows, command):
              "4), both edges. For each, ngspice gives the cell's delay when the real driver drives it and "
              "when an ideal source in the blend does, at the real edge's 20 % to 80 % time. The error is "
              "a share of the stage's delay plus half its input slew. The blend is the one with zero mean "
-             "error. The timed-path gate uses other circuits (sta/chain.v).", "",
+             "error. The timed-path gate uses another circuit, the adder of synth/adder.v.", "",
              "| corner | blend | ramp mean (%) | shape mean (%) | blend mean (%) | blend rms (%) | worst (%) |",
              "|---|---|---|---|---|---|---|"]
     for corner in sorted(rows):
