@@ -32,8 +32,12 @@ Findings of the first review
        0.895 V of the rails so that only a converged state can leave the box.
      - ``tests/test_lut.py::test_lookup_on_each_face_works_and_just_past_it_raises``;
        on stacked devices of NAND3 and NOR2,
-       ``tests/test_cells.py::test_stacked_device_lookup_on_each_face_works_and_just_past_raises``.
-       MUX2 A0 to X unseen points: the MUX2 step (pending).
+       ``tests/test_cells.py::test_stacked_device_lookup_on_each_face_works_and_just_past_raises``,
+       which also takes MUX2's transmission-gate devices X6 and X9. The
+       unseen points hold 16 on MUX2's A0 to X with both A1 levels, so one
+       off transmission-gate device reaches Vgs = -VDD at each
+       (``tests/test_judge.py::test_mux2_a0_points_put_the_off_transmission_gate_at_minus_vdd``),
+       and all 32 of their figures are within bound (``reports/judge.md``).
    * - 2
      - high
      - Currents are interpolated as asinh of (Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)),
@@ -45,8 +49,10 @@ Findings of the first review
        (NOR2 at 0.5 V and 125 C against ngspice DC).
    * - 3
      - high
-     - Timed-path gate from the first cells: OpenSTA on each CI corner library
-       against flat ngspice decks with the real fanout gates, 10 %.
+     - Timed-path gate: OpenSTA's worst path to each output of the 4-bit
+       adder ``synth/adder.v``, mapped by Yosys and ABC with each CI corner
+       library, against a flat ngspice deck of the mapped netlist with every
+       net loaded by its real fanout gates, 10 %.
        The monotonicity scan is not built yet.
      - ``reports/paths.md``; the scan is ``ifvtlut:design:monotonicity_scan``
        in ``signoff/pending``.
@@ -184,7 +190,7 @@ Findings of the first step's review
        simulates the kit's SPICE. The own cells' offset from the kit is
        ``signoff/kit_own.toml``, run outside CI and reported.
      - ``signoff run signoff/kit.toml`` in CI; ``reports/kit.md``. hd's
-       nand3_1, nor2_1, a22oi_1 and mux2_1 join with their own cells.
+       nand3_1, nor2_1, a22oi_1 and mux2_1 have joined with their own cells.
    * - M3
      - medium
      - ``default_max_transition`` is the library's largest slew index point
@@ -393,8 +399,9 @@ Decisions of the second step
        figure: ifvt_nand3_1 at tt_n40C_0v50, whose C to Y fall slew signoff's
        arcs check found 5.8 % fast against ngspice (allowed 5 %). The likely
        cause, the subthreshold current of the stacked nfets interpolated
-       across the 0.3 V Vbs planes, is not shown yet. The timed paths are not
-       timed at that corner, since the chain uses the cell.
+       across the 0.3 V Vbs planes, is not shown yet. Yosys maps the adder
+       at that corner without the cell, with 3 cell kinds, which
+       ``signoff/pending`` lists.
      - ``signoff/pending`` rows ``ci:liberty:ifvt_nand3_1/tt_n40C_0v50/present``
        and ``ifvt:...``;
        ``tests/test_tables.py::test_a_cell_listed_as_left_out_is_recorded_and_not_built``.
