@@ -221,8 +221,10 @@ Gates
 The unseen points use eight temperatures drawn once with seed 20261220, off
 the LUT temperatures, and one point per arc and edge at each, at one of the
 arc's sensitising side states drawn with the seed, with VDD off the grid and
-slew and load off the index. One ngspice session per temperature holds them
-all, and each point runs alone in its own transient analysis.
+slew and load off the index. A non_unate arc (MUX2's S to X) gets one point
+for each output edge of each input edge, from the states that give it. One
+ngspice session per temperature holds them all, and each point runs alone in
+its own transient analysis.
 
 Timed paths
 -----------
