@@ -76,6 +76,16 @@ def test_bound_ratio_uses_the_larger_of_five_percent_and_two_ps():
     assert report.bound_ratio(item("c/k/delay/A-Y/rise", 11, 10))[0] == pytest.approx(0.5)
 
 
+def test_bound_ratio_takes_the_slowest_side_state_in_either_order():
+    # A two-state arc: ngspice gives 3463 ps in one state and 40870 ps in the slowest
+    for states in ([3463.0, 40870.0], [40870.0, 3463.0]):
+        found = {"name": "c/k/delay/S-X/rise", "status": "pass", "table_ps": 40890.0,
+                 "ngspice_ps": states}
+        ratio, reference = report.bound_ratio(found)
+        print(f"states {states}: reference {reference} ps, {ratio:.4f} of the bound")
+        assert reference == 40870.0 and ratio == pytest.approx(20.0 / (0.05 * 40870.0))
+
+
 def test_worst_item_is_the_one_nearest_its_bound_in_either_order():
     near = item("c/tt_025C_1v00/delay/A-Y/rise", 1040, 1000)      # 0.8 of the bound
     far = item("c/tt_025C_1v00/slew/A-Y/rise/between", 101, 100)   # 0.2 of the bound
