@@ -62,28 +62,31 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from runs on 2026-12-21, and each report names its command and commit:
-the unseen points and the performance run on commit 20df4b0, the timed paths on the commit that
-`reports/paths.md` names, the others on commits 79301eb and cd31f97,
-whose solver took 240 steps across each input edge where 20df4b0 takes 120.
+Each figure below comes from runs on 2026-12-21, and each report names its command and commit.
+The unseen points ran on commit ebeb3c9, the grid libraries were built on ebeb3c9 and signed off on
+580e109 (the same code), and the kit medians, timed paths and CI sign-off come from the commits
+their reports name.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 352 of 352 delays and slews of 176 points within bound, worst +1.70 % (ifvt_nor2_1 B to Y, input fall, delay, -32.4 C, 0.986 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner, worst per corner +5.88, +4.02, +6.64 and +9.57 % (tt_n40C_1v80, tt_125C_1v80, tt_025C_1v00, tt_n40C_0v50); tt_125C_0v50 not timed, no library, listed; the tt_n40C_0v50 mapping holds 3 cell kinds, listed | `reports/paths.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the five cells: 7.9 to 20.2 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN: open rows only, tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed; arcs 455 of 455, the three planted faults caught | `reports/signoff.md` |
-| signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS, arcs 1941 of 1941 | `reports/signoff.md` |
-| signoff, whole grid | `make signoff-grid` | the two inverters only, commit c73a6c9: SIGNOFF OPEN, arcs 689 of 689 at 27 corners, the rest left out and listed; the run with every cell is pending | `reports/grid.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.73 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V); ifvt_mux2_1 worst +2.58 % (S to X, input rise, slew, 7.4 C, 0.822 V) | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner; worst per corner in `reports/paths.md`; tt_125C_0v50 not timed, no library, listed; the tt_n40C_0v50 mapping holds 3 cell kinds, listed | `reports/paths.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells, mux2_1 included: 8.6 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN with open rows only: tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed | `reports/signoff.md` |
+| signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
+| signoff, whole grid | `make signoff-grid` | six cells: SIGNOFF OPEN, arcs 3896 of 3896 at 27 corners; three corners left out whole and 11 cells at five corners, each listed | `reports/grid.md` |
 
-Where a delay crosses zero under a slow input, the 2 ps floor of the bound meets delays that
-change by hundreds of picoseconds per nanosecond of input slew. No table of up to 64 points an
-axis meets the refinement's target there at 0.5 V and 125 C, so that corner is left out whole and
-listed with its measured interpolation error. ifvt_nand3_1 is left out at tt_n40C_0v50, where
-signoff's arcs check found its C to Y fall slew 5.8 % fast against ngspice.
+Where a delay lies near or crosses zero under a slow input, the 2 ps floor of the bound meets
+delays that change by hundreds of picoseconds per nanosecond of input slew. No table of up to 64
+points an axis meets the refinement's target there at 0.5 V (25 and 125 C) and 0.6 V (125 C), so
+those corners are left out whole, and some cells at 0.6 V and 25 C and at 0.7 and 0.8 V and 125 C,
+each listed with its measured interpolation error. CI does not build tt_125C_0v50, which the grid
+build measures. ifvt_nand3_1 is left out at tt_n40C_0v50, where signoff's arcs check found its C
+to Y fall slew 5.8 % fast against ngspice, and ifvt_inv_1 at tt_125C_0v80, where the grid run found
+its A rise delay 2.43 ps fast at a slow input (bound 2 ps).
 
 The solver runs 7.6 times faster than ngspice on the same table points at tt_025C_1v00 and
-tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 9.6 to 30.7 % (median) from the kit's
+tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 10.1 to 33.1 % (median) from the kit's
 tables at the kit corners (`make kit-own`, reported and not gated), since they use pfet_01v8 where
-hd uses pfet_01v8_hvt. The driver waveform of each corner and its calibration are in
+hd uses pfet_01v8_hvt. Six ss corners lie above 25 %, and the own MUX2 is furthest at each. The driver waveform of each corner and its calibration are in
 `reports/waveform.md`.
