@@ -22,7 +22,7 @@ endef
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv cells/*.spice)
 
 .PHONY: all grid venv lut lut-kit-own ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
-	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoff-report signoff-grid \
+	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoffs signoff-report signoff-grid \
 	kit-report performance pending test clean
 
 all: grid
@@ -95,9 +95,9 @@ liberty-samples:
 	cp build/lib/tt_025C_1v00.lib liberty/tt_025C_1v00.lib
 	cp build/lib/tt_n40C_0v50.lib liberty/tt_n40C_0v50.lib
 
-# Run the slowest test file beside the rest, one pytest a core, and
+# Run the two slowest test files beside the rest, one pytest a core, and
 # prefix each line with its group
-SLOW_TESTS := tests/test_grid_point.py
+SLOW_TESTS := tests/test_grid_point.py tests/test_figures.py
 unit: venv
 	$(call timed,unit,( $(PYTHON) -m pytest -q -s $(SLOW_TESTS) 2>&1 | sed -u 's/^/[slow] /'; \
 		exit $${PIPESTATUS[0]} ) & slow=$$!; \
@@ -144,7 +144,12 @@ pending:
 	@echo "== signoff/pending: every unmet figure and every part not built yet"
 	@cat signoff/pending
 
-test: venv signoff-validate lut libs unit judge yosys paths signoff-ci signoff-kit signoff-report pending
+# Run the two CI sign-offs side by side: each leaves a core idle for part
+# of its run (the reference medians, the liberty and logic checks)
+signoffs:
+	@$(MAKE) -j2 --no-print-directory --output-sync=target signoff-ci signoff-kit
+
+test: venv signoff-validate lut libs unit judge yosys paths signoffs signoff-report pending
 
 clean:
 	rm -rf build/lib build/kit build/kit_own build/tables build/runs build/signoff

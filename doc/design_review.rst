@@ -420,3 +420,19 @@ Decisions of the second step
      - ``tests/test_lut.py`` (sessions hold each plane once, a session deck
        holds only its planes, a build with a plane missing or repeated
        fails), and every LUT test against ngspice.
+   * - D15
+     - CI's libraries take most of its hour, so the solver and the job order
+       cost less. The kernel compiles with three fast-math flags (contract,
+       reassoc, arcp, never the ones that assume no NaN), and takes each
+       sinh and cosh pair from one exp and exp(-Vds/phi_t) from expm1. In
+       paired runs on one core, the first made the whole benchmark process
+       0.91 times as long and the second 0.92 times (each about a fifth of
+       the kernel's loop). The corner jobs start with the own cells' lowest
+       supplies and then hd's cells at their highest, which were the slowest
+       (258 to 280 s a corner at ff 1.65 to 1.95 V against 165 to 177 s at
+       ss 1.28 to 1.44 V in the CI run of d6a61fa). The two CI sign-offs run
+       side by side, and CI leaves tt_125C_0v50 out without building it
+       (687 s of one worker to find that every cell misses).
+     - ``tests/test_kernel.py`` (kernel against the numpy path within 1e-11
+       of the largest value); ``tests/test_report.py`` (corner order, CI
+       leave-out); the CI log's stage times.

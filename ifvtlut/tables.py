@@ -564,6 +564,21 @@ def jobs_for(words):
     return [(corner, set_name, reason) for (corner, set_name), reason in reasons.items()]
 
 
+def _expected_cost(job):
+    """Sort key that starts the slowest corners first, so that no worker is left with one at the end.
+
+    Own cells are slowest at the lowest supplies, where delays reach
+    microseconds and the index refinement adds most points. hd's cells at the
+    kit corners are slowest at the highest supplies (the CI run of d6a61fa
+    took 258 to 280 s a corner at ff 1.65 to 1.95 V and 165 to 177 s at ss
+    1.28 to 1.44 V), and all of them come after the own corners.
+    """
+    corner = kit.parse_corner(job[0])
+    if job[1] == "own":
+        return (0, corner.vdd)
+    return (1, -corner.vdd)
+
+
 def main(argv=None):
     from . import pool
     argv = sys.argv[1:] if argv is None else argv
@@ -580,8 +595,7 @@ def main(argv=None):
                          "[--cells CELL,...]")
     jobs = [(corner, set_name, only, reason) for corner, set_name, reason in jobs_for(argv)]
     started = time.time()
-    # Start the slowest corners first, so that no worker is left with one at the end
-    order = sorted(range(len(jobs)), key=lambda k: kit.parse_corner(jobs[k][0]).vdd)
+    order = sorted(range(len(jobs)), key=lambda k: _expected_cost(jobs[k]))
     results = pool.run_all(_corner_job, [jobs[k] for k in order], "tables",
                            name=lambda job: f"{job[0]} ({job[1]})")
     missed = sum(len(result["misses"]) for result in results)

@@ -135,3 +135,12 @@ def test_ci_leaves_out_its_listed_corners_unless_another_word_builds_them(monkey
     for words in (["ci", "tt_125C_0v50"], ["tt_125C_0v50", "ci"], ["grid", "ci"]):
         reasons = {corner: reason for corner, _, reason in tables.jobs_for(words)}
         assert reasons["tt_125C_0v50"] is None, words
+
+
+def test_corner_order_starts_low_own_supplies_then_high_kit_supplies():
+    jobs = [("ss_n40C_1v28", "kit", None, None), ("tt_025C_1v00", "own", None, None),
+            ("ff_100C_1v95", "kit", None, None), ("tt_n40C_0v50", "own", None, None)]
+    for order in (jobs, jobs[::-1]):
+        found = [job[0] for job in sorted(order, key=tables._expected_cost)]
+        print(f"order: {found}")
+        assert found == ["tt_n40C_0v50", "tt_025C_1v00", "ff_100C_1v95", "ss_n40C_1v28"]
