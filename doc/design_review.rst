@@ -436,3 +436,25 @@ Decisions of the second step
      - ``tests/test_kernel.py`` (kernel against the numpy path within 1e-11
        of the largest value); ``tests/test_report.py`` (corner order, CI
        leave-out); the CI log's stage times.
+   * - D16
+     - The clean-clone CI run of 0674e9c ended in 3,593 s, with the unseen
+       points at 418 s against their 300 s budget. 657 s of that stage's
+       806 s over the eight temperatures went to the slew probe at each
+       point's own supply. The judge now probes the span at the grid
+       supplies next to the points and interpolates it in log slew, which
+       took 297 s over the same temperatures (run of this step's code on two
+       free cores, 234 s in all, 480 of 480 figures within bound). At
+       7.4 C the interpolated span lay within 8 % of a probe at every
+       point's supply above 0.6 V, and its low end 22 % high at 0.575 and
+       0.576 V. The span only places the drawn slews. The Newton steps solve
+       their small systems in a compiled loop with LAPACK's partial
+       pivoting. In one build of ifvt_aoi22_1 and ifvt_mux2_1 at
+       tt_025C_1v00 on one core, the 22,919 solves took 9.6 s with numpy's
+       batched solve and 2.3 s compiled, of 91.1 and 78.1 s in all. The
+       Liberty samples changed only in the tenth significant digit of a
+       few values.
+     - ``tests/test_judge.py`` (grid neighbours, a supply just past the
+       grid, log interpolation by hand and in the last interval, the
+       interpolated span against a probe at 1.1 V within 10 %);
+       ``tests/test_kernel.py`` (batch solve against numpy, a zero first
+       pivot, a singular matrix, a NaN carried through).

@@ -221,7 +221,11 @@ Gates
 The unseen points use eight temperatures drawn once with seed 20261220, off
 the LUT temperatures, and one point per arc and edge at each, at one of the
 arc's sensitising side states drawn with the seed, with VDD off the grid and
-slew and load off the index. A non_unate arc (MUX2's S to X) gets one point
+slew and load off the index. The slew is drawn log-uniform inside the span
+that the table rule's probe gives. The probe runs at the grid supplies next to
+the points, and the span at each point's VDD is interpolated between them in
+log slew, which costs a third of a probe at every point's own supply. A
+non_unate arc (MUX2's S to X) gets one point
 for each output edge of each input edge, from the states that give it. One
 ngspice session per temperature holds them all, and each point runs alone in
 its own transient analysis.

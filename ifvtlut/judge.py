@@ -4,7 +4,8 @@ Eight temperatures are drawn once with the project's seed, all off the LUT
 temperatures. Every arc and edge gets one point at each, at one of the
 arc's sensitising side states drawn with the seed (a non_unate arc gets one
 for each output edge of each input edge), with VDD off the grid
-and slew and load off the index that the table rule would give there.
+and slew and load off the index that the table rule would give there
+(its slew span interpolated in log slew between the grid supplies).
 One ngspice session per temperature holds one instance of each cell and
 runs each point alone in it, by altering that cell's sources and load
 between points while the other cells sit idle at 0 V. Each point's delay
@@ -110,13 +111,41 @@ def _off_index(rng, axis):
 # Slew placement and solver
 
 def place_slews(points, temp, cells):
-    """Draw each point's slew inside the index span that the table rule gives there."""
-    vdds = sorted({point["vdd"] for point in points})
-    low, high = index.probe_span(cells, "tt", temp, vdds, waveform.judge_shape())
+    """Draw each point's slew inside the index span that the table rule gives there.
+
+    The span is probed at the grid supplies that bracket the points and
+    interpolated between them in log slew, which costs a third of a probe
+    at every point's own supply.
+    """
+    supplies = bracketing_supplies([point["vdd"] for point in points])
+    low, high = index.probe_span(cells, "tt", temp, supplies, waveform.judge_shape())
     for point in points:
-        k = vdds.index(point["vdd"])
-        point["slew"] = slew_in_span(point["slew_draw"], low[k], high[k])
+        point["slew"] = slew_in_span(point["slew_draw"],
+                                     log_interpolate(supplies, low, point["vdd"]),
+                                     log_interpolate(supplies, high, point["vdd"]))
     return points
+
+
+def bracketing_supplies(vdds, grid=settings.GRID_VDD):
+    """The grid supplies next to each of vdds on either side, in rising order."""
+    grid = sorted(grid)
+    chosen = set()
+    for vdd in vdds:
+        if not grid[0] <= vdd <= grid[-1]:
+            raise JudgeError(f"VDD {vdd:g} V lies outside the grid's {grid[0]:g} to {grid[-1]:g} V")
+        chosen.add(max(supply for supply in grid if supply <= vdd))
+        chosen.add(min(supply for supply in grid if supply >= vdd))
+    return sorted(chosen)
+
+
+def log_interpolate(supplies, values, vdd):
+    """values (all positive) at vdd, linear in log value between the rising supplies."""
+    supplies, values = np.asarray(supplies, dtype=float), np.asarray(values, dtype=float)
+    if not supplies[0] <= vdd <= supplies[-1]:
+        raise JudgeError(f"VDD {vdd:g} V lies outside the probed {supplies[0]:g} to {supplies[-1]:g} V")
+    if (values <= 0).any() or not np.isfinite(values).all():
+        raise JudgeError(f"slew span holds a value that is not positive and finite: {values}")
+    return float(np.exp(np.interp(vdd, supplies, np.log(values))))
 
 
 def slew_in_span(draw, low, high):

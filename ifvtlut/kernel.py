@@ -283,3 +283,54 @@ def accumulate(voltages, nodes, multiples, unknown, polarity, phi, scale,
                             d_currents[circuit, node_a, node_c] += multiple * jac_i[a, c]
                             d_charges[circuit, node_a, node_c] += multiple * jac_q[a, c]
     return 0
+
+
+@njit(cache=True, error_model="numpy")
+def solve_batch(matrices, vectors, solutions):
+    """Solve each small system of a batch by Gaussian elimination.
+
+    matrices (circuits, n, n) and vectors (circuits, n) are left as they
+    are; solutions (circuits, n) receives the answers. Partial pivoting as
+    LAPACK's gesv does it. Returns the first circuit whose matrix is
+    singular, or -1. numpy's batched solve calls LAPACK once a matrix, which
+    cost about three times this loop at the solver's sizes (4 to 8 nodes).
+    """
+    count, size = vectors.shape
+    work = np.empty((size, size))
+    right = np.empty(size)
+    for circuit in range(count):
+        for row in range(size):
+            right[row] = vectors[circuit, row]
+            for column in range(size):
+                work[row, column] = matrices[circuit, row, column]
+        # Eliminate below each pivot, the largest entry of its column
+        for column in range(size):
+            pivot = column
+            largest = abs(work[column, column])
+            for row in range(column + 1, size):
+                if abs(work[row, column]) > largest:
+                    largest = abs(work[row, column])
+                    pivot = row
+            if largest == 0.0:
+                return circuit
+            if pivot != column:
+                for other in range(size):
+                    held = work[column, other]
+                    work[column, other] = work[pivot, other]
+                    work[pivot, other] = held
+                held = right[column]
+                right[column] = right[pivot]
+                right[pivot] = held
+            for row in range(column + 1, size):
+                factor = work[row, column] / work[column, column]
+                if factor != 0.0:
+                    for other in range(column, size):
+                        work[row, other] -= factor * work[column, other]
+                    right[row] -= factor * right[column]
+        # Substitute back
+        for row in range(size - 1, -1, -1):
+            total = right[row]
+            for other in range(row + 1, size):
+                total -= work[row, other] * solutions[circuit, other]
+            solutions[circuit, row] = total / work[row, row]
+    return -1

@@ -178,7 +178,14 @@ class Network:
 
 
 def _solve(jacobian, residual):
-    return np.linalg.solve(jacobian, residual[..., None])[..., 0]
+    """Each circuit's Newton update, from the compiled batch solve."""
+    jacobian = np.ascontiguousarray(jacobian, dtype=float)
+    residual = np.ascontiguousarray(residual, dtype=float)
+    solutions = np.empty_like(residual)
+    singular = kernel.solve_batch(jacobian, residual, solutions)
+    if singular >= 0:
+        raise np.linalg.LinAlgError(f"Singular matrix in circuit {singular} of the batch")
+    return solutions
 
 
 def _limit(voltages, vdd):

@@ -215,6 +215,68 @@ def test_slew_lies_in_the_span_and_off_the_index(draw, expected_ns, case):
     assert value == pytest.approx(expected_ns * 1e-9, rel=1e-4)
 
 
+# Slew span between grid supplies
+
+@pytest.mark.parametrize("vdds, expected, case", (
+    ([1.1], [1.0, 1.2], "between two supplies"),
+    ([1.0], [1.0], "on a supply"),
+    ([0.55, 1.75], [0.5, 0.6, 1.6, 1.8], "in the first and the last interval"),
+    ([1.75, 0.55], [0.5, 0.6, 1.6, 1.8], "in the other order"),
+))
+def test_bracketing_supplies_are_the_grid_neighbours(vdds, expected, case):
+    chosen = judge.bracketing_supplies(vdds)
+    print(f"{case}: {vdds} V gives {chosen}")
+    assert chosen == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("vdd", (0.4999, 1.8001))
+def test_a_supply_just_past_the_grid_fails(vdd):
+    with pytest.raises(judge.JudgeError, match="outside the grid"):
+        judge.bracketing_supplies([1.0, vdd])
+
+
+@pytest.mark.parametrize("vdd, expected, case", (
+    (1.1, 2e-9, "geometric mean halfway, by hand"),
+    (1.0, 1e-9, "on the first supply"),
+    (1.3, math.sqrt(4e-9 * 5e-9), "halfway in the last interval, by hand"),
+    (1.4, 5e-9, "on the last supply"),
+))
+def test_log_interpolation_is_linear_in_log_slew(vdd, expected, case):
+    value = judge.log_interpolate([1.0, 1.2, 1.4], [1e-9, 4e-9, 5e-9], vdd)
+    print(f"{case}: {vdd} V gives {value:.6g} s, expected {expected:.6g} s")
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("vdd, values, match", (
+    (0.99, [1e-9, 4e-9, 5e-9], "outside the probed"),
+    (1.41, [1e-9, 4e-9, 5e-9], "outside the probed"),
+    (1.1, [1e-9, 0.0, 5e-9], "not positive"),
+    (1.1, [1e-9, float("nan"), 5e-9], "not positive"),
+))
+def test_log_interpolation_past_the_ends_or_on_a_bad_span_fails(vdd, values, match):
+    with pytest.raises(judge.JudgeError, match=match):
+        judge.log_interpolate([1.0, 1.2, 1.4], values, vdd)
+
+
+def test_interpolated_span_agrees_with_a_probe_at_the_supply(luts):
+    """The span between grid supplies against a direct probe at 1.1 V.
+
+    The 10 % bound catches a span read from the wrong supply or end; the
+    error across the judge's points is up to 8 % above 0.6 V and 22 % at
+    the low end just above 0.5 V.
+    """
+    from ifvtlut import index
+    inverter = [circuit.read_cell("ifvt_inv_1")]
+    shape = waveform.judge_shape()
+    low, high = index.probe_span(inverter, "tt", 25, [1.0, 1.1, 1.2], shape)
+    for name, values in (("low", low), ("high", high)):
+        value = judge.log_interpolate([1.0, 1.2], [values[0], values[2]], 1.1)
+        error = value / values[1] - 1
+        print(f"{name} end at 1.1 V: interpolated {value * 1e9:.5g} ns, probed {values[1] * 1e9:.5g} ns, "
+              f"{100 * error:+.2f} %")
+        assert abs(error) < 0.10
+
+
 # Session deck
 
 def solved(items):

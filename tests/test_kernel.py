@@ -4,13 +4,15 @@ The solver evaluates devices with the compiled kernel and keeps the numpy
 path as its reference. Both must give the same node currents, charges and
 Jacobians, at a LUT temperature and between two, on cells with stacked
 and parallel devices, and a bias outside the LUT box must raise the numpy
-path's error, which names the device and the bias. Run with
+path's error, which names the device and the bias. The compiled batch
+solve of the Newton step must agree with numpy's LAPACK solve and fail on a
+singular matrix. Run with
     build/venv/bin/python -m pytest -q -s tests/test_kernel.py
 """
 import numpy as np
 import pytest
 
-from ifvtlut import circuit, lut, solver
+from ifvtlut import circuit, kernel, lut, solver
 
 # Compare to within rounding: the two paths add the groups in another order
 RELATIVE = 1e-11
@@ -65,3 +67,51 @@ def test_blend_of_luts_with_other_axes_raises(luts):
         model.kernel_tables()
     print(caught.value)
     assert "vgs" in str(caught.value)
+
+
+# Batched Newton solve
+
+@pytest.mark.parametrize("size", (1, 4, 8))
+def test_batch_solve_equals_numpy(size):
+    rng = np.random.default_rng(size)
+    matrices = rng.normal(size=(300, size, size)) + 3 * np.eye(size)
+    vectors = rng.normal(size=(300, size))
+    found = solver._solve(matrices, vectors)
+    expected = np.linalg.solve(matrices, vectors[..., None])[..., 0]
+    error = np.abs(found - expected).max() / np.abs(expected).max()
+    print(f"{size} nodes: largest difference {error:.2e} of the largest value")
+    assert error < RELATIVE
+
+
+def test_batch_solve_pivots_past_a_zero_diagonal():
+    # Take a system whose first pivot is zero, solved by hand: x = (2, 1)
+    matrices = np.array([[[0.0, 1.0], [3.0, 4.0]]])
+    vectors = np.array([[1.0, 10.0]])
+    found = solver._solve(matrices, vectors)
+    print(f"solution {found[0]}, by hand (2, 1)")
+    assert found[0] == pytest.approx([2.0, 1.0], rel=1e-15)
+
+
+def test_batch_solve_of_a_singular_matrix_raises():
+    matrices = np.array([np.eye(2), [[1.0, 2.0], [2.0, 4.0]]])
+    vectors = np.ones((2, 2))
+    with pytest.raises(np.linalg.LinAlgError, match="circuit 1"):
+        solver._solve(matrices, vectors)
+
+
+def test_batch_solve_carries_a_nan_through():
+    # Keep LAPACK's behaviour: a NaN reaches the update, and the next
+    # device evaluation fails on it with the device and the bias named
+    matrices = np.array([[[np.nan, 1.0], [1.0, 2.0]]])
+    found = solver._solve(matrices, np.ones((1, 2)))
+    print(f"solution {found[0]}")
+    assert np.isnan(found).any()
+
+
+def test_batch_solve_leaves_its_inputs_as_they_are():
+    rng = np.random.default_rng(3)
+    matrices = rng.normal(size=(5, 3, 3)) + 3 * np.eye(3)
+    vectors = rng.normal(size=(5, 3))
+    before = matrices.copy(), vectors.copy()
+    kernel.solve_batch(matrices, vectors, np.empty_like(vectors))
+    assert (matrices == before[0]).all() and (vectors == before[1]).all()
