@@ -63,13 +63,13 @@ yet, each with its reason. No release is cut while it holds a row.
 ## Results
 
 Each figure below comes from runs on 2026-12-21, and each report names its command and commit.
-The unseen points ran on commit ebeb3c9, the grid libraries were built on ebeb3c9 and signed off on
+The unseen points ran on commit 721d055, the grid libraries were built on ebeb3c9 and signed off on
 580e109 (the same code), and the kit medians, timed paths and CI sign-off come from the commits
 their reports name.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.73 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V); ifvt_mux2_1 worst +2.58 % (S to X, input rise, slew, 7.4 C, 0.822 V) | `reports/judge.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.72 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V); ifvt_mux2_1 worst +2.59 % (S to X, input rise, slew, 7.4 C, 0.822 V) | `reports/judge.md` |
 | timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner; worst per corner in `reports/paths.md`; tt_125C_0v50 not timed, no library, listed; the tt_n40C_0v50 mapping holds 3 cell kinds, listed | `reports/paths.md` |
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells, mux2_1 included: 8.6 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN with open rows only: tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed | `reports/signoff.md` |
