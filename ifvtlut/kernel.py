@@ -13,6 +13,9 @@ kernel then took about a fifth less time a device than without them, and
 stayed within 4e-15 of the numpy path's largest value. The flags that
 assume no NaN or infinity are left off, so that a NaN bias still fails the
 box check.
+
+solve_batch solves the small linear system of each circuit's Newton step,
+with partial pivoting as LAPACK's gesv does (design review D16).
 """
 import os
 
