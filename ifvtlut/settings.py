@@ -50,9 +50,12 @@ RAMP_TSTEP = 20e-12
 CURRENT_SCALE = 1e-15
 
 # Transient solver
-SOLVER_DV_FRACTION = 0.01     # largest node change per step, share of VDD
-SOLVER_RAMP_STEPS = 120       # least steps across the input edge (decision D9)
-SOLVER_MAX_STEPS = 20000      # steps before a point counts as a miss
+# The first level of a point adapts its steps; each later level halves them
+SOLVER_DV_FRACTION = 0.04     # largest node change per step of the first level, share of VDD
+SOLVER_RAMP_STEPS = 30        # least steps across the input edge at the first level
+SOLVER_STEP_TARGET = 0.2      # step error of each delay and slew, share of its 5 % or 2 ps bound
+SOLVER_STEP_ORDER = 2         # measured order of the step error (tests/test_solver_steps.py)
+SOLVER_MAX_STEPS = 20000      # steps of a level, past which a point counts as a miss
 SOLVER_MAX_NEWTON = 60        # Newton iterations per step
 SOLVER_NEWTON_TOL = 1e-6      # share of VDD
 SOLVER_DAMP = 0.2             # largest Newton update, share of VDD

@@ -1,12 +1,4 @@
-"""Batched transient solver on device LUTs
-
-Integrates one cell driving a capacitor: at each output and internal node
-the sum of terminal currents, plus the time derivative of the terminal
-charges, plus C_load dV/dt, is zero. Charges are integrated by the
-trapezoidal rule (backward Euler on the first step after each input
-breakpoint), and Newton's method with a damped update solves each step.
-Many circuits advance together as numpy arrays, each with its own step.
-"""
+"""Batched transient solver on device LUTs"""
 from dataclasses import dataclass
 
 import numpy as np
@@ -59,6 +51,10 @@ class Result:
     # nodes, as Network.unknown) over the accepted steps, DC start included
     node_max: np.ndarray = None
     node_min: np.ndarray = None
+    # Estimated step error of delay and slew, the larger share of its bound,
+    # and the levels each circuit took
+    step_error: np.ndarray = None
+    levels: np.ndarray = None
 
 
 class Network:
@@ -277,10 +273,12 @@ def bytes_per_circuit(network):
     Each Newton iteration holds node currents, charges and their n x n
     Jacobians, and each device group about 400 float arrays of
     interpolation temporaries. The factor 3 covers numpy's intermediates.
+    The first level's mesh, one time a step up to the step cap, is kept
+    for the levels after it.
     """
     nodes = len(network.nodes)
     floats = 4 * nodes * nodes + 8 * nodes + 400 * len(network.groups) + 64
-    return 3 * 8 * floats
+    return 3 * 8 * floats + 8 * settings.SOLVER_MAX_STEPS
 
 
 def batch_limit(network, workers):
@@ -316,53 +314,57 @@ def transient(network, stimulus, output=None, workers=None):
                     for name in Result.__dataclass_fields__))
 
 
-def _transient(network, stimulus, output=None):
-    """Solve a batch of input transitions and measure each circuit."""
-    cell = network.cell
-    output = output or cell.outputs[0]
-    vdd = np.asarray(stimulus.vdd, dtype=float)
-    count = len(vdd)
-    slew = np.broadcast_to(np.asarray(stimulus.slew, dtype=float), (count,)).copy()
-    load = np.broadcast_to(np.asarray(stimulus.load, dtype=float), (count,)).copy()
-    edge = np.broadcast_to(np.asarray(stimulus.edge), (count,)).copy()
-    shape = stimulus.shape
-    duration = shape.duration(slew)
-    corners = shape.breakpoints(slew)             # (points, circuits)
-    n_unknown = len(network.unknown)
-    out_node = network.index[output]
-    related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
-    unknown_inputs = set(related) - set(cell.inputs)
-    if unknown_inputs:
-        raise SolverError(f"{cell.name}: related input {sorted(unknown_inputs)[0]} is not an input")
-    switching = {name: related == name for name in cell.inputs}
-    side_levels = {}
-    for name in cell.inputs:
-        if name in stimulus.side:
-            side_levels[name] = np.broadcast_to(np.asarray(stimulus.side[name], dtype=float), (count,))
-        elif not switching[name].all():
-            raise SolverError(f"{cell.name}: input {name} has no side level")
-        else:
-            side_levels[name] = np.zeros(count)
+class _Batch:
+    """The fixed part of one batch: stimulus, DC states and their quantities."""
 
-    def known_at(time, subset):
-        ramp = _edge(shape, time, vdd[subset], slew[subset], edge[subset])
-        inputs = {name: np.where(switching[name][subset], ramp, side_levels[name][subset] * vdd[subset])
-                  for name in cell.inputs}
-        return network.known_levels(vdd[subset], inputs)
+    def __init__(self, network, stimulus, output):
+        cell = network.cell
+        self.network, self.cell = network, cell
+        self.output = output or cell.outputs[0]
+        self.vdd = np.asarray(stimulus.vdd, dtype=float)
+        count = len(self.vdd)
+        self.count = count
+        self.slew = np.broadcast_to(np.asarray(stimulus.slew, dtype=float), (count,)).copy()
+        self.load = np.broadcast_to(np.asarray(stimulus.load, dtype=float), (count,)).copy()
+        self.edge = np.broadcast_to(np.asarray(stimulus.edge), (count,)).copy()
+        self.shape = stimulus.shape
+        self.duration = self.shape.duration(self.slew)
+        self.corners = self.shape.breakpoints(self.slew)          # (points, circuits)
+        self.half = self.shape.half_time(self.slew)
+        self.n_unknown = len(network.unknown)
+        self.out_node = network.index[self.output]
+        related = np.broadcast_to(np.asarray(stimulus.related, dtype=object), (count,))
+        unknown_inputs = set(related) - set(cell.inputs)
+        if unknown_inputs:
+            raise SolverError(f"{cell.name}: related input {sorted(unknown_inputs)[0]} is not an input")
+        self.switching = {name: related == name for name in cell.inputs}
+        self.side_levels = {}
+        for name in cell.inputs:
+            if name in stimulus.side:
+                self.side_levels[name] = np.broadcast_to(
+                    np.asarray(stimulus.side[name], dtype=float), (count,))
+            elif not self.switching[name].all():
+                raise SolverError(f"{cell.name}: input {name} has no side level")
+            else:
+                self.side_levels[name] = np.zeros(count)
+        self.input_node = np.array([network.index[name] for name in related])
+        self._dc_states()
 
-    everyone = np.arange(count)
-    from .circuit import evaluate as logic
-    start_levels, end_levels = {}, {}
-    for name in cell.inputs:
-        start_levels[name] = np.where(switching[name], (edge < 0).astype(float), side_levels[name])
-        end_levels[name] = np.where(switching[name], (edge > 0).astype(float), side_levels[name])
+    def known_at(self, time, subset):
+        ramp = _edge(self.shape, time, self.vdd[subset], self.slew[subset], self.edge[subset])
+        inputs = {name: np.where(self.switching[name][subset], ramp,
+                                 self.side_levels[name][subset] * self.vdd[subset])
+                  for name in self.cell.inputs}
+        return self.network.known_levels(self.vdd[subset], inputs)
 
-    def guess_for(levels):
-        values = np.zeros((count, n_unknown))
+    def _guess(self, levels):
+        from .circuit import evaluate as logic
+        cell, vdd = self.cell, self.vdd
+        values = np.zeros((self.count, self.n_unknown))
         known = {}
-        for position, node in enumerate(network.unknown):
+        for position, node in enumerate(self.network.unknown):
             if node in cell.functions:
-                for i in range(count):
+                for i in range(self.count):
                     # Evaluate each input state's function once
                     state = tuple(float(levels[name][i]) for name in cell.inputs)
                     if (node, state) not in known:
@@ -373,49 +375,137 @@ def _transient(network, stimulus, output=None):
                 values[:, position] = 0.5 * vdd
         return values
 
-    known_start = known_at(np.zeros(count), everyone)
-    known_end = known_at(duration * 2.0, everyone)
-    dc_start, ok_start = dc_solve(network, vdd, known_start, guess_for(start_levels))
-    dc_end, ok_end = dc_solve(network, vdd, known_end, guess_for(end_levels))
-    miss = np.full(count, "", dtype=object)
-    miss[~ok_start] = "DC start state did not converge"
-    miss[~ok_end] = "DC end state did not converge"
+    def _dc_states(self):
+        network, count, vdd, edge = self.network, self.count, self.vdd, self.edge
+        start_levels, end_levels = {}, {}
+        for name in self.cell.inputs:
+            switching = self.switching[name]
+            start_levels[name] = np.where(switching, (edge < 0).astype(float), self.side_levels[name])
+            end_levels[name] = np.where(switching, (edge > 0).astype(float), self.side_levels[name])
+        everyone = np.arange(count)
+        known_start = self.known_at(np.zeros(count), everyone)
+        known_end = self.known_at(self.duration * 2.0, everyone)
+        self.dc_start, ok_start = dc_solve(network, vdd, known_start, self._guess(start_levels))
+        self.dc_end, ok_end = dc_solve(network, vdd, known_end, self._guess(end_levels))
+        self.miss = np.full(count, "", dtype=object)
+        self.miss[~ok_start] = "DC start state did not converge"
+        self.miss[~ok_end] = "DC end state did not converge"
+        # Start and end state quantities
+        self.currents, self.charges, _, _ = network.evaluate(self.dc_start)
+        self.leak_start = vdd * network.rail_current(self.currents)
+        self.charge_rail_start = network.rail_charge(self.charges)
+        self.input_start = self.charges[everyone, self.input_node]
+        currents_end, charges_end, _, _ = network.evaluate(self.dc_end)
+        self.leak_end = vdd * network.rail_current(currents_end)
+        self.input_charge = charges_end[everyone, self.input_node] - self.input_start
+        self.start_out = self.dc_start[:, self.out_node]
+        self.out_edge = np.where(self.dc_end[:, self.out_node] > self.start_out, 1, -1)
 
-    # Start-state quantities
-    currents, charges, _, _ = network.evaluate(dc_start)
-    leak_start = vdd * network.rail_current(currents)
-    charge_rail_start = network.rail_charge(charges)
-    input_node = np.array([network.index[name] for name in related])
-    input_start = charges[everyone, input_node]
-    currents_end, charges_end, _, _ = network.evaluate(dc_end)
-    leak_end = vdd * network.rail_current(currents_end)
-    input_charge = charges_end[everyone, input_node] - input_start
 
-    final_out = dc_end[:, out_node]
-    start_out = dc_start[:, out_node]
-    out_edge = np.where(final_out > start_out, 1, -1)
+def _quadratic_crossing(times, values, level, low, high, guess):
+    """Time in [low, high] where the parabola through three points reaches level.
 
-    # Integration state
+    times and values are (3, n). Where both roots lie in the interval the one
+    nearer guess is taken; where none does, NaN.
+    """
+    origin = times[1]
+    x = times - origin
+    # Take the coefficients from the divided differences
+    first = (values[1] - values[0]) / (x[1] - x[0])
+    second = ((values[2] - values[1]) / (x[2] - x[1]) - first) / (x[2] - x[0])
+    linear = first - second * (x[0] + x[1])
+    constant = values[0] - second * x[0] ** 2 - linear * x[0] - level
+    with np.errstate(divide="ignore", invalid="ignore"):
+        discriminant = linear * linear - 4 * second * constant
+        root = np.sqrt(np.maximum(discriminant, 0.0))
+        # Take the root pair without cancellation
+        q = -0.5 * (linear + np.where(linear >= 0, root, -root))
+        candidates = np.stack([q / second, constant / q])
+    lower, upper = low - origin, high - origin
+    span = upper - lower
+    inside = np.isfinite(candidates) & (discriminant >= 0) \
+        & (candidates >= lower - 1e-9 * span) & (candidates <= upper + 1e-9 * span)
+    distance = np.where(inside, np.abs(candidates - (guess - origin)), np.inf)
+    pick = np.argmin(distance, axis=0)
+    chosen = np.take_along_axis(candidates, pick[None, :], axis=0)[0]
+    found = inside.any(axis=0)
+    return np.where(found, origin + np.clip(chosen, lower, upper), np.nan)
+
+
+class _Level:
+    """What one integration of a batch's circuits gives."""
+
+    def __init__(self, count, thresholds):
+        self.crossing = np.full((count, thresholds), np.nan)
+        self.miss = np.full(count, "", dtype=object)
+
+
+def _integrate(batch, rows, mesh=None, parts=1):
+    """Integrate the circuits rows of a batch from their DC start until they settle.
+
+    Without a mesh the step adapts (a share of VDD per step, a count of
+    steps across the edge, each breakpoint landed on) and the accepted
+    times come back as the mesh of the next level. With a mesh, every
+    interval of it is cut into parts equal steps, so that the step error
+    of a smooth figure falls as the square of the step from one level to
+    the next; past the mesh's end the step adapts again.
+    """
+    network = batch.network
+    count = len(rows)
+    n_unknown, out_node = batch.n_unknown, batch.out_node
+    vdd, slew, load = batch.vdd[rows], batch.slew[rows], batch.load[rows]
+    duration, corners, half = batch.duration[rows], batch.corners[:, rows], batch.half[rows]
+    input_node = batch.input_node[rows]
+    out_edge = batch.out_edge[rows]
+    level = _Level(count, len(THRESHOLDS))
+    miss = level.miss
+    miss[:] = batch.miss[rows]
+
     time = np.zeros(count)
-    voltages = dc_start.copy()
-    node_currents = currents.copy()
-    node_charges = charges + 0.0
+    voltages = batch.dc_start[rows].copy()
+    node_currents = batch.currents[rows].copy()
+    node_charges = batch.charges[rows].copy()
     node_charges[:, out_node] += load * voltages[:, out_node]
     step = duration / (4 * settings.SOLVER_RAMP_STEPS)
-    after_break = np.ones(count, dtype=bool)
     steps = np.zeros(count, dtype=int)
-    crossing = np.full((count, len(THRESHOLDS)), np.nan)
+    crossing = level.crossing
     rail_dc = np.zeros(count)
     half_charge = np.full(count, np.nan)
-    half = shape.half_time(slew)
     active = miss == ""
-    finished = np.zeros(count, dtype=bool)
-    node_max = dc_start[:, :n_unknown].copy()
-    node_min = dc_start[:, :n_unknown].copy()
+    node_max = voltages[:, :n_unknown].copy()
+    node_min = voltages[:, :n_unknown].copy()
     dv_max = settings.SOLVER_DV_FRACTION * vdd
     tolerance = settings.SOLVER_NEWTON_TOL * vdd
     damp = settings.SOLVER_DAMP * vdd
     min_step = duration * 1e-9
+    # The previous accepted output level, and whether each end of it is a breakpoint
+    previous_time = np.full(count, np.nan)
+    previous_out = np.full(count, np.nan)
+    on_break = np.ones(count, dtype=bool)
+    previous_voltages = voltages[:, :n_unknown].copy()
+    previous_step = np.zeros(count)
+    # Crossings whose interval starts on a breakpoint wait one step for their parabola
+    waiting = np.zeros((count, len(THRESHOLDS)), dtype=bool)
+    waiting_points = np.zeros((count, len(THRESHOLDS), 4))
+    # Accepted times of this level, the next level's mesh
+    recorded = np.full((count, 64), np.nan) if mesh is None else None
+    accepted = np.zeros(count, dtype=int)
+    if mesh is not None:
+        base = np.concatenate([np.zeros((count, 1)), mesh], axis=1)
+        mesh_length = np.isfinite(base).sum(axis=1) - 1
+        pointer = np.zeros(count, dtype=int)
+        ceiling = np.full(count, np.inf)
+
+    def mesh_target(who):
+        """The next mesh time of each circuit of who, inf past its mesh."""
+        interval = np.minimum(pointer[who] // parts, np.maximum(mesh_length[who] - 1, 0))
+        share = (pointer[who] % parts + 1) / parts
+        start = base[who, interval]
+        end = base[who, interval + 1]
+        target = start + (end - start) * share
+        # Land exactly on the mesh's own points
+        target = np.where(pointer[who] % parts == parts - 1, end, target)
+        return np.where(pointer[who] < mesh_length[who] * parts, target, np.inf)
 
     while active.any():
         who = np.flatnonzero(active)
@@ -426,16 +516,21 @@ def _transient(network, stimulus, output=None):
         ahead = corners[:, who] - time[who] > 1e-12 * duration[who]
         next_corner = np.where(ahead, corners[:, who], np.inf).min(axis=0)
         h = np.where(in_ramp, np.minimum(h, next_corner - time[who]), h)
+        if mesh is not None:
+            target = mesh_target(who)
+            h = np.where(np.isfinite(target), np.minimum(target - time[who], ceiling[who]), h)
         end_time = time[who] + h
-        known = known_at(end_time, who)
-        trial = np.concatenate([voltages[who, :n_unknown], known], axis=1)
-        euler = after_break[who]
+        known = batch.known_at(end_time, rows[who])
+        # Start Newton from the straight line through the last two accepted points
+        slope = (voltages[who, :n_unknown] - previous_voltages[who]) \
+            / np.where(previous_step[who] > 0, previous_step[who], np.inf)[:, None]
+        guess = _limit(voltages[who, :n_unknown] + slope * h[:, None], vdd[who])
+        trial = np.concatenate([guess, known], axis=1)
         old_charge = node_charges[who, :n_unknown]
         old_current = node_currents[who, :n_unknown]
         converged = np.zeros(len(who), dtype=bool)
         loads = load[who]
         out_is_unknown = out_node < n_unknown
-        weight = np.where(euler, 1.0, 0.5)
         cur = np.zeros((len(who), len(network.nodes)))
         chg = np.zeros_like(cur)
         for _ in range(settings.SOLVER_MAX_NEWTON):
@@ -447,16 +542,22 @@ def _transient(network, stimulus, output=None):
                 chg_open[:, out_node] += loads[open_rows] * sub[:, out_node]
                 d_chg[:, out_node, out_node] += loads[open_rows]
             cur[open_rows], chg[open_rows] = cur_open, chg_open
-            step_weight = (h * weight)[open_rows]
+            half_step = 0.5 * h[open_rows]
             residual = (chg_open[:, :n_unknown] - old_charge[open_rows]
-                        + step_weight[:, None] * cur_open[:, :n_unknown]
-                        + np.where(euler, 0.0, 0.5 * h)[open_rows, None] * old_current[open_rows])
-            jacobian = d_chg + step_weight[:, None, None] * d_cur
+                        + half_step[:, None] * (cur_open[:, :n_unknown] + old_current[open_rows]))
+            jacobian = d_chg + half_step[:, None, None] * d_cur
             update = -_solve(jacobian, residual)
             biggest = np.abs(update).max(axis=1)
             done = (biggest < tolerance[who][open_rows]) & ~_at_limit(sub[:, :n_unknown],
                                                                       vdd[who][open_rows])
-            # Accept the evaluated iterate once the update is below tolerance
+            # Accept the last update too, with its currents and charges to first
+            # order: an evaluated iterate taken as it is leaves a residual each
+            # step, and over thousands of small steps that residual drifts
+            final = open_rows[done]
+            correction = update[done]
+            trial[final, :n_unknown] += correction
+            cur[final, :n_unknown] += np.einsum("nij,nj->ni", d_cur[done], correction)
+            chg[final, :n_unknown] += np.einsum("nij,nj->ni", d_chg[done], correction)
             converged[open_rows] = done
             if converged.all():
                 break
@@ -465,12 +566,18 @@ def _transient(network, stimulus, output=None):
             trial[moving, :n_unknown] = _limit(trial[moving, :n_unknown]
                                                + update[~done] * scale[:, None], vdd[who][moving])
         change = np.abs(trial[:, :n_unknown] - voltages[who, :n_unknown]).max(axis=1)
-        reject = ~converged | (change > 2 * dv_max[who])
+        # Reject a step that moves a node too far; a mesh step only where Newton failed
+        too_far = change > 2 * dv_max[who]
+        if mesh is not None:
+            too_far &= ~np.isfinite(target)
+        reject = ~converged | too_far
         steps[who] += 1
 
         # Shrink rejected steps, and miss those that cannot shrink further
         shrink = who[reject]
         step[shrink] = h[reject] * np.where(converged[reject], 0.5, 0.25)
+        if mesh is not None:
+            ceiling[shrink] = step[shrink]
         tiny = shrink[step[shrink] < min_step[shrink]]
         miss[tiny] = "Newton did not converge within its iteration count"
         active[tiny] = False
@@ -480,55 +587,199 @@ def _transient(network, stimulus, output=None):
         taken = who[good]
         if len(taken):
             h_good = h[good]
-            euler_good = euler[good]
+            old_time = time[taken]
             old_out = voltages[taken, out_node]
             new_out = trial[good, out_node]
+            new_time = old_time + h_good
+            if mesh is not None:
+                # Snap onto the mesh point the step aimed at
+                aimed = target[good]
+                reached = np.isfinite(aimed) & (np.abs(new_time - aimed) <= 1e-12 * duration[taken])
+                new_time = np.where(reached, aimed, new_time)
+                pointer[taken[reached]] += 1
+                ceiling[taken[reached]] = np.inf
+            at_corner = (np.abs(corners[:, taken] - new_time) < 1e-12 * duration[taken]).any(axis=0)
             for column, threshold in enumerate(THRESHOLDS):
-                level = threshold * vdd[taken]
-                rising = (old_out < level) & (new_out >= level) & (out_edge[taken] > 0)
-                falling = (old_out > level) & (new_out <= level) & (out_edge[taken] < 0)
+                goal = threshold * vdd[taken]
+                # Resolve a waiting crossing with the parabola through the step just taken
+                held = waiting[taken, column]
+                if held.any():
+                    rows_held = taken[held]
+                    points = waiting_points[rows_held, column]
+                    smooth = ~on_break[rows_held]
+                    times = np.stack([points[:, 0], points[:, 2], new_time[held]])
+                    values = np.stack([points[:, 1], points[:, 3], new_out[held]])
+                    when = _quadratic_crossing(times, values, goal[held], points[:, 0], points[:, 2],
+                                               crossing[rows_held, column])
+                    keep = smooth & np.isfinite(when)
+                    crossing[rows_held[keep], column] = when[keep]
+                    waiting[rows_held, column] = False
+                rising = (old_out < goal) & (new_out >= goal) & (out_edge[taken] > 0)
+                falling = (old_out > goal) & (new_out <= goal) & (out_edge[taken] < 0)
                 hit = rising | falling
-                fraction = (level - old_out) / np.where(new_out != old_out, new_out - old_out, 1.0)
-                when = time[taken] + fraction * h_good
-                crossing[taken[hit], column] = when[hit]
+                fraction = (goal - old_out) / np.where(new_out != old_out, new_out - old_out, 1.0)
+                linear = old_time + fraction * h_good
+                crossing[taken[hit], column] = linear[hit]
+                # Take the parabola through the step before, where no breakpoint lies between
+                left = hit & ~on_break[taken] & np.isfinite(previous_time[taken])
+                if left.any():
+                    times = np.stack([previous_time[taken][left], old_time[left], new_time[left]])
+                    values = np.stack([previous_out[taken][left], old_out[left], new_out[left]])
+                    when = _quadratic_crossing(times, values, goal[left], old_time[left], new_time[left],
+                                               linear[left])
+                    found = np.isfinite(when)
+                    crossing[taken[left][found], column] = when[found]
+                # Otherwise wait for the step after, unless this step ends on a breakpoint too
+                later = hit & on_break[taken] & ~at_corner
+                waiting[taken[later], column] = True
+                waiting_points[taken[later], column] = np.stack(
+                    [old_time[later], old_out[later], new_time[later], new_out[later]], axis=1)
             rail_now = network.rail_current(cur[good])
             rail_old = network.rail_current(node_currents[taken])
-            rail_dc[taken] += np.where(euler_good, h_good * rail_now, 0.5 * h_good * (rail_now + rail_old))
-            time[taken] += h_good
+            rail_dc[taken] += 0.5 * h_good * (rail_now + rail_old)
+            previous_time[taken] = old_time
+            previous_out[taken] = old_out
+            previous_voltages[taken] = voltages[taken, :n_unknown]
+            previous_step[taken] = h_good
+            on_break[taken] = at_corner
+            time[taken] = new_time
             voltages[taken] = trial[good]
             node_max[taken] = np.maximum(node_max[taken], trial[good, :n_unknown])
             node_min[taken] = np.minimum(node_min[taken], trial[good, :n_unknown])
             node_currents[taken] = cur[good]
             node_charges[taken] = chg[good]
+            if recorded is not None:
+                if accepted[taken].max() >= recorded.shape[1]:
+                    wider = np.full((count, 2 * recorded.shape[1]), np.nan)
+                    wider[:, :recorded.shape[1]] = recorded
+                    recorded = wider
+                recorded[taken, accepted[taken]] = new_time
+            accepted[taken] += 1
             # Record the input's charge at its 50 % point, a breakpoint of the edge
             at_half = np.abs(time[taken] - half[taken]) < 1e-12 * duration[taken]
             half_charge[taken[at_half]] = chg[good][at_half, input_node[taken[at_half]]]
-            at_corner = (np.abs(corners[:, taken] - time[taken]) < 1e-12 * duration[taken]).any(axis=0)
-            after_break[taken] = at_corner
             ratio = np.where(change[good] > 0, 0.9 * dv_max[taken] / np.maximum(change[good], 1e-300), 2.0)
             step[taken] = h_good * np.clip(ratio, 0.5, 2.0)
 
             # Finish settled circuits, miss those past the step count
             past_ramp = time[taken] >= duration[taken] * (1 - 1e-12)
             crossed = ~np.isnan(crossing[taken]).any(axis=1)
-            near = np.abs(voltages[taken, :n_unknown] - dc_end[taken, :n_unknown]).max(axis=1) \
+            near = np.abs(voltages[taken, :n_unknown] - batch.dc_end[rows[taken], :n_unknown]).max(axis=1) \
                 < settings.SETTLE_FRACTION * vdd[taken]
             done = past_ramp & crossed & near
-            finished[taken[done]] = True
             active[taken[done]] = False
         over = active & (steps >= settings.SOLVER_MAX_STEPS)
         miss[over] = f"did not settle within {settings.SOLVER_MAX_STEPS} steps"
         active[over] = False
 
     # Supply energy less leakage and the load's CV^2
-    supply = vdd * (rail_dc + network.rail_charge(node_charges) - charge_rail_start)
-    input_half = shape.half_time(slew)
-    leakage = leak_start * input_half + leak_end * (time - input_half)
+    network_charge = network.rail_charge(node_charges)
+    supply = vdd * (rail_dc + network_charge - batch.charge_rail_start[rows])
+    leakage = batch.leak_start[rows] * half + batch.leak_end[rows] * (time - half)
     # Take the load's energy at the level the output reached: the solver stops
     # within SETTLE_FRACTION of the rail, before the supply pays the last of it
+    start_out = batch.start_out[rows]
     load_energy = np.where(out_edge > 0, load * vdd * (voltages[:, out_node] - start_out), 0.0)
-    energy = supply - leakage - load_energy
-    delay = crossing[:, 1] - shape.half_time(slew)
-    slew_out = np.abs(crossing[:, 2] - crossing[:, 0])
-    return Result(delay, slew_out, out_edge, energy, input_charge, half_charge - input_start,
-                  leak_start, leak_end, steps, miss, dc_start, dc_end, time, node_max, node_min)
+    level.energy = supply - leakage - load_energy
+    level.delay = crossing[:, 1] - half
+    level.slew = np.abs(crossing[:, 2] - crossing[:, 0])
+    level.half_charge = half_charge - batch.input_start[rows]
+    level.steps, level.accepted = steps, accepted
+    level.end_time, level.node_max, level.node_min = time, node_max, node_min
+    level.mesh = recorded[:, :max(1, int(accepted.max()))] if recorded is not None else None
+    return level
+
+
+def bound(figure):
+    """The 5 % or 2 ps bound of a delay or slew, whichever is larger."""
+    return np.maximum(settings.UNSEEN_DELAY_PCT / 100 * np.abs(figure), settings.UNSEEN_DELAY_PS * 1e-12)
+
+
+def step_error(coarse, fine):
+    """Estimated step error of the fine figure, from the level before it at twice the step."""
+    return np.abs(fine - coarse) / (2.0 ** settings.SOLVER_STEP_ORDER - 1.0)
+
+
+def step_shares(coarse, fine):
+    """Each circuit's estimated step error as a share of its bound, the larger of delay and slew.
+
+    coarse and fine map "delay" and "slew" to the figures of two levels,
+    the fine one at half the step. Returns the shares and whether each
+    lies within SOLVER_STEP_TARGET; a figure that is not finite fails.
+    """
+    shares = np.zeros(len(fine["delay"]))
+    for kind in ("delay", "slew"):
+        shares = np.maximum(shares, step_error(coarse[kind], fine[kind]) / bound(fine[kind]))
+    shares = np.where(np.isfinite(shares), shares, np.inf)
+    return shares, shares <= settings.SOLVER_STEP_TARGET
+
+
+def _transient(network, stimulus, output=None):
+    """Solve a batch of input transitions to their step-error target and measure each circuit.
+
+    The first level adapts its steps; each later level halves every step of
+    the first level's mesh again. A circuit is done once the step error of
+    its delay and its slew, estimated from its last two levels, lies within
+    SOLVER_STEP_TARGET of the figure's bound. One whose next level would
+    pass SOLVER_MAX_STEPS is a miss that names its estimated error, and
+    keeps no value.
+    """
+    batch = _Batch(network, stimulus, output)
+    count = batch.count
+    everyone = np.arange(count)
+    base = _integrate(batch, everyone)
+    result = {name: np.full(count, np.nan) for name in ("delay", "slew", "energy", "half_charge",
+                                                        "end_time", "error")}
+    node_max = base.node_max.copy()
+    node_min = base.node_min.copy()
+    steps = base.steps.copy()
+    miss = base.miss.copy()
+    levels = np.ones(count, dtype=int)
+    previous = {"delay": base.delay.copy(), "slew": base.slew.copy()}
+    errors = {"delay": np.full(count, np.nan), "slew": np.full(count, np.nan)}
+    todo = np.flatnonzero(miss == "")
+    parts = 2
+    while len(todo):
+        # Miss the circuits whose next level would pass the step cap
+        needed = base.accepted[todo] * parts
+        capped = needed > settings.SOLVER_MAX_STEPS
+        for row in todo[capped]:
+            miss[row] = (f"step error not met within {settings.SOLVER_MAX_STEPS} steps: "
+                         f"{_error_text(result['error'][row], errors, row)}")
+        todo = todo[~capped]
+        if not len(todo):
+            break
+        level = _integrate(batch, todo, base.mesh[todo], parts)
+        steps[todo] += level.steps
+        levels[todo] += 1
+        failed = level.miss != ""
+        miss[todo[failed]] = level.miss[failed]
+        fine = {kind: getattr(level, kind) for kind in ("delay", "slew")}
+        coarse = {kind: previous[kind][todo] for kind in ("delay", "slew")}
+        shares, met = step_shares(coarse, fine)
+        for kind in ("delay", "slew"):
+            errors[kind][todo] = step_error(coarse[kind], fine[kind])
+            previous[kind][todo] = fine[kind]
+        result["error"][todo] = shares
+        done = ~failed & met
+        rows = todo[done]
+        for name in ("delay", "slew", "energy", "half_charge", "end_time"):
+            result[name][rows] = getattr(level, name)[done]
+        node_max[rows], node_min[rows] = level.node_max[done], level.node_min[done]
+        todo = todo[~failed & ~done]
+        parts *= 2
+    # Give a missed circuit no figure
+    for name in ("delay", "slew", "energy", "half_charge"):
+        result[name][miss != ""] = np.nan
+    return Result(result["delay"], result["slew"], batch.out_edge, result["energy"], batch.input_charge,
+                  result["half_charge"], batch.leak_start, batch.leak_end, steps, miss, batch.dc_start,
+                  batch.dc_end, result["end_time"], node_max, node_min, result["error"], levels)
+
+
+def _error_text(share, errors, row):
+    """The estimated step error of a capped circuit, as a share of its bound and in ps."""
+    if not np.isfinite(share):
+        return "no estimate"
+    return (f"estimated at {share:.2f} of the 5 % or 2 ps bound against a target of "
+            f"{settings.SOLVER_STEP_TARGET:g} (delay {errors['delay'][row] * 1e12:.3g} ps, "
+            f"slew {errors['slew'][row] * 1e12:.3g} ps)")
