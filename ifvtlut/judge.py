@@ -1,21 +1,7 @@
-"""Unseen-point gate: the solver against ngspice off every grid
-
-Eight temperatures are drawn once with the project's seed, all off the LUT
-temperatures. Every arc and edge gets one point at each, at one of the
-arc's sensitising side states drawn with the seed (a non_unate arc gets one
-for each output edge of each input edge), with VDD off the grid
-and slew and load off the index that the table rule would give there
-(its slew span interpolated in log slew between the grid supplies).
-One ngspice session per temperature holds one instance of each cell and
-runs each point alone in it, by altering that cell's sources and load
-between points while the other cells sit idle at 0 V. Each point's delay
-and slew must lie within 5 % or 2 ps of ngspice, whichever is larger.
-
-The stage runs one job per temperature (slew placement, solver, ngspice)
-and prints each part's time as each job ends.
-"""
+"""Unseen-point gate: the solver against ngspice off every grid"""
 import csv
 import itertools
+import math
 import os
 import re
 import sys
@@ -31,6 +17,11 @@ CSV = Path("build/judge.csv")
 REPORT = Path("reports/judge.md")
 EDGE_WORD = {1: "rise", -1: "fall"}
 PARTS = ("slew placement", "solver", "ngspice")
+SAMPLE = Path("tests/cases/judge_convergence.csv")
+SAMPLE_COLUMNS = ("band", "cell", "related", "output", "side", "edge", "temp", "vdd", "slew_ns",
+                  "load_ff", "shape", "solver_delay_ps", "solver_slew_ps")
+# Each way of the convergence sample: key suffix, share of the rule's step, share of its reltol
+WAYS = {"rule": ("", 1.0, 1.0), "half step": ("h", 0.5, 1.0), "tight reltol": ("t", 1.0, 0.1)}
 
 
 class JudgeError(RuntimeError):
@@ -216,12 +207,15 @@ def session_deck(process, temp, points, shape, title):
     points is a list of (key, point): the point names its cell, related
     input, output, side levels, input edge, VDD, slew (s) and load (F),
     and carries the solver's output edge, delay and slew, which set the
-    analysis's time scale. Each cell has one instance with its own
-    supply, input sources and load. Before each point the deck alters that
-    cell's sources and load, runs one transient analysis and measures
-    delay<key> and slew<key>; after it, the cell goes back to 0 V. The
-    other cells sit at 0 V meanwhile. ngspice prints its netlist loading
-    time first and its total elapsed time last (see session_times).
+    analysis's time scale. A point may carry its own input "shape", its
+    largest "step" and "step_scale", its "reltol" (see analysis) and a
+    "temp" other than the deck's, which an option line sets. Each
+    cell has one instance with its own supply, input sources and load.
+    Before each point the deck alters that cell's sources and load, runs
+    one transient analysis and measures delay<key> and slew<key>; after
+    it, the cell goes back to 0 V. The other cells sit at 0 V meanwhile.
+    ngspice prints its netlist loading time first and its total elapsed
+    time last (see session_times).
     """
     cell_names = list(dict.fromkeys(point["cell"] for _, point in points))
     cells = {name: circuit.read_cell(name) for name in cell_names}
@@ -240,11 +234,21 @@ def session_deck(process, temp, points, shape, title):
 
     # Print the model load before the first analysis
     analyses = ["rusage netloadtime"]
+    reltol, temp_in_force = settings.UNSEEN_RELTOL, temp
     for key, point in points:
         name, cell, vdd = point["cell"], cells[point["cell"]], point["vdd"]
         if point["output"] != cell.outputs[0] or point["related"] not in cell.inputs:
             raise JudgeError(f"point {key} names no arc of {name}: {describe(point)}")
-        edge = shape.pwl(0.0, point["slew"], 0.0, vdd, point["edge"] > 0)
+        edge_shape = point.get("shape", shape)
+        edge = edge_shape.pwl(0.0, point["slew"], 0.0, vdd, point["edge"] > 0)
+        # Set reltol and temperature before the analysis where the point's differ from those in
+        # force; a point without its own takes the deck's
+        if point.get("reltol", settings.UNSEEN_RELTOL) != reltol:
+            reltol = point.get("reltol", settings.UNSEEN_RELTOL)
+            analyses.append(f"option reltol={reltol:.6g}")
+        if point.get("temp", temp) != temp_in_force:
+            temp_in_force = point.get("temp", temp)
+            analyses.append(f"option temp={temp_in_force:g}")
         analyses += [f"* point {key}: {describe(point)}",
                      f"alter v_{name}_vdd dc = {vdd:.9g}",
                      f"alter @v_{name}_{point['related']}[pwl] = [ {edge} ]"]
@@ -253,7 +257,7 @@ def session_deck(process, temp, points, shape, title):
                 level = vdd if point["side"][port] else 0.0
                 analyses.append(f"alter @v_{name}_{port}[pwl] = {_level_vector(level)}")
         analyses.append(f"alter c_{name} = {point['load']:.9g}")
-        analyses.append(analysis(point, shape))
+        analyses.append(analysis(point, edge_shape))
         out = _node(name, point["output"])
         in_word, out_word = EDGE_WORD[point["edge"]], EDGE_WORD[point["output_edge"]]
         low, high = (0.2, 0.8) if point["output_edge"] > 0 else (0.8, 0.2)
@@ -269,6 +273,8 @@ def session_deck(process, temp, points, shape, title):
     # ngspice's elapsed time after "destroy all"
     analyses.append("rusage totalcputime")
     return spice.render("unseen.sp", title=title, process=process, temp=f"{temp:g}",
+                        reltol=f"{settings.UNSEEN_RELTOL:.6g}",
+                        abstol=f"{settings.UNSEEN_ABSTOL:.6g}",
                         library=str(kit.model_library()), includes="\n".join(includes),
                         instances="\n".join(instances), analyses="\n".join(analyses))
 
@@ -276,17 +282,52 @@ def session_deck(process, temp, points, shape, title):
 def analysis(point, shape):
     """The transient analysis of one point, from the solver's delay and slew.
 
-    The largest step is a fiftieth of the output slew; the input edge needs
-    no bound of its own, since ngspice steps onto every pwl breakpoint and
-    the input is linear between them. The analysis stops at twice the time
-    the input edge, the delay and two output slews take. It does not wait
-    for the solver's end time: an internal node that settles by leakage
-    alone put that at microseconds after a picosecond edge.
+    The largest step is the point's "step" if it has one, else the rule's
+    step from the solver's figures (largest_step), times its "step_scale".
+    The input edge needs no bound of its own, since ngspice steps onto
+    every pwl breakpoint and the input is linear between them. The
+    analysis stops at twice the time the input edge, the delay and two
+    output slews take. It does not wait for the solver's end time: an
+    internal node that settles by leakage alone put that at microseconds
+    after a picosecond edge.
     """
-    largest = point["solver_slew"] / 50
-    stop = 2.0 * (float(shape.duration(point["slew"])) + abs(point["solver_delay"])
+    largest = point.get("step") or largest_step(point["solver_delay"], point["solver_slew"])
+    largest *= point.get("step_scale", 1.0)
+    return f"tran {largest / 4:.4g} {stop_time(point, shape):.4g} 0 {largest:.4g}"
+
+
+def stop_time(point, shape):
+    """Twice the time that the input edge, the solver's delay and two output slews take (s)."""
+    return 2.0 * (float(shape.duration(point["slew"])) + abs(point["solver_delay"])
                   + 2.0 * point["solver_slew"])
-    return f"tran {largest / 4:.4g} {stop:.4g} 0 {largest:.4g}"
+
+
+def figure_bound(value, percent=settings.UNSEEN_DELAY_PCT, picoseconds=settings.UNSEEN_DELAY_PS):
+    """The bound of one delay or slew (s): percent of it or picoseconds, whichever is larger."""
+    return max(percent / 100 * abs(value), picoseconds * 1e-12)
+
+
+def largest_step(delay, slew):
+    """ngspice's largest step (s) for a point of this delay and output slew (s).
+
+    The smaller of the delay's and the slew's bounds governs. The step is
+    the geometric mean of that bound and the slew, and at most
+    settings.UNSEEN_STEP_SLEW_SHARE of the slew.
+    """
+    if not (math.isfinite(delay) and math.isfinite(slew) and slew > 0):
+        raise JudgeError(f"no step rule for delay {delay!r} s and output slew {slew!r} s")
+    bound = min(figure_bound(delay), figure_bound(slew))
+    return min(settings.UNSEEN_STEP_SLEW_SHARE * slew, math.sqrt(bound * slew))
+
+
+def finer_step(point, ratio=settings.UNSEEN_STEP_RERUN):
+    """The step that the point's ngspice figures ask for, if more than ratio times finer, else None.
+
+    The rule's first step comes from the solver's figures, but the bound is
+    ngspice's, and near zero delay the solver's delay can lie many bounds away.
+    """
+    needed = largest_step(point["ngspice_delay"], point["ngspice_slew"])
+    return needed if point["step"] > ratio * needed else None
 
 
 _LOAD_TIME = re.compile(r"^\s*Netlist loading time\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
@@ -308,7 +349,11 @@ def session_times(text):
 def run_session(text, keys, run_dir, cache="default", name="unseen"):
     """Run a session deck; return {key: (delay, slew)} and ngspice's (load, total) seconds."""
     files = spice.run(text, run_dir, cache=cache, name=name)
-    output = files[f"{name}.out"]
+    return session_values(files[f"{name}.out"], keys)
+
+
+def session_values(output, keys):
+    """{key: (delay, slew)} and ngspice's (load, total) seconds from a session's printed output."""
     names = [f"{kind}{key}" for key in keys for kind in ("delay", "slew")]
     values = spice.read_values(output, names)
     times = session_times(Path(output).read_text())
@@ -342,14 +387,56 @@ def temperature_job(job):
     times["solver"] = time.time() - started
     print(f"judge: {temp:g} C: solver {times['solver']:.1f} s", flush=True)
     started = time.time()
-    text = session_deck("tt", temp, list(enumerate(points)), shape, f"Unseen points at {temp:g} C")
     run_dir = pool.run_folder()
-    from_cache = cached(text, run_dir)
-    values, (load, total) = run_session(text, range(len(points)), run_dir)
+    from_cache = []
+
+    def runner(text, keys, name):
+        from_cache.append(cached(text, run_dir))
+        return run_session(text, keys, run_dir, name=name)
+    sessions, again, _ = reference(points, temp, shape, runner, f"Unseen points at {temp:g} C")
     times["ngspice"] = time.time() - started
-    for position, point in enumerate(points):
-        point["ngspice_delay"], point["ngspice_slew"] = values[position]
-    return points, {"times": times, "load": load, "total": total, "cached": from_cache}
+    return points, {"times": times, "load": sum(load for load, _ in sessions),
+                    "total": sum(total for _, total in sessions), "cached": all(from_cache),
+                    "again": len(again)}
+
+
+def reference(points, temp, shape, runner, title, ways=("rule",)):
+    """ngspice's delay and slew of each point at the rule's largest step.
+
+    Each point first runs at the step from the solver's figures. A point
+    whose ngspice figures ask for a finer step (finer_step) runs again at
+    that step in a second session, and fails if it asks for a finer one
+    still. Each session runs every point in each of ways (see WAYS), the
+    rule first. runner(text, keys, name) runs one session deck and returns
+    what run_session returns. Each point keeps its "step" and the rule's
+    ngspice figures. Returns ngspice's (load, total) seconds of each
+    session, the positions that ran again and {position: {way: (delay,
+    slew)}} of every way.
+    """
+    for point in points:
+        point["step"] = largest_step(point["solver_delay"], point["solver_slew"])
+    keys, again, sessions, figures = list(range(len(points))), [], [], {}
+    while True:
+        keyed = [(f"{key}{WAYS[way][0]}", {**points[key], "step_scale": WAYS[way][1],
+                                           "reltol": settings.UNSEEN_RELTOL * WAYS[way][2]})
+                 for way in ways for key in keys]
+        text = session_deck("tt", temp, keyed, shape, f"{title}, at finer steps" if again else title)
+        values, times = runner(text, [key for key, _ in keyed], "again" if again else "unseen")
+        sessions.append(times)
+        for key in keys:
+            figures[key] = {way: values[f"{key}{WAYS[way][0]}"] for way in ways}
+            points[key]["ngspice_delay"], points[key]["ngspice_slew"] = figures[key]["rule"]
+        finer = {key: finer_step(points[key]) for key in keys}
+        finer = {key: step for key, step in finer.items() if step is not None}
+        if not finer:
+            return sessions, again, figures
+        if again:
+            key = min(finer)
+            raise JudgeError(f"point {describe(points[key])} asks for a step of {finer[key]:.4g} s "
+                             f"after running at {points[key]['step']:.4g} s")
+        for key, step in finer.items():
+            points[key]["step"] = step
+        keys = again = sorted(finer)
 
 
 def run(points):
@@ -368,8 +455,144 @@ def run(points):
         parts = ", ".join(f"{part} {record['times'][part]:.1f} s" for part in PARTS)
         source = "from the cache" if record["cached"] else "run now"
         print(f"judge: {temp:g} C: {parts}; ngspice {source}: model load {record['load']:.1f} s "
-              f"of {record['total']:.1f} s", flush=True)
+              f"of {record['total']:.1f} s, {record['again']} points run again", flush=True)
     return solved, timing
+
+
+# Convergence of the reference
+
+def band_of(vdd, bands=settings.UNSEEN_BANDS):
+    """The (low, high) band that holds vdd: low <= vdd < high, the top band's high included."""
+    for low, high in bands:
+        if low <= vdd < high or (vdd == high and (low, high) == bands[-1]):
+            return low, high
+    raise JudgeError(f"VDD {vdd:g} V lies in no band of {bands}")
+
+
+def band_name(band):
+    return f"{band[0]:g}-{band[1]:g}"
+
+
+def read_sample(path=SAMPLE):
+    """The convergence sample's points, each with its band, input shape and solver figures.
+
+    The first line is a comment that says how the sample was chosen. The
+    solver's delay and slew, written with the sample, set each point's
+    first step and time scale, so that the sample does not move with the
+    solver. A missing column, an unreadable value, a band that does not
+    hold the point's VDD or an unknown cell, arc or shape fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise JudgeError(f"convergence sample missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise JudgeError(f"{path}: the first line must be a comment that says how the sample was chosen")
+    reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+    missing = [column for column in SAMPLE_COLUMNS if column not in (reader.fieldnames or ())]
+    if missing:
+        raise JudgeError(f"{path}: columns missing: {missing}")
+    cells, shapes, points = {}, {}, []
+    for number, row in enumerate(reader, start=1):
+        try:
+            if None in row or None in row.values():
+                raise ValueError("a row of the wrong length")
+            if row["cell"] not in cells:
+                cells[row["cell"]] = circuit.read_cell(row["cell"])
+            cell = cells[row["cell"]]
+            side = dict(word.split("=") for word in row["side"].split())
+            point = {"cell": row["cell"], "related": row["related"], "output": row["output"],
+                     "side": {name: int(level) for name, level in side.items()},
+                     "edge": {"rise": 1, "fall": -1}[row["edge"]], "temp": float(row["temp"]),
+                     "vdd": float(row["vdd"]), "slew": float(row["slew_ns"]) * 1e-9,
+                     "load": float(row["load_ff"]) * 1e-15, "shape_name": row["shape"],
+                     "band": row["band"], "solver_delay": float(row["solver_delay_ps"]) * 1e-12,
+                     "solver_slew": float(row["solver_slew_ps"]) * 1e-12}
+            if row["shape"] not in shapes:
+                shapes[row["shape"]] = (waveform.judge_shape() if row["shape"] == "judge"
+                                        else waveform.corner_shape(row["shape"]))
+            point["shape"] = shapes[row["shape"]]
+        except (KeyError, ValueError, AttributeError, circuit.CircuitError,
+                waveform.WaveformError) as error:
+            raise JudgeError(f"{path}: row {number} unreadable: {error!r}: {row}") from None
+        values = (point["temp"], point["solver_delay"], point["vdd"], point["slew"], point["load"],
+                  point["solver_slew"])
+        if not all(math.isfinite(value) for value in values) or min(values[2:]) <= 0:
+            raise JudgeError(f"{path}: row {number} holds a value out of range: {row}")
+        if band_name(band_of(point["vdd"])) != point["band"]:
+            raise JudgeError(f"{path}: row {number} names band {point['band']} for {point['vdd']:g} V")
+        arcs = {(arc.related, arc.output): arc for arc in circuit.arcs(cell)}
+        arc = arcs.get((point["related"], point["output"]))
+        if arc is None or tuple(sorted(point["side"].items())) not in arc.side_states:
+            raise JudgeError(f"{path}: row {number} names no arc and side state of {cell.name}: {row}")
+        high = circuit.evaluate(cell.functions[arc.output],
+                                {**point["side"], arc.related: int(point["edge"] > 0)})
+        point["output_edge"] = 1 if high else -1
+        points.append(point)
+    empty = [band_name(band) for band in settings.UNSEEN_BANDS
+             if not any(point["band"] == band_name(band) for point in points)]
+    if empty:
+        raise JudgeError(f"{path}: no point in bands {empty}")
+    return points
+
+
+def converge(points, runner):
+    """Each sample point the rule's way, with half its step and with reltol ten times tighter.
+
+    One cell at a time, since every cell in a session costs each analysis
+    its devices: one session of the three ways of every point at the
+    rule's step, and for the points whose ngspice figures ask for a finer
+    step a second one (reference). A session takes each point's
+    temperature by an option line. runner(cell name, text, keys, name)
+    runs one session deck and returns what run_session returns. Returns
+    {position: {way: (delay, slew)}} and each session's (load, total) seconds.
+    """
+    results, sessions = {}, []
+    for cell_name in dict.fromkeys(point["cell"] for point in points):
+        members = [position for position, point in enumerate(points) if point["cell"] == cell_name]
+        group = [points[position] for position in members]
+        print(f"judge: convergence of {cell_name}: {len(group)} points three ways", flush=True)
+        done, again, figures = reference(group, group[0]["temp"], None,
+                                         lambda *args: runner(cell_name, *args),
+                                         f"Convergence sample, {cell_name}", tuple(WAYS))
+        if again:
+            print(f"judge: convergence of {cell_name}: {len(again)} points ran again at a finer step",
+                  flush=True)
+        sessions += done
+        results.update({members[key]: ways for key, ways in figures.items()})
+    return results, sessions
+
+
+def convergence_rows(points, results, limit=settings.UNSEEN_MOVE_SHARE):
+    """How far each figure moves with half the step and with tight reltol, in shares of its bound.
+
+    The bound is the rule's figure's. A figure passes when neither move
+    exceeds limit. A missing way or a value that is not finite fails.
+    """
+    rows = []
+    for position, point in enumerate(points):
+        ways = results.get(position, {})
+        if set(ways) != set(WAYS):
+            raise JudgeError(f"point {describe(point)} has ways {sorted(ways)}, not {sorted(WAYS)}")
+        for index, kind in enumerate(("delay", "slew")):
+            figures = {way: float(ways[way][index]) for way in WAYS}
+            if not all(math.isfinite(value) for value in figures.values()):
+                raise JudgeError(f"non-finite {kind} at {describe(point)}: {figures}")
+            bound = figure_bound(figures["rule"])
+            moves = {way: abs(figures[way] - figures["rule"]) / bound
+                     for way in WAYS if way != "rule"}
+            rows.append({"band": band_name(band_of(point["vdd"])), "point": describe(point),
+                         "temp": point["temp"], "kind": kind, "rule_ps": figures["rule"] * 1e12,
+                         "bound_ps": bound * 1e12, "step_ps": point.get("step", math.nan) * 1e12,
+                         "half_share": moves["half step"], "tight_share": moves["tight reltol"],
+                         "passed": max(moves.values()) <= limit})
+    return rows
+
+
+def convergence_line(row):
+    return (f"| {row['band']} | {row['point']}, {row['temp']:g} C | {row['kind']} | "
+            f"{row['rule_ps']:.6g} | {row['bound_ps']:.4g} | {row['step_ps']:.4g} | "
+            f"{row['half_share']:.4f} | {row['tight_share']:.4f} |")
 
 
 # Scoring and report
@@ -383,7 +606,7 @@ def score(points, percent=settings.UNSEEN_DELAY_PCT, picoseconds=settings.UNSEEN
             if not (np.isfinite(reference) and np.isfinite(model)):
                 raise JudgeError(f"non-finite {kind} at {point}")
             error = model - reference
-            bound = max(percent / 100 * abs(reference), picoseconds * 1e-12)
+            bound = figure_bound(reference, percent, picoseconds)
             rows.append({**{key: point[key] for key in ("cell", "related", "output", "temp", "vdd")},
                          "edge": EDGE_WORD[point["edge"]],
                          "side": " ".join(f"{k}={v}" for k, v in point["side"].items()),
@@ -438,6 +661,12 @@ def write(rows, command, timing, wall, workers, loads):
              "and slew and load off the index. One ngspice session per temperature holds one "
              "instance of each cell and runs each point alone by `alter`. A point passes within "
              f"{settings.UNSEEN_DELAY_PCT:g} % or {settings.UNSEEN_DELAY_PS:g} ps, whichever is larger.",
+             "", f"ngspice runs at reltol {_power(settings.UNSEEN_RELTOL)} and abstol "
+             f"{_power(settings.UNSEEN_ABSTOL)} A. Each point's largest step is the geometric mean of "
+             f"its bound and its output slew, at most 1/{1 / settings.UNSEEN_STEP_SLEW_SHARE:g} of the "
+             "slew, first from the solver's figures; "
+             f"{sum(record['again'] for record in timing)} points ran again at the finer step that "
+             "their ngspice figures asked for.",
              "", f"Points: {points}, each scored for delay and slew ({len(rows)} figures). "
              f"Failed: {len(failed)}.", ""]
     if failed:
@@ -456,16 +685,23 @@ def write(rows, command, timing, wall, workers, loads):
               "jobs. ngspice's own loading and total times are the ones it printed in each session; "
               "a session served from the cache costs the stage only the cache read.", "",
               "| T (C) | slew placement (s) | solver (s) | ngspice (s) | ngspice model load (s) | "
-              "ngspice total (s) | ngspice run |", "|---|---|---|---|---|---|---|"]
+              "ngspice total (s) | points run again | ngspice run |", "|---|---|---|---|---|---|---|---|"]
     for record in timing:
         lines.append(f"| {record['temp']:g} | " + " | ".join(f"{record['times'][part]:.1f}" for part in PARTS)
-                     + f" | {record['load']:.1f} | {record['total']:.1f} | "
+                     + f" | {record['load']:.1f} | {record['total']:.1f} | {record['again']} | "
                      f"{'from the cache' if record['cached'] else 'run now'} |")
     totals = part_totals(timing)
     lines += ["| all | " + " | ".join(f"{totals[part]:.1f}" for part in PARTS)
-              + f" | {sum(r['load'] for r in timing):.1f} | {sum(r['total'] for r in timing):.1f} | |", ""]
+              + f" | {sum(r['load'] for r in timing):.1f} | {sum(r['total'] for r in timing):.1f} | "
+              f"{sum(r['again'] for r in timing)} | |", ""]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines))
+
+
+def _power(value):
+    """A power of ten as 1e-6, not 1e-06."""
+    mantissa, exponent = f"{value:.6g}".split("e")
+    return f"{mantissa}e{int(exponent)}"
 
 
 def _load_average():
@@ -473,6 +709,14 @@ def _load_average():
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["convergence"]:
+        return convergence_main(argv[1:])
+    if argv[:1] == ["sample"]:
+        return sample_main(argv[1:])
+    if argv:
+        raise SystemExit(f"judge: unknown arguments {argv}; give none, 'convergence [sample]' "
+                         f"or 'sample [gate csv] [pending]'")
     from . import pool
     started = time.time()
     load_start = _load_average()
@@ -497,6 +741,161 @@ def main(argv=None):
         for row in failed:
             print(f"judge: FAIL {_row_line(row)}")
         raise SystemExit(1)
+
+
+
+def convergence_main(argv):
+    """Run the convergence sample three ways and print each figure's moves."""
+    from . import pool
+    path = Path(argv[0]) if argv else SAMPLE
+    points = read_sample(path)
+    print(f"judge: convergence sample {path}: {len(points)} points", flush=True)
+    run_dir = pool.run_folder()
+    started = time.time()
+    results, sessions = converge(points, lambda cell_name, text, keys, name: run_session(
+        text, keys, run_dir / cell_name, name=name))
+    rows = convergence_rows(points, results)
+    print("| band | point | kind | rule (ps) | bound (ps) | step (ps) | half step (of bound) | "
+          "tight reltol (of bound) |")
+    for row in rows:
+        print(convergence_line(row))
+    failed = [row for row in rows if not row["passed"]]
+    print(f"judge: {len(rows) - len(failed)} of {len(rows)} figures move by at most "
+          f"{settings.UNSEEN_MOVE_SHARE:g} of their bound; ngspice total "
+          f"{sum(total for _, total in sessions):.1f} s in {len(sessions)} sessions, wall "
+          f"{time.time() - started:.0f} s")
+    if failed:
+        raise SystemExit(1)
+
+
+# The sample's rule: in each band one of the near-zero delay misses that
+# signoff/pending lists, the crossing point named below in its band, and
+# the gate's points to make SAMPLE_BAND_POINTS a band, one at least. The
+# gate's points come from the near-zero points' cells, so that they add no
+# session, each with at most SAMPLE_STEPS largest steps, which bounds the test's time
+CROSSING = {"band": "0.6-0.8", "cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": "",
+            "edge": "fall", "temp": "25", "vdd": "0.6", "slew_ns": "1318.5", "load_ff": "0.6892",
+            "shape": "tt_025C_0v60"}
+SAMPLE_BAND_POINTS = 2
+SAMPLE_STEPS = 2000
+_MISS = re.compile(r"^\S+:liberty:(?:\S+/)?(?P<corner>tt_\w+)/present .*crosses zero.*?; "
+                   r"(?P<cell>ifvt_\w+) (?P<related>\w+) to (?P<output>\w+) (?P<edge>rise|fall) delay "
+                   r"at \((?P<slew>[0-9.]+) (?P<unit>ns|us), (?P<load>[0-9.]+) fF\)")
+
+
+def near_zero_misses(pending):
+    """The near-zero delay misses that a signoff/pending text lists, each once, as sample rows.
+
+    A miss names its output edge and no side state; the row takes the
+    input edge that gives that output edge and the arc's first side state.
+    """
+    rows = {}
+    for line in pending.splitlines():
+        match = _MISS.match(line)
+        if not match:
+            continue
+        corner, cell_name = match["corner"], match["cell"]
+        temp = {"n40C": -40, "025C": 25, "125C": 125}[corner.split("_")[1]]
+        vdd = float(corner.split("_")[2].replace("v", "."))
+        arc = next(arc for arc in circuit.arcs(circuit.read_cell(cell_name))
+                   if (arc.related, arc.output) == (match["related"], match["output"]))
+        if arc.sense == "non_unate":
+            raise JudgeError(f"a near-zero miss of the non_unate arc {cell_name} {arc.related} "
+                             f"names no input edge: {line[:120]}")
+        same = (arc.sense == "positive_unate") == (match["edge"] == "rise")
+        slew = float(match["slew"]) * (1e3 if match["unit"] == "us" else 1.0)
+        rows.setdefault((corner, cell_name, arc.related), {
+            "band": band_name(band_of(vdd)), "cell": cell_name, "related": arc.related,
+            "output": arc.output, "side": " ".join(f"{k}={v}" for k, v in arc.side_states[0]),
+            "edge": "rise" if same else "fall", "temp": f"{temp:g}", "vdd": f"{vdd:g}",
+            "slew_ns": f"{slew:.10g}", "load_ff": match["load"], "shape": corner})
+    return list(rows.values())
+
+
+def gate_steps(delay_row, slew_row):
+    """Largest steps of a gate point's analysis at the rule's step, from its build/judge.csv rows."""
+    delay, slew = float(delay_row["solver_ns"]) * 1e-9, float(slew_row["solver_ns"]) * 1e-9
+    point = {"slew": float(delay_row["slew_ns"]) * 1e-9, "solver_delay": delay, "solver_slew": slew}
+    return stop_time(point, waveform.judge_shape()) / largest_step(delay, slew)
+
+
+def draw_sample(gate_rows, misses, seed=settings.SEED_CONVERGENCE, per_band=SAMPLE_BAND_POINTS,
+                most_steps=SAMPLE_STEPS):
+    """Sample rows by the rule above, drawn with seed, in band order."""
+    rng = np.random.default_rng(seed)
+    crossing = (CROSSING["shape"], CROSSING["cell"], CROSSING["related"])
+    near = {band_name(band): [] for band in settings.UNSEEN_BANDS}
+    near[CROSSING["band"]].append(dict(CROSSING))
+    for band in near:
+        listed = [row for row in misses
+                  if row["band"] == band and (row["shape"], row["cell"], row["related"]) != crossing]
+        if listed:
+            near[band].append(listed[int(rng.integers(len(listed)))])
+    cells = {row["cell"] for rows in near.values() for row in rows}
+    # Pair each gate point's delay and slew rows
+    pairs = {}
+    for row in gate_rows:
+        key = tuple(row[column] for column in ("cell", "related", "output", "side", "edge", "temp",
+                                               "vdd", "slew_ns", "load_pf"))
+        pairs.setdefault(key, {})[row["kind"]] = row
+    chosen = []
+    for band, rows in near.items():
+        candidates = [pair for pair in pairs.values()
+                      if set(pair) == {"delay", "slew"} and pair["delay"]["cell"] in cells
+                      and band_name(band_of(float(pair["delay"]["vdd"]))) == band
+                      and gate_steps(pair["delay"], pair["slew"]) <= most_steps]
+        count = max(1, per_band - len(rows))
+        if len(candidates) < count:
+            raise JudgeError(f"band {band} holds {len(candidates)} of the gate's points of {sorted(cells)} "
+                             f"within {most_steps} steps, fewer than {count}")
+        for position in sorted(rng.choice(len(candidates), size=count, replace=False)):
+            row, slew_row = candidates[position]["delay"], candidates[position]["slew"]
+            chosen.append({"band": band, "cell": row["cell"], "related": row["related"],
+                           "output": row["output"], "side": row["side"], "edge": row["edge"],
+                           "temp": row["temp"], "vdd": row["vdd"], "slew_ns": row["slew_ns"],
+                           "load_ff": f"{float(row['load_pf']) * 1e3:.10g}", "shape": "judge",
+                           "solver_delay_ps": f"{float(row['solver_ns']) * 1e3:.10g}",
+                           "solver_slew_ps": f"{float(slew_row['solver_ns']) * 1e3:.10g}"})
+        chosen += rows
+    return chosen
+
+
+def sample_main(argv):
+    """Write the convergence sample from the gate's points and signoff/pending."""
+    gate_path = Path(argv[0]) if argv else CSV
+    pending_path = Path(argv[1]) if len(argv) > 1 else Path("signoff/pending")
+    for path in (gate_path, pending_path):
+        if not path.is_file():
+            raise JudgeError(f"sample source missing: {path}")
+    with gate_path.open() as handle:
+        gate_rows = list(csv.DictReader(handle))
+    misses = near_zero_misses(pending_path.read_text())
+    rows = draw_sample(gate_rows, misses)
+    # Solve the near-zero points, whose solver figures the gate's file does not hold
+    cells = [circuit.read_cell(name) for name in settings.CELLS]
+    for row in rows:
+        if row["shape"] != "judge":
+            point = {"cell": row["cell"], "related": row["related"], "output": row["output"],
+                     "side": {name: int(level) for name, level in
+                              (word.split("=") for word in row["side"].split())},
+                     "edge": 1 if row["edge"] == "rise" else -1, "vdd": float(row["vdd"]),
+                     "slew": float(row["slew_ns"]) * 1e-9, "load": float(row["load_ff"]) * 1e-15}
+            solve_points([point], float(row["temp"]), cells, waveform.corner_shape(row["shape"]))
+            row["solver_delay_ps"] = f"{point['solver_delay'] * 1e12:.10g}"
+            row["solver_slew_ps"] = f"{point['solver_slew'] * 1e12:.10g}"
+    comment = (f"# Drawn by `python -m ifvtlut.judge sample` with seed {settings.SEED_CONVERGENCE}: "
+               f"in each VDD band one of the near-zero delay misses that {pending_path} lists (the "
+               "arc's first side state, the corner's driver waveform), in the 0.6-0.8 band also the "
+               "crossing point of ifvt_inv_1 A rise delay at tt_025C_0v60 (1318.5 ns, 0.6892 fF), "
+               f"and the gate's points ({gate_path}) of those points' cells whose analysis spans at "
+               f"most {SAMPLE_STEPS} largest steps, to make {SAMPLE_BAND_POINTS} points a band and "
+               "one at least; the solver's figures are those of the draw")
+    with SAMPLE.open("w", newline="") as handle:
+        handle.write(comment + "\n")
+        writer = csv.DictWriter(handle, fieldnames=list(SAMPLE_COLUMNS))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"judge: wrote {SAMPLE}, {len(rows)} points")
 
 
 if __name__ == "__main__":

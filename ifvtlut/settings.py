@@ -72,6 +72,23 @@ SEED_UNSEEN = 20261220
 UNSEEN_TEMPS = 8
 UNSEEN_DELAY_PCT = 5.0
 UNSEEN_DELAY_PS = 2.0
+# Tolerances of the unseen points' ngspice. abstol 1e-15 A, since the default
+# 1e-12 A governs the step control near zero delay at 0.6 V and 25 C, where
+# reltol 1e-6 and 1e-7 then gave the same delay 3.9 ps off; 1e-18 A stopped
+# ifvt_inv_4 with a timestep too small there and at 0.7 V and 125 C
+UNSEEN_RELTOL = 1e-6
+UNSEEN_ABSTOL = 1e-15
+# Largest ngspice step: the geometric mean of the point's bound and output
+# slew, since the step error of a crossing grows with the step squared over
+# the slew, and at most this share of the output slew
+UNSEEN_STEP_SLEW_SHARE = 0.02
+# Run a point again when its ngspice figures ask for a step this many times finer
+UNSEEN_STEP_RERUN = 1.1
+# Convergence sample: half the largest step, or reltol ten times tighter,
+# moves no figure by more than this share of its bound
+UNSEEN_MOVE_SHARE = 0.1
+UNSEEN_BANDS = ((0.5, 0.6), (0.6, 0.8), (0.8, 1.2), (1.2, 1.8))
+SEED_CONVERGENCE = 20261222
 
 # Timed paths
 PATH_ERROR_PCT = 10.0

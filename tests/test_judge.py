@@ -1,9 +1,10 @@
-"""Unseen-point tests: scoring, drawing, slew placement and the one-instance session
+"""Unseen-point tests: scoring, drawing, slew placement, the session and its step rule
 
 Synthetic solver and ngspice numbers against the 5 % or 2 ps bound, the
 worst-row pick, the drawn temperatures and side states, and the slew
 placement. The session deck is read as text, and one small session runs in
-ngspice against a deck of its own for each point. Run with
+ngspice against a deck of its own for each point. The step rule runs on the
+convergence sample three ways. Run with
     build/venv/bin/python -m pytest -q -s tests/test_judge.py
 """
 import math
@@ -11,9 +12,11 @@ import time
 
 import pytest
 
-from conftest import deck_head, run_deck
+from conftest import ROOT, deck_head, run_deck
 from ifvtlut import circuit, judge, settings, spice, waveform
 from ifvtlut.spice import SpiceError
+
+SAMPLE = ROOT / judge.SAMPLE
 
 
 def point(reference, model, slew_reference=None, slew_model=None):
@@ -328,22 +331,128 @@ def test_analysis_resolves_the_output_and_stops_after_it():
     assert judge.analysis(item, shape) == expected
 
 
-def test_the_step_rule_agrees_with_a_step_ten_times_finer(cells, tmp_path):
-    # A fast input into a heavy load: the input slew no longer bounds the step
+def test_analysis_takes_the_point_step_and_its_share():
     shape = waveform.judge_shape()
-    items = [{"cell": "ifvt_nand3_1", "related": "C", "output": "Y", "side": {"A": 1, "B": 1},
-              "edge": 1, "temp": -20.0, "vdd": 0.62, "slew": 20e-12, "load": 30e-15}]
-    judge.solve_points(items, -20.0, cells, shape)
-    text = judge.session_deck("tt", -20.0, list(enumerate(items)), shape, "step rule")
-    words = judge.analysis(items[0], shape).split()
-    finer = f"tran {float(words[1]) / 10:.4g} {words[2]} 0 {float(words[4]) / 10:.4g}"
-    print(f"ngspice: {' '.join(words)} against {finer}", flush=True)
-    rule, _ = judge.run_session(text, [0], tmp_path / "rule", cache=tmp_path / "cache")
-    fine, _ = judge.run_session(text.replace(" ".join(words), finer), [0], tmp_path / "fine",
-                                cache=tmp_path / "cache")
-    for kind, got, reference in zip(("delay", "slew"), rule[0], fine[0]):
-        print(f"{kind}: {got:.6e} s, ten times finer {reference:.6e} s")
-        assert got == pytest.approx(reference, rel=1e-3)
+    item = {"slew": 40e-12, "solver_delay": -5e-12, "solver_slew": 100e-12, "step": 3e-12,
+            "step_scale": 0.5}
+    words = judge.analysis(item, shape).split()
+    print(f"analysis at step 3 ps and share 0.5: {' '.join(words)}")
+    assert float(words[4]) == pytest.approx(1.5e-12) and float(words[1]) == pytest.approx(0.375e-12)
+
+
+# Step rule: the geometric mean of the smaller bound and the slew, at most a fiftieth of the slew
+
+STEP_CASES = (
+    # (case, delay, slew, largest step by hand)
+    ("delay's 2 ps bound below the slew's 5 ns, mean governs", 1e-12, 100e-9, math.sqrt(2e-12 * 100e-9)),
+    ("delay's 2 ps bound, 40 ps delay, mean governs", 40e-12, 100e-9, math.sqrt(2e-12 * 100e-9)),
+    ("delay's 2.5 ps bound, 50 ps delay, mean governs", -50e-12, 100e-9, math.sqrt(2.5e-12 * 100e-9)),
+    ("slew's 2 ps bound below the delay's 50 ps, fiftieth governs", 1e-9, 10e-12, 10e-12 / 50),
+    ("slew's 5 ns bound below the delay's 50 ns, fiftieth governs", 1e-6, 100e-9, 100e-9 / 50),
+    ("5.1 ns slew, mean just under the fiftieth", 0.0, 5.1e-9, math.sqrt(2e-12 * 5.1e-9)),
+    ("4.9 ns slew, fiftieth just under the mean", 0.0, 4.9e-9, 4.9e-9 / 50),
+)
+
+
+@pytest.mark.parametrize("case, delay, slew, expected", STEP_CASES, ids=[case[0] for case in STEP_CASES])
+def test_largest_step_follows_the_rule(case, delay, slew, expected):
+    value = judge.largest_step(delay, slew)
+    print(f"{case}: delay {delay:.4g} s, slew {slew:.4g} s: {value:.6g} s, by hand {expected:.6g} s")
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("smaller", ("delay", "slew"))
+def test_largest_step_takes_the_smaller_bound_in_either_order(monkeypatch, smaller):
+    # Lift the fiftieth, so that the bound alone sets the step
+    monkeypatch.setattr(settings, "UNSEEN_STEP_SLEW_SHARE", 10.0)
+    delay, slew = (10e-12, 1e-9) if smaller == "delay" else (1e-9, 10e-12)
+    bound = 2e-12 if smaller == "delay" else max(0.05 * slew, 2e-12)
+    value = judge.largest_step(delay, slew)
+    print(f"{smaller}'s bound smaller: {value:.6g} s, by hand {math.sqrt(bound * slew):.6g} s")
+    assert value == pytest.approx(math.sqrt(bound * slew), rel=1e-12)
+
+
+@pytest.mark.parametrize("delay, slew", ((1e-12, 0.0), (1e-12, -1e-12), (math.nan, 1e-9),
+                                         (1e-12, math.inf)))
+def test_no_step_for_an_unusable_figure(delay, slew):
+    with pytest.raises(judge.JudgeError, match="no step rule"):
+        judge.largest_step(delay, slew)
+
+
+@pytest.mark.parametrize("ratio, runs_again", ((1.09, False), (1.11, True)))
+def test_a_point_runs_again_only_past_the_rerun_ratio(ratio, runs_again):
+    needed = judge.largest_step(-1.8e-12, 276e-9)
+    item = {"ngspice_delay": -1.8e-12, "ngspice_slew": 276e-9, "step": ratio * needed}
+    finer = judge.finer_step(item)
+    print(f"step {ratio} times the {needed:.4g} s that ngspice's figures ask for: {finer}")
+    assert (finer is not None) is runs_again
+    if runs_again:
+        assert finer == pytest.approx(needed)
+
+
+# Reference: the rule's step from the solver, then again from ngspice
+
+def reference_points():
+    """Two inverter points whose solver figures give a step of 0.2 ns."""
+    return [{"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": edge,
+             "temp": 25.0, "vdd": 0.6, "slew": 1e-6, "load": 1e-15, "output_edge": -edge,
+             "solver_delay": 100e-9, "solver_slew": 10e-9} for edge in (1, -1)]
+
+
+def scripted_runner(answers, decks):
+    """A runner that keeps each deck and answers each session with the next figures."""
+    def runner(text, keys, name):
+        decks.append((name, text, list(keys)))
+        figures = answers[len(decks) - 1]
+        return {key: figures[str(key)[0]] for key in keys}, (0.5, 1.0)
+    return runner
+
+
+def test_a_point_whose_ngspice_figures_ask_a_finer_step_runs_again_alone():
+    # Give point 1 an ngspice delay of 1 ps, which asks for sqrt(2 ps x 10 ns) = 141 ps
+    points, decks = reference_points(), []
+    answers = [{"0": (100e-9, 10e-9), "1": (1e-12, 10e-9)}, {"1": (1.1e-12, 10e-9)}]
+    sessions, again, figures = judge.reference(points, 25.0, waveform.judge_shape(),
+                                               scripted_runner(answers, decks), "test")
+    print(f"sessions {[name for name, _, _ in decks]}, again {again}, steps "
+          f"{[point['step'] for point in points]}")
+    assert [name for name, _, _ in decks] == ["unseen", "again"] and again == [1]
+    assert decks[1][2] == ["1"] and len(sessions) == 2
+    assert points[0]["step"] == pytest.approx(0.2e-9)
+    assert points[1]["step"] == pytest.approx(math.sqrt(2e-12 * 10e-9))
+    assert f" 0 {points[1]['step']:.4g}" in decks[1][1]
+    assert points[1]["ngspice_delay"] == 1.1e-12 and figures[1]["rule"] == (1.1e-12, 10e-9)
+
+
+def test_a_point_that_asks_a_finer_step_twice_fails():
+    points, decks = reference_points(), []
+    answers = [{"0": (100e-9, 10e-9), "1": (1e-12, 10e-9)}, {"1": (1e-12, 1e-9)}]
+    with pytest.raises(judge.JudgeError, match="asks for a step") as caught:
+        judge.reference(points, 25.0, waveform.judge_shape(), scripted_runner(answers, decks), "test")
+    print(caught.value)
+
+
+def test_the_gate_session_runs_at_the_unseen_tolerances_without_option_lines(cells):
+    points = solved([{"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": 1,
+                      "temp": 25.0, "vdd": 1.0, "load": 1e-15}] * 2)
+    text = judge.session_deck("tt", 25.0, list(enumerate(points)), waveform.judge_shape(), "test")
+    print([line for line in text.splitlines() if line.startswith(".options")])
+    assert f".options reltol={settings.UNSEEN_RELTOL:.6g} abstol={settings.UNSEEN_ABSTOL:.6g}\n" in text
+    assert "option reltol" not in text and "option temp" not in text
+
+
+def test_a_point_of_its_own_reltol_and_temperature_sets_them_before_its_analysis(cells):
+    base = {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": 1,
+            "temp": 25.0, "vdd": 1.0, "load": 1e-15}
+    points = solved([dict(base), dict(base, reltol=1e-7), dict(base, reltol=1e-7, temp=125.0),
+                     dict(base)])
+    text = judge.session_deck("tt", 25.0, list(enumerate(points)), waveform.judge_shape(), "test")
+    options = [line for line in text.splitlines() if line.startswith(("option ", "* point", "tran "))]
+    print("\n".join(options))
+    assert [line for line in options if line.startswith("option ")] == [
+        "option reltol=1e-07", "option temp=125", "option reltol=1e-06", "option temp=25"]
+    # Expect each option line before the analysis of the point that asks for it
+    assert options.index("option reltol=1e-07") < options.index("* point 1: " + judge.describe(points[1]))
 
 
 # ngspice's printed times
@@ -413,7 +522,8 @@ def own_deck(item, shape):
     out_word = "rise" if item["output_edge"] > 0 else "fall"
     low, high = (0.2, 0.8) if item["output_edge"] > 0 else (0.8, 0.2)
     return "\n".join(deck_head("one point alone", SESSION_TEMP) + [
-        ".options reltol=1e-4", f'.include "{(circuit.CELLS / (item["cell"] + ".spice")).resolve()}"',
+        f".options reltol={settings.UNSEEN_RELTOL} abstol={settings.UNSEEN_ABSTOL}",
+        f'.include "{(circuit.CELLS / (item["cell"] + ".spice")).resolve()}"',
         *sources, f"x1 {' '.join(nets[port] for port in cell.ports)} {item['cell']}",
         f"c1 out 0 {item['load']}", ".control", judge.analysis(item, shape),
         f"meas tran delay trig v(in) val={vdd / 2} {in_word}=1 targ v(out) val={vdd / 2} {out_word}=1",
@@ -481,11 +591,275 @@ def test_session_times_agree_with_the_wall_time_outside(session):
     assert 0.5 * load_wall < load < 2 * load_wall
 
 
+# Convergence sample: half the step and a ten times tighter reltol against the rule
+
+def ways(rule, half=None, tight=None):
+    """The three ways' (delay, slew) of one point; the others default to the rule's."""
+    return {"rule": rule, "half step": half or rule, "tight reltol": tight or rule}
+
+
+def sample_point():
+    return {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": -1,
+            "temp": 25.0, "vdd": 0.6, "slew": 1e-6, "load": 1e-15, "step": 1e-9}
+
+
+MOVE_CASES = (
+    # (case, rule (delay, slew), way, index moved, move in s, passes)
+    ("2 ps bound, delay moves 0.199 ps by half step", (1e-12, 1e-9), "half step", 0, 0.199e-12, True),
+    ("2 ps bound, delay moves 0.201 ps by half step", (1e-12, 1e-9), "half step", 0, 0.201e-12, False),
+    ("2 ps bound, delay moves 0.201 ps the other way", (1e-12, 1e-9), "half step", 0, -0.201e-12, False),
+    ("2 ps bound, delay moves 0.199 ps by tight reltol", (1e-12, 1e-9), "tight reltol", 0, 0.199e-12, True),
+    ("2 ps bound, delay moves 0.201 ps by tight reltol", (1e-12, 1e-9), "tight reltol", 0, 0.201e-12, False),
+    ("50 ps bound, slew moves 4.99 ps by half step", (1e-12, 1e-9), "half step", 1, 4.99e-12, True),
+    ("50 ps bound, slew moves 5.01 ps by half step", (1e-12, 1e-9), "half step", 1, 5.01e-12, False),
+    ("50 ps bound, slew moves 5.01 ps by tight reltol", (1e-12, 1e-9), "tight reltol", 1, -5.01e-12, False),
+)
+
+
+@pytest.mark.parametrize("case, rule, way, index, move, passes", MOVE_CASES,
+                         ids=[case[0] for case in MOVE_CASES])
+def test_a_figure_passes_only_within_a_tenth_of_its_bound(case, rule, way, index, move, passes):
+    moved = list(rule)
+    moved[index] += move
+    results = {0: ways(rule, **{"half" if way == "half step" else "tight": tuple(moved)})}
+    rows = judge.convergence_rows([sample_point()], results)
+    row = rows[index]
+    share = row["half_share"] if way == "half step" else row["tight_share"]
+    print(f"{case}: {row['kind']} moves {share:.4f} of its {row['bound_ps']:.4g} ps bound, "
+          f"passed {row['passed']}")
+    assert row["passed"] is passes and rows[1 - index]["passed"]
+
+
+@pytest.mark.parametrize("results, case", (
+    ({0: {"rule": (1e-12, 1e-9), "half step": (1e-12, 1e-9)}}, "no tight reltol way"),
+    ({}, "no ways at all"),
+    ({0: ways((1e-12, 1e-9), half=(math.nan, 1e-9))}, "a NaN delay"),
+    ({0: ways((1e-12, math.inf))}, "an infinite slew"),
+))
+def test_a_missing_way_or_a_non_finite_figure_fails(results, case):
+    with pytest.raises(judge.JudgeError) as caught:
+        judge.convergence_rows([sample_point()], results)
+    print(f"{case}: {caught.value}")
+
+
+@pytest.mark.parametrize("vdd, band", ((0.5, "0.5-0.6"), (0.5999, "0.5-0.6"), (0.6, "0.6-0.8"),
+                                       (0.8, "0.8-1.2"), (1.2, "1.2-1.8"), (1.8, "1.2-1.8")))
+def test_bands_hold_their_low_end_and_the_top_its_high_end(vdd, band):
+    assert judge.band_name(judge.band_of(vdd)) == band
+
+
+@pytest.mark.parametrize("vdd", (0.4999, 1.8001))
+def test_a_supply_outside_every_band_fails(vdd):
+    with pytest.raises(judge.JudgeError, match="no band"):
+        judge.band_of(vdd)
+
+
+def edited_sample(tmp_path, edit):
+    """The committed sample with one edit of its text."""
+    path = tmp_path / "sample.csv"
+    path.write_text(edit(SAMPLE.read_text()))
+    return path
+
+
+def drop_column(text, name):
+    lines = text.splitlines()
+    header = lines[1].split(",")
+    where = header.index(name)
+    return "\n".join(lines[:1] + [",".join(value for k, value in enumerate(line.split(","))
+                                            if k != where) for line in lines[1:]]) + "\n"
+
+
+def replace_field(text, row, name, value):
+    lines = text.splitlines()
+    where = lines[1].split(",").index(name)
+    fields = lines[row + 1].split(",")
+    fields[where] = value
+    lines[row + 1] = ",".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+SAMPLE_FAULTS = (
+    ("no slew_ns column", lambda text: drop_column(text, "slew_ns"), "columns missing"),
+    ("no solver_delay_ps column", lambda text: drop_column(text, "solver_delay_ps"), "columns missing"),
+    ("no comment line", lambda text: text.split("\n", 1)[1], "first line"),
+    ("a garbled load", lambda text: replace_field(text, 1, "load_ff", "ten"), "unreadable"),
+    ("an empty solver slew", lambda text: replace_field(text, 1, "solver_slew_ps", ""), "unreadable"),
+    ("a negative slew", lambda text: replace_field(text, 1, "slew_ns", "-1"), "out of range"),
+    ("a wrong band", lambda text: replace_field(text, 1, "band", "1.2-1.8"), "names band"),
+    ("an unknown edge word", lambda text: replace_field(text, 1, "edge", "up"), "unreadable"),
+    ("an unknown cell", lambda text: replace_field(text, 1, "cell", "ifvt_xor9_1"), "unreadable"),
+    ("an unknown shape", lambda text: replace_field(text, 1, "shape", "tt_025C_9v99"), "unreadable"),
+    ("a side state the arc does not have", lambda text: replace_field(text, 1, "side", "A1=1 A2=1 B2=1"),
+     "no arc"),
+    ("a short row", lambda text: text.rstrip("\n").rsplit(",", 1)[0] + "\n", "unreadable"),
+    ("no point in the top band", lambda text: "\n".join(line for line in text.splitlines()
+                                                       if not line.startswith("1.2-1.8")) + "\n",
+     "no point in bands"),
+)
+
+
+@pytest.mark.parametrize("case, edit, match", SAMPLE_FAULTS, ids=[case[0] for case in SAMPLE_FAULTS])
+def test_a_missing_or_garbled_sample_fails(in_repo, tmp_path, case, edit, match):
+    with pytest.raises(judge.JudgeError, match=match) as caught:
+        judge.read_sample(edited_sample(tmp_path, edit))
+    print(f"{case}: {str(caught.value)[:160]}")
+
+
+def test_a_missing_sample_fails(in_repo, tmp_path):
+    with pytest.raises(judge.JudgeError, match="missing"):
+        judge.read_sample(tmp_path / "none.csv")
+
+
+def test_the_committed_sample_reads_with_two_points_a_band_and_the_crossing_point(in_repo):
+    points = judge.read_sample(SAMPLE)
+    comment = SAMPLE.read_text().splitlines()[0]
+    print(comment)
+    for band in settings.UNSEEN_BANDS:
+        members = [point for point in points if point["band"] == judge.band_name(band)]
+        print(f"band {judge.band_name(band)} V: {len(members)} points")
+        assert len(members) >= 2
+    crossing = [point for point in points if point["shape_name"] == "tt_025C_0v60"
+                and (point["cell"], point["related"], point["edge"]) == ("ifvt_inv_1", "A", -1)]
+    assert len(crossing) == 1 and crossing[0]["band"] == "0.6-0.8"
+    assert crossing[0]["slew"] == pytest.approx(1318.5e-9) and crossing[0]["load"] == pytest.approx(0.6892e-15)
+    assert "seed" in comment and "python -m ifvtlut.judge sample" in comment
+
+
+PENDING = (
+    "ifvt:liberty:ifvt_inv_1/tt_125C_0v70/present left out: the index refinement stops where the delay "
+    "lies near or crosses zero under slow input slews; ifvt_inv_1 A to Y rise delay at (32.87 ns, 2.868 fF) "
+    "table -60.14 ps against solver -52.41 ps\n"
+    "ifvt:liberty:tt_025C_0v50/present left out whole: where the delay lies near or crosses zero under slow "
+    "input slews; ifvt_aoi22_1 B1 to Y rise delay at (7.025 us, 2.506 fF) table -4539 ps\n"
+    "ci:liberty:tt_025C_0v50/present left out whole: crosses zero; ifvt_aoi22_1 B1 to Y rise delay at "
+    "(7.025 us, 2.506 fF) table -4539 ps\n"
+    "ifvt:liberty:ifvt_inv_1/tt_125C_0v80/present left out for a measured miss: ifvt_inv_1 A to Y rise "
+    "delay between index points at 11.52 ns input\n"
+)
+
+
+def test_near_zero_misses_are_read_once_each_with_their_input_edge(in_repo):
+    rows = judge.near_zero_misses(PENDING)
+    for row in rows:
+        print(row)
+    assert [(row["shape"], row["cell"], row["edge"], row["band"]) for row in rows] == [
+        ("tt_125C_0v70", "ifvt_inv_1", "fall", "0.6-0.8"), ("tt_025C_0v50", "ifvt_aoi22_1", "fall", "0.5-0.6")]
+    assert rows[1]["slew_ns"] == "7025" and rows[1]["side"] == "A1=0 A2=0 B2=1" and rows[1]["temp"] == "25"
+
+
+def gate_rows(cell, vdd, delay_ns, count, temp="51.5"):
+    """build/judge.csv rows of count points of one cell: 100 ps input, 50 ps output slew."""
+    rows = []
+    for number in range(count):
+        common = {"cell": cell, "related": "A", "output": "Y", "side": "", "edge": "fall",
+                  "temp": temp, "vdd": f"{vdd + 0.001 * number:g}", "slew_ns": "0.1",
+                  "load_pf": "0.002"}
+        rows += [{**common, "kind": "delay", "solver_ns": f"{delay_ns:g}"},
+                 {**common, "kind": "slew", "solver_ns": "0.05"}]
+    return rows
+
+
+MISS = {"band": "0.5-0.6", "cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": "",
+        "edge": "fall", "temp": "25", "vdd": "0.5", "slew_ns": "100", "load_ff": "1",
+        "shape": "tt_025C_0v50"}
+
+
+def test_the_sample_draw_fills_each_band_from_the_near_zero_cells_and_repeats(in_repo):
+    rows = []
+    for vdd in (0.52, 0.65, 0.9, 1.3):
+        # Add three cheap inverter points, one past the step limit, and a cell of no near-zero point
+        rows += gate_rows("ifvt_inv_1", vdd, 0.05, 3) + gate_rows("ifvt_inv_1", vdd + 0.01, 2.0, 1)
+        rows += gate_rows("ifvt_nand3_1", vdd, 0.05, 3)
+    first = judge.draw_sample(rows, [MISS])
+    second = judge.draw_sample(rows, [MISS])
+    for row in first:
+        print(row)
+    assert first == second
+    counts = {band: sum(row["band"] == band for row in first) for band in ("0.5-0.6", "0.6-0.8", "0.8-1.2",
+                                                                           "1.2-1.8")}
+    assert counts == {"0.5-0.6": 2, "0.6-0.8": 2, "0.8-1.2": 2, "1.2-1.8": 2}
+    gate = [row for row in first if row["shape"] == "judge"]
+    assert len(gate) == 6 and all(row["cell"] == "ifvt_inv_1" for row in gate)
+    assert all(row["solver_delay_ps"] == "50" and row["solver_slew_ps"] == "50" for row in gate)
+    assert judge.CROSSING in first and MISS in first
+
+
+@pytest.mark.parametrize("share, drawn", ((1.001, True), (0.999, False)))
+def test_a_gate_point_joins_the_sample_only_within_the_step_limit(in_repo, share, drawn):
+    # Give the tested point a 0.3 ns delay, so that it spans more steps than the others
+    rows = gate_rows("ifvt_inv_1", 1.3, 0.3, 1)
+    steps = judge.gate_steps(rows[0], rows[1])
+    others = gate_rows("ifvt_inv_1", 0.52, 0.05, 1) + gate_rows("ifvt_inv_1", 0.65, 0.05, 1)
+    others += gate_rows("ifvt_inv_1", 0.9, 0.05, 2)
+    print(f"the 1.3 V point spans {steps:.1f} largest steps; limit {share} of that")
+    if drawn:
+        sample = judge.draw_sample(rows + gate_rows("ifvt_inv_1", 1.35, 0.05, 1) + others, [MISS],
+                                   most_steps=share * steps)
+        assert sum(row["band"] == "1.2-1.8" for row in sample) == 2
+    else:
+        with pytest.raises(judge.JudgeError, match="band 1.2-1.8 holds 1"):
+            judge.draw_sample(rows + gate_rows("ifvt_inv_1", 1.35, 0.05, 1) + others, [MISS],
+                              most_steps=share * steps)
+
+
+def test_a_band_short_of_gate_points_fails_the_draw(in_repo):
+    rows = gate_rows("ifvt_inv_1", 0.52, 0.05, 1) + gate_rows("ifvt_inv_1", 0.65, 0.05, 1)
+    rows += gate_rows("ifvt_inv_1", 0.9, 0.05, 2) + gate_rows("ifvt_inv_1", 1.3, 0.05, 1)
+    with pytest.raises(judge.JudgeError, match="band 1.2-1.8 holds 1") as caught:
+        judge.draw_sample(rows, [MISS])
+    print(caught.value)
+
+
+def test_a_session_output_without_a_measure_fails(tmp_path):
+    output = tmp_path / "ways.out"
+    output.write_text("delay0 = 1e-12\nslew0 = 1e-9\ndelay0h = 1e-12\n" + TIMES)
+    with pytest.raises(SpiceError, match="slew0h"):
+        judge.session_values(output, ["0", "0h"])
+
+
+@pytest.fixture(scope="module")
+def convergence(tmp_path_factory, root):
+    """The committed sample three ways, one session a cell, with a cache of its own."""
+    folder = tmp_path_factory.mktemp("convergence")
+    points = judge.read_sample(SAMPLE)
+    print(f"ngspice: the convergence sample, {len(points)} points", flush=True)
+
+    def runner(cell_name, text, keys, name):
+        files = run_deck(text, folder / cell_name / name, name)
+        return judge.session_values(files[f"{name}.out"], keys)
+    started = time.perf_counter()
+    results, sessions = judge.converge(points, runner)
+    print(f"ngspice: {len(sessions)} sessions, ngspice total {sum(total for _, total in sessions):.1f} s, "
+          f"wall {time.perf_counter() - started:.1f} s", flush=True)
+    return points, judge.convergence_rows(points, results)
+
+
+@pytest.mark.parametrize("band", [judge.band_name(band) for band in settings.UNSEEN_BANDS])
+def test_the_rule_moves_no_figure_by_more_than_a_tenth_of_its_bound(convergence, band):
+    _, rows = convergence
+    members = [row for row in rows if row["band"] == band]
+    print("| band | point | kind | rule (ps) | bound (ps) | step (ps) | half step | tight reltol |")
+    for row in members:
+        print(judge.convergence_line(row))
+    assert len(members) >= 4
+    assert all(row["passed"] for row in members)
+
+
+def test_the_crossing_point_ran_again_at_the_step_of_its_ngspice_figures(convergence):
+    points, _ = convergence
+    crossing = next(point for point in points if point["shape_name"] == "tt_025C_0v60")
+    expected = judge.largest_step(crossing["ngspice_delay"], crossing["ngspice_slew"])
+    print(f"crossing point: solver {crossing['solver_delay'] * 1e12:.3f} ps, ngspice "
+          f"{crossing['ngspice_delay'] * 1e12:.3f} ps, step {crossing['step'] * 1e12:.1f} ps")
+    first = judge.largest_step(crossing["solver_delay"], crossing["solver_slew"])
+    assert crossing["step"] == pytest.approx(expected, rel=0.05) and crossing["step"] < first / 1.1
+
+
 # Report and verdict
 
 def timing_records():
     return [{"temp": 31.7, "times": {"slew placement": 60.0, "solver": 3.0, "ngspice": 5.0},
-             "load": 0.8, "total": 4.9, "cached": False}]
+             "load": 0.8, "total": 4.9, "cached": False, "again": 2}]
 
 
 def test_a_failed_point_is_listed_with_its_figures_and_fails_the_gate(in_repo, monkeypatch, tmp_path):
@@ -503,7 +877,8 @@ def test_a_failed_point_is_listed_with_its_figures_and_fails_the_gate(in_repo, m
     assert caught.value.code == 1
     assert "Failed: 1." in text and failed.count("| ifvt_inv_1 |") == 1
     assert "| 1 | 1.06 | +6.00 | +60 |" in failed
-    assert "| 31.7 | 60.0 | 3.0 | 5.0 | 0.8 | 4.9 | run now |" in text
+    assert "| 31.7 | 60.0 | 3.0 | 5.0 | 0.8 | 4.9 | 2 | run now |" in text
+    assert "2 points ran again" in text
 
 
 def test_a_gate_with_every_point_within_bound_passes(in_repo, monkeypatch, tmp_path):

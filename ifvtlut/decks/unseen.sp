@@ -2,7 +2,7 @@
 * Every cell idles at 0 V until a point alters its supply, inputs and load.
 .lib "${library}" ${process}
 .temp ${temp}
-.options reltol=1e-4
+.options reltol=${reltol} abstol=${abstol}
 ${includes}
 ${instances}
 .control
