@@ -105,14 +105,44 @@ of a cell shares one batch. A compiled kernel (``ifvtlut/kernel.py``, numba)
 evaluates the devices, and the numpy path it replaces stays as its reference
 in ``tests/test_kernel.py``. At every output and internal node the
 terminal currents plus the time derivative of the terminal charges plus
-C_load dV/dt sum to zero. The charges are integrated by the trapezoidal rule,
-with backward Euler on the first step after each breakpoint of the input
-edge, and a damped Newton iteration solves each step. A step is bounded by a
-1 % of VDD change on any node, by 120 steps across the input edge, and lands on
-the edge's breakpoints. A point has settled when every node lies within 1 % of
-VDD of the solver's own DC state for the final input. A point that takes more
-than 20,000 steps, or whose Newton iteration does not converge in 60
-iterations, is a miss.
+C_load dV/dt sum to zero. The charges are integrated by the trapezoidal rule
+on every step, and a damped Newton iteration solves each step from the
+straight line through the last two accepted points. Newton's last update is
+taken with its currents and charges to first order. A point has settled when
+every node lies within 1 % of VDD of the solver's own DC state for the final
+input. A point whose Newton iteration does not converge in 60 iterations is
+a miss.
+
+Each point runs in levels until the step error of its delay and its slew is
+known to lie within 0.2 of the figure's 5 % or 2 ps bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - steps
+   * - first
+     - adaptive: at most 4 % of VDD on any node and 1/30 of the input edge
+       a step, landing on each breakpoint of the edge
+   * - each later one
+     - every step of the first level's mesh cut into 2, 4, 8 and so on
+       equal steps, then adaptive again once the mesh ends
+
+The step error of a level's figure is estimated as its difference from the
+level before, over 2^p - 1 with p = 2. Halving a fixed mesh makes the error
+of a smooth figure fall as the square of the step, which
+``tests/test_solver_steps.py`` measures at the zero-crossing point of design
+review T3 (ifvt_inv_1, Y rise at tt_025C_0v60, 1,318.5 ns, 0.6892 fF): the
+differences of successive levels fall by 2.05 and 2.06 orders, and each
+estimate lies within 5 % of the error against a level of 64 parts. A point
+keeps the figures of its last level. Where the next level would take more
+than 20,000 steps, the point is a miss that names its estimated error and
+keeps no figure.
+
+The output's 20, 50 and 80 % crossings lie on the parabola through three
+accepted points on one side of every breakpoint of the input edge. An
+interval that starts on a breakpoint takes the point after it, and one that
+starts and ends on breakpoints is interpolated linearly.
 
 Driver waveform
 ---------------
@@ -229,6 +259,28 @@ non_unate arc (MUX2's S to X) gets one point
 for each output edge of each input edge, from the states that give it. One
 ngspice session per temperature holds them all, and each point runs alone in
 its own transient analysis.
+
+The reference must sit well inside the 2 ps floor of the bound, so the
+sessions run at reltol 1e-6 and abstol 1e-15 A, and each point takes its own
+largest step: the geometric mean of its smaller bound (delay or slew) and its
+output slew, and at most 1/50 of the slew. The first session takes the step
+from the solver's figures. A point whose ngspice figures ask for a step more
+than 1.1 times finer runs again at that step in a second session, and fails
+if it asks again. At the crossing point of design review T3 the old settings
+(reltol 1e-4, 1/50 of the slew) gave +35.18 ps, this rule -1.84 ps, and a
+converged run (reltol 1e-6, abstol 1e-18, 1/2000 of the slew) -1.82 ps.
+abstol stays at 1e-15 A: at the default 1e-12 A a ten times tighter reltol
+moved nothing while the delay sat 3.9 ps off, and 1e-18 A stopped ifvt_inv_4
+at 0.6 V with a timestep too small.
+
+``tests/cases/judge_convergence.csv`` holds a fixed sample of two or more
+points in each VDD band (0.5 to 0.6, 0.6 to 0.8, 0.8 to 1.2 and 1.2 to 1.8 V),
+drawn by ``python -m ifvtlut.judge sample`` with seed 20261222.
+``python -m ifvtlut.judge convergence`` runs each point three ways, by the
+rule, at half its largest step and at a ten times tighter reltol, and
+``tests/test_judge.py`` fails if any figure moves by more than 0.1 of its
+bound. The largest move is 0.032 of the bound (half the step, ifvt_nor2_1's
+A fall delay at tt_125C_0v80).
 
 Timed paths
 -----------

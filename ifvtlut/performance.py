@@ -169,10 +169,10 @@ def write(rows, probes, run):
              "difference is the point furthest from ngspice against the 5 % or 2 ps bound, "
              "solver less ngspice, and the points beyond that bound in delay or slew are counted. "
              "The bound gates the unseen points, not these points; this report gates nothing.", "",
-             "ngspice runs with `reltol=1e-4` and a largest step of a fiftieth of the solver's "
-             "output slew (`judge.analysis`), and stops at twice the time that the input edge, the "
-             "delay and two output slews take. Its time depends on this rule as much as on the "
-             "circuit.", "",
+             "ngspice runs with the unseen points' tolerances and largest step "
+             f"(reltol {settings.UNSEEN_RELTOL:g}, abstol {settings.UNSEEN_ABSTOL:g} A, "
+             "`judge.analysis`), and stops at twice the time that the input edge, the delay and two "
+             "output slews take. Its time depends on this rule as much as on the circuit.", "",
              "| corner | cell | points | solver (s) | ngspice analyses (s) | ngspice model load (s) | "
              "ratio | worst delay (%) | worst delay (ps) | worst slew (%) | worst slew (ps) | "
              "beyond bound |",

@@ -26,6 +26,20 @@ def batch_of(case, luts):
     return network, stimulus, solver._Batch(network, stimulus, None)
 
 
+# Levels of the crossing point, solved once for the tests that read them
+SOLVED = {}
+REFERENCE_PARTS = 64
+
+
+def crossing_levels(luts):
+    """Delays of the crossing point at 1, 2, 4, 8 and REFERENCE_PARTS parts, solved once."""
+    if not SOLVED:
+        _, _, batch = batch_of(CROSSING, luts)
+        print("ifvt_inv_1 at tt_025C_0v60, 1318.5 ns, 0.6892 fF, Y rise:")
+        SOLVED.update(levels_of(batch, (2, 4, 8, REFERENCE_PARTS))[1])
+    return SOLVED
+
+
 def levels_of(batch, parts_list):
     """Delay of the first level and of each mesh halving in parts_list."""
     rows = np.arange(1)
@@ -44,9 +58,7 @@ def levels_of(batch, parts_list):
 # Order of the step error at the crossing point
 
 def test_step_error_order_at_the_zero_crossing_point(luts):
-    _, _, batch = batch_of(CROSSING, luts)
-    print("ifvt_inv_1 at tt_025C_0v60, 1318.5 ns, 0.6892 fF, Y rise:")
-    _, delays = levels_of(batch, (2, 4, 8))
+    delays = crossing_levels(luts)
     differences = [delays[2] - delays[1], delays[4] - delays[2], delays[8] - delays[4]]
     orders = [float(np.log2(abs(a / b))) for a, b in zip(differences[:-1], differences[1:])]
     print(f"differences {[f'{d * 1e12:.3f}' for d in differences]} ps, orders "
@@ -55,10 +67,9 @@ def test_step_error_order_at_the_zero_crossing_point(luts):
 
 
 def test_step_error_estimate_against_a_much_finer_level(luts):
-    # Check the estimate of three levels against the error from 128 parts
-    _, _, batch = batch_of(CROSSING, luts)
-    _, delays = levels_of(batch, (2, 4, 8, 128))
-    reference = delays[128]
+    # Check the estimate of three levels against the error from 64 parts
+    delays = crossing_levels(luts)
+    reference = delays[REFERENCE_PARTS]
     for coarse, fine in ((1, 2), (2, 4), (4, 8)):
         estimate = float(solver.step_error(delays[coarse], delays[fine]))
         actual = abs(delays[fine] - reference)
@@ -69,15 +80,16 @@ def test_step_error_estimate_against_a_much_finer_level(luts):
 
 
 def test_solved_crossing_point_is_within_its_target_of_a_finer_level(luts):
-    network, stimulus, batch = batch_of(CROSSING, luts)
+    network, stimulus, _ = batch_of(CROSSING, luts)
     result = solver.transient(network, stimulus, workers=1)
     assert result.miss[0] == "", result.miss[0]
-    _, delays = levels_of(batch, (128,))
-    error = abs(float(result.delay[0]) - delays[128])
+    reference = crossing_levels(luts)[REFERENCE_PARTS]
+    error = abs(float(result.delay[0]) - reference)
     limit = settings.SOLVER_STEP_TARGET * float(solver.bound(result.delay[0]))
     print(f"solved delay {result.delay[0] * 1e12:.4f} ps in {result.steps[0]} steps and "
           f"{result.levels[0]} levels, estimate {result.step_error[0]:.3f} of the bound; "
-          f"128 parts {delays[128] * 1e12:.4f} ps, error {error * 1e12:.3f} ps, target {limit * 1e12:.3f} ps")
+          f"{REFERENCE_PARTS} parts {reference * 1e12:.4f} ps, error {error * 1e12:.3f} ps, "
+          f"target {limit * 1e12:.3f} ps")
     assert error <= limit
 
 

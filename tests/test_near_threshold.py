@@ -1,0 +1,103 @@
+"""Solver points near threshold against converged ngspice
+
+The review points of design review findings T2 and T5, and the nominal
+point that the step control must not move. Each ngspice reference runs with
+reltol 1e-6, abstol 1e-18 and a largest step of 1/500 of the output slew.
+Uses the tt LUTs in build/lut and fails if they are missing. Run with
+    build/venv/bin/python -m pytest -q -s tests/test_near_threshold.py
+"""
+import numpy as np
+import pytest
+
+from conftest import ROOT, deck_head, run_deck
+from ifvtlut import circuit, kit, settings, solver, spice, waveform
+
+EDGE_WORD = {1: "rise", -1: "fall"}
+
+
+def solve(cell, process, temp, vdd, edge, slew, load, shape, luts):
+    network = solver.Network(circuit.read_cell(cell), process, temp, luts)
+    stimulus = solver.Stimulus(related="A", vdd=np.array([vdd]), slew=np.array([slew]),
+                               load=np.array([load]), edge=np.array([edge]), side={}, shape=shape)
+    result = solver.transient(network, stimulus, workers=1)
+    assert result.miss[0] == "", result.miss[0]
+    return result
+
+
+def converged_ngspice(cell, process, temp, vdd, edge, slew, load, shape, output_slew, folder):
+    """Delay and slew of one inverter edge from a converged ngspice run."""
+    lead = 1e-9
+    start = 0.0 if edge > 0 else vdd
+    out_word = EDGE_WORD[-edge]
+    low, high = (0.2, 0.8) if edge < 0 else (0.8, 0.2)
+    largest = output_slew / 500
+    stop = lead + 1.5 * float(shape.duration(slew)) + 4 * output_slew
+    lines = deck_head(f"{cell} at {vdd:g} V and {temp:g} C", temp, process) + [
+        f'.include "{ROOT / "cells" / (cell + ".spice")}"',
+        ".options reltol=1e-6 abstol=1e-18",
+        f"vdd vdd 0 {vdd:.9g}",
+        f"vin a 0 pwl(0 {start:g} {shape.pwl(lead, slew, 0.0, vdd, edge > 0)})",
+        f"x1 a 0 0 vdd vdd y {cell}",
+        f"c1 y 0 {load:.9g}",
+        ".control", f"tran {largest / 4:.4g} {stop:.6g} 0 {largest:.4g}",
+        f"meas tran delay trig v(a) val={vdd / 2:.9g} {EDGE_WORD[edge]}=1 "
+        f"targ v(y) val={vdd / 2:.9g} {out_word}=1",
+        f"meas tran slew trig v(y) val={low * vdd:.9g} {out_word}=1 "
+        f"targ v(y) val={high * vdd:.9g} {out_word}=1",
+        "print delay slew", ".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", folder, "point")
+    values = spice.read_values(files["point.out"], ["delay", "slew"])
+    return values["delay"], values["slew"]
+
+
+def test_inv_1_rise_at_tt_125c_0v50_within_two_percent(luts, in_repo, tmp_path):
+    # Design review T2: A falls, Y rises, 455 ns input and 28.46 fF
+    corner = kit.parse_corner("tt_125C_0v50")
+    shape = waveform.corner_shape(corner.name)
+    args = ("ifvt_inv_1", corner.process, corner.temp, corner.vdd, -1, 455e-9, 28.46e-15, shape)
+    result = solve(*args, luts)
+    delay, slew = converged_ngspice(*args, float(result.slew[0]), tmp_path)
+    error = float(result.delay[0]) / delay - 1
+    print(f"ifvt_inv_1 Y rise at {corner.name}: solver {result.delay[0] * 1e12:.2f} ps in "
+          f"{result.steps[0]} steps and {result.levels[0]} levels, ngspice {delay * 1e12:.2f} ps, "
+          f"{100 * error:+.2f} %; slew {result.slew[0] * 1e9:.4f} against {slew * 1e9:.4f} ns")
+    assert abs(error) <= 0.02
+
+
+# The solver of commit 9da2d32 on its own LUTs (120 steps across the edge,
+# backward Euler after each breakpoint), ifvt_inv_1 at tt_025C_1v80 with a
+# 0.1 ns input and 5 fF, in seconds
+BEFORE = {1: (5.487111326e-11, 4.104007363e-11), -1: (7.731282529e-11, 6.458416793e-11)}
+
+
+@pytest.mark.parametrize("edge", (1, -1))
+def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
+    corner = kit.parse_corner("tt_025C_1v80")
+    result = solve("ifvt_inv_1", corner.process, corner.temp, corner.vdd, edge, 0.1e-9, 5e-15,
+                   waveform.corner_shape(corner.name), luts)
+    for position, kind in enumerate(("delay", "slew")):
+        before, now = BEFORE[edge][position], float(getattr(result, kind)[0])
+        move = now / before - 1
+        print(f"input {EDGE_WORD[edge]} {kind}: {before * 1e12:.4f} ps before, {now * 1e12:.4f} ps now, "
+              f"{100 * move:+.3f} %")
+        assert abs(move) < 0.005
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (signoff/pending ifvtlut:unseen:held_out/ifvt_inv_4): the solver's delay is "
+    "+49 % against converged ngspice (10,061 ps against 6,753 ps, 2026-12-21), where the delay "
+    "is 0.2 % of the 3,093 ns input and a 0.4 mV shift of the switching level moves it by 3 ns; "
+    "the step error is 0.006 of the bound, so the miss is the device tables', which the "
+    "corner's stated range is to exclude"))
+def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
+    # Design review T5: A falls, Y rises, 3,093 ns input and 3.664 fF, the judge's edge
+    shape = waveform.judge_shape()
+    args = ("ifvt_inv_4", "tt", 15.0, 0.574, -1, 3093e-9, 3.664e-15, shape)
+    result = solve(*args, luts)
+    delay, slew = converged_ngspice(*args, float(result.slew[0]), tmp_path)
+    error = float(result.delay[0]) - delay
+    bound = max(settings.UNSEEN_DELAY_PCT / 100 * abs(delay), settings.UNSEEN_DELAY_PS * 1e-12)
+    print(f"ifvt_inv_4 Y rise at 15 C, 0.574 V: solver {result.delay[0] * 1e12:.1f} ps, ngspice "
+          f"{delay * 1e12:.1f} ps, {error * 1e12:+.1f} ps against a bound of {bound * 1e12:.1f} ps; "
+          f"slew {result.slew[0] * 1e9:.3f} against {slew * 1e9:.3f} ns")
+    assert abs(error) <= bound
