@@ -181,7 +181,9 @@ def accumulate(voltages, nodes, multiples, unknown, polarity, phi, scale,
     S and B node; multiples its parallel count. The Jacobians cover the
     first `unknown` nodes. low and high are the (currents, junction,
     charges) tables of the two LUTs of a temperature blend, and high is
-    read only where weight_high is above zero. Returns 0, or OUTSIDE when a
+    read only where weight_high is above zero. scale is the channel
+    current's scale, axes[4, 0] that of ib and i0 and axes[4, 1] the gmin
+    conductance whose share they leave out. Returns 0, or OUTSIDE when a
     bias lies outside the LUT box.
     """
     count = voltages.shape[0]
@@ -196,6 +198,8 @@ def accumulate(voltages, nodes, multiples, unknown, polarity, phi, scale,
     drain_grad = np.zeros(3)
     body_grad = np.zeros(3)
     weight_low = 1.0 - weight_high
+    junction_scale = axes[4, 0]
+    conductance = axes[4, 1]
     for circuit in range(count):
         for group in range(groups):
             d = nodes[group, 0]
@@ -233,14 +237,16 @@ def accumulate(voltages, nodes, multiples, unknown, polarity, phi, scale,
             sinh_g, cosh_g = _sinh_cosh(raw[0, 0])
             sinh_h, cosh_h = _sinh_cosh(raw[2, 0])
             sinh_b, cosh_b = _sinh_cosh(raw[1, 0])
-            drain = scale * sinh_g * factor + scale * sinh_h
-            body = scale * sinh_b
+            drain = scale * sinh_g * factor + junction_scale * sinh_h - conductance * fvbs
+            body = junction_scale * sinh_b + conductance * (2.0 * fvbs - fvds)
             for k in range(3):
                 drain_grad[k] = scale * cosh_g * raw[0, 1 + k] * factor
-                body_grad[k] = scale * cosh_b * raw[1, 1 + k]
+                body_grad[k] = junction_scale * cosh_b * raw[1, 1 + k]
             drain_grad[1] += scale * sinh_g * factor_slope
-            drain_grad[0] += scale * cosh_h * raw[2, 1]
-            drain_grad[2] += scale * cosh_h * raw[2, 3]
+            drain_grad[0] += junction_scale * cosh_h * raw[2, 1]
+            drain_grad[2] += junction_scale * cosh_h * raw[2, 3] - conductance
+            body_grad[1] -= conductance
+            body_grad[2] += 2.0 * conductance
             # Forward-frame terminals D, G, S, B
             forward_current[0, 0] = drain
             forward_current[1, 0] = 0.0

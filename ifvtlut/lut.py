@@ -4,11 +4,13 @@ A LUT holds one device at one process and temperature, in the
 source-referred frame with a pfet's signs flipped:
 
 - `ich`: asinh((Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)) / 1 fA) over (Vbs, Vgs, Vds)
-- `i0`: asinh(Id(Vds=0) / 1 fA) over (Vbs, Vgs), the junction part at Vds = 0
-- `ib`: asinh(Ib / 1 fA) over (Vbs, Vgs, Vds)
+- `i0`: asinh((Id(Vds=0) + g Vbs) / 10 fA) over (Vbs, Vgs), the junction part at Vds = 0
+- `ib`: asinh((Ib - g (2 Vbs - Vds)) / 10 fA) over (Vbs, Vgs, Vds)
 - `qg`, `qd`, `qb`: terminal charges over (Vbs, Vgs, Vds) on the charge grid
 
-Currents are DC terminal currents from the drain, gate and body sources.
+Currents are DC terminal currents from the drain, gate and body sources,
+and g is ngspice's gmin across each junction, whose linear share the
+junction parts leave out.
 Charges integrate each terminal's current less its conduction current over
 ngspice's own time points. Arrays are float32 .npy files opened
 memory-mapped, so every worker shares one copy.
@@ -102,6 +104,22 @@ def _ramp_charges(plot, plane, device, start, sample_values, label):
     return np.stack([np.interp(sample_times, time, row) for row in charge])
 
 
+def _check_conductance(junction, at_zero, vbs, vgs, label):
+    """Check that gmin's share is what the deepest reverse plane shows.
+
+    At Vgs = 0 and Vds = 0 the drain current on that plane is the junction's
+    reverse current and gmin's share, so a deck or ngspice with another gmin
+    leaves a residual that is large against the share.
+    """
+    column = int(np.argmin(np.abs(vgs)))
+    share = settings.JUNCTION_CONDUCTANCE * abs(vbs[0])
+    residual = abs(junction[0, column])
+    if residual > 0.1 * share:
+        raise LutError(f"{label}: drain current {at_zero[0, column]:.4g} A at Vbs = {vbs[0]:g} V, "
+                       f"Vgs = 0 and Vds = 0 leaves {residual:.3g} A beside the gmin share of "
+                       f"{share:.3g} A; ngspice's gmin is not settings.JUNCTION_CONDUCTANCE")
+
+
 def _session_of(sessions, plane, label):
     """The raw files of the session that swept one plane."""
     for planes, files in sessions:
@@ -186,8 +204,15 @@ def build(device, process, temp, sessions, out_root=LUT_ROOT):
     with np.errstate(divide="ignore", invalid="ignore"):
         ich = np.arcsinh(channel / factor / scale)
     ich[:, :, 0] = ich[:, :, 1]
-    i0 = np.arcsinh(at_zero / scale)
-    ib = np.arcsinh(body / scale)
+    # Take gmin's linear share out of the junction parts, and normalise the rest
+    junction_scale = settings.JUNCTION_SCALE
+    conductance = settings.JUNCTION_CONDUCTANCE
+    vbs_grid = grid["vbs"]
+    junction = at_zero + conductance * vbs_grid[:, None]
+    _check_conductance(junction, at_zero, vbs_grid, grid["vgs"], label)
+    i0 = np.arcsinh(junction / junction_scale)
+    body_linear = conductance * (2 * vbs_grid[:, None, None] - vds[None, None, :])
+    ib = np.arcsinh((body - body_linear) / junction_scale)
 
     # Integrate charges: the Vbs ramp ties the planes, Vgs ramps tie each plane
     charge_vgs, charge_vds = grid["charge_vgs"], grid["charge_vds"]
@@ -231,7 +256,8 @@ def build(device, process, temp, sessions, out_root=LUT_ROOT):
         np.save(partial, array.astype(np.float32))
         partial.replace(out / f"{name}.npy")
     meta = {"device": device.name, "process": process, "temp": temp, "polarity": sign,
-            "phi_t": phi, "current_scale": scale,
+            "phi_t": phi, "current_scale": scale, "junction_scale": junction_scale,
+            "junction_conductance": conductance,
             "vgs": [float(grid["vgs"][0]), settings.VGS_STEP, n_vgs],
             "vbs": [float(grid["vbs"][0]), float(grid["vbs"][1] - grid["vbs"][0]), n_vbs],
             "vds": [float(v) for v in vds],
@@ -328,6 +354,14 @@ class Lut:
             self.temp = float(self.meta["temp"])
             self.phi_t = float(self.meta["phi_t"])
             self.scale = float(self.meta["current_scale"])
+            # Refuse a LUT built before ib and i0 had a form of their own
+            missing = [key for key in ("junction_scale", "junction_conductance")
+                       if key not in self.meta]
+            if missing:
+                raise LutError(f"LUT axes lack {' and '.join(missing)}, the form of ib and i0: "
+                               f"{meta_path}; rebuild the LUT with python -m ifvtlut.lut")
+            self.junction_scale = float(self.meta["junction_scale"])
+            self.conductance = float(self.meta["junction_conductance"])
             current_shape = (int(self.meta["vbs"][2]), int(self.meta["vgs"][2]), len(self.vds_axis))
             charge_shape = (int(self.meta["vbs"][2]), int(self.meta["charge_vgs"][2]),
                             int(self.meta["charge_vds"][2]))
@@ -425,7 +459,12 @@ class DeviceModel:
             raise LutError(f"{device_name}: LUTs disagree on polarity")
         self.polarity = polarities.pop()
         self.phi_t = float(thermal_voltage(temp))
-        self.scale = self.luts[0][0].scale
+        # Refuse a blend of LUTs whose currents have another form
+        scales = {(lut.scale, lut.junction_scale, lut.conductance) for lut, _ in self.luts}
+        if len(scales) != 1:
+            raise LutError(f"{device_name}: LUTs at {process} and {low:g}, {high:g} C differ in "
+                           f"their current scales or gmin conductance")
+        self.scale, self.junction_scale, self.conductance = scales.pop()
 
     def forward(self, vgs, vds, vbs):
         """Currents and charges at vds >= 0, blended linearly in temperature."""
@@ -447,15 +486,20 @@ class DeviceModel:
         channel_grad = scale * cosh_g * g_grad * factor
         channel_grad[1] += scale * sinh_g * factor_slope
         h, h_grad = blended["i0"]
-        junction = scale * np.sinh(h)
-        junction_grad = scale * np.cosh(h) * h_grad
+        junction_scale = self.junction_scale
+        conductance = self.conductance
+        junction = junction_scale * np.sinh(h) - conductance * vbs
+        junction_grad = junction_scale * np.cosh(h) * h_grad
+        junction_grad[1] -= conductance
         drain = channel + junction
         drain_grad = channel_grad
         drain_grad[0] += junction_grad[0]
         drain_grad[2] += junction_grad[1]
         b, b_grad = blended["ib"]
-        body = scale * np.sinh(b)
-        body_grad = scale * np.cosh(b) * b_grad
+        body = junction_scale * np.sinh(b) + conductance * (2 * vbs - vds)
+        body_grad = junction_scale * np.cosh(b) * b_grad
+        body_grad[1] -= conductance
+        body_grad[2] += 2 * conductance
         charges = np.stack([blended[name][0] for name in ("qg", "qd", "qb")])
         charge_grad = np.stack([blended[name][1] for name in ("qg", "qd", "qb")])
         return Evaluation(drain, body, charges, drain_grad, body_grad, charge_grad)
@@ -466,7 +510,9 @@ class DeviceModel:
         low and high are each LUT's (currents, junction, charges) tables,
         with ich and ib side by side in one array and qg, qd and qb in
         another, so that one lookup reads one cache line for them. Both
-        LUTs of a blend must share their axes.
+        LUTs of a blend must share their axes. axes rows hold (start, step,
+        count) of vbs, vgs, charge vgs and charge vds, and row 4 holds the
+        scale of ib and i0 and the gmin conductance in its first two columns.
         """
         if getattr(self, "_kernel_tables", None) is None:
             packed = []
@@ -482,8 +528,8 @@ class DeviceModel:
                     if lut.meta[key] != first.meta[key]:
                         raise LutError(f"{self.device_name}: LUTs at {first.temp:g} and {lut.temp:g} C "
                                        f"differ in their {key} axis")
-            axes = np.array([first.meta[key] for key in ("vbs", "vgs", "charge_vgs", "charge_vds")],
-                            dtype=float)
+            rows = [first.meta[key] for key in ("vbs", "vgs", "charge_vgs", "charge_vds")]
+            axes = np.array(rows + [[self.junction_scale, self.conductance, 0.0]], dtype=float)
             weight = self.luts[1][1] if len(self.luts) > 1 else 0.0
             self._kernel_tables = (packed[0], packed[-1], axes, first.vds_axis.astype(float), float(weight))
         return self._kernel_tables

@@ -48,6 +48,12 @@ RAMP_TSTEP = 20e-12
 
 # Current normalisation of the asinh interpolation
 CURRENT_SCALE = 1e-15
+# Store the junction parts (ib, i0) without the share of ngspice's gmin
+# across each junction, linear in voltage, and the diode current left over
+# about its reverse current: at 1 fA they came out close to log-linear
+# between the Vbs planes, a third of ngspice's at -40 C (decision D17)
+JUNCTION_SCALE = 1e-14
+JUNCTION_CONDUCTANCE = 1e-12
 
 # Transient solver
 # The first level of a point adapts its steps; each later level halves them

@@ -49,6 +49,23 @@ def test_kernel_equals_the_numpy_path(luts, name, temp):
     assert np.abs(reference[0]).max() > 1e-6
 
 
+@pytest.mark.parametrize("temp", (-40.0, -32.4))
+def test_kernel_equals_the_numpy_path_in_the_body_sums(luts, temp):
+    # Compare the body nodes alone: their sums hold only the junction parts,
+    # picoamperes that the test above weighs against the channel's largest current
+    network = solver.Network(circuit.read_cell("ifvt_nand3_1"), "tt", temp, luts)
+    voltages = biases(network, 500, vdd=0.5)
+    compiled, _, _, _ = network.evaluate(voltages)
+    reference, _, _, _ = network.evaluate_numpy(voltages)
+    for node in ("VNB", "VPB"):
+        column = network.index[node]
+        scale = np.abs(reference[:, column]).max()
+        error = np.abs(compiled[:, column] - reference[:, column]).max() / scale
+        print(f"ifvt_nand3_1 at {temp:g} C, {node} current: largest {scale:.3g} A, largest "
+              f"difference {error:.2e} of it")
+        assert error < RELATIVE, node
+
+
 def test_bias_outside_the_box_raises_the_numpy_error(luts):
     network = solver.Network(circuit.read_cell("ifvt_nand3_1"), "tt", 25.0, luts)
     voltages = biases(network, 4)

@@ -1,7 +1,8 @@
 """Device LUT tests
 
 Box limits, interpolation on a synthetic LUT, and the built tt LUTs against
-ngspice at small Vds, at swapped source and drain and in their charges.
+ngspice at small Vds, at swapped source and drain, in their charges and in
+the body current between body planes.
 The built LUTs come from build/lut; a test that needs them fails if they
 are missing. Run with
     build/venv/bin/python -m pytest -q -s tests/test_lut.py
@@ -102,7 +103,8 @@ def synthetic_arrays(seed=1):
 def write_lut(folder, arrays):
     folder.mkdir(parents=True, exist_ok=True)
     meta = {"device": "nfet_test_w1_l1", "process": "tt", "temp": 25, "polarity": 1,
-            "phi_t": 0.025, "current_scale": 1e-15, **AXES}
+            "phi_t": 0.025, "current_scale": 1e-15, "junction_scale": 1e-14,
+            "junction_conductance": 1e-12, **AXES}
     (folder / "axes.json").write_text(json.dumps(meta))
     for name, array in arrays.items():
         np.save(folder / f"{name}.npy", array.astype(np.float32))
@@ -182,6 +184,14 @@ def _axes_without_vds(folder):
     (folder / "axes.json").write_text(json.dumps(meta))
 
 
+def _axes_without(key):
+    def damage(folder):
+        meta = json.loads((folder / "axes.json").read_text())
+        del meta[key]
+        (folder / "axes.json").write_text(json.dumps(meta))
+    return damage
+
+
 def _garbled_array(folder):
     (folder / "ich.npy").write_bytes(b"not an array, written over ich.npy" * 8)
 
@@ -207,6 +217,8 @@ def _charge_array_larger_than_its_axes(folder):
 DAMAGE = {"axes.json missing": _missing_axes,
           "axes.json garbled": _garbled_axes,
           "axes.json without vds": _axes_without_vds,
+          "axes.json without junction_scale": _axes_without("junction_scale"),
+          "axes.json without junction_conductance": _axes_without("junction_conductance"),
           "ich.npy garbled": _garbled_array,
           "qd.npy cut short": _array_cut_short,
           "qg.npy of the wrong shape": _charge_array_of_wrong_shape,
@@ -225,6 +237,50 @@ def test_a_damaged_lut_raises_luterror(tmp_path, damage):
     with pytest.raises(LutError) as caught:
         lut.Lut(folder).raw(points[:, 0], points[:, 1], points[:, 2])
     print(f"{damage}: {caught.value}")
+
+
+@pytest.mark.parametrize("key", ("junction_scale", "junction_conductance"))
+def test_a_lut_without_the_junction_form_fails_to_open(tmp_path, key):
+    folder = write_lut(tmp_path / "lut", synthetic_arrays())
+    _axes_without(key)(folder)
+    with pytest.raises(LutError) as caught:
+        lut.Lut(folder)
+    message = str(caught.value)
+    print(f"axes.json without {key}: {message}")
+    assert key in message and str(folder / "axes.json") in message
+
+
+# Junction form on a synthetic LUT
+
+def test_forward_adds_the_gmin_share_to_the_junction_parts(tmp_path):
+    arrays = synthetic_arrays()
+    # Keep the transformed values small, so that sinh stays near its linear part
+    arrays = {name: array / 16 if name in ("ich", "ib", "i0") else array
+              for name, array in arrays.items()}
+    write_lut(lut.folder("nfet_test_w1_l1", "tt", 25, tmp_path), arrays)
+    model = lut.DeviceModel("nfet_test_w1_l1", "tt", 25, tmp_path)
+    points = query_points()[:-1]
+    vgs, vds, vbs = points.T
+    found = model.forward(vgs, vds, vbs)
+    raw = model.luts[0][0].raw(vgs, vds, vbs)
+    phi = float(lut.thermal_voltage(25))
+    channel = 1e-15 * np.sinh(raw["ich"][0]) * -np.expm1(-vds / phi)
+    body = 1e-14 * np.sinh(raw["ib"][0]) + 1e-12 * (2 * vbs - vds)
+    drain = channel + 1e-14 * np.sinh(raw["i0"][0]) - 1e-12 * vbs
+    assert found.body == pytest.approx(body, rel=1e-12, abs=1e-27)
+    assert found.drain == pytest.approx(drain, rel=1e-12, abs=1e-27)
+    # Check each gradient against a central difference inside its grid cell
+    step = 1e-7
+    worst = 0.0
+    for row, shift in enumerate(np.eye(3)):
+        upper = model.forward(*(points + step * shift).T)
+        lower = model.forward(*(points - step * shift).T)
+        for name, grad in (("drain", found.drain_grad), ("body", found.body_grad)):
+            difference = (getattr(upper, name) - getattr(lower, name)) / (2 * step)
+            assert grad[row] == pytest.approx(difference, rel=1e-5, abs=1e-20), (name, row)
+            worst = max(worst, np.abs(grad[row] - difference).max())
+    print(f"synthetic LUT: drain and body at {len(points)} points equal their junction form; "
+          f"gradients within {worst:.3g} A/V of central differences")
 
 
 # Drain current against ngspice
@@ -290,6 +346,47 @@ def test_drain_current_between_vds_lines_matches_ngspice(luts, tmp_path):
     failed = drain_current_failures(luts, tmp_path, "between_vds", points)
     assert not failed, f"outside 1 %: {failed}"
 
+
+
+# Body current between body planes against ngspice
+
+# The forward diode current grows by about e^15 from the 0 to the 0.3 V
+# plane at -40 C, which interpolation between the two does not follow
+FORWARD_MISS = ("listed miss: body current at Vbs +0.15 V, -40 C, LUT 2.411e-12 A against ngspice "
+                "4.974e-12 A (0.485 of it)")
+# Stored-frame (device, temperature, Vgs, Vds, Vbs) between the 0.3 V Vbs
+# planes, where gmin's share of the junction currents matters at -40 C
+BODY_POINTS = (
+    # Take X1 of ifvt_nand3_1 at C's 50 % point (tt_n40C_0v50, A = B = 1) at Vbs -0.1 V
+    pytest.param(NFET, -40, 0.37, 0.02, -0.10, id="nfet X1 of nand3"),
+    # Take X3 there, midway between the 0 and -0.3 V planes
+    pytest.param(NFET, -40, 0.35, 0.13, -0.15, id="nfet X3 of nand3"),
+    pytest.param(NFET, -40, 0.30, 0.30, -0.45, id="nfet deeper"),
+    pytest.param(PFET, -40, 0.35, 0.05, -0.15, id="pfet"),
+    pytest.param(NFET, 125, 0.37, 0.02, -0.10, id="nfet hot"),
+    pytest.param(NFET, -40, 0.37, 0.02, 0.15, id="nfet forward", marks=pytest.mark.xfail(
+        strict=True, reason=FORWARD_MISS)),
+)
+
+
+@pytest.mark.parametrize("device, temp, vgs, vds, vbs", BODY_POINTS)
+def test_body_current_between_vbs_planes_matches_ngspice(luts, tmp_path, device, temp, vgs, vds, vbs):
+    model = lut.DeviceModel(device, "tt", temp, luts)
+    sign = model.polarity
+    currents, _, _, _ = model.terminals(np.array([sign * vds]), np.array([sign * vgs]),
+                                        np.zeros(1), np.array([sign * vbs]))
+    body = currents[3, 0]
+    lines = deck_head(f"Body current of {device} at {temp} C", temp)
+    lines += [f"vd d 0 dc {sign * vds:g}", f"vg g 0 dc {sign * vgs:g}", f"vb b 0 dc {sign * vbs:g}",
+              instance(device, "x1", "d", "g", "0", "b"),
+              ".control", "set num_threads=1", "op", "print i(vb)", ".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "body")
+    # Negate the source current to get the current into the body
+    expected = -spice.read_values(files["body.out"], ["i(vb)"])["i(vb)"]
+    ratio = body / expected
+    print(f"{device} at {temp} C, Vgs {vgs:g}, Vds {vds:g}, Vbs {vbs:+g} V (stored frame): body "
+          f"current LUT {sign * body:.4e} A, ngspice {sign * expected:.4e} A, ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= 0.20
 
 # Charges against ngspice's AC capacitances
 
