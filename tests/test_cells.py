@@ -10,8 +10,13 @@ cells and compare it with ngspice or with the LUT box.
 | MUX2 | ifvt_mux2_1 netlist | switch-level function, hd sizes | X = S ? A1 : A0 |
 | finding 2 | ifvt_nor2_1, tt, 125 C, 0.5 V, A = B = 0 | DC output level, ngspice op | 0.5 mV, drop 5 % |
 | V3 | hd's nor2_1, ff_n40C_1v95, A rises, B low, 12 ps, 1 fF | inner node peak, ngspice | in the box; 20 mV |
+| T1 | ifvt_nand3_1, tt_n40C_0v50, A = B = 1, C swept | Y's 50 % point, ngspice DC | 1 mV |
+| T1 | ifvt_nand3_1, tt_n40C_0v50, C rises, A = B = 1, two points | delay and slew, converged ngspice | 2 % |
+| T1 | ifvt_inv_1, tt_025C_1v80, 0.1 ns, 5 fF, both edges | delay and slew, the figures before T1 | 0.5 % |
 
-The tt LUTs and the ff LUTs at -40 C of hd's devices come from build/lut,
+Converged ngspice runs with reltol 1e-6, abstol 1e-18 and a largest step of
+1/500 of the output slew. The tt LUTs and the ff LUTs at -40 C of hd's
+devices come from build/lut,
 and a test that needs them fails if they are missing. Run with
     build/venv/bin/python -m pytest -q -s tests/test_cells.py
 """
@@ -327,3 +332,112 @@ def test_hd_nor2_inner_node_peak_lies_in_the_box_and_matches_ngspice(generated, 
     assert expected > vdd + 0.15, "the case no longer drives the inner node well past VDD"
     assert 0.0 < headroom and peak < vdd + settings.SOLVER_NODE_MARGIN
     assert abs(peak - expected) <= PEAK_MV * 1e-3
+
+
+# T1: junction currents between body planes, ifvt_nand3_1 at tt_n40C_0v50
+
+T1_CORNER = kit.parse_corner("tt_n40C_0v50")
+# Sweep C over Y's 50 % point, A = B = 1
+T1_SWEEP = (0.28, 0.34, 0.0005)
+# C to Y fall, A = B = 1: (input slew, load) of the two points of finding T1
+T1_POINTS = ((180.4e-6, 1.289e-15), (273.3e-6, 0.5e-15))
+T1_SPICE_OPTIONS = ".options reltol=1e-6 abstol=1e-18"
+
+
+def nand3_lines(title, vdd, extra):
+    cell = ROOT / circuit.CELLS / "ifvt_nand3_1.spice"
+    return deck_head(title, T1_CORNER.temp) + [
+        f'.include "{cell}"', T1_SPICE_OPTIONS, f"vdd vdd 0 dc {vdd:g}", *extra,
+        "x1 vdd vdd c 0 0 vdd vdd y ifvt_nand3_1"]
+
+
+def test_nand3_dc_transfer_at_tt_n40c_0v50_matches_ngspice(luts, in_repo, tmp_path):
+    vdd = T1_CORNER.vdd
+    start, stop, step = T1_SWEEP
+    levels = np.arange(start, stop + step / 2, step)
+    network = solver.Network(circuit.read_cell("ifvt_nand3_1"), "tt", T1_CORNER.temp, luts)
+    count = len(levels)
+    supply = np.full(count, vdd)
+    known = network.known_levels(supply, {"A": supply, "B": supply, "C": levels})
+    guess = np.full((count, len(network.unknown)), vdd / 2)
+    voltages, converged = solver.dc_solve(network, supply, known, guess)
+    assert converged.all(), "DC solve did not converge"
+    output = voltages[:, network.index["Y"]]
+    # Interpolate linearly between sweep points, as ngspice's meas does
+    below = np.flatnonzero((output[:-1] >= vdd / 2) & (output[1:] < vdd / 2))
+    assert len(below) == 1, f"Y crosses {vdd / 2:g} V {len(below)} times"
+    k = below[0]
+    found = levels[k] + (vdd / 2 - output[k]) * step / (output[k + 1] - output[k])
+
+    lines = nand3_lines("ifvt_nand3_1 DC transfer", vdd, ["vc c 0 dc 0"]) + [
+        ".control", "set num_threads=1", f"dc vc {start:g} {stop:g} {step:g}",
+        f"meas dc half when v(y)={vdd / 2:g}", "print half", ".endc", ".end"]
+    files = run_deck("\n".join(lines) + "\n", tmp_path, "nand3_dc")
+    expected = spice.read_values(files["nand3_dc.out"], ["half"])["half"]
+    print(f"ifvt_nand3_1 at {T1_CORNER.name}, A = B = 1: Y at {vdd / 2:g} V with C at solver "
+          f"{found * 1e3:.2f} mV, ngspice {expected * 1e3:.2f} mV ({(found - expected) * 1e3:+.2f} mV)")
+    assert abs(found - expected) <= 1e-3
+
+
+def test_nand3_c_to_y_fall_at_tt_n40c_0v50_matches_converged_ngspice(luts, in_repo, tmp_path):
+    vdd, count = T1_CORNER.vdd, len(T1_POINTS)
+    shape = waveform.corner_shape(T1_CORNER.name)
+    network = solver.Network(circuit.read_cell("ifvt_nand3_1"), "tt", T1_CORNER.temp, luts)
+    stimulus = solver.Stimulus(related="C", vdd=np.full(count, vdd),
+                               slew=np.array([slew for slew, _ in T1_POINTS]),
+                               load=np.array([load for _, load in T1_POINTS]),
+                               edge=np.ones(count, dtype=int),
+                               side={"A": np.ones(count), "B": np.ones(count)}, shape=shape)
+    result = solver.transient(network, stimulus, "Y", workers=1)
+    assert (result.miss == "").all(), f"solver missed: {list(result.miss)}"
+    failed = []
+    for k, (slew, load) in enumerate(T1_POINTS):
+        # Start the edge after a tenth of its slew, and step at most 1/500 of the output slew
+        lead, largest = slew / 10, result.slew[k] / 500
+        stop = lead + float(shape.duration(slew)) + 6 * result.slew[k]
+        lines = nand3_lines(f"ifvt_nand3_1 C to Y fall, {slew:g} s, {load:g} F", vdd, [
+            f"vc c 0 pwl(0 0 {shape.pwl(lead, slew, 0.0, vdd)})"]) + [
+            f"c1 y 0 {load:g}",
+            ".control", "set num_threads=1", f"tran {largest:.4g} {stop:.6g} 0 {largest:.4g}",
+            f"meas tran delay trig v(c) val={vdd / 2:g} rise=1 targ v(y) val={vdd / 2:g} fall=1",
+            f"meas tran slew trig v(y) val={0.8 * vdd:g} fall=1 targ v(y) val={0.2 * vdd:g} fall=1",
+            "print delay", "print slew", ".endc", ".end"]
+        files = run_deck("\n".join(lines) + "\n", tmp_path / f"point{k}", "nand3_fall")
+        values = spice.read_values(files["nand3_fall.out"], ["delay", "slew"])
+        for kind, found in (("delay", result.delay[k]), ("slew", result.slew[k])):
+            error = 100 * (found / values[kind] - 1)
+            print(f"ifvt_nand3_1 C to Y fall at {T1_CORNER.name}, {slew * 1e6:g} us, "
+                  f"{load * 1e15:g} fF: {kind} solver {found * 1e6:.4f} us, ngspice "
+                  f"{values[kind] * 1e6:.4f} us ({error:+.2f} %)")
+            if abs(error) > 2.0:
+                failed.append((slew, load, kind, error))
+    assert not failed, f"outside 2 %: {failed}"
+
+
+# Figures of ifvt_inv_1 at tt_025C_1v80 on the LUTs before finding T1's
+# junction form (commit 9da2d32): A rise, A fall, in seconds
+INV_CORNER = kit.parse_corner("tt_025C_1v80")
+INV_SLEW, INV_LOAD = 0.1e-9, 5e-15
+INV_DELAY = (54.8711e-12, 77.3128e-12)
+INV_OUTPUT_SLEW = (41.0401e-12, 64.5842e-12)
+
+
+def test_inverter_at_tt_025c_1v80_holds_its_figures(luts):
+    network = solver.Network(circuit.read_cell("ifvt_inv_1"), "tt", INV_CORNER.temp, luts)
+    stimulus = solver.Stimulus(related="A", vdd=np.full(2, INV_CORNER.vdd),
+                               slew=np.full(2, INV_SLEW), load=np.full(2, INV_LOAD),
+                               edge=np.array([1, -1]), side={},
+                               shape=waveform.corner_shape(INV_CORNER.name))
+    result = solver.transient(network, stimulus, "Y", workers=1)
+    assert (result.miss == "").all(), f"solver missed: {list(result.miss)}"
+    failed = []
+    for k, edge in enumerate(("A rise", "A fall")):
+        for kind, found, held in (("delay", result.delay[k], INV_DELAY[k]),
+                                  ("slew", result.slew[k], INV_OUTPUT_SLEW[k])):
+            change = 100 * (found / held - 1)
+            print(f"ifvt_inv_1 {edge} at {INV_CORNER.name}, {INV_SLEW * 1e9:g} ns, "
+                  f"{INV_LOAD * 1e15:g} fF: {kind} {found * 1e12:.4f} ps, held "
+                  f"{held * 1e12:.4f} ps ({change:+.4f} %)")
+            if abs(change) > 0.5:
+                failed.append((edge, kind, change))
+    assert not failed, f"moved by more than 0.5 %: {failed}"
