@@ -398,8 +398,9 @@ Decisions of the second step
        left out of its corner by ``settings.LEFT_OUT`` and listed with the
        figure: ifvt_nand3_1 at tt_n40C_0v50, whose C to Y fall slew signoff's
        arcs check found 5.8 % fast against ngspice (allowed 5 %). The likely
-       cause, the subthreshold current of the stacked nfets interpolated
-       across the 0.3 V Vbs planes, is not shown yet. Yosys maps the adder
+       cause lay in the junction currents of the stacked nfets between the
+       0.3 V Vbs planes (decision D17), and the cell stays left out until a
+       build of that corner passes signoff's arcs check. Yosys maps the adder
        at that corner without the cell, with 3 cell kinds, which
        ``signoff/pending`` lists.
      - ``signoff/pending`` rows ``ci:liberty:ifvt_nand3_1/tt_n40C_0v50/present``
@@ -458,3 +459,26 @@ Decisions of the second step
        interpolated span against a probe at 1.1 V within 10 %);
        ``tests/test_kernel.py`` (batch solve against numpy, a zero first
        pivot, a singular matrix, a NaN carried through).
+   * - D17
+     - The junction parts of each LUT, the body current and the drain current
+       at Vds = 0, are stored without ngspice's gmin share (g (2 Vbs - Vds)
+       and -g Vbs, g = 1e-12 S), as asinh over 10 fA, and the lookup adds the
+       share back (finding T1). At 1 fA these parts were close to log-linear
+       between the 0.3 V Vbs planes, where gmin makes them linear. The body
+       current of the 0.65 um nfet at -40 C, Vgs 0.37, Vds 0.02 and Vbs
+       -0.1 V (X1 of ifvt_nand3_1 at C's 50 % point at tt_n40C_0v50) came
+       out at -7.44e-14 A against ngspice's -2.397e-13 A, and is now
+       -2.292e-13 A. Y's 50 % point of that cell (A = B = 1) moved from
+       C = 315.33 to 309.56 mV against ngspice's 309.54 mV, and its C to Y
+       fall slew from -4.67 to -0.46 % of converged ngspice at 180.4 us and
+       1.289 fF, and from -7.15 to -0.42 % at 273.3 us and 0.5 fF. A plain
+       10 pA scale for the junction parts gave -0.43 and -0.39 %, but 19 to
+       600 times ngspice's forward body current between the 0 and 0.3 V
+       planes at -40 C, where this form gives 0.25 to 0.77 of it. The build
+       fails where the deepest reverse plane shows another gmin.
+     - ``tests/test_lut.py`` (body current between planes against ngspice,
+       the forward point at +0.15 V a listed miss; the junction form on a
+       synthetic LUT; a LUT without the form fails to open);
+       ``tests/test_kernel.py`` (kernel equals the numpy path in the body
+       sums); ``tests/test_cells.py`` (the NAND3 DC point and both slews,
+       ifvt_inv_1 at tt_025C_1v80 held within 0.5 %).

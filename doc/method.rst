@@ -86,10 +86,18 @@ LUT temperatures are -40, -10, 25, 55, 85, 100 and 125 C for tt, and -40 and
 100 C for ss and ff. ``python -m ifvtlut.lut own kit`` sweeps what CI and the
 grid need: the own cells' devices at every tt temperature, and hd's own
 devices (pfet_01v8_hvt included) at the temperatures that bracket the kit
-corners. ``kit-own`` adds the own devices at the kit corners. Currents are interpolated as asinh of
-(Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)) over 1 fA, trilinearly, and linearly
-in 1/T between LUT temperatures. Charges are interpolated trilinearly. A
-lookup outside the box raises an error that names the device and its bias.
+corners. ``kit-own`` adds the own devices at the kit corners.
+
+The channel current is stored as asinh of (Id - Id(Vds=0)) /
+(1 - exp(-Vds/phi_t)) over 1 fA. The junction parts, the body current and
+Id(Vds=0), are stored without the share of ngspice's gmin (1e-12 S across
+each junction), which is linear in voltage, and the diode current that is
+left is stored as asinh over 10 fA, about its reverse current. The lookup
+adds the gmin share back exactly. Each LUT's ``axes.json`` records both
+scales and the conductance, and a LUT without them fails to open. Currents
+and charges are interpolated trilinearly (Id(Vds=0) bilinearly), and
+linearly in 1/T between LUT temperatures. A lookup outside the box raises
+an error that names the device and its bias.
 
 The arrays are float32 ``.npy`` files under ``build/lut``, opened
 memory-mapped. The cache under ``build/cache`` holds only what ngspice wrote,
