@@ -69,17 +69,18 @@ def _nonuniform(value, axis):
 
 
 @njit(cache=True, inline="always", error_model="numpy", fastmath=FAST_MATH)
-def _trilinear(table, n_g, n_d, ib, fb, sb, ig, fg, sg, jd, fd, sd, out, first, weight):
-    """Add weight times value and gradient (vgs, vds, vbs) of every column of table.
+def _trilinear(table, columns, n_g, n_d, ib, fb, sb, ig, fg, sg, jd, fd, sd, out, first, weight):
+    """Add weight times value and gradient (vgs, vds, vbs) of columns of table.
 
     table holds one row a grid point, (vbs, vgs, vds) in C order, and one
-    column per quantity, so that one cache line serves them all. Column k
-    goes to out[first + k, 0:4]. The differences of grid values stay in
-    float32, as the numpy path takes them, so that both paths agree.
+    column per quantity, so that one cache line serves them all. Columns
+    first to first + columns - 1 go to the same rows of out[:, 0:4]. The
+    differences of grid values stay in float32, as the numpy path takes
+    them, so that both paths agree.
     """
     base = (ib * n_g + ig) * n_d + jd
     plane = n_g * n_d
-    for k in range(table.shape[1]):
+    for k in range(first, first + columns):
         c000 = table[base, k]
         c001 = table[base + 1, k]
         c010 = table[base + n_d, k]
@@ -96,11 +97,58 @@ def _trilinear(table, n_g, n_d, ib, fb, sb, ig, fg, sg, jd, fd, sd, out, first, 
         c1 = c10 + (c11 - c10) * fg
         e0 = (c001 - c000) + ((c011 - c010) - (c001 - c000)) * fg
         e1 = (c101 - c100) + ((c111 - c110) - (c101 - c100)) * fg
-        slot = first + k
-        out[slot, 0] += weight * (c0 + (c1 - c0) * fb)
-        out[slot, 1] += weight * (((c01 - c00) * (1 - fb) + (c11 - c10) * fb) * sg)
-        out[slot, 2] += weight * ((e0 + (e1 - e0) * fb) * sd)
-        out[slot, 3] += weight * ((c1 - c0) * sb)
+        out[k, 0] += weight * (c0 + (c1 - c0) * fb)
+        out[k, 1] += weight * (((c01 - c00) * (1 - fb) + (c11 - c10) * fb) * sg)
+        out[k, 2] += weight * ((e0 + (e1 - e0) * fb) * sd)
+        out[k, 3] += weight * ((c1 - c0) * sb)
+
+
+@njit(cache=True, inline="always", error_model="numpy", fastmath=FAST_MATH)
+def _hermite_side(table, slope, base, n_d, fd, sd, sg, basis):
+    """Value, d/dvgs and d/dvds of column 0 on one Vbs plane, from the Vgs line at base."""
+    h00, h10, h01, h11, d00, d10, d01, d11 = basis
+    step = 1.0 / sg
+    low = float(table[base, 0])
+    low_next = float(table[base + 1, 0])
+    high = float(table[base + n_d, 0])
+    high_next = float(table[base + n_d + 1, 0])
+    slope_low = float(table[base, slope])
+    slope_low_next = float(table[base + 1, slope])
+    slope_high = float(table[base + n_d, slope])
+    slope_high_next = float(table[base + n_d + 1, slope])
+    # Interpolate along Vds at both Vgs lines
+    p0 = low + (low_next - low) * fd
+    p1 = high + (high_next - high) * fd
+    q0 = slope_low + (slope_low_next - slope_low) * fd
+    q1 = slope_high + (slope_high_next - slope_high) * fd
+    value = h00 * p0 + h01 * p1 + step * (h10 * q0 + h11 * q1)
+    d_vgs = (d00 * p0 + d01 * p1) * sg + d10 * q0 + d11 * q1
+    d_vds = (h00 * (low_next - low) + h01 * (high_next - high)
+             + step * (h10 * (slope_low_next - slope_low)
+                       + h11 * (slope_high_next - slope_high))) * sd
+    return value, d_vgs, d_vds
+
+
+@njit(cache=True, inline="always", error_model="numpy", fastmath=FAST_MATH)
+def _cubic_in_vgs(table, slope, n_g, n_d, ib, fb, sb, ig, fg, sg, jd, fd, sd, out, slot, weight):
+    """Add weight times value and gradient (vgs, vds, vbs) of column 0 at out[slot, 0:4].
+
+    Cubic Hermite in Vgs on the slopes in column `slope`, linear in Vds and
+    Vbs, in float64 throughout as the numpy path takes it.
+    """
+    t = fg
+    # Take the Hermite basis in Vgs and its derivative in t
+    basis = ((1.0 + 2.0 * t) * (1.0 - t) * (1.0 - t), t * (1.0 - t) * (1.0 - t),
+             t * t * (3.0 - 2.0 * t), t * t * (t - 1.0),
+             6.0 * t * (t - 1.0), (1.0 - t) * (1.0 - 3.0 * t),
+             6.0 * t * (1.0 - t), t * (3.0 * t - 2.0))
+    base = (ib * n_g + ig) * n_d + jd
+    v0, g0, e0 = _hermite_side(table, slope, base, n_d, fd, sd, sg, basis)
+    v1, g1, e1 = _hermite_side(table, slope, base + n_g * n_d, n_d, fd, sd, sg, basis)
+    out[slot, 0] += weight * (v0 + (v1 - v0) * fb)
+    out[slot, 1] += weight * (g0 + (g1 - g0) * fb)
+    out[slot, 2] += weight * (e0 + (e1 - e0) * fb)
+    out[slot, 3] += weight * ((v1 - v0) * sb)
 
 
 @njit(cache=True, inline="always", error_model="numpy", fastmath=FAST_MATH)
@@ -123,9 +171,10 @@ def _lookup(currents, junction, charges, axes, vds_axis, weight, fvgs, fvds, fvb
     """Add one LUT's transformed values at a forward bias into raw; False when outside.
 
     raw rows: 0 ich, 1 ib, 2 i0, 3 qg, 4 qd, 5 qb; columns value, d/dvgs,
-    d/dvds, d/dvbs. currents holds the columns ich and ib, junction i0 over
-    (vbs, vgs), charges the columns qg, qd and qb; axes rows hold (start,
-    step, count) of vbs, vgs, charge vgs and charge vds.
+    d/dvds, d/dvbs. currents holds the columns ich, ib and ich's slope in
+    Vgs, junction i0 over (vbs, vgs), charges the columns qg, qd and qb;
+    axes rows hold (start, step, count) of vbs, vgs, charge vgs and charge
+    vds.
     """
     ib, fb, sb = _uniform(fvbs, axes[0, 0], axes[0, 1], int(axes[0, 2]))
     ig, fg, sg = _uniform(fvgs, axes[1, 0], axes[1, 1], int(axes[1, 2]))
@@ -135,10 +184,12 @@ def _lookup(currents, junction, charges, axes, vds_axis, weight, fvgs, fvds, fvb
     if ib < 0 or ig < 0 or jd < 0 or cg < 0 or cd < 0:
         return False
     n_g = int(axes[1, 2])
-    _trilinear(currents, n_g, vds_axis.shape[0], ib, fb, sb, ig, fg, sg, jd, fd, sd, raw, 0, weight)
+    n_d = vds_axis.shape[0]
+    _cubic_in_vgs(currents, 2, n_g, n_d, ib, fb, sb, ig, fg, sg, jd, fd, sd, raw, 0, weight)
+    _trilinear(currents, 1, n_g, n_d, ib, fb, sb, ig, fg, sg, jd, fd, sd, raw, 1, weight)
     _bilinear(junction, n_g, ib, fb, sb, ig, fg, sg, raw, 2, weight)
-    _trilinear(charges, int(axes[2, 2]), int(axes[3, 2]), ib, fb, sb, cg, fcg, scg, cd, fcd, scd,
-               raw, 3, weight)
+    _trilinear(charges, 3, int(axes[2, 2]), int(axes[3, 2]), ib, fb, sb, cg, fcg, scg, cd, fcd, scd,
+               raw[3:], 0, weight)
     return True
 
 

@@ -4,6 +4,7 @@ A LUT holds one device at one process and temperature, in the
 source-referred frame with a pfet's signs flipped:
 
 - `ich`: asinh((Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)) / 1 fA) over (Vbs, Vgs, Vds)
+- `ich_slope`: d ich / d Vgs of the natural cubic spline through ich along Vgs
 - `i0`: asinh((Id(Vds=0) + g Vbs) / 10 fA) over (Vbs, Vgs), the junction part at Vds = 0
 - `ib`: asinh((Ib - g (2 Vbs - Vds)) / 10 fA) over (Vbs, Vgs, Vds)
 - `qg`, `qd`, `qb`: terminal charges over (Vbs, Vgs, Vds) on the charge grid
@@ -20,12 +21,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import settings, spice, sweep
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 LUT_ROOT = Path("build/lut")
-ARRAYS = ("ich", "i0", "ib", "qg", "qd", "qb")
+ARRAYS = ("ich", "ich_slope", "i0", "ib", "qg", "qd", "qb")
 
 
 class LutError(RuntimeError):
@@ -204,6 +206,9 @@ def build(device, process, temp, sessions, out_root=LUT_ROOT):
     with np.errstate(divide="ignore", invalid="ignore"):
         ich = np.arcsinh(channel / factor / scale)
     ich[:, :, 0] = ich[:, :, 1]
+    # Store the slopes of a natural spline along Vgs, which the lookup follows
+    # between Vgs lines
+    ich_slope = CubicSpline(grid["vgs"], ich, axis=1, bc_type="natural")(grid["vgs"], 1)
     # Take gmin's linear share out of the junction parts, and normalise the rest
     junction_scale = settings.JUNCTION_SCALE
     conductance = settings.JUNCTION_CONDUCTANCE
@@ -248,7 +253,7 @@ def build(device, process, temp, sessions, out_root=LUT_ROOT):
     # Store float32 arrays and the axes
     out = folder(device.name, process, temp, out_root)
     out.mkdir(parents=True, exist_ok=True)
-    arrays = {"ich": ich, "i0": i0, "ib": ib,
+    arrays = {"ich": ich, "ich_slope": ich_slope, "i0": i0, "ib": ib,
               "qd": charges[0], "qg": charges[1], "qb": charges[2]}
     # Replace each file whole, since other workers may hold the old one memory-mapped
     for name, array in arrays.items():
@@ -326,6 +331,41 @@ def _trilinear(flat, shape, located):
     return value, np.stack([d_vgs, d_vds, d_vbs])
 
 
+def _cubic_in_vgs(flat, slope_flat, shape, located):
+    """Value and gradient (d/dvgs, d/dvds, d/dvbs) of a (vbs, vgs, vds) array.
+
+    Cubic Hermite in Vgs on the array's stored slopes, linear in Vds and
+    Vbs. Every corner value is taken to float64 first, as the kernel does.
+    """
+    (ib, fb, sb), (ig, fg, sg), (jd, fd, sd) = located
+    n_g, n_d = shape[1], shape[2]
+    step = 1.0 / sg
+    t = fg
+    # Take the Hermite basis in Vgs and its derivative in t
+    h00, h10 = (1 + 2 * t) * (1 - t) * (1 - t), t * (1 - t) * (1 - t)
+    h01, h11 = t * t * (3 - 2 * t), t * t * (t - 1)
+    d00, d10 = 6 * t * (t - 1), (1 - t) * (1 - 3 * t)
+    d01, d11 = 6 * t * (1 - t), t * (3 * t - 2)
+    sides = []
+    for b in (0, 1):
+        base = ((ib + b) * n_g + ig) * n_d + jd
+        ends = []
+        for table in (flat, slope_flat):
+            low, low_next = table[base].astype(float), table[base + 1].astype(float)
+            high, high_next = table[base + n_d].astype(float), table[base + n_d + 1].astype(float)
+            # Interpolate along Vds at both Vgs lines, and keep the Vds differences
+            ends.append((low + (low_next - low) * fd, high + (high_next - high) * fd,
+                         low_next - low, high_next - high))
+        (p0, p1, dp0, dp1), (q0, q1, dq0, dq1) = ends
+        value = h00 * p0 + h01 * p1 + step * (h10 * q0 + h11 * q1)
+        d_vgs = (d00 * p0 + d01 * p1) * sg + d10 * q0 + d11 * q1
+        d_vds = (h00 * dp0 + h01 * dp1 + step * (h10 * dq0 + h11 * dq1)) * sd
+        sides.append((value, d_vgs, d_vds))
+    (v0, g0, e0), (v1, g1, e1) = sides
+    value = v0 + (v1 - v0) * fb
+    return value, np.stack([g0 + (g1 - g0) * fb, e0 + (e1 - e0) * fb, (v1 - v0) * sb])
+
+
 def _bilinear(flat, shape, located):
     """Value and gradient (d/dvgs, d/dvbs) of a (vbs, vgs) array."""
     (ib, fb, sb), (ig, fg, sg) = located
@@ -367,7 +407,8 @@ class Lut:
                             int(self.meta["charge_vds"][2]))
         except (ValueError, KeyError, TypeError, IndexError) as error:
             raise LutError(f"LUT axes unreadable: {meta_path}: {error!r}") from None
-        expected = {"ich": current_shape, "ib": current_shape, "i0": current_shape[:2],
+        expected = {"ich": current_shape, "ich_slope": current_shape, "ib": current_shape,
+                    "i0": current_shape[:2],
                     "qg": charge_shape, "qd": charge_shape, "qb": charge_shape}
         self.arrays, self.flat = {}, {}
         for name in ARRAYS:
@@ -394,7 +435,8 @@ class Lut:
         located_d = _nonuniform(vds, self.vds_axis, "Vds", label)
         shape = self.arrays["ich"].shape
         out = {}
-        out["ich"] = _trilinear(self.flat["ich"], shape, (located_b, located_g, located_d))
+        out["ich"] = _cubic_in_vgs(self.flat["ich"], self.flat["ich_slope"], shape,
+                                   (located_b, located_g, located_d))
         out["ib"] = _trilinear(self.flat["ib"], shape, (located_b, located_g, located_d))
         out["i0"] = _bilinear(self.flat["i0"], shape, (located_b, located_g))
         charge_g = _uniform(vgs, self.meta["charge_vgs"], "Vgs", label)
@@ -508,18 +550,19 @@ class DeviceModel:
         """Arrays that kernel.accumulate reads, built once: (low, high, axes, vds axis, weight).
 
         low and high are each LUT's (currents, junction, charges) tables,
-        with ich and ib side by side in one array and qg, qd and qb in
-        another, so that one lookup reads one cache line for them. Both
-        LUTs of a blend must share their axes. axes rows hold (start, step,
-        count) of vbs, vgs, charge vgs and charge vds, and row 4 holds the
-        scale of ib and i0 and the gmin conductance in its first two columns.
+        with ich, ib and ich's slope side by side in one array and qg, qd
+        and qb in another, so that one lookup reads one cache line for
+        them. Both LUTs of a blend must share their axes. axes rows hold
+        (start, step, count) of vbs, vgs, charge vgs and charge vds, and
+        row 4 holds the scale of ib and i0 and the gmin conductance in its
+        first two columns.
         """
         if getattr(self, "_kernel_tables", None) is None:
             packed = []
             for lut, _ in self.luts:
                 # Read the flat views that the numpy path reads, so both see the same values
                 flat = lut.flat
-                currents = np.stack([flat[name] for name in ("ich", "ib")], axis=1)
+                currents = np.stack([flat[name] for name in ("ich", "ib", "ich_slope")], axis=1)
                 charges = np.stack([flat[name] for name in ("qg", "qd", "qb")], axis=1)
                 packed.append((currents, np.ascontiguousarray(flat["i0"]), charges))
             first = self.luts[0][0]

@@ -21,10 +21,10 @@ LUT_TEMPS = {
 # ngspice). Newton iterates may reach SOLVER_NODE_MARGIN past either rail,
 # so the box holds every bias that nodes within [-0.9, VDD + 0.9] V give at
 # VDD = 1.95 V, the highest kit supply.
-# Sweep Vgs at 20 mV: under the kit's init (hsa) ngspice takes about four
-# times the Newton iterations a DC point, and at 10 mV the LUTs alone took
-# 25 minutes of the CI's 60 on two cores
-VGS_MIN, VGS_MAX, VGS_STEP = -2.90, 2.90, 0.020
+# Sweep Vgs at 40 mV: the lookup follows a cubic spline through the channel
+# current in Vgs, which lies closer to ngspice there than straight lines on
+# 20 mV did, and the sweep costs about three quarters (decision D18)
+VGS_MIN, VGS_MAX, VGS_STEP = -2.90, 2.90, 0.040
 # Sweep Vds at 10 mV up to 0.1 V, where the current bends most, and at 20 mV
 # above: drain current midway between lines stays within 0.5 % of ngspice,
 # where 20 mV throughout gave 1.0 % at 30 mV

@@ -91,7 +91,7 @@ def synthetic_arrays(seed=1):
     rng = np.random.default_rng(seed)
     current = (len(axis_points("vbs")), len(axis_points("vgs")), len(axis_points("vds")))
     charge = (len(axis_points("vbs")), len(axis_points("charge_vgs")), len(axis_points("charge_vds")))
-    shapes = {"ich": current, "ib": current, "i0": current[:2],
+    shapes = {"ich": current, "ich_slope": current, "ib": current, "i0": current[:2],
               "qg": charge, "qd": charge, "qb": charge}
     arrays = {}
     for name, shape in shapes.items():
@@ -111,21 +111,35 @@ def write_lut(folder, arrays):
     return folder
 
 
-def reference(array, axes, point):
-    """Trilinear (or bilinear) value and gradient as a weighted sum of cell corners."""
-    cells = []
-    for axis, x in zip(axes, point):
+def reference(array, axes, point, slopes=None):
+    """Value and gradient as a weighted sum of cell corners.
+
+    Linear in each axis, or, where slopes are given, cubic Hermite on them
+    in the second axis (Vgs).
+    """
+    cells, terms_of = [], []
+    for position, (axis, x) in enumerate(zip(axes, point)):
         i = max(k for k in range(len(axis) - 1) if axis[k] <= x)
         width = axis[i + 1] - axis[i]
-        cells.append((i, (x - axis[i]) / width, width))
+        t = (x - axis[i]) / width
+        # Each term: corner offset, weight, its derivative in x, whether it weighs a slope
+        if slopes is not None and position == 1:
+            terms = [(0, (1 + 2 * t) * (1 - t) ** 2, 6 * t * (t - 1) / width, False),
+                     (1, t * t * (3 - 2 * t), 6 * t * (1 - t) / width, False),
+                     (0, width * t * (1 - t) ** 2, (1 - t) * (1 - 3 * t), True),
+                     (1, width * t * t * (t - 1), t * (3 * t - 2), True)]
+        else:
+            terms = [(0, 1 - t, -1 / width, False), (1, t, 1 / width, False)]
+        cells.append(i)
+        terms_of.append(terms)
     value, grad = 0.0, np.zeros(len(axes))
-    for corner in itertools.product((0, 1), repeat=len(axes)):
-        weights = [f if c else 1 - f for c, (_, f, _) in zip(corner, cells)]
-        slopes = [(1 if c else -1) / w for c, (_, _, w) in zip(corner, cells)]
-        entry = array[tuple(i + c for c, (i, _, _) in zip(corner, cells))]
-        value += entry * math.prod(weights)
+    for combination in itertools.product(*terms_of):
+        index = tuple(i + term[0] for i, term in zip(cells, combination))
+        source = slopes if any(term[3] for term in combination) else array
+        weights = [term[1] for term in combination]
+        value += source[index] * math.prod(weights)
         for k in range(len(axes)):
-            grad[k] += entry * slopes[k] * math.prod(weights[:k] + weights[k + 1:])
+            grad[k] += source[index] * combination[k][2] * math.prod(weights[:k] + weights[k + 1:])
     return value, grad
 
 
@@ -143,7 +157,7 @@ def query_points():
     return points
 
 
-def test_raw_reproduces_the_piecewise_trilinear_function(tmp_path):
+def test_raw_reproduces_the_piecewise_function_of_each_array(tmp_path):
     arrays = synthetic_arrays()
     table = lut.Lut(write_lut(tmp_path / "lut", arrays))
     points = query_points()
@@ -152,9 +166,15 @@ def test_raw_reproduces_the_piecewise_trilinear_function(tmp_path):
     charge_axes = [axis_points(name) for name in ("vbs", "charge_vgs", "charge_vds")]
     worst = 0.0
     for name, array in arrays.items():
+        if name == "ich_slope":
+            continue
         value, grad = found[name]
         for k, (vgs, vds, vbs) in enumerate(points):
-            if name == "i0":
+            if name == "ich":
+                # Expect ich cubic in Vgs on its stored slopes
+                expected, slope = reference(array, current_axes, (vbs, vgs, vds), arrays["ich_slope"])
+                expected_grad = slope[[1, 2, 0]]
+            elif name == "i0":
                 expected, slope = reference(array, current_axes[:2], (vbs, vgs))
                 # Reorder the reference's d/dvbs, d/dvgs as raw's d/dvgs, d/dvbs
                 expected_grad = slope[[1, 0]]
@@ -167,7 +187,30 @@ def test_raw_reproduces_the_piecewise_trilinear_function(tmp_path):
             assert value[k] == pytest.approx(expected, rel=1e-12, abs=1e-12), where
             assert grad[:, k] == pytest.approx(expected_grad, rel=1e-12, abs=1e-9), where
             worst = max(worst, abs(value[k] - expected))
-    print(f"synthetic LUT: {len(points)} points x {len(arrays)} arrays, worst value error {worst:.3g}")
+    print(f"synthetic LUT: {len(points)} points x {len(arrays) - 1} arrays, worst value error {worst:.3g}")
+
+
+def test_channel_current_follows_a_cubic_in_vgs_exactly(tmp_path):
+    # Store a cubic in Vgs, linear in Vds and Vbs, with its exact slopes
+    vbs, vgs, vds = np.meshgrid(*(axis_points(name) for name in ("vbs", "vgs", "vds")), indexing="ij")
+
+    def cubic(vgs, vds, vbs):
+        return (2 * vgs ** 3 - vgs ** 2 + 0.5 * vgs + 1) * (1 + 0.5 * vds) + 0.25 * vbs
+
+    def cubic_slope(vgs, vds, vbs):
+        return (6 * vgs ** 2 - 2 * vgs + 0.5) * (1 + 0.5 * vds)
+    arrays = {**synthetic_arrays(), "ich": cubic(vgs, vds, vbs), "ich_slope": cubic_slope(vgs, vds, vbs)}
+    table = lut.Lut(write_lut(tmp_path / "lut", arrays))
+    points = query_points()
+    value, grad = table.raw(*points.T)["ich"]
+    expected = cubic(*points.T)
+    expected_grad = [cubic_slope(*points.T), (2 * points[:, 0] ** 3 - points[:, 0] ** 2
+                                              + 0.5 * points[:, 0] + 1) * 0.5, np.full(len(points), 0.25)]
+    # Allow float32 storage of values near 1
+    assert value == pytest.approx(expected, rel=1e-6)
+    for row in range(3):
+        assert grad[row] == pytest.approx(expected_grad[row], rel=1e-5, abs=1e-5), row
+    print(f"cubic in Vgs at {len(points)} points: worst value error {np.abs(value - expected).max():.3g}")
 
 
 def _missing_axes(folder):
@@ -325,12 +368,15 @@ def test_small_vds_drain_current_matches_ngspice(luts, tmp_path):
 
 
 def test_drain_current_between_vgs_lines_matches_ngspice(luts, tmp_path):
-    # Put Vgs midway between two grid lines, where interpolation errs most
-    half = settings.VGS_STEP / 2
-    points = [(device, round(settings.VGS_MIN + settings.VGS_STEP * k + half, 4), vds, vbs)
+    # Put Vgs midway between the two grid lines around each target
+    step = settings.VGS_STEP
+
+    def midway(target):
+        return round(settings.VGS_MIN + step * (math.floor((target - settings.VGS_MIN) / step) + 0.5), 4)
+    points = [(device, midway(target), vds, vbs)
               for device in (NFET, PFET)
-              for k, vds, vbs in ((160, 0.055, 0.0), (170, 0.437, 0.0), (175, 1.234, -0.3),
-                                  (180, 0.905, 0.0), (200, 1.5, 0.0), (230, 0.205, -0.3))]
+              for target, vds, vbs in ((0.31, 0.055, 0.0), (0.51, 0.437, 0.0), (0.61, 1.234, -0.3),
+                                       (0.71, 0.905, 0.0), (1.11, 1.5, 0.0), (1.71, 0.205, -0.3))]
     failed = drain_current_failures(luts, tmp_path, "between_vgs", points)
     assert not failed, f"outside 1 %: {failed}"
 
@@ -441,7 +487,7 @@ def test_charge_jacobian_matches_ac_capacitance(luts, tmp_path):
 # Swapped source and drain against ngspice
 
 def test_terminal_currents_match_ngspice_in_both_directions(luts, tmp_path):
-    # Choose real-frame (Vd, Vg, Vs, Vb) that map onto LUT grid points in the stored frame
+    # Choose real-frame (Vd, Vg, Vs, Vb) that map onto the LUT's Vds and Vbs lines in the stored frame
     points = [(NFET, "reverse", (0.3, 1.5, 0.9, 0.0)),     # stored 1.2, 0.6, -0.3 from D
               (NFET, "forward", (1.1, 0.9, 0.2, -0.4)),    # stored 0.7, 0.9, -0.6
               (PFET, "reverse", (1.5, 0.0, 0.6, 1.8)),     # stored 1.5, 0.9, -0.3 from D
