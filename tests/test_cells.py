@@ -13,6 +13,7 @@ cells and compare it with ngspice or with the LUT box.
 | T1 | ifvt_nand3_1, tt_n40C_0v50, A = B = 1, C swept | Y's 50 % point, ngspice DC | 1 mV |
 | T1 | ifvt_nand3_1, tt_n40C_0v50, C rises, A = B = 1, two points | delay and slew, converged ngspice | 2 % |
 | T1 | ifvt_inv_1, tt_025C_1v80, 0.1 ns, 5 fF, both edges | delay and slew, the figures before T1 | 0.5 % |
+| D18 | ifvt_inv_1, tt_125C_0v50, A falls, 455 ns, 28.46 fF, fine fixed step | delay, 10 mV LUTs | 1 ps |
 
 Converged ngspice runs with reltol 1e-6, abstol 1e-18 and a largest step of
 1/500 of the output slew. The tt LUTs and the ff LUTs at -40 C of hd's
@@ -441,3 +442,30 @@ def test_inverter_at_tt_025c_1v80_holds_its_figures(luts):
             if abs(change) > 0.5:
                 failed.append((edge, kind, change))
     assert not failed, f"moved by more than 0.5 %: {failed}"
+
+
+# D18: the Vgs share of a delay near threshold
+
+VGS_CORNER = kit.parse_corner("tt_125C_0v50")
+VGS_SLEW, VGS_LOAD = 455e-9, 28.46e-15
+# Take the delay on LUTs of both inverter devices swept at 10 mV and
+# splined in Vgs (VGS_STEP 0.01); straight lines on 20 mV gave -584.94 ps,
+# on 10 mV -598.30 ps, and converged ngspice gives -604.68 ps
+VGS_REFERENCE_DELAY = -602.74e-12
+
+
+def test_inverter_delay_near_threshold_carries_no_vgs_share(luts, monkeypatch):
+    # Take 2,000 steps across the edge and 0.1 % of VDD a step, so that the step error is gone
+    monkeypatch.setattr(settings, "SOLVER_RAMP_STEPS", 2000)
+    monkeypatch.setattr(settings, "SOLVER_DV_FRACTION", 0.001)
+    network = solver.Network(circuit.read_cell("ifvt_inv_1"), "tt", VGS_CORNER.temp, luts)
+    stimulus = solver.Stimulus(related="A", vdd=np.array([VGS_CORNER.vdd]), slew=np.array([VGS_SLEW]),
+                               load=np.array([VGS_LOAD]), edge=np.array([-1]), side={},
+                               shape=waveform.corner_shape(VGS_CORNER.name))
+    result = solver.transient(network, stimulus, "Y", workers=1)
+    assert (result.miss == "").all(), f"solver missed: {list(result.miss)}"
+    share = result.delay[0] - VGS_REFERENCE_DELAY
+    print(f"ifvt_inv_1 A fall at {VGS_CORNER.name}, {VGS_SLEW * 1e9:g} ns, {VGS_LOAD * 1e15:g} fF, "
+          f"{result.steps[0]} steps: delay {result.delay[0] * 1e12:.2f} ps, on 10 mV LUTs "
+          f"{VGS_REFERENCE_DELAY * 1e12:.2f} ps, Vgs share {share * 1e12:+.2f} ps")
+    assert abs(share) <= 1e-12
