@@ -340,6 +340,7 @@ Decisions of the second step
        moved delays and slews by at most 0.2 of the 5 % or 2 ps bound against
        the 10 mV LUTs, most near zero-crossing delays at 0.5 V, and by at most
        0.03 of it elsewhere (a comparison made during this step, not kept).
+       Decision D18 replaces the 20 mV lines with a spline on 40 mV.
      - ``tests/test_lut.py`` against ngspice off the grid;
        ``reports/judge.md``; signoff's arcs check.
    * - D9
@@ -482,3 +483,29 @@ Decisions of the second step
        ``tests/test_kernel.py`` (kernel equals the numpy path in the body
        sums); ``tests/test_cells.py`` (the NAND3 DC point and both slews,
        ifvt_inv_1 at tt_025C_1v80 held within 0.5 %).
+   * - D18
+     - The LUT sweeps Vgs at 40 mV, and the lookup follows a natural cubic
+       spline through the channel current in Vgs (its slopes stored beside
+       it); the junction parts and charges stay linear. This replaces the
+       straight lines on 20 mV of decision D8. On ifvt_inv_1's A fall at
+       tt_125C_0v50 (455 ns, 28.46 fF), solved with 2,000 steps across the
+       edge and 0.1 % of VDD a step, the delay was -584.94 ps on straight
+       lines at 20 mV, -598.30 ps at 10 mV, -602.74 ps on the spline at
+       10 mV and is -602.92 ps now, against -604.68 ps in converged ngspice:
+       the Vgs share went from +17.8 ps to -0.2 ps. With the solver's own
+       steps the point moved from -645.4 to -664.8 ps, since the Vgs share
+       had hidden part of the step error (decision D9). Against 10 mV sweeps
+       of both inverter devices at -40, 25 and 125 C, the spline on 40 mV
+       lay within 0.24 % of the channel current (of its magnitude and 1 pA),
+       straight lines on 20 mV within 1.2 %. A spline on the body current
+       overshot up to 24 times where it crosses zero at forward body bias,
+       so it stays linear, and within 3.4 % of the drain current there
+       (Vbs +0.3 V, Vds up to 2 V), against 1.4 % at 20 mV. One LUT took
+       24.2 to 26.7 s where it took 32.2 to 37.2 s (0.65 um nfet and 1 um
+       pfet at tt and 25 C, paired, one core, cache off), and the kernel
+       took 0.94 to 0.95 times as long a batch, measured in one process
+       against the code of 9da2d32.
+     - ``tests/test_lut.py`` (the spline on a synthetic LUT, a cubic
+       reproduced exactly, drain current midway between Vgs lines against
+       ngspice); ``tests/test_kernel.py``; ``tests/test_cells.py`` (the Vgs
+       share at that point within 1 ps).

@@ -71,7 +71,7 @@ others about 5, so the split halves the DC sweep (decision D14).
      - step
    * - Vgs
      - -2.9 to 2.9 V
-     - 20 mV
+     - 40 mV
    * - Vds
      - 0 to 2.9 V
      - 10 mV up to 0.1 V and 20 mV above, with points at 0.1, 2 and 5 mV
@@ -89,15 +89,21 @@ devices (pfet_01v8_hvt included) at the temperatures that bracket the kit
 corners. ``kit-own`` adds the own devices at the kit corners.
 
 The channel current is stored as asinh of (Id - Id(Vds=0)) /
-(1 - exp(-Vds/phi_t)) over 1 fA. The junction parts, the body current and
-Id(Vds=0), are stored without the share of ngspice's gmin (1e-12 S across
-each junction), which is linear in voltage, and the diode current that is
-left is stored as asinh over 10 fA, about its reverse current. The lookup
-adds the gmin share back exactly. Each LUT's ``axes.json`` records both
-scales and the conductance, and a LUT without them fails to open. Currents
-and charges are interpolated trilinearly (Id(Vds=0) bilinearly), and
-linearly in 1/T between LUT temperatures. A lookup outside the box raises
-an error that names the device and its bias.
+(1 - exp(-Vds/phi_t)) over 1 fA, beside its slope in Vgs from a natural
+cubic spline along each line of the Vgs axis. The junction parts, the body
+current and Id(Vds=0), are stored without the share of ngspice's gmin
+(1e-12 S across each junction), which is linear in voltage, and the diode
+current that is left is stored as asinh over 10 fA, about its reverse
+current. The lookup adds the gmin share back exactly. Each LUT's
+``axes.json`` records both scales and the conductance, and a LUT without
+them fails to open.
+
+The lookup follows the spline in Vgs (a cubic Hermite on the stored
+slopes) and is linear in Vds and Vbs. The junction parts and the charges
+are linear in every axis: the body current crosses zero at forward body
+bias, where a spline overshoots. Between LUT temperatures the lookup is
+linear in 1/T. A lookup outside the box raises an error that names the
+device and its bias.
 
 The arrays are float32 ``.npy`` files under ``build/lut``, opened
 memory-mapped. The cache under ``build/cache`` holds only what ngspice wrote,
