@@ -469,32 +469,36 @@ Decisions of the second step
        current of the 0.65 um nfet at -40 C, Vgs 0.37, Vds 0.02 and Vbs
        -0.1 V (X1 of ifvt_nand3_1 at C's 50 % point at tt_n40C_0v50) came
        out at -7.44e-14 A against ngspice's -2.397e-13 A, and is now
-       -2.292e-13 A. Y's 50 % point of that cell (A = B = 1) moved from
-       C = 315.33 to 309.56 mV against ngspice's 309.54 mV, and its C to Y
-       fall slew from -4.67 to -0.46 % of converged ngspice at 180.4 us and
-       1.289 fF, and from -7.15 to -0.42 % at 273.3 us and 0.5 fF. A plain
-       10 pA scale for the junction parts gave -0.43 and -0.39 %, but 19 to
-       600 times ngspice's forward body current between the 0 and 0.3 V
-       planes at -40 C, where this form gives 0.25 to 0.77 of it. The build
-       fails where the deepest reverse plane shows another gmin.
+       -2.292e-13 A. With the solver of 9da2d32, Y's 50 % point of that cell
+       (A = B = 1) moved from C = 315.33 to 309.56 mV against ngspice's
+       309.54 mV, and its C to Y fall slew from -4.67 to -0.46 % of
+       converged ngspice at 180.4 us and 1.289 fF, and from -7.15 to -0.42 %
+       at 273.3 us and 0.5 fF. A plain 10 pA scale for the junction parts
+       gave -0.43 and -0.39 %, but 19 to 600 times ngspice's forward body
+       current between the 0 and 0.3 V planes at -40 C, where this form
+       gives 0.25 to 0.77 of it. With the step levels of 557f0eb and
+       decision D18 the two slews lie at -0.41 and -0.37 % (-4.62 and
+       -7.00 % on the LUTs before). The build fails where the deepest
+       reverse plane shows another gmin.
      - ``tests/test_lut.py`` (body current between planes against ngspice,
        the forward point at +0.15 V a listed miss; the junction form on a
        synthetic LUT; a LUT without the form fails to open);
        ``tests/test_kernel.py`` (kernel equals the numpy path in the body
-       sums); ``tests/test_cells.py`` (the NAND3 DC point and both slews,
-       ifvt_inv_1 at tt_025C_1v80 held within 0.5 %).
+       sums); ``tests/test_cells.py`` (the NAND3 DC point and both slews);
+       ``tests/test_near_threshold.py`` (ifvt_inv_1 at tt_025C_1v80 within
+       0.5 % of its figures on the LUTs before).
    * - D18
      - The LUT sweeps Vgs at 40 mV, and the lookup follows a natural cubic
        spline through the channel current in Vgs (its slopes stored beside
        it); the junction parts and charges stay linear. This replaces the
        straight lines on 20 mV of decision D8. On ifvt_inv_1's A fall at
-       tt_125C_0v50 (455 ns, 28.46 fF), solved with 2,000 steps across the
-       edge and 0.1 % of VDD a step, the delay was -584.94 ps on straight
-       lines at 20 mV, -598.30 ps at 10 mV, -602.74 ps on the spline at
-       10 mV and is -602.92 ps now, against -604.68 ps in converged ngspice:
-       the Vgs share went from +17.8 ps to -0.2 ps. With the solver's own
-       steps the point moved from -645.4 to -664.8 ps, since the Vgs share
-       had hidden part of the step error (decision D9). Against 10 mV sweeps
+       tt_125C_0v50 (455 ns, 28.46 fF, finding T2), solved with 2,000 steps
+       across the edge at the first level and 0.1 % of VDD a step, the delay
+       was -584.71 ps on straight lines at 20 mV, is -602.38 ps on the
+       spline at 10 mV and -602.56 ps on the spline at 40 mV, against
+       -604.68 ps in converged ngspice: the Vgs share went from +17.7 ps to
+       -0.2 ps. With the solver's own steps the point moved from -586.51 to
+       -604.36 ps (-3.00 to -0.06 %). Against 10 mV sweeps
        of both inverter devices at -40, 25 and 125 C, the spline on 40 mV
        lay within 0.24 % of the channel current (of its magnitude and 1 pA),
        straight lines on 20 mV within 1.2 %. A spline on the body current
