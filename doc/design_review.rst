@@ -478,13 +478,19 @@ Decisions of the second step
        current between the 0 and 0.3 V planes at -40 C, where this form
        gives 0.25 to 0.77 of it. With the step levels of 557f0eb and
        decision D18 the two slews lie at -0.41 and -0.37 % (-4.62 and
-       -7.00 % on the LUTs before). The build fails where the deepest
-       reverse plane shows another gmin.
+       -7.00 % on the LUTs before). ifvt_aoi22_1's internal energy at
+       tt_025C_1v00, a listed miss, now lies within bound: its inner node
+       settles through junction leakage, and the window that the solver's
+       end time sets for ngspice moved its reference at the output fall
+       from 0.521 to 0.653 fJ against the solver's 0.658 fJ, and at the rise
+       from 2.782 to 2.700 fJ against 2.652 fJ. The build fails where the
+       deepest reverse plane shows another gmin.
      - ``tests/test_lut.py`` (body current between planes against ngspice,
        the forward point at +0.15 V a listed miss; the junction form on a
        synthetic LUT; a LUT without the form fails to open);
        ``tests/test_kernel.py`` (kernel equals the numpy path in the body
        sums); ``tests/test_cells.py`` (the NAND3 DC point and both slews);
+       ``tests/test_figures.py`` (internal energy);
        ``tests/test_near_threshold.py`` (ifvt_inv_1 at tt_025C_1v80 within
        0.5 % of its figures on the LUTs before).
    * - D18

@@ -187,14 +187,11 @@ def test_leakage_matches_ngspice(luts, in_repo, tmp_path, name, corner):
 
 # Internal energy
 
-# List the AOI22 energy as a miss: its inner node settles through leakage for
-# about a microsecond, and the leakage over that window (7 fJ at the output
-# fall) outweighs the event, so a 2 % leakage difference moves the figure
-ENERGY_MISSES = {
-    "ifvt_aoi22_1": "listed miss: solver 0.658 fJ against ngspice 0.792 fJ (-17.0 %) at the "
-                    "output fall and 2.650 against 2.481 fJ (+6.8 %) at the rise, "
-                    "tt_025C_1v00 (tests/test_figures.py on 2026-12-21)",
-}
+# Cells whose energy is a listed miss, each with its figure. AOI22's inner
+# node settles through leakage for about a microsecond, and the leakage over
+# the window that the solver's end time sets (11.5 fJ at the output fall)
+# outweighs the event, so a 2 % leakage difference moves ngspice's figure
+ENERGY_MISSES = {}
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
