@@ -519,3 +519,148 @@ Decisions of the second step
        reproduced exactly, drain current midway between Vgs lines against
        ngspice); ``tests/test_kernel.py``; ``tests/test_cells.py`` (the Vgs
        share at that point within 1 ps).
+
+Findings of the near-threshold review
+-------------------------------------
+
+Found at the review of the first six cells by converged ngspice runs
+(reltol 1e-6, a largest step of 1/500 to 1/8000 of the output slew, the
+kit's init) against the solver on a clone of the landed code. Rows T3 and
+N1 belong to the stated range of each corner, the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30
+
+   * - #
+     - severity
+     - what the project does
+     - covered by
+   * - T1
+     - high
+     - The LUT stores the junction parts without ngspice's gmin share, over
+       10 fA (decision D17). The body current midway between the -0.3 and
+       0 V planes (0.65 um nfet, -40 C, Vgs 0.37 V, Vds 0.02 V, Vbs -0.1 V)
+       went from 0.31 to 0.956 of ngspice's -2.397e-13 A. ifvt_nand3_1's
+       DC 50 % point at tt_n40C_0v50 (A = B = 1) went from C = 315.33 to
+       309.54 mV against ngspice's 309.54 mV, and its C to Y fall slews
+       from -4.62 to -0.41 % (180.4 us, 1.289 fF) and from -7.00 to
+       -0.37 % (273.3 us, 0.5 fF) of converged ngspice.
+     - ``tests/test_lut.py`` (body current between planes, within 20 %);
+       ``tests/test_cells.py`` (the DC point within 1 mV, both slews
+       within 2 %).
+   * - T2
+     - high
+     - The solver's step error is held within 0.2 of each delay's and
+       slew's bound by an estimate (decision D19). ifvt_inv_1's rise at
+       tt_125C_0v50 (455 ns, 28.46 fF) was -645.4 ps with 120 steps across
+       the edge and -588.3 ps with 480, against converged ngspice's
+       -604.7 ps. With the step levels alone it came to -586.51 ps
+       (-3.00 %), the rest being the Vgs grid's share, and with the Vgs
+       spline of decision D18 it lies at -604.36 ps (-0.06 %).
+     - ``tests/test_near_threshold.py::test_inv_1_rise_at_tt_125c_0v50_within_two_percent``.
+   * - T4
+     - high
+     - The unseen points' ngspice runs at reltol 1e-6 and abstol 1e-15 A,
+       and each point takes its largest step from its own bound: the
+       geometric mean of the smaller bound and the output slew, at most
+       1/50 of the slew. A point whose ngspice figures ask for a finer step
+       runs again at it. At the crossing point (ifvt_inv_1, Y rise at
+       tt_025C_0v60, 1,318.5 ns, 0.6892 fF) the old settings gave +35.18 ps,
+       the rule gives -1.84 ps and a converged run (abstol 1e-18, 1/2000 of
+       the slew) -1.82 ps. On a fixed sample of two to three points in each
+       VDD band, half the step and a ten times tighter reltol move no
+       figure by more than 0.032 of its bound.
+     - ``tests/test_judge.py::test_the_rule_moves_no_figure_by_more_than_a_tenth_of_its_bound``
+       on ``tests/cases/judge_convergence.csv``, and the step rule's own
+       cases in ``tests/test_judge.py``.
+   * - T5
+     - high
+     - The held-out point (ifvt_inv_4, Y rise at 15 C, 0.574 V, 3,093 ns,
+       3.664 fF) is a test case. The step error there is 0.006 of the
+       bound, and the solver gives 10,061 ps against converged ngspice's
+       6,753 ps (+49 %). The delay is 0.2 % of the input slew, where a
+       0.4 mV shift of the switching level moves it by 3 ns, so the miss
+       is the device tables' and not the step's. It stays a listed miss
+       until the corner's stated range (T3) excludes such slews.
+     - ``tests/test_near_threshold.py::test_held_out_inv_4_rise_at_15c_and_0v574``
+       (strict expected failure); ``signoff/pending`` row
+       ``ifvtlut:unseen:held_out/ifvt_inv_4``.
+
+Review of the near-threshold plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30
+
+   * - #
+     - severity
+     - what the project does
+     - covered by
+   * - N2
+     - high
+     - The order came first. Without backward Euler after the input's
+       breakpoints and with each later level halving a fixed mesh, the
+       step error at the tt_025C_0v60 crossing point (ifvt_inv_1, Y rise,
+       1,318.5 ns, 0.6892 fF) falls as the square of the step: the
+       differences of successive levels fall by 2.05 and 2.06 orders, and
+       the estimate of each level lies within 5 % of its error against 64
+       parts. The point meets 0.2 of its bound in five levels (2,201 steps
+       in all), far inside the 20,000-step cap, where a first-order error
+       would have needed about 66,000. A point whose next level would pass
+       the cap is a miss that names its estimated error and keeps no value.
+     - ``tests/test_solver_steps.py`` (the order, the estimate against a
+       much finer level, the cap just past and just inside, the rule just
+       past its target in both orders).
+   * - N3
+     - medium
+     - reltol 1e-6 and a step from each point's own bound, never 1/8000 of
+       the slew everywhere. On the gate's own 240 points the geometric mean
+       never governs (slew over bound is at most 38) and no point runs
+       again, so the steps stay at 1/50 of the slew and only the
+       tolerances add cost: ngspice's time summed over the eight sessions
+       went from 118.8 s to 126.2 s in one back-to-back pair on this
+       machine (two workers, a shared machine).
+     - The judge stage time in the CI log (closing note).
+
+Decisions of the near-threshold step
+------------------------------------
+
+Decisions D17 and D18, the junction form and the Vgs spline, stand with the
+decisions of the second step above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - decision and the measurement behind it
+     - covered by
+   * - D19
+     - The solver integrates every step by the trapezoidal rule and holds
+       its step error by levels, replacing decision D9's 120 steps across
+       the edge. Backward Euler after each breakpoint was the largest step
+       error: at the T2 point it gave -60.8 ps at 120 steps and -26.4 ps at
+       240, and without it -9.6 and -0.7 ps (runs made during this step,
+       not kept). The first level adapts its steps (4 % of VDD a step, 30
+       steps across the edge, each breakpoint landed on), and each later
+       level halves every step of the first level's mesh, since a mesh
+       that adapts again at each level gave errors that did not fall
+       steadily (-305.7, -161.8 and -26.2 ps at the crossing point of N2)
+       and estimates up to 3.4 times too small. A first level at 8 % of
+       VDD and 15 steps an edge took a quarter fewer steps, but its
+       estimates let figures up to 0.31 of the bound through (7 by 7
+       tables of every cell at tt_025C_1v00, tt_n40C_0v50 and
+       tt_125C_1v80). At 4 % and 30, the same tables came out within 0.14
+       of the bound of a 32-part level, all of them in two levels but one
+       point.
+     - ``tests/test_solver_steps.py``; ``tests/test_near_threshold.py``.
+   * - D20
+     - Newton's last update is taken, with the currents and charges moved
+       to first order by the Jacobians already at hand. Taking the
+       evaluated iterate as converged left a residual of up to the Newton
+       tolerance each step, and together with the straight-line start
+       that drifted the crossing point's delay by 236 ps at 9,088 steps.
+     - ``tests/test_solver_steps.py::test_step_error_estimate_against_a_much_finer_level``
+       (the 64-part reference).
