@@ -397,16 +397,16 @@ Decisions of the second step
    * - D13
      - A cell whose measured miss the build's own refinement cannot see is
        left out of its corner by ``settings.LEFT_OUT`` and listed with the
-       figure: ifvt_nand3_1 at tt_n40C_0v50, whose C to Y fall slew signoff's
-       arcs check found 5.8 % fast against ngspice (allowed 5 %). The likely
-       cause lay in the junction currents of the stacked nfets between the
-       0.3 V Vbs planes (decision D17), and the cell stays left out until a
-       build of that corner passes signoff's arcs check. Yosys maps the adder
-       at that corner without the cell, with 3 cell kinds, which
-       ``signoff/pending`` lists.
-     - ``signoff/pending`` rows ``ci:liberty:ifvt_nand3_1/tt_n40C_0v50/present``
-       and ``ifvt:...``;
-       ``tests/test_tables.py::test_a_cell_listed_as_left_out_is_recorded_and_not_built``.
+       figure. ifvt_nand3_1 at tt_n40C_0v50 was left out so, for a C to Y
+       fall slew 5.8 % fast in signoff's arcs check. Its cause lay in the
+       junction currents of the stacked nfets between the 0.3 V Vbs planes
+       (finding T1, decision D17), and with that fixed the cell is back at
+       that corner and the adder maps four cell kinds there again.
+       ifvt_inv_1 at tt_125C_0v80 came back after the step levels of
+       decision D19 and the whole-grid run (``reports/grid.md``). The list
+       is empty.
+     - ``tests/test_tables.py::test_a_cell_listed_as_left_out_is_recorded_and_not_built``;
+       signoff's arcs check at tt_n40C_0v50 in CI.
    * - D14
      - The LUT sweep runs in two ngspice sessions a device: the body planes up
        to Vbs = 0.6 V in one, and the forward-biased plane at 0.9 V alone.
@@ -654,7 +654,14 @@ decisions of the second step above.
        tables of every cell at tt_025C_1v00, tt_n40C_0v50 and
        tt_125C_1v80). At 4 % and 30, the same tables came out within 0.14
        of the bound of a 32-part level, all of them in two levels but one
-       point.
+       point. Each point keeps the figure that its last two levels
+       extrapolate to. With the fine figures instead, neighbouring points
+       that stopped at different levels differed in their step error by up
+       to 0.2 of the bound, and the index refinement of ifvt_inv_4 at
+       tt_n40C_0v50 read that as curvature: it ended with 39 slew points,
+       and with 21 on the extrapolated figures, whose refinement took 29 s
+       of one worker. The whole corner had taken 663 s of one worker in the
+       build with the fine figures (runs made during this step, not kept).
      - ``tests/test_solver_steps.py``; ``tests/test_near_threshold.py``.
    * - D20
      - Newton's last update is taken, with the currents and charges moved

@@ -149,7 +149,14 @@ of a smooth figure fall as the square of the step, which
 review T3 (ifvt_inv_1, Y rise at tt_025C_0v60, 1,318.5 ns, 0.6892 fF): the
 differences of successive levels fall by 2.05 and 2.06 orders, and each
 estimate lies within 5 % of the error against a level of 64 parts. A point
-keeps the figures of its last level. Where the next level would take more
+keeps the figure its last two levels extrapolate to, the fine figure plus
+its difference from the coarse one over 2^p - 1. At the crossing point that
+figure errs by 3.4, 0.78 and 0.014 ps at 2, 4 and 8 parts, where the fine
+figure's estimates are 76.5, 18.5 and 4.4 ps. Neighbouring table points that
+stop at different levels then differ far less in their step error, which the
+index refinement would otherwise read as curvature: ifvt_inv_4 at
+tt_n40C_0v50 refined to 39 slew points with the fine figures and to 21 with
+the extrapolated ones. Where the next level would take more
 than 20,000 steps, the point is a miss that names its estimated error and
 keeps no figure.
 

@@ -119,20 +119,10 @@ KIT_CORNERS = (
 
 # Cells left out of a corner's library for a measured miss that the build's
 # own refinement does not see, each with its figure; signoff/pending lists
-# each. The performance run also found ifvt_nand3_1 C rise at 273.3 us and
-# 0.5 fF 7.1 % fast in slew against ngspice at this corner.
-LEFT_OUT = {
-    "tt_n40C_0v50": {
-        "ifvt_nand3_1": "signoff's arcs check: C to Y fall slew at 180.4 us input and 1.289 fF, "
-                        "table 34.42 us against ngspice 36.53 us (-5.8 %, allowed 5 %)",
-    },
-    # The grid run's arcs check, where the refinement met its own target
-    "tt_125C_0v80": {
-        "ifvt_inv_1": "signoff's arcs check on the grid library (2026-12-21): A to Y rise delay "
-                      "between index points at 11.52 ns input and 1.179 fF, table 29.18 ps "
-                      "against ngspice 31.61 ps (-2.43 ps, -7.7 %, allowed 2 ps)",
-    },
-}
+# each. ifvt_nand3_1 at tt_n40C_0v50 came back with the junction form of
+# decision D17, and ifvt_inv_1 at tt_125C_0v80 with the step levels of D19
+# (converged ngspice 30.64 ps at its 11.52 ns, 1.179 fF point)
+LEFT_OUT = {}
 
 # CI corners that CI leaves out whole without building, each with the
 # refinement miss that the last build of it measured. The grid build

@@ -700,6 +700,11 @@ def step_error(coarse, fine):
     return np.abs(fine - coarse) / (2.0 ** settings.SOLVER_STEP_ORDER - 1.0)
 
 
+def extrapolate(coarse, fine):
+    """The figure that a pair of levels points to, with their leading step error taken out."""
+    return fine + (fine - coarse) / (2.0 ** settings.SOLVER_STEP_ORDER - 1.0)
+
+
 def step_shares(coarse, fine):
     """Each circuit's estimated step error as a share of its bound, the larger of delay and slew.
 
@@ -720,9 +725,10 @@ def _transient(network, stimulus, output=None):
     The first level adapts its steps; each later level halves every step of
     the first level's mesh again. A circuit is done once the step error of
     its delay and its slew, estimated from its last two levels, lies within
-    SOLVER_STEP_TARGET of the figure's bound. One whose next level would
-    pass SOLVER_MAX_STEPS is a miss that names its estimated error, and
-    keeps no value.
+    SOLVER_STEP_TARGET of the figure's bound, and it keeps the figures that
+    the two levels extrapolate to. One whose next level would pass
+    SOLVER_MAX_STEPS is a miss that names its estimated error, and keeps no
+    value.
     """
     batch = _Batch(network, stimulus, output)
     count = batch.count
@@ -763,8 +769,12 @@ def _transient(network, stimulus, output=None):
         result["error"][todo] = shares
         done = ~failed & met
         rows = todo[done]
-        for name in ("delay", "slew", "energy", "half_charge", "end_time"):
+        for name in ("energy", "half_charge", "end_time"):
             result[name][rows] = getattr(level, name)[done]
+        # Keep the extrapolated delay and slew, whose error lies far inside
+        # the fine figure's estimate and varies less from point to point
+        for name in ("delay", "slew"):
+            result[name][rows] = extrapolate(coarse[name][done], fine[name][done])
         node_max[rows], node_min[rows] = level.node_max[done], level.node_min[done]
         todo = todo[~failed & ~done]
         parts *= 2

@@ -79,6 +79,25 @@ def test_step_error_estimate_against_a_much_finer_level(luts):
         assert 0.7 <= estimate / actual <= 1.6
 
 
+def test_extrapolated_figure_lies_within_the_fine_figure_estimate(luts):
+    delays = crossing_levels(luts)
+    reference = delays[REFERENCE_PARTS]
+    for coarse, fine in ((1, 2), (2, 4), (4, 8)):
+        estimate = float(solver.step_error(delays[coarse], delays[fine]))
+        extrapolated = float(solver.extrapolate(delays[coarse], delays[fine]))
+        error = abs(extrapolated - reference)
+        print(f"{fine} parts: extrapolated {extrapolated * 1e12:.3f} ps, error {error * 1e12:.3f} ps, "
+              f"estimate of the fine figure {estimate * 1e12:.3f} ps")
+        assert error <= 0.25 * estimate
+
+
+def test_extrapolation_by_hand():
+    # A second-order pair: the error falls by four, so 10 and 7 point to 6
+    value = solver.extrapolate(np.array([10.0, 7.0]), np.array([7.0, 10.0]))
+    print(f"extrapolated {value}")
+    assert value.tolist() == pytest.approx([6.0, 11.0])
+
+
 def test_solved_crossing_point_is_within_its_target_of_a_finer_level(luts):
     network, stimulus, _ = batch_of(CROSSING, luts)
     result = solver.transient(network, stimulus, workers=1)
