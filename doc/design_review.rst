@@ -578,8 +578,9 @@ N1 belong to the stated range of each corner, the next step.
      - high
      - The held-out point (ifvt_inv_4, Y rise at 15 C, 0.574 V, 3,093 ns,
        3.664 fF) is a test case. The step error there is 0.006 of the
-       bound, and the solver gives 10,061 ps against converged ngspice's
-       6,753 ps (+49 %). The delay is 0.2 % of the input slew, where a
+       bound, and the solver gave 10,061 ps against converged ngspice's
+       6,753 ps (+49 %), and gives 9,638 ps (+43 %) with the junction form
+       and the Vgs spline (decisions D17 and D18). The delay is 0.2 % of the input slew, where a
        0.4 mV shift of the switching level moves it by 3 ns, so the miss
        is the device tables' and not the step's. It stays a listed miss
        until the corner's stated range (T3) excludes such slews.

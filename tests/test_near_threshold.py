@@ -85,7 +85,7 @@ def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss (signoff/pending ifvtlut:unseen:held_out/ifvt_inv_4): the solver's delay is "
-    "+42 % against converged ngspice (9,596 ps against 6,753 ps, 2026-12-21), where the delay "
+    "+43 % against converged ngspice (9,638 ps against 6,753 ps, 2026-12-21), where the delay "
     "is 0.2 % of the 3,093 ns input and a 0.4 mV shift of the switching level moves it by 3 ns; "
     "the step error is 0.006 of the bound, so the miss is the device tables', which the "
     "corner's stated range is to exclude"))
