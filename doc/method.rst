@@ -2,7 +2,9 @@ The method
 ==========
 
 This guide describes how ifvtlut turns the kit's device models into Liberty
-tables, and how each number is judged. The architecture of the whole product,
+tables, and how each number is judged. Every count, step, range and seed it
+uses is set once in ``ifvtlut/settings.py``, and every limit is a count of
+points, steps or iterations, never of seconds. The architecture of the whole product,
 with its later steps, is the project's design; this page covers what the code
 does now.
 
@@ -164,6 +166,21 @@ The output's 20, 50 and 80 % crossings lie on the parabola through three
 accepted points on one side of every breakpoint of the input edge. An
 interval that starts on a breakpoint takes the point after it, and one that
 starts and ends on breakpoints is interpolated linearly.
+
+The compiled kernel evaluates every transistor of one device model in a
+batch and adds its terminal currents, charges and Jacobians into the node
+sums. A bias outside the LUT box returns a status, and the numpy path then
+raises the error that names the device and the bias. The kernel compiles
+with LLVM's contract, reassoc and arcp flags and never with those that
+assume no NaN, so that a NaN bias still fails the box check (decision D15).
+Each Newton step's small linear system is solved in a compiled loop with
+partial pivoting (decision D16).
+
+``make performance`` (outside CI) pins one core and times the solver and
+ngspice in turn on every table point of each own cell's 7 by 7 starting
+index at tt_025C_1v00 and tt_n40C_0v50, every arc, input edge and side
+state, ngspice in one uncached session a cell with the unseen points'
+deck. It writes ``reports/performance.md``.
 
 Driver waveform
 ---------------

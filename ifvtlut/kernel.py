@@ -1,22 +1,4 @@
-"""Compiled device evaluation
-
-One compiled loop evaluates every transistor of one device model in a batch
-of circuits and adds its terminal currents, charges and their Jacobians into
-the node sums, as DeviceModel.terminals and Network.evaluate do with numpy.
-The numpy path stays the reference: tests/test_kernel.py holds the two equal,
-and a bias outside the LUT box returns a status here so that the caller can
-raise the numpy path's error, which names the device and the bias.
-
-The loops compile with three of LLVM's fast-math flags (contract, reassoc,
-arcp), which let it fuse and reorder the interpolation arithmetic. The
-kernel then took about a fifth less time a device than without them, and
-stayed within 4e-15 of the numpy path's largest value. The flags that
-assume no NaN or infinity are left off, so that a NaN bias still fails the
-box check.
-
-solve_batch solves the small linear system of each circuit's Newton step,
-with partial pivoting as LAPACK's gesv does (design review D16).
-"""
+"""Compiled device evaluation"""
 import os
 
 import numpy as np

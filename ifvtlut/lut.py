@@ -1,21 +1,4 @@
-"""Device LUTs: build from ngspice output, store, interpolate
-
-A LUT holds one device at one process and temperature, in the
-source-referred frame with a pfet's signs flipped:
-
-- `ich`: asinh((Id - Id(Vds=0)) / (1 - exp(-Vds/phi_t)) / 1 fA) over (Vbs, Vgs, Vds)
-- `ich_slope`: d ich / d Vgs of the natural cubic spline through ich along Vgs
-- `i0`: asinh((Id(Vds=0) + g Vbs) / 10 fA) over (Vbs, Vgs), the junction part at Vds = 0
-- `ib`: asinh((Ib - g (2 Vbs - Vds)) / 10 fA) over (Vbs, Vgs, Vds)
-- `qg`, `qd`, `qb`: terminal charges over (Vbs, Vgs, Vds) on the charge grid
-
-Currents are DC terminal currents from the drain, gate and body sources,
-and g is ngspice's gmin across each junction, whose linear share the
-junction parts leave out.
-Charges integrate each terminal's current less its conduction current over
-ngspice's own time points. Arrays are float32 .npy files opened
-memory-mapped, so every worker shares one copy.
-"""
+"""Device LUTs: build, store and interpolate"""
 import json
 from dataclasses import dataclass
 from pathlib import Path

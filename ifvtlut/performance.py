@@ -1,18 +1,4 @@
-"""Solver against ngspice: time and agreement on the table points
-
-For every own cell at tt_025C_1v00 and tt_n40C_0v50, the solver and ngspice
-each take every table point of the cell's 7 x 7 starting index at that
-corner: the slew index from the probe of the cell set, the load index over
-the hd cell's loads, as tables.build_corner makes them, for every arc,
-input edge and sensitising side state. The solver takes one batch a cell,
-as the table build does. ngspice takes one session a cell with one
-instance, altered between points (judge.session_deck, the judge's own
-session), run uncached in build/perf so that its own time is measured.
-
-The whole run is pinned to one core, so that solver and ngspice each have
-that one core in turn. It writes reports/performance.md, which names the
-run, and prints each cell's figures as it goes.
-"""
+"""Solver against ngspice: time and agreement on the table points"""
 import os
 import sys
 import time

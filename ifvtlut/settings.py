@@ -1,8 +1,4 @@
-"""Project settings
-
-Every count, step, range and seed that the method uses is set here, once.
-Limits are counts of points, steps and iterations, never seconds.
-"""
+"""Project settings"""
 
 # Supply and temperature grid of the product
 GRID_VDD = (1.80, 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.50)

@@ -1,11 +1,4 @@
-"""Solver points near threshold against converged ngspice
-
-The review points of design review findings T2 and T5, and the nominal
-point that the step control must not move. Each ngspice reference runs with
-reltol 1e-6, abstol 1e-18 and a largest step of 1/500 of the output slew.
-Uses the tt LUTs in build/lut and fails if they are missing. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_near_threshold.py
-"""
+"""Solver points near threshold against converged ngspice"""
 import numpy as np
 import pytest
 
@@ -25,7 +18,11 @@ def solve(cell, process, temp, vdd, edge, slew, load, shape, luts):
 
 
 def converged_ngspice(cell, process, temp, vdd, edge, slew, load, shape, output_slew, folder):
-    """Delay and slew of one inverter edge from a converged ngspice run."""
+    """Delay and slew of one inverter edge from ngspice.
+
+    The run is converged: reltol 1e-6, abstol 1e-18 and a largest step of
+    1/500 of the output slew.
+    """
     lead = 1e-9
     start = 0.0 if edge > 0 else vdd
     out_word = EDGE_WORD[-edge]

@@ -1,8 +1,4 @@
-"""Solver step control: order, estimate, rule and cap
-
-Uses the tt LUTs in build/lut and fails if they are missing. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_solver_steps.py
-"""
+"""Solver step control: order, estimate, rule and cap"""
 import numpy as np
 import pytest
 
