@@ -124,14 +124,14 @@ LEFT_OUT = {}
 # refinement miss that the last build of it measured. The grid build
 # (`python -m ifvtlut.tables grid`) still builds and measures them. Every
 # cell of tt_125C_0v50 misses its index refinement where the delay crosses
-# zero under slow inputs, and finding that took 687 s of one worker, about a
-# sixth of the CI libraries' work.
+# zero under slow inputs, and finding that took 516 s of one worker in the
+# grid build of e2a2e83.
 CI_LEFT_OUT = {
-    "tt_125C_0v50": "every cell misses its index refinement (python -m ifvtlut.tables ci kit, "
-                    "2026-12-21), worst ifvt_aoi22_1 B2 rise delay at (38.29 ns, 0.5 fF), table "
-                    "-468 ps against solver -15.38 ps (226.33 of the 5 % or 2 ps bound), and "
-                    "ifvt_mux2_1 A1 fall delay at (542.8 ns, 20.81 fF), table -3.064 ps against "
-                    "solver 18.31 ps (10.69 of the bound)",
+    "tt_125C_0v50": "every cell misses its index refinement (python -m ifvtlut.tables grid on commit "
+                    "e2a2e83, 2026-12-21, 516 s of one worker), worst ifvt_nor2_1 A rise delay at "
+                    "(1237 ns, 61.28 fF), table -1.328e+04 ps against solver -903.4 ps (274.03 of the "
+                    "5 % or 2 ps bound), and ifvt_mux2_1 A0 fall delay at (542.6 ns, 20.81 fF), table "
+                    "-19.41 ps against solver 3.401 ps (11.40 of the bound)",
 }
 
 # Cells built so far

@@ -69,10 +69,10 @@ their reports name.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.72 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V); ifvt_mux2_1 worst +2.59 % (S to X, input rise, slew, 7.4 C, 0.822 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner; worst per corner in `reports/paths.md`; tt_125C_0v50 not timed, no library, listed; the tt_n40C_0v50 mapping holds 3 cell kinds, listed | `reports/paths.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells, mux2_1 included: 8.6 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/kit.md`, `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN with open rows only: tt_125C_0v50 left out whole and ifvt_nand3_1 left out at tt_n40C_0v50, each listed | `reports/signoff.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.58 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V); ngspice at reltol 1e-6 with each point's step from its own bound | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner, four cell kinds at every CI corner built; worst per corner in `reports/paths.md`; tt_125C_0v50 not timed, no library, listed | `reports/paths.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells, mux2_1 included: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN with one open row: tt_125C_0v50 left out whole, listed | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
 | signoff, whole grid | `make signoff-grid` | six cells: SIGNOFF OPEN, arcs 3896 of 3896 at 27 corners; three corners left out whole and 11 cells at five corners, each listed | `reports/grid.md` |
 
