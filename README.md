@@ -63,9 +63,8 @@ yet, each with its reason. No release is cut while it holds a row.
 ## Results
 
 Each figure below comes from runs on 2026-12-21, and each report names its command and commit.
-The unseen points ran on commit 721d055, the grid libraries were built on ebeb3c9 and signed off on
-580e109 (the same code), and the kit medians, timed paths and CI sign-off come from the commits
-their reports name.
+The unseen points, timed paths and CI sign-offs ran on commit 5dd3cb0, and the grid libraries were
+built on e2a2e83 (the same solver and LUTs) and signed off on 4d1c26c.
 
 | gate | command | result | report |
 |---|---|---|---|
@@ -74,19 +73,21 @@ their reports name.
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells, mux2_1 included: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN with one open row: tt_125C_0v50 left out whole, listed | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
-| signoff, whole grid | `make signoff-grid` | six cells: SIGNOFF OPEN, arcs 3896 of 3896 at 27 corners; three corners left out whole and 11 cells at five corners, each listed | `reports/grid.md` |
+| signoff, whole grid | `make signoff-grid` | six cells: SIGNOFF OPEN, arcs 3986 of 3986 at 27 corners; 155 of the 180 cells and corners present, three corners left out whole and 7 cells at two more, each listed | `reports/grid.md` |
 
 Where a delay lies near or crosses zero under a slow input, the 2 ps floor of the bound meets
 delays that change by hundreds of picoseconds per nanosecond of input slew. No table of up to 64
 points an axis meets the refinement's target there at 0.5 V (25 and 125 C) and 0.6 V (125 C), so
-those corners are left out whole, and some cells at 0.6 V and 25 C and at 0.7 and 0.8 V and 125 C,
-each listed with its measured interpolation error. CI does not build tt_125C_0v50, which the grid
-build measures. ifvt_nand3_1 is left out at tt_n40C_0v50, where signoff's arcs check found its C
-to Y fall slew 5.8 % fast against ngspice, and ifvt_inv_1 at tt_125C_0v80, where the grid run found
-its A rise delay 2.43 ps fast at a slow input (bound 2 ps).
+those corners are left out whole, and ifvt_inv_1 and ifvt_inv_4 at 0.6 V and 25 C and five cells at
+0.7 V and 125 C, each listed with its measured interpolation error. CI does not build
+tt_125C_0v50, which the grid build measures. The solver holds the step error of every delay and
+slew within 0.2 of its bound, and a point that cannot meet that within 20,000 steps keeps no
+value: one point of ifvt_mux2_1 at tt_025C_0v50 is such a point.
 
-The solver runs 7.6 times faster than ngspice on the same table points at tt_025C_1v00 and
-tt_n40C_0v50, one core each (`reports/performance.md`). The own cells lie 10.1 to 33.1 % (median) from the kit's
-tables at the kit corners (`make kit-own`, reported and not gated), since they use pfet_01v8 where
+With the solver and ngspice settings of commit 9da2d32, before this step's step levels and the
+unseen points' tighter reference, the solver ran 7.6 times faster than ngspice on the same table
+points at tt_025C_1v00 and tt_n40C_0v50, one core each (`reports/performance.md`, not run again). The own cells lie 10.1 to 33.1 % (median) from the kit's
+tables at the kit corners (`make kit-own` on commit c4395df, reported and not gated, not run again
+with this step's LUTs), since they use pfet_01v8 where
 hd uses pfet_01v8_hvt. Six ss corners lie above 25 %, and the own MUX2 is furthest at each. The driver waveform of each corner and its calibration are in
 `reports/waveform.md`.
