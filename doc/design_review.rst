@@ -5,9 +5,11 @@ This is the project's own table of the design-review findings, with the fix
 that the code carries and the test or run that covers each. The first fifteen
 rows are the review of the first architecture. Rows R1 to R3 are the cases of
 the second review of the plan, rows M1 to M4 the findings of the first step's
-review, rows V1 to V4 the review of the changed plan, and rows D1 to D7 are
-decisions the first step took where a measurement showed the plan's number
-would not hold. A row whose part is not built yet names the later step and
+review, rows V1 to V4 the review of the changed plan, rows T1 to T5 and N2
+and N3 the near-threshold review and its plan's review, and rows D1 to D20
+are decisions the steps took where a measurement showed the plan's number
+would not hold. Rows T3 and N1, the stated range of each corner, belong to
+the next step. A row whose part is not built yet names the later step and
 stands in ``signoff/pending``.
 
 Severity: *high* breaks a gate or ships a wrong number, *medium* costs CI time
