@@ -63,8 +63,10 @@ yet, each with its reason. No release is cut while it holds a row.
 ## Results
 
 Each figure below comes from runs on 2026-12-21, and each report names its command and commit.
-The unseen points, timed paths and CI sign-offs ran on commit 5dd3cb0, and the grid libraries were
-built on e2a2e83 (the same solver and LUTs) and signed off on 4d1c26c.
+The unseen points, timed paths and CI sign-offs come from the clean-clone CI run of commit 229fa84
+(where no lock lies beside the clone, so signoff's lock check is not applicable; `signoff lock`
+passes in the working checkout), and the grid libraries were built on e2a2e83 (the same solver and
+LUTs) and signed off on 4d1c26c.
 
 | gate | command | result | report |
 |---|---|---|---|
