@@ -187,10 +187,10 @@ def test_leakage_matches_ngspice(luts, in_repo, tmp_path, name, corner):
 
 # Internal energy
 
-# Cells whose energy is a listed miss, each with its figure. AOI22's inner
-# node settles through leakage for about a microsecond, and the leakage over
-# the window that the solver's end time sets (11.5 fJ at the output fall)
-# outweighs the event, so a 2 % leakage difference moves ngspice's figure
+# Cells whose energy is a listed miss, each with its figure. None is left
+# since the junction form of decision D17 brought ifvt_aoi22_1 within bound,
+# whose inner node settles through leakage for about a microsecond, so that
+# a 2 % leakage difference moves ngspice's figure over that window
 ENERGY_MISSES = {}
 
 
