@@ -546,8 +546,9 @@ N1 belong to the stated range of each corner, the next step.
        went from 0.31 to 0.956 of ngspice's -2.397e-13 A. ifvt_nand3_1's
        DC 50 % point at tt_n40C_0v50 (A = B = 1) went from C = 315.33 to
        309.54 mV against ngspice's 309.54 mV, and its C to Y fall slews
-       from -4.62 to -0.41 % (180.4 us, 1.289 fF) and from -7.00 to
-       -0.37 % (273.3 us, 0.5 fF) of converged ngspice.
+       from -4.62 to -0.63 % (180.4 us, 1.289 fF) and from -7.00 to
+       -0.71 % (273.3 us, 0.5 fF) of converged ngspice, with the solver
+       that CI ran on commit 229fa84.
      - ``tests/test_lut.py`` (body current between planes, within 20 %);
        ``tests/test_cells.py`` (the DC point within 1 mV, both slews
        within 2 %).
@@ -559,7 +560,8 @@ N1 belong to the stated range of each corner, the next step.
        the edge and -588.3 ps with 480, against converged ngspice's
        -604.7 ps. With the step levels alone it came to -586.51 ps
        (-3.00 %), the rest being the Vgs grid's share, and with the Vgs
-       spline of decision D18 it lies at -604.36 ps (-0.06 %).
+       spline of decision D18 and the extrapolated levels it lies at
+       -602.55 ps (-0.36 %).
      - ``tests/test_near_threshold.py::test_inv_1_rise_at_tt_125c_0v50_within_two_percent``.
    * - T4
      - high
@@ -609,9 +611,9 @@ Review of the near-threshold plan
        1,318.5 ns, 0.6892 fF) falls as the square of the step: the
        differences of successive levels fall by 2.05 and 2.06 orders, and
        the estimate of each level lies within 5 % of its error against 64
-       parts. The point meets 0.2 of its bound in five levels (2,201 steps
-       in all), far inside the 20,000-step cap, where a first-order error
-       would have needed about 66,000. A point whose next level would pass
+       parts. The point meets 0.2 of its bound in six levels (4,788 steps
+       in all), far inside the 20,000-step cap, where a
+       first-order error would have needed about 66,000. A point whose next level would pass
        the cap is a miss that names its estimated error and keeps no value.
      - ``tests/test_solver_steps.py`` (the order, the estimate against a
        much finer level, the cap just past and just inside, the rule just
