@@ -200,12 +200,7 @@ For each corner, the slew index starts as a 7-point geometric axis over the
 output slews the cell set itself produces there, and each cell's load index
 over its hd match's own load range. Index points are then added where linear
 interpolation at an interval's midpoint misses the solver by more than 40 %
-of the 5 % or 2 ps bound, by halving those intervals, up to 64 an axis. A
-refinement that would need more points is a miss: the cell is left out at
-that corner with the measured interpolation error. Where a delay crosses zero
-under a slow input, the bound falls to 2 ps on delays that change by hundreds
-of picoseconds per nanosecond of slew, and the grid corners tt_025C_0v50,
-tt_125C_0v50 and tt_125C_0v60 miss this way (``reports/grid.md``).
+of the 5 % or 2 ps bound, by halving those intervals, up to 64 an axis.
 Each arc's tables take the worst over the input edges and side states that
 give an output edge, at each table point, and the state that gave the delay
 is recorded in the tables. The first 7 by 7 grid solves every input edge and
@@ -228,13 +223,53 @@ each of its four arcs.
        the cell charges the load, in pJ
    * - rise_capacitance, fall_capacitance
      - charge the input draws up to its 50 % point over half the swing, at
-       the middle of the starting 7-point index
+       the index points nearest the geometric middle of the stated range,
+       solved at every side state
    * - leakage_power
      - VDD times the DC supply current in each input state, in nW
-   * - default_max_transition
-     - the library's largest slew index point
+   * - default_max_transition, max_transition
+     - the corner's stated slew, the library's largest slew index point
    * - max_capacitance
-     - each output's largest load index point
+     - the output's stated load, its cell's largest load index point
+
+Stated range
+~~~~~~~~~~~~
+
+Near threshold a delay can cross zero under a slow input, where it changes
+by hundreds of picoseconds per nanosecond of slew and the bound falls to
+2 ps. No table of a practical size holds that crossing, so each corner
+library states the range its tables hold, and its indices end there.
+signoff, the unseen points and the timed paths then judge only what the
+library claims. The rule has four parts.
+
+1. Each cell is first refined on the whole starting axes. Where the
+   refinement's estimate of the points it needs passes 64 an axis, the slew
+   axis ends at the longest prefix whose estimate fits, and the refinement
+   goes on inside it. Where a point passes the solver's step cap, the slew
+   axis ends at the index point below it. A cell that holds no slew
+   interval is a miss.
+2. The corner's ``max_transition``, on every input pin and as
+   ``default_max_transition``, is the least slew that any cell holds.
+3. Each output's ``max_capacitance`` is the largest load at which the
+   cell's worst output slew, over its arcs, edges and slews up to
+   ``max_transition``, stays within ``max_transition``. The search solves
+   loads between the two that bracket it, interpolating in log load and
+   log slew, and ends within 2 % below it or after 8 loads.
+4. Each cell must drive four inputs of the set's largest input pin
+   capacitance within ``max_transition`` (the usability floor). A cell that
+   cannot is left out and listed with its output slew at that load.
+
+Each kept cell is then refined again inside its stated range, which no
+longer moves, and a miss there leaves the cell out as before. Before any
+file is written the build checks that no transition table of a cell passes
+the narrowest ``max_transition`` of the set (``liberty.check_range``), since
+any output may drive any input. A library whose range is narrower than the
+set's own slews says so in a header comment, ``stated range: input slews up
+to S ns of the set's own output slews from LOW to HIGH ns``, which the reader
+and the merge carry through. ``build/tables/<corner>/range.json`` records
+the corner's range, the cell that set it and why each slew axis ended.
+``python -m ifvtlut.tables record`` writes the grid's ranges to
+``ifvtlut/data/stated_range.csv``, which the unseen points read.
 
 ``python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER`` writes
 ``build/tables/<corner>/<cell>.json`` and one Liberty file per cell in
@@ -298,6 +333,22 @@ for each output edge of each input edge, from the states that give it. One
 ngspice session per temperature holds them all, and each point runs alone in
 its own transient analysis.
 
+The unseen points draw only inside the range the libraries state.
+``python -m ifvtlut.judge`` reads ``ifvtlut/data/stated_range.csv``, and a
+missing file or any line it cannot read stops the run with that line. For
+each point, the bracketing corners are the grid temperatures on either side
+of its temperature crossed with the grid supplies on either side of its VDD,
+one of each where the point sits on a grid value. The slew span ends at the
+smaller of the probe's interpolated top and the least max_transition of the
+bracketing corners that hold the point's cell, and the load span at the
+smaller of the hd load index top and the least max_capacitance of the cell
+at those corners. The low ends stay the probe's and the hd index's, and a
+span whose top ends at or below its low end fails. Where no bracketing
+corner holds the cell, no library claims the point. It keeps the whole span,
+and ``reports/judge.md`` counts and lists it. The load is still drawn over
+the whole hd index with the same seed, and only its share of the log span is
+placed in the stated span, so the record moves no other draw.
+
 The reference must sit well inside the 2 ps floor of the bound, so the
 sessions run at reltol 1e-6 and abstol 1e-15 A, and each point takes its own
 largest step: the geometric mean of its smaller bound (delay or slew) and its
@@ -351,6 +402,18 @@ OpenSTA was up to 15 % slow at tt_025C_1v00 and 41 % at tt_n40C_0v50
 (``reports/paths.md`` shows this error beside the gated one). ``sta/held.tcl``
 therefore times each path again through the same pins with the held inputs
 at the smallest slew index point, and the gate compares that arrival.
+
+ABC maps the adder without regard to max_capacitance, so before timing the
+gate checks the mapped netlist against the corner library's stated range.
+Each net's load, its readers' pin capacitances (the larger of rise and fall)
+plus the ``set_load`` capacitor on an output port, must lie within its
+driver's max_capacitance. ``sta/limits.tcl`` then runs OpenSTA's
+``report_check_types -max_slew -max_capacitance`` on the whole netlist at the
+gate's input slew and output load, and every input pin on each timed path,
+all switching and held quiet, must see a slew within its max_transition. A
+net or pin past its limit, or any violator OpenSTA names, fails the corner.
+``reports/paths.md`` gives, for each corner, the nets checked and the
+largest load and slew as a share of their limits.
 
 A flat ngspice deck of the whole netlist drives the start input with one edge
 in the driver waveform, holds the other inputs at the vector, loads each

@@ -6,18 +6,20 @@ import os
 import re
 import sys
 import time
+from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
 import numpy as np
 
-from . import cellgen, circuit, index, kit, lut, settings, solver, spice, waveform
+from . import cellgen, circuit, index, kit, lut, settings, solver, spice, tables, waveform
 
 CSV = Path("build/judge.csv")
 REPORT = Path("reports/judge.md")
 EDGE_WORD = {1: "rise", -1: "fall"}
 PARTS = ("slew placement", "solver", "ngspice")
 SAMPLE = Path("tests/cases/judge_convergence.csv")
+RANGE_RECORD = tables.RANGE_RECORD
 SAMPLE_COLUMNS = ("band", "cell", "related", "output", "side", "edge", "temp", "vdd", "slew_ns",
                   "load_ff", "shape", "solver_delay_ps", "solver_slew_ps")
 # Each way of the convergence sample: key suffix, share of the rule's step, share of its reltol
@@ -26,6 +28,173 @@ WAYS = {"rule": ("", 1.0, 1.0), "half step": ("h", 0.5, 1.0), "tight reltol": ("
 
 class JudgeError(RuntimeError):
     """A judge run that could not be made or read."""
+
+
+# Stated range of the grid libraries
+
+@dataclass(frozen=True)
+class StatedRange:
+    """One grid corner's stated range for one cell, read from the record.
+
+    max_transition (s) and max_capacitance (F) are None where the corner
+    leaves the cell out, and full_slew, the set's own output slew span
+    (low, high) in s, is None where the corner never got one.
+    """
+    present: bool
+    max_transition: float | None
+    max_capacitance: float | None
+    full_slew: tuple | None
+    line: int
+
+
+def grid_corners():
+    """The grid corner names, in the order of settings.GRID_TEMP and GRID_VDD."""
+    return [kit.corner_name("tt", temp, vdd) for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD]
+
+
+def read_record(path):
+    """{(corner, cell): StatedRange} of every grid corner and own cell from the stated-range record.
+
+    Comment lines may stand only above the header. A missing file, a wrong
+    header, an unknown corner or cell, a repeated or missing row, present
+    other than 0 or 1, a present row without max_transition or
+    max_capacitance, a left-out row with either, a value that is not a
+    positive finite number, or a corner whose rows disagree on its
+    max_transition or slew span each fail and name the line.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise JudgeError(f"stated-range record missing: {path}; the grid build writes it with "
+                         "`python -m ifvtlut.tables record`")
+    lines = path.read_text().splitlines()
+    # Skip the comments above the header
+    start = next((number for number, text in enumerate(lines) if not text.startswith("#")), len(lines))
+    header = ",".join(tables.RANGE_COLUMNS)
+    if start == len(lines) or lines[start] != header:
+        found = lines[start] if start < len(lines) else "the end of the file"
+        raise JudgeError(f"{path}: line {start + 1}: expected the header {header!r}, found {found!r}")
+    corners = set(grid_corners())
+    scale = {"max_transition_ns": 1e-9, "max_capacitance_pf": 1e-12}
+    record, corner_rows = {}, {}
+    for number, text in enumerate(lines[start + 1:], start=start + 2):
+        where = f"{path}: line {number}"
+        fields = next(csv.reader([text]), [])
+        if len(fields) != len(tables.RANGE_COLUMNS):
+            raise JudgeError(f"{where}: expected {len(tables.RANGE_COLUMNS)} fields, found {len(fields)}: "
+                             f"{text!r}")
+        row = dict(zip(tables.RANGE_COLUMNS, fields))
+        key = (row["corner"], row["cell"])
+        if row["corner"] not in corners:
+            raise JudgeError(f"{where}: unknown corner {row['corner']!r}, not a grid corner")
+        if row["cell"] not in settings.CELLS:
+            raise JudgeError(f"{where}: unknown cell {row['cell']!r}, not one of settings.CELLS")
+        if key in record:
+            raise JudgeError(f"{where}: {row['corner']} {row['cell']} repeats line {record[key].line}")
+        if row["present"] not in ("0", "1"):
+            raise JudgeError(f"{where}: present is {row['present']!r}, not 0 or 1")
+        present = row["present"] == "1"
+        # Read the limits in s and F, and only for a present cell
+        limits = {}
+        for name in scale:
+            if present and not row[name]:
+                raise JudgeError(f"{where}: a present cell without {name}")
+            if not present and row[name]:
+                raise JudgeError(f"{where}: a left-out cell with {name} {row[name]!r}")
+            limits[name] = _positive(row[name], name, where) * scale[name] if present else None
+        # Read the set's slew span, which a corner that never got one leaves empty
+        full_slew = None
+        if row["full_low_ns"] or row["full_high_ns"]:
+            full_slew = tuple(_positive(row[name], name, where) * 1e-9
+                              for name in ("full_low_ns", "full_high_ns"))
+            if not full_slew[0] < full_slew[1]:
+                raise JudgeError(f"{where}: full_low_ns {row['full_low_ns']} is not below "
+                                 f"full_high_ns {row['full_high_ns']}")
+        stated = StatedRange(present, limits["max_transition_ns"], limits["max_capacitance_pf"], full_slew,
+                             number)
+        # Compare with the corner's first rows, since max_transition and the span are the corner's
+        first = corner_rows.setdefault(row["corner"], {"span": stated, "limit": None})
+        if stated.full_slew != first["span"].full_slew:
+            raise JudgeError(f"{where}: slew span {row['full_low_ns']!r} to {row['full_high_ns']!r} ns "
+                             f"differs from line {first['span'].line} of {row['corner']}")
+        if present:
+            if first["limit"] is None:
+                first["limit"] = stated
+            if stated.max_transition != first["limit"].max_transition:
+                raise JudgeError(f"{where}: max_transition {row['max_transition_ns']} ns differs from "
+                                 f"line {first['limit'].line} of {row['corner']}")
+        record[key] = stated
+    # Require one row per grid corner and cell
+    missing = [(corner, cell) for corner in grid_corners() for cell in settings.CELLS
+               if (corner, cell) not in record]
+    if missing:
+        raise JudgeError(f"{path}: no row for {missing[0][0]} {missing[0][1]}, {len(missing)} missing in "
+                         "all; the record holds one row per grid corner and cell")
+    return record
+
+
+def _positive(text, name, where):
+    """A positive finite number from a record field."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise JudgeError(f"{where}: {name} {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise JudgeError(f"{where}: {name} {text!r} is not a positive finite number")
+    return value
+
+
+def _neighbours(value, grid, quantity, unit):
+    """The grid values on either side of value, one where it sits on a grid value."""
+    grid = sorted(grid)
+    if not grid[0] <= value <= grid[-1]:
+        raise JudgeError(f"{quantity} {value:g} {unit} lies outside the grid's {grid[0]:g} to "
+                         f"{grid[-1]:g} {unit}")
+    return sorted({max(item for item in grid if item <= value), min(item for item in grid if item >= value)})
+
+
+def bracketing_corners(temp, vdd):
+    """The grid corners at the grid temperatures and supplies on either side of (temp, vdd)."""
+    return [kit.corner_name("tt", grid_temp, grid_vdd)
+            for grid_temp in _neighbours(temp, settings.GRID_TEMP, "temperature", "C")
+            for grid_vdd in _neighbours(vdd, settings.GRID_VDD, "VDD", "V")]
+
+
+def stated_limits(record, cell_name, temp, vdd):
+    """The bracketing corners and the least stated slew (s) and load (F) of those that hold the cell.
+
+    A corner that leaves the cell out states nothing for it. Where every
+    bracketing corner leaves it out, no library claims the point and both
+    limits are None.
+    """
+    corners = bracketing_corners(temp, vdd)
+    missing = [corner for corner in corners if (corner, cell_name) not in record]
+    if missing:
+        raise JudgeError(f"the stated-range record holds no row for {cell_name} at {missing}")
+    held = [record[(corner, cell_name)] for corner in corners if record[(corner, cell_name)].present]
+    return {"corners": corners,
+            "slew": min(item.max_transition for item in held) if held else None,
+            "load": min(item.max_capacitance for item in held) if held else None}
+
+
+def span_top(low, top, limit, point, quantity, unit):
+    """The top of a draw's span: top, or the stated limit where that is smaller.
+
+    A span whose top ends at or below its low end fails and names the point.
+    """
+    if limit is not None:
+        top = min(top, limit)
+    if not top > low:
+        stated = "no stated limit" if limit is None else f"least stated {quantity} {limit:.6g} {unit}"
+        raise JudgeError(f"{quantity} span of {name_point(point)} ends at {top:.6g} {unit}, at or "
+                         f"below its low end {low:.6g} {unit} ({stated})")
+    return top
+
+
+def name_point(point):
+    """A drawn point in words: cell, arc, edge, side levels, temperature and supply."""
+    side = " ".join(f"{name}={level}" for name, level in point["side"].items())
+    return (f"{point['cell']} {point['related']} to {point['output']} {EDGE_WORD[point['edge']]}"
+            f"{', ' + side if side else ''}, {point['temp']:g} C, {point['vdd']:g} V")
 
 
 def draw_temperatures(count=settings.UNSEEN_TEMPS, seed=settings.SEED_UNSEEN):
@@ -54,12 +223,14 @@ def sense_groups(cell, arc):
     return [groups[key] for key in sorted(groups, reverse=True)]
 
 
-def draw_points(cells, seed=settings.SEED_UNSEEN):
+def draw_points(cells, record, seed=settings.SEED_UNSEEN):
     """Every (cell, arc, input edge) at every drawn temperature.
 
     Each point takes one of its arc's sensitising side states, drawn with
     the seed, and its own VDD, load and slew draw. A non_unate arc gets a
-    point for each output edge of each input edge.
+    point for each output edge of each input edge. Each point carries its
+    "stated" limits from record (stated_limits), and its load lies in the
+    hd load index below the least stated max_capacitance.
     """
     rng = np.random.default_rng(seed + 1)
     # Read each cell's arcs and hd loads once, since the hd Liberty is large
@@ -76,11 +247,19 @@ def draw_points(cells, seed=settings.SEED_UNSEEN):
                 for edge, group in itertools.product((1, -1), sense_groups(cell, arc)):
                     state = group[int(rng.integers(len(group)))]
                     vdd = _off_grid(rng)
-                    load = _off_index(rng, index_2) * 1e-12
-                    points.append({"cell": cell.name, "related": arc.related,
-                                   "output": arc.output, "side": dict(state), "edge": edge,
-                                   "temp": temp, "vdd": vdd, "load": load,
-                                   "slew_draw": float(rng.uniform(0.0, 1.0))})
+                    # Draw off the whole hd index as before and keep only the draw's share
+                    # of its log span, so that the record moves no later draw
+                    share = _log_share(_off_index(rng, index_2), index_2)
+                    point = {"cell": cell.name, "related": arc.related, "output": arc.output,
+                             "side": dict(state), "edge": edge, "temp": temp, "vdd": vdd,
+                             "stated": stated_limits(record, cell.name, temp, vdd)}
+                    # Place the load in the hd index below the stated load, in pF
+                    limit = point["stated"]["load"]
+                    top = span_top(index_2[0], index_2[-1], None if limit is None else limit * 1e12,
+                                   point, "load", "pF")
+                    point["load"] = value_in_span(share, index_2[0], top) * 1e-12
+                    point["slew_draw"] = float(rng.uniform(0.0, 1.0))
+                    points.append(point)
     return points
 
 
@@ -99,6 +278,11 @@ def _off_index(rng, axis):
             return value
 
 
+def _log_share(value, axis):
+    """The share of the axis's log span at which value lies."""
+    return math.log(value / axis[0]) / math.log(axis[-1] / axis[0])
+
+
 # Slew placement and solver
 
 def place_slews(points, temp, cells):
@@ -106,27 +290,22 @@ def place_slews(points, temp, cells):
 
     The span is probed at the grid supplies that bracket the points and
     interpolated between them in log slew, which costs a third of a probe
-    at every point's own supply.
+    at every point's own supply. Its top ends at the point's least stated
+    max_transition where that is smaller.
     """
     supplies = bracketing_supplies([point["vdd"] for point in points])
     low, high = index.probe_span(cells, "tt", temp, supplies, waveform.judge_shape())
     for point in points:
-        point["slew"] = slew_in_span(point["slew_draw"],
-                                     log_interpolate(supplies, low, point["vdd"]),
-                                     log_interpolate(supplies, high, point["vdd"]))
+        bottom = log_interpolate(supplies, low, point["vdd"])
+        top = span_top(bottom, log_interpolate(supplies, high, point["vdd"]), point["stated"]["slew"],
+                       point, "slew", "s")
+        point["slew"] = slew_in_span(point["slew_draw"], bottom, top)
     return points
 
 
 def bracketing_supplies(vdds, grid=settings.GRID_VDD):
     """The grid supplies next to each of vdds on either side, in rising order."""
-    grid = sorted(grid)
-    chosen = set()
-    for vdd in vdds:
-        if not grid[0] <= vdd <= grid[-1]:
-            raise JudgeError(f"VDD {vdd:g} V lies outside the grid's {grid[0]:g} to {grid[-1]:g} V")
-        chosen.add(max(supply for supply in grid if supply <= vdd))
-        chosen.add(min(supply for supply in grid if supply >= vdd))
-    return sorted(chosen)
+    return sorted({supply for vdd in vdds for supply in _neighbours(vdd, grid, "VDD", "V")})
 
 
 def log_interpolate(supplies, values, vdd):
@@ -140,16 +319,23 @@ def log_interpolate(supplies, values, vdd):
 
 
 def slew_in_span(draw, low, high):
-    """A slew (s) at share draw of the log span of the index on [low, high] s.
+    """A slew (s) at share draw of the log span of the index on [low, high] s (value_in_span in ns)."""
+    return value_in_span(draw, low * 1e9, high * 1e9) * 1e-9
+
+
+def value_in_span(share, low, high):
+    """A value at share of the log span of the geometric index on [low, high], in the index's unit.
 
     The value keeps 2 % away from every index point and below the top one.
+    A span less than about 2 % wide takes its geometric middle instead.
     """
-    axis = index.geometric(low * 1e9, high * 1e9)
-    value = float(np.exp(np.log(axis[0]) + draw * (np.log(axis[-1]) - np.log(axis[0]))))
+    axis = index.geometric(low, high)
+    value = float(np.exp(np.log(axis[0]) + share * (np.log(axis[-1]) - np.log(axis[0]))))
     # Step up past an index point that the draw lands within 2 % of
     while min(abs(value / item - 1) for item in axis) < 0.02:
         value *= 1.03
-    return min(value, axis[-1] * 0.99) * 1e-9
+    # Hold the value under the top point; 0.99 of it would fall below a narrow span's low end
+    return min(value, max(axis[-1] * 0.99, math.sqrt(low * high)))
 
 
 def solve_points(points, temp, cells, shape, process="tt"):
@@ -598,9 +784,18 @@ def convergence_line(row):
 # Scoring and report
 
 def score(points, percent=settings.UNSEEN_DELAY_PCT, picoseconds=settings.UNSEEN_DELAY_PS):
-    """Error of each point's delay and slew; a point passes within percent or picoseconds."""
+    """Error of each point's delay and slew; a point passes within percent or picoseconds.
+
+    Each row also carries whether a library claims the point, its least
+    stated slew and load (empty where none does) and its bracketing corners.
+    """
     rows = []
     for point in points:
+        stated = point["stated"]
+        claim = {"claimed": stated["slew"] is not None,
+                 "stated_slew_ns": "" if stated["slew"] is None else stated["slew"] * 1e9,
+                 "stated_load_pf": "" if stated["load"] is None else stated["load"] * 1e12,
+                 "corners": " ".join(stated["corners"])}
         for kind in ("delay", "slew"):
             reference, model = point[f"ngspice_{kind}"], point[f"solver_{kind}"]
             if not (np.isfinite(reference) and np.isfinite(model)):
@@ -613,7 +808,7 @@ def score(points, percent=settings.UNSEEN_DELAY_PCT, picoseconds=settings.UNSEEN
                          "slew_ns": point["slew"] * 1e9, "load_pf": point["load"] * 1e12,
                          "kind": kind, "ngspice_ns": reference * 1e9, "solver_ns": model * 1e9,
                          "error_pct": 100 * error / reference, "error_ps": error * 1e12,
-                         "bound_ps": bound * 1e12, "passed": abs(error) <= bound})
+                         "bound_ps": bound * 1e12, "passed": abs(error) <= bound, **claim})
     return rows
 
 
@@ -627,6 +822,18 @@ def worst(rows):
 def part_totals(timing):
     """Seconds of each part summed over the temperature jobs."""
     return {part: sum(record["times"][part] for record in timing) for part in PARTS}
+
+
+def unclaimed(rows):
+    """The delay row of each point that no bracketing library claims, in the rows' order."""
+    return [row for row in rows if row["kind"] == "delay" and not row["claimed"]]
+
+
+def _unclaimed_line(row):
+    side = f", {row['side']}" if row["side"] else ""
+    return (f"| {row['cell']} | {row['related']} to {row['output']}{side} | {row['edge']} | "
+            f"{row['temp']:g} | {row['vdd']:.3f} | {row['slew_ns']:.4g} | {row['load_pf'] * 1e3:.4g} | "
+            f"{row['corners'].replace(' ', ', ')} |")
 
 
 def _row_line(row):
@@ -646,6 +853,7 @@ def write(rows, command, timing, wall, workers, loads):
     from .report import commit as checkout_commit
     commit = checkout_commit()
     failed = [row for row in rows if not row["passed"]]
+    free = unclaimed(rows)
     top = worst(rows)
     header = ["| cell | arc, side state | input edge | T (C) | VDD (V) | slew (ns) | load (fF) | kind | "
               "ngspice (ns) | solver (ns) | error (%) | error (ps) |",
@@ -658,7 +866,11 @@ def write(rows, command, timing, wall, workers, loads):
              f"seed {settings.SEED_UNSEEN}, off the LUT temperatures, one point per arc and edge at "
              "each, at one of the arc's sensitising side states drawn with the seed (a non_unate arc "
              "gets one for each output edge of each input edge), VDD off the grid "
-             "and slew and load off the index. One ngspice session per temperature holds one "
+             "and slew and load off the index. Each point's slew and load lie below the least "
+             "max_transition and max_capacitance that the grid libraries at the temperatures and "
+             "supplies on either side of it state for its cell (`ifvtlut/data/stated_range.csv`); "
+             "where none of them holds the cell, no library claims the point and it is drawn in "
+             "the whole probed slew span and hd load index. One ngspice session per temperature holds one "
              "instance of each cell and runs each point alone by `alter`. A point passes within "
              f"{settings.UNSEEN_DELAY_PCT:g} % or {settings.UNSEEN_DELAY_PS:g} ps, whichever is larger.",
              "", f"ngspice runs at reltol {_power(settings.UNSEEN_RELTOL)} and abstol "
@@ -668,10 +880,19 @@ def write(rows, command, timing, wall, workers, loads):
              f"{sum(record['again'] for record in timing)} points ran again at the finer step that "
              "their ngspice figures asked for.",
              "", f"Points: {points}, each scored for delay and slew ({len(rows)} figures). "
-             f"Failed: {len(failed)}.", ""]
+             f"Failed: {len(failed)}.", "",
+             f"Points inside the stated range: {points - len(free)}. Points that no library claims: "
+             f"{len(free)}.", ""]
     if failed:
         lines += ["## Failed points", ""] + header
         lines += [_row_line(row) for row in sorted(failed, key=lambda r: -abs(r["error_ps"]) / r["bound_ps"])]
+        lines.append("")
+    if free:
+        lines += ["## Points no library claims", "",
+                  "Every grid corner on either side of these points leaves the cell out.", "",
+                  "| cell | arc, side state | input edge | T (C) | VDD (V) | slew (ns) | load (fF) | "
+                  "bracketing corners |", "|---|---|---|---|---|---|---|---|"]
+        lines += [_unclaimed_line(row) for row in free]
         lines.append("")
     lines += ["## Nearest their bound", ""] + header
     lines += [_row_line(row) for row in sorted(rows, key=lambda r: -abs(r["error_ps"]) / r["bound_ps"])[:12]]
@@ -721,10 +942,11 @@ def main(argv=None):
     started = time.time()
     load_start = _load_average()
     cells = [circuit.read_cell(name) for name in settings.CELLS]
-    points = draw_points(cells)
+    points = draw_points(cells, read_record(RANGE_RECORD))
+    free = sum(point["stated"]["slew"] is None for point in points)
     workers = min(pool.worker_count(), settings.UNSEEN_TEMPS)
-    print(f"judge: {len(points)} points at {len(draw_temperatures())} temperatures, "
-          f"{workers} workers, load average {load_start}", flush=True)
+    print(f"judge: {len(points)} points at {len(draw_temperatures())} temperatures, {free} of them "
+          f"claimed by no library, {workers} workers, load average {load_start}", flush=True)
     points, timing = run(points)
     wall = time.time() - started
     totals = part_totals(timing)

@@ -1,16 +1,5 @@
-"""Timed paths gate
-
-OpenSTA reports the worst path to each output of the mapped adder for each
-output edge (ifvtlut.sta). For each path a gate-level simulation of the
-mapped netlist finds a vector of the other inputs under which a toggle of
-the path's start input toggles every pin of the path with OpenSTA's edges.
-A flat ngspice deck of the whole netlist, built from cells/*.spice, times
-the path under that vector, and every path must agree with OpenSTA within
-settings.PATH_ERROR_PCT.
-
-Command line (from the checkout's root):
-    python -m ifvtlut.paths [CORNER ...]     default: the CI corners
-"""
+"""Timed paths gate"""
+import argparse
 import csv
 import itertools
 import math
@@ -285,6 +274,97 @@ def check_ranges(netlist, library, path, load):
                          f"so OpenSTA extrapolates: {outside[:6]}")
 
 
+# Design limits
+
+# Name this many offenders in a failure, worst first
+SHOWN = 6
+
+
+@dataclass(frozen=True)
+class Share:
+    """A load or slew as a share of its limit."""
+    share: float
+    place: str       # net and driver, or pin and edge
+    value: float     # pF or ns
+    limit: float
+
+
+def pin_limit(library, cell, pin, key):
+    """A pin's max_capacitance or max_transition; fail where the library gives none."""
+    if cell not in library["cells"]:
+        raise PathsError(f"library {library.get('library', '?')} has no cell {cell}")
+    value = library["cells"][cell]["pins"].get(pin, {}).get(key)
+    if value is None:
+        raise PathsError(f"library {library.get('library', '?')}: {cell} pin {pin} has no {key}")
+    if not (math.isfinite(value) and value > 0.0):
+        raise PathsError(f"library {library.get('library', '?')}: {cell} pin {pin} {key} "
+                         f"{value} is not above zero")
+    return float(value)
+
+
+def worst_share(shares, unit, past_text):
+    """The largest share; fail naming every share past its limit, worst first."""
+    ordered = sorted(shares, key=lambda item: item.share, reverse=True)
+    past = [item for item in ordered if item.value > item.limit]
+    if past:
+        named = "; ".join(f"{item.place} {item.value:.6g} {unit}, limit {item.limit:.6g} {unit}"
+                          for item in past[:SHOWN])
+        raise PathsError(f"{len(past)} of {len(shares)} {past_text}, worst first: {named}")
+    return ordered[0]
+
+
+def check_loads(netlist, library, load):
+    """Fail if a net carries more than its driver's max_capacitance; (nets, worst Share).
+
+    A net's load is net_load's: its readers' pin capacitances and the port load.
+    """
+    shares = []
+    for instance in netlist.instances:
+        limit = pin_limit(library, instance.cell, instance.output, "max_capacitance")
+        total = net_load(netlist, library, instance.output_net, load)
+        shares.append(Share(total / limit, f"net {instance.output_net} (driver "
+                                           f"{instance.name}/{instance.output}, {instance.cell})",
+                            total, limit))
+    if not shares:
+        raise PathsError(f"module {netlist.module} has no net driven by a cell")
+    worst_load = worst_share(shares, "pF", "nets carry more than their driver's max_capacitance")
+    return len(shares), worst_load
+
+
+def check_slews(netlist, library, path):
+    """Fail if an input pin on the path sees a slew past its max_transition; the worst Share."""
+    shares = []
+    for point in path.points[1:-1]:
+        name, pin = point.pin.split("/")
+        instance = netlist.by_name(name)
+        if pin in instance.inputs:
+            limit = pin_limit(library, instance.cell, pin, "max_transition")
+            shares.append(Share(point.slew / limit, f"{point.pin} {point.edge}", point.slew,
+                                limit))
+    if not shares:
+        raise PathsError(f"path to {path.endpoint} ({path.edge}) has no input pin")
+    return worst_share(shares, "ns", f"input pins on the path to {path.endpoint} ({path.edge}) "
+                                     f"see a slew past their max_transition")
+
+
+LIMIT_UNITS = {"max_slew": "ns", "max_capacitance": "pF"}
+
+
+def check_violators(found):
+    """Fail if OpenSTA's limit check names any violator; found as sta.parse_limits gives it."""
+    missing = [check for check in sta.LIMIT_CHECKS if check not in found]
+    if missing:
+        raise PathsError(f"OpenSTA's limit check gave no result for {', '.join(missing)}")
+    named = [(value / limit if limit > 0.0 else math.inf,
+              f"{check} on {pin} {value:.6g} {LIMIT_UNITS[check]}, limit {limit:.6g} "
+              f"{LIMIT_UNITS[check]}")
+             for check in sta.LIMIT_CHECKS for pin, (limit, value, _) in found[check].items()]
+    if named:
+        named.sort(key=lambda item: item[0], reverse=True)
+        raise PathsError(f"OpenSTA's limit check names {len(named)} violators, worst first: "
+                         f"{'; '.join(text for _, text in named[:SHOWN])}")
+
+
 # ngspice
 
 def node(net):
@@ -410,6 +490,9 @@ class CornerResult:
     slew: float = math.nan
     load: float = math.nan
     held_slew: float = math.nan
+    nets: int = 0                   # nets checked against their driver's max_capacitance
+    load_share: float = math.nan    # largest net load on its driver's max_capacitance
+    slew_share: float = math.nan    # largest path pin slew on its max_transition
     rows: list = field(default_factory=list)
     failure: str = ""
     left_out: str = ""
@@ -452,9 +535,20 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
         raise PathsError(f"{liberty_file} holds corner {library['corner']}, not {corner}")
     cells = {instance.cell for instance in netlist.instances}
     result.slew, result.load = operating_point(library, cells)
-    print(f"{corner}: slew {result.slew} ns, load {result.load} pF, running OpenSTA",
+    print(f"{corner}: slew {result.slew} ns, load {result.load} pF, checking the design limits",
           flush=True)
     netlist_file = Path(yosys) / f"{corner}.v"
+
+    # Check the limits before timing, since ABC maps without max_capacitance
+    result.nets, worst_load = check_loads(netlist, library, result.load)
+    result.load_share = worst_load.share
+    print(f"{corner}: {result.nets} nets within their driver's max_capacitance, largest "
+          f"{result.load_share:.1%} on {worst_load.place}", flush=True)
+    check_violators(sta.run_limits(STA_FOLDER / corner / "limits", liberty_file, netlist_file,
+                                   netlist.module, result.slew, result.load))
+    print(f"{corner}: OpenSTA's limit check names no max_slew or max_capacitance violator",
+          flush=True)
+    print(f"{corner}: running OpenSTA on the worst paths", flush=True)
     expected = {(port, edge) for port in netlist.outputs for edge in EDGES}
     text = sta.run(STA_FOLDER / corner, liberty_file, netlist_file, netlist.module,
                    result.slew, result.load)
@@ -466,10 +560,11 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
     if not library.get("driver_waveform"):
         raise PathsError(f"{liberty_file} has no normalized_driver_waveform")
     shape = waveform.Shape(library["driver_waveform"])
-    sensitised = []
+    sensitised, slews = [], []
     for key, path in sorted(found.items()):
         stages = path_stages(path, netlist)
         check_ranges(netlist, library, path, result.load)
+        slews.append(check_slews(netlist, library, path))
         sensitised.append((key, path, stages, sensitise(netlist, tables, path, stages, states)))
 
     # Time each path again with its held inputs quiet, through the same pins
@@ -489,8 +584,13 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
             raise PathsError(f"with the held inputs quiet OpenSTA timed the path to {key[0]} "
                              f"({key[1]}) through {again}, not {same}")
         check_ranges(netlist, library, held[key], result.load)
+        slews.append(check_slews(netlist, library, held[key]))
         deck = render_deck(corner, netlist, path, vector.levels, result.slew, result.load, shape)
         timed.append((path, held[key], stages, vector, netlist.inputs, deck))
+    worst_slew = max(slews, key=lambda item: item.share)
+    result.slew_share = worst_slew.share
+    print(f"{corner}: path pin slews within max_transition, both timings, largest "
+          f"{result.slew_share:.1%} at {worst_slew.place}", flush=True)
     print(f"{corner}: running ngspice on {len(timed)} decks", flush=True)
     return result, timed
 
@@ -608,6 +708,18 @@ def write_report(results, command, path=REPORT):
         "each output with the `set_load` capacitor and measures the 50 % to 50 % delay to the",
         "output's last crossing. Error is (OpenSTA - ngspice) / ngspice.",
         "",
+        "## Design limits",
+        "",
+        "ABC maps the adder without regard to max_capacitance, so before timing the gate checks",
+        "the mapped netlist against the library's limits. The load on each net, which is its",
+        "readers' pin capacitances (the larger of rise and fall) plus the `set_load` capacitor",
+        "on an output port, must lie within its driver's max_capacitance. `sta/limits.tcl` then",
+        "runs OpenSTA's `report_check_types -max_slew -max_capacitance` on the whole netlist at",
+        "the gate's input slew and output load, and OpenSTA must name no violator. Every input",
+        "pin on each timed path, all switching and held quiet, must see a slew within its",
+        "max_transition. The results table gives the nets checked and the largest load and",
+        "slew as a share of their limits.",
+        "",
         "## Running",
         "",
         "From the checkout's root you run the mapping first, then this gate:",
@@ -622,24 +734,27 @@ def write_report(results, command, path=REPORT):
         f"The gate fails if any |error| exceeds {bound:g} % (settings.PATH_ERROR_PCT), if",
         "OpenSTA's report does not read or names pins the netlist does not connect that way, if",
         "a path has no sensitising vector, if a path sees a slew or load outside its cells'",
-        "tables, or if anything fails to run. It then exits with a non-zero status.",
+        "tables, if a net or a path pin lies past its design limit or OpenSTA names a limit",
+        "violator, or if anything fails to run. It then exits with a non-zero status.",
         "",
         "## Results",
         "",
-        "| Corner | Input slew (ns) | Output load (pF) | Paths | Worst error (%) | Status |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Input slew (ns) | Output load (pF) | Nets checked | Load / max_capacitance "
+        "(%) | Slew / max_transition (%) | Paths | Worst error (%) | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         if result.left_out:
-            lines.append(f"| {result.corner} | | | | | not timed: no library, left out and "
-                         f"listed |")
+            lines.append(f"| {result.corner} | | | | | | | | not timed: no library, left out "
+                         f"and listed |")
         elif result.failure:
-            lines.append(f"| {result.corner} | | | | | failed to run |")
+            lines.append(f"| {result.corner} | | | | | | | | failed, reason below |")
         else:
             status = "pass" if passes(result.rows, bound) else "fail"
             lines.append(f"| {result.corner} | {result.slew:.6g} | {result.load:.6g} | "
-                         f"{len(result.rows)} | {worst(result.rows)['error_pct']:+.2f} | "
-                         f"{status} |")
+                         f"{result.nets} | {result.load_share * 100:.1f} | "
+                         f"{result.slew_share * 100:.1f} | {len(result.rows)} | "
+                         f"{worst(result.rows)['error_pct']:+.2f} | {status} |")
     lines += ["", "Each path below ends at its output with the edge given and starts at the "
                   "input named. The vector gives each input msb first, with R or F for the "
                   "start input's edge. Worst states counts the stages whose side inputs hold "
@@ -661,7 +776,7 @@ def write_report(results, command, path=REPORT):
                          f"{row['error_pct']:+.2f} |")
     failures = [result for result in results if result.failure]
     if failures:
-        lines += ["", "Corners that failed to run:", ""]
+        lines += ["", "Corners that failed a design limit or failed to run:", ""]
         lines += [f"- {result.corner}: {result.failure}" for result in failures]
     outside = [result for result in results if result.left_out]
     if outside:
@@ -671,8 +786,8 @@ def write_report(results, command, path=REPORT):
     timed = [result for result in results if not result.left_out]
     missed = sum(1 for result in timed if result.failure or not passes(result.rows, bound))
     lines += ["", f"The gate {'passes' if gate(results, bound) else 'fails'}: {missed} of "
-                  f"{len(timed)} timed corners outside the bound or not run, {len(outside)} "
-                  f"left out.", ""]
+                  f"{len(timed)} timed corners outside the bound, past a limit or not run, "
+                  f"{len(outside)} left out.", ""]
 
     # Add the last mapping, marking any whose library has changed since
     lines += ["## Mapping with Yosys", "",
@@ -710,9 +825,12 @@ def write_report(results, command, path=REPORT):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog=f"python -m {COMMAND}", description=__doc__)
+    parser.add_argument("corners", nargs="*", metavar="CORNER",
+                        help="corners to time (default: the CI corners)")
+    corners = parser.parse_args(argv).corners or list(settings.CI_CORNERS)
     # Run from the checkout's root, where pool and spice keep build/runs and build/cache
     os.chdir(ROOT)
-    corners = argv or list(settings.CI_CORNERS)
     results = time_corners(corners)
     write_csv(results)
     report = write_report(results, synth.command_text(COMMAND, argv))
@@ -723,8 +841,12 @@ def main(argv=None):
             print(f"{row['corner']:14} {row['endpoint']:7} {row['edge']:4} "
                   f"{row['start'] + ' ' + row['start_edge']:10} {row['sta_ns']:12.6g} "
                   f"{row['spice_ns']:12.6g} {row['error_pct']:+8.2f}")
+        if result.rows:
+            print(f"{result.corner}: limits: {result.nets} nets, largest load "
+                  f"{result.load_share:.1%} of max_capacitance, largest slew "
+                  f"{result.slew_share:.1%} of max_transition")
         if result.failure:
-            print(f"{result.corner}: failed to run: {result.failure}")
+            print(f"{result.corner}: failed: {result.failure}")
         if result.left_out:
             print(f"{result.corner}: not timed: {result.left_out}")
     ok = gate(results)

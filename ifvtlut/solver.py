@@ -55,6 +55,8 @@ class Result:
     # and the levels each circuit took
     step_error: np.ndarray = None
     levels: np.ndarray = None
+    # Circuits that missed only because their next level would pass the step cap
+    capped: np.ndarray = None
 
 
 class Network:
@@ -741,6 +743,7 @@ def _transient(network, stimulus, output=None):
     steps = base.steps.copy()
     miss = base.miss.copy()
     levels = np.ones(count, dtype=int)
+    capped_rows = np.zeros(count, dtype=bool)
     previous = {"delay": base.delay.copy(), "slew": base.slew.copy()}
     errors = {"delay": np.full(count, np.nan), "slew": np.full(count, np.nan)}
     todo = np.flatnonzero(miss == "")
@@ -752,6 +755,7 @@ def _transient(network, stimulus, output=None):
         for row in todo[capped]:
             miss[row] = (f"step error not met within {settings.SOLVER_MAX_STEPS} steps: "
                          f"{_error_text(result['error'][row], errors, row)}")
+        capped_rows[todo[capped]] = True
         todo = todo[~capped]
         if not len(todo):
             break
@@ -783,7 +787,8 @@ def _transient(network, stimulus, output=None):
         result[name][miss != ""] = np.nan
     return Result(result["delay"], result["slew"], batch.out_edge, result["energy"], batch.input_charge,
                   result["half_charge"], batch.leak_start, batch.leak_end, steps, miss, batch.dc_start,
-                  batch.dc_end, result["end_time"], node_max, node_min, result["error"], levels)
+                  batch.dc_end, result["end_time"], node_max, node_min, result["error"], levels,
+                  capped_rows)
 
 
 def _error_text(share, errors, row):

@@ -1,10 +1,4 @@
-"""OpenSTA runs and their reports
-
-Runs sta/paths.tcl on a mapped netlist and one corner library, and reads
-the worst path that it reports for each output port and output edge. The
-reader is strict: an Error or Warning line, a missing or doubled section
-and any line it does not expect fail.
-"""
+"""OpenSTA runs and their reports"""
 import math
 import re
 import subprocess
@@ -14,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PATHS_SCRIPT = ROOT / "sta" / "paths.tcl"
 HELD_SCRIPT = ROOT / "sta" / "held.tcl"
+LIMITS_SCRIPT = ROOT / "sta" / "limits.tcl"
 EDGES = ("rise", "fall")
 MARKS = {"^": "rise", "v": "fall"}
 
@@ -114,6 +109,12 @@ def run(folder, liberty_file, netlist_file, top_module, slew, load, script=PATHS
         raise StaError(f"OpenSTA exited {done.returncode} on {wrapper}: "
                        f"{' | '.join(text.strip().splitlines()[-4:])}")
     return text
+
+
+def run_limits(folder, liberty_file, netlist_file, top_module, slew, load):
+    """Run sta/limits.tcl in folder; return its violators as parse_limits reads them."""
+    return parse_limits(run(folder, liberty_file, netlist_file, top_module, slew, load,
+                            LIMITS_SCRIPT))
 
 
 # Reading
@@ -232,3 +233,102 @@ def _time(text, where, number, zero=True):
     if not math.isfinite(value) or value < 0.0 or (value == 0.0 and not zero):
         raise StaError(f"{where}, line {number}: {text} is not a {'non-negative' if zero else 'positive'} time")
     return value
+
+
+# Reading the limits report
+
+LIMIT_CHECKS = ("max_slew", "max_capacitance")
+LIMITS_BEGIN, LIMITS_END = "limits report begin", "limits report end"
+# Name each report section by its title and the column of its measured value
+_LIMIT_SECTIONS = {"max slew": ("max_slew", "Slew"), "max capacitance": ("max_capacitance", "Cap")}
+_LIMIT_ROW = re.compile(rf"^(\S+)\s+{_NUMBER}\s+{_NUMBER}\s+{_NUMBER} \((VIOLATED|MET)\)$")
+_LIMIT_COUNT = re.compile(r"^limits violations (max_slew|max_capacitance) (\d+)$")
+
+
+def printed_same(found, expected, scale=None):
+    """Equal to OpenSTA's 6 printed digits and its 32-bit floats.
+
+    OpenSTA keeps times in seconds as 32-bit floats, so a slack of two values
+    near 90000 ns is off by up to a few ps; scale gives the size of those values.
+    """
+    scale = abs(expected) if scale is None else scale
+    return abs(found - expected) <= 1e-6 + 1e-6 * scale
+
+
+def parse_limits(text):
+    """Violators per check, {"max_slew": {pin: (limit, value, slack)}, "max_capacitance": ...}.
+
+    Fails on an Error or Warning line, a missing marker or count line, a
+    section without rows, a row that does not parse, a MET row, a slack that
+    is not limit minus value, and a count that differs from the rows.
+    """
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        if re.search(r"\b(error|warning)\b", line, re.IGNORECASE):
+            raise StaError(f"OpenSTA line {number}: {line.strip()}")
+    if lines.count(LIMITS_BEGIN) != 1 or lines.count(LIMITS_END) != 1:
+        raise StaError(f"OpenSTA printed the limits report markers "
+                       f"{lines.count(LIMITS_BEGIN)} and {lines.count(LIMITS_END)} times, "
+                       f"not once each")
+    start, stop = lines.index(LIMITS_BEGIN), lines.index(LIMITS_END)
+    if start > stop:
+        raise StaError(f"OpenSTA line {stop + 1}: {LIMITS_END!r} comes before {LIMITS_BEGIN!r}")
+
+    # Walk the report: title, column header, rule, then rows
+    found, section, state = {}, None, None
+    for number, line in enumerate(lines[start + 1:stop], start + 2):
+        line = line.rstrip()
+        if not line:
+            continue
+        if line in _LIMIT_SECTIONS:
+            if state not in (None, "rows"):
+                raise StaError(f"OpenSTA line {number}: section {line!r} follows no rows")
+            check, column = _LIMIT_SECTIONS[line]
+            if check in found:
+                raise StaError(f"OpenSTA line {number}: section {line!r} given twice")
+            section, state = found.setdefault(check, {}), "title"
+            continue
+        if state == "title":
+            if not re.fullmatch(rf"Pin\s+Limit\s+{column}\s+Slack", line):
+                raise StaError(f"OpenSTA line {number}: not the {column} column header: "
+                               f"{line!r}")
+            state = "header"
+            continue
+        if state == "header":
+            if not re.fullmatch(r"-+", line):
+                raise StaError(f"OpenSTA line {number}: not a rule: {line!r}")
+            state = "rule"
+            continue
+        match = _LIMIT_ROW.match(line)
+        if state not in ("rule", "rows") or not match:
+            raise StaError(f"OpenSTA line {number}: cannot read {line!r}")
+        pin, limit, value, slack, verdict = match.groups()
+        limit, value, slack = float(limit), float(value), float(slack)
+        if verdict != "VIOLATED":
+            raise StaError(f"OpenSTA line {number}: -violators printed a met check: {line!r}")
+        if not (slack < 0.0 and printed_same(slack, limit - value, max(abs(limit), abs(value)))):
+            raise StaError(f"OpenSTA line {number}: slack is not limit minus value: {line!r}")
+        if pin in section:
+            raise StaError(f"OpenSTA line {number}: pin {pin} given twice")
+        section[pin] = (limit, value, slack)
+        state = "rows"
+    if state not in (None, "rows"):
+        raise StaError("OpenSTA's limits report ends inside a section")
+
+    # Check the counts against the rows
+    counts = {}
+    for number, line in enumerate(lines[stop + 1:], stop + 2):
+        match = _LIMIT_COUNT.match(line.strip())
+        if not match:
+            raise StaError(f"OpenSTA line {number}: cannot read {line!r} after the report")
+        if match.group(1) in counts:
+            raise StaError(f"OpenSTA line {number}: count line given twice: {line!r}")
+        counts[match.group(1)] = int(match.group(2))
+    for check in LIMIT_CHECKS:
+        if check not in counts:
+            raise StaError(f"OpenSTA printed no count line for {check}")
+        rows = len(found.setdefault(check, {}))
+        if counts[check] != rows:
+            raise StaError(f"{check}: OpenSTA counted {counts[check]} violations and printed "
+                           f"{rows} rows")
+    return found

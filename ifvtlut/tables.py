@@ -1,16 +1,8 @@
-"""Index choice, table build and corner libraries
-
-For one corner, the slew index spans the output slews that the cell set
-itself produces there, and each cell's load index spans its hd match's own
-load range; both are 7-point geometric axes in hd's del_1_7_7 style. The
-solver then fills every arc's delay, slew and internal energy tables, takes
-the worst over the sensitising side states, and this module writes the
-tables as JSON, one Liberty file per cell and the merged corner library.
-A cell with a missed point is recorded with its figure and left out.
-"""
+"""Index choice, table build and corner libraries"""
 import bisect
 import itertools
 import json
+import math
 import sys
 import time
 from dataclasses import dataclass
@@ -34,6 +26,14 @@ def _state_text(state):
 
 REFINE_TARGET = 0.4          # midpoint interpolation error, share of the 5 % or 2 ps bound
 REFINE_MAX_POINTS = 64       # index points an axis, as many as the Liberty writer takes
+REFINE_MAX_ROUNDS = 40       # refinement rounds, each a halving or an end of the slew axis
+REFINE_END_PARTS = 8         # parts an interval may need alone before the slew axis ends below it
+# Search for max_capacitance: aim just inside max_transition, and end the
+# search within 2 % of it or after this many solved loads
+RANGE_SLEW_AIM = 0.995
+RANGE_SLEW_CLOSE = 0.98
+RANGE_SEARCH_STEPS = 8
+FLOOR_INPUTS = 4             # inputs of the set's largest pin capacitance each cell must drive
 
 
 class PointSolver:
@@ -58,8 +58,11 @@ class PointSolver:
         self.cache = {}
         self.half_charges = {}
         self.misses = []
+        self.capped = {}         # (slew, load) -> the step-cap text of its first capped row
+        self.complete = set()    # pairs solved at every input edge and side state
         self.worst = {}          # pair -> {(arc, output word, kind): (input edge, state)}
         self.needed = None       # arc -> set of (input edge, state), None for all
+        self.range_ends = []     # where and why the refinement ended the slew axis
 
     def prune(self):
         """Keep, for each arc, the input edges and states that were ever worst."""
@@ -84,10 +87,10 @@ class PointSolver:
                 found[a].add(choice)
         return found
 
-    def _rows(self, todo):
+    def _rows(self, todo, every_state=False):
         rows = []
         for pair in todo:
-            around = self._around(pair) if self.needed is not None else None
+            around = self._around(pair) if self.needed is not None and not every_state else None
             for a, arc in enumerate(self.arcs):
                 allowed = (around[a] or self.needed[a]) if around is not None else None
                 for edge in (1, -1):
@@ -96,13 +99,18 @@ class PointSolver:
                             rows.append((pair, edge, a, state))
         return rows
 
-    def solve(self, pairs):
-        todo = sorted(set(pairs) - set(self.cache))
+    def solve(self, pairs, every_state=False):
+        """Solve the pairs not yet solved; every_state solves them at every edge and state."""
+        done = self.complete if every_state else set(self.cache)
+        todo = sorted(set(pairs) - done)
         if not todo:
             return
         results = {pair: {} for pair in todo}
+        # Drop the charges of a pair solved again, so that none counts twice
+        for key in [key for key in self.half_charges if key[2] in results]:
+            del self.half_charges[key]
         # Solve every arc, edge and side state of the cell in one batch
-        rows = self._rows(todo)
+        rows = self._rows(todo, every_state or self.needed is None)
         stimulus = solver.Stimulus(
             related=np.array([self.arcs[a].related for _, _, a, _ in rows], dtype=object),
             vdd=np.full(len(rows), self.corner.vdd),
@@ -112,8 +120,14 @@ class PointSolver:
             side=side_levels([state for _, _, _, state in rows], self.cell.inputs), shape=self.shape)
         result = solver.transient(self.network, stimulus, self.arcs[0].output)
         missed = result.miss != ""
+        capped = missed & np.asarray(result.capped if result.capped is not None
+                                     else np.zeros(len(rows), dtype=bool))
+        # Record step-cap points apart, since they end the range and are no cell miss
+        for position in np.flatnonzero(capped):
+            self.capped.setdefault(rows[position][0], f"{self.arcs[rows[position][2]].related}->"
+                                   f"{self.arcs[rows[position][2]].output}: {result.miss[position]}")
         for a, arc in enumerate(self.arcs):
-            mine = np.array([row[2] == a for row in rows])
+            mine = np.array([row[2] == a for row in rows]) & ~capped
             if (missed & mine).any():
                 self.misses.append(f"{arc.related}->{arc.output}: {(missed & mine).sum()} of "
                                    f"{mine.sum()} points missed, first: {result.miss[missed & mine][0]}")
@@ -140,6 +154,8 @@ class PointSolver:
                 if best is not None and delay <= best[0]:
                     results[pair][key] = (best[0], slew, best[2], best[3])
         self.cache.update(results)
+        if every_state or self.needed is None:
+            self.complete.update(results)
 
     def grid(self, slews, loads):
         """Tables per (arc index, output edge) on slews x loads, in s and J."""
@@ -249,18 +265,107 @@ def points_needed(axis, ratios):
     return int(len(axis) + (parts - 1).sum())
 
 
-def refine_axes(points, slews, loads, cap=None):
+def _by_axis(ratio_slew, ratio_load, ratio_centre):
+    """The worst midpoint ratio of each slew and each load interval.
+
+    A centre miss that neither axis explains is charged to the axis whose
+    edges of that cell miss more: bilinear interpolation is exact for the
+    cross term, so the centre's error is the two axes' errors added.
+    """
+    by_slew = ratio_slew.max(axis=1)
+    by_load = ratio_load.max(axis=0)
+    unexplained = np.where((by_slew[:, None] <= REFINE_TARGET)
+                           & (by_load[None, :] <= REFINE_TARGET), ratio_centre, 0.0)
+    slew_edges = ratio_slew[:, :-1] + ratio_slew[:, 1:]
+    load_edges = ratio_load[:-1, :] + ratio_load[1:, :]
+    to_slew = slew_edges >= load_edges
+    by_slew = np.maximum(by_slew, np.where(to_slew, unexplained, 0.0).max(axis=1))
+    by_load = np.maximum(by_load, np.where(to_slew, 0.0, unexplained).max(axis=0))
+    return by_slew, by_load
+
+
+def fitting_prefix(slews, loads, ratio_slew, ratio_load, ratio_centre, cap):
+    """The last slew index k such that slews[:k + 1] needs at most cap points on both axes.
+
+    The ratios are those of the whole axes; a prefix keeps the slew
+    intervals below k and the load intervals of the rows up to k. Returns
+    None where not even the first slew interval fits.
+    """
+    for k in range(len(slews) - 1, 0, -1):
+        by_slew, by_load = _by_axis(ratio_slew[:k], ratio_load[:k + 1], ratio_centre[:k])
+        if (points_needed(slews[:k + 1], by_slew) <= cap
+                and points_needed(loads, by_load) <= cap):
+            return k
+    return None
+
+
+def hopeless_end(ratio_slew, ratio_load, ratio_centre):
+    """The last slew index below the first interval or row that halving cannot fix in time.
+
+    An interval whose midpoint misses by more than REFINE_END_PARTS squared
+    times the target would need that many parts on its own, where a delay
+    crosses zero the error falls slower than the square law says, and the
+    refinement would spend its cap there. Returns None where no interval is
+    that far off.
+    """
+    limit = REFINE_TARGET * REFINE_END_PARTS ** 2
+    ends = [i for i in range(ratio_slew.shape[0])
+            if ratio_slew[i].max() > limit or ratio_centre[i].max() > limit]
+    # End below a row whose load intervals miss that far, since the row itself goes
+    ends += [i - 1 for i in range(ratio_load.shape[0]) if ratio_load[i].max() > limit]
+    return min(ends) if ends else None
+
+
+def _capped_in(points, slews, loads):
+    """The least slew of a step-cap point inside the axes, with its text, or None."""
+    inside = [(pair[0], pair, text) for pair, text in points.capped.items()
+              if slews[0] <= pair[0] <= slews[-1] and loads[0] <= pair[1] <= loads[-1]]
+    return min(inside) if inside else None
+
+
+def _end_below_cap(points, slews, loads, fixed):
+    """The slew axis ended below its least step-cap point, or None after a miss.
+
+    The search covers the axes' points and the midpoints between them.
+    """
+    found = _capped_in(points, slews, loads)
+    if found is None:
+        return slews
+    slew, pair, text = found
+    where = f"({pair[0] * 1e9:.4g} ns, {pair[1] * 1e15:.4g} fF)"
+    if fixed:
+        points.misses.append(f"a point inside the stated range passes the step cap at {where}: {text}")
+        return None
+    kept = [value for value in slews if value < slew]
+    if len(kept) < 2:
+        points.misses.append(f"no slew interval is held: the step cap is passed at {where}: {text}")
+        return None
+    points.range_ends.append({"slew": kept[-1], "reason": f"step cap at {where}: {text}"})
+    print(f"tables: {points.cell.name} at {points.corner.name}: slew axis ends at "
+          f"{kept[-1] * 1e9:.4g} ns below a step-cap point at {where}", flush=True)
+    return kept
+
+
+def refine_axes(points, slews, loads, cap=None, fixed=False):
     """Add index points until linear interpolation at every midpoint is close.
 
     signoff checks one point between index points; linear interpolation on
     a 7-point geometric axis can miss it by 8 % where the slew reacts to a
     slow input. Each round solves the midpoints of every interval and
-    halves the intervals whose midpoint error passes REFINE_TARGET. Once an
-    axis would need more than cap points, the refinement stops with the
-    target unmet and adds a miss to points.misses with its measured error.
+    halves the intervals whose midpoint error passes REFINE_TARGET.
+
+    Where the axes would need more than cap points, or a point passes the
+    solver's step cap, the slew axis ends below: at the longest prefix
+    whose estimate fits the cap, or below the capped point, and
+    points.range_ends records where and why. With fixed, the axes are a
+    stated range and either is a miss in points.misses instead.
     """
     cap = cap or REFINE_MAX_POINTS
-    while True:
+    for _ in range(REFINE_MAX_ROUNDS):
+        points.solve([(s, l) for s in slews for l in loads])
+        slews = _end_below_cap(points, slews, loads, fixed)
+        if slews is None:
+            return None, loads, {}
         coarse = points.grid(slews, loads)
         if points.misses:
             return slews, loads, coarse
@@ -271,6 +376,13 @@ def refine_axes(points, slews, loads, cap=None):
         points.solve([(s, l) for s in mid_slews for l in loads]
                      + [(s, l) for s in slews for l in mid_loads]
                      + [(s, l) for s in mid_slews for l in mid_loads])
+        # Start the round again on a shorter axis after a capped midpoint
+        shorter = _end_below_cap(points, slews, loads, fixed)
+        if shorter is None:
+            return None, loads, {}
+        if shorter[-1] < slews[-1]:
+            slews = shorter
+            continue
         along_slew = points.grid(mid_slews, loads)
         along_load = points.grid(slews, mid_loads)
         centre = points.grid(mid_slews, mid_loads)
@@ -282,46 +394,269 @@ def refine_axes(points, slews, loads, cap=None):
             coarse, along_load, 1, lambda i, j: (slews[i], mid_loads[j]))
         ratio_centre, top_centre = _interpolation_ratio(
             coarse, centre, None, lambda i, j: (mid_slews[i], mid_loads[j]))
-        by_slew = ratio_slew.max(axis=1)
-        by_load = ratio_load.max(axis=0)
-        # Charge a centre miss that neither axis explains to the axis whose
-        # edges of that cell miss more: bilinear interpolation is exact for
-        # the cross term, so the centre's error is the two axes' errors added
-        unexplained = np.where((by_slew[:, None] <= REFINE_TARGET)
-                               & (by_load[None, :] <= REFINE_TARGET), ratio_centre, 0.0)
-        slew_edges = ratio_slew[:, :-1] + ratio_slew[:, 1:]
-        load_edges = ratio_load[:-1, :] + ratio_load[1:, :]
-        to_slew = slew_edges >= load_edges
-        by_slew = np.maximum(by_slew, np.where(to_slew, unexplained, 0.0).max(axis=1))
-        by_load = np.maximum(by_load, np.where(to_slew, 0.0, unexplained).max(axis=0))
+        by_slew, by_load = _by_axis(ratio_slew, ratio_load, ratio_centre)
         if by_slew.max() <= REFINE_TARGET and by_load.max() <= REFINE_TARGET:
             return slews, loads, coarse
-        split_slew, split_load = _choose(by_slew), _choose(by_load)
         # Stop once the points these intervals need would pass the cap
         need = (points_needed(slews, by_slew), points_needed(loads, by_load))
         if max(need) > cap:
             top = max((top_slew, top_load, top_centre), key=lambda item: item["ratio"])
-            points.misses.append(_miss_text(top, cap) + f", at least {max(need)} points needed")
-            return slews, loads, coarse
-        slews, loads = _split(slews, split_slew), _split(loads, split_load)
+            text = _miss_text(top, cap) + f", at least {max(need)} points needed"
+            k = None if fixed else fitting_prefix(slews, loads, ratio_slew, ratio_load,
+                                                  ratio_centre, cap)
+            # End below an interval that halving cannot fix in time, where there is one
+            end = hopeless_end(ratio_slew, ratio_load, ratio_centre)
+            if k is not None and end is not None:
+                k = min(k, end) if end >= 1 else None
+            if k is None:
+                points.misses.append(text)
+                return slews, loads, coarse
+            # End the slew axis where the rest fits the cap, and refine on
+            points.range_ends.append({"slew": slews[k], "reason": text})
+            print(f"tables: {points.cell.name} at {points.corner.name}: slew axis ends at "
+                  f"{slews[k] * 1e9:.4g} ns, {len(slews)} points estimated at {max(need)}", flush=True)
+            slews = slews[:k + 1]
+            continue
+        slews, loads = _split(slews, _choose(by_slew)), _split(loads, _choose(by_load))
+    points.misses.append(f"index refinement did not end within {REFINE_MAX_ROUNDS} rounds")
+    return slews, loads, {}
 
 
-def characterise(cell, corner, index_1, index_2, shape, cap=None):
-    """Tables of one cell at one corner, or a miss record.
+class _Missed(RuntimeError):
+    """A cell miss found while its range is set."""
 
-    index_1 is in ns and index_2 in pF, the starting axes; the tables come
-    back in hd units on the refined axes, with at most cap points an axis.
+
+def _round_load(load):
+    """A load (F) at the 5 significant digits of a geometric index point."""
+    return float(f"{load * 1e12:.5g}") * 1e-12
+
+
+def _round_load_up(load):
+    """The least load (F) at 5 significant digits that is not below load."""
+    value = float(f"{load * 1e12:.5g}")
+    if value * 1e-12 < load:
+        value = float(f"{value + 10 ** (math.floor(math.log10(value)) - 4):.5g}")
+    return value * 1e-12
+
+
+def _axis_to(axis, end):
+    """The axis points below end, then end."""
+    return [value for value in axis if value < end * (1 - 1e-9)] + [end]
+
+
+def _nearest_middle(axis):
+    """The axis point nearest the axis's geometric middle."""
+    middle = math.sqrt(axis[0] * axis[-1])
+    return min(axis, key=lambda value: abs(math.log(value / middle)))
+
+
+def worst_output_slew(points, slews, load):
+    """The largest output slew (s) over arcs and edges at one load and the given input slews.
+
+    A pair past the solver's step cap gives infinity, so that the load
+    counts as past the range.
     """
-    network = solver.Network(cell, corner.process, corner.temp)
-    vdd = corner.vdd
-    points = PointSolver(network, cell, corner, shape)
-    start_slews = [value * 1e-9 for value in index_1]
-    start_loads = [value * 1e-12 for value in index_2]
-    slews, loads, found = refine_axes(points, start_slews, start_loads, cap)
+    pairs = [(slew, load) for slew in slews]
+    points.solve(pairs)
+    if any(pair in points.capped for pair in pairs):
+        return math.inf
+    found = points.grid(slews, [load])
     if points.misses:
-        return None, points.misses
+        raise _Missed("; ".join(points.misses))
+    return max(float(np.max(item["slew"])) for item in found.values())
+
+
+def max_capacitance(points, slews, loads, stated):
+    """The largest load (F) at which the cell's worst output slew stays within stated (s).
+
+    slews end at stated and loads is the cell's load axis. Between the
+    two solved loads that bracket stated, the search interpolates in log
+    load and log slew, aims at RANGE_SLEW_AIM of stated and ends at a load
+    within RANGE_SLEW_CLOSE of it or after RANGE_SEARCH_STEPS solved loads.
+    Returns (load or None, worst output slew there, text).
+    """
+    values = [worst_output_slew(points, slews, load) for load in loads]
+    if values[-1] <= stated:
+        return loads[-1], values[-1], "the hd load range"
+    if values[0] > stated:
+        return None, values[0], "output slew past max_transition at the lightest load"
+    # Bracket the first load past stated, since every load below must hold
+    j = min(k for k in range(len(values) - 1) if values[k + 1] > stated)
+    low, high = (loads[j], values[j]), (loads[j + 1], values[j + 1])
+    target = RANGE_SLEW_AIM * stated
+    for _ in range(RANGE_SEARCH_STEPS):
+        if low[1] >= RANGE_SLEW_CLOSE * stated:
+            break
+        # Interpolate in log load and log slew, or halve a capped bracket
+        if math.isfinite(high[1]) and high[1] > low[1] > 0:
+            share = math.log(target / low[1]) / math.log(high[1] / low[1])
+        else:
+            share = 0.5
+        guess = _round_load(math.exp(math.log(low[0]) + share * math.log(high[0] / low[0])))
+        if not low[0] < guess < high[0]:
+            break
+        value = worst_output_slew(points, slews, guess)
+        if value <= stated:
+            low = (guess, value)
+        else:
+            high = (guess, value)
+    return low[0], low[1], "output slew at max_transition"
+
+
+def _largest_input(pins_of):
+    """(cell, pin, capacitance in pF) of the largest input pin capacitance of a set."""
+    return max(((cell, name, max(pin["rise_capacitance"], pin["fall_capacitance"]))
+                for cell, pins in pins_of.items() for name, pin in pins.items()
+                if pin["direction"] == "input"), key=lambda item: (item[2], item[0], item[1]))
+
+
+def usability_floor(largest):
+    """The load (pF) of FLOOR_INPUTS inputs of the set's largest input pin capacitance."""
+    return FLOOR_INPUTS * largest[2]
+
+
+def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=None):
+    """Tables of a cell set at one corner within the range the set holds.
+
+    index_1 (ns) is the corner's starting slew axis and index_2s (pF) each
+    cell's starting load axis. Each cell is refined on the whole axes
+    first; the corner's max_transition is then the least slew any cell
+    holds, each cell's max_capacitance the largest load at which its
+    output slew stays within it, and a cell that cannot drive the
+    usability floor is left out. record, from an earlier build of the
+    corner, holds the stated slew and the floor for a narrow rebuild.
+    Returns ({cell name: (tables or None, misses)}, range record).
+    """
+    out = {}
+    held = {}
+    full_slew = [index_1[0] * 1e-9, index_1[-1] * 1e-9]
+    # Refine each cell, ending the slew axis where it cannot hold; refine a
+    # later cell only up to the least slew held so far, since the corner
+    # states no more than that
+    ceiling = record["max_transition"] * 1e-9 if record else None
+    for cell in cells:
+        network = solver.Network(cell, corner.process, corner.temp)
+        points = PointSolver(network, cell, corner, shape)
+        start = [value * 1e-9 for value in index_1]
+        if ceiling is not None and ceiling < start[-1]:
+            start = _axis_to(start, ceiling)
+        slews, loads, _ = refine_axes(points, start,
+                                      [value * 1e-12 for value in index_2s[cell.name]], cap)
+        if points.misses:
+            out[cell.name] = (None, points.misses)
+            continue
+        held[cell.name] = (network, points, slews, loads)
+        ceiling = slews[-1] if ceiling is None else min(ceiling, slews[-1])
+        print(f"tables: {cell.name} at {corner.name} holds input slews up to "
+              f"{slews[-1] * 1e9:.4g} ns of {full_slew[1] * 1e9:.4g} ns", flush=True)
+    if not held:
+        return out, None
+    stated = ceiling
+    # Name the cells whose own axis ended at the stated slew
+    binding = sorted(name for name, (_, points, slews, _) in held.items()
+                     if points.range_ends and slews[-1] <= stated)
+    ends = [{"cell": name, "slew": item["slew"] * 1e9, "reason": item["reason"]}
+            for name, (_, points, _, _) in held.items() for item in points.range_ends]
+
+    # Set each cell's max_capacitance and its pin capacitances at the stated middle
+    limits = {}
+    for name, (network, points, slews, loads) in list(held.items()):
+        axis = _axis_to(slews, stated)
+        try:
+            load, slew, text = max_capacitance(points, axis, loads, stated)
+        except _Missed as error:
+            out[name] = (None, [str(error)])
+            del held[name]
+            continue
+        limits[name] = {"slews": axis, "load": load, "slew": slew, "text": text,
+                        "loads": loads}
+        if load is None:
+            continue
+        middle = (_nearest_middle(axis), _nearest_middle(_axis_to(loads, load)))
+        points.solve([middle], every_state=True)
+        limits[name]["middle"] = middle
+        limits[name]["pins"] = pin_capacitances(points, points.cell, middle)
+    pins_of = {name: item["pins"] for name, item in limits.items() if "pins" in item}
+    if record:
+        largest = tuple(record["largest_input"])
+    elif pins_of:
+        largest = _largest_input(pins_of)
+    else:
+        largest = None
+    floor = _round_load_up(usability_floor(largest) * 1e-12) if largest else None
+
+    # Leave out a cell that cannot drive the usability floor within max_transition
+    for name, item in limits.items():
+        network, points, _, loads = held[name]
+        if floor is None:
+            out[name] = (None, [f"output slew {item['slew'] * 1e9:.4g} ns at the lightest load "
+                                f"passes the corner's max_transition of {stated * 1e9:.4g} ns"])
+            continue
+        if item["load"] is not None and item["load"] >= floor:
+            continue
+        try:
+            slew = worst_output_slew(points, item["slews"], floor) if floor <= loads[-1] else None
+        except _Missed as error:
+            out[name] = (None, [str(error)])
+            continue
+        # Keep a cell whose search ended inside its tolerance below a floor it can drive
+        if slew is not None and slew <= stated:
+            item.update(load=floor, slew=slew, text="the usability floor, within max_transition")
+            continue
+        measured = (f"output slew {slew * 1e9:.4g} ns at {floor * 1e15:.4g} fF" if slew is not None
+                    else f"{floor * 1e15:.4g} fF lies past the hd load range")
+        reach = (f"max_capacitance would be {item['load'] * 1e15:.4g} fF"
+                 if item["load"] is not None else
+                 f"output slew {item['slew'] * 1e9:.4g} ns already at {loads[0] * 1e15:.4g} fF")
+        out[name] = (None, [f"usability floor unmet: cannot drive {FLOOR_INPUTS} inputs of "
+                            f"{largest[0]} {largest[1]} ({largest[2] * 1e3:.4g} fF each) within the "
+                            f"corner's max_transition of {stated * 1e9:.4g} ns: {measured}, {reach}"])
+
+    # Refine each kept cell inside its stated range, which no longer moves
+    for name, item in limits.items():
+        if name in out:
+            continue
+        network, points, slews, loads = held[name]
+        cell = points.cell
+        slews, loads, found = refine_axes(points, item["slews"], _axis_to(loads, item["load"]),
+                                          cap, fixed=True)
+        if points.misses:
+            out[name] = (None, points.misses)
+            continue
+        tables = _tables(cell, corner, slews, loads, found, shape)
+        tables["pins"].update(item["pins"])
+        for output in cell.outputs:
+            tables["pins"][output] = {"direction": "output", "function": cell.functions[output]}
+        tables["leakage"], misses = leakage_states(network, cell, corner.vdd)
+        if misses:
+            out[name] = (None, misses)
+            continue
+        tables["cell_leakage_power"] = float(np.mean([leak["value"] for leak in tables["leakage"]]))
+        tables["range"] = {"full_slew": [float(f"{value * 1e9:.6g}") for value in full_slew],
+                           "full_load": [float(f"{value * 1e12:.6g}")
+                                         for value in (item["loads"][0], item["loads"][-1])],
+                           "held_slew": float(f"{held[name][2][-1] * 1e9:.6g}"),
+                           "load_reason": item["text"],
+                           "worst_output_slew": float(f"{item['slew'] * 1e9:.6g}")}
+        out[name] = (tables, [])
+    summary = {"max_transition": float(f"{stated * 1e9:.6g}"),
+               "full_slew": [float(f"{value * 1e9:.6g}") for value in full_slew],
+               "binding": binding, "ends": ends,
+               "largest_input": list(largest) if largest else None,
+               "floor": usability_floor(largest) if largest else None,
+               "cells": {name: {"held_slew": float(f"{held[name][2][-1] * 1e9:.6g}"),
+                                "max_capacitance": (float(f"{item['load'] * 1e12:.6g}")
+                                                    if item["load"] is not None else None),
+                                "worst_output_slew": float(f"{item['slew'] * 1e9:.6g}")}
+                         for name, item in limits.items()}}
+    return out, summary
+
+
+def _tables(cell, corner, slews, loads, found, shape):
+    """The tables record of one cell on its final axes, in hd units."""
     tables = {"cell": cell.name, "corner": corner.name, "process": corner.process,
-              "vdd": vdd, "temp": corner.temp, "area": kit.hd_cell(cellgen.hd_short(cell.name))["area"],
+              "vdd": corner.vdd, "temp": corner.temp,
+              "area": kit.hd_cell(cellgen.hd_short(cell.name))["area"],
               "index_1": [float(f"{value * 1e9:.6g}") for value in slews],
               "index_2": [float(f"{value * 1e12:.6g}") for value in loads],
               "pins": {}, "arcs": [], "leakage": [], "driver_waveform": shape.points}
@@ -337,32 +672,31 @@ def characterise(cell, corner, index_1, index_2, shape, cap=None):
             entry[f"{word}_power"] = (item["energy"] * 1e12).tolist()
             entry["side_state"][word] = item["state"]
         tables["arcs"].append(entry)
-
-    # Pin capacitance: charge to the input's 50 % point over half the swing
-    tables["pins"].update(pin_capacitances(points, cell, start_slews, start_loads))
-    for output in cell.outputs:
-        tables["pins"][output] = {"direction": "output", "function": cell.functions[output]}
-
-    # Leakage power of every input state
-    tables["leakage"], misses = leakage_states(network, cell, vdd)
-    if misses:
-        return None, misses
-    tables["cell_leakage_power"] = float(np.mean([item["value"] for item in tables["leakage"]]))
-    return tables, []
+    return tables
 
 
-def pin_capacitances(points, cell, slews, loads):
+def characterise(cell, corner, index_1, index_2, shape, cap=None):
+    """Tables of one cell at one corner, alone, or a miss record.
+
+    index_1 is in ns and index_2 in pF, the starting axes; the tables come
+    back in hd units on the refined axes, with at most cap points an axis,
+    within the range the cell holds on its own.
+    """
+    found, _ = characterise_set([cell], corner, index_1, {cell.name: index_2}, shape, cap)
+    return found[cell.name]
+
+
+def pin_capacitances(points, cell, middle):
     """rise_capacitance and fall_capacitance of each input, in pF.
 
     A driver's delay is the time its output takes to reach 50 %, so the
     load that counts is the charge a receiver's input draws up to its own
     50 % point. The receiver's Miller charge mostly comes later, as its
     output swings. The capacitance is that charge over half the swing, at
-    the middle of the starting index, where every side state was solved.
+    middle (slew, load), which must be solved at every side state.
     signoff compares it with the charge over the whole swing within its
     factor of 1.35.
     """
-    middle = (slews[len(slews) // 2], loads[len(loads) // 2])
     half_swing = points.corner.vdd / 2
     pins = {}
     for name in cell.inputs:
@@ -491,8 +825,10 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
         except ProbeMiss as error:
             misses = {cell.name: [str(error)] for cell in cell_objects}
     written = []
+    range_path = tables_folder / "range.json"
     if low is not None:
         index_1 = geometric(low * 1e9, high * 1e9)
+        chosen, index_2s = [], {}
         for cell in cell_objects:
             # Leave out a cell whose measured miss the refinement cannot see
             reason = settings.LEFT_OUT.get(corner_name, {}).get(cell.name)
@@ -500,17 +836,38 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
                 misses[cell.name] = [f"left out for a measured miss: {reason}"]
                 continue
             loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
-            index_2 = geometric(loads[0], loads[-1])
-            tables, cell_misses = characterise(cell, corner, index_1, index_2, shape)
+            index_2s[cell.name] = geometric(loads[0], loads[-1])
+            chosen.append(cell)
+        # Keep the stated slew and floor of the whole set on a narrow rebuild
+        record = json.loads(range_path.read_text()) if only and range_path.is_file() else None
+        found, summary = characterise_set(chosen, corner, index_1, index_2s, shape, record=record)
+        built = {}
+        for cell in chosen:
+            tables, cell_misses = found[cell.name]
             if cell_misses:
                 misses[cell.name] = cell_misses
                 continue
             name = rename.get(cell.name, cell.name)
             tables["cell"] = name
+            built[name] = tables
+        # Check the stated range of every cell the library will hold
+        kept = {} if not only else {path.stem: json.loads(path.read_text())
+                                    for path in tables_folder.glob("*.json")
+                                    if path.stem not in built and path.stem not in ("misses", "range")}
+        if built:
+            liberty.check_range({**kept, **built})
+        for name, tables in built.items():
             (tables_folder / f"{name}.json").write_text(json.dumps(tables, indent=1))
             path = folder / f"{name}.lib"
             liberty.write_cell(tables, path)
             written.append(path)
+        if summary is not None:
+            if record:
+                summary = {**record, "cells": {**record.get("cells", {}), **summary["cells"]}}
+            range_path.write_text(json.dumps(summary, indent=1))
+            print(f"tables: {corner_name} states max_transition {summary['max_transition']:.4g} ns "
+                  f"of the set's {summary['full_slew'][0]:.4g} to {summary['full_slew'][1]:.4g} ns",
+                  flush=True)
     # Name the whole corner once every cell of it is left out
     whole = bool(misses) and not list(folder.glob("*.lib"))
     record = {cell: {"reasons": reasons,
@@ -579,9 +936,61 @@ def _expected_cost(job):
     return (1, -corner.vdd)
 
 
+RANGE_RECORD = Path(__file__).resolve().parent / "data" / "stated_range.csv"
+RANGE_COLUMNS = ("corner", "cell", "present", "max_transition_ns", "full_low_ns", "full_high_ns",
+                 "max_capacitance_pf")
+
+
+def range_rows(root=BUILD, corners=None):
+    """One row per grid corner and own cell: the stated range the build wrote.
+
+    A corner whose cells all missed has no max_transition; a left-out cell
+    has no max_capacitance.
+    """
+    corners = corners or [kit.corner_name("tt", temp, vdd)
+                          for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD]
+    rows = []
+    for corner in corners:
+        folder = Path(root) / "tables" / corner
+        if not (folder / "misses.json").is_file():
+            raise FileNotFoundError(f"{folder / 'misses.json'}: the corner was not built")
+        summary_path = folder / "range.json"
+        summary = json.loads(summary_path.read_text()) if summary_path.is_file() else None
+        for cell in settings.CELLS:
+            path = folder / f"{cell}.json"
+            tables = json.loads(path.read_text()) if path.is_file() else None
+            present = tables is not None and (Path(root) / "lib" / corner / f"{cell}.lib").is_file()
+            rows.append({
+                "corner": corner, "cell": cell, "present": int(present),
+                "max_transition_ns": summary["max_transition"] if summary and present else "",
+                "full_low_ns": summary["full_slew"][0] if summary else "",
+                "full_high_ns": summary["full_slew"][1] if summary else "",
+                "max_capacitance_pf": tables["index_2"][-1] if present else ""})
+    return rows
+
+
+def write_range_record(rows, command, path=RANGE_RECORD):
+    """Write the stated-range record that the unseen points read."""
+    import csv
+    import io
+    out = io.StringIO()
+    out.write(f"# Generated by `{command}` from the grid build's tables; do not edit.\n")
+    out.write("# Stated range per grid corner and cell (ns, pF); present 0 marks a left-out cell.\n")
+    writer = csv.DictWriter(out, fieldnames=RANGE_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    Path(path).write_text(out.getvalue())
+    return path
+
+
 def main(argv=None):
     from . import pool
     argv = sys.argv[1:] if argv is None else argv
+    # Record the grid's stated ranges for the unseen points
+    if argv[:1] == ["record"]:
+        path = write_range_record(range_rows(), "python -m ifvtlut.tables record")
+        print(f"tables: wrote {path}")
+        return
     only = None
     # Rebuild only the named cells, for a planted fault's narrow rebuild
     if "--cells" in argv:
@@ -592,7 +1001,7 @@ def main(argv=None):
         argv = argv[:position] + argv[position + 2:]
     if not argv:
         raise SystemExit("usage: python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER ... "
-                         "[--cells CELL,...]")
+                         "[--cells CELL,...] | record")
     jobs = [(corner, set_name, only, reason) for corner, set_name, reason in jobs_for(argv)]
     started = time.time()
     order = sorted(range(len(jobs)), key=lambda k: _expected_cost(jobs[k]))

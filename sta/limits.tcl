@@ -1,9 +1,9 @@
-# Design limits of the chain netlist
+# Design limits of a netlist
 #
 # Set these Tcl variables before you source this script:
 #   liberty_file  merged library of one corner
-#   netlist_file  structural Verilog of module chain (sta/chain.v)
-#   top_module    its module name, chain
+#   netlist_file  structural Verilog of the design (sta/chain.v or build/yosys/<corner>.v)
+#   top_module    its module name
 #   input_slew    transition of every input port, ns
 #   output_load   load on every output port, pF
 # The script prints the max_slew and max_capacitance violators between the

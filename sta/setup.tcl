@@ -1,4 +1,4 @@
-# Design set-up shared by paths.tcl and limits.tcl
+# Design set-up shared by paths.tcl, held.tcl and limits.tcl
 #
 # Needs the Tcl variables liberty_file, netlist_file, top_module,
 # input_slew (ns) and output_load (pF). Reads and links the top module,

@@ -1,22 +1,30 @@
 """Unseen-point tests: scoring, drawing, slew placement, the session and its step rule
 
 Synthetic solver and ngspice numbers against the 5 % or 2 ps bound, the
-worst-row pick, the drawn temperatures and side states, and the slew
-placement. The session deck is read as text, and one small session runs in
-ngspice against a deck of its own for each point. The step rule runs on the
+worst-row pick, the drawn temperatures and side states, the stated-range
+record (tests/cases/stated_range.csv, made-up values), the bracketing
+corners, and the slew and load placement inside the stated range. The
+session deck is read as text, and one small session runs in ngspice
+against a deck of its own for each point. The step rule runs on the
 convergence sample three ways. Run with
     build/venv/bin/python -m pytest -q -s tests/test_judge.py
 """
+import dataclasses
 import math
+import re
 import time
 
 import pytest
 
 from conftest import ROOT, deck_head, run_deck
-from ifvtlut import circuit, judge, settings, spice, waveform
+from ifvtlut import cellgen, circuit, index, judge, kit, settings, spice, tables, waveform
 from ifvtlut.spice import SpiceError
 
 SAMPLE = ROOT / judge.SAMPLE
+RECORD = ROOT / "tests" / "cases" / "stated_range.csv"
+# Give points made by hand the limits of a point that a library claims
+CLAIMED = {"corners": ["tt_025C_0v70", "tt_025C_0v80", "tt_125C_0v70", "tt_125C_0v80"],
+           "slew": 100e-9, "load": 0.03e-12}
 
 
 def point(reference, model, slew_reference=None, slew_model=None):
@@ -24,7 +32,7 @@ def point(reference, model, slew_reference=None, slew_model=None):
     slew_reference = reference if slew_reference is None else slew_reference
     slew_model = slew_reference if slew_model is None else slew_model
     return {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": 1,
-            "temp": 31.7, "vdd": 0.733, "slew": 50e-12, "load": 3e-15,
+            "temp": 31.7, "vdd": 0.733, "slew": 50e-12, "load": 3e-15, "stated": CLAIMED,
             "ngspice_delay": reference, "solver_delay": model,
             "ngspice_slew": slew_reference, "solver_slew": slew_model}
 
@@ -114,8 +122,14 @@ def cells(root):
     return [circuit.read_cell(name) for name in settings.CELLS]
 
 
-def test_each_arc_and_edge_has_one_point_a_temperature_at_one_of_its_states(cells):
-    points = judge.draw_points(cells)
+@pytest.fixture(scope="module")
+def record():
+    """The stated-range fixture, read once."""
+    return judge.read_record(RECORD)
+
+
+def test_each_arc_and_edge_has_one_point_a_temperature_at_one_of_its_states(cells, record):
+    points = judge.draw_points(cells, record)
     temps = judge.draw_temperatures()
     arcs = [(cell, arc) for cell in cells for arc in circuit.arcs(cell)]
     unate = [item for item in arcs if item[1].sense != "non_unate"]
@@ -153,13 +167,13 @@ def test_sense_groups_split_a_non_unate_arc_by_output_edge(cells):
     assert by_input["S"] == [[(("A0", 0), ("A1", 1))], [(("A0", 1), ("A1", 0))]]
 
 
-def test_mux2_a0_points_put_the_off_transmission_gate_at_minus_vdd(cells, luts):
+def test_mux2_a0_points_put_the_off_transmission_gate_at_minus_vdd(cells, record, luts):
     # Finding 1: with S low, the A1 transmission gate is off, and one of its
     # devices sees Vgs = -VDD at one end of each A0 edge, whichever A1 is
     from ifvtlut import solver
     import numpy as np
     mux2 = next(cell for cell in cells if cell.name == "ifvt_mux2_1")
-    points = [item for item in judge.draw_points(cells)
+    points = [item for item in judge.draw_points(cells, record)
               if item["cell"] == "ifvt_mux2_1" and item["related"] == "A0"]
     drawn = {item["side"]["A1"] for item in points}
     print(f"{len(points)} A0 to X points, A1 levels drawn {sorted(drawn)}")
@@ -193,9 +207,9 @@ def test_mux2_a0_points_put_the_off_transmission_gate_at_minus_vdd(cells, luts):
         assert lowest == pytest.approx(-vdd, abs=0.01 * vdd)
 
 
-def test_the_draw_repeats_with_the_seed_and_changes_with_another(cells):
-    first, second = judge.draw_points(cells), judge.draw_points(cells)
-    other = judge.draw_points(cells, seed=settings.SEED_UNSEEN + 7)
+def test_the_draw_repeats_with_the_seed_and_changes_with_another(cells, record):
+    first, second = judge.draw_points(cells, record), judge.draw_points(cells, record)
+    other = judge.draw_points(cells, record, seed=settings.SEED_UNSEEN + 7)
     states = [tuple(sorted(item["side"].items())) for item in first if item["cell"] == "ifvt_aoi22_1"]
     other_states = [tuple(sorted(item["side"].items())) for item in other if item["cell"] == "ifvt_aoi22_1"]
     assert first == second
@@ -280,6 +294,363 @@ def test_interpolated_span_agrees_with_a_probe_at_the_supply(luts):
         assert abs(error) < 0.10
 
 
+# Stated range: the record, the bracketing corners and the limits
+
+def test_the_fixture_record_reads_every_grid_corner_and_cell(record):
+    whole = [corner for corner in judge.grid_corners()
+             if not any(record[(corner, cell)].present for cell in settings.CELLS)]
+    left_out = sorted((corner, cell) for (corner, cell), item in record.items()
+                      if not item.present and corner not in whole)
+    print(f"{RECORD.name}: {len(record)} rows, corners left out whole {whole}, cells left out {left_out}")
+    assert len(record) == len(judge.grid_corners()) * len(settings.CELLS) == 180
+    inverter = record[("tt_n40C_0v50", "ifvt_inv_1")]
+    assert inverter.present and inverter.line == 58
+    assert inverter.max_transition == pytest.approx(27.26e-9, rel=1e-12)
+    assert inverter.max_capacitance == pytest.approx(0.0020775e-12, rel=1e-12)
+    assert inverter.full_slew == pytest.approx((0.19e-9, 1414e-9), rel=1e-12)
+    nand3 = record[("tt_n40C_0v50", "ifvt_nand3_1")]
+    assert not nand3.present and nand3.max_transition is None and nand3.max_capacitance is None
+    assert whole == ["tt_025C_0v50", "tt_125C_0v60", "tt_125C_0v50"]
+    assert record[("tt_025C_0v50", "ifvt_mux2_1")].full_slew is None
+    assert record[("tt_125C_0v50", "ifvt_mux2_1")].full_slew == pytest.approx((2.197e-9, 2547e-9))
+    # Expect one max_transition a corner, and every corner's its own
+    stated = {corner: {record[(corner, cell)].max_transition for cell in settings.CELLS
+                       if record[(corner, cell)].present} for corner in judge.grid_corners()}
+    assert all(len(values) == 1 for corner, values in stated.items() if corner not in whole)
+    values = [value for values in stated.values() for value in values]
+    assert len(values) == len(set(values)) == 27
+
+
+PRESENT = ("tt_n40C_0v50", "ifvt_inv_1")
+LEFT_OUT = ("tt_n40C_0v50", "ifvt_nand3_1")
+
+
+def line_of(lines, corner, cell):
+    """The position in lines of a corner's and cell's row."""
+    return next(position for position, line in enumerate(lines) if line.startswith(f"{corner},{cell},"))
+
+
+def set_field(corner, cell, column, value):
+    """An edit that sets one field of one row; it returns the row's line number."""
+    def edit(lines):
+        position = line_of(lines, corner, cell)
+        fields = lines[position].split(",")
+        fields[tables.RANGE_COLUMNS.index(column)] = value
+        lines[position] = ",".join(fields)
+        return position + 1
+    return edit
+
+
+def set_line(position, text):
+    def edit(lines):
+        lines[position] = text
+        return position + 1
+    return edit
+
+
+def repeat_row(lines):
+    position = line_of(lines, "tt_n40C_0v50", "ifvt_inv_1")
+    lines.insert(position + 1, lines[position])
+    return position + 2
+
+
+def drop_header(lines):
+    del lines[2]
+    return 3
+
+
+def drop_last_field(lines):
+    position = line_of(lines, *PRESENT)
+    lines[position] = lines[position].rsplit(",", 1)[0]
+    return position + 1
+
+
+def drop_row(lines):
+    del lines[line_of(lines, "tt_n40C_0v50", "ifvt_inv_1")]
+    return None
+
+
+def insert_line(text):
+    def edit(lines):
+        position = line_of(lines, "tt_n40C_0v50", "ifvt_inv_1")
+        lines.insert(position, text)
+        return position + 1
+    return edit
+
+
+HEADER = ",".join(tables.RANGE_COLUMNS)
+RECORD_FAULTS = (
+    # (case, edit of the fixture's lines that returns the line to name, words of the message)
+    ("a renamed column", set_line(2, HEADER.replace("_pf", "_ff")), "expected the header"),
+    ("columns in another order",
+     set_line(2, HEADER.replace("full_low_ns,full_high_ns", "full_high_ns,full_low_ns")), "expected the header"),
+    ("no header", drop_header, "expected the header"),
+    ("a comment below the header", insert_line("# a late note"), "found 1"),
+    ("a blank line", insert_line(""), "found 0"),
+    ("a short row", drop_last_field, "found 6"),
+    ("a long row", set_field(*PRESENT, "max_capacitance_pf", "0.002,"), "found 8"),
+    ("an unknown corner", set_field(*PRESENT, "corner", "tt_025C_0v55"), "unknown corner"),
+    ("a kit corner", set_field(*PRESENT, "corner", "ss_n40C_1v60"), "unknown corner"),
+    ("an unknown cell", set_field(*PRESENT, "cell", "ifvt_xor2_1"), "unknown cell"),
+    ("a repeated row", repeat_row, "repeats line 58"),
+    ("a missing row", drop_row, "no row for tt_n40C_0v50 ifvt_inv_1"),
+    ("present 2", set_field(*PRESENT, "present", "2"), "not 0 or 1"),
+    ("present yes", set_field(*PRESENT, "present", "yes"), "not 0 or 1"),
+    ("present empty", set_field(*PRESENT, "present", ""), "not 0 or 1"),
+    ("present 1.0", set_field(*PRESENT, "present", "1.0"), "not 0 or 1"),
+    ("a present row without max_transition", set_field(*PRESENT, "max_transition_ns", ""),
+     "without max_transition_ns"),
+    ("a present row without max_capacitance", set_field(*PRESENT, "max_capacitance_pf", ""),
+     "without max_capacitance_pf"),
+    ("a left-out row with max_transition", set_field(*LEFT_OUT, "max_transition_ns", "27.26"),
+     "left-out cell with max_transition_ns"),
+    ("a left-out row with max_capacitance", set_field(*LEFT_OUT, "max_capacitance_pf", "0.001"),
+     "left-out cell with max_capacitance_pf"),
+    ("a zero max_transition", set_field(*PRESENT, "max_transition_ns", "0"), "not a positive finite"),
+    ("a negative max_transition", set_field(*PRESENT, "max_transition_ns", "-27.26"),
+     "not a positive finite"),
+    ("a NaN max_transition", set_field(*PRESENT, "max_transition_ns", "nan"), "not a positive finite"),
+    ("an infinite max_transition", set_field(*PRESENT, "max_transition_ns", "inf"),
+     "not a positive finite"),
+    ("a word for max_transition", set_field(*PRESENT, "max_transition_ns", "ten"), "not a number"),
+    ("a zero max_capacitance", set_field(*PRESENT, "max_capacitance_pf", "0"), "not a positive finite"),
+    ("a NaN max_capacitance", set_field(*PRESENT, "max_capacitance_pf", "NaN"), "not a positive finite"),
+    ("a negative full_low", set_field(*PRESENT, "full_low_ns", "-0.19"), "not a positive finite"),
+    ("an infinite full_high", set_field(*PRESENT, "full_high_ns", "inf"), "not a positive finite"),
+    ("a full_high without full_low", set_field(*PRESENT, "full_low_ns", ""), "not a number"),
+    ("a full span upside down", set_field(*PRESENT, "full_low_ns", "2000"), "not below"),
+    ("a max_transition unlike the corner's", set_field("tt_n40C_0v50", "ifvt_mux2_1", "max_transition_ns",
+                                                       "27.27"), "differs from line 58"),
+    ("a slew span unlike the corner's", set_field("tt_n40C_0v50", "ifvt_mux2_1", "full_high_ns", "1415"),
+     "differs from line 58"),
+)
+
+
+@pytest.mark.parametrize("case, edit, words", RECORD_FAULTS, ids=[case[0] for case in RECORD_FAULTS])
+def test_a_garbled_record_fails_and_names_the_line(tmp_path, case, edit, words):
+    lines = RECORD.read_text().splitlines()
+    line = edit(lines)
+    path = tmp_path / "stated_range.csv"
+    path.write_text("\n".join(lines) + "\n")
+    where = re.escape(f"{path}: line {line}: ") if line else re.escape(f"{path}: ")
+    with pytest.raises(judge.JudgeError, match=where + ".*" + re.escape(words)) as caught:
+        judge.read_record(path)
+    print(f"{case}: {str(caught.value).replace(str(tmp_path), '')}")
+
+
+@pytest.mark.parametrize("case, text, line", (
+    ("an empty file", "", 1), ("comments only", "# one\n# two\n", 3)))
+def test_a_record_without_a_header_fails(tmp_path, case, text, line):
+    path = tmp_path / "stated_range.csv"
+    path.write_text(text)
+    with pytest.raises(judge.JudgeError, match=f"line {line}: expected the header") as caught:
+        judge.read_record(path)
+    print(f"{case}: {str(caught.value).replace(str(tmp_path), '')}")
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(judge.JudgeError, match="stated-range record missing") as caught:
+        judge.read_record(tmp_path / "stated_range.csv")
+    print(str(caught.value).replace(str(tmp_path), ""))
+
+
+# Expect the limits of the fixture's ifvt_mux2_1 rows, max_transition (ns) and max_capacitance (pF)
+# tt_025C_0v70 110.2, 0.031374   tt_025C_0v80 132.4, 0.094641
+# tt_125C_0v70  95.3, 0.029643   tt_125C_0v80 190.5, 0.08945    tt_n40C_0v50 27.26, 0.0019655
+@pytest.mark.parametrize("temp, vdd, corners, slew_ns, load_pf, case", (
+    (31.7, 0.733, ["tt_025C_0v70", "tt_025C_0v80", "tt_125C_0v70", "tt_125C_0v80"], 95.3, 0.029643,
+     "between two temperatures and two supplies"),
+    (25.0, 0.733, ["tt_025C_0v70", "tt_025C_0v80"], 110.2, 0.031374, "on a grid temperature"),
+    (31.7, 0.8, ["tt_025C_0v80", "tt_125C_0v80"], 132.4, 0.08945, "on a grid supply"),
+    (-40.0, 0.5, ["tt_n40C_0v50"], 27.26, 0.0019655, "on a grid corner"),
+))
+def test_the_bracketing_corners_and_their_least_limits(record, temp, vdd, corners, slew_ns, load_pf, case):
+    limits = judge.stated_limits(record, "ifvt_mux2_1", temp, vdd)
+    print(f"{case}: {temp:g} C, {vdd:g} V gives {limits['corners']}, slew up to "
+          f"{limits['slew'] * 1e9:.6g} ns, load up to {limits['load'] * 1e12:.6g} pF")
+    assert judge.bracketing_corners(temp, vdd) == limits["corners"] == corners
+    assert limits["slew"] == pytest.approx(slew_ns * 1e-9, rel=1e-12)
+    assert limits["load"] == pytest.approx(load_pf * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("temp, vdd", ((-40.1, 1.0), (125.1, 1.0), (25.0, 0.4999), (25.0, 1.8001)))
+def test_a_point_outside_the_grid_has_no_bracket(temp, vdd):
+    with pytest.raises(judge.JudgeError, match="outside the grid") as caught:
+        judge.bracketing_corners(temp, vdd)
+    print(f"{temp:g} C, {vdd:g} V: {caught.value}")
+
+
+@pytest.mark.parametrize("lower_first", (True, False), ids=("smaller slew at 0.7 V", "smaller slew at 0.8 V"))
+def test_the_least_of_unequal_limits_wins_in_either_order(record, lower_first):
+    # Give one corner the smaller slew and the larger load and the other the reverse, so that
+    # each limit comes from its own corner
+    first, second = ("tt_025C_0v70", "tt_025C_0v80") if lower_first else ("tt_025C_0v80", "tt_025C_0v70")
+    edited = dict(record)
+    edited[(first, "ifvt_nor2_1")] = dataclasses.replace(
+        record[(first, "ifvt_nor2_1")], max_transition=50e-9, max_capacitance=0.02e-12)
+    edited[(second, "ifvt_nor2_1")] = dataclasses.replace(
+        record[(second, "ifvt_nor2_1")], max_transition=70e-9, max_capacitance=0.01e-12)
+    limits = judge.stated_limits(edited, "ifvt_nor2_1", 25.0, 0.75)
+    print(f"{first} 50 ns and 0.02 pF, {second} 70 ns and 0.01 pF: slew up to "
+          f"{limits['slew'] * 1e9:g} ns, load up to {limits['load'] * 1e12:g} pF")
+    assert limits["slew"] == 50e-9 and limits["load"] == 0.01e-12
+
+
+def test_a_corner_that_leaves_the_cell_out_states_nothing_for_it(record):
+    # Ignore tt_125C_0v70, which leaves ifvt_nor2_1 out but states 95.3 ns for ifvt_mux2_1, the
+    # least of the four corners. Give the left-out row limits below all others as well
+    edited = dict(record)
+    edited[("tt_125C_0v70", "ifvt_nor2_1")] = dataclasses.replace(
+        record[("tt_125C_0v70", "ifvt_nor2_1")], max_transition=1e-12, max_capacitance=1e-18)
+    for name, source in (("fixture", record), ("left-out row with limits", edited)):
+        limits = judge.stated_limits(source, "ifvt_nor2_1", 31.7, 0.733)
+        print(f"{name}: slew up to {limits['slew'] * 1e9:.6g} ns, load up to {limits['load'] * 1e12:.6g} pF")
+        assert limits["slew"] == pytest.approx(110.2e-9, rel=1e-12)
+        assert limits["load"] == pytest.approx(0.015663e-12, rel=1e-12)
+
+
+def test_a_cell_left_out_at_all_four_corners_is_claimed_by_no_library(record):
+    # Expect no holder, since tt_025C_0v50, tt_125C_0v50 and tt_125C_0v60 are left out whole
+    # and tt_025C_0v60 leaves ifvt_inv_1 out
+    limits = judge.stated_limits(record, "ifvt_inv_1", 51.5, 0.55)
+    print(f"ifvt_inv_1 at 51.5 C, 0.55 V: {limits}")
+    assert limits == {"corners": ["tt_025C_0v50", "tt_025C_0v60", "tt_125C_0v50", "tt_125C_0v60"],
+                      "slew": None, "load": None}
+    assert judge.stated_limits(record, "ifvt_nor2_1", 51.5, 0.55)["slew"] == pytest.approx(77.06e-9)
+
+
+def test_a_record_without_the_cell_fails(record):
+    with pytest.raises(judge.JudgeError, match="no row for ifvt_xor2_1"):
+        judge.stated_limits(record, "ifvt_xor2_1", 31.7, 0.733)
+
+
+# Draws inside the stated range
+
+def hd_loads(cells):
+    """Each cell's hd load index, in pF."""
+    loads = {cell.name: kit.hd_cell(cellgen.hd_short(cell.name))["loads"] for cell in cells}
+    return {name: index.geometric(values[0], values[-1]) for name, values in loads.items()}
+
+
+def test_each_load_lies_below_the_least_stated_load_or_in_the_hd_index(cells, record):
+    points = judge.draw_points(cells, record)
+    loads = hd_loads(cells)
+    free = [item for item in points if item["stated"]["load"] is None]
+    cut = 0
+    for item in points:
+        axis, limit = loads[item["cell"]], item["stated"]["load"]
+        top = axis[-1] if limit is None else min(axis[-1], limit * 1e12)
+        cut += top < axis[-1]
+        assert axis[0] * 1e-12 < item["load"] < top * 1e-12, judge.name_point(item)
+        assert (item["stated"]["slew"] is None) == (limit is None)
+    print(f"{len(points)} points, {cut} with the load span cut by the record, {len(free)} claimed by no "
+          f"library: {[judge.name_point(item) for item in free]}")
+    assert cut > 100
+    for item in free:
+        assert not any(record[(corner, item["cell"])].present for corner in item["stated"]["corners"])
+
+
+def test_the_record_moves_no_draw_but_the_load(cells, record):
+    # Let every corner hold every cell far beyond the hd index, so that the loads lie off the
+    # hd index as before and every other draw matches the fixture's
+    wide = {key: dataclasses.replace(item, present=True, max_transition=1.0, max_capacitance=1.0)
+            for key, item in record.items()}
+    narrow, loose = judge.draw_points(cells, record), judge.draw_points(cells, wide)
+    loads = hd_loads(cells)
+    keep = ("cell", "related", "output", "side", "edge", "temp", "vdd", "slew_draw")
+    moved = sum(a["load"] != b["load"] for a, b in zip(narrow, loose))
+    print(f"{len(narrow)} points: {moved} loads moved by the fixture's limits, no other draw")
+    assert [[item[key] for key in keep] for item in narrow] == [[item[key] for key in keep] for item in loose]
+    for item in loose:
+        axis = loads[item["cell"]]
+        assert min(abs(item["load"] * 1e12 / value - 1) for value in axis) >= 0.02 * (1 - 1e-9)
+        assert item["stated"]["load"] == 1.0
+    assert moved > 100
+
+
+def test_a_cell_left_out_everywhere_is_counted_at_every_point(cells, record):
+    edited = {key: (dataclasses.replace(item, present=False, max_transition=None, max_capacitance=None)
+                    if key[1] == "ifvt_inv_1" else item) for key, item in record.items()}
+    points = judge.draw_points(cells, edited)
+    free = [item for item in points if item["stated"]["slew"] is None]
+    inverters = [item for item in points if item["cell"] == "ifvt_inv_1"]
+    print(f"ifvt_inv_1 left out everywhere: {len(free)} points claimed by no library, "
+          f"{len(inverters)} of them inverter points")
+    assert len(inverters) == 2 * settings.UNSEEN_TEMPS
+    assert all(item["stated"]["slew"] is None and item["stated"]["load"] is None for item in inverters)
+
+
+def fake_probe(low, high):
+    """An index.probe_span that gives the same span (s) at every supply."""
+    def probe(cells, process, temp, vdds, shape):
+        return [low] * len(vdds), [high] * len(vdds)
+    return probe
+
+
+def test_each_slew_lies_below_the_least_stated_slew_or_in_the_probed_span(monkeypatch):
+    monkeypatch.setattr(judge.index, "probe_span", fake_probe(10e-12, 1e-9))
+    claimed = {**CLAIMED, "slew": 0.2e-9}
+    free = {**CLAIMED, "slew": None, "load": None}
+    loose = {**CLAIMED, "slew": 5e-9}
+    draws = [k / 20 for k in range(21)]
+    points = [{**point(1e-9, 1e-9), "slew_draw": draw, "stated": stated}
+              for stated in (claimed, free, loose) for draw in draws]
+    judge.place_slews(points, 31.7, [])
+    for name, stated, top in (("stated 0.2 ns", claimed, 0.2e-9), ("no library", free, 1e-9),
+                              ("stated 5 ns", loose, 1e-9)):
+        slews = [item["slew"] for item in points if item["stated"] is stated]
+        print(f"{name}: slews {min(slews) * 1e12:.4g} to {max(slews) * 1e12:.4g} ps, top {top * 1e12:g} ps")
+        assert all(10e-12 < value < top for value in slews)
+        assert max(slews) == pytest.approx(0.99 * top, rel=1e-4)
+
+
+@pytest.mark.parametrize("share, passes", ((1 + 1e-6, True), (1.0, False), (0.5, False)),
+                         ids=("just above the low end", "at the low end", "below the low end"))
+def test_a_slew_span_top_just_above_its_low_end_passes_and_one_at_it_fails(monkeypatch, share, passes):
+    monkeypatch.setattr(judge.index, "probe_span", fake_probe(2.197e-9, 2547e-9))
+    # Take the low end as place_slews interpolates it, to the last bit
+    supplies = judge.bracketing_supplies([0.733])
+    low = judge.log_interpolate(supplies, [2.197e-9] * len(supplies), 0.733)
+    items = [{**point(1e-9, 1e-9), "slew_draw": draw, "stated": {**CLAIMED, "slew": low * share}}
+             for draw in (0.0, 0.5, 1.0)]
+    if passes:
+        judge.place_slews(items, 31.7, [])
+        slews = [round(item["slew"] * 1e9, 7) for item in items]
+        print(f"stated {low * share * 1e9:.7g} ns: slews {slews} ns")
+        assert all(low < item["slew"] < low * share for item in items)
+    else:
+        with pytest.raises(judge.JudgeError, match="slew span of ifvt_inv_1 A to Y rise, 31.7 C, 0.733 V "
+                                                   "ends at .* at or below its low end") as caught:
+            judge.place_slews(items, 31.7, [])
+        print(f"stated {low * share * 1e9:.7g} ns: {caught.value}")
+
+
+@pytest.mark.parametrize("share, passes", ((1 + 1e-6, True), (1.0, False)),
+                         ids=("just above the low end", "at the low end"))
+def test_a_load_span_top_just_above_its_low_end_passes_and_one_at_it_fails(cells, record, share, passes):
+    # State every load just above or at 0.5 fF, where each hd load index starts
+    edited = {key: dataclasses.replace(item, max_capacitance=0.5e-15 * share) if item.present else item
+              for key, item in record.items()}
+    if passes:
+        points = judge.draw_points(cells, edited)
+        claimed = [item for item in points if item["stated"]["load"] is not None]
+        print(f"stated {0.5 * share:.7g} fF: {len(claimed)} claimed loads from "
+              f"{min(item['load'] for item in claimed) * 1e15:.7g} to "
+              f"{max(item['load'] for item in claimed) * 1e15:.7g} fF")
+        assert all(0.5e-15 < item["load"] < 0.5e-15 * share for item in claimed)
+    else:
+        with pytest.raises(judge.JudgeError, match="load span of .* at or below its low end") as caught:
+            judge.draw_points(cells, edited)
+        print(f"stated {0.5 * share:.7g} fF: {caught.value}")
+
+
+@pytest.mark.parametrize("low, high", ((1.0, 1.001), (1.0, 1.01), (1.0, 1.03), (2.197, 15.73)))
+def test_a_value_lies_inside_a_narrow_or_wide_span(low, high):
+    values = [judge.value_in_span(share, low, high) for share in (0.0, 0.25, 0.5, 0.75, 1.0)]
+    print(f"[{low:g}, {high:g}]: {[round(value, 6) for value in values]}")
+    assert all(low < value < high for value in values)
+
+
 # Session deck
 
 def solved(items):
@@ -290,8 +661,8 @@ def solved(items):
     return items
 
 
-def test_one_session_per_temperature_holds_one_instance_a_cell(cells):
-    points = judge.draw_points(cells)
+def test_one_session_per_temperature_holds_one_instance_a_cell(cells, record):
+    points = judge.draw_points(cells, record)
     temp = judge.draw_temperatures()[0]
     members = solved([item for item in points if item["temp"] == temp])
     text = judge.session_deck("tt", temp, list(enumerate(members)), waveform.judge_shape(), "test")
@@ -499,11 +870,11 @@ def session_points():
     """Two inverter points at unequal supplies and loads, then an AOI22 point with side inputs."""
     return [
         {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": 1,
-         "temp": SESSION_TEMP, "vdd": 1.23, "slew": 80e-12, "load": 40e-15},
+         "temp": SESSION_TEMP, "vdd": 1.23, "slew": 80e-12, "load": 40e-15, "stated": CLAIMED},
         {"cell": "ifvt_inv_1", "related": "A", "output": "Y", "side": {}, "edge": -1,
-         "temp": SESSION_TEMP, "vdd": 0.87, "slew": 30e-12, "load": 2e-15},
+         "temp": SESSION_TEMP, "vdd": 0.87, "slew": 30e-12, "load": 2e-15, "stated": CLAIMED},
         {"cell": "ifvt_aoi22_1", "related": "B1", "output": "Y", "side": {"A1": 1, "A2": 0, "B2": 1},
-         "edge": 1, "temp": SESSION_TEMP, "vdd": 0.95, "slew": 60e-12, "load": 8e-15},
+         "edge": 1, "temp": SESSION_TEMP, "vdd": 0.95, "slew": 60e-12, "load": 8e-15, "stated": CLAIMED},
     ]
 
 
@@ -867,7 +1238,8 @@ def test_a_failed_point_is_listed_with_its_figures_and_fails_the_gate(in_repo, m
     monkeypatch.setattr(judge, "REPORT", tmp_path / "judge.md")
     # 1 ns against 1.06 ns misses by 6 %; the other point passes
     points = [point(1e-9, 1.06e-9), point(2e-9, 2.01e-9)]
-    monkeypatch.setattr(judge, "draw_points", lambda cells: [dict(item) for item in points])
+    monkeypatch.setattr(judge, "RANGE_RECORD", RECORD)
+    monkeypatch.setattr(judge, "draw_points", lambda cells, record: [dict(item) for item in points])
     monkeypatch.setattr(judge, "run", lambda drawn: (drawn, timing_records()))
     with pytest.raises(SystemExit) as caught:
         judge.main([])
@@ -885,8 +1257,34 @@ def test_a_gate_with_every_point_within_bound_passes(in_repo, monkeypatch, tmp_p
     monkeypatch.setattr(judge, "CSV", tmp_path / "judge.csv")
     monkeypatch.setattr(judge, "REPORT", tmp_path / "judge.md")
     points = [point(1e-9, 1.049e-9), point(2e-9, 2.01e-9)]
-    monkeypatch.setattr(judge, "draw_points", lambda cells: [dict(item) for item in points])
+    monkeypatch.setattr(judge, "RANGE_RECORD", RECORD)
+    monkeypatch.setattr(judge, "draw_points", lambda cells, record: [dict(item) for item in points])
     monkeypatch.setattr(judge, "run", lambda drawn: (drawn, timing_records()))
     judge.main([])
     text = (tmp_path / "judge.md").read_text()
     assert "Failed: 0." in text and "## Failed points" not in text
+    assert "Points that no library claims: 0." in text and "## Points no library claims" not in text
+
+
+def test_the_report_counts_and_lists_the_points_no_library_claims(in_repo, monkeypatch, tmp_path):
+    monkeypatch.setattr(judge, "CSV", tmp_path / "judge.csv")
+    monkeypatch.setattr(judge, "REPORT", tmp_path / "judge.md")
+    monkeypatch.setattr(judge, "RANGE_RECORD", RECORD)
+    corners = ["tt_025C_0v50", "tt_025C_0v60", "tt_125C_0v50", "tt_125C_0v60"]
+    free = {**point(1e-9, 1.01e-9), "temp": 51.5, "vdd": 0.55,
+            "stated": {"corners": corners, "slew": None, "load": None}}
+    points = [point(1e-9, 1.02e-9), free, point(2e-9, 2.01e-9)]
+    monkeypatch.setattr(judge, "draw_points", lambda cells, record: [dict(item) for item in points])
+    monkeypatch.setattr(judge, "run", lambda drawn: (drawn, timing_records()))
+    judge.main([])
+    text = (tmp_path / "judge.md").read_text()
+    section = text.split("## Points no library claims")[1].split("## Nearest their bound")[0]
+    print(section.strip())
+    assert "Points inside the stated range: 2. Points that no library claims: 1." in text
+    assert section.count("| ifvt_inv_1 |") == 1
+    assert "| 51.5 | 0.550 | 0.05 | 3 | tt_025C_0v50, tt_025C_0v60, tt_125C_0v50, tt_125C_0v60 |" in section
+    import csv
+    with (tmp_path / "judge.csv").open() as handle:
+        rows = list(csv.DictReader(handle))
+    assert [row["claimed"] for row in rows] == ["True"] * 2 + ["False"] * 2 + ["True"] * 2
+    assert rows[0]["stated_slew_ns"] == "100.0" and rows[2]["stated_slew_ns"] == ""

@@ -1,37 +1,35 @@
 """OpenSTA check of the design limits
 
 Runs sta/limits.tcl on the chain netlist with the corner library that the flow
-builds, build/lib/tt_025C_1v00.lib, and reads report_check_types strictly. Its
-slew index reaches 10 ns, past hd's 1.5 ns default_max_transition. The chain
-does not link at tt_n40C_0v50, where ifvt_nand3_1 is left out and listed. A
-missing library, a missing sta, a lost report section or any line that does
+builds, build/lib/tt_025C_1v00.lib, and reads report_check_types with
+ifvtlut.sta.parse_limits. Its slew index reaches 10 ns, past hd's 1.5 ns
+default_max_transition. A second library, cut here from the corner's built
+tables in build/tables, holds a narrow range, as near threshold. A missing
+library or table, a missing sta, a lost report section or any line that does
 not parse fails the test. Run with
     build/venv/bin/python -m pytest -q -s tests/test_limits.py
 """
+import copy
 import functools
-import re
-import shutil
-import subprocess
+import json
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
-from ifvtlut import liberty, synth
+from ifvtlut import liberty, paths, sta, synth
 from ifvtlut.liberty import LibertyError
+from ifvtlut.sta import StaError
 
 CORNER = "tt_025C_1v00"
 LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
-SCRIPT = ROOT / "sta" / "limits.tcl"
+TABLES = ROOT / "build" / "tables" / CORNER
 CHAIN = ROOT / "sta" / "chain.v"
 NETLIST = synth.read_netlist(CHAIN)
 PAST = 1.1
 
-# Name each report section by its title and the column of its measured value
-SECTIONS = {"max slew": ("max_slew", "Slew"), "max capacitance": ("max_capacitance", "Cap")}
-NUMBER = r"(-?\d+\.\d+)"
-ROW = re.compile(rf"^(\S+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((VIOLATED|MET)\)$")
-COUNT = re.compile(r"^limits violations (max_slew|max_capacitance) (\d+)$")
-BEGIN, END = "limits report begin", "limits report end"
+# Compare with OpenSTA's printed digits as the product parser does
+same = sta.printed_same
 
 
 @functools.lru_cache(maxsize=None)
@@ -49,99 +47,14 @@ def corner_library():
     return library
 
 
-def same(found, expected, scale=None):
-    """Equal to OpenSTA's 6 printed digits and its 32-bit floats.
-
-    OpenSTA keeps times in seconds as 32-bit floats, so a slack of two values
-    near 90000 ns is off by up to a few ps; scale gives the size of those values.
-    """
-    scale = abs(expected) if scale is None else scale
-    return abs(found - expected) <= 1e-6 + 1e-6 * scale
-
-
-def run_limits(folder, slew, load):
-    """Run sta/limits.tcl at one input slew (ns) and output load (pF); return its output."""
-    tool = shutil.which("sta")
-    if tool is None:
-        pytest.fail("sta (OpenSTA) is not on PATH", pytrace=False)
-    wrapper = folder / "limits.tcl"
-    wrapper.write_text(f"set liberty_file {{{LIBRARY}}}\n"
-                       f"set netlist_file {{{CHAIN}}}\n"
-                       f"set top_module chain\n"
-                       f"set input_slew {slew!r}\n"
-                       f"set output_load {load!r}\n"
-                       f"source {{{SCRIPT}}}\n")
-    print(f"sta: {wrapper.name} at input slew {slew:.6g} ns, output load {load:.6g} pF", flush=True)
-    done = subprocess.run([tool, "-no_splash", "-exit", str(wrapper)], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    (folder / "limits.log").write_text(text)
-    assert done.returncode == 0, f"OpenSTA exited {done.returncode}:\n{text}"
-    return text
-
-
-def parse_report(text):
-    """Violators per check, {"max_slew": {pin: (limit, value, slack)}, "max_capacitance": ...}.
-
-    Fails on an Error or Warning line, a missing marker or count line, a
-    section without rows, a row that does not parse, a MET row, a slack that
-    is not limit minus value, and a count that differs from the rows.
-    """
-    lines = text.splitlines()
-    for number, line in enumerate(lines, 1):
-        assert not re.search(r"\b(error|warning)\b", line, re.IGNORECASE), \
-            f"OpenSTA line {number}: {line}"
-    assert lines.count(BEGIN) == 1 and lines.count(END) == 1, f"report markers missing:\n{text}"
-    start, stop = lines.index(BEGIN), lines.index(END)
-    assert start < stop, f"report markers out of order:\n{text}"
-
-    # Walk the report: title, column header, rule, then rows
-    found, section, state = {}, None, None
-    for number, line in enumerate(lines[start + 1:stop], start + 2):
-        line = line.rstrip()
-        if not line:
-            continue
-        if line in SECTIONS:
-            assert state in (None, "rows"), f"line {number}: section {line!r} follows no rows"
-            check, column = SECTIONS[line]
-            assert check not in found, f"line {number}: section {line!r} given twice"
-            section, state = found.setdefault(check, {}), "title"
-            continue
-        if state == "title":
-            assert re.fullmatch(rf"Pin\s+Limit\s+{column}\s+Slack", line), \
-                f"line {number}: not the {column} column header: {line!r}"
-            state = "header"
-            continue
-        if state == "header":
-            assert re.fullmatch(r"-+", line), f"line {number}: not a rule: {line!r}"
-            state = "rule"
-            continue
-        match = ROW.match(line)
-        assert state in ("rule", "rows") and match, f"line {number}: unparsed: {line!r}"
-        pin, limit, value, slack, verdict = match.groups()
-        limit, value, slack = float(limit), float(value), float(slack)
-        assert verdict == "VIOLATED", f"line {number}: -violators printed a met check: {line!r}"
-        assert slack < 0.0 and same(slack, limit - value, max(abs(limit), abs(value))), \
-            f"line {number}: slack is not limit minus value: {line!r}"
-        assert pin not in section, f"line {number}: pin {pin} given twice"
-        section[pin] = (limit, value, slack)
-        state = "rows"
-    assert state in (None, "rows"), f"report ends inside a section:\n{text}"
-
-    # Check the counts against the rows
-    counts = {}
-    for line in lines[stop + 1:]:
-        match = COUNT.match(line.strip())
-        assert match, f"unparsed line after the report: {line!r}"
-        assert match.group(1) not in counts, f"count line given twice: {line!r}"
-        counts[match.group(1)] = int(match.group(2))
-    for check, _ in SECTIONS.values():
-        assert check in counts, f"no count line for {check}:\n{text}"
-        assert counts[check] == len(found.get(check, {})), \
-            f"{check}: {counts[check]} violations counted, {len(found.get(check, {}))} rows"
-        found.setdefault(check, {})
+def run_limits(folder, slew, load, library_file=LIBRARY):
+    """Run sta/limits.tcl on the chain at one input slew (ns) and output load (pF)."""
+    name = f"{Path(library_file).parent.name}/{Path(library_file).name}"
+    print(f"sta: limits of the chain with {name} at input slew {slew:.6g} ns, output load "
+          f"{load:.6g} pF", flush=True)
+    found = sta.run_limits(folder, library_file, CHAIN, "chain", slew, load)
     print(f"violators: max_slew {sorted(found['max_slew'])}, "
-          f"max_capacitance {sorted(found['max_capacitance'])}")
+          f"max_capacitance {sorted(found['max_capacitance'])}", flush=True)
     return found
 
 
@@ -189,7 +102,7 @@ def test_inside_the_index_reports_no_violation(tmp_path):
     # Take the library's first slew point and a first load point that every cell holds
     slew = min(min(slews(tables)) for tables in cells)
     load = max(min(loads(tables)) for tables in cells)
-    found = parse_report(run_limits(tmp_path, slew, load))
+    found = run_limits(tmp_path, slew, load)
     assert found == {"max_slew": {}, "max_capacitance": {}}
 
 
@@ -199,7 +112,7 @@ def test_input_slew_past_the_index_violates_max_slew(tmp_path):
     assert same(library["default_max_transition"], last)
     slew = PAST * last
     load = max(min(loads(library["cells"][cell])) for cell in output_drivers().values())
-    found = parse_report(run_limits(tmp_path, slew, load))
+    found = run_limits(tmp_path, slew, load)
     violators = found["max_slew"]
     # Expect no violation on a tied input, which holds a constant
     instances = {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
@@ -222,7 +135,7 @@ def test_output_load_past_the_index_violates_max_capacitance(driver, tmp_path):
     assert same(library["cells"][driver]["pins"]["Y"]["max_capacitance"], last)
     load = PAST * last
     slew = min(min(slews(library["cells"][cell])) for cell in first_stage_pins().values())
-    violators = parse_report(run_limits(tmp_path, slew, load))["max_capacitance"]
+    violators = run_limits(tmp_path, slew, load)["max_capacitance"]
     # Expect exactly the port drivers whose cell holds less than the load
     expected = sorted(pin for pin, cell in output_drivers().items()
                       if library["cells"][cell]["pins"]["Y"]["max_capacitance"] < load)
@@ -233,6 +146,158 @@ def test_output_load_past_the_index_violates_max_capacitance(driver, tmp_path):
         assert same(limit, library["cells"][cell]["pins"]["Y"]["max_capacitance"]), \
             f"{pin} limit {limit}"
         assert same(value, load), f"{pin} capacitance {value}, set {load}"
+
+
+# Cut range
+
+def built_tables():
+    """The chain's cells as the table build wrote them; fail, never skip, when one is missing."""
+    found = {}
+    for cell in used_cells():
+        path = TABLES / f"{cell}.json"
+        if not path.is_file():
+            pytest.fail(f"tables missing: {path}; the table build writes them", pytrace=False)
+        tables = json.loads(path.read_text())
+        if any("index_1" in arc or "index_2" in arc for arc in tables["arcs"]):
+            pytest.fail(f"{path}: an arc has its own axes, which this test does not cut",
+                        pytrace=False)
+        found[cell] = tables
+    return found
+
+
+def inner_loads(cells):
+    """Largest load (pF) that each cell drives on an inner net of the chain."""
+    found = {}
+    for instance in NETLIST.instances:
+        if instance.output_net not in NETLIST.outputs:
+            total = paths.net_load(NETLIST, {"cells": cells}, instance.output_net, 0.0)
+            found[instance.cell] = max(found.get(instance.cell, 0.0), total)
+    return found
+
+
+def load_points(tables, slew):
+    """Load index points kept when index_1 ends at slew: every output transition within slew.
+
+    Counts the leading load points at which the rise and fall transitions of
+    every arc, at every kept slew, stay within slew.
+    """
+    rows = tables["index_1"].index(slew) + 1
+    columns = 0
+    while columns < len(tables["index_2"]) and all(
+            row[columns] <= slew for arc in tables["arcs"]
+            for table in liberty.TRANSITION_TABLES for row in arc[table][:rows]):
+        columns += 1
+    return columns
+
+
+def cut(tables, slew, columns):
+    """A cell's tables with index_1 ending at slew and index_2 at its columns-th point."""
+    rows = tables["index_1"].index(slew) + 1
+    tables = copy.deepcopy(tables)
+    tables["index_1"] = tables["index_1"][:rows]
+    tables["index_2"] = tables["index_2"][:columns]
+    for arc in tables["arcs"]:
+        for table in liberty.ARC_TABLES:
+            arc[table] = [row[:columns] for row in arc[table][:rows]]
+    return tables
+
+
+@functools.lru_cache(maxsize=None)
+def cut_range():
+    """(slew, {cell: load points}): the lowest interior slew point that every cell holds
+    at which each cell keeps a load point that still holds its inner nets."""
+    cells = built_tables()
+    needed = inner_loads(cells)
+    common = sorted(set.intersection(*(set(tables["index_1"]) for tables in cells.values())))
+    tried = []
+    for slew in common[1:-1]:
+        columns = {cell: load_points(tables, slew) for cell, tables in cells.items()}
+        short = [cell for cell, count in columns.items()
+                 if count < 2 or cells[cell]["index_2"][count - 1] < needed[cell]]
+        if not short:
+            return slew, columns
+        tried.append(f"{slew:g} ns: {', '.join(short)}")
+    pytest.fail(f"no interior slew point of {CORNER} lets every cell keep a load point whose "
+                f"transitions stay within it and that holds the chain's inner nets "
+                f"({needed}); short cells by slew point: {'; '.join(tried)}", pytrace=False)
+
+
+@pytest.fixture(scope="module")
+def cut_library(tmp_path_factory):
+    """The chain's cells cut to a narrow range and merged into one corner library."""
+    cells = built_tables()
+    slew, columns = cut_range()
+    folder = tmp_path_factory.mktemp("cut")
+    written = [liberty.write_cell(cut(cells[cell], slew, columns[cell]),
+                                  folder / "cells" / f"{cell}.lib") for cell in sorted(cells)]
+    path = liberty.merge(written, folder / f"{CORNER}.lib", CORNER)
+    library = liberty.read(path)
+    limits = ", ".join(f"{cell} {tables['pins']['Y']['max_capacitance']:g} pF"
+                       for cell, tables in sorted(library["cells"].items()))
+    print(f"cut library {path.name}: max_transition {slew:g} ns, max_capacitance {limits}",
+          flush=True)
+    return path, library
+
+
+def port_limit(library):
+    """The smallest max_capacitance of a cell that drives an output port (pF)."""
+    return min(library["cells"][cell]["pins"]["Y"]["max_capacitance"]
+               for cell in output_drivers().values())
+
+
+def test_cut_library_states_its_range(cut_library):
+    _, library = cut_library
+    slew, _ = cut_range()
+    assert same(library["default_max_transition"], slew)
+    for cell, tables in library["cells"].items():
+        for name, pin in tables["pins"].items():
+            if pin["direction"] == "input":
+                assert same(pin["max_transition"], slew), f"{cell} {name}"
+            else:
+                assert same(pin["max_capacitance"], tables["index_2"][-1]), f"{cell} {name}"
+
+
+def test_inside_the_cut_range_reports_no_violation(cut_library, tmp_path):
+    path, library = cut_library
+    slew, _ = cut_range()
+    found = run_limits(tmp_path, slew, port_limit(library), path)
+    assert found == {"max_slew": {}, "max_capacitance": {}}
+
+
+def test_slew_past_the_cut_max_transition_violates_max_slew(cut_library, tmp_path):
+    path, library = cut_library
+    slew = PAST * cut_range()[0]
+    found = run_limits(tmp_path, slew, port_limit(library), path)
+    violators = found["max_slew"]
+    # Expect every first-stage input, and violations only on pins that switch
+    instances = {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
+                 for pin, net in instance.connections if net not in synth.CONSTANTS}
+    missing = sorted(set(first_stage_pins()) - set(violators))
+    assert not missing, f"no max_slew violation on {missing}"
+    for pin, (limit, value, _) in violators.items():
+        assert pin in instances, f"max_slew violation on unknown pin {pin}"
+        assert same(limit, slew_limit(library, pin, instances[pin])), f"{pin} limit {limit}"
+        if pin in first_stage_pins():
+            assert same(value, slew), f"{pin} slew {value}, set {slew}"
+    assert found["max_capacitance"] == {}
+
+
+def test_load_past_the_cut_max_capacitance_violates_it(cut_library, tmp_path):
+    path, library = cut_library
+    slew, _ = cut_range()
+    load = PAST * port_limit(library)
+    found = run_limits(tmp_path, slew, load, path)
+    # Expect exactly the port drivers whose cell holds less than the load
+    expected = sorted(pin for pin, cell in output_drivers().items()
+                      if library["cells"][cell]["pins"]["Y"]["max_capacitance"] < load)
+    assert expected and sorted(found["max_capacitance"]) == expected
+    for pin, (limit, value, _) in found["max_capacitance"].items():
+        cell = output_drivers()[pin]
+        assert same(limit, library["cells"][cell]["pins"]["Y"]["max_capacitance"]), \
+            f"{pin} limit {limit}"
+        assert same(value, load), f"{pin} capacitance {value}, set {load}"
+    # Allow a slew violation only where OpenSTA extrapolates past the load index
+    assert set(found["max_slew"]) <= set(expected), sorted(found["max_slew"])
 
 
 # Parser
@@ -256,17 +321,21 @@ GARBLED = {
     "unparsed row": GOOD.replace("1.600000", "1.6x"),
     "section without rows": GOOD.replace(ROW_LINE, "").replace("max_slew 1", "max_slew 0"),
     "met row": GOOD.replace("(VIOLATED)", "(MET)"),
+    "slack not limit minus value": GOOD.replace("-0.150000", "-0.250000"),
+    "missing begin": GOOD.replace("limits report begin\n", ""),
     "missing end": GOOD.replace("limits report end\n", ""),
     "warning": GOOD + "Warning: chain.v line 3, module foo not found.\n",
+    "error": "Error: cannot read file.\n" + GOOD,
 }
 
 
 def test_parser_reads_a_report():
-    assert parse_report(GOOD) == {"max_slew": {"ua1/A": (1.45, 1.6, -0.15)}, "max_capacitance": {}}
+    assert sta.parse_limits(GOOD) == {"max_slew": {"ua1/A": (1.45, 1.6, -0.15)},
+                                      "max_capacitance": {}}
 
 
 @pytest.mark.parametrize("fault", sorted(GARBLED))
 def test_parser_rejects_a_garbled_report(fault):
-    with pytest.raises(AssertionError) as error:
-        parse_report(GARBLED[fault])
-    print(f"{fault}: {str(error.value).splitlines()[0]}")
+    with pytest.raises(StaError) as error:
+        sta.parse_limits(GARBLED[fault])
+    print(f"{fault}: {error.value}")

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, deck_head, run_deck
-from ifvtlut import circuit, kit, settings, solver, spice, waveform
+from ifvtlut import circuit, judge, kit, settings, solver, spice, waveform
 
 EDGE_WORD = {1: "rise", -1: "fall"}
 
@@ -98,3 +98,33 @@ def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
           f"{delay * 1e12:.1f} ps, {error * 1e12:+.1f} ps against a bound of {bound * 1e12:.1f} ps; "
           f"slew {result.slew[0] * 1e9:.3f} against {slew * 1e9:.3f} ns")
     assert abs(error) <= bound
+
+
+# Read the grid's stated-range record, which `python -m ifvtlut.tables record` writes
+RECORD = ROOT / "ifvtlut" / "data" / "stated_range.csv"
+
+
+def test_held_out_inv_4_point_lies_outside_the_stated_range():
+    # Design review T5: the point of the strict expected failure above, which the stated range
+    # of its bracketing corners is to exclude
+    if not RECORD.is_file():
+        pytest.fail(f"{RECORD} missing: the grid build writes it with `python -m ifvtlut.tables record`",
+                    pytrace=False)
+    record = judge.read_record(RECORD)
+    cell, temp, vdd, slew, load = "ifvt_inv_4", 15.0, 0.574, 3093e-9, 3.664e-15
+    limits = judge.stated_limits(record, cell, temp, vdd)
+    for corner in limits["corners"]:
+        item = record[(corner, cell)]
+        if item.present:
+            print(f"{corner}: {cell} up to {item.max_transition * 1e9:.4g} ns and "
+                  f"{item.max_capacitance * 1e15:.4g} fF")
+        else:
+            print(f"{corner}: {cell} left out")
+    if limits["slew"] is None:
+        pytest.fail(f"no library at {limits['corners']} holds {cell}, so the judge draws its points at "
+                    f"{temp:g} C and {vdd:g} V in the whole span and may draw this one again", pytrace=False)
+    inside = slew <= limits["slew"] and load <= limits["load"]
+    print(f"{cell} at {temp:g} C, {vdd:g} V, {slew * 1e9:.0f} ns, {load * 1e15:.4g} fF: stated range up to "
+          f"{limits['slew'] * 1e9:.4g} ns and {limits['load'] * 1e15:.4g} fF, "
+          f"{'inside' if inside else 'outside'}")
+    assert not inside, "the held-out point lies inside the stated range, where the judge draws"

@@ -1,7 +1,8 @@
 """Timed paths gate tests
 
 The netlists are hand-made in tests/cases/paths, and the OpenSTA paths
-here are built by hand. The deck tests read build/lib/tt_025C_1v00.lib and
+here are built by hand, as are the netlist and library of the design-limit
+tests. The deck tests read build/lib/tt_025C_1v00.lib and
 fail if it is missing; the one ngspice test times two inverters twice, by
 the gate's deck and by a deck written here, in about a second. Run with
     build/venv/bin/python -m pytest -q -s tests/test_paths.py
@@ -192,6 +193,138 @@ def test_a_corner_without_a_mapping_fails(tmp_path):
     print(f"failure: {results[0].failure}")
     assert "no usable mapping" in results[0].failure
     assert not paths.gate(results)
+
+
+# Design limits
+
+def two_inverters(order):
+    """a to y through u1 (ifvt_inv_1) and u2 (ifvt_inv_4), instances in the order given."""
+    instances = (synth.Instance("u1", "ifvt_inv_1", (("A", "a"), ("Y", "n0")), ("A",), "Y"),
+                 synth.Instance("u2", "ifvt_inv_4", (("A", "n0"), ("Y", "y")), ("A",), "Y"))
+    return synth.Netlist("two", ("a",), ("y",), instances[::order])
+
+
+def limits_library(n0_share, y_share, port_load, slew_limits=(1.0, 1.0)):
+    """A hand-built library whose max_capacitance puts nets n0 and y at the shares given.
+
+    u2's A pin has a larger fall than rise capacitance, so n0 carries the fall one.
+    """
+    rise, fall = 0.004, 0.006
+    return {"library": "hand", "cells": {
+        "ifvt_inv_1": {"pins": {
+            "A": {"direction": "input", "rise_capacitance": 0.002, "fall_capacitance": 0.002,
+                  "max_transition": slew_limits[0]},
+            "Y": {"direction": "output", "function": "(!A)", "max_capacitance": fall / n0_share}}},
+        "ifvt_inv_4": {"pins": {
+            "A": {"direction": "input", "rise_capacitance": rise, "fall_capacitance": fall,
+                  "max_transition": slew_limits[1]},
+            "Y": {"direction": "output", "function": "(!A)",
+                  "max_capacitance": port_load / y_share}}}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("worst_net", ["n0", "y"])
+def test_a_net_past_its_max_capacitance_fails_and_one_inside_passes(worst_net, order):
+    netlist = two_inverters(order)
+    port_load = 0.005
+    other = {"n0": "y", "y": "n0"}[worst_net]
+    for share, passing in ((0.9999, True), (1.0001, False)):
+        shares = {worst_net: share, other: 0.6}
+        library = limits_library(shares["n0"], shares["y"], port_load)
+        if passing:
+            nets, worst_load = paths.check_loads(netlist, library, port_load)
+            print(f"order {order}: {nets} nets, largest share {worst_load.share:.4f} on "
+                  f"{worst_load.place}")
+            assert nets == 2 and worst_load.share == pytest.approx(share)
+            assert worst_load.place.startswith(f"net {worst_net} ")
+            continue
+        with pytest.raises(PathsError, match="max_capacitance") as caught:
+            paths.check_loads(netlist, library, port_load)
+        print(f"order {order}: refused: {caught.value}")
+        driver = {"n0": "u1/Y, ifvt_inv_1", "y": "u2/Y, ifvt_inv_4"}[worst_net]
+        load = {"n0": 0.006, "y": port_load}[worst_net]
+        assert "1 of 2 nets" in str(caught.value)
+        assert f"net {worst_net} (driver {driver}) {load:.6g} pF" in str(caught.value)
+        assert f"net {other} " not in str(caught.value)
+
+
+def test_every_net_past_its_limit_is_counted_worst_first():
+    library = limits_library(1.2, 1.5, 0.005)
+    for order in (1, -1):
+        with pytest.raises(PathsError, match="2 of 2 nets") as caught:
+            paths.check_loads(two_inverters(order), library, 0.005)
+        print(f"order {order}: refused: {caught.value}")
+        assert str(caught.value).index("net y ") < str(caught.value).index("net n0 ")
+
+
+def test_a_library_without_a_limit_fails():
+    library = limits_library(0.5, 0.5, 0.005)
+    del library["cells"]["ifvt_inv_4"]["pins"]["Y"]["max_capacitance"]
+    with pytest.raises(PathsError, match="ifvt_inv_4 pin Y has no max_capacitance") as caught:
+        paths.check_loads(two_inverters(1), library, 0.005)
+    print(f"refused: {caught.value}")
+    library = limits_library(0.5, 0.5, 0.005)
+    del library["cells"]["ifvt_inv_1"]["pins"]["A"]["max_transition"]
+    with pytest.raises(PathsError, match="ifvt_inv_1 pin A has no max_transition"):
+        paths.check_slews(two_inverters(1), library, slew_path(0.1, 0.1))
+
+
+def slew_path(first, second):
+    """a rise to y rise through two_inverters, with the slews given at u1/A and u2/A."""
+    points = (sta.Point("a", "in", "rise", first, 0.0),
+              sta.Point("u1/A", "ifvt_inv_1", "rise", first, 0.0),
+              sta.Point("u1/Y", "ifvt_inv_1", "fall", second, 0.1),
+              sta.Point("u2/A", "ifvt_inv_4", "fall", second, 0.1),
+              sta.Point("u2/Y", "ifvt_inv_4", "rise", 0.2, 0.2),
+              sta.Point("y", "out", "rise", 0.2, 0.2))
+    return sta.StaPath("y", "rise", 0.2, points)
+
+
+@pytest.mark.parametrize("worst_pin", ["u1/A", "u2/A"])
+def test_a_slew_past_its_max_transition_fails_and_one_inside_passes(worst_pin):
+    limits = (0.4, 0.8)
+    other = {"u1/A": "u2/A", "u2/A": "u1/A"}[worst_pin]
+    for share, passing in ((0.9999, True), (1.0001, False)):
+        shares = {worst_pin: share, other: 0.5}
+        path = slew_path(shares["u1/A"] * limits[0], shares["u2/A"] * limits[1])
+        library = limits_library(0.5, 0.5, 0.005, limits)
+        if passing:
+            worst_slew = paths.check_slews(two_inverters(1), library, path)
+            print(f"largest slew share {worst_slew.share:.4f} at {worst_slew.place}")
+            assert worst_slew.share == pytest.approx(share)
+            assert worst_slew.place.startswith(worst_pin)
+            continue
+        with pytest.raises(PathsError, match="max_transition") as caught:
+            paths.check_slews(two_inverters(1), library, path)
+        print(f"refused: {caught.value}")
+        assert f"{worst_pin} " in str(caught.value) and f"{other} " not in str(caught.value)
+
+
+def test_an_opensta_limit_violator_fails_the_corner():
+    paths.check_violators({"max_slew": {}, "max_capacitance": {}})
+    found = {"max_slew": {"u1/A": (0.4, 0.5, -0.1)},
+             "max_capacitance": {"u2/Y": (0.01, 0.011, -0.001)}}
+    with pytest.raises(PathsError, match="names 2 violators") as caught:
+        paths.check_violators(found)
+    print(f"refused: {caught.value}")
+    assert str(caught.value).index("max_slew on u1/A") < \
+        str(caught.value).index("max_capacitance on u2/Y")
+    with pytest.raises(PathsError, match="no result for max_capacitance"):
+        paths.check_violators({"max_slew": {}})
+
+
+def test_the_report_gives_the_limits_checked(tmp_path):
+    result = paths.CornerResult(CORNER, slew=0.2, load=0.005, nets=48, load_share=0.5,
+                                slew_share=0.25, rows=rows_of((1.05, 1.0)))
+    for row in result.rows:
+        row.update(corner=CORNER, start="a[0]", start_edge="rise", cells="inv_1",
+                   vector="a=R", worst_states="1/1", steady="1/1", worst_ns=1.05,
+                   switching_pct=5.0)
+    report = paths.write_report([result], "python -m ifvtlut.paths", tmp_path / "paths.md")
+    text = report.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"| {CORNER} | 0.2 "))
+    print(line)
+    assert "| 48 | 50.0 | 25.0 | 1 | +5.00 | pass |" in line
 
 
 # Decks

@@ -197,13 +197,13 @@ def bent_delay(slew, load):
     return 50 * PS + 100 * PS * np.exp(-((slew - 8e-9) / 2.5e-9) ** 2) + 1e4 * load
 
 
-def refine(monkeypatch, cap):
-    monkeypatch.setattr(solver, "transient", curved_transient(bent_delay))
+def refine(monkeypatch, cap, fixed=True, delay_of=bent_delay):
+    monkeypatch.setattr(solver, "transient", curved_transient(delay_of))
     cell = synthetic("(!A)", inputs=("A",))
     points = tables.PointSolver(None, cell, CORNER, waveform.judge_shape())
     slews = [value * 1e-9 for value in index.geometric(0.3, 20.0)]
     loads = [value * 1e-12 for value in index.geometric(0.0005, 0.07)]
-    slews, loads, _ = tables.refine_axes(points, slews, loads, cap)
+    slews, loads, _ = tables.refine_axes(points, slews, loads, cap, fixed)
     return points, slews, loads
 
 
@@ -351,8 +351,8 @@ def test_narrow_rebuild_keeps_the_other_cells_files_and_records(monkeypatch, tmp
     (records / "misses.json").write_text('{"ifvt_inv_4": {"reasons": ["kept"], "pending": []}}')
     monkeypatch.setattr(tables, "probe_slews", lambda corner, cells, shape: (1e-11, 1e-9))
     monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
-    monkeypatch.setattr(tables, "characterise",
-                        lambda cell, *args, **kwargs: (None, [f"{cell.name} planted miss"]))
+    monkeypatch.setattr(tables, "characterise_set", lambda cells, *args, **kwargs: (
+        {cell.name: (None, [f"{cell.name} planted miss"]) for cell in cells}, None))
     result = tables.build_corner(corner, cell_set, only=("ifvt_inv_1",))
     kept = sorted(path.name for path in folder.glob("*.lib"))
     record = (records / "misses.json").read_text()
@@ -385,6 +385,8 @@ def test_refinement_stops_before_solving_a_grid_past_the_cap(monkeypatch):
     class Points:
         misses = []
         needed = {}
+        capped = {}
+        range_ends = []
 
         def grid(self, slews, loads):
             solved.append(len(slews))
@@ -406,7 +408,7 @@ def test_refinement_stops_before_solving_a_grid_past_the_cap(monkeypatch):
     monkeypatch.setattr(tables, "_interpolation_ratio", ratio)
     slews = [1e-9 * k for k in range(1, 8)]
     loads = [1e-15 * k for k in range(1, 8)]
-    tables.refine_axes(points, slews, loads, cap=64)
+    tables.refine_axes(points, slews, loads, cap=64, fixed=True)
     print(f"grids solved: {solved}; miss: {points.misses[-1]}")
     assert solved == [7, 6, 7, 6, 13, 12, 13, 12]
     assert "at least 121 points needed" in points.misses[-1]
@@ -420,10 +422,10 @@ def test_a_cell_listed_as_left_out_is_recorded_and_not_built(monkeypatch, tmp_pa
     monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
     built = []
 
-    def characterise(cell, *args, **kwargs):
-        built.append(cell.name)
-        return None, ["not built here"]
-    monkeypatch.setattr(tables, "characterise", characterise)
+    def characterise_set(cells, *args, **kwargs):
+        built.extend(cell.name for cell in cells)
+        return {cell.name: (None, ["not built here"]) for cell in cells}, None
+    monkeypatch.setattr(tables, "characterise_set", characterise_set)
     result = tables.build_corner(corner, cell_set)
     print(f"characterised {built}; misses {result['misses']}")
     assert built == ["ifvt_inv_1"]
@@ -435,7 +437,8 @@ def test_a_corner_left_out_in_ci_is_recorded_whole_and_not_built(monkeypatch, tm
     cell_set = tables.CellSet("own", ("ifvt_inv_1", "ifvt_inv_4"), "cells", str(tmp_path))
     calls = []
     monkeypatch.setattr(tables, "probe_slews", lambda *args: calls.append("probe"))
-    monkeypatch.setattr(tables, "characterise", lambda *args, **kwargs: calls.append("characterise"))
+    monkeypatch.setattr(tables, "characterise_set",
+                        lambda *args, **kwargs: calls.append("characterise"))
     monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
     result = tables.build_corner(corner, cell_set, left_out="planted figure")
     record = json.loads((tmp_path / "tables" / corner / "misses.json").read_text())
