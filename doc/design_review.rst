@@ -5,12 +5,12 @@ This is the project's own table of the design-review findings, with the fix
 that the code carries and the test or run that covers each. The first fifteen
 rows are the review of the first architecture. Rows R1 to R3 are the cases of
 the second review of the plan, rows M1 to M4 the findings of the first step's
-review, rows V1 to V4 the review of the changed plan, rows T1 to T5 and N2
-and N3 the near-threshold review and its plan's review, and rows D1 to D20
+review, rows V1 to V4 the review of the changed plan, rows T1 to T5 and N1
+to N3 the near-threshold review and its plan's review, and rows D1 to D20
 are decisions the steps took where a measurement showed the plan's number
-would not hold. Rows T3 and N1, the stated range of each corner, belong to
-the next step. A row whose part is not built yet names the later step and
-stands in ``signoff/pending``.
+would not hold. Rows T3 and N1 are the stated range of each corner. A row
+whose part is not built yet names the later step and stands in
+``signoff/pending``.
 
 Severity: *high* breaks a gate or ships a wrong number, *medium* costs CI time
 or hides a fault, *low* is a documentation or naming risk.
@@ -195,12 +195,13 @@ Findings of the first step's review
        nand3_1, nor2_1, a22oi_1 and mux2_1 have joined with their own cells.
    * - M3
      - medium
-     - ``default_max_transition`` is the library's largest slew index point
-       and each output's ``max_capacitance`` its cell's largest load index
-       point.
+     - ``default_max_transition`` and each input's ``max_transition`` are
+       the corner's stated slew and each output's ``max_capacitance`` its
+       stated load (T3), the largest index points of the library and of
+       the cell.
      - ``tests/test_limits.py`` (OpenSTA on ``sta/chain.v`` at
-       tt_025C_1v00, since the chain's ifvt_nand3_1 is left out and listed
-       at tt_n40C_0v50), ``tests/test_liberty.py``.
+       tt_025C_1v00, with the built library and with one cut inside it),
+       ``tests/test_liberty.py``.
    * - M4
      - high
      - The index refinement splits the intervals whose midpoint misses
@@ -527,8 +528,7 @@ Findings of the near-threshold review
 
 Found at the review of the first six cells by converged ngspice runs
 (reltol 1e-6, a largest step of 1/500 to 1/8000 of the output slew, the
-kit's init) against the solver on a clone of the landed code. Rows T3 and
-N1 belong to the stated range of each corner, the next step.
+kit's init) against the solver on a clone of the landed code.
 
 .. list-table::
    :header-rows: 1
@@ -563,6 +563,26 @@ N1 belong to the stated range of each corner, the next step.
        spline of decision D18 and the extrapolated levels it lies at
        -602.55 ps (-0.36 %).
      - ``tests/test_near_threshold.py::test_inv_1_rise_at_tt_125c_0v50_within_two_percent``.
+   * - T3
+     - high
+     - Each corner library states the range its tables hold, and its
+       indices end there. A cell's slew axis ends where the refinement's
+       estimate passes 64 points an axis, below the first interval that
+       would alone need more than 8 parts, or below a point past the step
+       cap. max_transition is the least slew any cell holds, and each
+       max_capacitance the largest load at which the cell's worst output
+       slew stays within it. The build checks that no transition table
+       passes the set's narrowest max_transition. In the grid build of
+       commit 0ae3b45 every corner has a library (27 before), and five
+       state less than the set's output slews: tt_025C_0v60 766 of 1,887
+       ns, tt_025C_0v50 1,841 of 19,180 ns, tt_125C_0v70 23.71 of 94.62
+       ns, tt_125C_0v60 20.44 of 387.5 ns and tt_125C_0v50 24.76 of 2,547
+       ns. No refinement miss is left inside a stated range.
+     - ``tests/test_stated_range.py`` (a table that holds keeps its
+       range, one that misses past a slew ends below it, a step-cap point
+       ends it and is no miss, the consistency check just past and just
+       inside and by the narrowest of unequal limits in both orders);
+       ``reports/grid.md`` (each corner's range against the full span).
    * - T4
      - high
      - The unseen points' ngspice runs at reltol 1e-6 and abstol 1e-15 A,
@@ -586,10 +606,14 @@ N1 belong to the stated range of each corner, the next step.
        6,753 ps (+49 %), and gives 9,638 ps (+43 %) with the junction form
        and the Vgs spline (decisions D17 and D18). The delay is 0.2 % of the input slew, where a
        0.4 mV shift of the switching level moves it by 3 ns, so the miss
-       is the device tables' and not the step's. It stays a listed miss
-       until the corner's stated range (T3) excludes such slews.
+       is the device tables' and not the step's. The stated range (T3)
+       of its bracketing corners ends at 766 ns (tt_025C_0v60), so no
+       library claims the point and the unseen points no longer draw
+       there. The solver's miss stays listed.
      - ``tests/test_near_threshold.py::test_held_out_inv_4_rise_at_15c_and_0v574``
-       (strict expected failure); ``signoff/pending`` row
+       (strict expected failure) and
+       ``test_held_out_inv_4_point_lies_outside_the_stated_range``;
+       ``signoff/pending`` row
        ``ifvtlut:unseen:held_out/ifvt_inv_4``.
 
 Review of the near-threshold plan
@@ -603,6 +627,26 @@ Review of the near-threshold plan
      - severity
      - what the project does
      - covered by
+   * - N1
+     - high
+     - Each cell must drive four inputs of the set's largest input pin
+       capacitance (ifvt_inv_4's A, 5.19 to 6.26 fF at 0.5 and 0.6 V)
+       within its corner's max_transition, or is left out and listed with
+       its output slew there. At tt_125C_0v50 (24.76 ns) only ifvt_inv_4
+       holds it, with a max_capacitance of 25.19 fF against 24.09 fF, and
+       ngspice gives it a worst output slew of 24.59 ns there. ifvt_nand3_1
+       passes 24.76 ns at 0.5 fF already (28.17 ns) and reaches 424 ns at
+       24.09 fF. ABC cannot map the adder to inverters alone, so that
+       corner is not mapped and stands listed. The paths gate checks every
+       mapped net against its driver's max_capacitance, runs OpenSTA's limit
+       check on the whole netlist and checks every path pin's slew against
+       max_transition.
+     - ``tests/test_stated_range.py`` (the floor just past and just
+       inside in both orders, and at tt_125C_0v50 with the measured slews
+       solved again); ``tests/test_near_threshold.py`` (ifvt_inv_4's
+       max_capacitance against ngspice); ``tests/test_paths.py`` and
+       ``tests/test_limits.py`` (a cut library in OpenSTA);
+       ``tests/test_synth.py`` (a library of single-input cells).
    * - N2
      - high
      - The order came first. Without backward Euler after the input's

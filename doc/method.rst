@@ -268,7 +268,7 @@ set's own slews says so in a header comment, ``stated range: input slews up
 to S ns of the set's own output slews from LOW to HIGH ns``, which the reader
 and the merge carry through. ``build/tables/<corner>/range.json`` records
 the corner's range, the cell that set it and why each slew axis ended.
-``python -m ifvtlut.tables record`` writes the grid's ranges to
+``python -m ifvtlut.tables record --built TEXT`` writes the grid's ranges to
 ``ifvtlut/data/stated_range.csv``, which the unseen points read.
 
 ``python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER`` writes

@@ -524,7 +524,7 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
     """OpenSTA's paths at one corner, each with its vector and deck; (result, paths)."""
     result = CornerResult(corner)
     kit.parse_corner(corner)
-    result.left_out = synth.wholly_left_out(corner, folder)
+    result.left_out = synth.not_mapped(corner, folder)
     if result.left_out:
         print(f"{corner}: not timed: {result.left_out}", flush=True)
         return result, []

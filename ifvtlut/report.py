@@ -6,7 +6,7 @@ Reads what signoff wrote under build/signoff and writes the short reports:
     python -m ifvtlut.report kit-medians    reports/kit.md: median signed error per corner,
                                             cell and table, hd's netlists and the own cells
     python -m ifvtlut.report grid           reports/grid.md: the whole-grid run, worst items
-                                            per corner and the left-out rows
+                                            per corner, the stated ranges and the left-out rows
 """
 import csv
 import json
@@ -172,6 +172,63 @@ def worst_items(items):
     return worst
 
 
+TABLES = Path("build/tables")
+
+
+def _short_reason(text):
+    """A range end's reason up to its figure of the bound, with the points it would need."""
+    short = text.split(", target")[0].replace("index refinement ended with its target unmet: ", "")
+    need = text.split("cap 64 points an axis, ")[-1] if "points needed" in text else ""
+    return f"{short}, {need}" if need else short
+
+
+def range_lines(root=TABLES):
+    """The stated-range section of reports/grid.md from each grid corner's range.json."""
+    from . import kit
+    lines = ["## Stated range", "",
+             "Each corner library states the slews and loads its tables hold "
+             "(`build/tables/<corner>/range.json`). Where max_transition lies below the top of "
+             "the set's own output slews, the last column gives the cell whose slew axis ended "
+             "there and why.", "",
+             "| corner | max_transition (ns) | set's output slews (ns) | cells present | "
+             "where the range ends |", "|---|---|---|---|---|"]
+    below = []
+    for temp in settings.GRID_TEMP:
+        for vdd in settings.GRID_VDD:
+            corner = kit.corner_name("tt", temp, vdd)
+            path = Path(root) / corner / "range.json"
+            if not path.is_file():
+                raise ReportError(f"{path} missing; build the grid before this report")
+            try:
+                summary = json.loads(path.read_text())
+                stated, (low, high) = summary["max_transition"], summary["full_slew"]
+                ends = {item["cell"]: item for item in summary["ends"]}
+                present = [name for name in settings.CELLS
+                           if (Path(root) / corner / f"{name}.json").is_file()]
+                tops = {name: json.loads((Path(root) / corner / f"{name}.json").read_text())
+                        for name in present}
+            except (ValueError, KeyError, TypeError) as error:
+                raise ReportError(f"{path}: unreadable: {error!r}") from None
+            if stated < high * (1 - 1e-6):
+                binding = summary["binding"][0] if summary["binding"] else None
+                reason = (f"{binding}: {_short_reason(ends[binding]['reason'])}" if binding in ends
+                          else "the record of an earlier build")
+            else:
+                reason = "the whole span"
+            lines.append(f"| {corner} | {stated:.4g} | {low:.4g} to {high:.4g} | "
+                         f"{len(present)} of {len(settings.CELLS)} | {reason} |")
+            for name, tables in tops.items():
+                top = tables["range"]["full_load"][1]
+                if tables["index_2"][-1] < top * (1 - 1e-6):
+                    below.append(f"| {corner} | {name} | {tables['index_2'][-1] * 1e3:.4g} | "
+                                 f"{top * 1e3:.4g} | {tables['range']['load_reason']} |")
+    lines += ["", "Where a cell's max_capacitance lies below the top of its hd load range:", "",
+              "| corner | cell | max_capacitance (fF) | hd load range top (fF) | why |",
+              "|---|---|---|---|---|"]
+    lines += below or ["| none | | | | |"]
+    return lines
+
+
 def grid(built=None):
     """Write reports/grid.md from the whole-grid run of signoff/ifvt.toml.
 
@@ -203,6 +260,7 @@ def grid(built=None):
         name = "/".join(item["name"].split("/")[0:1] + item["name"].split("/")[2:])
         lines.append(f"| {corner} | {counts['items']} | {counts['failed']} | {name} | "
                      f"{item['table_ps']:.4g} | {reference:.4g} | {ratio:.2f} |")
+    lines += [""] + range_lines()
     if not PENDING.is_file():
         raise ReportError(f"{PENDING} missing")
     left = [line for line in PENDING.read_text().splitlines() if line.startswith("ifvt:")]

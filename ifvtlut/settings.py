@@ -121,18 +121,9 @@ KIT_CORNERS = (
 LEFT_OUT = {}
 
 # CI corners that CI leaves out whole without building, each with the
-# refinement miss that the last build of it measured. The grid build
-# (`python -m ifvtlut.tables grid`) still builds and measures them. Every
-# cell of tt_125C_0v50 misses its index refinement where the delay crosses
-# zero under slow inputs, and finding that took 516 s of one worker in the
-# grid build of e2a2e83.
-CI_LEFT_OUT = {
-    "tt_125C_0v50": "every cell misses its index refinement (python -m ifvtlut.tables grid on commit "
-                    "e2a2e83, 2026-12-21, 516 s of one worker), worst ifvt_nor2_1 A rise delay at "
-                    "(1237 ns, 61.28 fF), table -1.328e+04 ps against solver -903.4 ps (274.03 of the "
-                    "5 % or 2 ps bound), and ifvt_mux2_1 A0 fall delay at (542.6 ns, 20.81 fF), table "
-                    "-19.41 ps against solver 3.401 ps (11.40 of the bound)",
-}
+# measured reason. tt_125C_0v50 is built again since its library states
+# the range its tables hold (design review T3).
+CI_LEFT_OUT = {}
 
 # Cells built so far
 CELLS = ("ifvt_inv_1", "ifvt_inv_4", "ifvt_nand3_1", "ifvt_nor2_1", "ifvt_aoi22_1", "ifvt_mux2_1")

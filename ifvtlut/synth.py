@@ -308,6 +308,39 @@ def wholly_left_out(corner, folder=LIBRARIES, tables=TABLES, pending=PENDING):
     return reason
 
 
+def adder_key(corner):
+    """The signoff/pending key of a corner where the adder is not mapped or timed."""
+    return f"ifvtlut:design:adder/{corner}"
+
+
+def single_input_only(corner, folder=LIBRARIES, tables=TABLES, pending=PENDING):
+    """The reason when a corner's library holds only single-input cells, all others listed.
+
+    ABC cannot map a design to inverters alone, so such a corner is not
+    mapped. Every built cell missing from the library must be left out and
+    listed, and the corner must stand in signoff/pending as adder_key.
+    """
+    library = liberty.read(library_file(corner, folder))
+    inputs = {name: [pin for pin, data in tables_of["pins"].items() if data["direction"] == "input"]
+              for name, tables_of in library["cells"].items()}
+    if any(len(pins) > 1 for pins in inputs.values()):
+        return ""
+    absent = sorted(set(spice_cells()) - set(library["cells"]))
+    reason = left_out(corner, absent, tables, pending) if absent else ""
+    text = f"the library holds only single-input cells ({', '.join(sorted(inputs))})"
+    if not reason:
+        raise SynthError(f"{text}, and no cell is left out and listed")
+    if adder_key(corner) not in listed_keys(pending):
+        raise SynthError(f"{text}; {Path(pending).name} has no row {adder_key(corner)}")
+    return f"{text}, since {reason}"
+
+
+def not_mapped(corner, folder=LIBRARIES, tables=TABLES, pending=PENDING):
+    """Why the adder is not mapped at a corner, or '' where it is to be."""
+    return (wholly_left_out(corner, folder, tables, pending)
+            or single_input_only(corner, folder, tables, pending))
+
+
 def kinds_key(corner):
     """The signoff/pending key of a corner whose mapping is short of cell kinds."""
     return f"ifvtlut:design:adder_cells/{corner}"
@@ -381,7 +414,7 @@ def run(corners, folder=LIBRARIES):
     for corner in corners:
         try:
             kit.parse_corner(corner)
-            reason = wholly_left_out(corner, folder)
+            reason = not_mapped(corner, folder)
             if reason:
                 print(f"yosys {corner}: not mapped: {reason}", flush=True)
                 outside.append((corner, reason))

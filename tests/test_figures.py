@@ -113,7 +113,7 @@ def test_pin_capacitance_matches_ngspice(luts, in_repo, tmp_path, name):
     # Check that the table build takes the same figure, in pF
     points = tables.PointSolver(network, cell, CORNER, shape)
     points.solve([(slew, load)])
-    pins = tables.pin_capacitances(points, cell, [slew], [load])
+    pins = tables.pin_capacitances(points, cell, (slew, load))
     arc, _ = first_arc(cell)
     for word in EDGES.values():
         assert pins[arc.related][f"{word}_capacitance"] * 1e-12 == pytest.approx(model[word],

@@ -17,7 +17,8 @@ def solve(cell, process, temp, vdd, edge, slew, load, shape, luts):
     return result
 
 
-def converged_ngspice(cell, process, temp, vdd, edge, slew, load, shape, output_slew, folder):
+def converged_ngspice(cell, process, temp, vdd, edge, slew, load, shape, output_slew, folder,
+                      abstol=1e-18):
     """Delay and slew of one inverter edge from ngspice.
 
     The run is converged: reltol 1e-6, abstol 1e-18 and a largest step of
@@ -31,7 +32,7 @@ def converged_ngspice(cell, process, temp, vdd, edge, slew, load, shape, output_
     stop = lead + 1.5 * float(shape.duration(slew)) + 4 * output_slew
     lines = deck_head(f"{cell} at {vdd:g} V and {temp:g} C", temp, process) + [
         f'.include "{ROOT / "cells" / (cell + ".spice")}"',
-        ".options reltol=1e-6 abstol=1e-18",
+        f".options reltol=1e-6 abstol={abstol:g}",
         f"vdd vdd 0 {vdd:.9g}",
         f"vin a 0 pwl(0 {start:g} {shape.pwl(lead, slew, 0.0, vdd, edge > 0)})",
         f"x1 a 0 0 vdd vdd y {cell}",
@@ -128,3 +129,45 @@ def test_held_out_inv_4_point_lies_outside_the_stated_range():
           f"{limits['slew'] * 1e9:.4g} ns and {limits['load'] * 1e15:.4g} fF, "
           f"{'inside' if inside else 'outside'}")
     assert not inside, "the held-out point lies inside the stated range, where the judge draws"
+
+
+def test_inv_4_max_capacitance_at_tt_125c_0v50_against_ngspice(luts, in_repo, tmp_path):
+    # Drive ifvt_inv_4 at its stated max_capacitance with the corner's max_transition in
+    # ngspice: its worst output slew must reach max_transition there, within 5 %
+    import json
+    corner = kit.parse_corner("tt_125C_0v50")
+    folder = ROOT / "build" / "tables" / corner.name
+    path = folder / "ifvt_inv_4.json"
+    assert path.is_file(), f"{path} missing; make libs builds it"
+    tables = json.loads(path.read_text())
+    stated, load = tables["index_1"][-1] * 1e-9, tables["index_2"][-1] * 1e-12
+    shape = waveform.corner_shape(corner.name)
+    slews = []
+    for edge in (1, -1):
+        args = ("ifvt_inv_4", corner.process, corner.temp, corner.vdd, edge, stated, load, shape)
+        # Take the unseen points' abstol, since 1e-18 A stops ifvt_inv_4's fall at 125 C
+        _, slew = converged_ngspice(*args, stated, tmp_path / EDGE_WORD[edge],
+                                    abstol=settings.UNSEEN_ABSTOL)
+        slews.append(slew)
+        print(f"ifvt_inv_4 input {EDGE_WORD[edge]} at {stated * 1e9:.4g} ns and {load * 1e15:.4g} fF: "
+              f"ngspice output slew {slew * 1e9:.4g} ns")
+    share = max(slews) / stated
+    print(f"worst output slew {max(slews) * 1e9:.4g} ns, {share:.3f} of max_transition")
+    assert 0.95 <= share <= 1.05
+
+
+def test_inv_4_rise_at_tt_125c_0v60_against_converged_ngspice(luts, in_repo, tmp_path):
+    # Stand in for signoff's arcs item ifvt_inv_4/tt_125C_0v60/delay/A-Y/rise, where
+    # signoff's ngspice (reltol 1e-3, abstol 1.45e-10 A) gave -87.91 ps against the
+    # grid table's -80.93 ps (signoff/pending, a tool: row)
+    corner = kit.parse_corner("tt_125C_0v60")
+    shape = waveform.corner_shape(corner.name)
+    args = ("ifvt_inv_4", corner.process, corner.temp, corner.vdd, -1, 18.27e-9, 2.734e-15, shape)
+    result = solve(*args, luts)
+    delay, slew = converged_ngspice(*args, float(result.slew[0]), tmp_path,
+                                    abstol=settings.UNSEEN_ABSTOL)
+    bound = max(settings.UNSEEN_DELAY_PCT / 100 * abs(delay), settings.UNSEEN_DELAY_PS * 1e-12)
+    print(f"ifvt_inv_4 Y rise at {corner.name}, 18.27 ns, 2.734 fF: solver "
+          f"{result.delay[0] * 1e12:.2f} ps, converged ngspice {delay * 1e12:.2f} ps, "
+          f"{abs(result.delay[0] - delay) / bound:.2f} of the bound")
+    assert abs(result.delay[0] - delay) <= bound

@@ -144,3 +144,46 @@ def test_corner_order_starts_low_own_supplies_then_high_kit_supplies():
         found = [job[0] for job in sorted(order, key=tables._expected_cost)]
         print(f"order: {found}")
         assert found == ["tt_n40C_0v50", "tt_025C_1v00", "ff_100C_1v95", "ss_n40C_1v28"]
+
+
+# Stated range section of the grid report
+
+def write_range(root, corner, stated, high, ends, cells):
+    folder = root / corner
+    folder.mkdir(parents=True)
+    (folder / "range.json").write_text(json.dumps({
+        "max_transition": stated, "full_slew": [1.0, high], "binding": [cell for cell in ends],
+        "ends": [{"cell": cell, "slew": stated, "reason": reason} for cell, reason in ends.items()]}))
+    for name, load in cells.items():
+        (folder / f"{name}.json").write_text(json.dumps({
+            "index_2": [0.0005, load], "range": {"full_load": [0.0005, 0.1],
+                                                 "load_reason": "output slew at max_transition"}}))
+
+
+def test_the_range_section_gives_each_corner_and_each_cut(monkeypatch, tmp_path):
+    monkeypatch.setattr(report.settings, "GRID_TEMP", (25,))
+    monkeypatch.setattr(report.settings, "GRID_VDD", (1.8, 0.5))
+    write_range(tmp_path, "tt_025C_1v80", 2.0, 2.0, {}, {"ifvt_inv_1": 0.1})
+    reason = ("index refinement ended with its target unmet: arc 0 rise delay between index points "
+              "at (30 ns, 1 fF): table 1 ps, solver 5 ps, 3.00 of the 5 % or 2 ps bound, target 0.4, "
+              "cap 64 points an axis, at least 80 points needed")
+    write_range(tmp_path, "tt_025C_0v50", 25.0, 2500.0, {"ifvt_inv_1": reason},
+                {"ifvt_inv_1": 0.05, "ifvt_inv_4": 0.1})
+    lines = report.range_lines(tmp_path)
+    print("\n".join(lines))
+    assert "| tt_025C_1v80 | 2 | 1 to 2 | 1 of 6 | the whole span |" in lines
+    cut = next(line for line in lines if line.startswith("| tt_025C_0v50 | 25 |"))
+    assert "2 of 6" in cut and "3.00 of the 5 % or 2 ps bound, at least 80 points needed" in cut
+    assert "| tt_025C_0v50 | ifvt_inv_1 | 50 | 100 | output slew at max_transition |" in lines
+    assert not any("ifvt_inv_4 | 100" in line for line in lines)
+
+
+@pytest.mark.parametrize("fault", ("missing", "garbled"))
+def test_a_missing_or_garbled_range_record_fails(monkeypatch, tmp_path, fault):
+    monkeypatch.setattr(report.settings, "GRID_TEMP", (25,))
+    monkeypatch.setattr(report.settings, "GRID_VDD", (1.8,))
+    if fault == "garbled":
+        (tmp_path / "tt_025C_1v80").mkdir()
+        (tmp_path / "tt_025C_1v80" / "range.json").write_text('{"max_transition": 2.0}')
+    with pytest.raises(report.ReportError):
+        report.range_lines(tmp_path)

@@ -330,3 +330,84 @@ def test_the_slew_axis_ends_below_the_first_interval_halving_cannot_fix():
     ratio_centre[2, 1] = limit * 2
     print(f"limit {limit:g}: end {tables.hopeless_end(ratio_slew, ratio_load, ratio_centre)}")
     assert tables.hopeless_end(ratio_slew, ratio_load, ratio_centre) == 2
+
+
+# The committed record
+
+def test_the_committed_record_holds_the_ci_build_of_each_ci_corner():
+    from conftest import ROOT
+    from ifvtlut import judge, settings
+    record = judge.read_record(tables.RANGE_RECORD)
+    for corner in settings.CI_CORNERS:
+        rows = {row["cell"]: row for row in tables.range_rows(ROOT / "build", [corner])}
+        for cell, row in rows.items():
+            held = record[(corner, cell)]
+            print(f"{corner} {cell}: built present {row['present']} max_transition "
+                  f"{row['max_transition_ns']} ns max_capacitance {row['max_capacitance_pf']} pF")
+            assert bool(row["present"]) == (held.max_transition is not None), (corner, cell)
+            if row["present"]:
+                assert math.isclose(row["max_transition_ns"] * 1e-9, held.max_transition, rel_tol=1e-6)
+                assert math.isclose(row["max_capacitance_pf"] * 1e-12, held.max_capacitance,
+                                    rel_tol=1e-6)
+
+
+def test_a_written_record_reads_back(tmp_path):
+    from ifvtlut import judge
+    rows = [row for row in judge_rows()]
+    path = tables.write_range_record(rows, "planted command", "a planted build", tmp_path / "record.csv")
+    record = judge.read_record(path)
+    print(f"read back {len(record)} rows")
+    assert len(record) == len(rows)
+
+
+def judge_rows():
+    """One row per grid corner and cell, every cell present, ranges that differ by corner."""
+    from ifvtlut import settings
+    for number, (temp, vdd) in enumerate((t, v) for t in settings.GRID_TEMP for v in settings.GRID_VDD):
+        corner = kit.corner_name("tt", temp, vdd)
+        for position, cell in enumerate(settings.CELLS):
+            yield {"corner": corner, "cell": cell, "present": 1, "max_transition_ns": 10.0 + number,
+                   "full_low_ns": 1.0, "full_high_ns": 100.0,
+                   "max_capacitance_pf": 0.01 + 0.001 * position}
+
+
+# Usability floor at tt_125C_0v50, from the CI build
+
+FLOOR_CORNER = "tt_125C_0v50"
+MEASURED = r"output slew (\S+) ns at (\S+) fF"
+
+
+def test_the_floor_at_tt_125c_0v50_keeps_only_the_cells_that_drive_it():
+    import json
+    import re
+    from conftest import ROOT
+    from ifvtlut import circuit
+    folder = ROOT / "build" / "tables" / FLOOR_CORNER
+    for name in ("range.json", "misses.json"):
+        assert (folder / name).is_file(), f"{folder / name} missing; make libs builds it"
+    summary = json.loads((folder / "range.json").read_text())
+    misses = json.loads((folder / "misses.json").read_text())
+    stated, floor = summary["max_transition"], summary["floor"]
+    print(f"{FLOOR_CORNER}: max_transition {stated:.4g} ns, floor {floor * 1e3:.4g} fF")
+    for cell, item in summary["cells"].items():
+        kept = (folder / f"{cell}.json").is_file()
+        print(f"  {cell}: max_capacitance {item['max_capacitance']}, kept {kept}")
+        if kept:
+            assert item["max_capacitance"] >= floor
+            continue
+        reason = misses[cell]["reasons"][0]
+        assert reason.startswith("usability floor unmet"), reason
+        slew, load = (float(value) for value in re.search(MEASURED, reason).groups())
+        assert slew > stated and math.isclose(load * 1e-3, floor, rel_tol=1e-3)
+    # Solve one left-out cell's output slew at the floor again, at the stated slew
+    cell = circuit.read_cell("ifvt_nand3_1")
+    corner = kit.parse_corner(FLOOR_CORNER)
+    points = tables.PointSolver(solver.Network(cell, corner.process, corner.temp), cell, corner,
+                                waveform.corner_shape(FLOOR_CORNER))
+    at_floor = tables._round_load_up(floor * 1e-12)
+    again = tables.worst_output_slew(points, [stated * 1e-9], at_floor)
+    recorded = float(re.search(MEASURED, misses[cell.name]["reasons"][0]).group(1))
+    print(f"ifvt_nand3_1 at {at_floor / FF:.4g} fF and {stated:.4g} ns input: {again / NS:.4g} ns "
+          f"again, {recorded:.4g} ns recorded over the whole slew axis")
+    assert again > stated * 1e-9
+    assert math.isclose(again / NS, recorded, rel_tol=0.02)

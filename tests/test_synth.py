@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
 from ifvtlut import liberty, settings, synth
 from ifvtlut.synth import SynthError
 
@@ -193,3 +194,31 @@ def test_a_missing_or_garbled_miss_record_fails(tmp_path, text):
 def test_missing_library_fails_the_mapping(tmp_path):
     with pytest.raises(SynthError, match="library missing"):
         synth.map_corner(CORNER, folder=tmp_path, output=tmp_path)
+
+
+def test_a_library_of_single_input_cells_is_not_mapped_only_when_listed(tmp_path):
+    corner_library()
+    folder = ROOT / "build" / "lib" / CORNER
+    inverters = [folder / "ifvt_inv_1.lib", folder / "ifvt_inv_4.lib"]
+    liberty.merge(inverters, tmp_path / f"{CORNER}.lib", CORNER)
+    others = sorted(set(synth.spice_cells()) - {"ifvt_inv_1", "ifvt_inv_4"})
+    record = {cell: {"reasons": [f"{cell} below the floor"],
+                     "pending": [f"ci:liberty:{cell}/{CORNER}/present"]} for cell in others}
+    write_misses(tmp_path, CORNER, record)
+    rows = "".join(f"ci:liberty:{cell}/{CORNER}/present below the floor\n" for cell in others)
+    listed = tmp_path / "pending"
+    listed.write_text(rows + f"{synth.adder_key(CORNER)} not timed\n")
+    reason = synth.not_mapped(CORNER, tmp_path, tmp_path, listed)
+    print(f"listed: {reason}")
+    assert "only single-input cells (ifvt_inv_1, ifvt_inv_4)" in reason
+    # Fail without the adder's row, and without the cells' rows
+    no_adder = tmp_path / "no_adder"
+    no_adder.write_text(rows)
+    with pytest.raises(SynthError, match="has no row"):
+        synth.not_mapped(CORNER, tmp_path, tmp_path, no_adder)
+    no_cells = tmp_path / "no_cells"
+    no_cells.write_text(f"{synth.adder_key(CORNER)} not timed\n")
+    with pytest.raises(SynthError, match="not listed"):
+        synth.not_mapped(CORNER, tmp_path, tmp_path, no_cells)
+    # Map a library that holds a multi-input cell
+    assert synth.single_input_only(CORNER, LIBRARY.parent, tmp_path, listed) == ""
