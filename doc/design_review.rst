@@ -93,9 +93,14 @@ Findings of the first review
      - ``ifvtlut/judge.py``; the judge stage time in the CI log.
    * - 10
      - medium
-     - Each planted fault rebuilds only its corners. LUTs are float32 ``.npy``.
-       CI keeps no ngspice cache and the run folders keep no raw files.
-     - The two ``[[fault]]`` entries of ``signoff/ci.toml`` in CI.
+     - Each planted fault rebuilds only its cells at its corners, inside
+       the range the corner's last build stated
+       (``build/tables/<corner>/range.json``). The build's range check
+       refuses the charge fault, whose output slews pass max_transition.
+       LUTs are float32 ``.npy``. CI keeps no ngspice cache and the run
+       folders keep no raw files.
+     - The ``[[fault]]`` entries of ``signoff/ci.toml`` in CI;
+       ``tests/test_stated_range.py::test_a_narrow_rebuild_keeps_the_recorded_range``.
    * - 11
      - medium
      - One memory bound for the whole pool (``POOL_MEMORY_BYTES``), split by

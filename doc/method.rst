@@ -271,6 +271,12 @@ the corner's range, the cell that set it and why each slew axis ended.
 ``python -m ifvtlut.tables record --built TEXT`` writes the grid's ranges to
 ``ifvtlut/data/stated_range.csv``, which the unseen points read.
 
+A narrow rebuild (``--cells``, a planted fault's) keeps the rest of the
+corner library, so it refines the named cells on the recorded slew span up
+to the recorded ``max_transition`` and on each cell's recorded
+``max_capacitance``, and the range check then judges them with the cells
+kept.
+
 ``python -m ifvtlut.tables grid|ci|kit|kit-own|CORNER`` writes
 ``build/tables/<corner>/<cell>.json`` and one Liberty file per cell in
 ``build/lib/<corner>/`` (``build/kit`` for hd's cells at the kit corners,

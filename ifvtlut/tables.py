@@ -516,7 +516,7 @@ def usability_floor(largest):
     return FLOOR_INPUTS * largest[2]
 
 
-def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=None):
+def characterise_set(cells, corner, index_1, index_2s, shape, cap=None):
     """Tables of a cell set at one corner within the range the set holds.
 
     index_1 (ns) is the corner's starting slew axis and index_2s (pF) each
@@ -524,9 +524,8 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=N
     first; the corner's max_transition is then the least slew any cell
     holds, each cell's max_capacitance the largest load at which its
     output slew stays within it, and a cell that cannot drive the
-    usability floor is left out. record, from an earlier build of the
-    corner, holds the stated slew and the floor for a narrow rebuild.
-    Returns ({cell name: (tables or None, misses)}, range record).
+    usability floor is left out. Returns ({cell name: (tables or None,
+    misses)}, range record).
     """
     out = {}
     held = {}
@@ -534,7 +533,7 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=N
     # Refine each cell, ending the slew axis where it cannot hold; refine a
     # later cell only up to the least slew held so far, since the corner
     # states no more than that
-    ceiling = record["max_transition"] * 1e-9 if record else None
+    ceiling = None
     for cell in cells:
         network = solver.Network(cell, corner.process, corner.temp)
         points = PointSolver(network, cell, corner, shape)
@@ -578,9 +577,7 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=N
         limits[name]["middle"] = middle
         limits[name]["pins"] = pin_capacitances(points, points.cell, middle)
     pins_of = {name: item["pins"] for name, item in limits.items() if "pins" in item}
-    if record:
-        largest = tuple(record["largest_input"])
-    elif pins_of:
+    if pins_of:
         largest = _largest_input(pins_of)
     else:
         largest = None
@@ -618,28 +615,14 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=N
         if name in out:
             continue
         network, points, slews, loads = held[name]
-        cell = points.cell
-        slews, loads, found = refine_axes(points, item["slews"], _axis_to(loads, item["load"]),
-                                          cap, fixed=True)
-        if points.misses:
-            out[name] = (None, points.misses)
-            continue
-        tables = _tables(cell, corner, slews, loads, found, shape)
-        tables["pins"].update(item["pins"])
-        for output in cell.outputs:
-            tables["pins"][output] = {"direction": "output", "function": cell.functions[output]}
-        tables["leakage"], misses = leakage_states(network, cell, corner.vdd)
-        if misses:
-            out[name] = (None, misses)
-            continue
-        tables["cell_leakage_power"] = float(np.mean([leak["value"] for leak in tables["leakage"]]))
-        tables["range"] = {"full_slew": [float(f"{value * 1e9:.6g}") for value in full_slew],
-                           "full_load": [float(f"{value * 1e12:.6g}")
-                                         for value in (item["loads"][0], item["loads"][-1])],
-                           "held_slew": float(f"{held[name][2][-1] * 1e9:.6g}"),
-                           "load_reason": item["text"],
-                           "worst_output_slew": float(f"{item['slew'] * 1e9:.6g}")}
-        out[name] = (tables, [])
+        out[name] = _final_tables(network, points, corner, shape, item["slews"],
+                                  _axis_to(loads, item["load"]), item["pins"], cap, {
+                                      "full_slew": [float(f"{value * 1e9:.6g}") for value in full_slew],
+                                      "full_load": [float(f"{value * 1e12:.6g}")
+                                                    for value in (item["loads"][0], item["loads"][-1])],
+                                      "held_slew": float(f"{held[name][2][-1] * 1e9:.6g}"),
+                                      "load_reason": item["text"],
+                                      "worst_output_slew": float(f"{item['slew'] * 1e9:.6g}")})
     summary = {"max_transition": float(f"{stated * 1e9:.6g}"),
                "full_slew": [float(f"{value * 1e9:.6g}") for value in full_slew],
                "binding": binding, "ends": ends,
@@ -651,6 +634,58 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, record=N
                                 "worst_output_slew": float(f"{item['slew'] * 1e9:.6g}")}
                          for name, item in limits.items()}}
     return out, summary
+
+
+def _final_tables(network, points, corner, shape, slews, loads, pins, cap, stated):
+    """(tables, []) of one cell refined inside its fixed stated range, or (None, misses)."""
+    cell = points.cell
+    slews, loads, found = refine_axes(points, slews, loads, cap, fixed=True)
+    if points.misses:
+        return None, points.misses
+    tables = _tables(cell, corner, slews, loads, found, shape)
+    tables["pins"].update(pins)
+    for output in cell.outputs:
+        tables["pins"][output] = {"direction": "output", "function": cell.functions[output]}
+    tables["leakage"], misses = leakage_states(network, cell, corner.vdd)
+    if misses:
+        return None, misses
+    tables["cell_leakage_power"] = float(np.mean([leak["value"] for leak in tables["leakage"]]))
+    tables["range"] = stated
+    return tables, []
+
+
+def rebuild_in_range(cells, corner, shape, record, cap=None):
+    """Tables of some cells of a set again, inside the range an earlier build of the corner stated.
+
+    A narrow rebuild (a planted fault's) keeps the rest of the library, so
+    each cell is refined on the recorded slew span up to the recorded
+    max_transition and on its hd load index up to its recorded
+    max_capacitance, neither of which moves. A cell that the record left
+    out, or that it does not name, is left out again.
+    """
+    out = {}
+    low, high = record["full_slew"]
+    stated = record["max_transition"] * 1e-9
+    slews = _axis_to([value * 1e-9 for value in geometric(low, high)], stated)
+    for cell in cells:
+        load = (record["cells"].get(cell.name) or {}).get("max_capacitance")
+        if load is None or load < record["floor"]:
+            out[cell.name] = (None, [f"left out in the build whose range the rebuild keeps "
+                                     f"({corner.name}/range.json)"])
+            continue
+        hd_loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
+        loads = _axis_to([value * 1e-12 for value in geometric(hd_loads[0], hd_loads[-1])],
+                         load * 1e-12)
+        network = solver.Network(cell, corner.process, corner.temp)
+        points = PointSolver(network, cell, corner, shape)
+        middle = (_nearest_middle(slews), _nearest_middle(loads))
+        points.solve([middle], every_state=True)
+        pins = pin_capacitances(points, cell, middle)
+        out[cell.name] = _final_tables(network, points, corner, shape, slews, loads, pins, cap, {
+            "full_slew": [low, high], "full_load": [hd_loads[0], hd_loads[-1]],
+            "held_slew": record["max_transition"], "load_reason": "the recorded range",
+            "worst_output_slew": None})
+    return out
 
 
 def _tables(cell, corner, slews, loads, found, shape):
@@ -839,9 +874,12 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
             loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
             index_2s[cell.name] = geometric(loads[0], loads[-1])
             chosen.append(cell)
-        # Keep the stated slew and floor of the whole set on a narrow rebuild
+        # Keep the whole set's stated range on a narrow rebuild
         record = json.loads(range_path.read_text()) if only and range_path.is_file() else None
-        found, summary = characterise_set(chosen, corner, index_1, index_2s, shape, record=record)
+        if record:
+            found, summary = rebuild_in_range(chosen, corner, shape, record), None
+        else:
+            found, summary = characterise_set(chosen, corner, index_1, index_2s, shape)
         built = {}
         for cell in chosen:
             tables, cell_misses = found[cell.name]
@@ -863,8 +901,6 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
             liberty.write_cell(tables, path)
             written.append(path)
         if summary is not None:
-            if record:
-                summary = {**record, "cells": {**record.get("cells", {}), **summary["cells"]}}
             range_path.write_text(json.dumps(summary, indent=1))
             print(f"tables: {corner_name} states max_transition {summary['max_transition']:.4g} ns "
                   f"of the set's {summary['full_slew'][0]:.4g} to {summary['full_slew'][1]:.4g} ns",
@@ -1008,8 +1044,12 @@ def main(argv=None):
     jobs = [(corner, set_name, only, reason) for corner, set_name, reason in jobs_for(argv)]
     started = time.time()
     order = sorted(range(len(jobs)), key=lambda k: _expected_cost(jobs[k]))
-    results = pool.run_all(_corner_job, [jobs[k] for k in order], "tables",
-                           name=lambda job: f"{job[0]} ({job[1]})")
+    # Stop with the reason where a corner's build refuses its tables
+    try:
+        results = pool.run_all(_corner_job, [jobs[k] for k in order], "tables",
+                               name=lambda job: f"{job[0]} ({job[1]})")
+    except RuntimeError as error:
+        raise SystemExit(f"tables: FAILED: {error}") from None
     missed = sum(len(result["misses"]) for result in results)
     print(f"tables: {len(results)} corners, {missed} cell misses, {time.time() - started:.0f} s")
 

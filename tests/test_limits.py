@@ -106,13 +106,8 @@ def test_inside_the_index_reports_no_violation(tmp_path):
     assert found == {"max_slew": {}, "max_capacitance": {}}
 
 
-def test_input_slew_past_the_index_violates_max_slew(tmp_path):
-    library = corner_library()
-    last = max(max(slews(library["cells"][cell])) for cell in used_cells())
-    assert same(library["default_max_transition"], last)
-    slew = PAST * last
-    load = max(min(loads(library["cells"][cell])) for cell in output_drivers().values())
-    found = run_limits(tmp_path, slew, load)
+def check_slew_violators(found, library, slew):
+    """Every first-stage input violates max_slew at the set slew, and no tied input or load does."""
     violators = found["max_slew"]
     # Expect no violation on a tied input, which holds a constant
     instances = {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
@@ -126,6 +121,15 @@ def test_input_slew_past_the_index_violates_max_slew(tmp_path):
         if pin in first_stage_pins():
             assert same(value, slew), f"{pin} slew {value}, set {slew}"
     assert found["max_capacitance"] == {}
+
+
+def test_input_slew_past_the_index_violates_max_slew(tmp_path):
+    library = corner_library()
+    last = max(max(slews(library["cells"][cell])) for cell in used_cells())
+    assert same(library["default_max_transition"], last)
+    slew = PAST * last
+    load = max(min(loads(library["cells"][cell])) for cell in output_drivers().values())
+    check_slew_violators(run_limits(tmp_path, slew, load), library, slew)
 
 
 @pytest.mark.parametrize("driver", sorted(set(output_drivers().values())))
@@ -267,19 +271,7 @@ def test_inside_the_cut_range_reports_no_violation(cut_library, tmp_path):
 def test_slew_past_the_cut_max_transition_violates_max_slew(cut_library, tmp_path):
     path, library = cut_library
     slew = PAST * cut_range()[0]
-    found = run_limits(tmp_path, slew, port_limit(library), path)
-    violators = found["max_slew"]
-    # Expect every first-stage input, and violations only on pins that switch
-    instances = {f"{instance.name}/{pin}": instance.cell for instance in NETLIST.instances
-                 for pin, net in instance.connections if net not in synth.CONSTANTS}
-    missing = sorted(set(first_stage_pins()) - set(violators))
-    assert not missing, f"no max_slew violation on {missing}"
-    for pin, (limit, value, _) in violators.items():
-        assert pin in instances, f"max_slew violation on unknown pin {pin}"
-        assert same(limit, slew_limit(library, pin, instances[pin])), f"{pin} limit {limit}"
-        if pin in first_stage_pins():
-            assert same(value, slew), f"{pin} slew {value}, set {slew}"
-    assert found["max_capacitance"] == {}
+    check_slew_violators(run_limits(tmp_path, slew, port_limit(library), path), library, slew)
 
 
 def test_load_past_the_cut_max_capacitance_violates_it(cut_library, tmp_path):

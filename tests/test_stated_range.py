@@ -411,3 +411,31 @@ def test_the_floor_at_tt_125c_0v50_keeps_only_the_cells_that_drive_it():
           f"again, {recorded:.4g} ns recorded over the whole slew axis")
     assert again > stated * 1e-9
     assert math.isclose(again / NS, recorded, rel_tol=0.02)
+
+
+# Narrow rebuild inside a recorded range
+
+def test_a_narrow_rebuild_keeps_the_recorded_range(monkeypatch):
+    gains = {"kept": 1e-3 / FF * NS, "low": 1e-3 / FF * NS, "unnamed": 1e-3 / FF * NS}
+    charges = {name: 2 * FF for name in gains}
+
+    def transient(network, stimulus, output=None, workers=None):
+        return fake_transient(smooth_delay, lambda s, l, n: 0.5 * s + gains[n] * l,
+                              None, charges[network.cell.name])(network, stimulus, output)
+    monkeypatch.setattr(solver, "transient", transient)
+    monkeypatch.setattr(solver, "Network", Network)
+    monkeypatch.setattr(tables, "leakage_states", lambda network, cell, vdd: (
+        [{"when": "!A", "value": 1.0}], []))
+    monkeypatch.setattr(kit, "hd_cell", lambda name: {"area": 3.75, "loads": [0.0005, 0.07]})
+    monkeypatch.setattr(cellgen, "hd_short", lambda name: name)
+    record = {"max_transition": 5.0, "full_slew": [0.3, 20.0], "floor": 0.008,
+              "cells": {"kept": {"max_capacitance": 0.03}, "low": {"max_capacitance": 0.004}}}
+    found = tables.rebuild_in_range([inverter(name) for name in gains], CORNER,
+                                    waveform.judge_shape(), record)
+    for name, (result, misses) in found.items():
+        print(f"{name}: {misses or (result['index_1'][-1], result['index_2'][-1])}")
+    kept = found["kept"][0]
+    assert kept["index_1"][-1] == pytest.approx(5.0) and kept["index_2"][-1] == pytest.approx(0.03)
+    assert kept["index_1"][0] == pytest.approx(0.3)
+    for name in ("low", "unnamed"):
+        assert found[name][0] is None and "left out in the build" in found[name][1][0]

@@ -77,14 +77,27 @@ LUTs) and signed off on 4d1c26c.
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
 | signoff, whole grid | `make signoff-grid` | six cells: SIGNOFF OPEN, arcs 3986 of 3986 at 27 corners; 155 of the 180 cells and corners present, three corners left out whole and 7 cells at two more, each listed | `reports/grid.md` |
 
-Where a delay lies near or crosses zero under a slow input, the 2 ps floor of the bound meets
-delays that change by hundreds of picoseconds per nanosecond of input slew. No table of up to 64
-points an axis meets the refinement's target there at 0.5 V (25 and 125 C) and 0.6 V (125 C), so
-those corners are left out whole, and ifvt_inv_1 and ifvt_inv_4 at 0.6 V and 25 C and five cells at
-0.7 V and 125 C, each listed with its measured interpolation error. CI does not build
-tt_125C_0v50, which the grid build measures. The solver holds the step error of every delay and
-slew within 0.2 of its bound, and a point that cannot meet that within 20,000 steps keeps no
-value: one point of ifvt_mux2_1 at tt_025C_0v50 is such a point.
+Each corner library states the range its tables hold. Where a delay crosses zero under a slow
+input, the 2 ps floor of the bound meets delays that change by hundreds of picoseconds per
+nanosecond of input slew, and no table of up to 64 points an axis holds that crossing. The slew
+index then ends below it, and `max_transition` (every input pin and `default_max_transition`) and
+each output's `max_capacitance` say where the tables end. A library whose range is narrower than
+the set's own output slews says so in a header comment. Each cell must drive four inputs of the
+set's largest input pin capacitance within `max_transition`, or it is left out and listed. In the
+grid build of commit 0ae3b45 five corners state less than the set's span:
+
+| corner | max_transition (ns) | set's output slews (ns) | cells present |
+|---|---|---|---|
+| tt_025C_0v60 | 766 | 2.128 to 1,887 | 6 of 6 |
+| tt_025C_0v50 | 1,841 | 22.1 to 19,180 | 4 of 6 |
+| tt_125C_0v70 | 23.71 | 0.1137 to 94.62 | 6 of 6 |
+| tt_125C_0v60 | 20.44 | 0.4695 to 387.5 | 4 of 6 |
+| tt_125C_0v50 | 24.76 | 2.441 to 2,547 | 1 of 6 |
+
+At tt_125C_0v50 only ifvt_inv_4 drives four of its own inputs within 24.76 ns, so ABC cannot map
+the adder there, and that corner is listed. The solver holds the step error of every delay and
+slew within 0.2 of its bound, and a point that cannot meet that within 20,000 steps ends the
+stated range below it.
 
 With the solver and ngspice settings of commit 9da2d32, before this step's step levels and the
 unseen points' tighter reference, the solver ran 7.6 times faster than ngspice on the same table
