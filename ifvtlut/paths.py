@@ -745,8 +745,7 @@ def write_report(results, command, path=REPORT):
     ]
     for result in results:
         if result.left_out:
-            lines.append(f"| {result.corner} | | | | | | | | not timed: no library, left out "
-                         f"and listed |")
+            lines.append(f"| {result.corner} | | | | | | | | not timed, listed, reason below |")
         elif result.failure:
             lines.append(f"| {result.corner} | | | | | | | | failed, reason below |")
         else:
@@ -780,8 +779,9 @@ def write_report(results, command, path=REPORT):
         lines += [f"- {result.corner}: {result.failure}" for result in failures]
     outside = [result for result in results if result.left_out]
     if outside:
-        lines += ["", "Corners not timed, because the table build left every cell out and "
-                      "`signoff/pending` lists them:", ""]
+        lines += ["", "Corners not timed, because the table build left out every cell or "
+                      "every multi-input cell, which ABC needs, and `signoff/pending` lists "
+                      "them:", ""]
         lines += [f"- {result.corner}: {result.left_out}" for result in outside]
     timed = [result for result in results if not result.left_out]
     missed = sum(1 for result in timed if result.failure or not passes(result.rows, bound))
