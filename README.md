@@ -62,20 +62,21 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from runs on 2026-12-21, and each report names its command and commit.
-The unseen points, timed paths and CI sign-offs come from the clean-clone CI run of commit 229fa84
-(where no lock lies beside the clone, so signoff's lock check is not applicable; `signoff lock`
-passes in the working checkout), and the grid libraries were built on e2a2e83 (the same solver and
-LUTs) and signed off on 4d1c26c.
+Each figure below comes from runs on 2026-12-22, and each report names its command and commit.
+The unseen points and CI sign-offs come from the clean-clone CI run of commit 8155ebc (where no
+lock lies beside the clone, so signoff's lock check is not applicable; `signoff lock` passes in the
+working checkout). The timed paths were run again on the next commit, which changes only the
+wording of the report's row for a corner it does not time. The grid libraries were built on
+0ae3b45 and signed off with the configuration and pending rows of acbaa75.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.58 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V); ngspice at reltol 1e-6 with each point's step from its own bound | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner, four cell kinds at every CI corner built; worst per corner in `reports/paths.md`; tt_125C_0v50 not timed, no library, listed | `reports/paths.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells, mux2_1 included: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN with one open row: tt_125C_0v50 left out whole, listed | `reports/signoff.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +2.67 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V) | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner, every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 not mapped, its library holding only ifvt_inv_4, listed | `reports/paths.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open rows being the five cells that tt_125C_0v50 leaves out below the usability floor | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
-| signoff, whole grid | `make signoff-grid` | six cells: SIGNOFF OPEN, arcs 3986 of 3986 at 27 corners; 155 of the 180 cells and corners present, three corners left out whole and 7 cells at two more, each listed | `reports/grid.md` |
+| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: all 30 corners have a library, 171 of the 180 cells and corners present, arcs 4307 of 4308 with the one left a `tool:` row where signoff's own ngspice lies 4.8 ps from a converged run | `reports/grid.md` |
 
 Each corner library states the range its tables hold. Where a delay crosses zero under a slow
 input, the 2 ps floor of the bound meets delays that change by hundreds of picoseconds per
