@@ -65,8 +65,9 @@ yet, each with its reason. No release is cut while it holds a row.
 Each figure below comes from runs on 2026-12-22, and each report names its command and commit.
 The unseen points and CI sign-offs come from the clean-clone CI run of commit 8155ebc (where no
 lock lies beside the clone, so signoff's lock check is not applicable; `signoff lock` passes in the
-working checkout). The timed paths were run again on the next commit, which changes only the
-wording of the report's row for a corner it does not time. The grid libraries were built on
+working checkout). The timed paths were run again on commit 9565baa, whose changes since 8155ebc
+are the wording of the report's row for a corner it does not time and documents, with the same
+paths and figures. The grid libraries were built on
 0ae3b45 and signed off with the configuration and pending rows of acbaa75.
 
 | gate | command | result | report |
