@@ -287,6 +287,35 @@ remerges only its corners. A cell with a missed point is left out of its
 corner library, its reason is written to ``misses.json``, and the build
 prints the ``signoff/pending`` rows it needs.
 
+Figures signoff checks loosely
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff compares pin capacitance, leakage and energy only within a factor
+of 1.35, so ``tests/test_figures.py`` solves one point of each own cell at
+tt_025C_1v00 on the tt LUTs at 25 C and compares it with ngspice on the same
+cell, edge and load. Leakage is also compared at tt_n40C_1v80, where the
+channel current collapses and the junction current counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - solver
+     - ngspice
+     - bound
+   * - pin capacitance
+     - input charge to the 50 % point over half the swing
+     - input source charge to its 50 % point
+     - 2 %
+   * - leakage
+     - ``tables.leakage_states``
+     - VDD times the VPWR source current at ``.op``
+     - 2 %
+   * - internal energy
+     - ``Result.energy``
+     - supply energy less leakage and C_load VDD^2
+     - 3 % or 0.01 fJ
+
 Kit comparison
 --------------
 
@@ -301,6 +330,13 @@ The own cells use pfet_01v8 where hd uses pfet_01v8_hvt, so their offset
 from the kit is by design. ``make kit-own`` builds them under hd names at the
 kit corners and runs ``signoff run signoff/kit_own.toml --only reference``.
 ``make kit-report`` writes both sets of medians to ``reports/kit.md``.
+
+``python -m ifvtlut.report`` reads what signoff wrote under ``build/signoff``.
+With ``ci kit`` (the default) it writes the verdicts, checks and kit medians
+to ``reports/signoff.md``, with ``kit-medians`` the median signed error per
+corner, cell and table to ``reports/kit.md``, and with ``grid`` the
+whole-grid run's worst items per corner, the stated ranges and the left-out
+rows to ``reports/grid.md``.
 
 Gates
 -----

@@ -1,13 +1,4 @@
-"""Sign-off summaries
-
-Reads what signoff wrote under build/signoff and writes the short reports:
-
-    python -m ifvtlut.report [ci kit ...]   reports/signoff.md: verdicts, checks, kit medians
-    python -m ifvtlut.report kit-medians    reports/kit.md: median signed error per corner,
-                                            cell and table, hd's netlists and the own cells
-    python -m ifvtlut.report grid           reports/grid.md: the whole-grid run, worst items
-                                            per corner, the stated ranges and the left-out rows
-"""
+"""Sign-off summaries"""
 import csv
 import json
 import statistics
@@ -16,7 +7,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from . import settings
+from . import kit, settings
 
 REPORT = Path("reports/signoff.md")
 KIT_REPORT = Path("reports/kit.md")
@@ -184,7 +175,6 @@ def _short_reason(text):
 
 def range_lines(root=TABLES):
     """The stated-range section of reports/grid.md from each grid corner's range.json."""
-    from . import kit
     lines = ["## Stated range", "",
              "Each corner library states the slews and loads its tables hold "
              "(`build/tables/<corner>/range.json`). Where max_transition lies below the top of "

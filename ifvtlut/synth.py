@@ -1,14 +1,4 @@
-"""Adder mapping with Yosys
-
-Maps synth/adder.v to each corner library with Yosys and ABC
-(synth/map.tcl), reads the mapped netlist back and checks its cells: every
-cell from the corner library and from cells/*.spice, and at least
-settings.PATH_CELL_KINDS cell kinds. The netlist reader here also serves
-the timed-path gate and the hand-written netlists of the tests.
-
-Command line (from the checkout's root):
-    python -m ifvtlut.synth [CORNER ...]     default: the CI corners
-"""
+"""Adder mapping with Yosys"""
 import csv
 import hashlib
 import json

@@ -654,35 +654,34 @@ def _final_tables(network, points, corner, shape, slews, loads, pins, cap, state
     return tables, []
 
 
-def rebuild_in_range(cells, corner, shape, record, cap=None):
+def rebuild_in_range(cells, corner, index_1, index_2s, shape, record, cap=None):
     """Tables of some cells of a set again, inside the range an earlier build of the corner stated.
 
     A narrow rebuild (a planted fault's) keeps the rest of the library, so
-    each cell is refined on the recorded slew span up to the recorded
-    max_transition and on its hd load index up to its recorded
-    max_capacitance, neither of which moves. A cell that the record left
-    out, or that it does not name, is left out again.
+    each cell is refined on the starting axes, index_1 (ns, from the
+    recorded slew span) and index_2s (pF), up to the recorded
+    max_transition and its recorded max_capacitance, neither of which
+    moves. A cell that the record left out, or that it does not name, is
+    left out again.
     """
     out = {}
-    low, high = record["full_slew"]
     stated = record["max_transition"] * 1e-9
-    slews = _axis_to([value * 1e-9 for value in geometric(low, high)], stated)
+    slews = _axis_to([value * 1e-9 for value in index_1], stated)
     for cell in cells:
         load = (record["cells"].get(cell.name) or {}).get("max_capacitance")
         if load is None or load < record["floor"]:
             out[cell.name] = (None, [f"left out in the build whose range the rebuild keeps "
                                      f"({corner.name}/range.json)"])
             continue
-        hd_loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
-        loads = _axis_to([value * 1e-12 for value in geometric(hd_loads[0], hd_loads[-1])],
-                         load * 1e-12)
+        index_2 = index_2s[cell.name]
+        loads = _axis_to([value * 1e-12 for value in index_2], load * 1e-12)
         network = solver.Network(cell, corner.process, corner.temp)
         points = PointSolver(network, cell, corner, shape)
         middle = (_nearest_middle(slews), _nearest_middle(loads))
         points.solve([middle], every_state=True)
         pins = pin_capacitances(points, cell, middle)
         out[cell.name] = _final_tables(network, points, corner, shape, slews, loads, pins, cap, {
-            "full_slew": [low, high], "full_load": [hd_loads[0], hd_loads[-1]],
+            "full_slew": record["full_slew"], "full_load": [index_2[0], index_2[-1]],
             "held_slew": record["max_transition"], "load_reason": "the recorded range",
             "worst_output_slew": None})
     return out
@@ -853,15 +852,19 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
     misses = {}
     shape = waveform.corner_shape(corner_name)
     low = high = None
+    written = []
+    range_path = tables_folder / "range.json"
+    # Keep the whole set's stated range and slew span on a narrow rebuild
+    record = json.loads(range_path.read_text()) if only and range_path.is_file() else None
     if left_out:
         misses = {cell.name: [f"left out whole in CI, not built: {left_out}"] for cell in cell_objects}
+    elif record:
+        low, high = (value * 1e-9 for value in record["full_slew"])
     else:
         try:
             low, high = probe_slews(corner, probed, shape)
         except ProbeMiss as error:
             misses = {cell.name: [str(error)] for cell in cell_objects}
-    written = []
-    range_path = tables_folder / "range.json"
     if low is not None:
         index_1 = geometric(low * 1e9, high * 1e9)
         chosen, index_2s = [], {}
@@ -874,10 +877,8 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
             loads = kit.hd_cell(cellgen.hd_short(cell.name))["loads"]
             index_2s[cell.name] = geometric(loads[0], loads[-1])
             chosen.append(cell)
-        # Keep the whole set's stated range on a narrow rebuild
-        record = json.loads(range_path.read_text()) if only and range_path.is_file() else None
         if record:
-            found, summary = rebuild_in_range(chosen, corner, shape, record), None
+            found, summary = rebuild_in_range(chosen, corner, index_1, index_2s, shape, record), None
         else:
             found, summary = characterise_set(chosen, corner, index_1, index_2s, shape)
         built = {}

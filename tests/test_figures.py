@@ -1,21 +1,4 @@
-"""Tight checks of figures that signoff checks only loosely
-
-signoff compares pin capacitance within a factor of 1.35, so a small error
-in the solver's charge, leakage or energy would pass it. These tests take
-each own cell at tt_025C_1v00, solve one point with the solver on the tt
-LUTs at 25 C, and compare it with ngspice on the same cell, edge and load.
-Leakage is also compared at tt_n40C_1v80, where channel current collapses
-and junction current counts.
-
-| figure | solver | ngspice | bound |
-|---|---|---|---|
-| pin capacitance | input_charge_half / (VDD / 2) | input source charge to its 50 % point | 2 % |
-| leakage | tables.leakage_states | VDD times the VPWR source current at .op | 2 % |
-| internal energy | Result.energy | supply energy less leakage and C_load VDD^2 | 3 % or 0.01 fJ |
-
-Run with
-    build/venv/bin/python -m pytest -q -s tests/test_figures.py
-"""
+"""Solver figures against ngspice"""
 import numpy as np
 import pytest
 
@@ -187,16 +170,7 @@ def test_leakage_matches_ngspice(luts, in_repo, tmp_path, name, corner):
 
 # Internal energy
 
-# Cells whose energy is a listed miss, each with its figure. None is left
-# since the junction form of decision D17 brought ifvt_aoi22_1 within bound,
-# whose inner node settles through leakage for about a microsecond, so that
-# a 2 % leakage difference moves ngspice's figure over that window
-ENERGY_MISSES = {}
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason=ENERGY_MISSES[name])) if name in ENERGY_MISSES else name
-    for name in settings.CELLS])
+@pytest.mark.parametrize("name", settings.CELLS)
 def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path, name):
     # Use the judge edge, which needs no calibrated blend
     shape = waveform.judge_shape()

@@ -1,15 +1,4 @@
-"""The between-point miss of the first whole-grid run, built again
-
-The first whole-grid signoff run failed one item: ifvt_inv_1 rise at
-tt_125C_0v70 between index points, at an input slew of 11.03 ns and a load
-of 0.709 fF, where the table gave 225.7 ps and ngspice 256.2 ps. This test
-builds ifvt_inv_1's tables at that corner on the index the build gives,
-interpolates them there as Liberty does, and holds the result to the arcs
-bound (5 % or 2 ps) against ngspice with the corner's driver waveform. The
-cell holds this point within its stated range (design review T3).
-Run with
-    build/venv/bin/python -m pytest -q -s tests/test_grid_point.py
-"""
+"""First grid run's between-point miss"""
 
 from conftest import ROOT, bilinear, deck_head, run_deck
 from ifvtlut import cellgen, circuit, index, kit, settings, spice, tables, waveform

@@ -1,14 +1,4 @@
-"""OpenSTA check of the design limits
-
-Runs sta/limits.tcl on the chain netlist with the corner library that the flow
-builds, build/lib/tt_025C_1v00.lib, and reads report_check_types with
-ifvtlut.sta.parse_limits. Its slew index reaches 10 ns, past hd's 1.5 ns
-default_max_transition. A second library, cut here from the corner's built
-tables in build/tables, holds a narrow range, as near threshold. A missing
-library or table, a missing sta, a lost report section or any line that does
-not parse fails the test. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_limits.py
-"""
+"""OpenSTA check of the design limits"""
 import copy
 import functools
 import json

@@ -85,8 +85,9 @@ def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
     "listed miss (signoff/pending ifvtlut:unseen:held_out/ifvt_inv_4): the solver's delay is "
     "+43 % against converged ngspice (9,638 ps against 6,753 ps, 2026-12-21), where the delay "
     "is 0.2 % of the 3,093 ns input and a 0.4 mV shift of the switching level moves it by 3 ns; "
-    "the step error is 0.006 of the bound, so the miss is the device tables', which the "
-    "corner's stated range is to exclude"))
+    "the step error is 0.006 of the bound, so the miss is the device tables'; the point lies "
+    "outside the stated range of its bracketing corners (least max_transition 766 ns at "
+    "tt_025C_0v60), so no library claims it, and the miss stays listed"))
 def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
     # Design review T5: A falls, Y rises, 3,093 ns input and 3.664 fF, the judge's edge
     shape = waveform.judge_shape()

@@ -1,9 +1,4 @@
-"""Report figure tests: signed kit medians and the whole grid's worst items
-
-The figures come from files that signoff writes, made here by hand in a
-temporary folder, so these tests need no signoff run. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_report.py
-"""
+"""Report figures"""
 import json
 
 import pytest

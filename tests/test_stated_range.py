@@ -1,9 +1,4 @@
-"""Stated range of a corner library
-
-The solver is replaced by hand-made results, so these tests need no LUT and
-no ngspice. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_stated_range.py
-"""
+"""Stated range of a corner library"""
 import copy
 import math
 
@@ -430,7 +425,9 @@ def test_a_narrow_rebuild_keeps_the_recorded_range(monkeypatch):
     monkeypatch.setattr(cellgen, "hd_short", lambda name: name)
     record = {"max_transition": 5.0, "full_slew": [0.3, 20.0], "floor": 0.008,
               "cells": {"kept": {"max_capacitance": 0.03}, "low": {"max_capacitance": 0.004}}}
-    found = tables.rebuild_in_range([inverter(name) for name in gains], CORNER,
+    index_1 = [value / NS for value in SLEWS]
+    index_2s = {name: [value * 1e12 for value in LOADS] for name in gains}
+    found = tables.rebuild_in_range([inverter(name) for name in gains], CORNER, index_1, index_2s,
                                     waveform.judge_shape(), record)
     for name, (result, misses) in found.items():
         print(f"{name}: {misses or (result['index_1'][-1], result['index_2'][-1])}")

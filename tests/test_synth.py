@@ -1,10 +1,4 @@
-"""Adder mapping tests
-
-The netlists are hand-made in tests/cases/paths. The mapping and placeholder
-tests read build/lib/tt_025C_1v00.lib and fail if it is missing; the one
-Yosys run maps a three-input NAND in a few seconds. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_synth.py
-"""
+"""Adder mapping tests"""
 import json
 from collections import Counter
 from pathlib import Path

@@ -86,7 +86,8 @@ index then ends below it, and `max_transition` (every input pin and `default_max
 each output's `max_capacitance` say where the tables end. A library whose range is narrower than
 the set's own output slews says so in a header comment. Each cell must drive four inputs of the
 set's largest input pin capacitance within `max_transition`, or it is left out and listed. In the
-grid build of commit 0ae3b45 five corners state less than the set's span:
+grid build of commit 0ae3b45 (`make signoff-grid`, 2026-12-22) five corners state less than the
+set's span:
 
 | corner | max_transition (ns) | set's output slews (ns) | cells present |
 |---|---|---|---|
@@ -101,10 +102,12 @@ the adder there, and that corner is listed. The solver holds the step error of e
 slew within 0.2 of its bound, and a point that cannot meet that within 20,000 steps ends the
 stated range below it.
 
-With the solver and ngspice settings of commit 9da2d32, before this step's step levels and the
-unseen points' tighter reference, the solver ran 7.6 times faster than ngspice on the same table
-points at tt_025C_1v00 and tt_n40C_0v50, one core each (`reports/performance.md`, not run again). The own cells lie 10.1 to 33.1 % (median) from the kit's
-tables at the kit corners (`make kit-own` on commit c4395df, reported and not gated, not run again
-with this step's LUTs), since they use pfet_01v8 where
+With the solver of commit 20df4b0, before the step levels and the unseen points' tighter
+reference, the solver ran 7.6 times faster than ngspice on the same table points at tt_025C_1v00
+and tt_n40C_0v50, one core each (`make performance` on 20df4b0, 2026-12-21,
+`reports/performance.md`, not run again). The own cells lie 10.1 to 33.1 % (median) from the kit's
+tables at the kit corners (`make kit-own` and `python -m ifvtlut.report kit-medians` on commit
+c4395df, 2026-12-21, reported and not gated, not run again with the present LUTs), since they use
+pfet_01v8 where
 hd uses pfet_01v8_hvt. Six ss corners lie above 25 %, and the own MUX2 is furthest at each. The driver waveform of each corner and its calibration are in
 `reports/waveform.md`.
