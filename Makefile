@@ -1,6 +1,6 @@
 # ifvtlut: LUTs, solver, Liberty, gates and sign-off
 #
-#   make        the main job: LUTs and the 30-corner grid library
+#   make        the main job: LUTs, the 30-corner grid library and the temperature study
 #   make test   the CI job: the CI sample, unit tests, gates and signoff
 
 # Run every module as python -m from this folder, so that a copy of the
@@ -21,11 +21,12 @@ endef
 
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv cells/*.spice)
 
-.PHONY: all grid venv lut lut-kit-own ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
+.PHONY: all grid venv lut lut-kit-own lut-laws fits fits-all inversion monotonic monotonic-ci \
+	temperature ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
 	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoffs signoff-report signoff-grid \
 	kit-report performance pending test clean
 
-all: grid
+all: grid temperature
 
 # Install the packages that pyproject.toml names, not the project itself
 venv: build/venv/.installed
@@ -45,6 +46,13 @@ build/lut/.built: build/venv/.installed $(SOURCES)
 lut-kit-own: build/lut/.built-kit-own
 build/lut/.built-kit-own: build/lut/.built
 	$(call timed,lut-kit-own,$(PYTHON) -m ifvtlut.lut kit-own)
+	@touch $@
+
+# Sweep the lvt pair and hd's hvt pull-up at the seven tt temperatures for
+# the temperature laws (outside CI)
+lut-laws: build/lut/.built-laws
+build/lut/.built-laws: build/lut/.built
+	$(call timed,lut-laws,$(PYTHON) -m ifvtlut.lut lvt hvt)
 	@touch $@
 
 # Merge each corner library from its per-cell files. A corner whose cells
@@ -107,6 +115,26 @@ unit: venv
 judge: lut
 	$(call timed,judge,$(PYTHON) -m ifvtlut.judge)
 
+# Temperature laws of the devices CI sweeps, inversion voltages of every arc
+# and the monotonicity scan at the reference point (CI), and the laws of
+# every device and the scan at four points (outside CI)
+fits: lut
+	$(call timed,fits,$(PYTHON) -m ifvtlut.fit ci)
+
+fits-all: lut-laws
+	$(call timed,fits-all,$(PYTHON) -m ifvtlut.fit all)
+
+inversion: lut
+	$(call timed,inversion,$(PYTHON) -m ifvtlut.inversion)
+
+monotonic-ci: lut
+	$(call timed,monotonic-ci,$(PYTHON) -m ifvtlut.monotonic ci)
+
+monotonic: lut
+	$(call timed,monotonic,$(PYTHON) -m ifvtlut.monotonic)
+
+temperature: fits-all inversion monotonic
+
 # Map the adder to the CI corner libraries that ci-lib or libs built, then
 # time its worst paths; paths reads the netlists that yosys wrote
 paths: venv
@@ -149,7 +177,8 @@ pending:
 signoffs:
 	@$(MAKE) -j2 --no-print-directory --output-sync=target signoff-ci signoff-kit
 
-test: venv signoff-validate lut libs unit judge yosys paths signoffs signoff-report pending
+test: venv signoff-validate lut libs unit judge fits inversion monotonic-ci yosys paths signoffs signoff-report \
+	pending
 
 clean:
 	rm -rf build/lib build/kit build/kit_own build/tables build/runs build/signoff

@@ -6,7 +6,7 @@ that the code carries and the test or run that covers each. The first fifteen
 rows are the review of the first architecture. Rows R1 to R3 are the cases of
 the second review of the plan, rows M1 to M4 the findings of the first step's
 review, rows V1 to V4 the review of the changed plan, rows T1 to T5 and N1
-to N3 the near-threshold review and its plan's review, and rows D1 to D20
+to N5 the near-threshold review and its plan's review, and rows D1 to D20
 are decisions the steps took where a measurement showed the plan's number
 would not hold. Rows T3 and N1 are the stated range of each corner. A row
 whose part is not built yet names the later step and stands in
@@ -55,9 +55,12 @@ Findings of the first review
        adder ``synth/adder.v``, mapped by Yosys and ABC with each CI corner
        library, against a flat ngspice deck of the mapped netlist with every
        net loaded by its real fanout gates, 10 %.
-       The monotonicity scan is not built yet.
-     - ``reports/paths.md``; the scan is ``ifvtlut:design:monotonicity_scan``
-       in ``signoff/pending``.
+       The monotonicity scan solves each pair of neighbouring supplies (20
+       mV apart, 1.80 to 0.50 V) of every arc on one time grid and runs
+       each step whose delay does not rise as VDD falls again in ngspice.
+     - ``reports/paths.md``; ``reports/monotonic.md`` (``make monotonic``,
+       four points) and ``build/monotonic_ci.md`` in CI;
+       ``tests/test_monotonic.py``.
    * - 4
      - medium
      - CI builds a fixed sample (five grid corners and the 16 kit corners),
@@ -677,6 +680,35 @@ Review of the near-threshold plan
        went from 118.8 s to 126.2 s in one back-to-back pair on this
        machine (two workers, a shared machine).
      - The judge stage time in the CI log (closing note).
+   * - N4
+     - medium
+     - f = D(125 C) - D(-40 C) can be flat near V*, so -40, 25 and 125 C
+       of one circuit share one time grid (``solver.shared_mesh``) and f's
+       step error is held within 0.02 ps, or a tenth of f where that is
+       larger. V* is bisected to 1 mV and given with its uncertainty, the
+       error of f against ngspice at the grid supplies around it over f's
+       slope. ngspice's f must change sign within 10 mV of V* for one arc
+       of each cell, with the same temperature slower on each side, and
+       the window stays 10 mV. ifvt_inv_1's output fall has its V* at
+       1.350 V with f's slope 0.018 ps per mV (``reports/inversion.md``).
+       Every monotonicity finding is run again in ngspice.
+     - ``reports/inversion.md`` (the ngspice check);
+       ``tests/test_inversion.py`` (the swapped order, a zero on a grid
+       supply, two brackets, a 17th halving, a NaN, f on one mesh against
+       two separate solves); ``reports/monotonic.md``.
+   * - N5
+     - medium
+     - The straight-line Vth law leaves residuals of a few mV, so the DC
+       check runs at the Vth solved on the LUT, never at the law's own,
+       and ngspice's own constant-current Vth is held against the law
+       within the fit's largest residual. That bound is the LUT's own
+       offset at the temperature of the largest residual, and
+       nfet_01v8 0.65/0.15 um misses it at -40 C by 2.4 uV. pfet_01v8
+       1/0.15 um misses the ute check (-0.6765 from ngspice's two
+       temperatures against the fit's -0.5888 over seven, bound 0.05). Both
+       stand listed with their figures.
+     - ``reports/fits.md`` (``python -m ifvtlut.fit all``);
+       ``tests/test_fit.py``; ``ifvtlut:fit:*`` rows in ``signoff/pending``.
 
 Decisions of the near-threshold step
 ------------------------------------

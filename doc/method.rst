@@ -462,3 +462,128 @@ in the driver waveform, holds the other inputs at the vector, loads each
 output with the ``set_load`` capacitor and measures the 50 % to 50 % delay to
 the output's last crossing. Each path must lie within 10 %
 (``settings.PATH_ERROR_PCT``).
+
+Temperature laws
+----------------
+
+``python -m ifvtlut.fit ci`` fits two temperature laws to each own device's
+tt LUTs. ``all`` adds the lvt pair (nfet_01v8_lvt 0.65/0.15 um and
+pfet_01v8_lvt 1/0.35 um, LUT group ``lvt``) and hd's inv_1 pull-up
+(pfet_01v8_hvt 1/0.15 um, group ``hvt``), which ``python -m ifvtlut.lut lvt
+hvt`` sweeps outside CI (``make lut-laws``).
+
+The threshold is the constant-current one, the Vgs at which |Id| = 100 nA x
+W/L at |Vds| = 50 mV and Vbs = 0, solved on ``DeviceModel.forward`` at each of
+the seven tt LUT temperatures. The crossing is bracketed on the Vgs grid
+lines and found between them by Brent's method on the interpolant. A current
+that does not cross once upward, or that would cross outside the LUT's Vgs
+range, stops the run with the device and temperature. A least-squares line
+gives Vth(T) = Vth(298.15 K) + kt1 x (T / 298.15 K - 1). The conductance
+g = |Id| / |Vds| at |Vds| = 50 mV and Vgs = Vth(T) + 0.8 V gives
+g(T) = g(298.15 K) x (T / 298.15 K)^ute by least squares in log g. A law
+needs three temperatures, and a missing or garbled LUT stops the run.
+
+Beside each fitted term the report gives the kt1 and ute of the kit's tt bin.
+``fit.model_bin`` reads ``continuous/models_fet.spice`` with the parameters of
+the library's ``.lib tt`` section and takes the card with lmin <= L < lmax
+and wmin <= W / nf < wmax. It then evaluates BSIM4's size terms
+P + lP / Leff + wP / Weff + pP / (Leff Weff), with Leff = L - 2 lint and
+Weff = W - 2 wint. The statistical functions of the parameter files count at
+their nominal values. ngspice's ``show`` must name the same bin. The kit's
+terms are model parameters at its tnom of 30 C and the fitted ones are
+effective terms at 25 C that carry every other temperature effect of the
+model, so the two are reported and not gated.
+
+The second simulation runs ngspice (``ifvtlut/decks/fit.sp``, reltol 1e-5)
+on nfet_01v8 0.65/0.15 um and pfet_01v8 1/0.15 um:
+
+* A DC at the LUT-solved threshold at -40 C and 125 C must give 100 nA x W/L
+  within 2 %.
+* ngspice's own threshold there, from a 1 mV sweep interpolated in log |Id|,
+  must lie on the law within the fit's largest residual.
+* The conductance ratio between 25 C and 125 C, each at ngspice's own
+  threshold plus 0.8 V, must give ute within 0.05 of the fit.
+
+A miss exits non-zero unless ``signoff/pending`` lists its key
+(``ifvtlut:fit:<check>/<device>/<temperature>``), and a listed key that no
+longer misses fails too. The limits are ``settings.FIT_*``. CI writes
+``build/fits.md`` and ``reports/fits.md`` comes from ``all``.
+
+Temperature inversion
+---------------------
+
+``python -m ifvtlut.inversion`` finds, for every arc, input edge and
+sensitising side state of the six cells, the supply V* where
+f(V) = D(V, 125 C) - D(V, -40 C) changes sign. Every point sits at the
+reference point, a 0.1 ns input in the unseen points' edge and 5 fF.
+
+The solver takes -40, 25 and 125 C of one circuit on one time grid
+(``solver.shared_mesh``). Each temperature's first level adapts its steps,
+the union of their accepted times becomes the circuit's mesh, and each later
+level halves it for all of them, so that their step errors move together and
+largely cancel in f. A circuit is done once each delay and slew meets the
+solver's usual target and the step error of f lies within 0.02 ps, or within
+a tenth of f where that is larger, since f's sign cannot change then
+(``settings.SHARED_STEP_TARGET`` and ``SHARED_STEP_SHARE``).
+
+The VDD grid is scanned for sign changes of f. A zero on a grid supply is
+its own V*. Every bracket of a cell is halved together until it is 1 mV
+wide, each halving one batch at -40 and 125 C. A bracket that 16 halvings do
+not close is a miss that keeps no value. V* is the middle of the last
+bracket.
+
+f can be flat: ifvt_inv_1's output fall changes f by 0.018 ps per mV near
+its V* (``reports/inversion.md``). So V* is given with its uncertainty, the larger error of f against
+ngspice at the two grid supplies around it over f's slope between them.
+ngspice runs with the unseen points' tolerances at a quarter of their
+largest step (``settings.INVERSION_STEP_SHARE``).
+
+For the first inverting arc of each cell, ngspice's f must change sign
+between V* - 10 mV and V* + 10 mV with the same temperature slower on each
+side as the solver's, at that step and at half of it. A cell with no inverting
+arc is checked instead at the grid supply where its f comes nearest to zero,
+where ngspice must give f the solver's sign. A miss stands in
+``signoff/pending`` as ``ifvtlut:inversion:<cell>/<arc>/<input edge>/<side
+state>`` with both figures, and the command fails on a miss that is not
+listed and on a listed key that no longer misses. The window is never
+widened.
+
+``reports/inversion.md`` also marks which side state the Liberty tables take
+near V* (the largest delay at 25 C at the nearest grid supply) and lists each
+arc and grid supply where 25 C is the slowest or the fastest of the three
+temperatures.
+
+VDD monotonicity
+----------------
+
+``python -m ifvtlut.monotonic`` checks that every arc's delay rises at each
+step as VDD falls at a fixed temperature. It takes every arc, input edge and
+sensitising side state of the six cells with the unseen points' input edge,
+VDD from 1.80 V down to 0.50 V in 20 mV steps (66 supplies) at -40, 25 and
+125 C. ``ci`` scans the reference point (0.1 ns, 5 fF) and writes
+``build/monotonic_ci.md``. Without an argument the scan takes 0.1 and 1 ns
+at 5 and 50 fF and writes ``reports/monotonic.md``.
+
+Each pair of neighbouring supplies is one group of ``solver.shared_mesh``,
+the lower supply first, so that D(lower) - D(higher) meets the shared mesh's
+step target (0.02 ps, or a tenth of the difference). One pool job takes a
+cell at one temperature, its pairs in as few batches as the memory bound
+allows. A difference at or below zero is a finding. A pair the solver misses,
+or a batch that leaves the LUT box, fails the run and names each pair.
+
+Each finding runs again in ngspice at both supplies with the unseen points'
+settings (reltol 1e-6, abstol 1e-15 A and the largest-step rule), at the
+rule's step and at half of it. ngspice's difference is resolved when it keeps
+its sign, moves by less than a tenth of itself, and the last of the seven
+digits ngspice prints is less than a tenth of it. A resolved difference at
+or below zero confirms the finding, one above zero makes it a solver
+artefact, and one that does not settle is reported as unresolved with its
+figures. None of them fails the run or stands in ``signoff/pending``: the
+scan reports what the cells do. ``tests/test_monotonic.py`` holds ifvt_inv_1's
+output rise between 1.20 and 1.22 V at 25 C against ngspice.
+
+A shared mesh can follow a femtosecond step with one of many nanoseconds,
+where the union of two members' times puts two points close together. The
+solver's Newton start therefore extrapolates at most twice the last step.
+Without that limit a start at ifvt_aoi22_1's A2 input (-40 C, 1.76 and 1.78
+V, 1 ns) landed at the node clamp and left the LUT box.

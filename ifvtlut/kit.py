@@ -70,8 +70,9 @@ def full_model_library():
     return path
 
 
-# Devices the cells use; the trimmed library holds only these
-MODEL_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+# Devices the cells and the temperature laws use; the trimmed library holds only these
+MODEL_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+                 "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 MODELS = Path("build/models")
 # Keep these includes of each corner section, which set the parameters
 # that the device subcircuits read; drop the other device families

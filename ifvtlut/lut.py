@@ -625,7 +625,10 @@ def _sweep_job(job):
 #   own       the own cells at every tt LUT temperature (grid, CI corners, unseen points)
 #   kit       hd's own cells at the kit corners (signoff/kit.toml, in CI)
 #   kit-own   the own cells at the kit corners (signoff/kit_own.toml, outside CI)
-GROUPS = ("own", "kit", "kit-own")
+#   lvt       the lvt pair of the temperature laws at every tt LUT temperature (outside CI)
+#   hvt       hd's inv_1 pull-up at every tt LUT temperature (outside CI)
+GROUPS = ("own", "kit", "kit-own", "lvt", "hvt")
+LVT_DEVICES = ("nfet_01v8_lvt_w0p65_l0p15", "pfet_01v8_lvt_w1_l0p35")
 DEFAULT_GROUPS = ("own", "kit")
 
 
@@ -642,7 +645,7 @@ def corner_temps(corner_names):
 
 def needed(groups=DEFAULT_GROUPS):
     """Every (device, process, temperature) LUT that the groups need, sorted."""
-    from . import cellgen, circuit
+    from . import cellgen, circuit, kit
     own_devices = {device.name for name in settings.CELLS
                    for device in circuit.read_cell(name).devices}
     hd_devices = {device.name for name in cellgen.kit_cells(settings.CELLS)
@@ -656,6 +659,14 @@ def needed(groups=DEFAULT_GROUPS):
             jobs |= {(device, process, temp) for device in hd_devices for process, temp in kit_pairs}
         elif group == "kit-own":
             jobs |= {(device, process, temp) for device in own_devices for process, temp in kit_pairs}
+        elif group == "lvt":
+            jobs |= {(device, "tt", temp) for device in LVT_DEVICES for temp in lut_temps("tt")}
+        elif group == "hvt":
+            pull_ups = [device.name for device in circuit.hd_devices(f"{kit.HD}__inv_1")
+                        if device.model == "pfet_01v8_hvt"]
+            if len(pull_ups) != 1:
+                raise LutError(f"hd inv_1 has {len(pull_ups)} pfet_01v8_hvt sizes, expected one")
+            jobs |= {(device, "tt", temp) for device in pull_ups for temp in lut_temps("tt")}
         else:
             raise LutError(f"no LUT group {group!r}; the groups are {', '.join(GROUPS)}")
     return sorted(jobs)

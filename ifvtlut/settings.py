@@ -63,6 +63,11 @@ SOLVER_NEWTON_TOL = 1e-6      # share of VDD
 SOLVER_DAMP = 0.2             # largest Newton update, share of VDD
 SOLVER_NODE_MARGIN = 0.895    # V past a rail that a Newton iterate may reach
 SETTLE_FRACTION = 0.01        # settled: every node within this share of VDD of DC
+# Step target of a delay difference on a shared mesh (solver.shared_mesh):
+# 0.02 ps, or a tenth of the difference where that is larger, since its sign
+# then cannot change
+SHARED_STEP_TARGET = 0.02e-12
+SHARED_STEP_SHARE = 0.1
 
 # Memory bound for the whole worker pool, in bytes
 POOL_MEMORY_BYTES = 8 * 2**30
@@ -91,6 +96,42 @@ UNSEEN_STEP_RERUN = 1.1
 UNSEEN_MOVE_SHARE = 0.1
 UNSEEN_BANDS = ((0.5, 0.6), (0.6, 0.8), (0.8, 1.2), (1.2, 1.8))
 SEED_CONVERGENCE = 20261222
+
+# Temperature laws: the constant-current threshold (100 nA a square at
+# |Vds| = 50 mV, body at source), the linear-region conductance at 0.8 V
+# over it, the least LUT temperatures of a law, and the second
+# simulation's bounds
+FIT_SQUARE_CURRENT = 100e-9
+FIT_VDS = 0.05
+FIT_OVERDRIVE = 0.8
+FIT_LEAST_TEMPS = 3
+FIT_CURRENT_LIMIT_PCT = 2.0
+FIT_UTE_LIMIT = 0.05
+
+# Temperature inversion: the reference point, the bisection's resolution and
+# halvings, the ngspice check's window, and ngspice's step as a share of the
+# judge's largest step, since f is a small difference of two delays
+INVERSION_SLEW = 0.1e-9
+INVERSION_LOAD = 5e-15
+INVERSION_RESOLUTION = 1e-3
+INVERSION_MAX_HALVINGS = 16
+INVERSION_CHECK_WINDOW = 10e-3
+INVERSION_STEP_SHARE = 0.25
+
+# Monotonicity scan
+# Scan supplies in mV, 1.80 V down to 0.50 V in 20 mV steps
+MONOTONIC_VDD_TOP_MV = 1800
+MONOTONIC_VDD_BOTTOM_MV = 500
+MONOTONIC_VDD_STEP_MV = 20
+MONOTONIC_TEMPS = (-40, 25, 125)
+# (input slew, load) points: the reference point in CI, four in the make run
+MONOTONIC_CI_POINTS = ((0.1e-9, 5e-15),)
+MONOTONIC_POINTS = ((0.1e-9, 5e-15), (0.1e-9, 50e-15), (1e-9, 5e-15), (1e-9, 50e-15))
+# ngspice's difference is resolved when half the step moves it by less than this share of itself
+MONOTONIC_MOVE_SHARE = 0.1
+# Significant digits of ngspice's printed figures (5.569333e-11), whose last
+# digit must also lie within that share of the difference
+MONOTONIC_PRINT_DIGITS = 7
 
 # Timed paths
 PATH_ERROR_PCT = 10.0

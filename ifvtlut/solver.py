@@ -526,7 +526,10 @@ def _integrate(batch, rows, mesh=None, parts=1):
         # Start Newton from the straight line through the last two accepted points
         slope = (voltages[who, :n_unknown] - previous_voltages[who]) \
             / np.where(previous_step[who] > 0, previous_step[who], np.inf)[:, None]
-        guess = _limit(voltages[who, :n_unknown] + slope * h[:, None], vdd[who])
+        # Extrapolate at most twice the last step, since a shared mesh can
+        # follow a femtosecond step with one of many nanoseconds
+        reach = np.minimum(h, 2.0 * previous_step[who])
+        guess = _limit(voltages[who, :n_unknown] + slope * reach[:, None], vdd[who])
         trial = np.concatenate([guess, known], axis=1)
         old_charge = node_charges[who, :n_unknown]
         old_current = node_currents[who, :n_unknown]
@@ -789,6 +792,147 @@ def _transient(network, stimulus, output=None):
                   result["half_charge"], batch.leak_start, batch.leak_end, steps, miss, batch.dc_start,
                   batch.dc_end, result["end_time"], node_max, node_min, result["error"], levels,
                   capped_rows)
+
+
+def union_mesh(meshes, duration):
+    """Each circuit's accepted times over several members, sorted, one point within 1e-9 of duration.
+
+    meshes is a list of (circuits, points) arrays padded with NaN; the
+    result has the same padding.
+    """
+    count = len(duration)
+    rows = []
+    for row in range(count):
+        times = np.concatenate([mesh[row][np.isfinite(mesh[row])] for mesh in meshes])
+        times = np.sort(times[times > 0])
+        # Drop a time that all but repeats the one before it
+        keep = np.concatenate([[True], np.diff(times) > 1e-9 * duration[row]]) if len(times) else []
+        rows.append(times[keep])
+    width = max(1, max(len(times) for times in rows))
+    union = np.full((count, width), np.nan)
+    for row, times in enumerate(rows):
+        union[row, :len(times)] = times
+    return union
+
+
+def shared_mesh(members, output=None, differences=(), target=None, share=None):
+    """Solve several members of equal circuit count on one time grid per circuit.
+
+    members is a list of (network, stimulus), one circuit of each member
+    forming a group (the same arc at two temperatures or two supplies).
+    Each member's first level adapts its steps. The union of a group's
+    accepted times is then its shared mesh, taken whole and then halved
+    level by level for every member, so that the members' step errors
+    move together and largely cancel in a difference of their delays.
+    differences lists (a, b) member pairs whose delay difference
+    D_a - D_b is needed. A group is done once every member's delay and
+    slew meet SOLVER_STEP_TARGET of their bound and the step error of
+    each difference lies within target (s) or within share of the
+    difference, whichever is larger. Returns one Result a member, each
+    with the extrapolated figures, and the differences' (values, step
+    errors), each (groups,). A group that misses in any member misses in
+    all, and keeps no figure.
+    """
+    target = settings.SHARED_STEP_TARGET if target is None else target
+    share = settings.SHARED_STEP_SHARE if share is None else share
+    batches = [_Batch(network, stimulus, output) for network, stimulus in members]
+    count = batches[0].count
+    if any(batch.count != count for batch in batches):
+        raise SolverError("members of a shared mesh differ in their circuit counts")
+    everyone = np.arange(count)
+    bases = [_integrate(batch, everyone) for batch in batches]
+    miss = np.full(count, "", dtype=object)
+    for number, base in enumerate(bases):
+        failed = (base.miss != "") & (miss == "")
+        miss[failed] = [f"member {number}: {text}" for text in base.miss[failed]]
+    union = union_mesh([base.mesh for base in bases], batches[0].duration)
+    steps = [base.steps.copy() for base in bases]
+    levels = np.ones(count, dtype=int)
+    result = [{name: np.full(count, np.nan) for name in ("delay", "slew", "error")} for _ in batches]
+    node_max = [base.node_max.copy() for base in bases]
+    node_min = [base.node_min.copy() for base in bases]
+    end_time = [base.end_time.copy() for base in bases]
+    difference = np.full((len(differences), count), np.nan)
+    difference_error = np.full((len(differences), count), np.nan)
+    capped_rows = np.zeros(count, dtype=bool)
+    mesh_points = np.isfinite(union).sum(axis=1)
+    previous = None
+    todo = np.flatnonzero(miss == "")
+    parts = 1
+    while len(todo):
+        # Miss the groups whose next level would pass the step cap
+        capped = mesh_points[todo] * parts > settings.SOLVER_MAX_STEPS
+        for row in todo[capped]:
+            miss[row] = (f"step error not met within {settings.SOLVER_MAX_STEPS} steps on the "
+                         f"shared mesh")
+        capped_rows[todo[capped]] = True
+        if previous is not None:
+            previous = [{kind: values[~capped] for kind, values in figures.items()}
+                        for figures in previous]
+        todo = todo[~capped]
+        if not len(todo):
+            break
+        fine = []
+        failed = np.zeros(len(todo), dtype=bool)
+        for number, batch in enumerate(batches):
+            level = _integrate(batch, todo, union[todo], parts)
+            steps[number][todo] += level.steps
+            bad = (level.miss != "") & ~failed
+            for position in np.flatnonzero(bad):
+                miss[todo[position]] = f"member {number}: {level.miss[position]}"
+            failed |= level.miss != ""
+            fine.append({"delay": level.delay, "slew": level.slew, "end_time": level.end_time,
+                         "node_max": level.node_max, "node_min": level.node_min})
+        levels[todo] += 1
+        if previous is None:
+            # Take the whole shared mesh as the first level of the pair
+            previous = [{kind: figures[kind] for kind in ("delay", "slew")} for figures in fine]
+            todo = todo[~failed]
+            previous = [{kind: values[~failed] for kind, values in figures.items()} for figures in previous]
+            parts = 2
+            continue
+        met = ~failed
+        for number, figures in enumerate(fine):
+            shares, ok = step_shares(previous[number], figures)
+            result[number]["error"][todo] = shares
+            met &= ok
+        pair_values, pair_errors = [], []
+        for a, b in differences:
+            coarse = previous[a]["delay"] - previous[b]["delay"]
+            finer = fine[a]["delay"] - fine[b]["delay"]
+            error = step_error(coarse, finer)
+            value = extrapolate(coarse, finer)
+            error = np.where(np.isfinite(error), error, np.inf)
+            met &= error <= np.maximum(target, share * np.abs(value))
+            pair_values.append(value)
+            pair_errors.append(error)
+        rows = todo[met]
+        for number, figures in enumerate(fine):
+            for kind in ("delay", "slew"):
+                result[number][kind][rows] = extrapolate(previous[number][kind][met], figures[kind][met])
+            end_time[number][rows] = figures["end_time"][met]
+            node_max[number][rows] = figures["node_max"][met]
+            node_min[number][rows] = figures["node_min"][met]
+        for pair in range(len(differences)):
+            difference[pair, todo] = pair_values[pair]
+            difference_error[pair, todo] = pair_errors[pair]
+        keep = ~failed & ~met
+        previous = [{kind: figures[kind][keep] for kind in ("delay", "slew")} for figures in fine]
+        todo = todo[keep]
+        parts *= 2
+    missed = miss != ""
+    difference[:, missed] = np.nan
+    results = []
+    for number, batch in enumerate(batches):
+        figures = result[number]
+        figures["delay"][missed] = np.nan
+        figures["slew"][missed] = np.nan
+        nothing = np.full(count, np.nan)
+        results.append(Result(figures["delay"], figures["slew"], batch.out_edge, nothing, batch.input_charge,
+                              nothing, batch.leak_start, batch.leak_end, steps[number], miss.copy(),
+                              batch.dc_start, batch.dc_end, end_time[number], node_max[number],
+                              node_min[number], figures["error"], levels.copy(), capped_rows.copy()))
+    return results, (difference, difference_error)
 
 
 def _error_text(share, errors, row):

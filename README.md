@@ -21,11 +21,15 @@ ripple-carry adder that Yosys and ABC map to each corner library. The statistica
 | unseen points | `python -m ifvtlut.judge` | `build/judge.csv`, `reports/judge.md` |
 | Yosys mapping | `python -m ifvtlut.synth` | `build/yosys/<corner>.v`, the adder mapped to each corner library |
 | timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` |
+| temperature laws | `python -m ifvtlut.fit ci\|all` | `build/fits.md` (CI's four devices), `reports/fits.md` (all seven) |
+| inversion voltages | `python -m ifvtlut.inversion` | `reports/inversion.md` |
+| monotonicity scan | `python -m ifvtlut.monotonic [ci]` | `build/monotonic_ci.md` (the reference point), `reports/monotonic.md` (four points) |
 | performance | `make performance` (outside CI) | `reports/performance.md`, the solver's time against ngspice's |
 
 Every ngspice run reads the kit's own init (`libs.tech/ngspice/spinit`, the hsa compatibility
 mode), as signoff does, and loads a trimmed copy of the kit's combined library that holds the
-three devices the cells use (`build/models`, shown to print the same numbers as the whole one).
+three devices the cells use and the lvt pair of the temperature laws (`build/models`, shown to
+print the same numbers as the whole one).
 The solver evaluates devices in a compiled kernel (numba). The kit comparison characterises hd's
 own netlists, `pfet_01v8_hvt` pull-ups included, with the same LUTs and solver (`build/kit`). The
 method, the LUT box and the gates are described in `doc/method.rst`, and the project's table of
@@ -37,7 +41,7 @@ You need Python 3.11, ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$P
 `signoff`, the machine's sign-off command. Two commands do everything on a fresh machine:
 
 ```
-make          # the main job: LUTs and the 30-corner grid library in build/lib
+make          # the main job: LUTs, the 30-corner grid library in build/lib, the temperature study
 make test     # the CI job: the CI sample, unit tests, gates, signoff, and signoff/pending
 ```
 
