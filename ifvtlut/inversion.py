@@ -392,7 +392,7 @@ def _ps(value):
 
 
 def _mv(value):
-    return f"{value * 1e3:.1f}"
+    return f"{value * 1e3:.2f}"
 
 
 def report_text(cells_rows, command, wall):

@@ -2,7 +2,7 @@
 
 # VDD monotonicity
 
-Written on commit eb6fc23 with uncommitted changes, 2026-12-22.
+Written on commit 19ed889, 2026-12-22.
 
 You read here whether each arc's delay rises at every step as VDD falls at a fixed temperature. The scan takes every arc, input edge and sensitising side state of the 6 cells at 4 (input slew, load) points (0.1 ns, 5 fF; 0.1 ns, 50 fF; 1 ns, 5 fF; 1 ns, 50 fF), VDD from 1.80 V down to 0.50 V in 20 mV steps (66 supplies) and -40, 25, 125 C, with the unseen points' input edge (blend 0.5).
 
@@ -81,25 +81,25 @@ None.
 
 ## Time
 
-The stage took 51 s on 7 workers, one job a cell and temperature, with a load average of 1.51 3.22 2.86 at the start and 4.41 3.78 3.08 at the end on a machine of 8 cores. Summed over the jobs, the solver took 331 s and ngspice 0.1 s (1 session, 1 of them from the cache, 0 points run again at a finer step).
+The stage took 45 s on 7 workers, one job a cell and temperature, with a load average of 2.09 2.92 2.85 at the start and 4.28 3.41 3.02 at the end on a machine of 8 cores. Summed over the jobs, the solver took 298 s and ngspice 0.1 s (1 session, 1 of them from the cache, 0 points run again at a finer step).
 
 | cell | T (C) | solver (s) | ngspice (s) |
 |---|---|---|---|
-| ifvt_inv_1 | -40 | 1.8 | 0.0 |
-| ifvt_inv_1 | 25 | 2.5 | 0.0 |
-| ifvt_inv_1 | 125 | 1.7 | 0.0 |
-| ifvt_inv_4 | -40 | 1.8 | 0.0 |
-| ifvt_inv_4 | 25 | 1.9 | 0.0 |
-| ifvt_inv_4 | 125 | 1.8 | 0.1 |
-| ifvt_nand3_1 | -40 | 11.6 | 0.0 |
-| ifvt_nand3_1 | 25 | 9.7 | 0.0 |
-| ifvt_nand3_1 | 125 | 10.0 | 0.0 |
-| ifvt_nor2_1 | -40 | 6.1 | 0.0 |
-| ifvt_nor2_1 | 25 | 5.7 | 0.0 |
-| ifvt_nor2_1 | 125 | 5.7 | 0.0 |
-| ifvt_aoi22_1 | -40 | 47.5 | 0.0 |
-| ifvt_aoi22_1 | 25 | 50.7 | 0.0 |
-| ifvt_aoi22_1 | 125 | 50.2 | 0.0 |
-| ifvt_mux2_1 | -40 | 41.6 | 0.0 |
-| ifvt_mux2_1 | 25 | 43.0 | 0.0 |
-| ifvt_mux2_1 | 125 | 38.1 | 0.0 |
+| ifvt_inv_1 | -40 | 1.6 | 0.0 |
+| ifvt_inv_1 | 25 | 2.0 | 0.0 |
+| ifvt_inv_1 | 125 | 1.6 | 0.0 |
+| ifvt_inv_4 | -40 | 1.7 | 0.0 |
+| ifvt_inv_4 | 25 | 1.7 | 0.0 |
+| ifvt_inv_4 | 125 | 2.0 | 0.1 |
+| ifvt_nand3_1 | -40 | 8.9 | 0.0 |
+| ifvt_nand3_1 | 25 | 8.4 | 0.0 |
+| ifvt_nand3_1 | 125 | 8.7 | 0.0 |
+| ifvt_nor2_1 | -40 | 4.7 | 0.0 |
+| ifvt_nor2_1 | 25 | 5.4 | 0.0 |
+| ifvt_nor2_1 | 125 | 4.4 | 0.0 |
+| ifvt_aoi22_1 | -40 | 45.1 | 0.0 |
+| ifvt_aoi22_1 | 25 | 44.6 | 0.0 |
+| ifvt_aoi22_1 | 125 | 42.9 | 0.0 |
+| ifvt_mux2_1 | -40 | 40.8 | 0.0 |
+| ifvt_mux2_1 | 25 | 38.1 | 0.0 |
+| ifvt_mux2_1 | 125 | 35.7 | 0.0 |
