@@ -72,7 +72,9 @@ lock lies beside the clone, so signoff's lock check is not applicable; `signoff 
 working checkout). The timed paths were run again on commit 9565baa, whose changes since 8155ebc
 are the wording of the report's row for a corner it does not time and documents, with the same
 paths and figures. The grid libraries were built on
-0ae3b45 and signed off with the configuration and pending rows of acbaa75.
+0ae3b45 and signed off with the configuration and pending rows of acbaa75. The temperature laws and
+the monotonicity scan ran on commit 19ed889 and the inversion voltages on the commit after it,
+which changes only how the report prints the uncertainty.
 
 | gate | command | result | report |
 |---|---|---|---|
@@ -81,6 +83,9 @@ paths and figures. The grid libraries were built on
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open rows being the five cells that tt_125C_0v50 leaves out below the usability floor | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
+| temperature laws (second simulation) | `python -m ifvtlut.fit all` | kt1 and ute of seven devices with residuals of at most 3.28 mV and 1.39 %; 8 of the 10 ngspice checks pass, and the two that miss are listed (nfet 0.65/0.15 um's Vth at -40 C lies 2.4 uV past its bound, pfet 1/0.15 um's two-temperature ute 0.088 from the seven-temperature fit) | `reports/fits.md` |
+| inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.987 to 1.655 V with uncertainties of at most 1.7 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
+| monotonicity scan | `python -m ifvtlut.monotonic` | 39,000 pairs of neighbouring supplies at four points; 12 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.56 V, each confirmed by ngspice; no solver artefact | `reports/monotonic.md` |
 | signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: all 30 corners have a library, 171 of the 180 cells and corners present, arcs 4307 of 4308 with the one left a `tool:` row where signoff's own ngspice lies 4.8 ps from a converged run | `reports/grid.md` |
 
 Each corner library states the range its tables hold. Where a delay crosses zero under a slow
