@@ -529,8 +529,8 @@ a tenth of f where that is larger, since f's sign cannot change then
 The VDD grid is scanned for sign changes of f. A zero on a grid supply is
 its own V*. Every bracket of a cell is halved together until it is 1 mV
 wide, each halving one batch at -40 and 125 C. A bracket that 16 halvings do
-not close is a miss that keeps no value. V* is the middle of the last
-bracket.
+not close is a miss that keeps no value, and so is an arc whose scan or
+halving point the solver misses. V* is the middle of the last bracket.
 
 f can be flat: ifvt_inv_1's output fall changes f by 0.018 ps per mV near
 its V* (``reports/inversion.md``). So V* is given with its uncertainty, the larger error of f against

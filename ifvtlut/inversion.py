@@ -34,6 +34,7 @@ class Row:
     slews: dict = field(default_factory=dict)
     order: list = field(default_factory=list)      # (vdd, 'slowest' or 'fastest') of ROOM
     kept_sign: dict = None                         # the ngspice check of a cell with no inversion
+    miss: str = ""                                 # the first scan point the solver missed
     f: np.ndarray = None                           # D(hot) - D(cold) on the scan grid, s
     f_error: np.ndarray = None                     # step error of f, s
     crossings: list = field(default_factory=list)  # each a Crossing
@@ -92,8 +93,8 @@ def solve(cell, rows, vdds, temps, shape, process="tt"):
     """Delays at each temperature and D(HOT) - D(COLD) with its step error, on one mesh per circuit.
 
     rows and vdds are parallel lists, one circuit each. Returns ({temp:
-    Result}, f, f error). A circuit that the solver misses fails the call
-    with its name.
+    Result}, f, f error, misses), misses holding '' or the solver's reason
+    for each circuit, whose f is NaN.
     """
     if COLD not in temps or HOT not in temps:
         raise InversionError(f"temperatures {temps} lack {COLD} or {HOT} C")
@@ -104,10 +105,8 @@ def solve(cell, rows, vdds, temps, shape, process="tt"):
     members = [(solver.Network(cell, process, temp), stim) for temp in temps]
     pair = (temps.index(HOT), temps.index(COLD))
     results, (difference, error) = solver.shared_mesh(members, outputs.pop(), differences=[pair])
-    for k, row in enumerate(rows):
-        if results[0].miss[k]:
-            raise InversionError(f"solver missed {row.name} at {vdds[k]:g} V: {results[0].miss[k]}")
-    return dict(zip(temps, results)), difference[0], error[0]
+    misses = [f"the solver missed {vdd:g} V: {text}" if text else "" for vdd, text in zip(vdds, results[0].miss)]
+    return dict(zip(temps, results)), difference[0], error[0], misses
 
 
 def sign_changes(vdds, f):
@@ -137,8 +136,9 @@ def bisect(brackets, evaluate, resolution=None, max_halvings=None):
     """Halve every bracket together until each is within resolution (V).
 
     brackets is a list of (low, high, f(low), f(high)) with a sign change.
-    evaluate(which, supplies) gives f at one supply for each open bracket
-    whose position which lists. Returns,
+    evaluate(which, supplies) gives (values, misses), f at one supply for
+    each open bracket whose position which lists and '' or the reason the
+    solver missed it. A missed bracket stops there as a miss. Returns,
     per bracket, (low, high, halvings, miss); a bracket that max_halvings
     do not close is a miss with its last bracket, and a value that is not
     finite fails.
@@ -152,15 +152,22 @@ def bisect(brackets, evaluate, resolution=None, max_halvings=None):
         if low != high and (f_low > 0) == (f_high > 0) and f_low != 0 and f_high != 0:
             raise InversionError(f"no sign change between {low:g} and {high:g} V")
         state.append([low, high, f_low, f_high, 0])
+    missed = [""] * len(state)
     for _ in range(max_halvings):
-        open_rows = [k for k, (low, high, *_rest) in enumerate(state) if high - low > resolution]
+        open_rows = [k for k, (low, high, *_rest) in enumerate(state)
+                     if high - low > resolution and not missed[k]]
         if not open_rows:
             break
         middles = [0.5 * (state[k][0] + state[k][1]) for k in open_rows]
-        values = np.asarray(evaluate(open_rows, middles), dtype=float)
-        if values.shape != (len(open_rows),):
-            raise InversionError(f"evaluate gave {values.shape} values for {len(open_rows)} supplies")
-        for k, middle, value in zip(open_rows, middles, values):
+        values, misses = evaluate(open_rows, middles)
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(open_rows),) or len(misses) != len(open_rows):
+            raise InversionError(f"evaluate gave {values.shape} values and {len(misses)} misses for "
+                                 f"{len(open_rows)} supplies")
+        for k, middle, value, miss in zip(open_rows, middles, values, misses):
+            if miss:
+                missed[k] = f"{miss} (halving {state[k][4] + 1})"
+                continue
             if not math.isfinite(value):
                 raise InversionError(f"f is not finite at {middle:.6g} V")
             low, high, f_low, f_high, count = state[k]
@@ -172,8 +179,10 @@ def bisect(brackets, evaluate, resolution=None, max_halvings=None):
             else:
                 state[k] = [low, middle, f_low, value, count + 1]
     found = []
-    for low, high, _f_low, _f_high, count in state:
-        miss = ""
+    for (low, high, _f_low, _f_high, count), miss in zip(state, missed):
+        if miss:
+            found.append((low, high, count, miss))
+            continue
         if high - low > resolution:
             miss = (f"bracket {low:.6g} to {high:.6g} V still wider than {resolution * 1e3:g} mV "
                     f"after {count} halvings")
@@ -261,7 +270,8 @@ def cell_job(job):
     rows = rows_of(cell)
     vdds = sorted(settings.GRID_VDD)
     pairs = [(row, vdd) for row in rows for vdd in vdds]
-    results, f, f_error = solve(cell, [row for row, _ in pairs], [vdd for _, vdd in pairs], TEMPS, shape)
+    results, f, f_error, misses = solve(cell, [row for row, _ in pairs], [vdd for _, vdd in pairs], TEMPS,
+                                        shape)
     count = len(vdds)
     for number, row in enumerate(rows):
         part = slice(number * count, (number + 1) * count)
@@ -269,6 +279,10 @@ def cell_job(job):
         row.delays = {temp: results[temp].delay[part] for temp in TEMPS}
         row.slews = {temp: results[temp].slew[part] for temp in TEMPS}
         row.f, row.f_error = f[part], f_error[part]
+        # Keep a row the solver missed anywhere out of the search, as a miss
+        row.miss = next((text for text in misses[part] if text), "")
+        if row.miss:
+            continue
         row.order = temperature_order(row.delays, vdds)
         row.crossings = [Crossing(low, high) for low, high in sign_changes(vdds, row.f)]
     print(f"inversion: {cell_name}: scan of {len(rows)} rows at {count} supplies "
@@ -282,8 +296,8 @@ def cell_job(job):
         brackets.append((crossing.grid_low, crossing.grid_high, row.f[low], row.f[high]))
 
     def evaluate(which, supplies):
-        _, values, _ = solve(cell, [open_items[k][0] for k in which], supplies, (COLD, HOT), shape)
-        return values
+        _, values, _, missed = solve(cell, [open_items[k][0] for k in which], supplies, (COLD, HOT), shape)
+        return values, missed
     found = bisect(brackets, evaluate)
     for (row, crossing), (low, high, halvings, miss) in zip(open_items, found):
         crossing.low, crossing.high, crossing.halvings, crossing.miss = low, high, halvings, miss
@@ -320,10 +334,11 @@ def cell_job(job):
         row, crossing = candidates[0]
         crossing.check = check_sign(cell, row, crossing, shape, run_dir)
     elif not open_items:
-        closest = min(((abs(row.f[k]), number, k) for number, row in enumerate(rows)
-                       for k in range(count)))
-        row, k = rows[closest[1]], closest[2]
-        row.kept_sign = check_kept_sign(row, vdds[k], k, shape, run_dir)
+        nearest = [(abs(row.f[k]), number, k) for number, row in enumerate(rows) if not row.miss
+                   for k in range(count)]
+        if nearest:
+            _, number, k = min(nearest)
+            rows[number].kept_sign = check_kept_sign(rows[number], vdds[k], k, shape, run_dir)
     print(f"inversion: {cell_name}: done ({time.time() - started:.1f} s)", flush=True)
     return rows
 
@@ -333,7 +348,9 @@ def check_sign(cell, row, crossing, shape, run_dir):
     window = settings.INVERSION_CHECK_WINDOW
     supplies = [round(crossing.voltage - window, 6), round(crossing.voltage + window, 6)]
     temps = (COLD, HOT)
-    results, f, _ = solve(cell, [row, row], supplies, temps, shape)
+    results, f, _, misses = solve(cell, [row, row], supplies, temps, shape)
+    if any(misses):
+        return {"supplies": supplies, "passed": False, "miss": "; ".join(text for text in misses if text)}
     figures = [{temp: (results[temp].delay[k], results[temp].slew[k]) for temp in temps} for k in range(2)]
     points = spice_points([row, row], supplies, (HOT, COLD), figures)
     spice, delays = spice_f(points, shape, _runner(run_dir, "check"), f"Inversion check of {row.name}")
@@ -414,8 +431,12 @@ def report_text(cells_rows, command, wall):
              "slope of f (ps/mV) | slower below | slower above | tables' state |",
              "|---|---|---|---|---|---|---|---|"]
     none, misses, checks, orders = [], [], [], []
+    solver_misses = []
     for rows in cells_rows:
         for row in rows:
+            if row.miss:
+                solver_misses.append(row)
+                continue
             if not row.crossings:
                 none.append(row)
             for crossing in row.crossings:
@@ -428,7 +449,7 @@ def report_text(cells_rows, command, wall):
                 lines.append(f"| {row.name} | {crossing.voltage:.4f} | {_mv(crossing.uncertainty)} | "
                              f"{crossing.spice_error * 1e12:.3f} | {crossing.slope * 1e12 / 1e3:+.4f} | "
                              f"{slower(row.f[low])} | {slower(row.f[high])} | {taken} |")
-                if crossing.check is not None:
+                if crossing.check is not None and "miss" not in crossing.check:
                     checks.append((row, crossing))
             for vdd, word in row.order:
                 orders.append((row, vdd, word))
@@ -464,10 +485,11 @@ def report_text(cells_rows, command, wall):
             check = row.kept_sign
             lines.append(f"| {row.name} | {check['supply']:g} | {_ps(check['solver'])} | {_ps(check['spice'])} | "
                          f"{_ps(check['finer'])} | {'passed' if check['passed'] else 'missed'} |")
-    if misses:
-        lines += ["", "## Brackets not closed", "", "| arc and side state | bracket (V) | reason |",
-                  "|---|---|---|"]
+    if misses or solver_misses:
+        lines += ["", "## Misses", "", "These keep no value and stand in `signoff/pending`.", "",
+                  "| arc and side state | bracket (V) | reason |", "|---|---|---|"]
         lines += [f"| {row.name} | {c.low:.6g} to {c.high:.6g} | {c.miss} |" for row, c in misses]
+        lines += [f"| {row.name} | scan | {row.miss} |" for row in solver_misses]
     lines += ["", f"## Where {ROOM} C is the slowest or the fastest", "",
               f"Grid supplies where the delay at {ROOM} C lies outside the delays at {COLD} and {HOT} C.", "",
               "| arc and side state | slowest at (V) | fastest at (V) |", "|---|---|---|"]
@@ -487,11 +509,15 @@ def failures(cells_rows):
     found = []
     for rows in cells_rows:
         for row in rows:
+            if row.miss:
+                found.append((miss_key(row), f"{row.name}: {row.miss}"))
             for crossing in row.crossings:
                 if crossing.miss:
                     found.append((miss_key(row), f"{row.name}: {crossing.miss}"))
                 check = crossing.check
-                if check is not None and not check["passed"]:
+                if check is not None and "miss" in check:
+                    found.append((miss_key(row), f"{row.name}: the ngspice check's solver points: {check['miss']}"))
+                elif check is not None and not check["passed"]:
                     found.append((miss_key(row), (
                         f"{row.name}: ngspice f {_ps(check['spice'][0])} and {_ps(check['spice'][1])} ps "
                         f"(half step {_ps(check['finer'][0])} and {_ps(check['finer'][1])} ps) at "

@@ -16,7 +16,7 @@ def linear_f(root, slope=0.02e-12 / 1e-3):
 
 def run_bisect(f, brackets, **limits):
     values = [(low, high, float(f([low])[0]), float(f([high])[0])) for low, high in brackets]
-    return inversion.bisect(values, lambda which, supplies: f(supplies), **limits)
+    return inversion.bisect(values, lambda which, supplies: (f(supplies), [""] * len(supplies)), **limits)
 
 
 def test_swapped_temperature_order_gives_one_bracket_and_its_root():
@@ -78,13 +78,28 @@ def test_nan_delay_fails():
     with pytest.raises(inversion.InversionError, match="not finite"):
         inversion.sign_changes(GRID, f)
     with pytest.raises(inversion.InversionError, match="not finite"):
-        inversion.bisect([(0.9, 1.2, -1e-12, 1e-12)], lambda which, supplies: [math.nan])
+        inversion.bisect([(0.9, 1.2, -1e-12, 1e-12)], lambda which, supplies: ([math.nan], [""]))
     delays = {temp: np.ones(len(GRID)) for temp in inversion.TEMPS}
     delays[25][2] = np.nan
     with pytest.raises(inversion.InversionError, match="not finite"):
         inversion.temperature_order(delays, GRID)
     with pytest.raises(inversion.InversionError, match="supplies and"):
         inversion.sign_changes(GRID, f[:-1])
+
+
+def test_solver_miss_in_a_halving_is_a_miss_without_a_value():
+    print("the solver misses the second halving of one of two brackets")
+    calls = []
+
+    def evaluate(which, supplies):
+        calls.append(list(which))
+        values = linear_f(1.0)(supplies)
+        misses = ["the solver missed it: step cap" if len(calls) == 2 and k == 0 else "" for k in which]
+        return values, misses
+    found = inversion.bisect([(0.9, 1.2, -1e-12, 1e-12), (0.9, 1.2, -1e-12, 1e-12)], evaluate)
+    assert found[0][3] == "the solver missed it: step cap (halving 2)"
+    assert found[1][3] == "" and found[1][1] - found[1][0] <= settings.INVERSION_RESOLUTION
+    assert all(0 not in which for which in calls[2:])
 
 
 def test_room_temperature_slowest_and_fastest_in_both_orders():
@@ -126,7 +141,8 @@ def test_shared_mesh_difference_against_separate_solves():
     cell = circuit.read_cell("ifvt_inv_1")
     shape = waveform.judge_shape()
     row = inversion.Row(cell.name, "A", "Y", 1, {})
-    results, f, error = inversion.solve(cell, [row], [1.3], (inversion.COLD, inversion.HOT), shape)
+    results, f, error, misses = inversion.solve(cell, [row], [1.3], (inversion.COLD, inversion.HOT), shape)
+    assert misses == [""]
     apart = {}
     for temp in (inversion.COLD, inversion.HOT):
         alone = solver.transient(solver.Network(cell, "tt", temp), inversion.stimulus(cell, [row], [1.3], shape))
