@@ -22,7 +22,7 @@ endef
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv cells/*.spice)
 
 .PHONY: all grid venv lut lut-kit-own lut-laws fits fits-all inversion monotonic monotonic-ci \
-	temperature ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
+	temperature paths-all ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
 	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoffs signoff-report signoff-grid \
 	kit-report performance pending test clean
 
@@ -139,6 +139,11 @@ temperature: fits-all inversion monotonic
 # time its worst paths; paths reads the netlists that yosys wrote
 paths: venv
 	$(call timed,paths,$(PYTHON) -m ifvtlut.paths)
+
+# Time the sixteen-bit adder at every CI corner too (outside CI); its decks'
+# times are the source of settings.PATH_ADDER16_LEFT
+paths-all: venv
+	$(call timed,paths-all,$(PYTHON) -m ifvtlut.synth && $(PYTHON) -m ifvtlut.paths --adder16-everywhere)
 
 yosys: venv
 	$(call timed,yosys,$(PYTHON) -m ifvtlut.synth)

@@ -416,12 +416,14 @@ A fall delay at tt_125C_0v80).
 Timed paths
 -----------
 
-The design is ``synth/adder.v``, a four-bit ripple-carry adder of four mirror
-full adders. Each full adder is a carry block and a sum block that keep their
-hierarchy through ABC, since ABC maps a flat adder to NOR2 gates and
-inverters only. ``python -m ifvtlut.synth`` maps it to each corner library
-with ``synth/map.tcl`` (``abc -liberty`` and ABC's default script), flattens
-it and writes ``build/yosys/<corner>.v``. ABC's mapper crashes on a library
+The designs are ``synth/adder.v``, a four-bit ripple-carry adder of four
+mirror full adders (9 inputs), and ``synth/adder16.v``, the same full adders
+over sixteen bits (33 inputs). Each full adder is a carry block and a sum
+block that keep their hierarchy through ABC, since ABC maps a flat adder to
+NOR2 gates and inverters only. ``python -m ifvtlut.synth`` maps each design
+to each corner library with ``synth/map.tcl`` (``abc -liberty`` and ABC's
+default script), flattens it and writes ``build/yosys/<corner>.v`` and
+``build/yosys/adder16/<corner>.v``. ABC's mapper crashes on a library
 without a buffer, so it also reads a placeholder buffer copied from the
 library's smallest inverter at 100 times its area, and the stage fails if the
 netlist uses it. The stage fails unless every cell is from the corner library
@@ -429,14 +431,35 @@ and ``cells/``, and the netlist holds at least four cell kinds, or fewer only
 where the missing kinds are left out of that library and listed.
 
 ``python -m ifvtlut.paths`` then runs ``sta/paths.tcl``, which reports
-OpenSTA's worst path to each output for each output edge. For each path a
-logic simulation of the mapped netlist (``ifvtlut.circuit.evaluate`` on each
-cell's Liberty function) tries every level of the other inputs and keeps the
-vectors under which a toggle of the start input moves every pin of the path
-with OpenSTA's edges. It takes the vector with the most stages whose side
-inputs hold the library's worst side state for that arc and output edge,
-then the most stages whose side inputs do not switch, then the lowest vector
-read as a binary number. A path without a sensitising vector fails.
+OpenSTA's worst path to each output for each output edge, and times the ten
+of largest arrival (``settings.PATH_LARGEST_COUNT``): all ten of the
+four-bit adder and ten of the sixteen-bit adder's 34.
+
+For each path, ``ifvtlut.sensitise`` finds the levels of the other inputs
+under which a toggle of the start input moves every pin of the path with
+OpenSTA's edges. It works only on the transitive fan-in cone of the path's
+nets and its side inputs' nets, and an input outside the cone holds 0. It
+writes the cone twice in CNF, before and after the edge, with one clause per
+row of each cell's truth table from its Liberty function. The two copies
+share the held inputs, and the constants and the path's edges are unit
+clauses. PySAT's MiniSat 2.2 then takes, from the top down, the most stages
+whose side inputs hold the library's worst side state for that arc, input
+edge and output edge, then the most stages whose side inputs do not switch.
+It takes the lowest vector last, read as a binary number with the inputs in
+port order, msb first, by fixing each input of the cone to 0 where that stays
+satisfiable. A logic simulation of the mapped netlist
+(``ifvtlut.circuit.evaluate`` on each cell's Liberty function) then checks the
+vector before and after the edge. The path fails if the vector does not move
+every pin of the path, or if its counts differ from those the solver proved.
+It also fails when no vector sensitises it, when the solver's answer misses
+a variable or breaks an edge, or past 2 simulations
+(``settings.PATH_SENSITISE_SIMULATIONS``) or 200 SAT calls
+(``settings.PATH_SENSITISE_SAT_CALLS``). ``tests/test_sensitise.py`` shows that
+the choice is the exhaustive search's on every OpenSTA path of the four-bit
+adder at the CI corners, on all 562 of its structural paths and edges, and
+on the ten sixteen-bit paths whose cones hold at most ten inputs. You rebuild
+its cases after you change the cells or the mapping with
+``PYTHONPATH=. build/venv/bin/python tests/cases/sensitise/make_cases.py``.
 
 A held input does not switch, but OpenSTA carries its input transition into
 the output slew of each gate it reaches. With every input at the input slew,
@@ -462,6 +485,14 @@ in the driver waveform, holds the other inputs at the vector, loads each
 output with the ``set_load`` capacitor and measures the 50 % to 50 % delay to
 the output's last crossing. Each path must lie within 10 %
 (``settings.PATH_ERROR_PCT``).
+
+The sixteen-bit adder's ten flat decks take five to nine times the four-bit
+adder's ngspice time at each corner (``reports/paths_all.md``), so the
+gate, whose budget in CI is 120 s on two cores with the mapping, times it at
+``settings.PATH_ADDER16_CORNERS`` only, tt_n40C_0v50, and each other CI
+corner on the four-bit adder alone, with the reason in ``reports/paths.md``.
+``make paths-all`` (outside CI) times both designs at every CI corner and
+writes ``reports/paths_all.md``.
 
 Temperature laws
 ----------------
@@ -586,4 +617,4 @@ A shared mesh can follow a femtosecond step with one of many nanoseconds,
 where the union of two members' times puts two points close together. The
 solver's Newton start therefore extrapolates at most twice the last step.
 Without that limit a start at ifvt_aoi22_1's A2 input (-40 C, 1.76 and 1.78
-V, 1 ns) landed at the node clamp and left the LUT box.
+V, 0.1 ns, 5 fF) landed at the node clamp and left the LUT box.

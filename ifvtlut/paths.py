@@ -6,11 +6,13 @@ import math
 import os
 import re
 import sys
+import time
 from dataclasses import dataclass, field
 from datetime import date
 from pathlib import Path
 
 from . import circuit, kit, liberty, pool, settings, spice, sta, synth, waveform
+from . import sensitise as vector_search
 from .report import commit as checkout_commit
 
 ROOT = synth.ROOT
@@ -18,6 +20,8 @@ CELLS = synth.CELLS
 STA_FOLDER = ROOT / "build" / "paths"
 CSV_FILE = ROOT / "build" / "paths.csv"
 REPORT = ROOT / "reports" / "paths.md"
+ALL_REPORT = ROOT / "reports" / "paths_all.md"
+ALL_CSV = ROOT / "build" / "paths_all.csv"
 EDGES = sta.EDGES
 COMMAND = "ifvtlut.paths"
 
@@ -444,15 +448,16 @@ def render_deck(corner, netlist, path, levels, slew, load, shape):
 
 
 def run_deck(job):
-    """Run one path's deck in this worker's run folder; return (delay in ns, settled share).
+    """Run one path's deck in this worker's run folder; return (delay in ns, settled share, seconds).
 
     The settled share is the end output's level at the end of the window as
     a share of VDD, which must lie on the side of its edge.
     """
     label, deck, vdd = job
+    started = time.time()
     files = spice.run(deck, pool.run_folder(), name="paths")
     values = spice.read_values(files["paths.out"], ["delay", "settled"])
-    return values["delay"] * 1e9, values["settled"] / vdd
+    return values["delay"] * 1e9, values["settled"] / vdd, time.time() - started
 
 
 def check_settled(path, share):
@@ -496,6 +501,9 @@ class CornerResult:
     rows: list = field(default_factory=list)
     failure: str = ""
     left_out: str = ""
+    design: str = "adder"
+    paths_found: int = 0            # OpenSTA's worst path to each output and edge
+    deck_seconds: float = 0.0       # the decks' wall time summed, each on one core
 
 
 def gate(results, bound=settings.PATH_ERROR_PCT):
@@ -520,13 +528,20 @@ def mapped_netlist(corner, yosys=synth.YOSYS_FOLDER, folder=synth.LIBRARIES):
     return synth.read_netlist(Path(yosys) / f"{corner}.v")
 
 
-def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
-    """OpenSTA's paths at one corner, each with its vector and deck; (result, paths)."""
-    result = CornerResult(corner)
+def worst_paths(found, count):
+    """The count paths of largest arrival, all of them where there are no more."""
+    ranked = sorted(found.items(), key=lambda item: (-item[1].arrival, item[0]))
+    return dict(sorted(ranked[:count]))
+
+
+def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER, design="adder"):
+    """OpenSTA's paths of a design at one corner, each with its vector and deck; (result, paths)."""
+    result = CornerResult(corner, design=design)
+    sta_folder = STA_FOLDER / design / corner
     kit.parse_corner(corner)
     result.left_out = synth.not_mapped(corner, folder)
     if result.left_out:
-        print(f"{corner}: not timed: {result.left_out}", flush=True)
+        print(f"{design} {corner}: not timed: {result.left_out}", flush=True)
         return result, []
     netlist = mapped_netlist(corner, yosys, folder)
     liberty_file = synth.library_file(corner, folder)
@@ -535,24 +550,26 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
         raise PathsError(f"{liberty_file} holds corner {library['corner']}, not {corner}")
     cells = {instance.cell for instance in netlist.instances}
     result.slew, result.load = operating_point(library, cells)
-    print(f"{corner}: slew {result.slew} ns, load {result.load} pF, checking the design limits",
+    print(f"{design} {corner}: slew {result.slew} ns, load {result.load} pF, checking the design limits",
           flush=True)
     netlist_file = Path(yosys) / f"{corner}.v"
 
     # Check the limits before timing, since ABC maps without max_capacitance
     result.nets, worst_load = check_loads(netlist, library, result.load)
     result.load_share = worst_load.share
-    print(f"{corner}: {result.nets} nets within their driver's max_capacitance, largest "
+    print(f"{design} {corner}: {result.nets} nets within their driver's max_capacitance, largest "
           f"{result.load_share:.1%} on {worst_load.place}", flush=True)
-    check_violators(sta.run_limits(STA_FOLDER / corner / "limits", liberty_file, netlist_file,
+    check_violators(sta.run_limits(sta_folder / "limits", liberty_file, netlist_file,
                                    netlist.module, result.slew, result.load))
-    print(f"{corner}: OpenSTA's limit check names no max_slew or max_capacitance violator",
+    print(f"{design} {corner}: OpenSTA's limit check names no max_slew or max_capacitance violator",
           flush=True)
-    print(f"{corner}: running OpenSTA on the worst paths", flush=True)
+    print(f"{design} {corner}: running OpenSTA on the worst paths", flush=True)
     expected = {(port, edge) for port in netlist.outputs for edge in EDGES}
-    text = sta.run(STA_FOLDER / corner, liberty_file, netlist_file, netlist.module,
+    text = sta.run(sta_folder, liberty_file, netlist_file, netlist.module,
                    result.slew, result.load)
     found = sta.parse(text, expected)
+    result.paths_found = len(found)
+    found = worst_paths(found, settings.PATH_LARGEST_COUNT)
 
     # Find each path's vector and build its deck
     tables = truth_tables(library_functions(library, netlist))
@@ -565,17 +582,18 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
         stages = path_stages(path, netlist)
         check_ranges(netlist, library, path, result.load)
         slews.append(check_slews(netlist, library, path))
-        sensitised.append((key, path, stages, sensitise(netlist, tables, path, stages, states)))
+        sensitised.append((key, path, stages, vector_search.sensitise(netlist, tables, path, stages,
+                                                                      states)))
 
     # Time each path again with its held inputs quiet, through the same pins
     result.held_slew = quiet_slew(library, cells)
-    print(f"{corner}: {len(sensitised)} paths sensitised, timing them with the held inputs "
+    print(f"{design} {corner}: {len(sensitised)} paths sensitised, timing them with the held inputs "
           f"at {result.held_slew} ns", flush=True)
     extra = sta.held_text([(path, [port for port, _ in vector.levels])
                            for _, path, _, vector in sensitised], result.held_slew)
-    text = sta.run(STA_FOLDER / corner / "held", liberty_file, netlist_file, netlist.module,
+    text = sta.run(sta_folder / "held", liberty_file, netlist_file, netlist.module,
                    result.slew, result.load, sta.HELD_SCRIPT, extra)
-    held = sta.parse(text, expected)
+    held = sta.parse(text, set(found))
     timed = []
     for key, path, stages, vector in sensitised:
         same = [(point.pin, point.edge) for point in path.points]
@@ -589,18 +607,18 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
         timed.append((path, held[key], stages, vector, netlist.inputs, deck))
     worst_slew = max(slews, key=lambda item: item.share)
     result.slew_share = worst_slew.share
-    print(f"{corner}: path pin slews within max_transition, both timings, largest "
+    print(f"{design} {corner}: path pin slews within max_transition, both timings, largest "
           f"{result.slew_share:.1%} at {worst_slew.place}", flush=True)
-    print(f"{corner}: running ngspice on {len(timed)} decks", flush=True)
+    print(f"{design} {corner}: running ngspice on {len(timed)} decks", flush=True)
     return result, timed
 
 
-def path_row(corner, path, held, stages, vector, spice_ns, ports):
-    return {"corner": corner, "endpoint": path.endpoint, "edge": path.edge,
+def path_row(corner, path, held, stages, vector, spice_ns, ports, design="adder"):
+    return {"design": design, "corner": corner, "endpoint": path.endpoint, "edge": path.edge,
             "start": path.startpoint, "start_edge": path.start_edge, "stages": len(stages),
             "cells": " ".join(stage.cell.replace("ifvt_", "") for stage in stages),
             "vector": vector_text(vector.levels, ports, path.startpoint, path.start_edge),
-            "candidates": vector.candidates,
+            "cone_inputs": vector.cone_inputs, "sat_calls": vector.sat_calls,
             "worst_states": f"{vector.matches}/{len(stages)}",
             "steady": f"{vector.steady}/{len(stages)}",
             "worst_ns": path.arrival, "sta_ns": held.arrival, "spice_ns": spice_ns,
@@ -609,17 +627,22 @@ def path_row(corner, path, held, stages, vector, spice_ns, ports):
 
 
 def time_corners(corners, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
-    """Time every corner's paths, running all decks in one pool; return CornerResults."""
+    """Time the four-bit adder's paths at every corner; return CornerResults."""
+    return time_designs([("adder", corner, yosys) for corner in corners], folder)
+
+
+def time_designs(items, folder=synth.LIBRARIES):
+    """Time each (design, corner, mapped folder), running all decks in one pool; return CornerResults."""
     results, jobs, owners = [], [], []
-    for corner in corners:
+    for design, corner, yosys in items:
         try:
-            result, timed = prepare_corner(corner, folder, yosys)
+            result, timed = prepare_corner(corner, folder, yosys, design)
         except ERRORS as error:
-            result, timed = CornerResult(corner, failure=str(error)), []
-            print(f"{corner}: FAILED: {error}", flush=True)
+            result, timed = CornerResult(corner, failure=str(error), design=design), []
+            print(f"{design} {corner}: FAILED: {error}", flush=True)
         results.append(result)
         for item in timed:
-            jobs.append((f"{corner} {item[0].endpoint} {item[0].edge}", item[-1],
+            jobs.append((f"{design} {corner} {item[0].endpoint} {item[0].edge}", item[-1],
                          kit.parse_corner(corner).vdd))
             owners.append((result, item))
     if not jobs:
@@ -632,25 +655,26 @@ def time_corners(corners, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER):
             result.failure = result.failure or f"ngspice: {error}"
         print(f"paths: FAILED: {error}", flush=True)
         return results
-    for (result, (path, held, stages, vector, ports, _)), (spice_ns, share) in zip(owners,
-                                                                                   delays):
+    for (result, (path, held, stages, vector, ports, _)), (spice_ns, share, seconds) in zip(owners,
+                                                                                            delays):
+        result.deck_seconds += seconds
         try:
             check_settled(path, share)
             result.rows.append(path_row(result.corner, path, held, stages, vector, spice_ns,
-                                        ports))
+                                        ports, result.design))
         except PathsError as error:
             result.failure = result.failure or str(error)
     for result in results:
         if result.rows and not result.failure:
-            print(f"{result.corner}: worst error {worst(result.rows)['error_pct']:+.2f} %",
-                  flush=True)
+            print(f"{result.design} {result.corner}: worst error "
+                  f"{worst(result.rows)['error_pct']:+.2f} %", flush=True)
     return results
 
 
 # Outputs
 
-CSV_COLUMNS = ("corner", "endpoint", "edge", "start", "start_edge", "stages", "cells", "vector",
-               "candidates", "worst_states", "steady", "worst_ns", "sta_ns", "spice_ns",
+CSV_COLUMNS = ("design", "corner", "endpoint", "edge", "start", "start_edge", "stages", "cells", "vector",
+               "cone_inputs", "sat_calls", "worst_states", "steady", "worst_ns", "sta_ns", "spice_ns",
                "switching_pct", "error_pct")
 
 
@@ -666,7 +690,7 @@ def write_csv(results, path=CSV_FILE):
     return path
 
 
-def write_report(results, command, path=REPORT):
+def write_report(results, command, path=REPORT, skipped=()):
     """Write reports/paths.md."""
     bound = settings.PATH_ERROR_PCT
     lines = [
@@ -675,26 +699,30 @@ def write_report(results, command, path=REPORT):
         f"Written on commit {checkout_commit()}, {date.today().isoformat()}.",
         "",
         "You use this gate to check that OpenSTA, reading the ifvt libraries, times real paths",
-        "of a mapped design as ngspice does. The design is `synth/adder.v`, a four-bit",
-        "ripple-carry adder of four mirror full adders, which `python -m ifvtlut.synth` maps to",
-        "each corner library with Yosys and ABC (`build/yosys/<corner>.v`).",
+        "of a mapped design as ngspice does. The designs are `synth/adder.v`, a four-bit",
+        "ripple-carry adder of four mirror full adders (9 inputs), and `synth/adder16.v`, the",
+        "same full adders over sixteen bits (33 inputs). `python -m ifvtlut.synth` maps each to",
+        "each corner library with Yosys and ABC (`build/yosys/<corner>.v` and",
+        "`build/yosys/adder16/<corner>.v`).",
         "",
         "## Which paths",
         "",
         "`sta/paths.tcl` sets the input transition on every input and `set_load` on every",
-        "output, and reports OpenSTA's worst path to each of the five outputs for a rising and",
-        "a falling output, ten paths a corner. These are the paths that set the adder's delay,",
-        "and they run through the carry chain into `cout` and into each sum bit. The input slew",
-        "is the middle point of the first cell's cell_rise index_1 and the load the middle",
-        "point of the shortest index_2.",
+        "output, and reports OpenSTA's worst path to each output for a rising and a falling",
+        f"output. The gate times the {settings.PATH_LARGEST_COUNT} of them with the largest "
+        "arrival, or all where there are no more: all ten of the four-bit adder, and ten of",
+        "the 34 of the sixteen-bit adder. These run through the carry chain into `cout` and",
+        "into the upper sum bits. The input slew is the middle point of the first cell's",
+        "cell_rise index_1 and the load the middle point of the shortest index_2.",
         "",
-        "For each path a logic simulation of the mapped netlist (each cell's Liberty function)",
-        "tries every level of the other eight inputs. A vector counts when a toggle of the",
-        "path's start input moves every pin of the path with OpenSTA's edges. Among those the",
-        "gate takes the vector with the most stages whose side inputs hold the side state that",
-        "the library recorded as worst for that arc and output edge, then the most stages whose",
+        "For each path a SAT solver finds the vector of the other inputs under which a toggle",
+        "of the path's start input moves every pin of the path with OpenSTA's edges, on the",
+        "two copies (before and after the edge) of the path's input cone. Among those the gate",
+        "takes the vector with the most stages whose side inputs hold the side state that the",
+        "library recorded as worst for that arc and output edge, then the most stages whose",
         "side inputs do not switch, then the lowest vector read as a binary number (inputs in",
-        "port order, msb first). A path that no vector sensitises fails the gate.",
+        "port order, msb first). A logic simulation of the mapped netlist (each cell's Liberty",
+        "function) then checks the vector. A path that no vector sensitises fails the gate.",
         "",
         "A held input does not switch, but OpenSTA carries its input transition into the",
         "output slew of each gate it reaches. `sta/held.tcl` therefore times each path again",
@@ -739,21 +767,26 @@ def write_report(results, command, path=REPORT):
         "",
         "## Results",
         "",
-        "| Corner | Input slew (ns) | Output load (pF) | Nets checked | Load / max_capacitance "
-        "(%) | Slew / max_transition (%) | Paths | Worst error (%) | Status |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Design | Corner | Input slew (ns) | Output load (pF) | Nets checked | Load / "
+        "max_capacitance (%) | Slew / max_transition (%) | Paths | Decks' time (s of one core) | "
+        "Worst error (%) | Status |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         if result.left_out:
-            lines.append(f"| {result.corner} | | | | | | | | not timed, listed, reason below |")
+            lines.append(f"| {result.design} | {result.corner} | | | | | | | | | "
+                         f"not timed, listed, reason below |")
         elif result.failure:
-            lines.append(f"| {result.corner} | | | | | | | | failed, reason below |")
+            lines.append(f"| {result.design} | {result.corner} | | | | | | | | | failed, reason below |")
         else:
             status = "pass" if passes(result.rows, bound) else "fail"
-            lines.append(f"| {result.corner} | {result.slew:.6g} | {result.load:.6g} | "
+            lines.append(f"| {result.design} | {result.corner} | {result.slew:.6g} | {result.load:.6g} | "
                          f"{result.nets} | {result.load_share * 100:.1f} | "
-                         f"{result.slew_share * 100:.1f} | {len(result.rows)} | "
-                         f"{worst(result.rows)['error_pct']:+.2f} | {status} |")
+                         f"{result.slew_share * 100:.1f} | {len(result.rows)} of {result.paths_found} | "
+                         f"{result.deck_seconds:.1f} | {worst(result.rows)['error_pct']:+.2f} | {status} |")
+    for corner, reason in skipped:
+        lines.append(f"| adder16 | {corner} | | | | | | | | | not timed, the four-bit adder "
+                     f"alone: {reason} |")
     lines += ["", "Each path below ends at its output with the edge given and starts at the "
                   "input named. The vector gives each input msb first, with R or F for the "
                   "start input's edge. Worst states counts the stages whose side inputs hold "
@@ -761,13 +794,13 @@ def write_report(results, command, path=REPORT):
                   "switch. OpenSTA, all switching, is the arrival of the worst-path report, "
                   "with every input at the input slew, and its error is shown for reference; "
                   "the gate takes OpenSTA with the held inputs quiet.", "",
-              "| Corner | Output | Edge | From | Cells on the path | Vector | Worst states | "
+              "| Design | Corner | Output | Edge | From | Cells on the path | Vector | Worst states | "
               "Steady | OpenSTA, all switching (ns) | Its error (%) | OpenSTA, held quiet (ns) | "
               "ngspice (ns) | Error (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for row in result.rows:
-            lines.append(f"| {row['corner']} | {row['endpoint']} | {row['edge']} | "
+            lines.append(f"| {row['design']} | {row['corner']} | {row['endpoint']} | {row['edge']} | "
                          f"{row['start']} {row['start_edge']} | {row['cells']} | "
                          f"{row['vector']} | {row['worst_states']} | {row['steady']} | "
                          f"{row['worst_ns']:.6g} | {row['switching_pct']:+.2f} | "
@@ -776,22 +809,22 @@ def write_report(results, command, path=REPORT):
     failures = [result for result in results if result.failure]
     if failures:
         lines += ["", "Corners that failed a design limit or failed to run:", ""]
-        lines += [f"- {result.corner}: {result.failure}" for result in failures]
+        lines += [f"- {result.design} {result.corner}: {result.failure}" for result in failures]
     outside = [result for result in results if result.left_out]
     if outside:
         lines += ["", "Corners not timed, because the table build left out every cell or "
                       "every multi-input cell, which ABC needs, and `signoff/pending` lists "
                       "them:", ""]
-        lines += [f"- {result.corner}: {result.left_out}" for result in outside]
+        lines += [f"- {result.design} {result.corner}: {result.left_out}" for result in outside]
     timed = [result for result in results if not result.left_out]
     missed = sum(1 for result in timed if result.failure or not passes(result.rows, bound))
     lines += ["", f"The gate {'passes' if gate(results, bound) else 'fails'}: {missed} of "
-                  f"{len(timed)} timed corners outside the bound, past a limit or not run, "
-                  f"{len(outside)} left out.", ""]
+                  f"{len(timed)} timed designs and corners outside the bound, past a limit or not "
+                  f"run, {len(outside)} left out.", ""]
 
     # Add the last mapping, marking any whose library has changed since
     lines += ["## Mapping with Yosys", "",
-              "`synth/map.tcl` reads the corner library, maps the adder with `abc -liberty` and",
+              "`synth/map.tcl` reads the corner library, maps each design with `abc -liberty` and",
               "ABC's default script, flattens it and names the instances `u<N>` and the inner",
               "nets `n<N>`. ABC's mapper crashes on a library without a buffer, so ABC also reads",
               "a placeholder buffer copied from the library's smallest inverter at 100 times its",
@@ -801,18 +834,19 @@ def write_report(results, command, path=REPORT):
               "left out of",
               "that library and listed in `signoff/pending`.",
               ""]
-    rows = synth.read_summary()
+    rows = [dict(row, design=design) for design, (_, _, folder) in synth.DESIGNS.items()
+            for row in synth.read_summary(folder / "summary.csv")]
     if rows:
-        lines += ["| Corner | Status | Cells | Kinds | Cell counts | Library unchanged since |",
-                  "|---|---|---|---|---|---|"]
+        lines += ["| Design | Corner | Status | Cells | Kinds | Cell counts | Library unchanged since |",
+                  "|---|---|---|---|---|---|---|"]
         for row in rows:
             current = "yes" if row["current"] else ("no library" if not row["library_sha256"]
                                                     else "no, run it again")
-            lines.append(f"| {row['corner']} | {row['status']} | {row['cells']} | "
+            lines.append(f"| {row['design']} | {row['corner']} | {row['status']} | {row['cells']} | "
                          f"{row['kinds']} | {row['counts']} | {current} |")
         notes = [row for row in rows if row["note"] and row["status"] != "not mapped"]
         if notes:
-            lines += [""] + [f"- {row['corner']}: {row['note']}" for row in notes]
+            lines += [""] + [f"- {row['design']} {row['corner']}: {row['note']}" for row in notes]
     else:
         lines.append("No Yosys mapping has been recorded yet.")
     lines.append("")
@@ -828,17 +862,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python -m {COMMAND}", description=__doc__)
     parser.add_argument("corners", nargs="*", metavar="CORNER",
                         help="corners to time (default: the CI corners)")
-    corners = parser.parse_args(argv).corners or list(settings.CI_CORNERS)
+    parser.add_argument("--adder16-everywhere", action="store_true",
+                        help="time the sixteen-bit adder at every corner and write "
+                             "reports/paths_all.md and build/paths_all.csv (outside CI)")
+    options = parser.parse_args(argv)
+    corners = options.corners or list(settings.CI_CORNERS)
+    everywhere = options.adder16_everywhere
+    # Take a corner that no adder maps too, which then reports itself as listed
+    adder16_corners = [corner for corner in corners if everywhere or corner in settings.PATH_ADDER16_CORNERS
+                       or synth.not_mapped(corner)]
+    report_path, csv_path = (ALL_REPORT, ALL_CSV) if everywhere else (REPORT, CSV_FILE)
     # Run from the checkout's root, where pool and spice keep build/runs and build/cache
     os.chdir(ROOT)
-    results = time_corners(corners)
-    write_csv(results)
-    report = write_report(results, synth.command_text(COMMAND, argv))
-    print(f"{'corner':14} {'output':7} {'edge':4} {'from':10} {'OpenSTA ns':>12} "
+    items = [("adder", corner, synth.DESIGNS["adder"][2]) for corner in corners]
+    items += [("adder16", corner, synth.DESIGNS["adder16"][2]) for corner in corners
+              if corner in adder16_corners]
+    skipped = [(corner, settings.PATH_ADDER16_LEFT.get(corner, "")) for corner in corners
+               if corner not in adder16_corners]
+    missing = [corner for corner, reason in skipped if not reason]
+    if missing:
+        raise PathsError(f"no reason given for leaving the sixteen-bit adder out at {missing}")
+    results = time_designs(items)
+    write_csv(results, csv_path)
+    report = write_report(results, synth.command_text(COMMAND, argv), report_path, skipped=skipped)
+    print(f"{'design':8} {'corner':14} {'output':8} {'edge':4} {'from':10} {'OpenSTA ns':>12} "
           f"{'ngspice ns':>12} {'error %':>8}")
     for result in results:
         for row in result.rows:
-            print(f"{row['corner']:14} {row['endpoint']:7} {row['edge']:4} "
+            print(f"{row['design']:8} {row['corner']:14} {row['endpoint']:8} {row['edge']:4} "
                   f"{row['start'] + ' ' + row['start_edge']:10} {row['sta_ns']:12.6g} "
                   f"{row['spice_ns']:12.6g} {row['error_pct']:+8.2f}")
         if result.rows:
@@ -850,7 +901,7 @@ def main(argv=None):
         if result.left_out:
             print(f"{result.corner}: not timed: {result.left_out}")
     ok = gate(results)
-    print(f"wrote {CSV_FILE.relative_to(ROOT)} and {report.relative_to(ROOT)}; gate "
+    print(f"wrote {csv_path.relative_to(ROOT)} and {report.relative_to(ROOT)}; gate "
           f"{'passes' if ok else 'FAILS'} (bound {settings.PATH_ERROR_PCT:g} %)", flush=True)
     return 0 if ok else 1
 

@@ -145,9 +145,33 @@ PATH_STEP_SHARE = 0.05
 PATH_SPICE_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7"
 # Least cell kinds in the mapped adder
 PATH_CELL_KINDS = 4
+# Vector search of a path: one gate-level simulation before and after the
+# start edge, and at most 200 SAT calls (the sixteen-bit adder's longest
+# path takes 1 + 2 x 67 stages + 32 inputs = 167)
+PATH_SENSITISE_SIMULATIONS = 2
+PATH_SENSITISE_SAT_CALLS = 200
+# Paths timed per design and corner: OpenSTA's worst to each output and
+# edge, or this many of the largest arrival where there are more
+PATH_LARGEST_COUNT = 10
 
 # Corners built in CI and on the grid
 CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "tt_125C_0v50")
+
+# Corners whose sixteen-bit adder paths the gate times, and the reason for
+# each CI corner it leaves to the four-bit adder alone. The Yosys and paths
+# stages have 120 s on two cores together, and the sixteen-bit adder's ten
+# flat decks take five to nine times the four-bit adder's at each corner
+# (reports/paths_all.md, make paths-all), so the gate times it at one
+# corner, the near-threshold one, whose decks took the least time there
+PATH_ADDER16_CORNERS = ("tt_n40C_0v50",)
+_ADDER16_COST = ("its ten flat decks take five to nine times the four-bit adder's "
+                 "(reports/paths_all.md), and the stage's 120 s on two cores hold them at one corner, "
+                 "tt_n40C_0v50")
+PATH_ADDER16_LEFT = {
+    "tt_n40C_1v80": _ADDER16_COST,
+    "tt_125C_1v80": _ADDER16_COST,
+    "tt_025C_1v00": _ADDER16_COST,
+}
 KIT_CORNERS = (
     "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
     "ss_100C_1v40", "ss_100C_1v60", "ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44",

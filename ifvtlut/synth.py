@@ -1,5 +1,6 @@
 """Adder mapping with Yosys"""
 import csv
+import functools
 import hashlib
 import json
 import os
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = ROOT / "build" / "lib"
 CELLS = ROOT / "cells"
 ADDER = ROOT / "synth" / "adder.v"
+ADDER16 = ROOT / "synth" / "adder16.v"
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 YOSYS_FOLDER = ROOT / "build" / "yosys"
 SUMMARY = YOSYS_FOLDER / "summary.csv"
@@ -24,6 +26,10 @@ TABLES = ROOT / "build" / "tables"
 PENDING = ROOT / "signoff" / "pending"
 PLACEHOLDER = "abc_buffer_placeholder"
 TOP = "adder"
+# Designs of the timed-path gate: Verilog file, top module and the folder of
+# its mapped netlists and summary
+DESIGNS = {"adder": (ADDER, TOP, YOSYS_FOLDER),
+           "adder16": (ADDER16, "adder16", YOSYS_FOLDER / "adder16")}
 
 SUMMARY_COLUMNS = ("corner", "library", "library_sha256", "status", "cells", "kinds", "counts",
                    "note")
@@ -80,6 +86,8 @@ class Netlist:
         raise SynthError(f"no instance {name} in module {self.module}")
 
 
+# Read each cell file once, since a netlist names its cells hundreds of times
+@functools.lru_cache(maxsize=None)
 def cell_pins(cell, folder=CELLS):
     """Inputs and outputs of cells/<cell>.spice."""
     try:
@@ -398,27 +406,28 @@ def map_corner(corner, folder=LIBRARIES, output=YOSYS_FOLDER, design=ADDER, top=
             "note": note}
 
 
-def run(corners, folder=LIBRARIES):
-    """Map each corner; print progress; return (rows, failures, left out)."""
+def run(corners, folder=LIBRARIES, design="adder"):
+    """Map one design to each corner; print progress; return (rows, failures, left out)."""
+    design_file, top, output = DESIGNS[design]
     rows, failures, outside = [], [], []
     for corner in corners:
         try:
             kit.parse_corner(corner)
             reason = not_mapped(corner, folder)
             if reason:
-                print(f"yosys {corner}: not mapped: {reason}", flush=True)
+                print(f"yosys {design} {corner}: not mapped: {reason}", flush=True)
                 outside.append((corner, reason))
                 continue
-            row = map_corner(corner, folder)
+            row = map_corner(corner, folder, output, design_file, top)
             rows.append(row)
-            print(f"yosys {corner}: {row['cells']} cells of {row['kinds']} kinds: "
+            print(f"yosys {design} {corner}: {row['cells']} cells of {row['kinds']} kinds: "
                   f"{row['counts']}", flush=True)
             if row["note"]:
-                print(f"yosys {corner}: {row['note']}", flush=True)
+                print(f"yosys {design} {corner}: {row['note']}", flush=True)
         except (SynthError, liberty.LibertyError, kit.KitError, circuit.CircuitError,
                 OSError) as error:
             failures.append((corner, str(error)))
-            print(f"yosys {corner}: FAILED: {error}", flush=True)
+            print(f"yosys {design} {corner}: FAILED: {error}", flush=True)
     return rows, failures, outside
 
 
@@ -463,17 +472,20 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     os.chdir(ROOT)
     corners = argv or list(settings.CI_CORNERS)
-    rows, failures, outside = run(corners)
-    write_summary(rows, failures, outside)
-    if failures:
-        print(f"yosys: {len(failures)} of {len(corners)} corners failed", flush=True)
-        return 1
-    if not rows:
-        print("yosys: no corner mapped", flush=True)
-        return 1
-    print(f"yosys: {len(rows)} of {len(corners)} corners mapped, {len(outside)} left out and "
-          f"listed in signoff/pending; wrote {SUMMARY.relative_to(ROOT)}", flush=True)
-    return 0
+    status = 0
+    for design, (_, _, output) in DESIGNS.items():
+        rows, failures, outside = run(corners, design=design)
+        summary = write_summary(rows, failures, outside, output / "summary.csv")
+        if failures:
+            print(f"yosys {design}: {len(failures)} of {len(corners)} corners failed", flush=True)
+            status = 1
+        elif not rows:
+            print(f"yosys {design}: no corner mapped", flush=True)
+            status = 1
+        else:
+            print(f"yosys {design}: {len(rows)} of {len(corners)} corners mapped, {len(outside)} left "
+                  f"out and listed in signoff/pending; wrote {summary.relative_to(ROOT)}", flush=True)
+    return status
 
 
 if __name__ == "__main__":

@@ -56,7 +56,8 @@ def path_to_y():
 
 def rows_of(*pairs):
     """Rows with errors from (OpenSTA ns, ngspice ns) pairs."""
-    return [{"endpoint": f"p{index}", "edge": "rise", "sta_ns": sta_ns, "spice_ns": spice_ns,
+    return [{"design": "adder", "endpoint": f"p{index}", "edge": "rise", "sta_ns": sta_ns,
+             "spice_ns": spice_ns,
              "error_pct": paths.error_pct(sta_ns, spice_ns)}
             for index, (sta_ns, spice_ns) in enumerate(pairs)]
 
@@ -317,14 +318,17 @@ def test_the_report_gives_the_limits_checked(tmp_path):
     result = paths.CornerResult(CORNER, slew=0.2, load=0.005, nets=48, load_share=0.5,
                                 slew_share=0.25, rows=rows_of((1.05, 1.0)))
     for row in result.rows:
-        row.update(corner=CORNER, start="a[0]", start_edge="rise", cells="inv_1",
+        row.update(design="adder", corner=CORNER, start="a[0]", start_edge="rise", cells="inv_1",
                    vector="a=R", worst_states="1/1", steady="1/1", worst_ns=1.05,
                    switching_pct=5.0)
-    report = paths.write_report([result], "python -m ifvtlut.paths", tmp_path / "paths.md")
+    result.paths_found = 1
+    report = paths.write_report([result], "python -m ifvtlut.paths", tmp_path / "paths.md",
+                                skipped=[("tt_n40C_0v50", "its decks take 900 s")])
     text = report.read_text()
-    line = next(line for line in text.splitlines() if line.startswith(f"| {CORNER} | 0.2 "))
+    line = next(line for line in text.splitlines() if line.startswith(f"| adder | {CORNER} | 0.2 "))
     print(line)
-    assert "| 48 | 50.0 | 25.0 | 1 | +5.00 | pass |" in line
+    assert "| 48 | 50.0 | 25.0 | 1 of 1 | +5.00 | pass |" in line
+    assert "| adder16 | tt_n40C_0v50 |" in text and "its decks take 900 s" in text
 
 
 # Decks
@@ -361,7 +365,7 @@ def test_path_delay_matches_a_second_deck(tmp_path):
     slew, load = 0.5, 0.005
     shape = waveform.Shape(library["driver_waveform"])
     deck = paths.render_deck(CORNER, netlist, path, (), slew, load, shape)
-    gate_ns, share = paths.run_deck(("pair", deck, 1.0))
+    gate_ns, share, _ = paths.run_deck(("pair", deck, 1.0))
     paths.check_settled(path, share)
 
     # Write the same circuit by hand and read the crossings from the raw waveforms
@@ -388,3 +392,14 @@ def test_path_delay_matches_a_second_deck(tmp_path):
     print(f"two inverters at {CORNER}, slew {slew} ns, load {load} pF: gate deck "
           f"{gate_ns:.6g} ns, hand deck {hand_ns:.6g} ns")
     assert gate_ns == pytest.approx(hand_ns, rel=0.005)
+
+
+def test_worst_paths_keeps_the_largest_arrivals_in_both_orders():
+    print("three paths, the two of largest arrival kept whatever the order")
+    def path(arrival):
+        return sta.StaPath("y", "rise", arrival, ())
+    found = {("a", "rise"): path(1.0), ("b", "rise"): path(3.0), ("c", "fall"): path(2.0)}
+    for items in (list(found.items()), list(reversed(found.items()))):
+        kept = paths.worst_paths(dict(items), 2)
+        assert set(kept) == {("b", "rise"), ("c", "fall")}
+    assert paths.worst_paths(found, 10) == dict(sorted(found.items()))

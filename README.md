@@ -7,7 +7,7 @@ look-up tables (LUTs) writes the Liberty tables, and ngspice judges every number
 
 This step holds six cells: `ifvt_inv_1`, `ifvt_inv_4`, `ifvt_nand3_1`, `ifvt_nor2_1`,
 `ifvt_aoi22_1` and the transmission-gate `ifvt_mux2_1`. The timed-path gate runs on a four-bit
-ripple-carry adder that Yosys and ABC map to each corner library. The statistical parts are listed in
+and a sixteen-bit ripple-carry adder that Yosys and ABC map to each corner library. The statistical parts are listed in
 `signoff/pending`.
 
 ## Design
@@ -19,8 +19,8 @@ ripple-carry adder that Yosys and ABC map to each corner library. The statistica
 | tables | `python -m ifvtlut.tables grid\|ci\|kit\|kit-own\|CORNER` | `build/tables/<corner>/`, `build/lib/<corner>/<cell>.lib` |
 | corner libraries | `make`, a pattern rule on `python -m ifvtlut.liberty merge` | `build/lib/<corner>.lib` |
 | unseen points | `python -m ifvtlut.judge` | `build/judge.csv`, `reports/judge.md` |
-| Yosys mapping | `python -m ifvtlut.synth` | `build/yosys/<corner>.v`, the adder mapped to each corner library |
-| timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` |
+| Yosys mapping | `python -m ifvtlut.synth` | `build/yosys/<corner>.v` and `build/yosys/adder16/<corner>.v`, the four- and sixteen-bit adders mapped to each corner library |
+| timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` (`make paths-all`: `reports/paths_all.md`, the sixteen-bit adder at every CI corner) |
 | temperature laws | `python -m ifvtlut.fit ci\|all` | `build/fits.md` (CI's four devices), `reports/fits.md` (all seven) |
 | inversion voltages | `python -m ifvtlut.inversion` | `reports/inversion.md` |
 | monotonicity scan | `python -m ifvtlut.monotonic [ci]` | `build/monotonic_ci.md` (the reference point), `reports/monotonic.md` (four points) |
@@ -79,7 +79,8 @@ which changes only how the report prints the uncertainty.
 | gate | command | result | report |
 |---|---|---|---|
 | unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +2.67 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the worst path to each adder output for each edge, 10 a corner, every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 not mapped, its library holding only ifvt_inv_4, listed | `reports/paths.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst +9.72 % (tt_n40C_0v50), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst +4.41 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 not mapped, its library holding only ifvt_inv_4, listed | `reports/paths.md` |
+| timed paths, both adders at every CI corner | `make paths-all` | the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst +4.68 % (tt_025C_1v00); its decks take 4.4 to 8.8 times the four-bit adder's ngspice time | `reports/paths_all.md` |
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open rows being the five cells that tt_125C_0v50 leaves out below the usability floor | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
