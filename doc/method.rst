@@ -486,7 +486,7 @@ output with the ``set_load`` capacitor and measures the 50 % to 50 % delay to
 the output's last crossing. Each path must lie within 10 %
 (``settings.PATH_ERROR_PCT``).
 
-The sixteen-bit adder's ten flat decks take five to nine times the four-bit
+The sixteen-bit adder's ten flat decks take five to eight times the four-bit
 adder's ngspice time at each corner (``reports/paths_all.md``), so the
 gate, whose budget in CI is 120 s on two cores with the mapping, times it at
 ``settings.PATH_ADDER16_CORNERS`` only, tt_n40C_0v50, and each other CI

@@ -160,11 +160,12 @@ CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "t
 # Corners whose sixteen-bit adder paths the gate times, and the reason for
 # each CI corner it leaves to the four-bit adder alone. The Yosys and paths
 # stages have 120 s on two cores together, and the sixteen-bit adder's ten
-# flat decks take five to nine times the four-bit adder's at each corner
+# flat decks take five to eight times the four-bit adder's at each corner
 # (reports/paths_all.md, make paths-all), so the gate times it at one
-# corner, the near-threshold one, whose decks took the least time there
+# corner, tt_n40C_0v50, the near-threshold one, where the four-bit adder's
+# error is largest
 PATH_ADDER16_CORNERS = ("tt_n40C_0v50",)
-_ADDER16_COST = ("its ten flat decks take five to nine times the four-bit adder's "
+_ADDER16_COST = ("its ten flat decks take five to eight times the four-bit adder's "
                  "(reports/paths_all.md), and the stage's 120 s on two cores hold them at one corner, "
                  "tt_n40C_0v50")
 PATH_ADDER16_LEFT = {

@@ -74,13 +74,14 @@ are the wording of the report's row for a corner it does not time and documents,
 paths and figures. The grid libraries were built on
 0ae3b45 and signed off with the configuration and pending rows of acbaa75. The temperature laws and
 the monotonicity scan ran on commit 19ed889 and the inversion voltages on the commit after it,
-which changes only how the report prints the uncertainty.
+which changes only how the report prints the uncertainty. Both adders were timed at every CI
+corner on commit a53f499 (`make paths-all`).
 
 | gate | command | result | report |
 |---|---|---|---|
 | unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +2.67 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V) | `reports/judge.md` |
 | timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst +9.72 % (tt_n40C_0v50), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst +4.41 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 not mapped, its library holding only ifvt_inv_4, listed | `reports/paths.md` |
-| timed paths, both adders at every CI corner | `make paths-all` | the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst +4.68 % (tt_025C_1v00); its decks take 4.4 to 8.8 times the four-bit adder's ngspice time | `reports/paths_all.md` |
+| timed paths, both adders at every CI corner | `make paths-all` | the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst +4.68 % (tt_025C_1v00); its decks take 5.0 to 7.3 times the four-bit adder's ngspice time | `reports/paths_all.md` |
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open rows being the five cells that tt_125C_0v50 leaves out below the usability floor | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
