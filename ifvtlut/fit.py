@@ -657,6 +657,15 @@ def _size(device):
     return f"{device.w:g}/{device.l:g}"
 
 
+def residual_table(title, temps, rows):
+    """Report lines of one residual per device and temperature."""
+    lines = ["", title, "", "| device | " + " | ".join(f"{t:g} C" for t in temps) + " |",
+             "|---|" + "---|" * len(temps)]
+    for name, residuals in rows:
+        lines.append(f"| {name} | " + " | ".join(f"{r:+.2f}" for r in residuals) + " |")
+    return lines
+
+
 def report_text(set_name, fits, checks, command):
     temps = fits[0].extraction.temps
     tnoms = sorted({fit.bin.tnom for fit in fits})
@@ -702,12 +711,8 @@ def report_text(set_name, fits, checks, command):
                      f"{fit.threshold.reference:.4f} | {fit.threshold.term:.4f} | "
                      f"{fit.bin.kt1:.4f} | {fit.bin.name} | {fit.threshold.largest:+.2f} | "
                      f"{fit.threshold.rms:.2f} |")
-    lines += ["", "Residuals, the LUT's threshold less the law's (mV):", "",
-              "| device | " + " | ".join(f"{t:g} C" for t in temps) + " |",
-              "|---|" + "---|" * len(temps)]
-    for fit in fits:
-        lines.append(f"| {fit.extraction.device.name} | "
-                     + " | ".join(f"{r:+.2f}" for r in fit.threshold.residuals) + " |")
+    lines += residual_table("Residuals, the LUT's threshold less the law's (mV):", temps,
+                            [(fit.extraction.device.name, fit.threshold.residuals) for fit in fits])
     lines += ["", "## Mobility", "",
               "| device | W/L (um) | law's g(25 C) (uS) | ute fitted | ute of the bin | "
               "largest residual (%) | RMS residual (%) |",
@@ -716,12 +721,8 @@ def report_text(set_name, fits, checks, command):
         lines.append(f"| {fit.extraction.device.name} | {_size(fit.extraction.device)} | "
                      f"{fit.mobility.reference * 1e6:.2f} | {fit.mobility.term:.4f} | "
                      f"{fit.bin.ute:.4f} | {fit.mobility.largest:+.2f} | {fit.mobility.rms:.2f} |")
-    lines += ["", "Residuals, the LUT's conductance over the law's, less one (%):", "",
-              "| device | " + " | ".join(f"{t:g} C" for t in temps) + " |",
-              "|---|" + "---|" * len(temps)]
-    for fit in fits:
-        lines.append(f"| {fit.extraction.device.name} | "
-                     + " | ".join(f"{r:+.2f}" for r in fit.mobility.residuals) + " |")
+    lines += residual_table("Residuals, the LUT's conductance over the law's, less one (%):", temps,
+                            [(fit.extraction.device.name, fit.mobility.residuals) for fit in fits])
     lines += [
         "", "## Second simulation", "",
         f"ngspice checks the LUTs and the laws of {' and '.join(CHECK_DEVICES)} directly, one "

@@ -322,12 +322,13 @@ def test_the_report_gives_the_limits_checked(tmp_path):
                    vector="a=R", worst_states="1/1", steady="1/1", worst_ns=1.05,
                    switching_pct=5.0)
     result.paths_found = 1
+    result.deck_seconds = 12.5
     report = paths.write_report([result], "python -m ifvtlut.paths", tmp_path / "paths.md",
                                 skipped=[("tt_n40C_0v50", "its decks take 900 s")])
     text = report.read_text()
     line = next(line for line in text.splitlines() if line.startswith(f"| adder | {CORNER} | 0.2 "))
     print(line)
-    assert "| 48 | 50.0 | 25.0 | 1 of 1 | +5.00 | pass |" in line
+    assert "| 48 | 50.0 | 25.0 | 1 of 1 | 12.5 | +5.00 | pass |" in line
     assert "| adder16 | tt_n40C_0v50 |" in text and "its decks take 900 s" in text
 
 
