@@ -22,11 +22,11 @@ endef
 SOURCES := $(wildcard ifvtlut/*.py ifvtlut/decks/*.sp ifvtlut/data/*.csv cells/*.spice)
 
 .PHONY: all grid venv lut lut-kit-own lut-laws fits fits-all inversion monotonic monotonic-ci \
-	temperature paths-all ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
+	temperature scaling plots plots-ci paths-all ci-lib kit-lib libs kit-own-lib kit-own merge liberty-samples \
 	unit judge paths yosys signoff-validate signoff-ci signoff-kit signoffs signoff-report signoff-grid \
 	kit-report performance pending test clean
 
-all: grid temperature
+all: grid temperature scaling plots
 
 # Install the packages that pyproject.toml names, not the project itself
 venv: build/venv/.installed
@@ -135,6 +135,19 @@ monotonic: lut
 
 temperature: fits-all inversion monotonic
 
+# Scale delay and slew between the grid corners as a timer does and set the
+# result against ngspice at the unseen points and a second draw (outside CI)
+scaling: grid judge
+	$(call timed,scaling,$(PYTHON) -m ifvtlut.scaling)
+
+# Draw a histogram of each error population that CI produces (after the
+# sign-offs), or of every population (outside CI)
+plots-ci:
+	$(call timed,plots,$(PYTHON) -m ifvtlut.plots ci)
+
+plots: scaling
+	$(call timed,plots-all,$(PYTHON) -m ifvtlut.plots all)
+
 # Map the adder to the CI corner libraries that ci-lib or libs built, then
 # time its worst paths; paths reads the netlists that yosys wrote
 paths: venv
@@ -182,8 +195,8 @@ pending:
 signoffs:
 	@$(MAKE) -j2 --no-print-directory --output-sync=target signoff-ci signoff-kit
 
-test: venv signoff-validate lut libs unit judge fits inversion monotonic-ci yosys paths signoffs signoff-report \
-	pending
+test: venv signoff-validate lut libs unit judge fits inversion monotonic-ci yosys paths signoffs plots-ci \
+	signoff-report pending
 
 clean:
 	rm -rf build/lib build/kit build/kit_own build/tables build/runs build/signoff

@@ -618,3 +618,52 @@ where the union of two members' times puts two points close together. The
 solver's Newton start therefore extrapolates at most twice the last step.
 Without that limit a start at ifvt_aoi22_1's A2 input (-40 C, 1.76 and 1.78
 V, 0.1 ns, 5 fF) landed at the node clamp and left the LUT box.
+
+Scaling study
+-------------
+
+``python -m ifvtlut.scaling`` (``make scaling``, after ``make grid`` and
+``make judge``, outside CI) computes delay and output slew between the grid
+corners as a timer's scaling code does. Each bracketing corner looks up the
+arc's worst-state table as OpenSTA's TableModel does. It interpolates
+bilinearly on the interval that holds the point and, outside the index,
+extrapolates linearly along the first or last interval without clamping, so
+a point on the last index point takes that point's value. It clips a negative
+output slew to zero. Within each bracketing temperature, VDD is then
+interpolated linearly in the log of the figure, or linearly where a bracketing
+figure is zero or negative, and temperature last, linearly.
+
+The study scores this against ngspice at the judge's unseen points and at a
+second draw (seed 20261226) of 448 points, half below 0.7 V, run with the
+judge's converged settings. Each point of the second draw sits at its
+libraries' stated side state, within their stated range, and is driven by
+their interpolated driver waveform. Those points and ngspice's figures are
+committed as ``reports/reference_points.csv`` for testing a timer's scaling
+code. Points that a bracketing library leaves out have no scaled figure and
+are listed. Extrapolated points and linear-VDD points are counted apart. The
+errors are reported in ``reports/scaling.md``, not gated.
+
+Error histograms
+----------------
+
+``python -m ifvtlut.plots ci`` (``make plots-ci``, in CI after the
+sign-offs) draws one histogram per error population that CI produces: the
+unseen points' delays and slews in % and ps (``build/judge.csv``), signoff's
+arcs items of ``ci`` and ``kit`` (table_ps against ngspice_ps in
+``build/signoff/<config>/report.json``), the kit reference errors
+(``build/signoff/kit/models/reference.<corner>.csv``, pooled and per corner)
+and the timed paths (``build/paths.csv``). ``all`` (``make plots``) adds the
+grid's sign-off, the fit residuals (``build/fits.csv``), the inversion check
+(``build/inversion.csv``) and the scaling study (``build/scaling.csv``).
+
+Every signed error is the model less the reference over the reference's
+magnitude, so a positive error is a slow model on a negative delay too. The
+judge, the performance report, the kit medians, the paths gate and the
+driver calibration all take that form. Each kind has fixed bins of one width
+with an underflow and an overflow bin, and a value on an edge counts in the
+bin above it. Each histogram marks its bound where there is one. A missing,
+garbled or empty input fails the population and the command. The PNGs go to
+``build/plots/`` and, at most 80 kB each, to ``reports/plots/``.
+``reports/histograms.md`` names each input and its run and gives each
+histogram's bin counts, median, worst and share within bound.
+

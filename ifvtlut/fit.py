@@ -19,6 +19,8 @@ from .report import commit as checkout_commit
 REPORT = Path("reports/fits.md")
 # CI's set writes its report under build/, since reports/fits.md comes from the whole set
 REPORTS = {"ci": Path("build/fits.md"), "all": REPORT}
+# Write the last run's residuals of either set here, for ifvtlut.plots
+RESIDUALS = Path("build/fits.csv")
 PENDING = Path("signoff/pending")
 COMMAND = "python -m ifvtlut.fit"
 PROCESS = "tt"
@@ -666,6 +668,17 @@ def residual_table(title, temps, rows):
     return lines
 
 
+def write_residuals(set_name, fits, path=RESIDUALS):
+    """One row per device and temperature: both residuals of the laws."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["set,device,temp,vth_residual_mv,conductance_residual_pct"]
+    for fit in fits:
+        for temp, vth, conductance in zip(fit.threshold.temps, fit.threshold.residuals,
+                                          fit.mobility.residuals):
+            lines.append(f"{set_name},{fit.extraction.device.name},{temp:g},{vth:.9g},{conductance:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def report_text(set_name, fits, checks, command):
     temps = fits[0].extraction.temps
     tnoms = sorted({fit.bin.tnom for fit in fits})
@@ -810,6 +823,7 @@ def main(argv=None):
     report = REPORTS[set_name]
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(set_name, fits, checks, command))
+    write_residuals(set_name, fits)
     passed = all(check.passed for check in checks)
     print(f"fit: wrote {report}; second simulation {'passes' if passed else 'misses'}"
           f"{'' if status else ', each miss listed'}; done in {time.time() - started:.1f} s", flush=True)

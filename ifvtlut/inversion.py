@@ -1,4 +1,5 @@
 """Temperature inversion voltages"""
+import csv
 import math
 import sys
 import time
@@ -12,6 +13,8 @@ from . import circuit, judge, settings, solver, waveform
 from .report import commit as checkout_commit
 
 REPORT = Path("reports/inversion.md")
+# Write the solver's and ngspice's f at the checked supplies here, for ifvtlut.plots
+CHECKS = Path("build/inversion.csv")
 COLD, ROOM, HOT = -40, 25, 125
 TEMPS = (COLD, ROOM, HOT)
 EDGE_WORD = {1: "rise", -1: "fall"}
@@ -504,6 +507,33 @@ def report_text(cells_rows, command, wall):
     return "\n".join(lines) + "\n"
 
 
+def write_checks(cells_rows, path=CHECKS):
+    """One row per checked supply: the solver's f and ngspice's at both steps, in ps."""
+    rows_out = []
+    for rows in cells_rows:
+        for row in rows:
+            for crossing in row.crossings:
+                check = crossing.check
+                if check is None or "miss" in check:
+                    continue
+                for k in range(2):
+                    rows_out.append([row.cell, row.name, "sign", f"{crossing.voltage:.6f}",
+                                     f"{check['supplies'][k]:.6f}", f"{check['solver'][k] * 1e12:.9g}",
+                                     f"{check['spice'][k] * 1e12:.9g}", f"{check['finer'][k] * 1e12:.9g}",
+                                     int(check["passed"])])
+            kept = row.kept_sign
+            if kept is not None:
+                rows_out.append([row.cell, row.name, "kept", "", f"{kept['supply']:.6f}",
+                                 f"{kept['solver'] * 1e12:.9g}", f"{kept['spice'] * 1e12:.9g}",
+                                 f"{kept['finer'] * 1e12:.9g}", int(kept["passed"])])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "arc", "check", "v_star", "supply", "solver_f_ps", "ngspice_f_ps",
+                         "ngspice_half_step_f_ps", "passed"])
+        writer.writerows(rows_out)
+
+
 def failures(cells_rows):
     """(key, text) of each miss: an open bracket or a missed ngspice check."""
     found = []
@@ -546,6 +576,7 @@ def main(argv=None):
     command = "python -m ifvtlut.inversion" + (f" {output}" if argv else "")
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(report_text(cells_rows, command, wall))
+    write_checks(cells_rows)
     print(f"inversion: wrote {output}", flush=True)
     found = failures(cells_rows)
     status = 0

@@ -807,7 +807,7 @@ def score(points, percent=settings.UNSEEN_DELAY_PCT, picoseconds=settings.UNSEEN
                          "side": " ".join(f"{k}={v}" for k, v in point["side"].items()),
                          "slew_ns": point["slew"] * 1e9, "load_pf": point["load"] * 1e12,
                          "kind": kind, "ngspice_ns": reference * 1e9, "solver_ns": model * 1e9,
-                         "error_pct": 100 * error / reference, "error_ps": error * 1e12,
+                         "error_pct": 100 * error / abs(reference), "error_ps": error * 1e12,
                          "bound_ps": bound * 1e12, "passed": abs(error) <= bound, **claim})
     return rows
 

@@ -474,7 +474,7 @@ def error_pct(sta_ns, spice_ns):
     """OpenSTA's error on ngspice, in percent."""
     if spice_ns <= 0.0:
         raise PathsError(f"ngspice delay {spice_ns} ns is not positive")
-    return (sta_ns - spice_ns) / spice_ns * 100.0
+    return (sta_ns - spice_ns) / abs(spice_ns) * 100.0
 
 
 def worst(rows):
@@ -734,7 +734,7 @@ def write_report(results, command, path=REPORT, skipped=()):
         "fanout gates. It drives the start input with one edge in the library's driver waveform",
         "whose 20 % to 80 % time is the input slew, holds the other inputs at the vector, loads",
         "each output with the `set_load` capacitor and measures the 50 % to 50 % delay to the",
-        "output's last crossing. Error is (OpenSTA - ngspice) / ngspice.",
+        "output's last crossing. Error is (OpenSTA - ngspice) / |ngspice|.",
         "",
         "## Design limits",
         "",

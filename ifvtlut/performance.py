@@ -69,7 +69,7 @@ def worst_difference(points, kind, percent=settings.UNSEEN_DELAY_PCT,
         error = model - reference
         share = abs(error) / max(percent / 100 * abs(reference), picoseconds * 1e-12)
         if found is None or share > found[2]:
-            found = (100 * error / reference, error * 1e12, share, point)
+            found = (100 * error / abs(reference), error * 1e12, share, point)
     return found
 
 
@@ -153,7 +153,8 @@ def write(rows, probes, run):
              "is its whole process, shown as the model load (its own netlist loading time) and the "
              "rest, the analyses. The ratio is ngspice's analyses over the solver. The worst "
              "difference is the point furthest from ngspice against the 5 % or 2 ps bound, "
-             "solver less ngspice, and the points beyond that bound in delay or slew are counted. "
+             "solver less ngspice, in % of |ngspice| so that a positive figure is a slow solver, "
+             "and the points beyond that bound in delay or slew are counted. "
              "The bound gates the unseen points, not these points; this report gates nothing.", "",
              "ngspice runs with the unseen points' tolerances and largest step "
              f"(reltol {settings.UNSEEN_RELTOL:g}, abstol {settings.UNSEEN_ABSTOL:g} A, "

@@ -103,7 +103,7 @@ def kit_medians():
              "where hd ships Liberty. The gated set is hd's own netlists (pfet_01v8_hvt pull-ups), "
              "characterised by the same LUTs and solver. The own cells use pfet_01v8, so their offset "
              "from the kit is by design and only reported. Each figure is the median over the table's "
-             "entries of (ours - kit) / kit, read from signoff's `models/reference.<corner>.csv`, over "
+             "entries of (ours - kit) / |kit|, read from signoff's `models/reference.<corner>.csv`, over "
              "the index range where both tables overlap. The last column is signoff's median of "
              "unsigned errors over all four tables of every cell, the gated figure (bound 25 %).", ""]
     for name, title in (("kit", "hd's own netlists (gated)"), ("kit_own", "The own cells under hd names (reported)")):

@@ -118,6 +118,17 @@ INVERSION_MAX_HALVINGS = 16
 INVERSION_CHECK_WINDOW = 10e-3
 INVERSION_STEP_SHARE = 0.25
 
+# Scaling study: the second draw's seed, temperatures and supply split,
+# its largest size, and the report's bands, temperature spans and bound
+SCALING_SEED = 20261226
+SCALING_TEMPS = 8                # temperatures of the second draw
+SCALING_LOW_VDD = 0.7            # half the second draw lies below this supply
+SCALING_MOST_POINTS = 500
+SCALING_BANDS = UNSEEN_BANDS
+SCALING_TEMP_SPANS = ((-40, 25), (25, 125))
+SCALING_WITHIN_PCT = 5.0
+SCALING_WITHIN_PS = 2.0
+
 # Monotonicity scan
 # Scan supplies in mV, 1.80 V down to 0.50 V in 20 mV steps
 MONOTONIC_VDD_TOP_MV = 1800

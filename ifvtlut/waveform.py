@@ -251,7 +251,7 @@ def _stage_errors(corner, scale, real, alpha, run_dir):
     ideal = spice.read_values(files["calibrate.out"], list(real))
     # Weigh by the stage's delay plus half its input slew, the time it adds to a path
     return np.array([100 * (ideal[f"d{key}"] - real[f"d{key}"])
-                     / (real[f"d{key}"] + 0.5 * real[f"s{key}"])
+                     / abs(real[f"d{key}"] + 0.5 * real[f"s{key}"])
                      for key in range(2 * len(MEMBERS))])
 
 

@@ -405,7 +405,7 @@ def test_nand3_c_to_y_fall_at_tt_n40c_0v50_matches_converged_ngspice(luts, in_re
         files = run_deck("\n".join(lines) + "\n", tmp_path / f"point{k}", "nand3_fall")
         values = spice.read_values(files["nand3_fall.out"], ["delay", "slew"])
         for kind, found in (("delay", result.delay[k]), ("slew", result.slew[k])):
-            error = 100 * (found / values[kind] - 1)
+            error = 100 * (found - values[kind]) / abs(values[kind])
             print(f"ifvt_nand3_1 C to Y fall at {T1_CORNER.name}, {slew * 1e6:g} us, "
                   f"{load * 1e15:g} fF: {kind} solver {found * 1e6:.4f} us, ngspice "
                   f"{values[kind] * 1e6:.4f} us ({error:+.2f} %)")

@@ -43,6 +43,6 @@ def test_rise_between_index_points_at_tt_125c_0v70(luts, in_repo, tmp_path):
     error = table - reference
     bound = max(settings.UNSEEN_DELAY_PCT / 100 * abs(reference), settings.UNSEEN_DELAY_PS * 1e-12)
     print(f"ifvt_inv_1 rise at ({SLEW * 1e9:g} ns, {LOAD * 1e15:g} fF): table {table * 1e12:.1f} ps, "
-          f"ngspice {reference * 1e12:.1f} ps, {100 * error / reference:+.2f} % "
+          f"ngspice {reference * 1e12:.1f} ps, {100 * error / abs(reference):+.2f} % "
           f"(bound {bound * 1e12:.1f} ps)")
     assert abs(error) <= bound

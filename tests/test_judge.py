@@ -84,6 +84,17 @@ def test_worst_of_no_rows_raises():
         judge.worst([])
 
 
+@pytest.mark.parametrize("reference, model, expected", (
+    (-100e-12, -90e-12, 10.0), (-100e-12, -110e-12, -10.0), (100e-12, 110e-12, 10.0)))
+def test_the_error_sign_says_slow_for_a_solver_above_ngspice(reference, model, expected):
+    # Take the share of |ngspice|, so that a negative delay keeps the sign of the error
+    row = delay_row(judge.score([point(reference, model, 1e-9)]))
+    print(f"ngspice {reference * 1e12:+g} ps, solver {model * 1e12:+g} ps: {row['error_pct']:+.3f} % "
+          f"({row['error_ps']:+.3f} ps)")
+    assert row["error_pct"] == pytest.approx(expected)
+    assert (row["error_pct"] > 0) == (row["error_ps"] > 0)
+
+
 @pytest.mark.parametrize("value", (math.nan, math.inf, -math.inf))
 @pytest.mark.parametrize("where", ("solver_delay", "ngspice_delay", "solver_slew", "ngspice_slew"))
 def test_a_non_finite_value_raises(where, value):

@@ -55,7 +55,7 @@ def test_inv_1_rise_at_tt_125c_0v50_within_two_percent(luts, in_repo, tmp_path):
     args = ("ifvt_inv_1", corner.process, corner.temp, corner.vdd, -1, 455e-9, 28.46e-15, shape)
     result = solve(*args, luts)
     delay, slew = converged_ngspice(*args, float(result.slew[0]), tmp_path)
-    error = float(result.delay[0]) / delay - 1
+    error = (float(result.delay[0]) - delay) / abs(delay)
     print(f"ifvt_inv_1 Y rise at {corner.name}: solver {result.delay[0] * 1e12:.2f} ps in "
           f"{result.steps[0]} steps and {result.levels[0]} levels, ngspice {delay * 1e12:.2f} ps, "
           f"{100 * error:+.2f} %; slew {result.slew[0] * 1e9:.4f} against {slew * 1e9:.4f} ns")

@@ -156,6 +156,14 @@ def test_error_sign_and_reference():
         paths.error_pct(1.0, 0.0)
 
 
+def test_a_negative_ngspice_delay_is_refused_and_a_slow_path_is_positive():
+    # A path's delay is positive; the error divides by |ngspice| like every other signed error
+    print(f"slow path: {paths.error_pct(1.1, 1.0):+.3f} %")
+    assert paths.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    with pytest.raises(PathsError, match="not positive"):
+        paths.error_pct(-0.9, -1.0)
+
+
 def test_gate_fails_just_past_the_bound_and_passes_just_inside():
     assert settings.PATH_ERROR_PCT == 10.0
     inside = rows_of((1.0, 1.0), (1.0999, 1.0), (0.9001, 1.0))

@@ -78,6 +78,13 @@ def test_worst_slew_is_read_from_the_slews():
     assert item is items[0] and percent == pytest.approx(-5.0) and picoseconds == pytest.approx(-100.0)
 
 
+def test_a_solver_above_a_negative_ngspice_delay_is_slow():
+    # ifvt_inv_4 at tt_n40C_0v50 printed -1.03 % for +7.57e+03 ps before the share of |ngspice|
+    percent, picoseconds, _, _ = performance.worst_difference([scored(-735e-9, -727.43e-9)], "delay")
+    print(f"ngspice -735 ns, solver -727.43 ns: {percent:+.3f} % ({picoseconds:+.4g} ps)")
+    assert percent == pytest.approx(100 * 7.57 / 735) and picoseconds == pytest.approx(7570.0)
+
+
 @pytest.mark.parametrize("reference, model", ((0.0, 1e-9), (math.nan, 1e-9), (1e-9, math.inf)))
 def test_an_unusable_figure_fails(reference, model):
     with pytest.raises(PerformanceError) as caught:

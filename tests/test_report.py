@@ -45,6 +45,14 @@ def test_a_faster_table_gives_a_negative_median(signoff_folder):
     assert medians[("c", "cell_fall")] == pytest.approx(-20.0)
 
 
+def test_a_slower_table_on_a_negative_kit_delay_gives_a_positive_median(signoff_folder):
+    # Own -90 ps on the kit's -100 ps is 10 ps later, slow
+    write_reference(signoff_folder, "ff_n40C_1v95", ["c,A-Y,combinational,cell_fall,0 0,-90,-100"])
+    medians = report.signed_medians(report.reference_rows("kit", "ff_n40C_1v95"))
+    print(f"own -90 ps on kit -100 ps: {medians[('c', 'cell_fall')]:+.2f} %")
+    assert medians[("c", "cell_fall")] == pytest.approx(10.0)
+
+
 @pytest.mark.parametrize("lines", [None, [], ["c,A-Y,combinational,cell_rise,0 0,ten,100"]])
 def test_a_missing_empty_or_garbled_reference_fails(signoff_folder, lines):
     if lines is not None:

@@ -164,3 +164,23 @@ def test_falling_pwl_mirrors_rising(alpha):
     assert half == pytest.approx(expected, rel=1e-7)
     assert fall_half == pytest.approx(expected, rel=1e-7)
     assert shape.half_time(slew) == pytest.approx(expected - start, rel=1e-12)
+
+
+# Blend calibration error
+
+def test_a_stage_error_above_a_negative_reference_is_slow(monkeypatch):
+    # Feed the calibration made-up ngspice figures, since the test runs no deck
+    count = 2 * len(waveform.MEMBERS)
+    real = {f"{letter}{key}": 100e-12 for key in range(count) for letter in "ds"}
+    real["d0"] = -100e-12
+    ideal = {f"d{key}": 110e-12 for key in range(count)}
+    ideal["d0"] = -40e-12
+    monkeypatch.setattr(waveform, "_deck", lambda *args: "")
+    monkeypatch.setattr(waveform.spice, "run", lambda *args, **kwargs: {"calibrate.out": None})
+    monkeypatch.setattr(waveform.spice, "read_values", lambda path, names: dict(ideal))
+    corner = waveform.kit.parse_corner("tt_025C_1v80")
+    errors = waveform._stage_errors(corner, 100e-12, real, 0.5, None)
+    # Weigh d0 by |-100 + 50| ps: 60 ps later is +120 %; the others 10 ps on 150 ps
+    print(f"stage errors: {errors[0]:+.2f} % on a negative weight, {errors[1]:+.3f} % on a positive one")
+    assert errors[0] == pytest.approx(120.0)
+    assert errors[1] == pytest.approx(100 * 10 / 150)

@@ -23,6 +23,8 @@ and a sixteen-bit ripple-carry adder that Yosys and ABC map to each corner libra
 | timed paths | `python -m ifvtlut.paths` | `build/paths.csv`, `reports/paths.md` (`make paths-all`: `reports/paths_all.md`, the sixteen-bit adder at every CI corner) |
 | temperature laws | `python -m ifvtlut.fit ci\|all` | `build/fits.md` (CI's four devices), `reports/fits.md` (all seven) |
 | inversion voltages | `python -m ifvtlut.inversion` | `reports/inversion.md` |
+| scaling study | `python -m ifvtlut.scaling` (`make scaling`) | `build/scaling.csv`, `reports/scaling.md`, `reports/reference_points.csv` (448 golden points) |
+| histograms | `python -m ifvtlut.plots ci\|all` | `build/plots/`, `reports/plots/`, `reports/histograms.md` |
 | monotonicity scan | `python -m ifvtlut.monotonic [ci]` | `build/monotonic_ci.md` (the reference point), `reports/monotonic.md` (four points) |
 | performance | `make performance` (outside CI) | `reports/performance.md`, the solver's time against ngspice's |
 
