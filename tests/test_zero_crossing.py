@@ -1,0 +1,92 @@
+"""Delays near their zero crossing"""
+from pathlib import Path
+
+import pytest
+
+from ifvtlut import judge, kit, liberty, spice, waveform
+from ifvtlut.scaling import corner_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+CORNER = "tt_n40C_0v50"
+LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
+CELL = "ifvt_inv_4"
+
+
+def corner_library():
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing; build the CI libraries first"
+    return liberty.read(LIBRARY)
+
+
+def rise_delays(library, load):
+    """The slew index (ns) and ifvt_inv_4's cell_rise (ns) along it at one load (pF)."""
+    tables = library["cells"][CELL]
+    slews = tables["arcs"][0].get("index_1", tables["index_1"])
+    return slews, [corner_figures(tables, "A", "Y", "rise", slew, load)["delay"] for slew in slews]
+
+
+def spice_rise(library, slew, load, run_dir):
+    """ngspice's delay and output slew (ns): A falls in the driver waveform, Y rises into a capacitor."""
+    point = kit.parse_corner(CORNER)
+    vdd = point.vdd
+    shape = waveform.Shape(library["driver_waveform"])
+    low, high = 0.2, 0.8
+    table = corner_figures(library["cells"][CELL], "A", "Y", "rise", slew, load)
+    seconds = slew * 1e-9
+    step = min(seconds, table["slew"] * 1e-9) / 240
+    stop = 2 * (float(shape.duration(seconds)) + abs(table["delay"]) * 1e-9 + 2 * table["slew"] * 1e-9)
+    deck = f"""* {CELL} A fall to Y rise at {CORNER}, {slew:.6g} ns, {load * 1e3:.6g} fF
+.lib "{kit.model_library()}" {point.process}
+.temp {point.temp:g}
+.include "{CELLS / CELL}.spice"
+vdd vdd 0 {vdd:g}
+va a 0 pwl(0 {vdd:g} {shape.pwl(0.0, seconds, 0.0, vdd, rising=False)})
+xd a 0 0 vdd vdd y {CELL}
+cy y 0 {load * 1e-12:.9g}
+.control
+option reltol=1e-6 abstol=1e-15
+tran {step / 4:.6g} {stop:.6g} 0 {step:.6g}
+meas tran delay trig v(a) val={vdd / 2:.6g} fall=1 targ v(y) val={vdd / 2:.6g} rise=1
+meas tran slew trig v(y) val={low * vdd:.6g} rise=1 targ v(y) val={high * vdd:.6g} rise=1
+print delay slew
+.endc
+.end
+"""
+    files = spice.run(deck, run_dir, name="crossing")
+    values = spice.read_values(files["crossing.out"], ["delay", "slew"])
+    return values["delay"] * 1e9, values["slew"] * 1e9
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (signoff/pending ifvtlut:range:zero_crossing/tt_n40C_0v50): ifvt_inv_4's rise "
+    "delay crosses zero inside the stated range, where the table lies 10 to 12 ns above ngspice "
+    "and misses 5 % or 2 ps by up to 20 times"))
+def test_rise_delay_near_its_zero_crossing_meets_the_bound(tmp_path):
+    library = corner_library()
+    load = library["cells"][CELL]["arcs"][0].get("index_2", library["cells"][CELL]["index_2"])[0]
+    slews, delays = rise_delays(library, load)
+    limit = library["default_max_transition"]
+    # Find where the table's delay crosses zero along the slew index
+    crossing = None
+    for k in range(1, len(slews)):
+        if (delays[k] > 0) != (delays[k - 1] > 0):
+            crossing = slews[k - 1] + delays[k - 1] / (delays[k - 1] - delays[k]) * (slews[k] - slews[k - 1])
+            past = slews[k]
+            break
+    # Judge the crossing and the index point past it where the range holds them, else its top
+    if crossing is not None and crossing <= limit:
+        checks = [crossing, past]
+    else:
+        checks = [slews[-2] + 0.5 * (slews[-1] - slews[-2]), slews[-1]]
+    print(f"\n{CORNER} {CELL} A to Y rise at {load * 1e3:.4g} fF: max_transition {limit:.6g} ns, "
+          f"table crossing {crossing if crossing is None else f'{crossing:.6g} ns'}")
+    failures = []
+    for slew in checks:
+        table = corner_figures(library["cells"][CELL], "A", "Y", "rise", slew, load)
+        spice_delay, _ = spice_rise(library, slew, load, tmp_path)
+        bound = judge.figure_bound(spice_delay * 1e-9) * 1e9
+        print(f"  slew {slew:.6g} ns: table {table['delay']:.6g} ns, ngspice {spice_delay:.6g} ns, "
+              f"bound {bound:.4g} ns, error over bound {abs(table['delay'] - spice_delay) / bound:.2f}")
+        if abs(table["delay"] - spice_delay) > bound:
+            failures.append(slew)
+    assert not failures, f"the table misses ngspice at {failures} ns"
