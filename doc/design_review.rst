@@ -6,7 +6,7 @@ that the code carries and the test or run that covers each. The first fifteen
 rows are the review of the first architecture. Rows R1 to R3 are the cases of
 the second review of the plan, rows M1 to M4 the findings of the first step's
 review, rows V1 to V4 the review of the changed plan, rows T1 to T5 and N1
-to N5 the near-threshold review and its plan's review, and rows D1 to D20
+to N5 the near-threshold review and its plan's review, and rows D1 to D21
 are decisions the steps took where a measurement showed the plan's number
 would not hold. Rows T3 and N1 are the stated range of each corner. A row
 whose part is not built yet names the later step and stands in
@@ -757,3 +757,9 @@ decisions of the second step above.
        that drifted the crossing point's delay by 236 ps at 9,088 steps.
      - ``tests/test_solver_steps.py::test_step_error_estimate_against_a_much_finer_level``
        (the 64-part reference).
+   * - D21
+     - The own libraries measure slews from 50 to 90 % and fit each blend
+       by least squares over drivers with fast and slow inputs, since a
+       slow-input edge's long foot misled 20 to 80 % tables by up to +24 %
+       on short paths.
+     - ``tests/test_short_paths.py``; ``reports/waveform.md``.

@@ -162,7 +162,7 @@ the extrapolated ones. Where the next level would take more
 than 20,000 steps, the point is a miss that names its estimated error and
 keeps no figure.
 
-The output's 20, 50 and 80 % crossings lie on the parabola through three
+The output's crossings at 50 % and at the slew's two shares lie on the parabola through three
 accepted points on one side of every breakpoint of the input edge. An
 interval that starts on a breakpoint takes the point after it, and one that
 starts and ends on breakpoints is interpolated linearly.
@@ -185,13 +185,39 @@ deck. It writes ``reports/performance.md``.
 Driver waveform
 ---------------
 
+The own libraries measure a slew from 50 % to 90 % of the swing, and a fall
+from 50 % to 10 % (``settings.SLEW_SHARES``). Every slew index, transition
+table, ``max_transition`` and input slew is in this unit, and each library
+states it in its four ``slew_*_threshold_pct_*`` attributes. Below threshold
+a receiver's current grows exponentially with its input, so it switches on
+the top half of its input edge. A driver with a slow input gives an edge
+with a long foot and a fast top, and a driver with a fast input one with a
+short foot and a slow tail. Two such edges with one 20 % to 80 % time give
+the next stage very different delays, and the 50 % to 90 % time, which
+leaves the foot out, tells them apart (``tests/test_short_paths.py`` times
+such paths). The kit comparison builds (``kit`` and
+``kit-own``) keep hd's 20 % to 80 %, so that their tables compare with the
+kit's.
+
 Every input edge follows the corner's driver waveform, which each library
-carries as ``normalized_driver_waveform``. It blends a straight ramp with the
-measured output shape of an ifvt_inv_1 stage at fanout four, and each
-corner's blend is calibrated so that an ideal source gives the same mean
-stage delay as real drivers over a family of driver and fanout pairs
-(``python -m ifvtlut.waveform calibrate``, committed in
-``ifvtlut/data/driver_blend.csv``, reported in ``reports/waveform.md``).
+carries as ``normalized_driver_waveform``, its times in slews and its levels
+in shares of the swing. It blends a straight ramp with the measured output
+shape of an ifvt_inv_1 stage at fanout four (``settings.DRIVER_SHAPE``, from
+``python -m ifvtlut.waveform shape``), the two mixed at one 20 % to 80 % time
+and then scaled to the slew. A real edge approaches the rail with a tail,
+whose length depends on supply and temperature, so each corner's blend is
+calibrated at that corner. The calibration family is 32 pairs of a real
+driver and a cell under test, both edges: ifvt_inv_1 or ifvt_inv_4 with 0 or
+2 extra loads drives ifvt_inv_1 or ifvt_inv_4 at fanout 1 or 4, and the
+driver's own input comes from an ifvt_inv_1 with 0 or 15 extra loads, which
+gives it an input as fast as its output or several times slower. An ideal
+source at the real edge's slew stands in for each real driver, and each
+member's stage delay error is taken as linear in the blend between its
+values at the ramp and at the measured shape. The blend is the one in 0 to 1
+with the least sum of squared errors (``python -m ifvtlut.waveform calibrate``,
+committed in ``ifvtlut/data/driver_blend.csv`` for both slews, reported in
+``reports/waveform.md``). signoff re-simulates every table with the
+library's waveform and thresholds.
 
 Tables and Liberty
 ------------------
@@ -217,7 +243,8 @@ each of its four arcs.
    * - cell_rise, cell_fall
      - input 50 % to output 50 %
    * - rise_transition, fall_transition
-     - output 20 % to 80 %, derate 1.0
+     - output 50 % to 90 % (a fall 50 % to 10 %), derate 1.0; hd's 20 % to
+       80 % in the kit comparison builds
    * - rise_power, fall_power
      - supply energy of the event less leakage and less C_load VDD^2 where
        the cell charges the load, in pJ
@@ -246,8 +273,7 @@ library claims. The rule has four parts.
    refinement's estimate of the points it needs passes 64 an axis, the slew
    axis ends at the longest prefix whose estimate fits, and the refinement
    goes on inside it. Where a point passes the solver's step cap, the slew
-   axis ends at the index point below it. A cell that holds no slew
-   interval is a miss.
+   axis ends at the index point below it. A cell that holds no slew interval is a miss.
 2. The corner's ``max_transition``, on every input pin and as
    ``default_max_transition``, is the least slew that any cell holds.
 3. Each output's ``max_capacitance`` is the largest load at which the

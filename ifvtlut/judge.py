@@ -446,7 +446,7 @@ def session_deck(process, temp, points, shape, title):
         analyses.append(analysis(point, edge_shape))
         out = _node(name, point["output"])
         in_word, out_word = EDGE_WORD[point["edge"]], EDGE_WORD[point["output_edge"]]
-        low, high = (0.2, 0.8) if point["output_edge"] > 0 else (0.8, 0.2)
+        low, high = (share if point["output_edge"] > 0 else 1.0 - share for share in edge_shape.slew_shares)
         analyses += [
             f"meas tran delay{key} trig v({_node(name, point['related'])}) val={vdd / 2:.9g} "
             f"{in_word}=1 targ v({out}) val={vdd / 2:.9g} {out_word}=1",

@@ -26,7 +26,7 @@ EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 CELL_KEYS = ("cell", "corner", "process", "vdd", "temp", "area", "pins", "index_1", "index_2",
-             "arcs", "leakage", "cell_leakage_power")
+             "arcs", "leakage", "cell_leakage_power", "slew_shares")
 ARC_KEYS = ("pin", "related_pin", "timing_sense", "timing_type") + ARC_TABLES
 
 # Write pg_pin name, pg_type and related_bias_pin as hd does
@@ -42,9 +42,18 @@ HD_QUOTED = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pullin
              "leakage_power_unit")
 HD_NUMBERS = ("input_threshold_pct_fall", "input_threshold_pct_rise",
               "output_threshold_pct_fall", "output_threshold_pct_rise",
-              "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
-              "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
               "slew_derate_from_library")
+
+# Write the slew thresholds from the cells' slew shares; a fall's mirror a rise's
+SLEW_THRESHOLDS = ("slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                   "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
+
+
+def slew_thresholds(slew_shares):
+    """Liberty's four slew thresholds (%) of a slew between two shares of the swing."""
+    low, high = (100 * float(share) for share in slew_shares)
+    return {"slew_lower_threshold_pct_fall": 100 - high, "slew_lower_threshold_pct_rise": low,
+            "slew_upper_threshold_pct_fall": 100 - low, "slew_upper_threshold_pct_rise": high}
 
 # Name the limit of each pin direction
 PIN_LIMITS = {"input": "max_transition", "output": "max_capacitance"}
@@ -173,6 +182,11 @@ def check(tables):
                            f"do not match the corner name")
     if _float(tables["area"], f"{where} area") <= 0.0:
         raise LibertyError(f"{where}: area {tables['area']} is not above zero")
+    shares = tables["slew_shares"]
+    if (not isinstance(shares, (list, tuple)) or len(shares) != 2
+            or not 0.0 < _float(shares[0], f"{where} slew_shares") < _float(shares[1], f"{where} slew_shares")
+            < 1.0):
+        raise LibertyError(f"{where}: slew_shares {shares!r} must be two shares rising inside 0 to 1")
 
     # Check pins
     pins = tables["pins"]
@@ -327,8 +341,8 @@ def _driver_lines(driver_waveform, slews):
     ]
 
 
-def _header(corner, vdd, temp, max_transition, sizes=((AXIS_POINTS, AXIS_POINTS),), driver=None,
-            full_slew=None):
+def _header(corner, vdd, temp, max_transition, slew_shares, sizes=((AXIS_POINTS, AXIS_POINTS),),
+            driver=None, full_slew=None):
     """Library header lines for one corner, values from hd but the slew limit."""
     hd = kit.hd_header()
     vdd_text, temp_text = number(vdd), number(temp)
@@ -342,6 +356,7 @@ def _header(corner, vdd, temp, max_transition, sizes=((AXIS_POINTS, AXIS_POINTS)
     scale, unit = hd["capacitive_load_unit"]
     lines.append(f'    capacitive_load_unit({number(scale)}, "{unit}");')
     lines += [f"    {key} : {hd[key]};" for key in HD_NUMBERS]
+    lines += [f"    {key} : {number(value)};" for key, value in slew_thresholds(slew_shares).items()]
     lines.append(f"    default_max_transition : {number(max_transition)};")
     lines += [
         "    nom_process : 1.0;",
@@ -500,6 +515,9 @@ def _write_library(path, corner, vdd, temp, cells):
     waveform = cells[0].get("driver_waveform")
     if not all(_same_waveform(waveform, tables.get("driver_waveform")) for tables in cells):
         raise LibertyError(f"{path}: cells of {corner} disagree on the driver waveform")
+    shares = [float(share) for share in cells[0]["slew_shares"]]
+    if any([float(share) for share in tables["slew_shares"]] != shares for tables in cells):
+        raise LibertyError(f"{path}: cells of {corner} disagree on the slew shares")
     # Set the slew limit to the largest slew index point of all cells
     slews = [value for tables in cells for arc in tables["arcs"]
              for value in arc.get("index_1", tables["index_1"])]
@@ -507,7 +525,7 @@ def _write_library(path, corner, vdd, temp, cells):
     spans = {tuple(tables["range"]["full_slew"]) for tables in cells if "range" in tables}
     if len(spans) > 1:
         raise LibertyError(f"{path}: cells of {corner} disagree on the set's slew span: {sorted(spans)}")
-    lines = _header(corner, vdd, temp, max(slews), _sizes(cells),
+    lines = _header(corner, vdd, temp, max(slews), shares, _sizes(cells),
                     (waveform, slews) if waveform else None, spans.pop() if spans else None)
     for tables in cells:
         lines.append("")
@@ -691,9 +709,11 @@ def _read_library(path):
     side_states = _side_states(text)
     waveform = _read_driver(group, where)
     full_slew = _full_slew(text, where)
+    slew_shares = _read_slew_shares(group, where)
     cells = {}
     for cell_group in group.get_groups("cell"):
         tables = _read_cell(cell_group, library, side_states, where)
+        tables["slew_shares"] = slew_shares
         if waveform is not None:
             tables["driver_waveform"] = waveform
         if full_slew is not None:
@@ -708,6 +728,7 @@ def _read_library(path):
     _check_max_transition(library, cells, where)
     del library["process"]
     library["driver_waveform"] = waveform
+    library["slew_shares"] = slew_shares
     library["full_slew"] = full_slew
     library["cells"] = cells
     return group, library
@@ -740,6 +761,22 @@ def _full_slew(text, where):
         raise LibertyError(f"{where}: stated range up to {limit} ns does not lie inside the "
                            f"span {low} to {high} ns")
     return [low, high]
+
+
+def _read_slew_shares(group, where):
+    """The slew's two shares of the swing from the four slew thresholds, which must mirror."""
+    found = {key: _number_attribute(group, key, where) for key in SLEW_THRESHOLDS}
+    shares = [found["slew_lower_threshold_pct_rise"] / 100, found["slew_upper_threshold_pct_rise"] / 100]
+    expected = slew_thresholds(shares)
+    if any(not math.isclose(found[key], expected[key], abs_tol=1e-6) for key in SLEW_THRESHOLDS):
+        raise LibertyError(f"{where}: fall slew thresholds {found['slew_upper_threshold_pct_fall']} to "
+                           f"{found['slew_lower_threshold_pct_fall']} % do not mirror the rise thresholds "
+                           f"{found['slew_lower_threshold_pct_rise']} to "
+                           f"{found['slew_upper_threshold_pct_rise']} %")
+    if not 0.0 < shares[0] < shares[1] < 1.0:
+        raise LibertyError(f"{where}: slew thresholds {shares[0] * 100} to {shares[1] * 100} % do not rise "
+                           "inside 0 to 100")
+    return shares
 
 
 def _read_driver(group, where):

@@ -576,7 +576,7 @@ def prepare_corner(corner, folder=synth.LIBRARIES, yosys=synth.YOSYS_FOLDER, des
     states = worst_states(library)
     if not library.get("driver_waveform"):
         raise PathsError(f"{liberty_file} has no normalized_driver_waveform")
-    shape = waveform.Shape(library["driver_waveform"])
+    shape = waveform.Shape(library["driver_waveform"], library["slew_shares"])
     sensitised, slews = [], []
     for key, path in sorted(found.items()):
         stages = path_stages(path, netlist)
@@ -732,7 +732,7 @@ def write_report(results, command, path=REPORT, skipped=()):
         "`ifvtlut/paths.py` then builds a flat ngspice deck of the whole netlist from",
         "`cells/*.spice` (template `ifvtlut/decks/paths.sp`), so every net carries its real",
         "fanout gates. It drives the start input with one edge in the library's driver waveform",
-        "whose 20 % to 80 % time is the input slew, holds the other inputs at the vector, loads",
+        "whose slew, by the library's thresholds, is the input slew, holds the other inputs at the vector, loads",
         "each output with the `set_load` capacitor and measures the 50 % to 50 % delay to the",
         "output's last crossing. Error is (OpenSTA - ngspice) / |ngspice|.",
         "",

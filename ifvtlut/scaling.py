@@ -463,7 +463,7 @@ def write_reference(libraries, points, commit, path=REFERENCE):
                      f"{date.today().isoformat()}: ngspice's delay and output slew at the second draw "
                      f"(seed {settings.SCALING_SEED}), and the scaled figures of the grid libraries; "
                      "edge is the output edge, and the input drives the shape waveform.blend(input_blend) "
-                     "with slew_ns its 20 % to 80 % time; a point with left_out has no scaled figures\n")
+                     "with slew_ns its slew by the libraries' thresholds; a point with left_out has no scaled figures\n")
         writer = csv.DictWriter(handle, fieldnames=list(REFERENCE_COLUMNS))
         writer.writeheader()
         for point in points:

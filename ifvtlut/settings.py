@@ -194,8 +194,18 @@ KIT_CORNERS = (
 # own refinement does not see, each with its figure; signoff/pending lists
 # each. ifvt_nand3_1 at tt_n40C_0v50 came back with the junction form of
 # decision D17, and ifvt_inv_1 at tt_125C_0v80 with the step levels of D19
-# (converged ngspice 30.64 ps at its 11.52 ns, 1.179 fF point)
-LEFT_OUT = {}
+# (converged ngspice 30.64 ps at its 11.52 ns, 1.179 fF point). ifvt_mux2_1's
+# S to X arc is non_unate, so its cell_rise is the slower of S rising and S
+# falling, and a short path through S rising lies past 10 % at two corners
+# (the short-path survey of tests/test_short_paths.py at the gate's slew).
+LEFT_OUT = {
+    "tt_025C_0v70": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
+                                    "with one ifvt_inv_1 load at 15.52 ns, lies +11.36 % from flat ngspice "
+                                    "(22.19 against 19.92 ns), past the 10 % path bound"},
+    "tt_125C_1v00": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
+                                    "with one ifvt_inv_1 load at 0.9005 ns, lies +12.70 % from flat ngspice "
+                                    "(0.5129 against 0.4551 ns), past the 10 % path bound"},
+}
 
 # CI corners that CI leaves out whole without building, each with the
 # measured reason. tt_125C_0v50 is built again since its library states
@@ -204,6 +214,18 @@ CI_LEFT_OUT = {}
 
 # Cells built so far
 CELLS = ("ifvt_inv_1", "ifvt_inv_4", "ifvt_nand3_1", "ifvt_nor2_1", "ifvt_aoi22_1", "ifvt_mux2_1")
+
+# Slew of the own libraries: the time an edge takes from 50 % to 90 % of
+# its swing (a fall from 50 % to 10 %). Near threshold a receiver switches
+# on the top of its input, which this span holds and 20 % to 80 % does not.
+# The kit comparison builds keep hd's thresholds, so that their tables
+# compare with the kit's.
+SLEW_SHARES = (0.5, 0.9)
+
+# Calibration family: ifvt_inv_1 loads on the stage before the driver, none
+# for an edge like the driver's own and many for a slow input to the driver
+CALIBRATION_LEAD_LOADS = (0, 15)
+CALIBRATION_WINDOW = 60          # transient length, in typical stage slews
 
 # Measured driver shape: (time in units of the 20 % to 80 % time, share of
 # swing), the output of an ifvt_inv_1 stage at fanout four in ngspice,

@@ -6,7 +6,8 @@ import numpy as np
 from . import kernel, lut, settings
 from .circuit import SUPPLY_PORTS
 
-THRESHOLDS = (0.2, 0.5, 0.8)
+# Crossings of the output: the slew's first share, 50 % and its second share
+CROSSINGS = 3
 
 
 class SolverError(RuntimeError):
@@ -25,7 +26,7 @@ class Stimulus:
     """
     related: object       # str, or an array of input names
     vdd: np.ndarray
-    slew: np.ndarray      # 20 % to 80 % time of the input edge (driver waveform), s
+    slew: np.ndarray      # input edge's slew by shape.slew_shares (driver waveform), s
     load: np.ndarray      # F
     edge: np.ndarray
     side: dict
@@ -35,7 +36,7 @@ class Stimulus:
 @dataclass
 class Result:
     delay: np.ndarray         # s, input 50 % to output 50 %
-    slew: np.ndarray          # s, output 20 % to 80 %
+    slew: np.ndarray          # s, output slew by the input shape's slew_shares
     output_edge: np.ndarray   # +1 rise, -1 fall
     energy: np.ndarray        # J, internal: supply energy less leakage and the load's CV^2
     input_charge: np.ndarray  # C drawn by the related input between the two DC states
@@ -459,7 +460,11 @@ def _integrate(batch, rows, mesh=None, parts=1):
     duration, corners, half = batch.duration[rows], batch.corners[:, rows], batch.half[rows]
     input_node = batch.input_node[rows]
     out_edge = batch.out_edge[rows]
-    level = _Level(count, len(THRESHOLDS))
+    level = _Level(count, CROSSINGS)
+    # Take each crossing's level along the output's own edge
+    low, high = batch.shape.slew_shares
+    shares = np.array([low, 0.5, high])
+    goals = np.where(out_edge[:, None] > 0, shares, 1.0 - shares) * vdd[:, None]
     miss = level.miss
     miss[:] = batch.miss[rows]
 
@@ -487,8 +492,8 @@ def _integrate(batch, rows, mesh=None, parts=1):
     previous_voltages = voltages[:, :n_unknown].copy()
     previous_step = np.zeros(count)
     # Crossings whose interval starts on a breakpoint wait one step for their parabola
-    waiting = np.zeros((count, len(THRESHOLDS)), dtype=bool)
-    waiting_points = np.zeros((count, len(THRESHOLDS), 4))
+    waiting = np.zeros((count, CROSSINGS), dtype=bool)
+    waiting_points = np.zeros((count, CROSSINGS, 4))
     # Accepted times of this level, the next level's mesh
     recorded = np.full((count, 64), np.nan) if mesh is None else None
     accepted = np.zeros(count, dtype=int)
@@ -604,8 +609,8 @@ def _integrate(batch, rows, mesh=None, parts=1):
                 pointer[taken[reached]] += 1
                 ceiling[taken[reached]] = np.inf
             at_corner = (np.abs(corners[:, taken] - new_time) < 1e-12 * duration[taken]).any(axis=0)
-            for column, threshold in enumerate(THRESHOLDS):
-                goal = threshold * vdd[taken]
+            for column in range(CROSSINGS):
+                goal = goals[taken, column]
                 # Resolve a waiting crossing with the parabola through the step just taken
                 held = waiting[taken, column]
                 if held.any():

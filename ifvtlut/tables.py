@@ -694,7 +694,8 @@ def _tables(cell, corner, slews, loads, found, shape):
               "area": kit.hd_cell(cellgen.hd_short(cell.name))["area"],
               "index_1": [float(f"{value * 1e9:.6g}") for value in slews],
               "index_2": [float(f"{value * 1e12:.6g}") for value in loads],
-              "pins": {}, "arcs": [], "leakage": [], "driver_waveform": shape.points}
+              "pins": {}, "arcs": [], "leakage": [], "driver_waveform": shape.points,
+              "slew_shares": list(shape.slew_shares)}
     for arc_index, arc in enumerate(circuit.arcs(cell)):
         entry = {"pin": arc.output, "related_pin": arc.related, "timing_sense": arc.sense,
                  "timing_type": "combinational", "side_state": {}}
@@ -773,7 +774,9 @@ class CellSet:
     """Cells built together at a list of corners, and where they go.
 
     config names the signoff configuration that judges them (None: ci and
-    ifvt, by corner), and rename writes the own cells under hd names.
+    ifvt, by corner), rename writes the own cells under hd names, and
+    hd_slew takes hd's slew thresholds, so that the tables compare with the
+    kit's.
     """
     name: str
     cells: tuple
@@ -781,6 +784,7 @@ class CellSet:
     root: str
     config: str = None
     rename: bool = False
+    hd_slew: bool = False
 
 
 def cell_sets():
@@ -788,9 +792,9 @@ def cell_sets():
     return {
         "own": CellSet("own", own, str(circuit.CELLS), str(BUILD)),
         "kit": CellSet("kit", tuple(cellgen.kit_cells(own)), str(BUILD / "kit" / "cells"),
-                       str(BUILD / "kit"), config="kit"),
+                       str(BUILD / "kit"), config="kit", hd_slew=True),
         "kit-own": CellSet("kit-own", own, str(circuit.CELLS), str(BUILD / "kit_own"),
-                           config="kit_own", rename=True),
+                           config="kit_own", rename=True, hd_slew=True),
     }
 
 
@@ -850,7 +854,8 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
                 stale.unlink()
     merged.unlink(missing_ok=True)
     misses = {}
-    shape = waveform.corner_shape(corner_name)
+    shares = waveform.hd_shares() if cell_set.hd_slew else settings.SLEW_SHARES
+    shape = waveform.corner_shape(corner_name, slew_shares=shares)
     low = high = None
     written = []
     range_path = tables_folder / "range.json"

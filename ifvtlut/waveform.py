@@ -1,22 +1,4 @@
-"""Driver waveforms and waveform measurements
-
-Each corner library carries one driver waveform, Liberty's
-normalized_driver_waveform, and every table of that corner is characterised
-with it. signoff re-simulates with the same waveform, read from the library.
-Time is in units of the edge's 20 % to 80 % time (its slew), and the level
-is a share of the swing.
-
-A corner's waveform blends two shapes with the same 20 % to 80 % time: a
-straight ramp, and the measured output of an ifvt_inv_1 stage at fanout
-four (settings.DRIVER_SHAPE). A real edge approaches the rail with a tail,
-and near threshold a receiver's current follows that tail, so a ramp makes
-the next stage too fast. How long the tail of a real stage is depends on
-supply and temperature, so each corner's blend is calibrated at that corner:
-it is the blend at which an ideal source gives the same mean stage delay as
-real drivers, over a family of driver and fanout pairs. The blends are
-committed in ifvtlut/data/driver_blend.csv, written by
-`python -m ifvtlut.waveform calibrate`.
-"""
+"""Driver waveforms and waveform measurements"""
 import csv
 import sys
 import time as clock
@@ -40,9 +22,14 @@ class WaveformError(RuntimeError):
 
 
 class Shape:
-    """One normalized edge: times in slews against shares of the swing."""
+    """One normalized edge: times in slews against shares of the swing.
 
-    def __init__(self, points):
+    The slew is the time between the two shares of slew_shares, taken along
+    the edge's own direction.
+    """
+
+    def __init__(self, points, slew_shares=settings.SLEW_SHARES):
+        self.slew_shares = check_shares(slew_shares)
         array = np.asarray(points, dtype=float)
         if array.ndim != 2 or array.shape[1] != 2 or len(array) < 2:
             raise WaveformError(f"a driver waveform needs (time, share) pairs, not {points!r}")
@@ -51,9 +38,11 @@ class Shape:
             raise WaveformError("a driver waveform must start at (0, 0) and end at share 1")
         if (np.diff(self.times) <= 0).any() or (np.diff(self.shares) <= 0).any():
             raise WaveformError("a driver waveform must rise strictly in time and share")
-        width = self.share_time(0.8) - self.share_time(0.2)
+        low, high = self.slew_shares
+        width = self.share_time(high) - self.share_time(low)
         if abs(width - 1.0) > 1e-3:
-            raise WaveformError(f"a driver waveform's 20 % to 80 % time must be 1, not {width:.4g}")
+            raise WaveformError(f"a driver waveform's {shares_text(self.slew_shares)} % time must be 1, "
+                                f"not {width:.4g}")
 
     @property
     def points(self):
@@ -87,8 +76,39 @@ class Shape:
                         for t, s in zip(self.times, shares))
 
 
-def blend(alpha, measured=None):
-    """Points of the blend alpha between a straight ramp (0) and the measured shape (1)."""
+def check_shares(slew_shares):
+    """The slew's two shares of the swing, which must rise inside 0 to 1."""
+    try:
+        low, high = (float(share) for share in slew_shares)
+    except (TypeError, ValueError):
+        raise WaveformError(f"slew shares must be two numbers, not {slew_shares!r}") from None
+    if not 0.0 < low < high < 1.0:
+        raise WaveformError(f"slew shares {slew_shares!r} must rise strictly inside 0 to 1")
+    return (low, high)
+
+
+def shares_text(slew_shares):
+    """The slew's shares as percentages, as in 50-90."""
+    return "-".join(f"{100 * share:g}" for share in check_shares(slew_shares))
+
+
+def hd_shares():
+    """The slew shares of hd's Liberty, which the kit comparison builds keep."""
+    header = kit.hd_header()
+    rise = [float(header[f"slew_{side}_threshold_pct_rise"]) / 100 for side in ("lower", "upper")]
+    fall = [float(header[f"slew_{side}_threshold_pct_fall"]) / 100 for side in ("lower", "upper")]
+    # Take a fall's shares along its own edge, which mirror the rise's
+    if abs(fall[0] - (1 - rise[1])) > 1e-9 or abs(fall[1] - (1 - rise[0])) > 1e-9:
+        raise WaveformError(f"hd's fall slew thresholds {fall} do not mirror its rise thresholds {rise}")
+    return check_shares(rise)
+
+
+def blend(alpha, measured=None, slew_shares=settings.SLEW_SHARES):
+    """Points of the blend alpha between a straight ramp (0) and the measured shape (1).
+
+    Both shapes are mixed with one 20 % to 80 % time, and the times are then
+    scaled to the slew of slew_shares.
+    """
     if not 0.0 <= alpha <= 1.0:
         raise WaveformError(f"blend {alpha} is outside 0 to 1")
     measured = np.asarray(measured if measured is not None else settings.DRIVER_SHAPE, dtype=float)
@@ -98,31 +118,39 @@ def blend(alpha, measured=None):
     ramp = ramp - (np.interp(0.2, shares, ramp) - np.interp(0.2, shares, times))
     mixed = (1 - alpha) * ramp + alpha * times
     mixed = mixed - mixed[0]
+    low, high = check_shares(slew_shares)
+    mixed = mixed / (np.interp(high, shares, mixed) - np.interp(low, shares, mixed))
     return [(round(float(t), 5), float(s)) for t, s in zip(mixed, shares)]
 
 
-def read_blends(path=BLEND_FILE):
-    """Calibrated blend of each corner, from the committed file."""
+def read_blends(path=BLEND_FILE, slew_shares=settings.SLEW_SHARES):
+    """Calibrated blend of each corner for one slew, from the committed file."""
     if not Path(path).is_file():
         raise WaveformError(f"driver blends missing: {path}")
+    wanted = shares_text(slew_shares)
     blends = {}
     with Path(path).open() as handle:
         rows = [line for line in handle if not line.startswith("#")]
     for row in csv.DictReader(rows):
         try:
-            blends[row["corner"]] = float(row["blend"])
+            corner, slew, value = row["corner"], row["slew"], float(row["blend"])
         except (KeyError, TypeError, ValueError):
             raise WaveformError(f"{path}: unreadable row {row}") from None
+        if not corner or not slew:
+            raise WaveformError(f"{path}: unreadable row {row}")
+        if slew == wanted:
+            blends[corner] = value
     return blends
 
 
-def corner_shape(corner_name, path=BLEND_FILE):
-    """The driver waveform of one corner."""
-    blends = read_blends(path)
+def corner_shape(corner_name, path=BLEND_FILE, slew_shares=settings.SLEW_SHARES):
+    """The driver waveform of one corner for one slew."""
+    blends = read_blends(path, slew_shares)
     if corner_name not in blends:
-        raise WaveformError(f"no calibrated driver blend for {corner_name} in {path}; "
+        raise WaveformError(f"no calibrated driver blend for {corner_name} at slew "
+                            f"{shares_text(slew_shares)} % in {path}; "
                             f"run python -m ifvtlut.waveform calibrate {corner_name}")
-    return Shape(blend(blends[corner_name]))
+    return Shape(blend(blends[corner_name], slew_shares=slew_shares), slew_shares)
 
 
 def judge_shape():
@@ -194,19 +222,23 @@ def measure_shape(run_dir, corners=SHAPE_CORNERS):
 
 # ------------------------------------------------------- blend calibration
 
-# Members: (driver, extra ifvt_inv_1 loads on the driver, cell under test, its fanout)
-MEMBERS = [(driver, extra, cell, fanout)
+# Members: (ifvt_inv_1 loads on the stage before the driver, driver, extra
+# ifvt_inv_1 loads on the driver, cell under test, its fanout)
+MEMBERS = [(lead, driver, extra, cell, fanout)
+           for lead in settings.CALIBRATION_LEAD_LOADS
            for driver in ("ifvt_inv_1", "ifvt_inv_4") for extra in (0, 2)
            for cell in ("ifvt_inv_1", "ifvt_inv_4") for fanout in (1, 4)]
 
 
-def _chain(index, driver, extra, cell, fanout, vdd, scale, rising):
+def _chain(index, lead, driver, extra, cell, fanout, vdd, scale, rising):
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    lines = [f"* member {index}: {driver} with {extra} extra loads drives {cell} at fanout {fanout}",
+    lines = [f"* member {index}: {driver} with {extra} extra loads, its input from an ifvt_inv_1 with "
+             f"{lead} extra loads, drives {cell} at fanout {fanout}",
              f"vs{index} s{index} 0 pwl(0 {low:g} {scale:.6g} {high:g})",
              f"xa{index} s{index} 0 0 vdd vdd p{index} ifvt_inv_1",
              f"xd{index} p{index} 0 0 vdd vdd a{index} {driver}",
              f"xc{index} a{index} 0 0 vdd vdd b{index} {cell}"]
+    lines += [f"xl{index}_{k} p{index} 0 0 vdd vdd l{index}_{k} ifvt_inv_1" for k in range(lead)]
     lines += [f"xe{index}_{k} a{index} 0 0 vdd vdd e{index}_{k} ifvt_inv_1" for k in range(extra)]
     lines += [f"xf{index}_{k} b{index} 0 0 vdd vdd f{index}_{k} ifvt_inv_1" for k in range(fanout)]
     return lines
@@ -219,9 +251,9 @@ def _ideal(index, cell, fanout, pwl_text):
     return lines
 
 
-def _measures(key, vdd, node_in, node_out, rising_in):
+def _measures(key, vdd, node_in, node_out, rising_in, slew_shares):
     in_word, out_word = ("rise", "fall") if rising_in else ("fall", "rise")
-    low, high = (0.2 * vdd, 0.8 * vdd) if rising_in else (0.8 * vdd, 0.2 * vdd)
+    low, high = (vdd * share if rising_in else vdd * (1 - share) for share in slew_shares)
     return [f"meas tran d{key} trig v({node_in}) val={vdd / 2:.6g} {in_word}=1 "
             f"targ v({node_out}) val={vdd / 2:.6g} {out_word}=1",
             f"meas tran s{key} trig v({node_in}) val={low:.6g} {in_word}=1 "
@@ -234,19 +266,19 @@ def _deck(corner, members, measures, scale):
                         process=corner.process, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
                         cells=str(Path("cells").resolve()), members="\n".join(members),
                         measures="\n".join(measures), tstep=f"{scale / 1000:.6g}",
-                        tstop=f"{40 * scale:.6g}", tmax=f"{scale / 30:.6g}")
+                        tstop=f"{settings.CALIBRATION_WINDOW * scale:.6g}", tmax=f"{scale / 30:.6g}")
 
 
-def _stage_errors(corner, scale, real, alpha, run_dir):
+def _stage_errors(corner, scale, real, alpha, run_dir, slew_shares):
     """Each member's delay error (% of delay plus half the input slew) for one blend."""
-    shape = Shape(blend(alpha))
+    shape = Shape(blend(alpha, slew_shares=slew_shares), slew_shares)
     lines, measures = [], []
     for index, member in enumerate(MEMBERS):
         for rising in (True, False):
             key = 2 * index + (0 if rising else 1)
             text = shape.pwl(0.0, real[f"s{key}"], 0.0, corner.vdd, rising)
-            lines += _ideal(key, member[2], member[3], text)
-            measures += _measures(key, corner.vdd, f"i{key}", f"o{key}", rising)
+            lines += _ideal(key, member[3], member[4], text)
+            measures += _measures(key, corner.vdd, f"i{key}", f"o{key}", rising, slew_shares)
     files = spice.run(_deck(corner, lines, measures, scale), run_dir, name="calibrate")
     ideal = spice.read_values(files["calibrate.out"], list(real))
     # Weigh by the stage's delay plus half its input slew, the time it adds to a path
@@ -255,7 +287,17 @@ def _stage_errors(corner, scale, real, alpha, run_dir):
                      for key in range(2 * len(MEMBERS))])
 
 
-def calibrate_corner(name, run_dir):
+def least_squares_blend(ramp, shape):
+    """The blend in 0 to 1 with the least sum of squared errors, each error linear between its ends."""
+    ramp, slope = np.asarray(ramp, dtype=float), np.asarray(shape, dtype=float) - np.asarray(ramp, dtype=float)
+    if not np.isfinite(ramp).all() or not np.isfinite(slope).all():
+        raise WaveformError("a stage error of the calibration is not finite")
+    if not slope.any():
+        raise WaveformError("the blend does not move the stage delay")
+    return round(float(np.clip(-(ramp @ slope) / (slope @ slope), 0.0, 1.0)), 3)
+
+
+def calibrate_corner(name, run_dir, slew_shares=settings.SLEW_SHARES):
     """The blend at which ideal edges give the real drivers' mean stage delay."""
     corner = kit.parse_corner(name)
     scale = stage_scale(corner)
@@ -264,49 +306,53 @@ def calibrate_corner(name, run_dir):
         for rising in (True, False):
             key = 2 * index + (0 if rising else 1)
             lines += _chain(key, *member, corner.vdd, scale, rising)
-            measures += _measures(key, corner.vdd, f"a{key}", f"b{key}", rising)
+            measures += _measures(key, corner.vdd, f"a{key}", f"b{key}", rising, slew_shares)
     files = spice.run(_deck(corner, lines, measures, scale), run_dir, name="calibrate")
     names = [f"{kind}{key}" for key in range(2 * len(MEMBERS)) for kind in ("d", "s")]
     real = spice.read_values(files["calibrate.out"], names)
-    # Mean error is close to linear in the blend: solve for zero from both ends
-    ramp_bias = _stage_errors(corner, scale, real, 0.0, run_dir).mean()
-    shape_bias = _stage_errors(corner, scale, real, 1.0, run_dir).mean()
-    if shape_bias == ramp_bias:
-        raise WaveformError(f"{name}: the blend does not move the stage delay")
-    alpha = float(np.clip(ramp_bias / (ramp_bias - shape_bias), 0.0, 1.0))
-    alpha = round(alpha, 3)
-    errors = _stage_errors(corner, scale, real, alpha, run_dir)
-    return {"corner": name, "blend": alpha, "ramp_bias": float(ramp_bias),
+    # Take each member's error as linear in the blend, and the least squares blend in 0 to 1
+    ramp = _stage_errors(corner, scale, real, 0.0, run_dir, slew_shares)
+    shape = _stage_errors(corner, scale, real, 1.0, run_dir, slew_shares)
+    ramp_bias, shape_bias = ramp.mean(), shape.mean()
+    alpha = least_squares_blend(ramp, shape)
+    errors = _stage_errors(corner, scale, real, alpha, run_dir, slew_shares)
+    return {"corner": name, "slew": shares_text(slew_shares), "blend": alpha,
+            "ramp_bias": float(ramp_bias),
             "shape_bias": float(shape_bias), "bias": float(errors.mean()),
             "rms": float(np.sqrt((errors ** 2).mean())),
             "worst": float(errors[np.abs(errors).argmax()])}
 
 
-def _calibrate_job(name):
+def _calibrate_job(job):
     from . import pool
-    return calibrate_corner(name, pool.run_folder())
+    name, slew_shares = job
+    return calibrate_corner(name, pool.run_folder(), slew_shares)
 
 
 def write_blends(results, path=BLEND_FILE):
-    """Merge calibrated blends into the committed file, one row per corner."""
+    """Merge calibrated blends into the committed file, one row per corner and slew."""
+    fields = ["corner", "slew", "blend", "ramp_bias", "shape_bias", "bias", "rms", "worst"]
     rows = {}
     if Path(path).is_file():
         with Path(path).open() as handle:
             for row in csv.DictReader(line for line in handle if not line.startswith("#")):
-                rows[row["corner"]] = row
+                if not all(row.get(field) for field in fields):
+                    raise WaveformError(f"{path}: unreadable row {row}")
+                rows[(row["corner"], row["slew"])] = row
     for result in results:
-        rows[result["corner"]] = {key: (f"{value:.3f}" if isinstance(value, float) else value)
-                                  for key, value in result.items()}
-    fields = ["corner", "blend", "ramp_bias", "shape_bias", "bias", "rms", "worst"]
+        if any(field not in result for field in fields):
+            raise WaveformError(f"calibration result {result} lacks a field of {fields}")
+        rows[(result["corner"], result["slew"])] = {
+            key: (f"{value:.3f}" if isinstance(value, float) else value) for key, value in result.items()}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     with Path(path).open("w", newline="") as handle:
         handle.write("# Generated by `python -m ifvtlut.waveform calibrate`; do not edit.\n"
-                     "# Driver blend per corner (0 ramp, 1 measured shape) and the stage-delay\n"
+                     "# Driver blend per corner and slew (0 ramp, 1 measured shape) and the stage-delay\n"
                      "# errors (%) over the calibration family: ramp, shape, and at the blend.\n")
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
-        for corner in sorted(rows):
-            writer.writerow({field: rows[corner][field] for field in fields})
+        for key in sorted(rows):
+            writer.writerow({field: rows[key][field] for field in fields})
     return rows
 
 
@@ -317,18 +363,24 @@ def write_report(rows, command):
              f"Generated by `{command}` on commit {commit}, {date.today().isoformat()} (the last corners "
              "calibrated; earlier rows keep their own run).", "",
              "Each corner's driver waveform blends a straight ramp (0) with the measured fanout-four "
-             "shape (1). The calibration family is 16 pairs of a real driver (ifvt_inv_1 or ifvt_inv_4 "
-             "with 0 or 2 extra loads) and a cell under test (ifvt_inv_1 or ifvt_inv_4 at fanout 1 or "
-             "4), both edges. For each, ngspice gives the cell's delay when the real driver drives it and "
-             "when an ideal source in the blend does, at the real edge's 20 % to 80 % time. The error is "
-             "a share of the stage's delay plus half its input slew. The blend is the one with zero mean "
-             "error. The timed-path gate uses another circuit, the adder of synth/adder.v.", "",
-             "| corner | blend | ramp mean (%) | shape mean (%) | blend mean (%) | blend rms (%) | worst (%) |",
-             "|---|---|---|---|---|---|---|"]
-    for corner in sorted(rows):
-        row = rows[corner]
-        lines.append(f"| {corner} | {row['blend']} | {row['ramp_bias']} | {row['shape_bias']} | "
-                     f"{row['bias']} | {row['rms']} | {row['worst']} |")
+             f"shape (1). The calibration family is {len(MEMBERS)} pairs of a real driver (ifvt_inv_1 or "
+             "ifvt_inv_4 with 0 or 2 extra loads, its input from an ifvt_inv_1 with "
+             f"{' or '.join(str(lead) for lead in settings.CALIBRATION_LEAD_LOADS)} extra loads) and a "
+             "cell under test (ifvt_inv_1 or ifvt_inv_4 at fanout 1 or 4), both edges. For each, "
+             "ngspice gives the cell's delay when the real driver drives it and when an ideal source in "
+             "the blend does, at the real edge's slew. The slew column names the shares of the swing "
+             "that the slew spans: the own libraries' 50 % to 90 %, and hd's 20 % to 80 % for the kit "
+             "comparison builds. The error is a share of the stage's delay plus half its input slew. "
+             "The blend is the one in 0 to 1 with the least sum of squared errors, each member's error taken as "
+             "linear in the blend between its values at 0 and 1. The timed-path gate uses other circuits, the "
+             "adders of synth/adder.v and synth/adder16.v.", "",
+             "| corner | slew (%) | blend | ramp mean (%) | shape mean (%) | blend mean (%) | "
+             "blend rms (%) | worst (%) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for key in sorted(rows):
+        row = rows[key]
+        lines.append(f"| {row['corner']} | {row['slew']} | {row['blend']} | {row['ramp_bias']} | "
+                     f"{row['shape_bias']} | {row['bias']} | {row['rms']} | {row['worst']} |")
     lines += ["", "The measured shape (settings.DRIVER_SHAPE) comes from `python -m ifvtlut.waveform "
               f"shape` at {', '.join(SHAPE_CORNERS)}.", ""]
     REPORT.parent.mkdir(exist_ok=True)
@@ -347,26 +399,29 @@ def main(argv=None):
         return
     if not argv or argv[0] != "calibrate":
         raise SystemExit("usage: python -m ifvtlut.waveform shape | calibrate grid|ci|kit|CORNER ...")
-    corners = []
+    # Calibrate the own corners at the own slew and the kit corners at hd's
+    own, hd = check_shares(settings.SLEW_SHARES), hd_shares()
+    jobs = []
     for word in argv[1:]:
         if word == "grid":
-            corners += [kit.corner_name("tt", temp, vdd) for temp in settings.GRID_TEMP
-                        for vdd in settings.GRID_VDD]
+            jobs += [(kit.corner_name("tt", temp, vdd), own) for temp in settings.GRID_TEMP
+                     for vdd in settings.GRID_VDD]
         elif word == "ci":
-            corners += list(settings.CI_CORNERS)
+            jobs += [(name, own) for name in settings.CI_CORNERS]
         elif word == "kit":
-            corners += list(settings.KIT_CORNERS)
+            jobs += [(name, hd) for name in settings.KIT_CORNERS]
         else:
             kit.parse_corner(word)
-            corners.append(word)
-    corners = list(dict.fromkeys(corners))
+            jobs.append((word, own))
+    jobs = list(dict.fromkeys(jobs))
     started = clock.time()
-    results = pool.run_all(_calibrate_job, corners, "calibrate", name=str)
+    results = pool.run_all(_calibrate_job, jobs, "calibrate",
+                           name=lambda job: f"{job[0]} at {shares_text(job[1])} %")
     rows = write_blends(results)
     write_report(rows, "python -m ifvtlut.waveform " + " ".join(argv))
     for result in results:
-        print(f"calibrate: {result['corner']}: blend {result['blend']:.3f}, mean {result['bias']:+.2f} %, "
-              f"rms {result['rms']:.2f} %")
+        print(f"calibrate: {result['corner']} at {result['slew']} %: blend {result['blend']:.3f}, "
+              f"mean {result['bias']:+.2f} %, rms {result['rms']:.2f} %")
     print(f"calibrate: {len(results)} corners in {clock.time() - started:.0f} s")
 
 

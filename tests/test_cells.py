@@ -14,10 +14,12 @@ cells and compare it with ngspice or with the LUT box.
 | T1 | ifvt_nand3_1, tt_n40C_0v50, C rises, A = B = 1, two points | delay and slew, converged ngspice | 2 % |
 | D18 | ifvt_inv_1, tt_125C_0v50, A falls, 455 ns, 28.46 fF, fine steps | delay, 10 mV LUTs | 1 ps |
 
-Converged ngspice runs with reltol 1e-6, abstol 1e-18 and a largest step of
-1/500 of the output slew. The tt LUTs and the ff LUTs at -40 C of hd's
-devices come from build/lut,
-and a test that needs them fails if they are missing. Run with
+T1 and D18 drive the edge their figures were taken with: the corner's
+blend of that time, with the slew from 20 % to 80 % of the swing.
+Converged ngspice runs with reltol 1e-6, abstol 1e-18 and a largest step
+of 1/500 of the output slew. The tt LUTs and the ff LUTs at -40 C of hd's
+devices come from build/lut, and a test that needs them fails if they are
+missing. Run with
     build/venv/bin/python -m pytest -q -s tests/test_cells.py
 """
 import itertools
@@ -341,6 +343,9 @@ T1_CORNER = kit.parse_corner("tt_n40C_0v50")
 T1_SWEEP = (0.28, 0.34, 0.0005)
 # C to Y fall, A = B = 1: (input slew, load) of the two points of finding T1
 T1_POINTS = ((180.4e-6, 1.289e-15), (273.3e-6, 0.5e-15))
+# Drive the edge T1 was found with: the corner's blend then, its slew 20 % to 80 %
+T1_SHARES = (0.2, 0.8)
+T1_BLEND = 0.732
 T1_SPICE_OPTIONS = ".options reltol=1e-6 abstol=1e-18"
 
 
@@ -381,7 +386,9 @@ def test_nand3_dc_transfer_at_tt_n40c_0v50_matches_ngspice(luts, in_repo, tmp_pa
 
 def test_nand3_c_to_y_fall_at_tt_n40c_0v50_matches_converged_ngspice(luts, in_repo, tmp_path):
     vdd, count = T1_CORNER.vdd, len(T1_POINTS)
-    shape = waveform.corner_shape(T1_CORNER.name)
+    shape = waveform.Shape(waveform.blend(T1_BLEND, slew_shares=T1_SHARES), T1_SHARES)
+    # Measure the output slew between the shape's shares, along the falling edge
+    first, last = (vdd * (1.0 - share) for share in shape.slew_shares)
     network = solver.Network(circuit.read_cell("ifvt_nand3_1"), "tt", T1_CORNER.temp, luts)
     stimulus = solver.Stimulus(related="C", vdd=np.full(count, vdd),
                                slew=np.array([slew for slew, _ in T1_POINTS]),
@@ -400,7 +407,7 @@ def test_nand3_c_to_y_fall_at_tt_n40c_0v50_matches_converged_ngspice(luts, in_re
             f"c1 y 0 {load:g}",
             ".control", "set num_threads=1", f"tran {largest:.4g} {stop:.6g} 0 {largest:.4g}",
             f"meas tran delay trig v(c) val={vdd / 2:g} rise=1 targ v(y) val={vdd / 2:g} fall=1",
-            f"meas tran slew trig v(y) val={0.8 * vdd:g} fall=1 targ v(y) val={0.2 * vdd:g} fall=1",
+            f"meas tran slew trig v(y) val={first:g} fall=1 targ v(y) val={last:g} fall=1",
             "print delay", "print slew", ".endc", ".end"]
         files = run_deck("\n".join(lines) + "\n", tmp_path / f"point{k}", "nand3_fall")
         values = spice.read_values(files["nand3_fall.out"], ["delay", "slew"])
@@ -422,6 +429,9 @@ VGS_SLEW, VGS_LOAD = 455e-9, 28.46e-15
 # splined in Vgs (VGS_STEP 0.01); straight lines on 20 mV gave -584.71 ps,
 # and converged ngspice gives -604.68 ps
 VGS_REFERENCE_DELAY = -602.38e-12
+# Drive the edge the reference was taken with: the corner's blend then, its slew 20 % to 80 %
+VGS_SHARES = (0.2, 0.8)
+VGS_BLEND = 0.316
 
 
 def test_inverter_delay_near_threshold_carries_no_vgs_share(luts, monkeypatch):
@@ -429,9 +439,9 @@ def test_inverter_delay_near_threshold_carries_no_vgs_share(luts, monkeypatch):
     monkeypatch.setattr(settings, "SOLVER_RAMP_STEPS", 2000)
     monkeypatch.setattr(settings, "SOLVER_DV_FRACTION", 0.001)
     network = solver.Network(circuit.read_cell("ifvt_inv_1"), "tt", VGS_CORNER.temp, luts)
+    shape = waveform.Shape(waveform.blend(VGS_BLEND, slew_shares=VGS_SHARES), VGS_SHARES)
     stimulus = solver.Stimulus(related="A", vdd=np.array([VGS_CORNER.vdd]), slew=np.array([VGS_SLEW]),
-                               load=np.array([VGS_LOAD]), edge=np.array([-1]), side={},
-                               shape=waveform.corner_shape(VGS_CORNER.name))
+                               load=np.array([VGS_LOAD]), edge=np.array([-1]), side={}, shape=shape)
     result = solver.transient(network, stimulus, "Y", workers=1)
     assert (result.miss == "").all(), f"solver missed: {list(result.miss)}"
     share = result.delay[0] - VGS_REFERENCE_DELAY

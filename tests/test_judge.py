@@ -902,7 +902,8 @@ def own_deck(item, shape):
         sources.append(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0}")
     in_word = "rise" if item["edge"] > 0 else "fall"
     out_word = "rise" if item["output_edge"] > 0 else "fall"
-    low, high = (0.2, 0.8) if item["output_edge"] > 0 else (0.8, 0.2)
+    # Take the output slew between the shape's shares, along the output edge
+    low, high = (share if item["output_edge"] > 0 else 1.0 - share for share in shape.slew_shares)
     return "\n".join(deck_head("one point alone", SESSION_TEMP) + [
         f".options reltol={settings.UNSEEN_RELTOL} abstol={settings.UNSEEN_ABSTOL}",
         f'.include "{(circuit.CELLS / (item["cell"] + ".spice")).resolve()}"',
@@ -1199,11 +1200,21 @@ def test_a_session_output_without_a_measure_fails(tmp_path):
         judge.session_values(output, ["0", "0h"])
 
 
+# Edges the sample was drawn with: each shape's blend then, its slews 20 % to 80 %
+SAMPLE_SHARES = (0.2, 0.8)
+SAMPLE_BLENDS = {"judge": settings.JUDGE_BLEND, "tt_025C_0v50": 0.570, "tt_025C_0v60": 0.755,
+                 "tt_125C_0v70": 0.911, "tt_125C_0v80": 1.000}
+
+
 @pytest.fixture(scope="module")
 def convergence(tmp_path_factory, root):
     """The committed sample three ways, one session a cell, with a cache of its own."""
     folder = tmp_path_factory.mktemp("convergence")
     points = judge.read_sample(SAMPLE)
+    # Drive each point with the edge of its draw, which its slew and solver figures belong to
+    for item in points:
+        blend = SAMPLE_BLENDS[item["shape_name"]]
+        item["shape"] = waveform.Shape(waveform.blend(blend, slew_shares=SAMPLE_SHARES), SAMPLE_SHARES)
     print(f"ngspice: the convergence sample, {len(points)} points", flush=True)
 
     def runner(cell_name, text, keys, name):

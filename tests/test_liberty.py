@@ -427,6 +427,104 @@ def test_cells_with_different_driver_waveforms_do_not_merge(tmp_path):
         liberty.merge(paths, tmp_path / "merged.lib", CORNER)
 
 
+# Slew thresholds
+
+OWN_SHARES = [0.5, 0.9]
+# Hand values of the own libraries' thresholds: a fall's mirror a rise's
+OWN_THRESHOLDS = {"slew_lower_threshold_pct_rise": 50.0, "slew_upper_threshold_pct_rise": 90.0,
+                  "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 50.0}
+
+
+def _written_thresholds(text):
+    return {key: float(value) for key, value in re.findall(r"\b(slew_\w+_threshold_pct_\w+) : ([^;]+);", text)}
+
+
+def test_slew_thresholds_by_hand():
+    found = liberty.slew_thresholds(OWN_SHARES)
+    hd = liberty.slew_thresholds([0.2, 0.8])
+    print(f"thresholds at 50-90 %: {found}, at 20-80 %: {hd}")
+    assert sorted(found) == sorted(OWN_THRESHOLDS)
+    for key, value in OWN_THRESHOLDS.items():
+        assert found[key] == pytest.approx(value, abs=1e-9), key
+    assert hd == pytest.approx({"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+                                "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0},
+                               abs=1e-9)
+
+
+def test_own_slew_thresholds_round_trip_and_opensta_reads_them(tmp_path):
+    tables = load("ifvt_inv_1")
+    tables["slew_shares"] = OWN_SHARES
+    path = liberty.write_cell(tables, tmp_path / "own.lib")
+    written = _written_thresholds(path.read_text())
+    print(f"wrote {path.name} with thresholds {written}")
+    assert written == OWN_THRESHOLDS
+    library = liberty.read(path)
+    print(f"read back slew shares {library['slew_shares']}")
+    assert library["slew_shares"] == pytest.approx(OWN_SHARES, abs=1e-12)
+    assert library["cells"]["ifvt_inv_1"]["slew_shares"] == pytest.approx(OWN_SHARES, abs=1e-12)
+    # Check that OpenSTA reads the thresholds without a word
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    code, output = _run(["sta", "-no_splash", "-exit", str(script)], tmp_path)
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+
+
+def test_fixture_slew_thresholds_are_hd_ones(tmp_path):
+    path = liberty.write_cell(load("ifvt_inv_1"), tmp_path / "hd.lib")
+    written = _written_thresholds(path.read_text())
+    print(f"fixture thresholds {written}")
+    assert set(written.values()) == {20.0, 80.0}
+    assert liberty.read(path)["slew_shares"] == pytest.approx([0.2, 0.8], abs=1e-12)
+
+
+@pytest.mark.parametrize("key, value", [("slew_lower_threshold_pct_fall", 20),
+                                        ("slew_upper_threshold_pct_fall", 60),
+                                        ("slew_lower_threshold_pct_rise", 40)])
+def test_slew_thresholds_that_do_not_mirror_fail(key, value, tmp_path):
+    tables = load("ifvt_inv_1")
+    tables["slew_shares"] = OWN_SHARES
+    text = liberty.write_cell(tables, tmp_path / "whole.lib").read_text()
+    garbled = tmp_path / "skewed.lib"
+    garbled.write_text(_put(key, value)(text))
+    assert garbled.read_text() != text
+    with pytest.raises(LibertyError) as error:
+        liberty.read(garbled)
+    print(f"{key} {value}: {error.value}")
+    assert "skewed.lib" in str(error.value) and "mirror" in str(error.value)
+
+
+@pytest.mark.parametrize("shares, problem", [
+    ([0.9, 0.5], "falling shares"),
+    ([0.0, 0.5], "a share at 0"),
+    ([0.5, 1.0], "a share at 1"),
+    ([0.5], "one share"),
+    (0.5, "a single number"),
+    ([0.5, "ninety"], "a word"),
+    (None, "no slew shares"),
+])
+def test_check_refuses_slew_shares(shares, problem):
+    tables = copy.deepcopy(load("ifvt_inv_1"))
+    # Drop the key for None, so that check meets a record without it
+    if shares is None:
+        del tables["slew_shares"]
+    else:
+        tables["slew_shares"] = shares
+    with pytest.raises(LibertyError) as error:
+        liberty.check(tables)
+    print(f"{problem}: {error.value}")
+    assert "ifvt_inv_1" in str(error.value) and "slew_shares" in str(error.value)
+
+
+def test_cells_with_different_slew_shares_do_not_merge(tmp_path):
+    first, second = load("ifvt_inv_1"), load("ifvt_inv_4")
+    second["slew_shares"] = OWN_SHARES
+    paths = [liberty.write_cell(first, tmp_path / "a.lib"), liberty.write_cell(second, tmp_path / "b.lib")]
+    with pytest.raises(LibertyError, match="slew shares") as error:
+        liberty.merge(paths, tmp_path / "merged.lib", CORNER)
+    print(f"20-80 and 50-90 cells: {error.value}")
+    assert not (tmp_path / "merged.lib").exists()
+
+
 # Timing groups of the NAND3, NOR2, AOI22 and MUX2 cells
 
 # hd's functions and senses, written out by hand

@@ -22,12 +22,13 @@ def converged_ngspice(cell, process, temp, vdd, edge, slew, load, shape, output_
     """Delay and slew of one inverter edge from ngspice.
 
     The run is converged: reltol 1e-6, abstol 1e-18 and a largest step of
-    1/500 of the output slew.
+    1/500 of the output slew. The output slew spans the shape's slew shares.
     """
     lead = 1e-9
     start = 0.0 if edge > 0 else vdd
     out_word = EDGE_WORD[-edge]
-    low, high = (0.2, 0.8) if edge < 0 else (0.8, 0.2)
+    # Take the output slew between the shape's shares, along the output edge
+    low, high = (share if edge < 0 else 1.0 - share for share in shape.slew_shares)
     largest = output_slew / 500
     stop = lead + 1.5 * float(shape.duration(slew)) + 4 * output_slew
     lines = deck_head(f"{cell} at {vdd:g} V and {temp:g} C", temp, process) + [
@@ -66,13 +67,17 @@ def test_inv_1_rise_at_tt_125c_0v50_within_two_percent(luts, in_repo, tmp_path):
 # backward Euler after each breakpoint), ifvt_inv_1 at tt_025C_1v80 with a
 # 0.1 ns input and 5 fF, in seconds
 BEFORE = {1: (5.487111326e-11, 4.104007363e-11), -1: (7.731282529e-11, 6.458416793e-11)}
+# Drive the edge of those figures: the corner's blend then, its slews 20 % to 80 %
+BEFORE_SHARES = (0.2, 0.8)
+BEFORE_BLEND = 0.744
 
 
 @pytest.mark.parametrize("edge", (1, -1))
 def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
     corner = kit.parse_corner("tt_025C_1v80")
-    result = solve("ifvt_inv_1", corner.process, corner.temp, corner.vdd, edge, 0.1e-9, 5e-15,
-                   waveform.corner_shape(corner.name), luts)
+    shape = waveform.Shape(waveform.blend(BEFORE_BLEND, slew_shares=BEFORE_SHARES), BEFORE_SHARES)
+    result = solve("ifvt_inv_1", corner.process, corner.temp, corner.vdd, edge, 0.1e-9, 5e-15, shape,
+                   luts)
     for position, kind in enumerate(("delay", "slew")):
         before, now = BEFORE[edge][position], float(getattr(result, kind)[0])
         move = now / before - 1
@@ -86,11 +91,14 @@ def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
     "+43 % against converged ngspice (9,638 ps against 6,753 ps, 2026-12-21), where the delay "
     "is 0.2 % of the 3,093 ns input and a 0.4 mV shift of the switching level moves it by 3 ns; "
     "the step error is 0.006 of the bound, so the miss is the device tables'; the point lies "
-    "outside the stated range of its bracketing corners (least max_transition 766 ns at "
-    "tt_025C_0v60), so no library claims it, and the miss stays listed"))
+    "outside the stated range of its bracketing corners (its edge takes 2,453 ns from 50 % to 90 % "
+    "against the least max_transition of 671.6 ns at tt_025C_0v60), so no library claims it, and "
+    "the miss stays listed"))
 def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
     # Design review T5: A falls, Y rises, 3,093 ns input and 3.664 fF, the judge's edge
-    shape = waveform.judge_shape()
+    # with the 20 % to 80 % slew that the held-out draw found the point with
+    shares = (0.2, 0.8)
+    shape = waveform.Shape(waveform.blend(settings.JUDGE_BLEND, slew_shares=shares), shares)
     args = ("ifvt_inv_4", "tt", 15.0, 0.574, -1, 3093e-9, 3.664e-15, shape)
     result = solve(*args, luts)
     delay, slew = converged_ngspice(*args, float(result.slew[0]), tmp_path)
@@ -113,7 +121,11 @@ def test_held_out_inv_4_point_lies_outside_the_stated_range():
         pytest.fail(f"{RECORD} missing: the grid build writes it with `python -m ifvtlut.tables record`",
                     pytrace=False)
     record = judge.read_record(RECORD)
-    cell, temp, vdd, slew, load = "ifvt_inv_4", 15.0, 0.574, 3093e-9, 3.664e-15
+    cell, temp, vdd, load = "ifvt_inv_4", 15.0, 0.574, 3.664e-15
+    # Take the point's edge, 3,093 ns from 20 % to 80 %, in the libraries' slew
+    found = waveform.Shape(waveform.blend(settings.JUDGE_BLEND, slew_shares=(0.2, 0.8)), (0.2, 0.8))
+    low, high = settings.SLEW_SHARES
+    slew = 3093e-9 * (found.share_time(high) - found.share_time(low))
     limits = judge.stated_limits(record, cell, temp, vdd)
     for corner in limits["corners"]:
         item = record[(corner, cell)]
@@ -133,15 +145,21 @@ def test_held_out_inv_4_point_lies_outside_the_stated_range():
 
 
 def test_inv_4_max_capacitance_at_tt_125c_0v50_against_ngspice(luts, in_repo, tmp_path):
-    # Drive ifvt_inv_4 at its stated max_capacitance with the corner's max_transition in
-    # ngspice: its worst output slew must reach max_transition there, within 5 %
+    # Drive ifvt_inv_4 at its max_capacitance with the corner's max_transition in ngspice: its
+    # worst output slew must reach max_transition there, within 5 %
     import json
     corner = kit.parse_corner("tt_125C_0v50")
     folder = ROOT / "build" / "tables" / corner.name
-    path = folder / "ifvt_inv_4.json"
+    path = folder / "range.json"
     assert path.is_file(), f"{path} missing; make libs builds it"
-    tables = json.loads(path.read_text())
-    stated, load = tables["index_1"][-1] * 1e-9, tables["index_2"][-1] * 1e-12
+    # Read the range record, which keeps the load of a cell that the usability floor leaves out
+    summary = json.loads(path.read_text())
+    item = summary["cells"].get("ifvt_inv_4")
+    assert item and item["max_capacitance"] is not None, f"{path} gives ifvt_inv_4 no max_capacitance"
+    stated, load = summary["max_transition"] * 1e-9, item["max_capacitance"] * 1e-12
+    kept = (folder / "ifvt_inv_4.json").is_file()
+    print(f"{corner.name}: max_transition {stated * 1e9:.4g} ns, ifvt_inv_4 max_capacitance "
+          f"{load * 1e15:.4g} fF, {'in the library' if kept else 'left out by the usability floor'}")
     shape = waveform.corner_shape(corner.name)
     slews = []
     for edge in (1, -1):

@@ -348,14 +348,15 @@ def test_deck_drives_the_start_edge_and_holds_the_vector():
     path = path_to_y()
     levels = (("a[1]", 1), ("s[1]", 1), ("s[0]", 0), ("t", 0))
     slew = 0.3
-    deck = paths.render_deck(CORNER, netlist, path, levels, slew, 0.01,
-                             waveform.Shape(waveform.blend(0.5)))
-    # Check that the 20 % to 80 % time of the start edge is the slew
+    shape = waveform.Shape(waveform.blend(0.5))
+    deck = paths.render_deck(CORNER, netlist, path, levels, slew, 0.01, shape)
+    # Check that the start edge's time between the shape's slew shares is the slew
     vdd = kit.parse_corner(CORNER).vdd
+    low, high = shape.slew_shares
     words = re.search(r"^va_0 a_0 0 pwl\(([^)]*)\)", deck, re.M).group(1).split()
     times = np.array([float(word) for word in words[0::2]])
     volts = np.array([float(word) for word in words[1::2]])
-    rise = np.interp(0.8 * vdd, volts, times) - np.interp(0.2 * vdd, volts, times)
+    rise = np.interp(high * vdd, volts, times) - np.interp(low * vdd, volts, times)
     assert rise * 1e9 == pytest.approx(slew, rel=1e-3)
     # Check the held inputs, the loads, the measurement and the subckt port order
     for line in ("va_1 a_1 0 1", "vs_1 s_1 0 1", "vs_0 s_0 0 0", "vt t 0 0", "cz2 z2 0 1e-14",
@@ -372,7 +373,7 @@ def test_path_delay_matches_a_second_deck(tmp_path):
     path = hand_path("rise", ("in_x", "in"), ("u1/A", "ifvt_inv_1"), ("u1/Y", "ifvt_inv_1"),
                      ("u2/A", "ifvt_inv_1"), ("u2/Y", "ifvt_inv_1"), ("out_x", "out"))
     slew, load = 0.5, 0.005
-    shape = waveform.Shape(library["driver_waveform"])
+    shape = waveform.Shape(library["driver_waveform"], library["slew_shares"])
     deck = paths.render_deck(CORNER, netlist, path, (), slew, load, shape)
     gate_ns, share, _ = paths.run_deck(("pair", deck, 1.0))
     paths.check_settled(path, share)

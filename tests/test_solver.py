@@ -1,4 +1,4 @@
-"""Solver tests: DC level, memory bound and a planted miss
+"""Solver tests: DC level, memory bound, slew shares and a planted miss
 
 Uses the tt LUTs in build/lut and fails if they are missing. Run with
     build/venv/bin/python -m pytest -q -s tests/test_solver.py
@@ -90,6 +90,34 @@ def test_batch_peak_memory_is_within_the_per_circuit_figure(luts):
           f"({per_circuit} bytes per circuit), {result.steps.max()} steps at most")
     assert (result.miss == "").all(), f"batch missed: {set(result.miss)}"
     assert peak <= bound
+
+
+# Slew shares
+
+def test_one_edge_at_both_slew_shares(luts):
+    network = solver.Network(circuit.read_cell("ifvt_inv_1"), "tt", 25, luts)
+    # Drive one physical edge, 50 ps from 20 % to 80 %, as a 20-80 and a 50-90 shape
+    alpha, hd_slew, load = settings.JUDGE_BLEND, 50e-12, 5e-15
+    results = {}
+    for shares in ((0.2, 0.8), (0.5, 0.9)):
+        shape = waveform.Shape(waveform.blend(alpha, slew_shares=shares), shares)
+        slew = hd_slew / (shape.share_time(0.8) - shape.share_time(0.2))
+        stimulus = solver.Stimulus(related="A", vdd=np.full(2, 1.0), slew=np.full(2, slew),
+                                   load=np.full(2, load), edge=np.array([1, -1]), side={}, shape=shape)
+        result = solver.transient(network, stimulus, workers=1)
+        assert (result.miss == "").all(), f"{shares}: {set(result.miss)}"
+        results[shares] = result
+        print(f"input slew {slew * 1e12:.3f} ps at {waveform.shares_text(shares)} %: delay "
+              f"{result.delay * 1e12} ps, output slew {result.slew * 1e12} ps")
+    hd, own = results[(0.2, 0.8)], results[(0.5, 0.9)]
+    # Expect the same delay, since the input edge in seconds is the same
+    assert np.allclose(own.delay, hd.delay, rtol=0.005, atol=0.0)
+    assert (own.output_edge == hd.output_edge).all()
+    # Bound the 50-90 output slew by the 20-80 one; a ramp gives 2/3 of it, a tail more
+    ratio = own.slew / hd.slew
+    print(f"output slew 50-90 over 20-80: {ratio}")
+    assert (own.slew < hd.slew).all()
+    assert ((ratio > 0.4) & (ratio < 1.2)).all()
 
 
 # Planted miss

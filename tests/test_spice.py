@@ -217,7 +217,8 @@ def test_kit_init_gives_signoffs_figure_for_the_inv_4_rise_at_ff_n40c_1v76(tmp_p
     # signoff's deck gives 556.8 ps with the kit's init and 587.6 ps without it.
     corner = kit.parse_corner("ff_n40C_1v76")
     vdd, slew, load, lead = corner.vdd, 27.67e-12, 368.8e-15, 20e-12
-    shape = waveform.corner_shape(corner.name)
+    # Take the kit build's edge, whose 20 % to 80 % time the input slew is
+    shape = waveform.corner_shape(corner.name, slew_shares=(0.2, 0.8))
     edge = shape.pwl(lead, slew, 0.0, vdd, rising=False)
     lines = deck_head("ifvt_inv_4 rise at ff_n40C_1v76", corner.temp, corner.process) + [
         f'.include "{ROOT / "cells" / "ifvt_inv_4.spice"}"',

@@ -269,7 +269,8 @@ def cell_tables(name, max_transition, worst_slew):
                       "timing_type": "combinational", "cell_rise": grid, "cell_fall": grid,
                       "rise_transition": transition, "fall_transition": copy.deepcopy(grid),
                       "rise_power": grid, "fall_power": grid}],
-            "leakage": [{"when": "A", "value": 1.0}], "cell_leakage_power": 1.0}
+            "leakage": [{"when": "A", "value": 1.0}], "cell_leakage_power": 1.0,
+            "slew_shares": [0.5, 0.9]}
 
 
 def test_an_output_slew_just_past_max_transition_fails_and_just_inside_passes():
@@ -436,3 +437,4 @@ def test_a_narrow_rebuild_keeps_the_recorded_range(monkeypatch):
     assert kept["index_1"][0] == pytest.approx(0.3)
     for name in ("low", "unnamed"):
         assert found[name][0] is None and "left out in the build" in found[name][1][0]
+

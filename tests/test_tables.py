@@ -350,7 +350,7 @@ def test_narrow_rebuild_keeps_the_other_cells_files_and_records(monkeypatch, tmp
         (records / f"{name}.json").write_text("{}\n")
     (records / "misses.json").write_text('{"ifvt_inv_4": {"reasons": ["kept"], "pending": []}}')
     monkeypatch.setattr(tables, "probe_slews", lambda corner, cells, shape: (1e-11, 1e-9))
-    monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
+    monkeypatch.setattr(waveform, "corner_shape", lambda name, **_: waveform.judge_shape())
     monkeypatch.setattr(tables, "characterise_set", lambda cells, *args, **kwargs: (
         {cell.name: (None, [f"{cell.name} planted miss"]) for cell in cells}, None))
     result = tables.build_corner(corner, cell_set, only=("ifvt_inv_1",))
@@ -419,7 +419,7 @@ def test_a_cell_listed_as_left_out_is_recorded_and_not_built(monkeypatch, tmp_pa
     cell_set = tables.CellSet("own", ("ifvt_inv_1", "ifvt_inv_4"), "cells", str(tmp_path))
     monkeypatch.setattr(settings, "LEFT_OUT", {corner: {"ifvt_inv_4": "planted figure"}})
     monkeypatch.setattr(tables, "probe_slews", lambda corner, cells, shape: (1e-11, 1e-9))
-    monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
+    monkeypatch.setattr(waveform, "corner_shape", lambda name, **_: waveform.judge_shape())
     built = []
 
     def characterise_set(cells, *args, **kwargs):
@@ -439,7 +439,7 @@ def test_a_corner_left_out_in_ci_is_recorded_whole_and_not_built(monkeypatch, tm
     monkeypatch.setattr(tables, "probe_slews", lambda *args: calls.append("probe"))
     monkeypatch.setattr(tables, "characterise_set",
                         lambda *args, **kwargs: calls.append("characterise"))
-    monkeypatch.setattr(waveform, "corner_shape", lambda name: waveform.judge_shape())
+    monkeypatch.setattr(waveform, "corner_shape", lambda name, **_: waveform.judge_shape())
     result = tables.build_corner(corner, cell_set, left_out="planted figure")
     record = json.loads((tmp_path / "tables" / corner / "misses.json").read_text())
     print(f"calls {calls}; record {record['ifvt_inv_1']}")

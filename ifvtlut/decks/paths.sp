@@ -1,7 +1,7 @@
 * Timed path of module ${module} from ${start} to ${end} at ${corner}
 * Every instance of the mapped netlist, taken from cells/*.spice with the
 * same connectivity. The start input is one edge in the library's driver
-* waveform whose 20 % to 80 % time is the OpenSTA input slew, the other
+* waveform whose slew, by the library's thresholds, is the OpenSTA input slew, the other
 * inputs hold the path's vector, and each output carries the set_load
 * capacitance.
 .lib "${library}" ${process}
