@@ -6,7 +6,7 @@ that the code carries and the test or run that covers each. The first fifteen
 rows are the review of the first architecture. Rows R1 to R3 are the cases of
 the second review of the plan, rows M1 to M4 the findings of the first step's
 review, rows V1 to V4 the review of the changed plan, rows T1 to T5 and N1
-to N5 the near-threshold review and its plan's review, and rows D1 to D21
+to N5 the near-threshold review and its plan's review, and rows D1 to D22
 are decisions the steps took where a measurement showed the plan's number
 would not hold. Rows T3 and N1 are the stated range of each corner. A row
 whose part is not built yet names the later step and stands in
@@ -763,3 +763,8 @@ decisions of the second step above.
        slow-input edge's long foot misled 20 to 80 % tables by up to +24 %
        on short paths.
      - ``tests/test_short_paths.py``; ``reports/waveform.md``.
+   * - D22
+     - Where a delay crosses zero along the slew axis, ngspice judges the
+       tables around the crossing, and where they miss the axis ends at an
+       index point below that ngspice confirms.
+     - ``tests/test_zero_crossing.py``; ``tests/test_stated_range.py``.

@@ -273,7 +273,14 @@ library claims. The rule has four parts.
    refinement's estimate of the points it needs passes 64 an axis, the slew
    axis ends at the longest prefix whose estimate fits, and the refinement
    goes on inside it. Where a point passes the solver's step cap, the slew
-   axis ends at the index point below it. A cell that holds no slew interval is a miss.
+   axis ends at the index point below it. Where a delay changes sign along
+   the slew axis, at any load index point, the axis ends below the first
+   crossing. There the bound falls to 2 ps while the tables' offset from
+   ngspice grows with the input slew, so ngspice runs each crossing load
+   at the index point below the crossing and midway below it, by the unseen
+   points' rule, and the axis ends at the highest index point where every
+   delay and slew meets 5 % or 2 ps, trying 1, 2, 4 and so on index points
+   lower, at most 6 times. A cell that holds no slew interval is a miss.
 2. The corner's ``max_transition``, on every input pin and as
    ``default_max_transition``, is the least slew that any cell holds.
 3. Each output's ``max_capacitance`` is the largest load at which the
@@ -666,7 +673,8 @@ libraries' stated side state, within their stated range, and is driven by
 their interpolated driver waveform. Those points and ngspice's figures are
 committed as ``reports/reference_points.csv`` for testing a timer's scaling
 code. Points that a bracketing library leaves out have no scaled figure and
-are listed. Extrapolated points and linear-VDD points are counted apart. The
+are listed, and so are the points that a corner without a library brackets,
+one whose every cell the stated-range record lists as left out. Extrapolated points and linear-VDD points are counted apart. The
 errors are reported in ``reports/scaling.md``, not gated.
 
 Error histograms

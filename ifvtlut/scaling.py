@@ -180,12 +180,22 @@ def scale(libraries, cell, related, output, edge, temp, vdd, slew, load, temp_ru
 
 # Libraries
 
-def read_libraries(folder=LIBRARIES, corners=None):
-    """{corner: liberty.read result} of the grid corners; a missing or unreadable library fails."""
+def read_libraries(folder=LIBRARIES, corners=None, record_path=None):
+    """{corner: liberty.read result} of the grid corners; a missing or unreadable library fails.
+
+    A corner whose every cell the stated-range record lists as left out has
+    no library and stands as one without cells, so that every point it
+    brackets is left out.
+    """
+    record = judge.read_record(record_path or judge.RANGE_RECORD)
     libraries = {}
     for name in corners or judge.grid_corners():
         path = Path(folder) / f"{name}.lib"
         if not path.is_file():
+            items = [record.get((name, cell)) for cell in settings.CELLS]
+            if all(item is not None and not item.present for item in items):
+                libraries[name] = {"corner": name, "cells": {}}
+                continue
             raise ScalingError(f"grid library missing: {path}; build the grid with `make grid`")
         try:
             library = liberty.read(path)

@@ -196,9 +196,12 @@ KIT_CORNERS = (
 # decision D17, and ifvt_inv_1 at tt_125C_0v80 with the step levels of D19
 # (converged ngspice 30.64 ps at its 11.52 ns, 1.179 fF point). ifvt_mux2_1's
 # S to X arc is non_unate, so its cell_rise is the slower of S rising and S
-# falling, and a short path through S rising lies past 10 % at two corners
+# falling, and a short path through S rising lies past 10 % at three corners
 # (the short-path survey of tests/test_short_paths.py at the gate's slew).
 LEFT_OUT = {
+    "tt_n40C_0v60": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
+                                    "with one ifvt_inv_1 load at 761.0 ns, lies +11.67 % from flat ngspice "
+                                    "(1,454 against 1,302 ns), past the 10 % path bound"},
     "tt_025C_0v70": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
                                     "with one ifvt_inv_1 load at 15.52 ns, lies +11.36 % from flat ngspice "
                                     "(22.19 against 19.92 ns), past the 10 % path bound"},
@@ -221,6 +224,9 @@ CELLS = ("ifvt_inv_1", "ifvt_inv_4", "ifvt_nand3_1", "ifvt_nor2_1", "ifvt_aoi22_
 # The kit comparison builds keep hd's thresholds, so that their tables
 # compare with the kit's.
 SLEW_SHARES = (0.5, 0.9)
+
+# Tries of ngspice below a delay's zero crossing before the cell is a miss
+CROSSING_ROUNDS = 6
 
 # Calibration family: ifvt_inv_1 loads on the stage before the driver, none
 # for an edge like the driver's own and many for a slow input to the driver

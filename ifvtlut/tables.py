@@ -427,6 +427,115 @@ class _Missed(RuntimeError):
     """A cell miss found while its range is set."""
 
 
+def crossing_columns(points, slews, loads):
+    """Each delay column whose sign changes along the slew axis: [(slew index past it, arc, edge, load)].
+
+    The slew index is that of the first point whose delay has the other
+    sign (or is zero), so the crossing lies in the interval below it.
+    """
+    found = []
+    for arc_index in range(len(points.arcs)):
+        for word in ("rise", "fall"):
+            for load in loads:
+                values = [points.cache[(slew, load)].get((arc_index, word), (math.nan,))[0]
+                          for slew in slews]
+                if any(not math.isfinite(value) for value in values):
+                    continue
+                for k in range(1, len(values)):
+                    if values[k] == 0.0 or (values[k] > 0.0) != (values[k - 1] > 0.0):
+                        found.append((k, arc_index, word, load))
+                        break
+    return sorted(found, key=lambda item: (item[0], item[1], item[2], item[3]))
+
+
+def _crossing_point(points, slews, below, share, column):
+    """An ngspice point of one crossing column, share of the way from slews[below] to the next index point.
+
+    Its figures are the table's, linear between the two index points at an
+    index load, and its input edge and state those of the worst delay at
+    the nearer index point.
+    """
+    _, arc_index, word, load = column
+    arc = points.arcs[arc_index]
+    nearer = slews[below + 1] if share >= 0.5 else slews[below]
+    edge, state = points.worst[(nearer, load)][(arc_index, word, "delay")]
+    low = points.cache[(slews[below], load)][(arc_index, word)]
+    high = points.cache[(slews[below + 1], load)][(arc_index, word)]
+    return {"cell": points.cell.name, "related": arc.related, "output": arc.output,
+            "side": dict(state), "edge": edge, "output_edge": 1 if word == "rise" else -1,
+            "temp": points.corner.temp, "vdd": points.corner.vdd,
+            "slew": slews[below] + share * (slews[below + 1] - slews[below]), "load": load,
+            "solver_delay": float(low[0] + share * (high[0] - low[0])),
+            "solver_slew": float(low[1] + share * (high[1] - low[1]))}
+
+
+def _crossing_misses(points, checks, folder, what):
+    """The checks whose table delay or slew misses ngspice's by more than 5 % or 2 ps."""
+    from . import judge, pool
+    run_dir = pool.run_folder()
+    judge.reference(checks, points.corner.temp, points.shape,
+                    lambda text, keys, name: judge.run_session(text, keys, run_dir, name=name),
+                    f"crossing check of {points.cell.name} at {points.corner.name}",
+                    process=points.corner.process, folder=folder)
+    missed = [check for check in checks
+              if abs(check["solver_delay"] - check["ngspice_delay"]) > judge.figure_bound(check["ngspice_delay"])
+              or abs(check["solver_slew"] - check["ngspice_slew"]) > judge.figure_bound(check["ngspice_slew"])]
+    text = ""
+    if missed:
+        worst = max(missed, key=lambda check: abs(check["solver_delay"] - check["ngspice_delay"])
+                    / judge.figure_bound(check["ngspice_delay"]))
+        text = (f", the worst at {worst['slew'] * 1e9:.6g} ns and {worst['load'] * 1e15:.4g} fF: delay "
+                f"{worst['solver_delay'] * 1e9:.6g} ns against {worst['ngspice_delay'] * 1e9:.6g} ns")
+    print(f"tables: {points.cell.name} at {points.corner.name}: ngspice {what}: {len(missed)} of "
+          f"{len(checks)} points miss{text}", flush=True)
+    return missed
+
+
+def confirm_crossing(points, slews, loads, folder=None):
+    """The slew axis, held through each delay's zero crossing where ngspice meets the tables there.
+
+    Near a zero crossing the bound falls to 2 ps while the tables' offset
+    from ngspice grows with the input slew. Where a delay changes sign,
+    ngspice runs each crossing column at the two index points around its
+    crossing and at the crossing itself. Where one misses, the axis ends
+    at the index point below the first crossing if ngspice meets each
+    crossing column there and midway below; else it tries 1, 2, 4 and so
+    on index points lower. Returns the slew axis, or None with a miss in
+    points.misses.
+    """
+    columns = crossing_columns(points, slews, loads)
+    if not columns:
+        return slews
+    checks = []
+    for column in columns:
+        k, arc_index, word, load = column
+        low = points.cache[(slews[k - 1], load)][(arc_index, word)][0]
+        high = points.cache[(slews[k], load)][(arc_index, word)][0]
+        zero = low / (low - high) if low != high else 0.0
+        checks += [_crossing_point(points, slews, k - 1, share, column) for share in (0.0, zero, 1.0)]
+    first = columns[0][0]
+    if not _crossing_misses(points, checks, folder, f"around {len(columns)} delay zero crossings, the first "
+                            f"below {slews[first] * 1e9:.4g} ns"):
+        return slews
+    top, drop = first - 1, 1
+    for _ in range(settings.CROSSING_ROUNDS):
+        if top < 1:
+            break
+        checks = [_crossing_point(points, slews, top - 1, share, column)
+                  for column in columns for share in (0.5, 1.0)]
+        if not _crossing_misses(points, checks, folder, f"at {slews[top] * 1e9:.4g} ns and midway below"):
+            points.range_ends.append({
+                "slew": slews[top],
+                "reason": f"a delay crosses zero below {slews[first] * 1e9:.6g} ns, where the tables miss "
+                          f"ngspice, and ngspice meets them at {slews[top] * 1e9:.6g} ns and midway below"})
+            return slews[:top + 1]
+        top, drop = top - drop, 2 * drop
+    points.misses.append(f"a delay crosses zero below {slews[first] * 1e9:.4g} ns, where the tables miss "
+                         f"ngspice, and ngspice meets them at no index point below it within "
+                         f"{settings.CROSSING_ROUNDS} tries")
+    return None
+
+
 def _round_load(load):
     """A load (F) at the 5 significant digits of a geometric index point."""
     return float(f"{load * 1e12:.5g}") * 1e-12
@@ -516,7 +625,7 @@ def usability_floor(largest):
     return FLOOR_INPUTS * largest[2]
 
 
-def characterise_set(cells, corner, index_1, index_2s, shape, cap=None):
+def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, folder=None, crossings=True):
     """Tables of a cell set at one corner within the range the set holds.
 
     index_1 (ns) is the corner's starting slew axis and index_2s (pF) each
@@ -542,6 +651,8 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None):
             start = _axis_to(start, ceiling)
         slews, loads, _ = refine_axes(points, start,
                                       [value * 1e-12 for value in index_2s[cell.name]], cap)
+        if crossings and not points.misses:
+            slews = confirm_crossing(points, slews, loads, folder)
         if points.misses:
             out[cell.name] = (None, points.misses)
             continue
@@ -885,7 +996,8 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
         if record:
             found, summary = rebuild_in_range(chosen, corner, index_1, index_2s, shape, record), None
         else:
-            found, summary = characterise_set(chosen, corner, index_1, index_2s, shape)
+            found, summary = characterise_set(chosen, corner, index_1, index_2s, shape,
+                                              folder=cell_set.folder, crossings=not cell_set.hd_slew)
         built = {}
         for cell in chosen:
             tables, cell_misses = found[cell.name]

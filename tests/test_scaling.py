@@ -16,7 +16,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from ifvtlut import kit, liberty, scaling
+from ifvtlut import kit, liberty, scaling, settings
 
 CASES = ROOT / "tests" / "cases"
 SAMPLE = ROOT / "liberty" / "tt_025C_1v00.lib"
@@ -239,3 +239,19 @@ def test_left_out_cell():
     found = scaled(libraries, 80.0, 0.55, 0.1, 0.01)
     print(f"scaling: left out by {found['left_out']}")
     assert found["left_out"] == ["tt_125C_0v50"] and "delay" not in found
+
+
+def test_a_corner_left_out_whole_stands_without_cells(tmp_path):
+    # Take the committed record, where tt_125C_0v50 lists every cell left out, and one that keeps a cell
+    text = (ROOT / "ifvtlut" / "data" / "stated_range.csv").read_text()
+    rows = [line for line in text.splitlines() if line.startswith("tt_125C_0v50,")]
+    assert len(rows) == len(settings.CELLS) and all(row.split(",")[2] == "0" for row in rows), rows
+    (tmp_path / "whole.csv").write_text(text)
+    libraries = scaling.read_libraries(tmp_path, ["tt_125C_0v50"], tmp_path / "whole.csv")
+    print(f"scaling: tt_125C_0v50 left out whole stands as {libraries}")
+    assert libraries == {"tt_125C_0v50": {"corner": "tt_125C_0v50", "cells": {}}}
+    kept = next(row for row in rows if row.startswith("tt_125C_0v50,ifvt_inv_4,"))
+    (tmp_path / "kept.csv").write_text(text.replace(kept, "tt_125C_0v50,ifvt_inv_4,1,9.68,2.0489,2171.1,0.011"))
+    with pytest.raises(scaling.ScalingError, match="grid library missing"):
+        scaling.read_libraries(tmp_path, ["tt_125C_0v50"], tmp_path / "kept.csv")
+    print("scaling: a missing library of a corner that keeps a cell fails")

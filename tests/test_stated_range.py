@@ -438,3 +438,37 @@ def test_a_narrow_rebuild_keeps_the_recorded_range(monkeypatch):
     for name in ("low", "unnamed"):
         assert found[name][0] is None and "left out in the build" in found[name][1][0]
 
+
+# Zero crossings of a delay along the slew axis
+
+class CrossingPoints:
+    """The cache of a solved cell: delay columns on a slew and a load axis."""
+
+    def __init__(self, columns, slews, loads):
+        self.arcs = ["A->Y"]
+        self.cache = {(slew, load): {} for slew in slews for load in loads}
+        for (word, load), values in columns.items():
+            for slew, value in zip(slews, values):
+                self.cache[(slew, load)][(0, word)] = (value, 1e-9, 0.0, "input fall")
+
+
+def test_crossing_columns_orders_by_the_first_crossing():
+    slews, loads = [1e-9, 2e-9, 3e-9, 4e-9], [1e-15, 2e-15]
+    for first, second in ((loads[0], loads[1]), (loads[1], loads[0])):
+        points = CrossingPoints({("rise", first): [3e-9, 1e-9, -1e-9, -2e-9],
+                                 ("rise", second): [3e-9, 2e-9, 1e-9, -1e-9],
+                                 ("fall", first): [1e-9, 2e-9, 3e-9, 4e-9]}, slews, loads)
+        found = tables.crossing_columns(points, slews, loads)
+        print(f"crossings with the early column at {first * 1e15:g} fF: {found}")
+        assert found == [(2, 0, "rise", first), (3, 0, "rise", second)]
+
+
+def test_crossing_columns_takes_zero_and_negative_starts_and_skips_missing():
+    slews, loads = [1e-9, 2e-9, 3e-9], [1e-15, 2e-15]
+    points = CrossingPoints({("rise", loads[0]): [2e-9, 0.0, -1e-9],
+                             ("fall", loads[0]): [-2e-9, -1e-9, 1e-9],
+                             ("rise", loads[1]): [2e-9, math.nan, -1e-9]}, slews, loads)
+    found = tables.crossing_columns(points, slews, loads)
+    print(f"crossings: {found}")
+    assert found == [(1, 0, "rise", loads[0]), (2, 0, "fall", loads[0])]
+    assert tables.crossing_columns(CrossingPoints({}, slews, loads), slews, loads) == []

@@ -1,8 +1,6 @@
 """Delays near their zero crossing"""
 from pathlib import Path
 
-import pytest
-
 from ifvtlut import judge, kit, liberty, spice, waveform
 from ifvtlut.scaling import corner_figures
 
@@ -29,8 +27,8 @@ def spice_rise(library, slew, load, run_dir):
     """ngspice's delay and output slew (ns): A falls in the driver waveform, Y rises into a capacitor."""
     point = kit.parse_corner(CORNER)
     vdd = point.vdd
-    shape = waveform.Shape(library["driver_waveform"])
-    low, high = 0.2, 0.8
+    shape = waveform.Shape(library["driver_waveform"], library["slew_shares"])
+    low, high = library["slew_shares"]
     table = corner_figures(library["cells"][CELL], "A", "Y", "rise", slew, load)
     seconds = slew * 1e-9
     step = min(seconds, table["slew"] * 1e-9) / 240
@@ -57,10 +55,6 @@ print delay slew
     return values["delay"] * 1e9, values["slew"] * 1e9
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss (signoff/pending ifvtlut:range:zero_crossing/tt_n40C_0v50): ifvt_inv_4's rise "
-    "delay crosses zero inside the stated range, where the table lies 10 to 12 ns above ngspice "
-    "and misses 5 % or 2 ps by up to 20 times"))
 def test_rise_delay_near_its_zero_crossing_meets_the_bound(tmp_path):
     library = corner_library()
     load = library["cells"][CELL]["arcs"][0].get("index_2", library["cells"][CELL]["index_2"])[0]

@@ -25,7 +25,7 @@ and a sixteen-bit ripple-carry adder that Yosys and ABC map to each corner libra
 | inversion voltages | `python -m ifvtlut.inversion` | `reports/inversion.md` |
 | scaling study | `python -m ifvtlut.scaling` (`make scaling`) | `build/scaling.csv`, `reports/scaling.md`, `reports/reference_points.csv` (448 golden points) |
 | histograms | `python -m ifvtlut.plots ci\|all` | `build/plots/`, `reports/plots/`, `reports/histograms.md` |
-| monotonicity scan | `python -m ifvtlut.monotonic [ci]` | `build/monotonic_ci.md` (the reference point), `reports/monotonic.md` (four points) |
+| monotonicity scan | `python -m ifvtlut.monotonic` | 39,000 pairs of neighbouring supplies at four points; 15 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.50 V, each confirmed by ngspice; no solver artefact | `reports/monotonic.md` |
 | performance | `make performance` (outside CI) | `reports/performance.md`, the solver's time against ngspice's |
 
 Every ngspice run reads the kit's own init (`libs.tech/ngspice/spinit`, the hsa compatibility
@@ -69,58 +69,61 @@ yet, each with its reason. No release is cut while it holds a row.
 ## Results
 
 Each figure below comes from runs on 2026-12-22, and each report names its command and commit.
-The unseen points and CI sign-offs come from the clean-clone CI run of commit 8155ebc (where no
-lock lies beside the clone, so signoff's lock check is not applicable; `signoff lock` passes in the
-working checkout). The timed paths were run again on commit 9565baa, whose changes since 8155ebc
-are the wording of the report's row for a corner it does not time and documents, with the same
-paths and figures. The grid libraries were built on
-0ae3b45 and signed off with the configuration and pending rows of acbaa75. The temperature laws and
-the monotonicity scan ran on commit 19ed889 and the inversion voltages on the commit after it,
-which changes only how the report prints the uncertainty. Both adders were timed at every CI
-corner on commit a53f499 (`make paths-all`).
+The grid libraries, the whole-grid sign-off, the scaling study, the monotonicity scan and both
+adders at every CI corner come from runs on the tree of the commit that brings the zero-crossing
+check, before it was committed; the unseen points, the timed paths, the inversion voltages and
+the CI sign-offs from the clean-clone CI run that the last report commit names. The temperature
+laws, which use no driver waveform, ran on commit 19ed889.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +2.67 % (ifvt_aoi22_1 B1 to Y, input fall, delay, 7.4 C, 0.826 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst +9.72 % (tt_n40C_0v50), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst +4.41 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 not mapped, its library holding only ifvt_inv_4, listed | `reports/paths.md` |
-| timed paths, both adders at every CI corner | `make paths-all` | the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst +4.68 % (tt_025C_1v00); its decks take 5.0 to 7.3 times the four-bit adder's ngspice time | `reports/paths_all.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.7 to 21.4 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open rows being the five cells that tt_125C_0v50 leaves out below the usability floor | `reports/signoff.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +3.08 % (ifvt_inv_4 A to Y, output fall slew, 7.4 C, 0.885 V) | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst +4.19 % (tt_n40C_1v80), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst -4.40 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 has no library, listed | `reports/paths.md` |
+| timed paths, both adders at every CI corner | `make paths-all` | the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst -4.40 % (tt_n40C_0v50); its decks take 5.5 to 7.5 times the four-bit adder's ngspice time | `reports/paths_all.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.2 to 19.6 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open row being tt_125C_0v50, which has no library | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
 | temperature laws (second simulation) | `python -m ifvtlut.fit all` | kt1 and ute of seven devices with residuals of at most 3.28 mV and 1.39 %; 8 of the 10 ngspice checks pass, and the two that miss are listed (nfet 0.65/0.15 um's Vth at -40 C lies 2.4 uV past its bound, pfet 1/0.15 um's two-temperature ute 0.088 from the seven-temperature fit) | `reports/fits.md` |
-| inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.987 to 1.655 V with uncertainties of at most 1.7 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
-| monotonicity scan | `python -m ifvtlut.monotonic` | 39,000 pairs of neighbouring supplies at four points; 12 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.56 V, each confirmed by ngspice; no solver artefact | `reports/monotonic.md` |
-| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: all 30 corners have a library, 171 of the 180 cells and corners present, arcs 4307 of 4308 with the one left a `tool:` row where signoff's own ngspice lies 4.8 ps from a converged run | `reports/grid.md` |
+| inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.993 to 1.683 V with uncertainties of at most 1.55 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
+| monotonicity scan | `python -m ifvtlut.monotonic` | 39,000 pairs of neighbouring supplies at four points; 15 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.50 V, each confirmed by ngspice; no solver artefact | `reports/monotonic.md` |
+| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib` | every arc and output edge of the library's cells after ifvt_inv_1 or ifvt_inv_4, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew, at each of the 29 corners with a library: 112 paths at the 24 corners with all six cells, 88 at the three without ifvt_mux2_1 and 56 at the two without ifvt_nand3_1 and ifvt_aoi22_1; none past 10 %, worst -7.89 % (tt_125C_0v70). ifvt_mux2_1 is left out at tt_n40C_0v60, tt_025C_0v70 and tt_125C_1v00, where its S input gave +11.67, +11.36 and +12.70 % | this file |
+| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: 29 of the 30 corners have a library, 167 of the 180 cells and corners present, arcs all passed (4199 of 4199); every open row a left-out cell or corner | `reports/grid.md` |
 
 Each corner library states the range its tables hold. Where a delay crosses zero under a slow
 input, the 2 ps floor of the bound meets delays that change by hundreds of picoseconds per
-nanosecond of input slew, and no table of up to 64 points an axis holds that crossing. The slew
-index then ends below it, and `max_transition` (every input pin and `default_max_transition`) and
-each output's `max_capacitance` say where the tables end. A library whose range is narrower than
-the set's own output slews says so in a header comment. Each cell must drive four inputs of the
-set's largest input pin capacitance within `max_transition`, or it is left out and listed. In the
-grid build of commit 0ae3b45 (`make signoff-grid`, 2026-12-22) five corners state less than the
-set's span:
+nanosecond of input slew, and the tables' offset from ngspice grows with the input slew. Where
+ngspice does not meet the tables around the crossing, the slew index ends below it, at an index
+point where ngspice meets them, and `max_transition` (every input pin and
+`default_max_transition`) and each output's `max_capacitance` say where the tables end. A
+library whose range is narrower than the set's own output slews says so in a header comment. Each
+cell must drive four inputs of the set's largest input pin capacitance within `max_transition`,
+or it is left out and listed. Slews are from 50 % to 90 % of the swing. In the grid build of the
+commit that brings the zero-crossing check (`make grid`, 2026-12-22) seven corners state less
+than the set's span:
 
 | corner | max_transition (ns) | set's output slews (ns) | cells present |
 |---|---|---|---|
-| tt_025C_0v60 | 766 | 2.128 to 1,887 | 6 of 6 |
-| tt_025C_0v50 | 1,841 | 22.1 to 19,180 | 4 of 6 |
-| tt_125C_0v70 | 23.71 | 0.1137 to 94.62 | 6 of 6 |
-| tt_125C_0v60 | 20.44 | 0.4695 to 387.5 | 4 of 6 |
-| tt_125C_0v50 | 24.76 | 2.441 to 2,547 | 1 of 6 |
+| tt_025C_0v60 | 671.6 | 1.794 to 1,302 | 6 of 6 |
+| tt_025C_0v50 | 1,123 | 18.46 to 13,490 | 4 of 6 |
+| tt_125C_0v90 | 6.224 | 0.02383 to 10.34 | 6 of 6 |
+| tt_125C_0v80 | 8.288 | 0.03258 to 21.84 | 6 of 6 |
+| tt_125C_0v70 | 12.69 | 0.09372 to 64.39 | 6 of 6 |
+| tt_125C_0v60 | 14.82 | 0.3886 to 274.8 | 4 of 6 |
+| tt_125C_0v50 | 9.68 | 2.049 to 2,171 | 0 of 6 |
 
-At tt_125C_0v50 only ifvt_inv_4 drives four of its own inputs within 24.76 ns, so ABC cannot map
-the adder there, and that corner is listed. The solver holds the step error of every delay and
-slew within 0.2 of its bound, and a point that cannot meet that within 20,000 steps ends the
-stated range below it.
+At tt_125C_0v50 the slew axis ends below the delays' zero crossings, where the tables miss
+ngspice, and no cell drives four inputs of ifvt_inv_4 within 9.68 ns, so the corner has no library
+and stands listed, with the adders that ABC cannot map there. ifvt_mux2_1 is left out at
+tt_n40C_0v60, tt_025C_0v70 and tt_125C_1v00, where a short path through its non_unate S input
+lies past 10 % (`settings.LEFT_OUT`). The solver holds the step error of every delay and slew within 0.2 of its
+bound, and a point that cannot meet that within 20,000 steps ends the stated range below it.
 
 With the solver of commit 20df4b0, before the step levels and the unseen points' tighter
 reference, the solver ran 7.6 times faster than ngspice on the same table points at tt_025C_1v00
 and tt_n40C_0v50, one core each (`make performance` on 20df4b0, 2026-12-21,
 `reports/performance.md`, not run again). The own cells lie 10.1 to 33.1 % (median) from the kit's
 tables at the kit corners (`make kit-own` and `python -m ifvtlut.report kit-medians` on commit
-c4395df, 2026-12-21, reported and not gated, not run again with the present LUTs), since they use
+c4395df, 2026-12-21, reported and not gated, not run again with the present LUTs and driver blends), since they use
 pfet_01v8 where
 hd uses pfet_01v8_hvt. Six ss corners lie above 25 %, and the own MUX2 is furthest at each. The driver waveform of each corner and its calibration are in
 `reports/waveform.md`.

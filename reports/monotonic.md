@@ -2,13 +2,13 @@
 
 # VDD monotonicity
 
-Written on commit 19ed889, 2026-12-22.
+Written on the tree of the commit that writes this report (de91688 and its changes), 2026-12-22.
 
 You read here whether each arc's delay rises at every step as VDD falls at a fixed temperature. The scan takes every arc, input edge and sensitising side state of the 6 cells at 4 (input slew, load) points (0.1 ns, 5 fF; 0.1 ns, 50 fF; 1 ns, 5 fF; 1 ns, 50 fF), VDD from 1.80 V down to 0.50 V in 20 mV steps (66 supplies) and -40, 25, 125 C, with the unseen points' input edge (blend 0.5).
 
 The solver takes each pair of neighbouring supplies of a row on one shared time grid, so that the two delays' step errors largely cancel in their difference, and refines until the difference's step error lies within 0.02 ps or 0.1 of the difference. A pair whose D(lower VDD) - D(higher VDD) is zero or negative is run again in ngspice at both supplies with the unseen points' settings (reltol 1e-6, abstol 1e-15 A and their largest-step rule), at the rule's step and at half of it. ngspice's difference is resolved when it keeps its sign, moves by less than 0.1 of itself, and the last of the 7 digits that ngspice prints lies within that share of it too. A resolved difference at or below zero confirms the finding, one above zero makes the pair a solver artefact, and one that does not settle is listed as unresolved with its figures. The ngspice delays in the tables are the half-step ones.
 
-Pairs scanned: 39000. Findings: 12. Solver artefacts: 0. Unresolved: 0.
+Pairs scanned: 39000. Findings: 15. Solver artefacts: 0. Unresolved: 0.
 
 ## Pairs by cell and temperature
 
@@ -16,41 +16,41 @@ The least difference is the smallest D(lower) - D(higher) of the cell at that te
 
 | cell | T (C) | rows | pairs | at or below zero | findings | artefacts | unresolved | least difference (ps) | its step error (ps) | where |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ifvt_inv_1 | -40 | 8 | 520 | 0 | 0 | 0 | 0 | 1.079 | 0.00018 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_inv_1 | 25 | 8 | 520 | 0 | 0 | 0 | 0 | 1.025 | 0.00016 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_inv_1 | 125 | 8 | 520 | 0 | 0 | 0 | 0 | 0.6913 | 0.0043 | fall A to Y, 1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_inv_4 | -40 | 8 | 520 | 0 | 0 | 0 | 0 | 0.9551 | 0.00012 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_inv_4 | 25 | 8 | 520 | 0 | 0 | 0 | 0 | 0.854 | 0.00044 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_inv_4 | 125 | 8 | 520 | 12 | 12 | 0 | 0 | -0.7937 | 0.00082 | fall A to Y, 1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_nand3_1 | -40 | 24 | 1560 | 0 | 0 | 0 | 0 | 1.508 | 0.0011 | rise A to Y, B=1 C=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_nand3_1 | 25 | 24 | 1560 | 0 | 0 | 0 | 0 | 1.306 | 8e-05 | fall A to Y, B=1 C=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_nand3_1 | 125 | 24 | 1560 | 0 | 0 | 0 | 0 | 0.9648 | 9.5e-05 | fall A to Y, B=1 C=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_nor2_1 | -40 | 16 | 1040 | 0 | 0 | 0 | 0 | 1.066 | 0.00024 | rise A to Y, B=0, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_nor2_1 | 25 | 16 | 1040 | 0 | 0 | 0 | 0 | 1.034 | 0.00014 | rise B to Y, A=0, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_nor2_1 | 125 | 16 | 1040 | 0 | 0 | 0 | 0 | 0.607 | 0.0057 | fall B to Y, A=0, 1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_aoi22_1 | -40 | 96 | 6240 | 0 | 0 | 0 | 0 | 1.287 | 0.001 | rise A1 to Y, A2=1 B1=1 B2=0, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_aoi22_1 | 25 | 96 | 6240 | 0 | 0 | 0 | 0 | 1.261 | 6e-05 | rise B1 to Y, A1=1 A2=0 B2=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_aoi22_1 | 125 | 96 | 6240 | 0 | 0 | 0 | 0 | 1.134 | 0.0005 | fall B1 to Y, A1=0 A2=0 B2=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_mux2_1 | -40 | 48 | 3120 | 0 | 0 | 0 | 0 | 2.284 | 0.00047 | rise S to X, A0=0 A1=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_mux2_1 | 25 | 48 | 3120 | 0 | 0 | 0 | 0 | 2.072 | 0.00031 | rise S to X, A0=0 A1=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
-| ifvt_mux2_1 | 125 | 48 | 3120 | 0 | 0 | 0 | 0 | 1.68 | 0.00021 | fall S to X, A0=1 A1=0, 1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_inv_1 | -40 | 8 | 520 | 0 | 0 | 0 | 0 | 1.318 | 8e-05 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_inv_1 | 25 | 8 | 520 | 0 | 0 | 0 | 0 | 1.239 | 0.00031 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_inv_1 | 125 | 8 | 520 | 0 | 0 | 0 | 0 | 0.3426 | 0.00037 | fall A to Y, 1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_inv_4 | -40 | 8 | 520 | 0 | 0 | 0 | 0 | 1.172 | 0.00058 | rise A to Y, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_inv_4 | 25 | 8 | 520 | 0 | 0 | 0 | 0 | 0.8194 | 0.018 | fall A to Y, 1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_inv_4 | 125 | 8 | 520 | 15 | 15 | 0 | 0 | -1.263 | 0.00037 | fall A to Y, 1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_nand3_1 | -40 | 24 | 1560 | 0 | 0 | 0 | 0 | 1.754 | 0.00024 | rise A to Y, B=1 C=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_nand3_1 | 25 | 24 | 1560 | 0 | 0 | 0 | 0 | 1.534 | 0.00023 | fall A to Y, B=1 C=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_nand3_1 | 125 | 24 | 1560 | 0 | 0 | 0 | 0 | 1.085 | 0.00011 | fall A to Y, B=1 C=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_nor2_1 | -40 | 16 | 1040 | 0 | 0 | 0 | 0 | 1.289 | 7.1e-05 | rise A to Y, B=0, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_nor2_1 | 25 | 16 | 1040 | 0 | 0 | 0 | 0 | 1.248 | 0.00025 | rise B to Y, A=0, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_nor2_1 | 125 | 16 | 1040 | 0 | 0 | 0 | 0 | 0.03499 | 0.014 | fall B to Y, A=0, 1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_aoi22_1 | -40 | 96 | 6240 | 0 | 0 | 0 | 0 | 1.526 | 0.00033 | rise A1 to Y, A2=1 B1=1 B2=0, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_aoi22_1 | 25 | 96 | 6240 | 0 | 0 | 0 | 0 | 1.478 | 0.001 | rise B1 to Y, A1=1 A2=0 B2=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_aoi22_1 | 125 | 96 | 6240 | 0 | 0 | 0 | 0 | 0.7891 | 0.013 | fall B2 to Y, A1=0 A2=1 B1=1, 1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_mux2_1 | -40 | 48 | 3120 | 0 | 0 | 0 | 0 | 2.537 | 0.00031 | rise S to X, A0=0 A1=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_mux2_1 | 25 | 48 | 3120 | 0 | 0 | 0 | 0 | 2.3 | 0.00029 | rise S to X, A0=0 A1=1, 0.1 ns, 5 fF, 1.78 to 1.80 V |
+| ifvt_mux2_1 | 125 | 48 | 3120 | 0 | 0 | 0 | 0 | 1.297 | 0.0039 | fall S to X, A0=1 A1=0, 1 ns, 5 fF, 1.78 to 1.80 V |
 
 ## Pairs by point and temperature
 
 | slew (ns) | load (fF) | T (C) | pairs | findings | artefacts | unresolved | least difference (ps) |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 5 | -40 | 3250 | 0 | 0 | 0 | 0.9551 |
-| 0.1 | 5 | 25 | 3250 | 0 | 0 | 0 | 0.854 |
-| 0.1 | 5 | 125 | 3250 | 0 | 0 | 0 | 0.4827 |
-| 0.1 | 50 | -40 | 3250 | 0 | 0 | 0 | 1.254 |
-| 0.1 | 50 | 25 | 3250 | 0 | 0 | 0 | 1.232 |
-| 0.1 | 50 | 125 | 3250 | 0 | 0 | 0 | 1.171 |
-| 1 | 5 | -40 | 3250 | 0 | 0 | 0 | 4.268 |
-| 1 | 5 | 25 | 3250 | 0 | 0 | 0 | 1.063 |
-| 1 | 5 | 125 | 3250 | 12 | 0 | 0 | -0.7937 |
-| 1 | 50 | -40 | 3250 | 0 | 0 | 0 | 8.736 |
-| 1 | 50 | 25 | 3250 | 0 | 0 | 0 | 6.57 |
-| 1 | 50 | 125 | 3250 | 0 | 0 | 0 | 2.779 |
+| 0.1 | 5 | -40 | 3250 | 0 | 0 | 0 | 1.172 |
+| 0.1 | 5 | 25 | 3250 | 0 | 0 | 0 | 0.9829 |
+| 0.1 | 5 | 125 | 3250 | 0 | 0 | 0 | 0.4852 |
+| 0.1 | 50 | -40 | 3250 | 0 | 0 | 0 | 1.501 |
+| 0.1 | 50 | 25 | 3250 | 0 | 0 | 0 | 1.454 |
+| 0.1 | 50 | 125 | 3250 | 0 | 0 | 0 | 1.354 |
+| 1 | 5 | -40 | 3250 | 0 | 0 | 0 | 4.516 |
+| 1 | 5 | 25 | 3250 | 0 | 0 | 0 | 0.8194 |
+| 1 | 5 | 125 | 3250 | 15 | 0 | 0 | -1.263 |
+| 1 | 50 | -40 | 3250 | 0 | 0 | 0 | 10.65 |
+| 1 | 50 | 25 | 3250 | 0 | 0 | 0 | 7.312 |
+| 1 | 50 | 125 | 3250 | 0 | 0 | 0 | 2.635 |
 
 ## Findings
 
@@ -58,18 +58,21 @@ ngspice confirms that the delay does not rise as VDD falls.
 
 | cell | arc, side state | input edge | output edge | T (C) | slew (ns) | load (fF) | VDD low (V) | VDD high (V) | solver D low (ps) | solver D high (ps) | solver D low - D high (ps) | ngspice D low (ps) | ngspice D high (ps) | ngspice difference at the rule's step (ps) | at half the step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.78 | 1.80 | 55.67 | 56.46 | -0.7937 | 55.69 | 56.49 | -0.7921 | -0.7932 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.76 | 1.78 | 54.9 | 55.67 | -0.7719 | 54.92 | 55.69 | -0.7725 | -0.7714 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.74 | 1.76 | 54.15 | 54.9 | -0.7441 | 54.18 | 54.92 | -0.7409 | -0.743 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.72 | 1.74 | 53.45 | 54.15 | -0.7074 | 53.47 | 54.18 | -0.7093 | -0.7072 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.70 | 1.72 | 52.78 | 53.45 | -0.6637 | 52.81 | 53.47 | -0.6631 | -0.6632 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.68 | 1.70 | 52.17 | 52.78 | -0.6108 | 52.2 | 52.81 | -0.6099 | -0.6109 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.66 | 1.68 | 51.62 | 52.17 | -0.5484 | 51.65 | 52.2 | -0.5485 | -0.5474 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.64 | 1.66 | 51.14 | 51.62 | -0.4751 | 51.18 | 51.65 | -0.4711 | -0.4726 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.62 | 1.64 | 50.76 | 51.14 | -0.3875 | 50.79 | 51.18 | -0.3864 | -0.3851 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.60 | 1.62 | 50.47 | 50.76 | -0.2865 | 50.51 | 50.79 | -0.2852 | -0.2851 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.58 | 1.60 | 50.3 | 50.47 | -0.1709 | 50.34 | 50.51 | -0.1671 | -0.1681 |
-| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.56 | 1.58 | 50.27 | 50.3 | -0.03687 | 50.3 | 50.34 | -0.03477 | -0.03534 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.78 | 1.80 | 57.2 | 58.47 | -1.263 | 57.23 | 58.49 | -1.261 | -1.262 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.76 | 1.78 | 55.95 | 57.2 | -1.251 | 55.98 | 57.23 | -1.251 | -1.25 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.74 | 1.76 | 54.72 | 55.95 | -1.231 | 54.75 | 55.98 | -1.231 | -1.231 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.72 | 1.74 | 53.51 | 54.72 | -1.207 | 53.54 | 54.75 | -1.206 | -1.205 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.70 | 1.72 | 52.34 | 53.51 | -1.17 | 52.37 | 53.54 | -1.168 | -1.169 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.68 | 1.70 | 51.22 | 52.34 | -1.125 | 51.25 | 52.37 | -1.124 | -1.123 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.66 | 1.68 | 50.15 | 51.22 | -1.068 | 50.18 | 51.25 | -1.066 | -1.066 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.64 | 1.66 | 49.15 | 50.15 | -0.9968 | 49.19 | 50.18 | -0.9976 | -0.9971 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.62 | 1.64 | 48.23 | 49.15 | -0.915 | 48.27 | 49.19 | -0.9143 | -0.9145 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.60 | 1.62 | 47.42 | 48.23 | -0.8159 | 47.45 | 48.27 | -0.8156 | -0.8158 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.58 | 1.60 | 46.72 | 47.42 | -0.7008 | 46.75 | 47.45 | -0.7009 | -0.7006 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.56 | 1.58 | 46.15 | 46.72 | -0.5683 | 46.19 | 46.75 | -0.5663 | -0.5664 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.54 | 1.56 | 45.73 | 46.15 | -0.4133 | 45.78 | 46.19 | -0.4116 | -0.4118 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.52 | 1.54 | 45.5 | 45.74 | -0.2345 | 45.54 | 45.78 | -0.2346 | -0.2343 |
+| ifvt_inv_4 | A to Y | fall | rise | 125 | 1 | 5 | 1.50 | 1.52 | 45.47 | 45.5 | -0.03226 | 45.51 | 45.54 | -0.03146 | -0.03142 |
 
 ## Solver artefacts
 
@@ -81,25 +84,25 @@ None.
 
 ## Time
 
-The stage took 45 s on 7 workers, one job a cell and temperature, with a load average of 2.09 2.92 2.85 at the start and 4.28 3.41 3.02 at the end on a machine of 8 cores. Summed over the jobs, the solver took 298 s and ngspice 0.1 s (1 session, 1 of them from the cache, 0 points run again at a finer step).
+The stage took 82 s on 8 workers, one job a cell and temperature, with a load average of 3.26 8.89 9.62 at the start and 11.00 10.23 10.04 at the end on a machine of 8 cores. Summed over the jobs, the solver took 569 s and ngspice 14.0 s (1 session, 0 of them from the cache, 0 points run again at a finer step).
 
 | cell | T (C) | solver (s) | ngspice (s) |
 |---|---|---|---|
-| ifvt_inv_1 | -40 | 1.6 | 0.0 |
-| ifvt_inv_1 | 25 | 2.0 | 0.0 |
-| ifvt_inv_1 | 125 | 1.6 | 0.0 |
-| ifvt_inv_4 | -40 | 1.7 | 0.0 |
-| ifvt_inv_4 | 25 | 1.7 | 0.0 |
-| ifvt_inv_4 | 125 | 2.0 | 0.1 |
-| ifvt_nand3_1 | -40 | 8.9 | 0.0 |
-| ifvt_nand3_1 | 25 | 8.4 | 0.0 |
-| ifvt_nand3_1 | 125 | 8.7 | 0.0 |
-| ifvt_nor2_1 | -40 | 4.7 | 0.0 |
-| ifvt_nor2_1 | 25 | 5.4 | 0.0 |
-| ifvt_nor2_1 | 125 | 4.4 | 0.0 |
-| ifvt_aoi22_1 | -40 | 45.1 | 0.0 |
-| ifvt_aoi22_1 | 25 | 44.6 | 0.0 |
-| ifvt_aoi22_1 | 125 | 42.9 | 0.0 |
-| ifvt_mux2_1 | -40 | 40.8 | 0.0 |
-| ifvt_mux2_1 | 25 | 38.1 | 0.0 |
-| ifvt_mux2_1 | 125 | 35.7 | 0.0 |
+| ifvt_inv_1 | -40 | 4.8 | 0.0 |
+| ifvt_inv_1 | 25 | 4.0 | 0.0 |
+| ifvt_inv_1 | 125 | 4.2 | 0.0 |
+| ifvt_inv_4 | -40 | 3.4 | 0.0 |
+| ifvt_inv_4 | 25 | 3.8 | 0.0 |
+| ifvt_inv_4 | 125 | 5.4 | 14.0 |
+| ifvt_nand3_1 | -40 | 14.6 | 0.0 |
+| ifvt_nand3_1 | 25 | 14.0 | 0.0 |
+| ifvt_nand3_1 | 125 | 22.0 | 0.0 |
+| ifvt_nor2_1 | -40 | 11.3 | 0.0 |
+| ifvt_nor2_1 | 25 | 12.4 | 0.0 |
+| ifvt_nor2_1 | 125 | 12.1 | 0.0 |
+| ifvt_aoi22_1 | -40 | 76.6 | 0.0 |
+| ifvt_aoi22_1 | 25 | 81.8 | 0.0 |
+| ifvt_aoi22_1 | 125 | 78.4 | 0.0 |
+| ifvt_mux2_1 | -40 | 76.7 | 0.0 |
+| ifvt_mux2_1 | 25 | 72.7 | 0.0 |
+| ifvt_mux2_1 | 125 | 70.8 | 0.0 |
