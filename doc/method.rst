@@ -253,7 +253,10 @@ each of its four arcs.
        the index points nearest the geometric middle of the stated range,
        solved at every side state
    * - leakage_power
-     - VDD times the DC supply current in each input state, in nW
+     - VDD times the DC supply current in each input state, in nW, with
+       ngspice's default gmin (1e-12 S across each junction) included. In
+       most states at low supply that share outweighs the devices' own
+       leakage, so the figure bounds the cell's leakage from above.
    * - default_max_transition, max_transition
      - the corner's stated slew, the library's largest slew index point
    * - max_capacitance
