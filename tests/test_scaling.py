@@ -196,15 +196,15 @@ def test_lookup_against_opensta(tmp_path):
 # One point by hand from the committed sample
 
 def test_hand_worked_point():
-    # ifvt_inv_1 A to Y fall at tt_025C_1v00, 0.45 ns and 0.012 pF: slew index 0.357325 and
-    # 0.52058 ns, load index 0.0095206 and 0.0174718 pF, cell_fall and fall_transition rows
-    # 6 and 7, columns 6 and 7 of the sample
-    along_slew = (0.45 - 0.357325) / (0.52058 - 0.357325)
-    along_load = (0.012 - 0.0095206) / (0.0174718 - 0.0095206)
-    corners = {"delay": (0.4620858784, 0.5808212136, 0.5869223696, 0.7208223583),
-               "slew": (0.2340249165, 0.357121908, 0.2737904157, 0.3951179585)}
+    # ifvt_inv_1 A to Y fall at tt_025C_1v00, 0.6 ns and 0.012 pF: slew index 0.44507 and
+    # 0.787735 ns, load index 0.0095206 and 0.0134962 pF, cell_fall and fall_transition rows
+    # 6 and 7, columns 7 and 8 of the sample
+    along_slew = (0.6 - 0.44507) / (0.787735 - 0.44507)
+    along_load = (0.012 - 0.0095206) / (0.0134962 - 0.0095206)
+    corners = {"delay": (0.5663897463, 0.635750596, 0.8266386212, 0.9167710778),
+               "slew": (0.1773198541, 0.2244198755, 0.2249076115, 0.2717569678)}
     libraries = scaling.read_libraries(ROOT / "liberty", ["tt_025C_1v00"])
-    found = scaled(libraries, 25.0, 1.0, 0.45, 0.012)
+    found = scaled(libraries, 25.0, 1.0, 0.6, 0.012)
     for kind, (low_low, low_high, high_low, high_high) in corners.items():
         by_hand = ((1 - along_slew) * ((1 - along_load) * low_low + along_load * low_high)
                    + along_slew * ((1 - along_load) * high_low + along_load * high_high))
