@@ -581,11 +581,11 @@ kit's init) against the solver on a clone of the landed code.
        max_capacitance the largest load at which the cell's worst output
        slew stays within it. The build checks that no transition table
        passes the set's narrowest max_transition. In the grid build of
-       commit 0ae3b45 every corner has a library (27 before), and five
-       state less than the set's output slews: tt_025C_0v60 766 of 1,887
-       ns, tt_025C_0v50 1,841 of 19,180 ns, tt_125C_0v70 23.71 of 94.62
-       ns, tt_125C_0v60 20.44 of 387.5 ns and tt_125C_0v50 24.76 of 2,547
-       ns. No refinement miss is left inside a stated range.
+       commit 491a8f9 (slews from 50 % to 90 %) 29 corners have a
+       library, and seven state less than the set's output slews, among
+       them tt_025C_0v60 671.6 of 1,302 ns and tt_125C_0v50 9.68 of 2,171
+       ns, which holds no cell (the README's table). No refinement miss is
+       left inside a stated range.
      - ``tests/test_stated_range.py`` (a table that holds keeps its
        range, one that misses past a slew ends below it, a step-cap point
        ends it and is no miss, the consistency check just past and just
@@ -615,8 +615,8 @@ kit's init) against the solver on a clone of the landed code.
        and the Vgs spline (decisions D17 and D18). The delay is 0.2 % of the input slew, where a
        0.4 mV shift of the switching level moves it by 3 ns, so the miss
        is the device tables' and not the step's. The stated range (T3)
-       of its bracketing corners ends at 766 ns (tt_025C_0v60), so no
-       library claims the point and the unseen points no longer draw
+       of its bracketing corners ends at 671.6 ns (tt_025C_0v60), below
+       the point's 2,453 ns from 50 % to 90 %, so no library claims the point and the unseen points no longer draw
        there. The solver's miss stays listed.
      - ``tests/test_near_threshold.py::test_held_out_inv_4_rise_at_15c_and_0v574``
        (strict expected failure) and
@@ -640,12 +640,12 @@ Review of the near-threshold plan
      - Each cell must drive four inputs of the set's largest input pin
        capacitance (ifvt_inv_4's A, 5.19 to 6.26 fF at 0.5 and 0.6 V)
        within its corner's max_transition, or is left out and listed with
-       its output slew there. At tt_125C_0v50 (24.76 ns) only ifvt_inv_4
-       holds it, with a max_capacitance of 25.19 fF against 24.09 fF, and
-       ngspice gives it a worst output slew of 24.59 ns there. ifvt_nand3_1
-       passes 24.76 ns at 0.5 fF already (28.17 ns) and reaches 424 ns at
-       24.09 fF. ABC cannot map the adder to inverters alone, so that
-       corner is not mapped and stands listed. The paths gate checks every
+       its output slew there. At tt_125C_0v50 the range ends at 9.68 ns
+       below the delays' zero crossings (D22), and no cell holds the
+       floor: ifvt_inv_4 gives 19.12 ns at 24.05 fF, and ngspice gives it
+       a worst output slew of 9.652 ns at its recorded max_capacitance of
+       10.99 fF. The corner has no library, so the adders are not mapped
+       there and both stand listed. The paths gate checks every
        mapped net against its driver's max_capacitance, runs OpenSTA's limit
        check on the whole netlist and checks every path pin's slew against
        max_transition.
@@ -690,7 +690,7 @@ Review of the near-threshold plan
        slope. ngspice's f must change sign within 10 mV of V* for one arc
        of each cell, with the same temperature slower on each side, and
        the window stays 10 mV. ifvt_inv_1's output fall has its V* at
-       1.350 V with f's slope 0.018 ps per mV (``reports/inversion.md``).
+       1.463 V with f's slope 0.014 ps per mV (``reports/inversion.md``).
        Every monotonicity finding is run again in ngspice.
      - ``reports/inversion.md`` (the ngspice check);
        ``tests/test_inversion.py`` (the swapped order, a zero on a grid

@@ -72,8 +72,9 @@ Each figure below comes from runs on 2026-12-22, and each report names its comma
 The grid libraries, the whole-grid sign-off, the scaling study, the monotonicity scan and both
 adders at every CI corner come from runs on the tree of the commit that brings the zero-crossing
 check, before it was committed; the unseen points, the timed paths, the inversion voltages and
-the CI sign-offs from the clean-clone CI run that the last report commit names. The temperature
-laws, which use no driver waveform, ran on commit 19ed889.
+the CI sign-offs from the clean-clone CI run of commit 47a5b6d (where no lock lies beside the
+clone, so signoff's lock check is not applicable; `signoff lock` passes in the working checkout).
+The temperature laws, which use no driver waveform, ran on commit 19ed889.
 
 | gate | command | result | report |
 |---|---|---|---|
