@@ -387,7 +387,7 @@ def _level_vector(level):
     return f"[ 0 {level:.9g} 1 {level:.9g} ]"
 
 
-def session_deck(process, temp, points, shape, title, folder=None):
+def session_deck(process, temp, points, shape, title):
     """One ngspice deck that runs each point alone on one instance of its cell.
 
     points is a list of (key, point): the point names its cell, related
@@ -404,13 +404,12 @@ def session_deck(process, temp, points, shape, title, folder=None):
     time last (see session_times).
     """
     cell_names = list(dict.fromkeys(point["cell"] for _, point in points))
-    folder = folder or circuit.CELLS
-    cells = {name: circuit.read_cell(name, folder) for name in cell_names}
+    cells = {name: circuit.read_cell(name) for name in cell_names}
     includes, instances = [], []
     for name, cell in cells.items():
         if len(cell.outputs) != 1:
             raise JudgeError(f"{name}: the session drives one output a cell, not {cell.outputs}")
-        includes.append(f'.include "{Path(folder).resolve() / (name + ".spice")}"')
+        includes.append(f'.include "{Path(circuit.CELLS).resolve() / (name + ".spice")}"')
         nets = {"VGND": "0", "VNB": "0", "VPB": _node(name, "vdd"), "VPWR": _node(name, "vdd")}
         nets.update({port: _node(name, port) for port in cell.inputs + cell.outputs})
         instances += [f"* {name}: one instance, idle at 0 V until a point alters it",
@@ -587,7 +586,7 @@ def temperature_job(job):
                     "again": len(again)}
 
 
-def reference(points, temp, shape, runner, title, ways=("rule",), process="tt", folder=None):
+def reference(points, temp, shape, runner, title, ways=("rule",)):
     """ngspice's delay and slew of each point at the rule's largest step.
 
     Each point first runs at the step from the solver's figures. A point
@@ -607,8 +606,7 @@ def reference(points, temp, shape, runner, title, ways=("rule",), process="tt", 
         keyed = [(f"{key}{WAYS[way][0]}", {**points[key], "step_scale": WAYS[way][1],
                                            "reltol": settings.UNSEEN_RELTOL * WAYS[way][2]})
                  for way in ways for key in keys]
-        text = session_deck(process, temp, keyed, shape, f"{title}, at finer steps" if again else title,
-                            folder)
+        text = session_deck("tt", temp, keyed, shape, f"{title}, at finer steps" if again else title)
         values, times = runner(text, [key for key, _ in keyed], "again" if again else "unseen")
         sessions.append(times)
         for key in keys:

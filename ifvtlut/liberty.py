@@ -764,8 +764,18 @@ def _full_slew(text, where):
 
 
 def _read_slew_shares(group, where):
-    """The slew's two shares of the swing from the four slew thresholds, which must mirror."""
-    found = {key: _number_attribute(group, key, where) for key in SLEW_THRESHOLDS}
+    """The slew's two shares of the swing from a library's four slew thresholds."""
+    return slew_shares_of({key: _number_attribute(group, key, where) for key in SLEW_THRESHOLDS}, where)
+
+
+def hd_slew_shares():
+    """The slew's two shares of the swing in hd's Liberty, which the kit comparison builds keep."""
+    hd = kit.hd_header()
+    return tuple(slew_shares_of({key: _float(hd[key], f"hd's {key}") for key in SLEW_THRESHOLDS}, "hd's Liberty"))
+
+
+def slew_shares_of(found, where):
+    """The slew's two shares of the swing from four slew thresholds (%), which must mirror."""
     shares = [found["slew_lower_threshold_pct_rise"] / 100, found["slew_upper_threshold_pct_rise"] / 100]
     expected = slew_thresholds(shares)
     if any(not math.isclose(found[key], expected[key], abs_tol=1e-6) for key in SLEW_THRESHOLDS):

@@ -469,29 +469,28 @@ def _crossing_point(points, slews, below, share, column):
             "solver_slew": float(low[1] + share * (high[1] - low[1]))}
 
 
-def _crossing_misses(points, checks, folder, what):
-    """The checks whose table delay or slew misses ngspice's by more than 5 % or 2 ps."""
+def _crossing_misses(points, checks, what):
+    """The delay and slew rows of the checks that miss ngspice's by more than 5 % or 2 ps (judge.score)."""
     from . import judge, pool
     run_dir = pool.run_folder()
     judge.reference(checks, points.corner.temp, points.shape,
                     lambda text, keys, name: judge.run_session(text, keys, run_dir, name=name),
-                    f"crossing check of {points.cell.name} at {points.corner.name}",
-                    process=points.corner.process, folder=folder)
-    missed = [check for check in checks
-              if abs(check["solver_delay"] - check["ngspice_delay"]) > judge.figure_bound(check["ngspice_delay"])
-              or abs(check["solver_slew"] - check["ngspice_slew"]) > judge.figure_bound(check["ngspice_slew"])]
+                    f"crossing check of {points.cell.name} at {points.corner.name}")
+    # Score as the unseen points are, with no library claiming the points
+    for check in checks:
+        check["stated"] = {"slew": None, "load": None, "corners": []}
+    missed = [row for row in judge.score(checks) if not row["passed"]]
     text = ""
     if missed:
-        worst = max(missed, key=lambda check: abs(check["solver_delay"] - check["ngspice_delay"])
-                    / judge.figure_bound(check["ngspice_delay"]))
-        text = (f", the worst at {worst['slew'] * 1e9:.6g} ns and {worst['load'] * 1e15:.4g} fF: delay "
-                f"{worst['solver_delay'] * 1e9:.6g} ns against {worst['ngspice_delay'] * 1e9:.6g} ns")
+        worst = judge.worst(missed)
+        text = (f", the worst at {worst['slew_ns']:.6g} ns and {worst['load_pf'] * 1e3:.4g} fF: {worst['kind']} "
+                f"{worst['solver_ns']:.6g} ns against {worst['ngspice_ns']:.6g} ns")
     print(f"tables: {points.cell.name} at {points.corner.name}: ngspice {what}: {len(missed)} of "
-          f"{len(checks)} points miss{text}", flush=True)
+          f"{2 * len(checks)} figures miss{text}", flush=True)
     return missed
 
 
-def confirm_crossing(points, slews, loads, folder=None):
+def confirm_crossing(points, slews, loads):
     """The slew axis, held through each delay's zero crossing where ngspice meets the tables there.
 
     Near a zero crossing the bound falls to 2 ps while the tables' offset
@@ -514,7 +513,7 @@ def confirm_crossing(points, slews, loads, folder=None):
         zero = low / (low - high) if low != high else 0.0
         checks += [_crossing_point(points, slews, k - 1, share, column) for share in (0.0, zero, 1.0)]
     first = columns[0][0]
-    if not _crossing_misses(points, checks, folder, f"around {len(columns)} delay zero crossings, the first "
+    if not _crossing_misses(points, checks, f"around {len(columns)} delay zero crossings, the first "
                             f"below {slews[first] * 1e9:.4g} ns"):
         return slews
     top, drop = first - 1, 1
@@ -523,7 +522,7 @@ def confirm_crossing(points, slews, loads, folder=None):
             break
         checks = [_crossing_point(points, slews, top - 1, share, column)
                   for column in columns for share in (0.5, 1.0)]
-        if not _crossing_misses(points, checks, folder, f"at {slews[top] * 1e9:.4g} ns and midway below"):
+        if not _crossing_misses(points, checks, f"at {slews[top] * 1e9:.4g} ns and midway below"):
             points.range_ends.append({
                 "slew": slews[top],
                 "reason": f"a delay crosses zero below {slews[first] * 1e9:.6g} ns, where the tables miss "
@@ -625,7 +624,7 @@ def usability_floor(largest):
     return FLOOR_INPUTS * largest[2]
 
 
-def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, folder=None, crossings=True):
+def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, crossings=True):
     """Tables of a cell set at one corner within the range the set holds.
 
     index_1 (ns) is the corner's starting slew axis and index_2s (pF) each
@@ -652,7 +651,7 @@ def characterise_set(cells, corner, index_1, index_2s, shape, cap=None, folder=N
         slews, loads, _ = refine_axes(points, start,
                                       [value * 1e-12 for value in index_2s[cell.name]], cap)
         if crossings and not points.misses:
-            slews = confirm_crossing(points, slews, loads, folder)
+            slews = confirm_crossing(points, slews, loads)
         if points.misses:
             out[cell.name] = (None, points.misses)
             continue
@@ -965,7 +964,7 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
                 stale.unlink()
     merged.unlink(missing_ok=True)
     misses = {}
-    shares = waveform.hd_shares() if cell_set.hd_slew else settings.SLEW_SHARES
+    shares = liberty.hd_slew_shares() if cell_set.hd_slew else settings.SLEW_SHARES
     shape = waveform.corner_shape(corner_name, slew_shares=shares)
     low = high = None
     written = []
@@ -996,8 +995,9 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
         if record:
             found, summary = rebuild_in_range(chosen, corner, index_1, index_2s, shape, record), None
         else:
+            # Judge zero crossings in the own set, whose cells and tt corners the unseen deck takes
             found, summary = characterise_set(chosen, corner, index_1, index_2s, shape,
-                                              folder=cell_set.folder, crossings=not cell_set.hd_slew)
+                                              crossings=not cell_set.hd_slew)
         built = {}
         for cell in chosen:
             tables, cell_misses = found[cell.name]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuit, kit, settings, spice
+from . import circuit, kit, liberty, settings, spice
 from .index import probe_slews
 
 SHAPE_CORNERS = ("tt_025C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "tt_125C_0v50")
@@ -90,17 +90,6 @@ def check_shares(slew_shares):
 def shares_text(slew_shares):
     """The slew's shares as percentages, as in 50-90."""
     return "-".join(f"{100 * share:g}" for share in check_shares(slew_shares))
-
-
-def hd_shares():
-    """The slew shares of hd's Liberty, which the kit comparison builds keep."""
-    header = kit.hd_header()
-    rise = [float(header[f"slew_{side}_threshold_pct_rise"]) / 100 for side in ("lower", "upper")]
-    fall = [float(header[f"slew_{side}_threshold_pct_fall"]) / 100 for side in ("lower", "upper")]
-    # Take a fall's shares along its own edge, which mirror the rise's
-    if abs(fall[0] - (1 - rise[1])) > 1e-9 or abs(fall[1] - (1 - rise[0])) > 1e-9:
-        raise WaveformError(f"hd's fall slew thresholds {fall} do not mirror its rise thresholds {rise}")
-    return check_shares(rise)
 
 
 def blend(alpha, measured=None, slew_shares=settings.SLEW_SHARES):
@@ -400,7 +389,7 @@ def main(argv=None):
     if not argv or argv[0] != "calibrate":
         raise SystemExit("usage: python -m ifvtlut.waveform shape | calibrate grid|ci|kit|CORNER ...")
     # Calibrate the own corners at the own slew and the kit corners at hd's
-    own, hd = check_shares(settings.SLEW_SHARES), hd_shares()
+    own, hd = check_shares(settings.SLEW_SHARES), tuple(liberty.hd_slew_shares())
     jobs = []
     for word in argv[1:]:
         if word == "grid":

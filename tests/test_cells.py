@@ -1,27 +1,4 @@
-"""NAND3, NOR2, AOI22 and MUX2 cell tests: netlists and design-review cases
-
-The netlists that cellgen writes are held against hd's SPICE, read here
-without cellgen's reader. The design-review cases run the solver on these
-cells and compare it with ngspice or with the LUT box.
-
-| case | cell and corner | compared | bound |
-|---|---|---|---|
-| finding 1 | NAND3 X1, NOR2 X3 (stacked), MUX2 X6, X9 (transmission gates), tt, 25 C | lookups on and past each box face | names device, bias |
-| MUX2 | ifvt_mux2_1 netlist | switch-level function, hd sizes | X = S ? A1 : A0 |
-| finding 2 | ifvt_nor2_1, tt, 125 C, 0.5 V, A = B = 0 | DC output level, ngspice op | 0.5 mV, drop 5 % |
-| V3 | hd's nor2_1, ff_n40C_1v95, A rises, B low, 12 ps, 1 fF | inner node peak, ngspice | in the box; 20 mV |
-| T1 | ifvt_nand3_1, tt_n40C_0v50, A = B = 1, C swept | Y's 50 % point, ngspice DC | 1 mV |
-| T1 | ifvt_nand3_1, tt_n40C_0v50, C rises, A = B = 1, two points | delay and slew, converged ngspice | 2 % |
-| D18 | ifvt_inv_1, tt_125C_0v50, A falls, 455 ns, 28.46 fF, fine steps | delay, 10 mV LUTs | 1 ps |
-
-T1 and D18 drive the edge their figures were taken with: the corner's
-blend of that time, with the slew from 20 % to 80 % of the swing.
-Converged ngspice runs with reltol 1e-6, abstol 1e-18 and a largest step
-of 1/500 of the output slew. The tt LUTs and the ff LUTs at -40 C of hd's
-devices come from build/lut, and a test that needs them fails if they are
-missing. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_cells.py
-"""
+"""NAND3, NOR2, AOI22 and MUX2 cell tests: netlists and design-review cases"""
 import itertools
 import subprocess
 import sys

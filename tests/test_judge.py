@@ -1,14 +1,4 @@
-"""Unseen-point tests: scoring, drawing, slew placement, the session and its step rule
-
-Synthetic solver and ngspice numbers against the 5 % or 2 ps bound, the
-worst-row pick, the drawn temperatures and side states, the stated-range
-record (tests/cases/stated_range.csv, made-up values), the bracketing
-corners, and the slew and load placement inside the stated range. The
-session deck is read as text, and one small session runs in ngspice
-against a deck of its own for each point. The step rule runs on the
-convergence sample three ways. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_judge.py
-"""
+"""Unseen-point tests: scoring, drawing, slew placement, the session and its step rule"""
 import dataclasses
 import math
 import re

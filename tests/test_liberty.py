@@ -1,11 +1,4 @@
-"""Liberty writer, merger and reader tests
-
-The tables in tests/cases/liberty are synthetic, made for these tests. The
-timing groups of the NAND3, NOR2 and AOI22 cells take their arcs from
-circuit.arcs on the committed netlists and hd's functions, and their numbers
-from the NOR2 case. Run with
-    build/venv/bin/python -m pytest -q tests/test_liberty.py
-"""
+"""Liberty writer, merger and reader tests"""
 import copy
 import itertools
 import json
@@ -629,3 +622,18 @@ def test_driver_waveforms_read_back_from_other_indices_are_one():
     assert _same_waveform(None, None)
     print(f"waveforms within {WAVEFORM_TIME_TOLERANCE:g} slews are one; past it, or with another "
           "share, length or none, they differ")
+
+
+def test_hd_slew_shares_are_twenty_to_eighty():
+    found = liberty.hd_slew_shares()
+    print(f"hd's slew shares: {found}")
+    assert found == pytest.approx((0.2, 0.8), abs=1e-12)
+
+
+def test_slew_thresholds_that_do_not_mirror_are_refused_by_hand():
+    found = liberty.slew_thresholds((0.2, 0.8))
+    assert liberty.slew_shares_of(found, "hand") == pytest.approx([0.2, 0.8])
+    found["slew_upper_threshold_pct_fall"] = 70.0
+    with pytest.raises(liberty.LibertyError, match="mirror"):
+        liberty.slew_shares_of(found, "hand")
+    print("an upper fall threshold of 70 % against a lower rise one of 20 % is refused")

@@ -1,12 +1,4 @@
-"""Timed paths gate tests
-
-The netlists are hand-made in tests/cases/paths, and the OpenSTA paths
-here are built by hand, as are the netlist and library of the design-limit
-tests. The deck tests read build/lib/tt_025C_1v00.lib and
-fail if it is missing; the one ngspice test times two inverters twice, by
-the gate's deck and by a deck written here, in about a second. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_paths.py
-"""
+"""Timed paths gate tests"""
 import re
 from pathlib import Path
 

@@ -1,13 +1,4 @@
-"""Scaling tests: OpenSTA's table lookup, VDD and temperature interpolation, and library faults
-
-Synthetic tables whose figures follow a bilinear function of slew and load,
-exponential in VDD and linear in temperature, so that the scaled figure
-must equal the function exactly; hand-made tables for extrapolation, the
-interpolation order and a negative delay; one point worked by hand from
-liberty/tt_025C_1v00.lib; and OpenSTA's own lookup of that sample past its
-last index point. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_scaling.py
-"""
+"""Scaling tests: OpenSTA's table lookup, VDD and temperature interpolation, and library faults"""
 import math
 import re
 import shutil

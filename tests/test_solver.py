@@ -1,8 +1,4 @@
-"""Solver tests: DC level, memory bound, slew shares and a planted miss
-
-Uses the tt LUTs in build/lut and fails if they are missing. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_solver.py
-"""
+"""Solver tests: DC level, memory bound, slew shares and a planted miss"""
 import json
 import tracemalloc
 

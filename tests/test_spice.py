@@ -1,10 +1,4 @@
-"""ngspice runner, cache and reader tests
-
-The cache tests run small resistor and RC decks that need no kit, each with
-a cache folder of its own. The temperature test runs the kit's nfet_01v8.
-Run with
-    build/venv/bin/python -m pytest -q -s tests/test_spice.py
-"""
+"""ngspice runner, cache and reader tests"""
 import json
 import subprocess
 

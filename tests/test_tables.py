@@ -1,9 +1,4 @@
-"""Table build tests: worst-of, interpolation ratio, probe span, pending rows
-
-The solver and the slew probe are replaced by hand-made results, so these
-tests need no LUT and no ngspice. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_tables.py
-"""
+"""Table build tests: worst-of, interpolation ratio, probe span, pending rows"""
 import json
 
 import numpy as np

@@ -1,10 +1,4 @@
-"""Driver waveform tests: shapes, blends, blend file and crossings
-
-Needs no LUT and no ngspice, and reads hd's slew thresholds from the kit.
-Blend files are written in each test's own tmp_path, never the committed
-one. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_waveform.py
-"""
+"""Driver waveform tests: shapes, blends, blend file and crossings"""
 import math
 
 import numpy as np
@@ -136,12 +130,6 @@ def test_shares_text_names_the_percentages():
     print(f"shares text: {waveform.shares_text(OWN)} and {waveform.shares_text(HD)}")
     assert waveform.shares_text(OWN) == "50-90"
     assert waveform.shares_text(HD) == "20-80"
-
-
-def test_hd_shares_are_twenty_to_eighty():
-    found = waveform.hd_shares()
-    print(f"hd's slew shares: {found}")
-    assert found == pytest.approx(HD, abs=1e-12)
 
 
 @pytest.mark.parametrize("alpha", (-0.01, 1.01, -1.0, 2.0))
