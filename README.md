@@ -70,8 +70,8 @@ yet, each with its reason. No release is cut while it holds a row.
 
 Each figure below comes from runs on 2026-12-22, and each report names its command and commit.
 The grid libraries, the whole-grid sign-off, the scaling study, the monotonicity scan and both
-adders at every CI corner come from runs on the tree of the commit that brings the zero-crossing
-check, before it was committed; the unseen points, the timed paths, the inversion voltages and
+adders at every CI corner and the short-path survey come from runs on the tree of commit 491a8f9
+before it was committed; the unseen points, the timed paths, the inversion voltages and
 the CI sign-offs from the clean-clone CI run of commit 47a5b6d (where no lock lies beside the
 clone, so signoff's lock check is not applicable; `signoff lock` passes in the working checkout).
 The temperature laws, which use no driver waveform, ran on commit 19ed889.
@@ -98,9 +98,9 @@ point where ngspice meets them, and `max_transition` (every input pin and
 `default_max_transition`) and each output's `max_capacitance` say where the tables end. A
 library whose range is narrower than the set's own output slews says so in a header comment. Each
 cell must drive four inputs of the set's largest input pin capacitance within `max_transition`,
-or it is left out and listed. Slews are from 50 % to 90 % of the swing. In the grid build of the
-commit that brings the zero-crossing check (`make grid`, 2026-12-22) seven corners state less
-than the set's span:
+or it is left out and listed. Slews are from 50 % to 90 % of the swing. In the grid build of
+commit 491a8f9, on its tree before it was committed (`make grid`, 2026-12-22), seven corners
+state less than the set's span:
 
 | corner | max_transition (ns) | set's output slews (ns) | cells present |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 # VDD monotonicity
 
-Written on the tree of the commit that writes this report (de91688 and its changes), 2026-12-22.
+Written on the tree of commit 491a8f9 before it was committed, 2026-12-22.
 
 You read here whether each arc's delay rises at every step as VDD falls at a fixed temperature. The scan takes every arc, input edge and sensitising side state of the 6 cells at 4 (input slew, load) points (0.1 ns, 5 fF; 0.1 ns, 50 fF; 1 ns, 5 fF; 1 ns, 50 fF), VDD from 1.80 V down to 0.50 V in 20 mV steps (66 supplies) and -40, 25, 125 C, with the unseen points' input edge (blend 0.5).
 
