@@ -581,10 +581,10 @@ kit's init) against the solver on a clone of the landed code.
        max_capacitance the largest load at which the cell's worst output
        slew stays within it. The build checks that no transition table
        passes the set's narrowest max_transition. In the grid build of
-       commit 491a8f9 (slews from 50 % to 90 %) 29 corners have a
-       library, and seven state less than the set's output slews, among
-       them tt_025C_0v60 671.6 of 1,302 ns and tt_125C_0v50 9.68 of 2,171
-       ns, which holds no cell (the README's table). No refinement miss is
+       this issue's mend (hd's 20 % to 80 % slews, the README's table) 29
+       corners have a library, and eight state less than the set's output
+       slews, among them tt_025C_0v60 678.5 of 1,796 ns and tt_125C_0v50
+       13.51 of 2,480 ns, which holds no cell. No refinement miss is
        left inside a stated range.
      - ``tests/test_stated_range.py`` (a table that holds keeps its
        range, one that misses past a slew ends below it, a step-cap point
@@ -615,9 +615,9 @@ kit's init) against the solver on a clone of the landed code.
        and the Vgs spline (decisions D17 and D18). The delay is 0.2 % of the input slew, where a
        0.4 mV shift of the switching level moves it by 3 ns, so the miss
        is the device tables' and not the step's. The stated range (T3)
-       of its bracketing corners ends at 671.6 ns (tt_025C_0v60), below
-       the point's 2,453 ns from 50 % to 90 %, so no library claims the point and the unseen points no longer draw
-       there. The solver's miss stays listed.
+       of its bracketing corners ends at 678.5 ns (tt_025C_0v60), below
+       the point's 3,093 ns, so no library claims the point and the
+       unseen points no longer draw there. The solver's miss stays listed.
      - ``tests/test_near_threshold.py::test_held_out_inv_4_rise_at_15c_and_0v574``
        (strict expected failure) and
        ``test_held_out_inv_4_point_lies_outside_the_stated_range``;
@@ -758,11 +758,12 @@ decisions of the second step above.
      - ``tests/test_solver_steps.py::test_step_error_estimate_against_a_much_finer_level``
        (the 64-part reference).
    * - D21
-     - The own libraries measure slews from 50 to 90 % and fit each blend
-       by least squares over drivers with fast and slow inputs, since a
-       slow-input edge's long foot misled 20 to 80 % tables by up to +24 %
-       on short paths.
-     - ``tests/test_short_paths.py``; ``reports/waveform.md``.
+     - Every library takes hd's 20 to 80 % slews. Its driver waveform
+       holds a fast-input blend up to one calibrated slew and a slow-input
+       blend from another, as one blend put short paths behind slow inputs
+       +24 % off.
+     - ``tests/test_short_paths.py``; ``tests/test_hd_header.py``;
+       ``reports/waveform.md``.
    * - D22
      - Where a delay crosses zero along the slew axis, ngspice judges the
        tables around the crossing, and where they miss the axis ends at an

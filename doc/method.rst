@@ -185,39 +185,55 @@ deck. It writes ``reports/performance.md``.
 Driver waveform
 ---------------
 
-The own libraries measure a slew from 50 % to 90 % of the swing, and a fall
-from 50 % to 10 % (``settings.SLEW_SHARES``). Every slew index, transition
-table, ``max_transition`` and input slew is in this unit, and each library
-states it in its four ``slew_*_threshold_pct_*`` attributes. Below threshold
-a receiver's current grows exponentially with its input, so it switches on
-the top half of its input edge. A driver with a slow input gives an edge
-with a long foot and a fast top, and a driver with a fast input one with a
-short foot and a slow tail. Two such edges with one 20 % to 80 % time give
-the next stage very different delays, and the 50 % to 90 % time, which
-leaves the foot out, tells them apart (``tests/test_short_paths.py`` times
-such paths). The kit comparison builds (``kit`` and
-``kit-own``) keep hd's 20 % to 80 %, so that their tables compare with the
-kit's.
+Every library measures a slew from 20 % to 80 % of the swing, as the
+header of hd's Liberty gives it (``liberty.hd_slew_shares``). Every slew
+index, transition table, ``max_transition`` and input slew is in this unit,
+and each library repeats hd's four ``slew_*_threshold_pct_*`` attributes.
 
 Every input edge follows the corner's driver waveform, which each library
-carries as ``normalized_driver_waveform``, its times in slews and its levels
-in shares of the swing. It blends a straight ramp with the measured output
-shape of an ifvt_inv_1 stage at fanout four (``settings.DRIVER_SHAPE``, from
-``python -m ifvtlut.waveform shape``), the two mixed at one 20 % to 80 % time
-and then scaled to the slew. A real edge approaches the rail with a tail,
-whose length depends on supply and temperature, so each corner's blend is
-calibrated at that corner. The calibration family is 32 pairs of a real
-driver and a cell under test, both edges: ifvt_inv_1 or ifvt_inv_4 with 0 or
-2 extra loads drives ifvt_inv_1 or ifvt_inv_4 at fanout 1 or 4, and the
-driver's own input comes from an ifvt_inv_1 with 0 or 15 extra loads, which
-gives it an input as fast as its output or several times slower. An ideal
-source at the real edge's slew stands in for each real driver, and each
-member's stage delay error is taken as linear in the blend between its
-values at the ramp and at the measured shape. The blend is the one in 0 to 1
-with the least sum of squared errors (``python -m ifvtlut.waveform calibrate``,
-committed in ``ifvtlut/data/driver_blend.csv`` for both slews, reported in
-``reports/waveform.md``). signoff re-simulates every table with the
-library's waveform and thresholds.
+carries as ``normalized_driver_waveform``, one row for each of several
+slews, its times in ns and its levels in shares of the swing. Each row
+blends a straight ramp with the measured output shape of an ifvt_inv_1
+stage at fanout four (``settings.DRIVER_SHAPE``, from ``python -m
+ifvtlut.waveform shape``), the two mixed at one 20 % to 80 % time.
+
+Below threshold a receiver's current grows exponentially with its input, so
+it switches on the top of its input edge, and one 20 % to 80 % time does
+not fix that top. A driver with a fast input gives an edge with a short foot and a
+slow tail. A driver with an input several times slower than its output
+gives one with a long foot and a fast top. So the blend depends on the
+slew. The calibration family is 32 pairs of a real driver and a cell under
+test, both edges: ifvt_inv_1 or ifvt_inv_4 with 0 or 2 extra loads drives
+ifvt_inv_1 or ifvt_inv_4 at fanout 1 or 4. The driver's own input comes from
+an ifvt_inv_1 with 0 extra loads (a fast input) or 15 (a slow input). An
+ideal source at the real edge's slew stands in for each real driver, and
+each member's stage delay error is taken as linear in the blend between its
+values at the ramp and at the measured shape.
+
+* The members with a fast input give the fast blend, the least squares one
+  in 0 to 1, at the geometric mean of their real slews.
+* The members with a slow input give the slow blend at theirs.
+* Between the two slews each share's time is linear in the slew, as Liberty
+  interpolates the rows, and outside them the edge keeps the nearer blend.
+* Each library writes rows at both slews, 16 more spaced geometrically
+  between them (``settings.DRIVER_ROWS_BETWEEN``) and rows at the ends of
+  the set's own slew span. A reader that interpolates between rows never
+  extrapolates, and signoff, which takes the nearest row's shape, sees an
+  edge within a sixteenth of the step between the two blends.
+
+``python -m ifvtlut.waveform calibrate`` writes ``ifvtlut/data/driver_blend.csv``
+and ``reports/waveform.md``, which gives each corner's blends, slews and
+errors over the family. signoff re-simulates every table with the library's
+waveform and thresholds.
+
+An edge of one kind at a slew where the waveform holds the other is where
+the tables lie furthest from real paths. Near the fast blend's slew at
+tt_n40C_0v50, a two-stage path whose first cell has an input two to four
+times slower than its output lies up to +13.2 % from ngspice. A heavily
+loaded driver with a fast input, whose edge falls in the slow range, gives
+its next stage too short a delay, and the path lies up to -27.3 % from
+ngspice with 15 extra loads (``tests/test_short_paths.py``, both listed in
+``signoff/pending``).
 
 Tables and Liberty
 ------------------
@@ -243,8 +259,7 @@ each of its four arcs.
    * - cell_rise, cell_fall
      - input 50 % to output 50 %
    * - rise_transition, fall_transition
-     - output 50 % to 90 % (a fall 50 % to 10 %), derate 1.0; hd's 20 % to
-       80 % in the kit comparison builds
+     - output 20 % to 80 %, derate 1.0, as hd's header gives them
    * - rise_power, fall_power
      - supply energy of the event less leakage and less C_load VDD^2 where
        the cell charges the load, in pJ

@@ -4,6 +4,7 @@ import json
 import math
 import re
 import sys
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -321,22 +322,31 @@ DRIVER_NAME = "ifvt_driver"
 
 
 def _driver_lines(driver_waveform, slews):
-    """normalized_driver_waveform group: the time (ns) each share of the swing is reached."""
-    points = [(float(t), float(v)) for t, v in driver_waveform]
-    low, high = min(slews), max(slews)
-    rows = [", ".join(number(t * slew) for t, _ in points) for slew in (low, high)]
+    """normalized_driver_waveform group: the time (ns) each share of the swing is reached.
+
+    A waveform over slews gives its own rows; one edge gives rows at the
+    least and greatest slews.
+    """
+    if isinstance(driver_waveform, dict):
+        row_slews = [float(slew) for slew in driver_waveform["slews"]]
+        rows = [[(float(t), float(v)) for t, v in row] for row in driver_waveform["rows"]]
+    else:
+        row_slews = [min(slews), max(slews)]
+        rows = [[(float(t), float(v)) for t, v in driver_waveform]] * 2
+    points = rows[0]
+    values = [", ".join(number(t * slew) for t, _ in row) for slew, row in zip(row_slews, rows)]
     return [
         '    lu_table_template ("driver_waveform_template") {',
         '        variable_1 : "input_net_transition";',
         '        variable_2 : "normalized_voltage";',
-        '        index_1("1, 2");',
+        f'        index_1("{", ".join(str(k) for k in range(1, len(rows) + 1))}");',
         f'        index_2("{", ".join(str(k) for k in range(1, len(points) + 1))}");',
         "    }",
         '    normalized_driver_waveform ("driver_waveform_template") {',
         f'        driver_waveform_name : "{DRIVER_NAME}";',
-        f'        index_1("{number(low)}, {number(high)}");',
+        f'        index_1("{_numbers(row_slews)}");',
         f'        index_2("{_numbers(v for _, v in points)}");',
-        "        values(" + ", \\\n            ".join(f'"{row}"' for row in rows) + ");",
+        "        values(" + ", \\\n            ".join(f'"{row}"' for row in values) + ");",
         "    }",
     ]
 
@@ -499,9 +509,15 @@ WAVEFORM_TIME_TOLERANCE = 1e-8
 
 
 def _same_waveform(first, second):
-    """Whether two driver waveforms, as (time in slews, share) pairs, are one."""
+    """Whether two driver waveforms, as (time in slews, share) pairs or rows over slews, are one."""
     if first is None or second is None:
         return first is None and second is None
+    if isinstance(first, dict) or isinstance(second, dict):
+        if not (isinstance(first, dict) and isinstance(second, dict)):
+            return False
+        return (len(first["slews"]) == len(second["slews"])
+                and all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(first["slews"], second["slews"]))
+                and all(_same_waveform(a, b) for a, b in zip(first["rows"], second["rows"])))
     if len(first) != len(second):
         return False
     return all(share_a == share_b and abs(time_a - time_b) <= WAVEFORM_TIME_TOLERANCE
@@ -768,8 +784,9 @@ def _read_slew_shares(group, where):
     return slew_shares_of({key: _number_attribute(group, key, where) for key in SLEW_THRESHOLDS}, where)
 
 
+@lru_cache(maxsize=1)
 def hd_slew_shares():
-    """The slew's two shares of the swing in hd's Liberty, which the kit comparison builds keep."""
+    """The slew's two shares of the swing in hd's Liberty, which every build takes."""
     hd = kit.hd_header()
     return tuple(slew_shares_of({key: _float(hd[key], f"hd's {key}") for key in SLEW_THRESHOLDS}, "hd's Liberty"))
 
@@ -807,8 +824,13 @@ def _read_driver(group, where):
         raise LibertyError(f"{where}: unreadable normalized_driver_waveform: {error!r}") from None
     if len(rows) != len(slews) or any(len(row) != len(shares) for row in rows):
         raise LibertyError(f"{where}: normalized_driver_waveform values do not fit its indices")
-    times = [t / slews[0] for t in rows[0]]
-    return [(round(t, 9), v) for t, v in zip(times, shares)]
+    if not slews or any(slew <= 0 for slew in slews):
+        raise LibertyError(f"{where}: normalized_driver_waveform slews must lie above 0")
+    found = [[(round(t / slew, 9), v) for t, v in zip(row, shares)] for slew, row in zip(slews, rows)]
+    # Give one edge where every row has one shape, as a single edge is written
+    if all(_same_waveform(found[0], row) for row in found[1:]):
+        return found[0]
+    return {"slews": slews, "rows": found}
 
 
 def read(path):

@@ -316,15 +316,29 @@ def off_grid_vdd(rng, low, high):
             return vdd
 
 
+def blend_text(blend):
+    """A point's driver blends as text: the judge's one blend, or fast and slow blends with their slews."""
+    if isinstance(blend, (tuple, list)):
+        return "{:g} to {:g} ns, {:g} from {:g} ns".format(*blend)
+    return f"{blend:g}"
+
+
 def point_blend(temp, vdd, blends):
-    """The driver blend at (temp, vdd), scaled between the bracketing corners as a delay is, rounded."""
+    """The driver blends and their slews at (temp, vdd), scaled between the bracketing corners as a
+    delay is, rounded: (fast blend, its slew in ns, slow blend, its slew in ns)."""
     temps, vdds = bracket(temp, vdd)
-    at_temps = []
-    for grid_temp in temps:
-        values = [blends[kit.corner_name("tt", grid_temp, grid_vdd)] for grid_vdd in vdds]
-        share = 0.0 if len(vdds) == 1 else (vdd - vdds[0]) / (vdds[1] - vdds[0])
-        at_temps.append(values[0] + share * (values[-1] - values[0]))
-    return round(temp_interpolate(temps, at_temps, temp), 4)
+    found = []
+    # Scale each blend, and the logarithm of each slew, which spans decades between corners
+    for part, logarithm in ((0, False), (1, True), (2, False), (3, True)):
+        at_temps = []
+        for grid_temp in temps:
+            values = [blends[kit.corner_name("tt", grid_temp, grid_vdd)][part] for grid_vdd in vdds]
+            values = np.log(values) if logarithm else np.asarray(values)
+            share = 0.0 if len(vdds) == 1 else (vdd - vdds[0]) / (vdds[1] - vdds[0])
+            at_temps.append(values[0] + share * (values[-1] - values[0]))
+        value = temp_interpolate(temps, at_temps, temp)
+        found.append(float(np.exp(value)) if logarithm else float(value))
+    return tuple(float(f"{value:.4g}") for value in found)
 
 
 def draw(libraries, seed=settings.SCALING_SEED, temps=settings.SCALING_TEMPS, low_vdd=settings.SCALING_LOW_VDD,
@@ -360,7 +374,7 @@ def draw(libraries, seed=settings.SCALING_SEED, temps=settings.SCALING_TEMPS, lo
                         point = {"population": "second draw", "cell": cell.name, "related": arc.related,
                                  "output": arc.output, "side": side, "edge": input_edge, "temp": temp,
                                  "vdd": vdd, "stated": stated, "slew_draw": slew_draw, "blend": blend,
-                                 "shape": waveform.Shape(waveform.blend(blend))}
+                                 "shape": waveform.two_blends(*blend)}
                         limit = stated["load"]
                         top = judge.span_top(axis[0], axis[-1], None if limit is None else limit * 1e12,
                                              point, "load", "pF")
@@ -428,7 +442,7 @@ def score(libraries, points, temp_rule="linear"):
                    "extrapolated": "", "non_positive": "", "left_out": " ".join(found["left_out"]),
                    "side": _side_text(point["side"]),
                    "input_edge": "rise" if point["input_edge"] > 0 else "fall",
-                   "stated_state": stated if states else "", "input_blend": point["blend"]}
+                   "stated_state": stated if states else "", "input_blend": blend_text(point["blend"])}
             if not found["left_out"]:
                 scaled = found[kind] * 1e3
                 row.update(scaled_ps=scaled, error_pct=100 * (scaled - reference) / abs(reference),
@@ -485,7 +499,7 @@ def write_reference(libraries, points, commit, path=REFERENCE):
                 "input_edge": "rise" if point["input_edge"] > 0 else "fall",
                 "edge": point["edge"], "temp": f"{point['temp']:g}", "vdd": f"{point['vdd']:g}",
                 "slew_ns": f"{point['slew_ns']:.10g}", "load_ff": f"{point['load_ff']:.10g}",
-                "input_blend": f"{point['blend']:g}",
+                "input_blend": blend_text(point["blend"]),
                 "ngspice_delay_ps": f"{point['ngspice_delay_ps']:.7g}",
                 "ngspice_slew_ps": f"{point['ngspice_slew_ps']:.7g}",
                 "scaled_delay_ps": "" if left else f"{found['delay'] * 1e3:.7g}",

@@ -196,18 +196,31 @@ KIT_CORNERS = (
 # decision D17, and ifvt_inv_1 at tt_125C_0v80 with the step levels of D19
 # (converged ngspice 30.64 ps at its 11.52 ns, 1.179 fF point). ifvt_mux2_1's
 # S to X arc is non_unate, so its cell_rise is the slower of S rising and S
-# falling, and a short path through S rising lies past 10 % at three corners
-# (the short-path survey of tests/test_short_paths.py at the gate's slew).
+# falling, and a short path through S rising lies past 10 % at tt_n40C_0v60
+# and tt_125C_0v80. At tt_025C_0v50 and tt_125C_0v70 short paths into the
+# inverters and NOR2 lie past 10 % (the short-path survey of
+# tests/test_short_paths.py at the gate's slew).
+_RISING = ("its input rising behind an inverting first cell, whose edge has a slow-input driver's fast "
+           "top where the corner's driver waveform holds the fast blend")
 LEFT_OUT = {
     "tt_n40C_0v60": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
-                                    "with one ifvt_inv_1 load at 761.0 ns, lies +11.67 % from flat ngspice "
-                                    "(1,454 against 1,302 ns), past the 10 % path bound"},
-    "tt_025C_0v70": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
-                                    "with one ifvt_inv_1 load at 15.52 ns, lies +11.36 % from flat ngspice "
-                                    "(22.19 against 19.92 ns), past the 10 % path bound"},
-    "tt_125C_1v00": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
-                                    "with one ifvt_inv_1 load at 0.9005 ns, lies +12.70 % from flat ngspice "
-                                    "(0.5129 against 0.4551 ns), past the 10 % path bound"},
+                                    "with one ifvt_inv_1 load at 1,291 ns, lies +14.05 % from flat ngspice "
+                                    "(1,611 against 1,413 ns), past the 10 % path bound"},
+    "tt_025C_0v50": {
+        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with one ifvt_inv_1 load at "
+                      f"207.55 ns, lies +11.72 % from flat ngspice (189.1 against 169.3 ns), {_RISING}",
+        "ifvt_inv_4": "a short path, ifvt_inv_4 into ifvt_inv_4 A rising with one ifvt_inv_1 load at "
+                      f"207.55 ns, lies +11.94 % from flat ngspice (204.5 against 182.7 ns), {_RISING}",
+        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 B rising (A low) with one ifvt_inv_1 load "
+                       f"at 207.55 ns, lies +11.21 % from flat ngspice (195.4 against 175.7 ns), {_RISING}"},
+    "tt_125C_0v70": {
+        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with one ifvt_inv_1 load at "
+                      f"2.616 ns, lies +12.14 % from flat ngspice (1.543 against 1.376 ns), {_RISING}",
+        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 B rising (A low) with one ifvt_inv_1 load "
+                       f"at 2.616 ns, lies +11.60 % from flat ngspice (1.585 against 1.420 ns), {_RISING}"},
+    "tt_125C_0v80": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
+                                    "with one ifvt_inv_1 load at 1.590 ns, lies +10.32 % from flat ngspice "
+                                    "(1.354 against 1.227 ns), past the 10 % path bound"},
 }
 
 # CI corners that CI leaves out whole without building, each with the
@@ -218,26 +231,26 @@ CI_LEFT_OUT = {}
 # Cells built so far
 CELLS = ("ifvt_inv_1", "ifvt_inv_4", "ifvt_nand3_1", "ifvt_nor2_1", "ifvt_aoi22_1", "ifvt_mux2_1")
 
-# Slew of the own libraries: the time an edge takes from 50 % to 90 % of
-# its swing (a fall from 50 % to 10 %). Near threshold a receiver switches
-# on the top of its input, which this span holds and 20 % to 80 % does not.
-# The kit comparison builds keep hd's thresholds, so that their tables
-# compare with the kit's.
-SLEW_SHARES = (0.5, 0.9)
-
 # Tries of ngspice below a delay's zero crossing before the cell is a miss
 CROSSING_ROUNDS = 6
 
 # Calibration family: ifvt_inv_1 loads on the stage before the driver, none
-# for an edge like the driver's own and many for a slow input to the driver
+# for an edge like the driver's own and many for a slow input to the driver;
+# the first gives the waveform's fast blend and the last its slow blend
 CALIBRATION_LEAD_LOADS = (0, 15)
 CALIBRATION_WINDOW = 60          # transient length, in typical stage slews
+
+# Rows of the driver waveform between its fast and slow blends. signoff
+# takes the shape of the nearest row where Liberty interpolates between
+# rows, and at tt_n40C_0v50 two rows alone moved an output slew by 19 %
+# at 2,804 ns; 16 rows spaced geometrically leave a step of a sixteenth
+DRIVER_ROWS_BETWEEN = 16
 
 # Measured driver shape: (time in units of the 20 % to 80 % time, share of
 # swing), the output of an ifvt_inv_1 stage at fanout four in ngspice,
 # averaged over both edges at tt_025C_1v80, tt_025C_1v00, tt_n40C_0v50 and
 # tt_125C_0v50 (`python -m ifvtlut.waveform shape`). Each corner blends it
-# with a straight ramp, calibrated in ifvtlut/data/driver_blend.csv.
+# with a straight ramp at two slews, calibrated in ifvtlut/data/driver_blend.csv.
 DRIVER_SHAPE = (
     (0.0, 0.0),
     (0.0183, 0.005),

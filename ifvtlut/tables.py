@@ -885,8 +885,7 @@ class CellSet:
 
     config names the signoff configuration that judges them (None: ci and
     ifvt, by corner), rename writes the own cells under hd names, and
-    hd_slew takes hd's slew thresholds, so that the tables compare with the
-    kit's.
+    crossings has ngspice judge the tables around each delay's zero crossing.
     """
     name: str
     cells: tuple
@@ -894,17 +893,17 @@ class CellSet:
     root: str
     config: str = None
     rename: bool = False
-    hd_slew: bool = False
+    crossings: bool = False
 
 
 def cell_sets():
     own = tuple(settings.CELLS)
     return {
-        "own": CellSet("own", own, str(circuit.CELLS), str(BUILD)),
+        "own": CellSet("own", own, str(circuit.CELLS), str(BUILD), crossings=True),
         "kit": CellSet("kit", tuple(cellgen.kit_cells(own)), str(BUILD / "kit" / "cells"),
-                       str(BUILD / "kit"), config="kit", hd_slew=True),
+                       str(BUILD / "kit"), config="kit"),
         "kit-own": CellSet("kit-own", own, str(circuit.CELLS), str(BUILD / "kit_own"),
-                           config="kit_own", rename=True, hd_slew=True),
+                           config="kit_own", rename=True),
     }
 
 
@@ -964,8 +963,7 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
                 stale.unlink()
     merged.unlink(missing_ok=True)
     misses = {}
-    shares = liberty.hd_slew_shares() if cell_set.hd_slew else settings.SLEW_SHARES
-    shape = waveform.corner_shape(corner_name, slew_shares=shares)
+    shape = waveform.corner_shape(corner_name)
     low = high = None
     written = []
     range_path = tables_folder / "range.json"
@@ -981,6 +979,8 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
         except ProbeMiss as error:
             misses = {cell.name: [str(error)] for cell in cell_objects}
     if low is not None:
+        # Give the waveform rows at the ends of the set's slew span, which every index lies in
+        shape = shape.spanning(low, high)
         index_1 = geometric(low * 1e9, high * 1e9)
         chosen, index_2s = [], {}
         for cell in cell_objects:
@@ -997,7 +997,7 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
         else:
             # Judge zero crossings in the own set, whose cells and tt corners the unseen deck takes
             found, summary = characterise_set(chosen, corner, index_1, index_2s, shape,
-                                              crossings=not cell_set.hd_slew)
+                                              crossings=cell_set.crossings)
         built = {}
         for cell in chosen:
             tables, cell_misses = found[cell.name]

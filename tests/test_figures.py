@@ -170,15 +170,7 @@ def test_leakage_matches_ngspice(luts, in_repo, tmp_path, name, corner):
 
 # Internal energy
 
-ENERGY_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (signoff/pending ifvtlut:figures:energy/ifvt_aoi22_1): the ngspice reference of the "
-    "input rise is not converged; it moves from -0.20 to 1.76 fJ as its window goes from 0.5 to 4 "
-    "times the solver's end time, while a run at reltol 1e-6 and a step of stop/500000 gives 0.655 to "
-    "0.658 fJ against the solver's 0.654 fJ"))
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=ENERGY_MISS) if name == "ifvt_aoi22_1" else name
-                                  for name in settings.CELLS])
+@pytest.mark.parametrize("name", settings.CELLS)
 def test_internal_energy_matches_ngspice(luts, in_repo, tmp_path, name):
     # Use the judge edge, which needs no calibrated blend
     shape = waveform.judge_shape()

@@ -62,12 +62,6 @@ def library_id(path):
     return str(Path(path).relative_to(ROOT))
 
 
-HD_MISS = pytest.mark.xfail(strict=True, reason=(
-    "the own libraries measure slews from 50 % to 90 %, not hd's 20 % to 80 % "
-    "(signoff/pending ifvtlut:liberty:hd_thresholds)"))
-
-
-@HD_MISS
 @pytest.mark.parametrize("path", COMMITTED + ci_libraries(), ids=library_id)
 def test_library_header_matches_hd(path):
     assert Path(path).is_file(), f"{path} is missing; build the CI libraries first"

@@ -411,6 +411,45 @@ def test_driver_waveform_round_trips_and_opensta_reads_it(tmp_path):
     assert code == 0 and "Warning" not in output and "Error" not in output, output
 
 
+def test_driver_waveform_over_slews_round_trips_and_opensta_reads_it(tmp_path):
+    tables = load("ifvt_inv_1")
+    ramp = [[0.0, 0.0], [0.3333333333, 0.2], [0.8333333333, 0.5], [1.3333333333, 0.8], [1.6666666667, 1.0]]
+    tail = [[0.0, 0.0], [0.3, 0.2], [0.8, 0.5], [1.3, 0.8], [2.5, 1.0]]
+    waveform = {"slews": [0.05, 0.4, 3.0], "rows": [ramp, ramp, tail]}
+    tables["driver_waveform"] = waveform
+    path = liberty.write_cell(tables, tmp_path / "one.lib")
+    text = path.read_text()
+    print(f"wrote {path} with a driver waveform of {len(waveform['rows'])} rows")
+    assert 'index_1("0.05, 0.4, 3.0");' in text
+    # Hand value: the last row's 80 % point lies 1.3 slews of 3 ns after its start
+    assert "3.9" in text.split("normalized_driver_waveform")[1].split("}")[0]
+    found = liberty.read(path)["driver_waveform"]
+    assert found["slews"] == pytest.approx(waveform["slews"])
+    for row, expected in zip(found["rows"], waveform["rows"]):
+        assert [share for _, share in row] == [share for _, share in expected]
+        assert [time for time, _ in row] == pytest.approx([time for time, _ in expected], rel=1e-9, abs=1e-9)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    code, output = _run(["sta", "-no_splash", "-exit", str(script)], tmp_path)
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+
+
+def test_cells_with_different_driver_waveforms_over_slews_do_not_merge(tmp_path):
+    first, second = load("ifvt_inv_1"), load("ifvt_inv_4")
+    ramp = [[0.0, 0.0], [1 / 3, 0.2], [4 / 3, 0.8], [5 / 3, 1.0]]
+    tail = [[0.0, 0.0], [0.4, 0.2], [1.4, 0.8], [2.0, 1.0]]
+    first["driver_waveform"] = {"slews": [0.1, 1.0], "rows": [ramp, tail]}
+    second["driver_waveform"] = {"slews": [0.1, 2.0], "rows": [ramp, tail]}
+    paths = [liberty.write_cell(first, tmp_path / "a.lib"), liberty.write_cell(second, tmp_path / "b.lib")]
+    with pytest.raises(LibertyError, match="driver waveform"):
+        liberty.merge(paths, tmp_path / "merged.lib", CORNER)
+    # Merge cells that carry one waveform over slews
+    second["driver_waveform"] = first["driver_waveform"]
+    paths[1] = liberty.write_cell(second, tmp_path / "b.lib")
+    liberty.merge(paths, tmp_path / "merged.lib", CORNER)
+    assert liberty.read(tmp_path / "merged.lib")["driver_waveform"]["slews"] == pytest.approx([0.1, 1.0])
+
+
 def test_cells_with_different_driver_waveforms_do_not_merge(tmp_path):
     first, second = load("ifvt_inv_1"), load("ifvt_inv_4")
     first["driver_waveform"] = [[0.0, 0.0], [0.4, 0.2], [1.4, 0.8], [2.0, 1.0]]
@@ -422,9 +461,9 @@ def test_cells_with_different_driver_waveforms_do_not_merge(tmp_path):
 
 # Slew thresholds
 
-OWN_SHARES = [0.5, 0.9]
-# Hand values of the own libraries' thresholds: a fall's mirror a rise's
-OWN_THRESHOLDS = {"slew_lower_threshold_pct_rise": 50.0, "slew_upper_threshold_pct_rise": 90.0,
+OTHER_SHARES = [0.5, 0.9]
+# Hand values of a 50 % to 90 % slew's thresholds: a fall's mirror a rise's
+OTHER_THRESHOLDS = {"slew_lower_threshold_pct_rise": 50.0, "slew_upper_threshold_pct_rise": 90.0,
                   "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 50.0}
 
 
@@ -433,11 +472,11 @@ def _written_thresholds(text):
 
 
 def test_slew_thresholds_by_hand():
-    found = liberty.slew_thresholds(OWN_SHARES)
+    found = liberty.slew_thresholds(OTHER_SHARES)
     hd = liberty.slew_thresholds([0.2, 0.8])
     print(f"thresholds at 50-90 %: {found}, at 20-80 %: {hd}")
-    assert sorted(found) == sorted(OWN_THRESHOLDS)
-    for key, value in OWN_THRESHOLDS.items():
+    assert sorted(found) == sorted(OTHER_THRESHOLDS)
+    for key, value in OTHER_THRESHOLDS.items():
         assert found[key] == pytest.approx(value, abs=1e-9), key
     assert hd == pytest.approx({"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
                                 "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0},
@@ -446,15 +485,15 @@ def test_slew_thresholds_by_hand():
 
 def test_own_slew_thresholds_round_trip_and_opensta_reads_them(tmp_path):
     tables = load("ifvt_inv_1")
-    tables["slew_shares"] = OWN_SHARES
+    tables["slew_shares"] = OTHER_SHARES
     path = liberty.write_cell(tables, tmp_path / "own.lib")
     written = _written_thresholds(path.read_text())
     print(f"wrote {path.name} with thresholds {written}")
-    assert written == OWN_THRESHOLDS
+    assert written == OTHER_THRESHOLDS
     library = liberty.read(path)
     print(f"read back slew shares {library['slew_shares']}")
-    assert library["slew_shares"] == pytest.approx(OWN_SHARES, abs=1e-12)
-    assert library["cells"]["ifvt_inv_1"]["slew_shares"] == pytest.approx(OWN_SHARES, abs=1e-12)
+    assert library["slew_shares"] == pytest.approx(OTHER_SHARES, abs=1e-12)
+    assert library["cells"]["ifvt_inv_1"]["slew_shares"] == pytest.approx(OTHER_SHARES, abs=1e-12)
     # Check that OpenSTA reads the thresholds without a word
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\n")
@@ -475,7 +514,7 @@ def test_fixture_slew_thresholds_are_hd_ones(tmp_path):
                                         ("slew_lower_threshold_pct_rise", 40)])
 def test_slew_thresholds_that_do_not_mirror_fail(key, value, tmp_path):
     tables = load("ifvt_inv_1")
-    tables["slew_shares"] = OWN_SHARES
+    tables["slew_shares"] = OTHER_SHARES
     text = liberty.write_cell(tables, tmp_path / "whole.lib").read_text()
     garbled = tmp_path / "skewed.lib"
     garbled.write_text(_put(key, value)(text))
@@ -510,7 +549,7 @@ def test_check_refuses_slew_shares(shares, problem):
 
 def test_cells_with_different_slew_shares_do_not_merge(tmp_path):
     first, second = load("ifvt_inv_1"), load("ifvt_inv_4")
-    second["slew_shares"] = OWN_SHARES
+    second["slew_shares"] = OTHER_SHARES
     paths = [liberty.write_cell(first, tmp_path / "a.lib"), liberty.write_cell(second, tmp_path / "b.lib")]
     with pytest.raises(LibertyError, match="slew shares") as error:
         liberty.merge(paths, tmp_path / "merged.lib", CORNER)

@@ -91,8 +91,8 @@ def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
     "+43 % against converged ngspice (9,638 ps against 6,753 ps, 2026-12-21), where the delay "
     "is 0.2 % of the 3,093 ns input and a 0.4 mV shift of the switching level moves it by 3 ns; "
     "the step error is 0.006 of the bound, so the miss is the device tables'; the point lies "
-    "outside the stated range of its bracketing corners (its edge takes 2,453 ns from 50 % to 90 % "
-    "against the least max_transition of 671.6 ns at tt_025C_0v60), so no library claims it, and "
+    "outside the stated range of its bracketing corners (its 3,093 ns against the least "
+    "max_transition of 678.5 ns at tt_025C_0v60), so no library claims it, and "
     "the miss stays listed"))
 def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
     # Design review T5: A falls, Y rises, 3,093 ns input and 3.664 fF, the judge's edge
@@ -122,10 +122,8 @@ def test_held_out_inv_4_point_lies_outside_the_stated_range():
                     pytrace=False)
     record = judge.read_record(RECORD)
     cell, temp, vdd, load = "ifvt_inv_4", 15.0, 0.574, 3.664e-15
-    # Take the point's edge, 3,093 ns from 20 % to 80 %, in the libraries' slew
-    found = waveform.Shape(waveform.blend(settings.JUDGE_BLEND, slew_shares=(0.2, 0.8)), (0.2, 0.8))
-    low, high = settings.SLEW_SHARES
-    slew = 3093e-9 * (found.share_time(high) - found.share_time(low))
+    # Take the point's edge, 3,093 ns from 20 % to 80 %, the libraries' slew
+    slew = 3093e-9
     limits = judge.stated_limits(record, cell, temp, vdd)
     for corner in limits["corners"]:
         item = record[(corner, cell)]

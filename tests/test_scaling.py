@@ -187,13 +187,13 @@ def test_lookup_against_opensta(tmp_path):
 # One point by hand from the committed sample
 
 def test_hand_worked_point():
-    # ifvt_inv_1 A to Y fall at tt_025C_1v00, 0.6 ns and 0.012 pF: slew index 0.44507 and
-    # 0.787735 ns, load index 0.0095206 and 0.0134962 pF, cell_fall and fall_transition rows
-    # 6 and 7, columns 7 and 8 of the sample
-    along_slew = (0.6 - 0.44507) / (0.787735 - 0.44507)
+    # ifvt_inv_1 A to Y fall at tt_025C_1v00, 0.6 ns and 0.012 pF: slew index 0.49291 and
+    # 0.694383 ns, load index 0.0095206 and 0.0134962 pF, cell_fall and fall_transition rows
+    # 7 and 8, columns 6 and 7 of the sample
+    along_slew = (0.6 - 0.49291) / (0.694383 - 0.49291)
     along_load = (0.012 - 0.0095206) / (0.0134962 - 0.0095206)
-    corners = {"delay": (0.5663897463, 0.635750596, 0.8266386212, 0.9167710778),
-               "slew": (0.1773198541, 0.2244198755, 0.2249076115, 0.2717569678)}
+    corners = {"delay": (0.454198229, 0.5066326076, 0.5816635145, 0.6338625606),
+               "slew": (0.1878477042, 0.2530266721, 0.2065560629, 0.2642120438)}
     libraries = scaling.read_libraries(ROOT / "liberty", ["tt_025C_1v00"])
     found = scaled(libraries, 25.0, 1.0, 0.6, 0.012)
     for kind, (low_low, low_high, high_low, high_high) in corners.items():
@@ -242,7 +242,7 @@ def test_a_corner_left_out_whole_stands_without_cells(tmp_path):
     print(f"scaling: tt_125C_0v50 left out whole stands as {libraries}")
     assert libraries == {"tt_125C_0v50": {"corner": "tt_125C_0v50", "cells": {}}}
     kept = next(row for row in rows if row.startswith("tt_125C_0v50,ifvt_inv_4,"))
-    (tmp_path / "kept.csv").write_text(text.replace(kept, "tt_125C_0v50,ifvt_inv_4,1,9.68,2.0489,2171.1,0.011"))
+    (tmp_path / "kept.csv").write_text(text.replace(kept, "tt_125C_0v50,ifvt_inv_4,1,13.51,2.4406,2479.5,0.011"))
     with pytest.raises(scaling.ScalingError, match="grid library missing"):
         scaling.read_libraries(tmp_path, ["tt_125C_0v50"], tmp_path / "kept.csv")
     print("scaling: a missing library of a corner that keeps a cell fails")

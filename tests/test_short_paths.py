@@ -26,7 +26,10 @@ LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
 # path gate's input slew), 57,655.5 and 133,815 ns in the library of commit
 # 01a5bf9, where the tables lay +12.4 to +23.7 % from ngspice.
 ROWS = [
-    ("ifvt_inv_4", 5898.1, 4),
+    pytest.param("ifvt_inv_4", 5898.1, 4, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss (signoff/pending ifvtlut:paths:short_paths/tt_n40C_0v50_5898ns): the NOR2's input "
+        "edge, 1,640 ns from 20 % to 80 %, has the long foot of a slow-input driver, and the fast blend "
+        "that the corner's waveform holds at that slew puts the path +12.1 % from ngspice"))),
     ("ifvt_inv_4", 18440.8, 4),
     ("ifvt_inv_4", 57655.5, 4),
     ("ifvt_inv_4", 133815.0, 4),
@@ -69,18 +72,22 @@ def pin_capacitance(library, cell, pin, edge):
     return library["cells"][cell]["pins"][pin][f"{edge}_capacitance"]
 
 
-def table_path(library, first, slew, loads, arc=NOR2_A):
-    """The path's delay (ns) as OpenSTA looks it up: first into the arc's related pin, then the arc."""
+def table_path(library, first, slew, loads, arc=NOR2_A, extra=0):
+    """The path's delay (ns) as OpenSTA looks it up: first into the arc's related pin, then the arc.
+
+    extra ifvt_inv_1 inputs load the first cell beside the arc's pin.
+    """
     cells = library["cells"]
     second_pin = pin_capacitance(library, arc.cell, arc.related, arc.input_edge)
     load_pin = pin_capacitance(library, "ifvt_inv_1", "A", arc.edge)
-    stage_1 = corner_figures(cells[first], "A", "Y", arc.input_edge, slew, second_pin)
+    extra_pin = pin_capacitance(library, "ifvt_inv_1", "A", arc.input_edge)
+    stage_1 = corner_figures(cells[first], "A", "Y", arc.input_edge, slew, second_pin + extra * extra_pin)
     stage_2 = corner_figures(cells[arc.cell], arc.related, arc.output, arc.edge, stage_1["slew"],
                              loads * load_pin)
     return stage_1["delay"] + stage_2["delay"]
 
 
-def spice_path(library, first, slew, loads, run_dir, arc=NOR2_A):
+def spice_path(library, first, slew, loads, run_dir, arc=NOR2_A, extra=0):
     """The same netlist flat in ngspice: source 50 % to the second cell output's 50 % (ns)."""
     corner = library["corner"]
     point = kit.parse_corner(corner)
@@ -89,9 +96,10 @@ def spice_path(library, first, slew, loads, run_dir, arc=NOR2_A):
     seconds = slew * 1e-9
     start = 0.1 * seconds
     # Set the window from the tables' path delay, which scales with the corner
-    table_ns = table_path(library, first, slew, loads, arc)
+    table_ns = table_path(library, first, slew, loads, arc, extra)
     stop = start + float(shape.duration(seconds)) + 3 * seconds + 4 * abs(table_ns) * 1e-9
-    loads_lines = "\n".join(f"xl{k} y 0 0 vdd vdd o{k} ifvt_inv_1" for k in range(loads))
+    loads_lines = "\n".join([f"xl{k} y 0 0 vdd vdd o{k} ifvt_inv_1" for k in range(loads)]
+                            + [f"xe{k} m 0 0 vdd vdd e{k} ifvt_inv_1" for k in range(extra)])
     includes = "\n".join(f'.include "{CELLS / name}.spice"'
                          for name in dict.fromkeys((first, arc.cell, "ifvt_inv_1")))
 
@@ -136,12 +144,6 @@ print delay settled
     return values["delay"] * 1e9
 
 
-HD_MISS = pytest.mark.xfail(strict=True, reason=(
-    "the own libraries measure slews from 50 % to 90 %, not hd's 20 % to 80 % "
-    "(signoff/pending ifvtlut:paths:short_paths/hd_thresholds)"))
-
-
-@HD_MISS
 @pytest.mark.parametrize("first, slew, loads", ROWS)
 def test_short_path_within_the_path_bound(first, slew, loads, tmp_path):
     library = corner_library()
@@ -154,6 +156,33 @@ def test_short_path_within_the_path_bound(first, slew, loads, tmp_path):
     spice_ns = spice_path(library, first, slew, loads, tmp_path)
     error = (table_ns - spice_ns) / abs(spice_ns) * 100
     print(f"\n{CORNER} {first} into ifvt_nor2_1 A, {loads} loads, slew {slew:.6g} ns: "
+          f"tables {table_ns:.6g} ns, ngspice {spice_ns:.6g} ns, error {error:+.2f} %")
+    assert abs(error) <= settings.PATH_ERROR_PCT
+
+
+# Heavily loaded first cell: ifvt_inv_1 with extra ifvt_inv_1 loads beside
+# the NOR2, from a source at the calibration's typical stage slew (2,914 ns)
+HEAVY_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss (signoff/pending ifvtlut:paths:heavy_load/tt_n40C_0v50): a heavily loaded driver with a "
+    "fast input gives an edge with a slow tail at a slew where the corner's waveform holds the slow-input "
+    "blend, so the NOR2's table delay is too short"))
+HEAVY_ROWS = [
+    (0, False),
+    (3, True),
+    (7, True),
+    (15, True),
+]
+
+
+@pytest.mark.parametrize("extra", [pytest.param(extra, marks=HEAVY_MISS) if miss else extra
+                                   for extra, miss in HEAVY_ROWS])
+def test_heavily_loaded_first_cell_within_the_path_bound(extra, tmp_path):
+    library = corner_library()
+    slew = 2914.0
+    table_ns = table_path(library, "ifvt_inv_1", slew, 4, extra=extra)
+    spice_ns = spice_path(library, "ifvt_inv_1", slew, 4, tmp_path, extra=extra)
+    error = (table_ns - spice_ns) / abs(spice_ns) * 100
+    print(f"\n{CORNER} ifvt_inv_1 with {extra} extra loads into ifvt_nor2_1 A, 4 loads, slew {slew:g} ns: "
           f"tables {table_ns:.6g} ns, ngspice {spice_ns:.6g} ns, error {error:+.2f} %")
     assert abs(error) <= settings.PATH_ERROR_PCT
 

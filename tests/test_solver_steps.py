@@ -4,9 +4,11 @@ import pytest
 
 from ifvtlut import circuit, kit, settings, solver, waveform
 
-# The zero-crossing point of design review T3 and N2: ifvt_inv_1, A falls
-# and Y rises, at tt_025C_0v60 with a 1318.5 ns input and 0.6892 fF
-CROSSING = ("ifvt_inv_1", "tt_025C_0v60", "A", -1, 1318.5e-9, 0.6892e-15)
+# A zero-crossing point: ifvt_inv_1, A falls and Y rises, at tt_025C_0v60
+# with 0.6892 fF, as in design review T3 and N2. In the corner's waveform
+# over slews the delay crosses zero near a 1,200 ns input (+316 ps there),
+# where 1,318.5 ns, the point of T3, now gives -15.9 ns
+CROSSING = ("ifvt_inv_1", "tt_025C_0v60", "A", -1, 1200e-9, 0.6892e-15)
 # The order the step rule assumes, less what the measurement scatters by
 # between pairs of levels (2.0 and 2.3 at the levels below, 2026-12-21)
 ORDER_FLOOR = settings.SOLVER_STEP_ORDER - 0.2
@@ -31,7 +33,7 @@ def crossing_levels(luts):
     """Delays of the crossing point at 1, 2, 4, 8 and REFERENCE_PARTS parts, solved once."""
     if not SOLVED:
         _, _, batch = batch_of(CROSSING, luts)
-        print("ifvt_inv_1 at tt_025C_0v60, 1318.5 ns, 0.6892 fF, Y rise:")
+        print("ifvt_inv_1 at tt_025C_0v60, 1200 ns, 0.6892 fF, Y rise:")
         SOLVED.update(levels_of(batch, (2, 4, 8, REFERENCE_PARTS))[1])
     return SOLVED
 

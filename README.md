@@ -98,25 +98,29 @@ point where ngspice meets them, and `max_transition` (every input pin and
 `default_max_transition`) and each output's `max_capacitance` say where the tables end. A
 library whose range is narrower than the set's own output slews says so in a header comment. Each
 cell must drive four inputs of the set's largest input pin capacitance within `max_transition`,
-or it is left out and listed. Slews are from 50 % to 90 % of the swing. In the grid build of
-commit 491a8f9, on its tree before it was committed (`make grid`, 2026-12-22), seven corners
+or it is left out and listed. Slews are from 20 % to 80 % of the swing, as in hd's Liberty. In the grid build of
+this issue's mend, on its tree before it was committed (`make grid`, 2026-12-23), eight corners
 state less than the set's span:
 
 | corner | max_transition (ns) | set's output slews (ns) | cells present |
 |---|---|---|---|
-| tt_025C_0v60 | 671.6 | 1.794 to 1,302 | 6 of 6 |
-| tt_025C_0v50 | 1,123 | 18.46 to 13,490 | 4 of 6 |
-| tt_125C_0v90 | 6.224 | 0.02383 to 10.34 | 6 of 6 |
-| tt_125C_0v80 | 8.288 | 0.03258 to 21.84 | 6 of 6 |
-| tt_125C_0v70 | 12.69 | 0.09372 to 64.39 | 6 of 6 |
-| tt_125C_0v60 | 14.82 | 0.3886 to 274.8 | 4 of 6 |
-| tt_125C_0v50 | 9.68 | 2.049 to 2,171 | 0 of 6 |
+| tt_n40C_0v50 | 239,033 | 290.62 to 261,170 | 6 of 6 |
+| tt_025C_0v60 | 678.5 | 2.122 to 1,796 | 6 of 6 |
+| tt_025C_0v50 | 2,467 | 21.98 to 18,500 | 3 of 6 |
+| tt_125C_0v90 | 5.748 | 0.02069 to 13.63 | 6 of 6 |
+| tt_125C_0v80 | 8.881 | 0.03787 to 29.38 | 6 of 6 |
+| tt_125C_0v70 | 11.92 | 0.1133 to 87.1 | 3 of 6 |
+| tt_125C_0v60 | 9.77 | 0.4665 to 365.1 | 1 of 6 |
+| tt_125C_0v50 | 13.51 | 2.441 to 2,480 | 0 of 6 |
 
 At tt_125C_0v50 the slew axis ends below the delays' zero crossings, where the tables miss
-ngspice, and no cell drives four inputs of ifvt_inv_4 within 9.68 ns, so the corner has no library
-and stands listed, with the adders that ABC cannot map there. ifvt_mux2_1 is left out at
-tt_n40C_0v60, tt_025C_0v70 and tt_125C_1v00, where a short path through its non_unate S input
-lies past 10 % (`settings.LEFT_OUT`). The solver holds the step error of every delay and slew within 0.2 of its
+ngspice, and no cell drives four inputs of ifvt_inv_4 within 13.51 ns, so the corner has no library
+and stands listed, with the adders that ABC cannot map there. At tt_125C_0v60 and tt_125C_0v70 the
+axis ends where the tables miss ngspice by 2.0 and 2.9 ps around a crossing (bound 2 ps), and at
+tt_125C_0v60 only ifvt_inv_4 drives the floor. A cell whose short paths lie past 10 % in the survey
+below is left out (`settings.LEFT_OUT`): ifvt_mux2_1 at tt_n40C_0v60 and tt_125C_0v80, through its
+non_unate S input, and the inverters and ifvt_nor2_1 at tt_025C_0v50, and ifvt_inv_1 and ifvt_nor2_1
+at tt_125C_0v70, behind a slow-input edge. The solver holds the step error of every delay and slew within 0.2 of its
 bound, and a point that cannot meet that within 20,000 steps ends the stated range below it.
 
 With the solver of commit 20df4b0, before the step levels and the unseen points' tighter
