@@ -979,10 +979,10 @@ def build_corner(corner_name, cell_set=None, only=None, left_out=None):
         except ProbeMiss as error:
             misses = {cell.name: [str(error)] for cell in cell_objects}
     if low is not None:
-        # Give the waveform rows at the ends of the set's slew span, which every index lies in,
-        # rounded as the range record keeps them, so that a narrow rebuild writes the same rows
-        shape = shape.spanning(*(float(f"{value * 1e9:.6g}") * 1e-9 for value in (low, high)))
         index_1 = geometric(low * 1e9, high * 1e9)
+        # Give the waveform rows at the ends of the starting index, which the range record
+        # keeps, so that a narrow rebuild writes the rows of the rest of the corner's cells
+        shape = shape.spanning(index_1[0] * 1e-9, index_1[-1] * 1e-9)
         chosen, index_2s = [], {}
         for cell in cell_objects:
             # Leave out a cell whose measured miss the refinement cannot see

@@ -68,27 +68,30 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each figure below comes from runs on 2026-12-22, and each report names its command and commit.
-The grid libraries, the whole-grid sign-off, the scaling study, the monotonicity scan and both
-adders at every CI corner and the short-path survey come from runs on the tree of commit 491a8f9
-before it was committed; the unseen points, the timed paths, the inversion voltages and
-the CI sign-offs from the clean-clone CI run of commit 47a5b6d (where no lock lies beside the
-clone, so signoff's lock check is not applicable; `signoff lock` passes in the working checkout).
-The temperature laws, which use no driver waveform, ran on commit 19ed889.
+Each report names its command and commit. The grid libraries and the whole-grid sign-off come
+from runs on 2026-12-23 on the tree of the head before it was committed (`make grid`, then
+`signoff run signoff/ifvt.toml`), and the short-path survey from the grid of commit 7809901's tree
+before it was committed, whose waveform rows differ from the head's only at the ends of each slew
+span. The unseen points, the timed paths and the inversion voltages come from the clean-clone CI
+run of commit b625b07, and the CI sign-offs from the clean-clone CI run named in
+`reports/signoff.md`. The libraries measure slews from 20 % to 80 %. The scaling study, the
+monotonicity scan and `make paths-all` ran on the libraries of commit 491a8f9, which measured
+slews from 50 % to 90 %, and were not run again. The temperature laws, which use no driver
+waveform, ran on commit 19ed889.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +3.08 % (ifvt_inv_4 A to Y, output fall slew, 7.4 C, 0.885 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst +4.19 % (tt_n40C_1v80), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst -4.40 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 has no library, listed | `reports/paths.md` |
-| timed paths, both adders at every CI corner | `make paths-all` | the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst -4.40 % (tt_n40C_0v50); its decks take 5.5 to 7.5 times the four-bit adder's ngspice time | `reports/paths_all.md` |
-| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.2 to 19.6 % over the 16 kit corners, highest at ss_n40C_1v28 | `reports/signoff.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +2.68 % (ifvt_aoi22_1 B1 to Y, output fall delay, 7.4 C, 0.826 V) | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst -7.46 % (tt_n40C_0v50), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst -9.97 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 has no library, listed | `reports/paths.md` |
+| timed paths, both adders at every CI corner | `make paths-all` | on the libraries of 491a8f9 (50 % to 90 % slews), not run again: the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst -4.40 % (tt_n40C_0v50) | `reports/paths_all.md` |
+| kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.2 to 20.3 % over the 16 kit corners, highest at ss_100C_1v40 | `reports/signoff.md` |
 | signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open row being tt_125C_0v50, which has no library | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
 | temperature laws (second simulation) | `python -m ifvtlut.fit all` | kt1 and ute of seven devices with residuals of at most 3.28 mV and 1.39 %; 8 of the 10 ngspice checks pass, and the two that miss are listed (nfet 0.65/0.15 um's Vth at -40 C lies 2.4 uV past its bound, pfet 1/0.15 um's two-temperature ute 0.088 from the seven-temperature fit) | `reports/fits.md` |
-| inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.993 to 1.683 V with uncertainties of at most 1.55 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
-| monotonicity scan | `python -m ifvtlut.monotonic` | 39,000 pairs of neighbouring supplies at four points; 15 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.50 V, each confirmed by ngspice; no solver artefact | `reports/monotonic.md` |
-| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib` | every arc and output edge of the library's cells after ifvt_inv_1 or ifvt_inv_4, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew, at each of the 29 corners with a library: 112 paths at the 24 corners with all six cells, 88 at the three without ifvt_mux2_1 and 56 at the two without ifvt_nand3_1 and ifvt_aoi22_1; none past 10 %, worst -7.89 % (tt_125C_0v70). ifvt_mux2_1 is left out at tt_n40C_0v60, tt_025C_0v70 and tt_125C_1v00, where its S input gave +11.67, +11.36 and +12.70 % | this file |
-| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: 29 of the 30 corners have a library, 167 of the 180 cells and corners present, arcs all passed (4199 of 4199); every open row a left-out cell or corner | `reports/grid.md` |
+| inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.987 to 1.655 V with uncertainties of at most 1.70 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
+| monotonicity scan | `python -m ifvtlut.monotonic` | on the tree of 491a8f9 (50 % to 90 % slews), not run again: 39,000 pairs of neighbouring supplies at four points; 15 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.50 V, each confirmed by ngspice; CI's scan of the reference point passes on the head | `reports/monotonic.md` |
+| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib` | every arc and output edge of the library's cells after ifvt_inv_1 or ifvt_inv_4, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew: none past 10 % at 25 corners, worst +9.49 % (tt_125C_0v90); at tt_025C_0v50, tt_125C_0v70 and tt_125C_0v80 paths lay at +10.32 to +12.14 % and the cells that missed are left out, and tt_125C_0v60 holds no ifvt_inv_1 to survey with. At tt_n40C_0v50, 14 of 112 paths lie past 10 % at a 5,898.1 ns input (worst +13.22 %) and 3 at 3,000 ns, listed | this file |
+| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: 29 of the 30 corners have a library, 161 of the 180 cells and corners present, arcs all passed (4203 of 4203); every open row a left-out cell or corner | `reports/grid.md` |
 
 Each corner library states the range its tables hold. Where a delay crosses zero under a slow
 input, the 2 ps floor of the bound meets delays that change by hundreds of picoseconds per

@@ -4,7 +4,7 @@
 
 You find here, for every arc, input edge and side state of the six cells, the supply V* where f(V) = D(V, 125 C) - D(V, -40 C) changes sign, at the reference point (0.1 ns input, 5 fF). The solver finds it on the VDD grid and bisects each bracket to 1 mV. doc/method.rst gives the method.
 
-Run: `python -m ifvtlut.inversion` on commit 47a5b6d, 2026-12-22, 48 s.
+Run: `python -m ifvtlut.inversion` on commit b625b07, 2026-12-23, 24 s.
 
 ## Inversion voltages
 
@@ -12,25 +12,25 @@ The uncertainty is the larger error of f against ngspice at the two grid supplie
 
 | arc and side state | V* (V) | uncertainty (mV) | f error against ngspice (ps) | slope of f (ps/mV) | slower below | slower above | tables' state |
 |---|---|---|---|---|---|---|---|
-| ifvt_inv_1 A rise to Y fall | 1.4629 | 0.26 | 0.004 | +0.0140 | -40 C | 125 C | yes |
-| ifvt_inv_4 A rise to Y fall | 1.6832 | 1.55 | 0.029 | +0.0184 | -40 C | 125 C | yes |
-| ifvt_nand3_1 A rise to Y fall, B=1 C=1 | 1.1355 | 0.98 | 0.380 | +0.3881 | -40 C | 125 C | yes |
-| ifvt_nand3_1 B rise to Y fall, A=1 C=1 | 1.1184 | 1.18 | 0.473 | +0.3998 | -40 C | 125 C | yes |
-| ifvt_nand3_1 C rise to Y fall, A=1 B=1 | 1.1090 | 1.17 | 0.478 | +0.4079 | -40 C | 125 C | yes |
-| ifvt_nor2_1 A rise to Y fall, B=0 | 1.1520 | 0.73 | 0.054 | +0.0733 | -40 C | 125 C | yes |
-| ifvt_nor2_1 B rise to Y fall, A=0 | 1.4066 | 0.57 | 0.007 | +0.0131 | -40 C | 125 C | yes |
-| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=0 | 0.9934 | 0.39 | 0.622 | +1.5995 | -40 C | 125 C | yes |
-| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=1 | 1.0316 | 1.34 | 0.211 | +0.1581 | -40 C | 125 C | no |
-| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=1 B2=0 | 1.0301 | 1.23 | 0.194 | +0.1571 | -40 C | 125 C | no |
-| ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=0 B2=0 | 0.9973 | 0.34 | 0.568 | +1.6503 | -40 C | 125 C | yes |
-| ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=0 B2=1 | 1.0371 | 0.99 | 0.165 | +0.1670 | -40 C | 125 C | no |
-| ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=1 B2=0 | 1.0348 | 0.88 | 0.147 | +0.1660 | -40 C | 125 C | no |
-| ifvt_aoi22_1 B1 rise to Y fall, A1=0 A2=0 B2=1 | 1.1621 | 0.39 | 0.091 | +0.2300 | -40 C | 125 C | no |
-| ifvt_aoi22_1 B1 rise to Y fall, A1=0 A2=1 B2=1 | 1.1520 | 0.29 | 0.065 | +0.2269 | -40 C | 125 C | no |
-| ifvt_aoi22_1 B1 rise to Y fall, A1=1 A2=0 B2=1 | 1.1465 | 0.21 | 0.048 | +0.2261 | -40 C | 125 C | yes |
-| ifvt_aoi22_1 B2 rise to Y fall, A1=0 A2=0 B1=1 | 1.1652 | 0.26 | 0.063 | +0.2370 | -40 C | 125 C | no |
-| ifvt_aoi22_1 B2 rise to Y fall, A1=0 A2=1 B1=1 | 1.1566 | 0.15 | 0.035 | +0.2339 | -40 C | 125 C | no |
-| ifvt_aoi22_1 B2 rise to Y fall, A1=1 A2=0 B1=1 | 1.1512 | 0.07 | 0.017 | +0.2331 | -40 C | 125 C | yes |
+| ifvt_inv_1 A rise to Y fall | 1.3504 | 0.58 | 0.011 | +0.0182 | -40 C | 125 C | yes |
+| ifvt_inv_4 A rise to Y fall | 1.6551 | 1.70 | 0.023 | +0.0134 | -40 C | 125 C | yes |
+| ifvt_nand3_1 A rise to Y fall, B=1 C=1 | 1.1176 | 1.09 | 0.417 | +0.3820 | -40 C | 125 C | yes |
+| ifvt_nand3_1 B rise to Y fall, A=1 C=1 | 1.1012 | 1.27 | 0.499 | +0.3933 | -40 C | 125 C | yes |
+| ifvt_nand3_1 C rise to Y fall, A=1 B=1 | 1.0934 | 1.26 | 0.502 | +0.3998 | -40 C | 125 C | yes |
+| ifvt_nor2_1 A rise to Y fall, B=0 | 1.0926 | 0.80 | 0.054 | +0.0676 | -40 C | 125 C | yes |
+| ifvt_nor2_1 B rise to Y fall, A=0 | 1.2895 | 0.99 | 0.017 | +0.0171 | -40 C | 125 C | yes |
+| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=0 | 0.9871 | 0.37 | 0.584 | +1.5969 | -40 C | 125 C | yes |
+| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=1 | 1.0223 | 1.40 | 0.215 | +0.1538 | -40 C | 125 C | no |
+| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=1 B2=0 | 1.0207 | 1.29 | 0.197 | +0.1528 | -40 C | 125 C | no |
+| ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=0 B2=0 | 0.9895 | 0.34 | 0.551 | +1.6433 | -40 C | 125 C | yes |
+| ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=0 B2=1 | 1.0246 | 1.04 | 0.168 | +0.1610 | -40 C | 125 C | no |
+| ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=1 B2=0 | 1.0230 | 0.93 | 0.150 | +0.1601 | -40 C | 125 C | no |
+| ifvt_aoi22_1 B1 rise to Y fall, A1=0 A2=0 B2=1 | 1.1285 | 0.36 | 0.081 | +0.2248 | -40 C | 125 C | no |
+| ifvt_aoi22_1 B1 rise to Y fall, A1=0 A2=1 B2=1 | 1.1207 | 0.20 | 0.044 | +0.2219 | -40 C | 125 C | no |
+| ifvt_aoi22_1 B1 rise to Y fall, A1=1 A2=0 B2=1 | 1.1168 | 0.14 | 0.032 | +0.2211 | -40 C | 125 C | yes |
+| ifvt_aoi22_1 B2 rise to Y fall, A1=0 A2=0 B1=1 | 1.1254 | 0.21 | 0.048 | +0.2303 | -40 C | 125 C | no |
+| ifvt_aoi22_1 B2 rise to Y fall, A1=0 A2=1 B1=1 | 1.1184 | 0.04 | 0.009 | +0.2275 | -40 C | 125 C | no |
+| ifvt_aoi22_1 B2 rise to Y fall, A1=1 A2=0 B1=1 | 1.1145 | 0.04 | 0.009 | +0.2266 | -40 C | 125 C | yes |
 
 ## No inversion between 0.5 V and 1.8 V
 
@@ -38,37 +38,37 @@ f keeps one sign over the whole grid for these. That is a result, not a miss.
 
 | arc and side state | slower temperature | f at 0.5 V (ps) | f at 1.8 V (ps) |
 |---|---|---|---|
-| ifvt_inv_1 A fall to Y rise | -40 C | -1492687.887 | -25.653 |
-| ifvt_inv_4 A fall to Y rise | -40 C | -543737.810 | -21.531 |
-| ifvt_nand3_1 A fall to Y rise, B=1 C=1 | -40 C | -1624185.289 | -26.212 |
-| ifvt_nand3_1 B fall to Y rise, A=1 C=1 | -40 C | -1683670.343 | -26.997 |
-| ifvt_nand3_1 C fall to Y rise, A=1 B=1 | -40 C | -1721167.508 | -28.009 |
-| ifvt_nor2_1 A fall to Y rise, B=0 | -40 C | -4276064.639 | -39.846 |
-| ifvt_nor2_1 B fall to Y rise, A=0 | -40 C | -4127222.076 | -31.802 |
-| ifvt_aoi22_1 A1 fall to Y rise, A2=1 B1=0 B2=0 | -40 C | -4038551.969 | -37.916 |
-| ifvt_aoi22_1 A1 fall to Y rise, A2=1 B1=0 B2=1 | -40 C | -4635549.064 | -41.133 |
-| ifvt_aoi22_1 A1 fall to Y rise, A2=1 B1=1 B2=0 | -40 C | -4823754.843 | -43.240 |
-| ifvt_aoi22_1 A2 fall to Y rise, A1=1 B1=0 B2=0 | -40 C | -4197574.908 | -39.722 |
-| ifvt_aoi22_1 A2 fall to Y rise, A1=1 B1=0 B2=1 | -40 C | -4823890.862 | -43.613 |
-| ifvt_aoi22_1 A2 fall to Y rise, A1=1 B1=1 B2=0 | -40 C | -5013770.236 | -45.971 |
-| ifvt_aoi22_1 B1 fall to Y rise, A1=0 A2=0 B2=1 | -40 C | -2848911.720 | -29.055 |
-| ifvt_aoi22_1 B1 fall to Y rise, A1=0 A2=1 B2=1 | -40 C | -4258038.910 | -32.367 |
-| ifvt_aoi22_1 B1 fall to Y rise, A1=1 A2=0 B2=1 | -40 C | -4446528.343 | -34.404 |
-| ifvt_aoi22_1 B2 fall to Y rise, A1=0 A2=0 B1=1 | -40 C | -2964729.206 | -30.636 |
-| ifvt_aoi22_1 B2 fall to Y rise, A1=0 A2=1 B1=1 | -40 C | -4446661.799 | -34.973 |
-| ifvt_aoi22_1 B2 fall to Y rise, A1=1 A2=0 B1=1 | -40 C | -4636802.078 | -37.267 |
-| ifvt_mux2_1 A0 rise to X rise, A1=0 S=0 | -40 C | -10675829.447 | -1.156 |
-| ifvt_mux2_1 A0 rise to X rise, A1=1 S=0 | -40 C | -10674528.180 | -1.096 |
-| ifvt_mux2_1 A0 fall to X fall, A1=0 S=0 | -40 C | -5035599.632 | -23.362 |
-| ifvt_mux2_1 A0 fall to X fall, A1=1 S=0 | -40 C | -5034901.219 | -23.354 |
-| ifvt_mux2_1 A1 rise to X rise, A0=0 S=1 | -40 C | -10615095.599 | -1.113 |
-| ifvt_mux2_1 A1 rise to X rise, A0=1 S=1 | -40 C | -10613888.941 | -1.074 |
-| ifvt_mux2_1 A1 fall to X fall, A0=0 S=1 | -40 C | -5137360.812 | -23.824 |
-| ifvt_mux2_1 A1 fall to X fall, A0=1 S=1 | -40 C | -5135660.139 | -23.813 |
-| ifvt_mux2_1 S rise to X rise, A0=0 A1=1 | -40 C | -10596032.947 | -4.521 |
-| ifvt_mux2_1 S rise to X fall, A0=1 A1=0 | -40 C | -5963751.149 | -5.207 |
-| ifvt_mux2_1 S fall to X fall, A0=0 A1=1 | -40 C | -4447680.341 | -23.559 |
-| ifvt_mux2_1 S fall to X rise, A0=1 A1=0 | -40 C | -10316752.394 | -23.863 |
+| ifvt_inv_1 A fall to Y rise | -40 C | -1492685.856 | -20.894 |
+| ifvt_inv_4 A fall to Y rise | -40 C | -543736.046 | -17.889 |
+| ifvt_nand3_1 A fall to Y rise, B=1 C=1 | -40 C | -1624183.724 | -21.136 |
+| ifvt_nand3_1 B fall to Y rise, A=1 C=1 | -40 C | -1683669.778 | -21.963 |
+| ifvt_nand3_1 C fall to Y rise, A=1 B=1 | -40 C | -1721176.210 | -23.009 |
+| ifvt_nor2_1 A fall to Y rise, B=0 | -40 C | -4276084.194 | -33.876 |
+| ifvt_nor2_1 B fall to Y rise, A=0 | -40 C | -4127222.792 | -27.392 |
+| ifvt_aoi22_1 A1 fall to Y rise, A2=1 B1=0 B2=0 | -40 C | -4038543.924 | -31.833 |
+| ifvt_aoi22_1 A1 fall to Y rise, A2=1 B1=0 B2=1 | -40 C | -4635566.331 | -35.148 |
+| ifvt_aoi22_1 A1 fall to Y rise, A2=1 B1=1 B2=0 | -40 C | -4823757.868 | -37.571 |
+| ifvt_aoi22_1 A2 fall to Y rise, A1=1 B1=0 B2=0 | -40 C | -4197594.400 | -33.815 |
+| ifvt_aoi22_1 A2 fall to Y rise, A1=1 B1=0 B2=1 | -40 C | -4823863.431 | -37.861 |
+| ifvt_aoi22_1 A2 fall to Y rise, A1=1 B1=1 B2=0 | -40 C | -5013744.350 | -40.462 |
+| ifvt_aoi22_1 B1 fall to Y rise, A1=0 A2=0 B2=1 | -40 C | -2848910.048 | -24.215 |
+| ifvt_aoi22_1 B1 fall to Y rise, A1=0 A2=1 B2=1 | -40 C | -4258072.747 | -27.829 |
+| ifvt_aoi22_1 B1 fall to Y rise, A1=1 A2=0 B2=1 | -40 C | -4446518.818 | -30.237 |
+| ifvt_aoi22_1 B2 fall to Y rise, A1=0 A2=0 B1=1 | -40 C | -2964738.891 | -25.941 |
+| ifvt_aoi22_1 B2 fall to Y rise, A1=0 A2=1 B1=1 | -40 C | -4446664.770 | -30.772 |
+| ifvt_aoi22_1 B2 fall to Y rise, A1=1 A2=0 B1=1 | -40 C | -4636806.587 | -33.398 |
+| ifvt_mux2_1 A0 rise to X rise, A1=0 S=0 | -40 C | -10675823.760 | -0.251 |
+| ifvt_mux2_1 A0 rise to X rise, A1=1 S=0 | -40 C | -10674522.189 | -0.191 |
+| ifvt_mux2_1 A0 fall to X fall, A1=0 S=0 | -40 C | -5035485.617 | -18.915 |
+| ifvt_mux2_1 A0 fall to X fall, A1=1 S=0 | -40 C | -5034788.169 | -18.907 |
+| ifvt_mux2_1 A1 rise to X rise, A0=0 S=1 | -40 C | -10615112.684 | -0.151 |
+| ifvt_mux2_1 A1 rise to X rise, A0=1 S=1 | -40 C | -10613905.974 | -0.115 |
+| ifvt_mux2_1 A1 fall to X fall, A0=0 S=1 | -40 C | -5137270.427 | -19.396 |
+| ifvt_mux2_1 A1 fall to X fall, A0=1 S=1 | -40 C | -5135567.753 | -19.385 |
+| ifvt_mux2_1 S rise to X rise, A0=0 A1=1 | -40 C | -10596065.377 | -3.250 |
+| ifvt_mux2_1 S rise to X fall, A0=1 A1=0 | -40 C | -5963650.969 | -4.139 |
+| ifvt_mux2_1 S fall to X fall, A0=0 A1=1 | -40 C | -4447689.743 | -19.068 |
+| ifvt_mux2_1 S fall to X rise, A0=1 A1=0 | -40 C | -10316702.098 | -19.673 |
 
 ## ngspice sign check
 
@@ -76,22 +76,22 @@ For one arc of each cell with an inversion, ngspice's f must change sign between
 
 | arc and side state | V* (V) | supply (V) | solver f (ps) | ngspice f (ps) | ngspice f, half step (ps) | result |
 |---|---|---|---|---|---|---|
-| ifvt_inv_1 A rise to Y fall | 1.4629 | 1.4529 | -0.144 | -0.146 | -0.146 | passed |
-|  | 1.4629 | 1.4729 | +0.147 | +0.147 | +0.147 |  |
-| ifvt_inv_4 A rise to Y fall | 1.6832 | 1.6732 | -0.181 | -0.152 | -0.152 | passed |
-|  | 1.6832 | 1.6932 | +0.190 | +0.219 | +0.219 |  |
-| ifvt_nand3_1 A rise to Y fall, B=1 C=1 | 1.1355 | 1.1255 | -1.844 | -1.850 | -1.850 | passed |
-|  | 1.1355 | 1.1455 | +1.623 | +1.632 | +1.632 |  |
-| ifvt_nor2_1 A rise to Y fall, B=0 | 1.1520 | 1.1420 | -0.353 | -0.391 | -0.391 | passed |
-|  | 1.1520 | 1.1620 | +0.305 | +0.271 | +0.271 |  |
-| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=0 | 0.9934 | 0.9834 | -6.300 | -6.381 | -6.381 | passed |
-|  | 0.9934 | 1.0034 | +5.580 | +5.434 | +5.434 |  |
+| ifvt_inv_1 A rise to Y fall | 1.3504 | 1.3404 | -0.145 | -0.151 | -0.151 | passed |
+|  | 1.3504 | 1.3604 | +0.138 | +0.133 | +0.133 |  |
+| ifvt_inv_4 A rise to Y fall | 1.6551 | 1.6451 | -0.140 | -0.117 | -0.117 | passed |
+|  | 1.6551 | 1.6651 | +0.131 | +0.154 | +0.154 |  |
+| ifvt_nand3_1 A rise to Y fall, B=1 C=1 | 1.1176 | 1.1076 | -2.235 | -2.238 | -2.238 | passed |
+|  | 1.1176 | 1.1276 | +2.039 | +2.053 | +2.053 |  |
+| ifvt_nor2_1 A rise to Y fall, B=0 | 1.0926 | 1.0826 | -0.570 | -0.616 | -0.616 | passed |
+|  | 1.0926 | 1.1026 | +0.514 | +0.470 | +0.470 |  |
+| ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=0 | 0.9871 | 0.9771 | -7.473 | -7.555 | -7.555 | passed |
+|  | 0.9871 | 0.9971 | +5.843 | +5.698 | +5.698 |  |
 
 A cell with no inversion is checked where its f comes nearest to zero: ngspice must give f the solver's sign there at both steps.
 
 | arc and side state | supply (V) | solver f (ps) | ngspice f (ps) | ngspice f, half step (ps) | result |
 |---|---|---|---|---|---|
-| ifvt_mux2_1 A1 rise to X rise, A0=1 S=1 | 1.8 | -1.074 | -1.074 | -1.074 | passed |
+| ifvt_mux2_1 A1 rise to X rise, A0=1 S=1 | 1.8 | -0.115 | -0.117 | -0.117 | passed |
 
 ## Where 25 C is the slowest or the fastest
 
@@ -99,6 +99,10 @@ Grid supplies where the delay at 25 C lies outside the delays at -40 and 125 C.
 
 | arc and side state | slowest at (V) | fastest at (V) |
 |---|---|---|
-| ifvt_inv_4 A rise to Y fall | - | 1.8 |
+| ifvt_inv_4 A rise to Y fall | - | 1.6 |
 | ifvt_aoi22_1 A1 rise to Y fall, A2=1 B1=0 B2=0 | - | 1 |
 | ifvt_aoi22_1 A2 rise to Y fall, A1=1 B1=0 B2=0 | - | 1 |
+| ifvt_mux2_1 A0 rise to X rise, A1=0 S=0 | 1.8 | - |
+| ifvt_mux2_1 A0 rise to X rise, A1=1 S=0 | 1.8 | - |
+| ifvt_mux2_1 A1 rise to X rise, A0=0 S=1 | 1.8 | - |
+| ifvt_mux2_1 A1 rise to X rise, A0=1 S=1 | 1.8 | - |
