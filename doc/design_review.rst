@@ -660,12 +660,11 @@ Review of the near-threshold plan
      - The order came first. Without backward Euler after the input's
        breakpoints and with each later level halving a fixed mesh, the
        step error at the tt_025C_0v60 crossing point (ifvt_inv_1, Y rise,
-       1,318.5 ns, 0.6892 fF) falls as the square of the step: the
-       differences of successive levels fall by 2.05 and 2.06 orders, and
-       the estimate of each level lies within 5 % of its error against 64
-       parts. The point meets 0.2 of its bound in six levels (4,788 steps
-       in all), far inside the 20,000-step cap, where a
-       first-order error would have needed about 66,000. A point whose next level would pass
+       1,200 ns, 0.6892 fF) falls as the square of the step: the
+       differences of successive levels fall by 2.10 and 2.05 orders, and
+       the estimate of each level lies within 8 % of its error against 64
+       parts. The point meets 0.2 of its bound in four levels (1,305 steps
+       in all), far inside the 20,000-step cap. A point whose next level would pass
        the cap is a miss that names its estimated error and keeps no value.
      - ``tests/test_solver_steps.py`` (the order, the estimate against a
        much finer level, the cap just past and just inside, the rule just

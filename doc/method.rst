@@ -147,14 +147,15 @@ known to lie within 0.2 of the figure's 5 % or 2 ps bound.
 The step error of a level's figure is estimated as its difference from the
 level before, over 2^p - 1 with p = 2. Halving a fixed mesh makes the error
 of a smooth figure fall as the square of the step, which
-``tests/test_solver_steps.py`` measures at the zero-crossing point of design
-review T3 (ifvt_inv_1, Y rise at tt_025C_0v60, 1,318.5 ns, 0.6892 fF): the
-differences of successive levels fall by 2.05 and 2.06 orders, and each
-estimate lies within 5 % of the error against a level of 64 parts. A point
+``tests/test_solver_steps.py`` measures at a zero-crossing point
+(ifvt_inv_1, Y rise at tt_025C_0v60, 1,200 ns, 0.6892 fF, +316 ps): the
+differences of successive levels fall by 2.10 and 2.05 orders, and each
+estimate lies within 8 % of the error against a level of 64 parts. A point
 keeps the figure its last two levels extrapolate to, the fine figure plus
 its difference from the coarse one over 2^p - 1. At the crossing point that
-figure errs by 3.4, 0.78 and 0.014 ps at 2, 4 and 8 parts, where the fine
-figure's estimates are 76.5, 18.5 and 4.4 ps. Neighbouring table points that
+figure errs by 2.77, 0.15 and 0.17 ps at 2, 4 and 8 parts, where the fine
+figure's estimates are 39.5, 9.2 and 2.2 ps
+(``build/venv/bin/python -m pytest -s tests/test_solver_steps.py``). Neighbouring table points that
 stop at different levels then differ far less in their step error, which the
 index refinement would otherwise read as curvature: ifvt_inv_4 at
 tt_n40C_0v50 refined to 39 slew points with the fine figures and to 21 with
