@@ -159,7 +159,10 @@ class Shape:
         """Time of the 50 % point after the edge starts (s)."""
         slew = np.asarray(slew, dtype=float)
         times = self.normalized(slew)
-        half = np.array([np.interp(0.5, self.shares, times[:, k]) for k in range(times.shape[1])])
+        # Interpolate between the two rows of shares around 50 %, which every edge shares
+        k = int(np.clip(np.searchsorted(self.shares, 0.5, side="right") - 1, 0, len(self.shares) - 2))
+        part = (0.5 - self.shares[k]) / (self.shares[k + 1] - self.shares[k])
+        half = times[k] + part * (times[k + 1] - times[k])
         return (half * slew.ravel()).reshape(slew.shape)
 
     def pwl(self, start, slew, low, high, rising=True):

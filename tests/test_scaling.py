@@ -246,3 +246,39 @@ def test_a_corner_left_out_whole_stands_without_cells(tmp_path):
     with pytest.raises(scaling.ScalingError, match="grid library missing"):
         scaling.read_libraries(tmp_path, ["tt_125C_0v50"], tmp_path / "kept.csv")
     print("scaling: a missing library of a corner that keeps a cell fails")
+
+
+# Driver blends of a drawn point
+
+def _grid_blends(fast_at):
+    """Blends of every grid corner: fast blend fast_at(temp, vdd), slews 100 and 300 ns a volt."""
+    return {kit.corner_name("tt", temp, vdd): (fast_at(temp, vdd), 100.0 * vdd, 0.0, 300.0 * vdd)
+            for temp in settings.GRID_TEMP for vdd in settings.GRID_VDD}
+
+
+def test_point_blend_by_hand_off_the_grid_in_both_axes():
+    # Make the fast blend differ at all four bracketing corners: 0.1 + vdd / 10 + temp / 1000
+    blends = _grid_blends(lambda temp, vdd: 0.1 + vdd / 10 + temp / 1000)
+    fast, fast_slew, slow, slow_slew = scaling.point_blend(0.0, 0.55, blends)
+    # Hand values: linear in VDD and temperature for the blend, in log for each slew
+    by_hand = 0.1 + 0.055 + 0.0
+    print(f"scaling: blends at 0 C, 0.55 V: {fast} to {fast_slew} ns, {slow} from {slow_slew} ns")
+    assert fast == pytest.approx(by_hand, abs=1e-4)
+    assert fast_slew == pytest.approx(math.sqrt(50.0 * 60.0), rel=1e-3)
+    assert slow_slew == pytest.approx(math.sqrt(150.0 * 180.0), rel=1e-3)
+    assert slow == 0.0
+
+
+def test_point_blend_in_the_last_interval():
+    blends = _grid_blends(lambda temp, vdd: 0.2 + temp / 1000)
+    fast, fast_slew, _, _ = scaling.point_blend(100.0, 1.7, blends)
+    # Hand values: 25 to 125 C at 0.2 + T / 1000 gives 0.3 at 100 C; 160 and 180 ns give 169.7 at 1.7 V
+    assert fast == pytest.approx(0.3, abs=1e-4)
+    assert fast_slew == pytest.approx(math.sqrt(160.0 * 180.0), rel=1e-3)
+
+
+def test_point_blend_without_a_bracketing_corner_fails():
+    blends = _grid_blends(lambda temp, vdd: 0.5)
+    del blends["tt_025C_0v60"]
+    with pytest.raises(KeyError):
+        scaling.point_blend(0.0, 0.55, blends)
