@@ -580,8 +580,8 @@ kit's init) against the solver on a clone of the landed code.
        cap. max_transition is the least slew any cell holds, and each
        max_capacitance the largest load at which the cell's worst output
        slew stays within it. The build checks that no transition table
-       passes the set's narrowest max_transition. In the grid build of
-       this issue's mend (hd's 20 % to 80 % slews, the README's table) 29
+       passes the set's narrowest max_transition. In the grid build on
+       the tree of 6184a5f (hd's 20 % to 80 % slews, the README's table) 29
        corners have a library, and eight state less than the set's output
        slews, among them tt_025C_0v60 678.5 of 1,796 ns and tt_125C_0v50
        13.51 of 2,480 ns, which holds no cell. No refinement miss is

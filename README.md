@@ -69,11 +69,11 @@ yet, each with its reason. No release is cut while it holds a row.
 ## Results
 
 Each report names its command and commit. The grid libraries and the whole-grid sign-off come
-from runs on 2026-12-23 on the tree of the head before it was committed (`make grid`, then
+from runs on 2026-12-23 on the tree of commit 6184a5f before it was committed (`make grid`, then
 `signoff run signoff/ifvt.toml`), and the short-path survey from the grid of commit 7809901's tree
 before it was committed, whose waveform rows differ from the head's only at the ends of each slew
 span. The unseen points, the timed paths, the inversion voltages and the CI sign-offs come from the
-clean-clone CI run of commit 6184a5f. The libraries measure slews from 20 % to 80 %. The scaling study, the
+clean-clone CI run of commit 6184a5f, 2026-12-23. The libraries measure slews from 20 % to 80 %. The scaling study, the
 monotonicity scan and `make paths-all` ran on the libraries of commit 491a8f9, which measured
 slews from 50 % to 90 %, and were not run again. The temperature laws, which use no driver
 waveform, ran on commit 19ed889.
@@ -100,8 +100,8 @@ point where ngspice meets them, and `max_transition` (every input pin and
 `default_max_transition`) and each output's `max_capacitance` say where the tables end. A
 library whose range is narrower than the set's own output slews says so in a header comment. Each
 cell must drive four inputs of the set's largest input pin capacitance within `max_transition`,
-or it is left out and listed. Slews are from 20 % to 80 % of the swing, as in hd's Liberty. In the grid build of
-this issue's mend, on its tree before it was committed (`make grid`, 2026-12-23), eight corners
+or it is left out and listed. Slews are from 20 % to 80 % of the swing, as in hd's Liberty. In the grid build on
+the tree of commit 6184a5f before it was committed (`make grid`, 2026-12-23), eight corners
 state less than the set's span:
 
 | corner | max_transition (ns) | set's output slews (ns) | cells present |
@@ -110,7 +110,7 @@ state less than the set's span:
 | tt_025C_0v60 | 678.5 | 2.122 to 1,796 | 6 of 6 |
 | tt_025C_0v50 | 2,467 | 21.98 to 18,500 | 3 of 6 |
 | tt_125C_0v90 | 5.748 | 0.02069 to 13.63 | 6 of 6 |
-| tt_125C_0v80 | 8.881 | 0.03787 to 29.38 | 6 of 6 |
+| tt_125C_0v80 | 8.881 | 0.03787 to 29.38 | 5 of 6 |
 | tt_125C_0v70 | 11.92 | 0.1133 to 87.1 | 3 of 6 |
 | tt_125C_0v60 | 9.77 | 0.4665 to 365.1 | 1 of 6 |
 | tt_125C_0v50 | 13.51 | 2.441 to 2,480 | 0 of 6 |
