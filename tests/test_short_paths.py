@@ -62,9 +62,10 @@ class Arc:
 NOR2_A = Arc("ifvt_nor2_1", "A", "Y", (("B", 0),), "rise", "fall")
 
 
-def corner_library():
-    assert LIBRARY.is_file(), f"{LIBRARY} is missing; build the CI libraries first"
-    return liberty.read(LIBRARY)
+def corner_library(corner=CORNER):
+    path = ROOT / "build" / "lib" / f"{corner}.lib"
+    assert path.is_file(), f"{path} is missing; build the CI libraries first"
+    return liberty.read(path)
 
 
 def pin_capacitance(library, cell, pin, edge):
@@ -124,7 +125,8 @@ xd s 0 0 vdd vdd m {first}
 xn {" ".join(nets[port] for port in ports)} {arc.cell}
 {loads_lines}
 .control
-option reltol=1e-6 abstol=1e-15
+* Take abstol 1e-14 A: at 1e-15 ngspice stops on its first step with 31 loads on the first cell
+option reltol=1e-6 abstol=1e-14
 tran {seconds / 960:.6g} {stop:.6g} 0 {seconds / 240:.6g}
 meas tran delay trig v(s) val={vdd / 2:.6g} {source_edge}=1 targ v(y) val={vdd / 2:.6g} {arc.edge}=last
 meas tran settled find v(y) at={stop * 0.999:.9g}
@@ -187,10 +189,112 @@ def test_heavily_loaded_first_cell_within_the_path_bound(extra, tmp_path):
     assert abs(error) <= settings.PATH_ERROR_PCT
 
 
+# Two-cell paths behind a loaded first cell at both committed corners: the
+# first cell with extra ifvt_inv_1 inputs beside the second cell's rising
+# input, from a falling source at each corner's slew (ns), and the second
+# cell's arc from that pin to its output at the side state the library
+# records, into four ifvt_inv_1 loads
+LOADED_SOURCE = {"tt_025C_1v00": 0.05, "tt_n40C_0v50": 2914.0}
+LOADED_FIRST = (("ifvt_inv_1", 2), ("ifvt_inv_1", 3), ("ifvt_inv_1", 7), ("ifvt_inv_1", 15), ("ifvt_inv_4", 31))
+SECOND_PINS = (("ifvt_inv_1", "A"), ("ifvt_inv_4", "A"), ("ifvt_nor2_1", "A"), ("ifvt_nand3_1", "A"),
+               ("ifvt_aoi22_1", "A1"), ("ifvt_mux2_1", "A0"))
+# Listed misses (signoff/pending ifvtlut:paths:loaded_first/CORNER): the
+# path's measured error (%), the tables fast behind a loaded first cell
+LOADED_MISSES = {
+    ('tt_025C_1v00', 'ifvt_inv_1', 2, 'ifvt_inv_1'): -11.22,
+    ('tt_025C_1v00', 'ifvt_inv_1', 2, 'ifvt_nor2_1'): -11.34,
+    ('tt_025C_1v00', 'ifvt_inv_1', 3, 'ifvt_aoi22_1'): -10.80,
+    ('tt_025C_1v00', 'ifvt_inv_1', 3, 'ifvt_inv_1'): -14.59,
+    ('tt_025C_1v00', 'ifvt_inv_1', 3, 'ifvt_nor2_1'): -14.86,
+    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_aoi22_1'): -15.43,
+    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_inv_1'): -16.40,
+    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_inv_4'): -10.47,
+    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_mux2_1'): -12.87,
+    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_nand3_1'): -13.34,
+    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_nor2_1'): -16.93,
+    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_aoi22_1'): -16.42,
+    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_inv_1'): -16.11,
+    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_inv_4'): -11.63,
+    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_mux2_1'): -15.11,
+    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_nand3_1'): -15.27,
+    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_nor2_1'): -16.47,
+    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_aoi22_1'): -16.31,
+    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_inv_1'): -17.25,
+    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_inv_4'): -12.51,
+    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_mux2_1'): -13.12,
+    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_nand3_1'): -14.19,
+    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_nor2_1'): -17.80,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 2, 'ifvt_inv_4'): -14.07,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 3, 'ifvt_inv_1'): -11.14,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 3, 'ifvt_inv_4'): -16.43,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 3, 'ifvt_nor2_1'): -10.90,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_aoi22_1'): -13.08,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_inv_1'): -22.80,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_inv_4'): -20.59,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_mux2_1'): -12.75,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_nor2_1'): -22.65,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_aoi22_1'): -20.21,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_inv_1'): -27.19,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_inv_4'): -22.04,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_mux2_1'): -19.86,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_nand3_1'): -15.98,
+    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_nor2_1'): -27.31,
+    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_aoi22_1'): -13.73,
+    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_inv_1'): -23.48,
+    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_inv_4'): -21.63,
+    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_mux2_1'): -13.33,
+    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_nor2_1'): -23.37,
+}
+LOADED_ROWS = [pytest.param(corner, first, extra, cell, pin,
+                            marks=[pytest.mark.xfail(strict=True, reason=(
+                                f"listed miss (signoff/pending ifvtlut:paths:loaded_first/{corner}): the path "
+                                f"lies {LOADED_MISSES[key]:+.2f} % from flat ngspice"))]
+                            if key in LOADED_MISSES else [],
+                            id=f"{corner}-{first}+{extra}-{cell}")
+               for corner in LOADED_SOURCE for first, extra in LOADED_FIRST for cell, pin in SECOND_PINS
+               for key in [(corner, first, extra, cell)]]
+
+
+def rising_arc(library, cell, pin):
+    """The library's arc from pin with the pin rising, at its recorded side state."""
+    found = [arc for arc in survey_arcs({**library, "cells": {cell: library["cells"][cell]}})
+             if arc.related == pin and arc.input_edge == "rise"]
+    if len(found) != 1:
+        raise SurveyError(f"{cell}: {len(found)} arcs from {pin} rising, not one")
+    return found[0]
+
+
+def left_out_reason(corner, cell):
+    """The listed reason a cell or corner is out of the corner's library, or None."""
+    whole = settings.CI_LEFT_OUT.get(corner)
+    return whole or settings.LEFT_OUT.get(corner, {}).get(cell)
+
+
+@pytest.mark.parametrize("corner, first, extra, cell, pin", LOADED_ROWS)
+def test_loaded_first_cell_within_the_path_bound(corner, first, extra, cell, pin, tmp_path):
+    library = corner_library(corner)
+    # Take a cell out of the library only with its listed measured miss
+    absent = [name for name in (first, cell, "ifvt_inv_1") if name not in library["cells"]]
+    if absent:
+        reasons = {name: left_out_reason(corner, name) for name in absent}
+        print(f"\n{corner} {first}+{extra} into {cell} {pin}: left out, {reasons}")
+        assert all(reasons.values()), f"{corner}: {absent} absent from the library and not listed"
+        return
+    slew = LOADED_SOURCE[corner]
+    arc = rising_arc(library, cell, pin)
+    table_ns = table_path(library, first, slew, 4, arc, extra)
+    spice_ns = spice_path(library, first, slew, 4, tmp_path, arc, extra)
+    error = (table_ns - spice_ns) / abs(spice_ns) * 100
+    print(f"\n{corner} {first} with {extra} extra loads into {arc.text()}, 4 loads, slew {slew:g} ns: "
+          f"tables {table_ns:.6g} ns, ngspice {spice_ns:.6g} ns, error {error:+.2f} %")
+    assert abs(error) <= settings.PATH_ERROR_PCT
+
+
 # Survey of short paths, run as
 # build/venv/bin/python tests/test_short_paths.py LIBRARY.lib [SLEW_NS]
 
-FIRST_CELLS = ("ifvt_inv_1", "ifvt_inv_4")
+# First cells with their extra ifvt_inv_1 inputs beside the second cell
+FIRST_CELLS = (("ifvt_inv_1", 0), ("ifvt_inv_4", 0), ("ifvt_inv_1", 7))
 LOAD_COUNTS = (1, 4)
 SURVEY_FOLDER = Path("/tmp/survey")
 _worker = {}
@@ -233,6 +337,11 @@ def survey_arcs(library):
     return found
 
 
+def first_text(row):
+    """The first cell and its extra loads, as in ifvt_inv_1+7."""
+    return row["first"] + (f"+{row['extra']}" if row["extra"] else "")
+
+
 def start_worker(library, folder):
     """Keep the library and give this worker a run folder of its own."""
     _worker["library"] = library
@@ -241,9 +350,9 @@ def start_worker(library, folder):
 
 def run_path(job):
     """One path in ngspice in this worker's run folder: (index, delay ns, seconds)."""
-    index, first, slew, loads, arc = job
+    index, first, extra, slew, loads, arc = job
     started = time.time()
-    spice_ns = spice_path(_worker["library"], first, slew, loads, _worker["folder"], arc)
+    spice_ns = spice_path(_worker["library"], first, slew, loads, _worker["folder"], arc, extra)
     return index, spice_ns, time.time() - started
 
 
@@ -254,8 +363,9 @@ def survey(argv=None):
     """
     parser = argparse.ArgumentParser(
         prog="tests/test_short_paths.py",
-        description="Time ifvt_inv_1 or ifvt_inv_4 into each arc of each cell, loaded by one or four "
-                    "ifvt_inv_1, from the library's tables against flat ngspice.")
+        description="Time ifvt_inv_1, ifvt_inv_4, or ifvt_inv_1 with seven extra ifvt_inv_1 inputs, into "
+                    "each arc of each cell, loaded by one or four ifvt_inv_1, from the library's tables "
+                    "against flat ngspice.")
     parser.add_argument("library", type=Path, help="Liberty file of one corner")
     parser.add_argument("slew", type=float, nargs="?",
                         help="input slew (ns), by default the path gate's operating point")
@@ -267,7 +377,7 @@ def survey(argv=None):
     # Read the library and its arcs
     try:
         library = liberty.read(library_path)
-        missing = [cell for cell in FIRST_CELLS if cell not in library["cells"]]
+        missing = sorted({cell for cell, _ in FIRST_CELLS if cell not in library["cells"]})
         if missing:
             raise SurveyError(f"{library_path}: no cell {', '.join(missing)}")
         slew = arguments.slew
@@ -281,11 +391,11 @@ def survey(argv=None):
     # Look each path up in the tables
     jobs, rows = [], []
     for arc in arcs:
-        for first in FIRST_CELLS:
+        for first, extra in FIRST_CELLS:
             for loads in LOAD_COUNTS:
-                rows.append({"first": first, "loads": loads, "arc": arc,
-                             "tables": table_path(library, first, slew, loads, arc)})
-                jobs.append((len(jobs), first, slew, loads, arc))
+                rows.append({"first": first, "extra": extra, "loads": loads, "arc": arc,
+                             "tables": table_path(library, first, slew, loads, arc, extra)})
+                jobs.append((len(jobs), first, extra, slew, loads, arc))
     workers = os.cpu_count()
     folder = SURVEY_FOLDER / f"run{os.getpid()}"
     print(f"survey: {library_path.name} at {library['corner']}, slew {slew:g} ns, {len(arcs)} arcs and "
@@ -302,7 +412,7 @@ def survey(argv=None):
                 row = rows[index]
                 row["spice"] = spice_ns
                 row["error"] = (row["tables"] - spice_ns) / abs(spice_ns) * 100
-                print(f"survey: {done}/{len(jobs)} {row['first']} into {row['arc'].text()}, "
+                print(f"survey: {done}/{len(jobs)} {first_text(row)} into {row['arc'].text()}, "
                       f"{row['loads']} loads: {seconds:.0f} s ({time.time() - started:.0f} s)", flush=True)
     except (spice.SpiceError, SurveyError, kit.KitError, waveform.WaveformError, OSError) as error:
         print(f"survey: failed: {error}", file=sys.stderr)
@@ -310,20 +420,20 @@ def survey(argv=None):
     elapsed = time.time() - started
 
     # Print one line a path, then the count of misses
-    print(f"\n{'first':<11} {'second':<13} {'arc':<21} {'side':<15} {'loads':>5} {'tables ns':>12} "
+    print(f"\n{'first':<14} {'second':<13} {'arc':<21} {'side':<15} {'loads':>5} {'tables ns':>12} "
           f"{'ngspice ns':>12} {'error %':>8}")
     for row in rows:
         arc = row["arc"]
         side = " ".join(f"{pin}={level}" for pin, level in arc.side) or "-"
         timed = f"{arc.related} {arc.input_edge}, {arc.output} {arc.edge}"
         mark = "  miss" if abs(row["error"]) > settings.PATH_ERROR_PCT else ""
-        print(f"{row['first']:<11} {arc.cell:<13} {timed:<21} {side:<15} {row['loads']:>5} "
+        print(f"{first_text(row):<14} {arc.cell:<13} {timed:<21} {side:<15} {row['loads']:>5} "
               f"{row['tables']:>12.6g} {row['spice']:>12.6g} {row['error']:>+8.2f}{mark}")
     misses = [row for row in rows if abs(row["error"]) > settings.PATH_ERROR_PCT]
     worst = max(rows, key=lambda row: abs(row["error"]))
     print(f"\nsurvey: {len(jobs)} ngspice runs in {elapsed:.0f} s on {workers} workers")
     print(f"{len(misses)} of {len(rows)} paths miss {settings.PATH_ERROR_PCT:g} %, "
-          f"worst {worst['error']:+.2f} % ({worst['first']} into {worst['arc'].text()}, "
+          f"worst {worst['error']:+.2f} % ({first_text(worst)} into {worst['arc'].text()}, "
           f"{worst['loads']} loads)")
     return 1 if misses else 0
 
