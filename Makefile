@@ -101,7 +101,7 @@ kit-own: kit-own-lib
 # Refresh the two committed Liberty samples from the build
 liberty-samples:
 	cp build/lib/tt_025C_1v00.lib liberty/tt_025C_1v00.lib
-	cp build/lib/tt_n40C_0v50.lib liberty/tt_n40C_0v50.lib
+	cp build/lib/tt_n40C_1v80.lib liberty/tt_n40C_1v80.lib
 
 # Run the two slowest test files beside the rest, one pytest a core, and
 # prefix each line with its group

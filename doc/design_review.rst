@@ -757,10 +757,9 @@ decisions of the second step above.
      - ``tests/test_solver_steps.py::test_step_error_estimate_against_a_much_finer_level``
        (the 64-part reference).
    * - D21
-     - Every library takes hd's 20 to 80 % slews. Its driver waveform
-       holds a fast-input blend up to one calibrated slew and a slow-input
-       blend from another, as one blend put short paths behind slow inputs
-       +24 % off.
+     - Every library takes hd's 20 to 80 % slews. The driver waveform holds
+       a fast-input and a slow-input blend over the slew, or the fast blend
+       alone where that leaves fewer cells with two-cell paths past 10 %.
      - ``tests/test_short_paths.py``; ``tests/test_hd_header.py``;
        ``reports/waveform.md``.
    * - D22

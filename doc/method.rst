@@ -202,14 +202,14 @@ Below threshold a receiver's current grows exponentially with its input, so
 it switches on the top of its input edge, and one 20 % to 80 % time does
 not fix that top. A driver with a fast input gives an edge with a short foot and a
 slow tail. A driver with an input several times slower than its output
-gives one with a long foot and a fast top. So the blend depends on the
-slew. The calibration family is 32 pairs of a real driver and a cell under
-test, both edges: ifvt_inv_1 or ifvt_inv_4 with 0 or 2 extra loads drives
-ifvt_inv_1 or ifvt_inv_4 at fanout 1 or 4. The driver's own input comes from
-an ifvt_inv_1 with 0 extra loads (a fast input) or 15 (a slow input). An
-ideal source at the real edge's slew stands in for each real driver, and
-each member's stage delay error is taken as linear in the blend between its
-values at the ramp and at the measured shape.
+gives one with a long foot and a fast top. The calibration family is 32
+pairs of a real driver and a cell under test, both edges: ifvt_inv_1 or
+ifvt_inv_4 with 0 or 2 extra loads drives ifvt_inv_1 or ifvt_inv_4 at
+fanout 1 or 4. The driver's own input comes from an ifvt_inv_1 with 0 extra
+loads (a fast input) or 15 (a slow input). An ideal source at the real
+edge's slew stands in for each real driver, and each member's stage delay
+error is taken as linear in the blend between its values at the ramp and at
+the measured shape.
 
 * The members with a fast input give the fast blend, the least squares one
   in 0 to 1, at the geometric mean of their real slews.
@@ -222,19 +222,42 @@ values at the ramp and at the measured shape.
   extrapolates, and signoff, which takes the nearest row's shape, sees an
   edge within a sixteenth of the step between the two blends.
 
+At the corners of ``settings.SINGLE_BLEND_CORNERS`` the waveform holds the
+fast blend at every slew. This is the single blend of the tables before the
+slow blend came in, fitted on the same fast-input members. The slow blend
+suits a slow-input driver but not a driver with a fast input and a real
+fanout, whose edge has a slow tail at the same slew. The choice was made
+by timing each grid corner's cells as the second cell of two-cell paths
+with both waveforms:
+
+* the short-path survey, ``build/venv/bin/python tests/test_short_paths.py
+  build/lib/CORNER.lib``, with ifvt_inv_1, ifvt_inv_4 and ifvt_inv_1 with
+  seven extra ifvt_inv_1 inputs as the first cell, at the timed-path gate's
+  input slew;
+* at tt_025C_1v00 and tt_n40C_0v50, the two-cell paths behind a first cell
+  with 2 to 31 extra inputs of ``tests/test_short_paths.py``.
+
+A corner takes the single blend where it leaves fewer cells with a path past
+10 %. Where both leave as many, it keeps the two blends. Each cell with a
+path past 10 % under the corner's waveform is left out of that corner's
+library (``settings.LEFT_OUT``) and listed with its worst path. The slew
+index follows the cells a corner keeps, so the survey runs again on the
+final library wherever ifvt_inv_1 and ifvt_inv_4 remain, and a cell that
+then misses is left out too. Where ifvt_inv_1 is left out the survey cannot
+run on the final library.
+
 ``python -m ifvtlut.waveform calibrate`` writes ``ifvtlut/data/driver_blend.csv``
 and ``reports/waveform.md``, which gives each corner's blends, slews and
 errors over the family. signoff re-simulates every table with the library's
 waveform and thresholds.
 
-An edge of one kind at a slew where the waveform holds the other is where
-the tables lie furthest from real paths. Near the fast blend's slew at
-tt_n40C_0v50, a two-stage path whose first cell has an input two to four
-times slower than its output lies up to +13.2 % from ngspice. A heavily
-loaded driver with a fast input, whose edge falls in the slow range, gives
-its next stage too short a delay, and the path lies up to -27.3 % from
-ngspice with 15 extra loads (``tests/test_short_paths.py``, both listed in
-``signoff/pending``).
+Near threshold no waveform that depends on the slew alone holds both kinds
+of edge within 10 %, since their slews overlap. At tt_n40C_0v50 the two blends
+put a two-cell path behind ifvt_inv_1 with 15 extra inputs at -27.31 %
+(ifvt_nor2_1 A), and the single blend puts ifvt_inv_4 from a 133,815 ns
+source into ifvt_nor2_1 A at +22.74 %. At tt_n40C_0v50 and tt_n40C_0v80
+every cell of the set misses with either waveform, so these two corners have
+no library.
 
 Tables and Liberty
 ------------------
@@ -541,8 +564,9 @@ the output's last crossing. Each path must lie within 10 %
 The sixteen-bit adder's ten flat decks take five to eight times the four-bit
 adder's ngspice time at each corner (``reports/paths_all.md``), so the
 gate, whose budget in CI is 120 s on two cores with the mapping, times it at
-``settings.PATH_ADDER16_CORNERS`` only, tt_n40C_0v50, and each other CI
-corner on the four-bit adder alone, with the reason in ``reports/paths.md``.
+``settings.PATH_ADDER16_CORNERS`` only, tt_025C_1v00, the lowest supply of the
+CI corners with a library, and each other CI corner on the four-bit adder
+alone, with the reason in ``reports/paths.md``.
 ``make paths-all`` (outside CI) times both designs at every CI corner and
 writes ``reports/paths_all.md``.
 

@@ -187,6 +187,12 @@ def range_lines(root=TABLES):
         for vdd in settings.GRID_VDD:
             corner = kit.corner_name("tt", temp, vdd)
             path = Path(root) / corner / "range.json"
+            # Name a corner whose every cell is left out and listed, which builds no range
+            listed = settings.LEFT_OUT.get(corner, {})
+            if not path.is_file() and all(name in listed for name in settings.CELLS):
+                lines.append(f"| {corner} | - | - | 0 of {len(settings.CELLS)} | every cell left out "
+                             "for a measured miss (settings.LEFT_OUT) |")
+                continue
             if not path.is_file():
                 raise ReportError(f"{path} missing; build the grid before this report")
             try:

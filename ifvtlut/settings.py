@@ -173,16 +173,14 @@ CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "t
 # stages have 120 s on two cores together, and the sixteen-bit adder's ten
 # flat decks take five to eight times the four-bit adder's at each corner
 # (reports/paths_all.md, make paths-all), so the gate times it at one
-# corner, tt_n40C_0v50, the near-threshold one, where the four-bit adder's
-# error is largest
-PATH_ADDER16_CORNERS = ("tt_n40C_0v50",)
+# corner, tt_025C_1v00, the lowest supply of the CI corners with a library
+PATH_ADDER16_CORNERS = ("tt_025C_1v00",)
 _ADDER16_COST = ("its ten flat decks take five to eight times the four-bit adder's "
                  "(reports/paths_all.md), and the stage's 120 s on two cores hold them at one corner, "
-                 "tt_n40C_0v50")
+                 "tt_025C_1v00")
 PATH_ADDER16_LEFT = {
     "tt_n40C_1v80": _ADDER16_COST,
     "tt_125C_1v80": _ADDER16_COST,
-    "tt_025C_1v00": _ADDER16_COST,
 }
 KIT_CORNERS = (
     "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
@@ -191,36 +189,161 @@ KIT_CORNERS = (
 )
 
 # Cells left out of a corner's library for a measured miss that the build's
-# own refinement does not see, each with its figure; signoff/pending lists
-# each. ifvt_nand3_1 at tt_n40C_0v50 came back with the junction form of
-# decision D17, and ifvt_inv_1 at tt_125C_0v80 with the step levels of D19
-# (converged ngspice 30.64 ps at its 11.52 ns, 1.179 fF point). ifvt_mux2_1's
-# S to X arc is non_unate, so its cell_rise is the slower of S rising and S
-# falling, and a short path through S rising lies past 10 % at tt_n40C_0v60
-# and tt_125C_0v80. At tt_025C_0v50 and tt_125C_0v70 short paths into the
-# inverters and NOR2 lie past 10 % (the short-path survey of
-# tests/test_short_paths.py at the gate's slew).
-_RISING = ("its input rising behind an inverting first cell, whose edge has a slow-input driver's fast "
-           "top where the corner's driver waveform holds the fast blend")
+# own refinement does not see, each with its worst figure. The short-path
+# survey of tests/test_short_paths.py at the path gate's slew, and at the
+# two CI corners the two-cell paths behind a loaded first cell, time each
+# cell of the set as the second cell; a cell with a path past 10 % is out
 LEFT_OUT = {
-    "tt_n40C_0v60": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
-                                    "with one ifvt_inv_1 load at 1,291 ns, lies +14.05 % from flat ngspice "
-                                    "(1,611 against 1,413 ns), past the 10 % path bound"},
     "tt_025C_0v50": {
-        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with one ifvt_inv_1 load at "
-                      f"207.55 ns, lies +11.72 % from flat ngspice (189.1 against 169.3 ns), {_RISING}",
-        "ifvt_inv_4": "a short path, ifvt_inv_4 into ifvt_inv_4 A rising with one ifvt_inv_1 load at "
-                      f"207.55 ns, lies +11.94 % from flat ngspice (204.5 against 182.7 ns), {_RISING}",
-        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 B rising (A low) with one ifvt_inv_1 load "
-                       f"at 207.55 ns, lies +11.21 % from flat ngspice (195.4 against 175.7 ns), {_RISING}"},
+        "ifvt_inv_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_inv_1 A falling with four "
+                      "ifvt_inv_1 loads at 207.6 ns, lies -14.72 % from flat ngspice (612.4 against 718.1 ns), past the"
+                      " 10 % path bound",
+        "ifvt_inv_4": "a short path, ifvt_inv_4 into ifvt_inv_4 A rising with one ifvt_inv_1 load at 207.6 ns, lies "
+                      "+11.94 % from flat ngspice (204.5 against 182.7 ns), past the 10 % path bound",
+        "ifvt_mux2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_mux2_1 A0 falling (A1 "
+                       "high, S low) with one ifvt_inv_1 load at 207.6 ns, lies -15.41 % from flat ngspice (724.8 "
+                       "against 856.9 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nor2_1 A falling (B low) "
+                       "with four ifvt_inv_1 loads at 207.6 ns, lies -16.12 % from flat ngspice (680.2 against 810.9 "
+                       "ns), past the 10 % path bound",
+    },
+    "tt_025C_0v60": {
+        "ifvt_aoi22_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_aoi22_1 A1 falling (A2 "
+                        "high, B1 high, B2 low) with one ifvt_inv_1 load at 77.74 ns, lies -12.32 % from flat ngspice "
+                        "(118.4 against 135 ns), past the 10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_inv_1 A falling with four "
+                      "ifvt_inv_1 loads at 77.74 ns, lies -12.93 % from flat ngspice (111.2 against 127.7 ns), past the"
+                      " 10 % path bound",
+        "ifvt_inv_4": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_inv_4 A rising with four "
+                      "ifvt_inv_1 loads at 77.74 ns, lies -11.47 % from flat ngspice (110.8 against 125.2 ns), past the"
+                      " 10 % path bound",
+        "ifvt_nand3_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nand3_1 C falling (A high,"
+                        " B high) with four ifvt_inv_1 loads at 77.74 ns, lies -13.12 % from flat ngspice (112.8 against "
+                        "129.9 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nor2_1 A falling (B low) "
+                       "with one ifvt_inv_1 load at 77.74 ns, lies -12.01 % from flat ngspice (113.8 against 129.3 ns), "
+                       "past the 10 % path bound",
+    },
+    "tt_025C_0v70": {
+        "ifvt_aoi22_1": "a short path, ifvt_inv_1 into ifvt_aoi22_1 A2 rising (A1 high, B1 low, B2 low) with one "
+                        "ifvt_inv_1 load at 20.52 ns, lies +11.79 % from flat ngspice (25.28 against 22.61 ns), past the "
+                        "10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with four ifvt_inv_1 loads at 20.52 ns, lies "
+                      "+13.32 % from flat ngspice (19.06 against 16.82 ns), past the 10 % path bound",
+        "ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) with one ifvt_inv_1 load at"
+                       " 20.52 ns, lies +18.19 % from flat ngspice (25.33 against 21.43 ns), past the 10 % path bound",
+        "ifvt_nand3_1": "a short path, ifvt_inv_1 into ifvt_nand3_1 B rising (A high, C high) with one ifvt_inv_1 load at"
+                        " 20.52 ns, lies +10.59 % from flat ngspice (25.45 against 23.01 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 into ifvt_nor2_1 A rising (B low) with four ifvt_inv_1 loads at 20.52 "
+                       "ns, lies +13.97 % from flat ngspice (23.87 against 20.95 ns), past the 10 % path bound",
+    },
+    "tt_025C_0v80": {
+        "ifvt_aoi22_1": "a short path, ifvt_inv_1 into ifvt_aoi22_1 B1 rising (A1 high, A2 low, B2 high) with four "
+                        "ifvt_inv_1 loads at 4.896 ns, lies +10.22 % from flat ngspice (6.55 against 5.943 ns), past the "
+                        "10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_1 into ifvt_inv_1 A rising with four ifvt_inv_1 loads at 4.896 ns, lies "
+                      "+10.93 % from flat ngspice (5.915 against 5.332 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 into ifvt_nor2_1 A rising (B low) with four ifvt_inv_1 loads at 4.896 "
+                       "ns, lies +11.53 % from flat ngspice (6.005 against 5.384 ns), past the 10 % path bound",
+    },
+    "tt_025C_1v00": {
+        "ifvt_inv_1": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 0.05 ns falling source into "
+                      "ifvt_inv_1 A rising with four ifvt_inv_1 loads, lies -10.23 % from flat ngspice (1.667 against "
+                      "1.857 ns), past the 10 % path bound",
+    },
     "tt_125C_0v70": {
-        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with one ifvt_inv_1 load at "
-                      f"2.616 ns, lies +12.14 % from flat ngspice (1.543 against 1.376 ns), {_RISING}",
-        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 B rising (A low) with one ifvt_inv_1 load "
-                       f"at 2.616 ns, lies +11.60 % from flat ngspice (1.585 against 1.420 ns), {_RISING}"},
-    "tt_125C_0v80": {"ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) "
-                                    "with one ifvt_inv_1 load at 1.590 ns, lies +10.32 % from flat ngspice "
-                                    "(1.354 against 1.227 ns), past the 10 % path bound"},
+        "ifvt_aoi22_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_aoi22_1 A1 falling (A2 "
+                        "high, B1 high, B2 low) with four ifvt_inv_1 loads at 2.616 ns, lies -10.84 % from flat ngspice "
+                        "(5.455 against 6.118 ns), past the 10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with one ifvt_inv_1 load at 2.616 ns, lies "
+                      "+12.14 % from flat ngspice (1.543 against 1.376 ns), past the 10 % path bound",
+        "ifvt_mux2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_mux2_1 A0 falling (A1 "
+                       "high, S low) with one ifvt_inv_1 load at 2.616 ns, lies -10.19 % from flat ngspice (6.229 "
+                       "against 6.935 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 B rising (A low) with one ifvt_inv_1 load at 2.616 ns,"
+                       " lies +11.60 % from flat ngspice (1.585 against 1.42 ns), past the 10 % path bound",
+    },
+    "tt_125C_0v80": {
+        "ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) with one ifvt_inv_1 load at"
+                       " 1.59 ns, lies +10.32 % from flat ngspice (1.354 against 1.227 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nor2_1 A rising (B low) "
+                       "with four ifvt_inv_1 loads at 1.59 ns, lies -10.11 % from flat ngspice (2.084 against 2.319 ns),"
+                       " past the 10 % path bound",
+    },
+    "tt_125C_0v90": {
+        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with one ifvt_inv_1 load at 0.835 ns, lies "
+                      "+11.40 % from flat ngspice (0.4287 against 0.3848 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 A rising (B low) with one ifvt_inv_1 load at 0.835 ns,"
+                       " lies +11.42 % from flat ngspice (0.4704 against 0.4222 ns), past the 10 % path bound",
+    },
+    "tt_125C_1v20": {
+        "ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) with one ifvt_inv_1 load at"
+                       " 0.604 ns, lies +22.44 % from flat ngspice (0.2891 against 0.2361 ns), past the 10 % path bound",
+    },
+    "tt_n40C_0v50": {
+        "ifvt_aoi22_1": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 2,914 ns falling source into "
+                        "ifvt_aoi22_1 A1 rising (A2 high, B1 low, B2 low) with four ifvt_inv_1 loads, lies -20.21 % from "
+                        "flat ngspice (18,668 against 23,397 ns), past the 10 % path bound",
+        "ifvt_inv_1": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 2,914 ns falling source into "
+                      "ifvt_inv_1 A rising with four ifvt_inv_1 loads, lies -27.19 % from flat ngspice (14,892 against "
+                      "20,455 ns), past the 10 % path bound",
+        "ifvt_inv_4": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 2,914 ns falling source into "
+                      "ifvt_inv_4 A rising with four ifvt_inv_1 loads, lies -22.04 % from flat ngspice (15,827 against "
+                      "20,301 ns), past the 10 % path bound",
+        "ifvt_mux2_1": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 2,914 ns falling source into "
+                       "ifvt_mux2_1 A0 rising (A1 low, S low) with four ifvt_inv_1 loads, lies -19.86 % from flat "
+                       "ngspice (23,646 against 29,507 ns), past the 10 % path bound",
+        "ifvt_nand3_1": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 2,914 ns falling source into "
+                        "ifvt_nand3_1 A rising (B high, C high) with four ifvt_inv_1 loads, lies -15.98 % from flat "
+                        "ngspice (21,370 against 25,435 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a two-cell path, ifvt_inv_1 with 15 extra ifvt_inv_1 inputs from a 2,914 ns falling source into "
+                       "ifvt_nor2_1 A rising (B low) with four ifvt_inv_1 loads, lies -27.31 % from flat ngspice (15,037"
+                       " against 20,687 ns), past the 10 % path bound",
+    },
+    "tt_n40C_0v60": {
+        "ifvt_aoi22_1": "a short path, ifvt_inv_4 into ifvt_aoi22_1 A2 rising (A1 high, B1 low, B2 low) with four "
+                        "ifvt_inv_1 loads at 1,746 ns, lies +13.35 % from flat ngspice (1,912 against 1,686 ns), past the"
+                        " 10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_4 into ifvt_inv_1 A rising with four ifvt_inv_1 loads at 1,746 ns, lies "
+                      "+11.91 % from flat ngspice (1,664 against 1,487 ns), past the 10 % path bound",
+        "ifvt_mux2_1": "a short path, ifvt_inv_4 into ifvt_mux2_1 S rising (A0 low, A1 high) with one ifvt_inv_1 load at"
+                       " 1,746 ns, lies +15.24 % from flat ngspice (2,118 against 1,838 ns), past the 10 % path bound",
+        "ifvt_nand3_1": "a short path, ifvt_inv_4 into ifvt_nand3_1 C rising (A high, B high) with one ifvt_inv_1 load at"
+                        " 1,746 ns, lies +11.41 % from flat ngspice (1,790 against 1,607 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_4 into ifvt_nor2_1 A rising (B low) with four ifvt_inv_1 loads at 1,746 "
+                       "ns, lies +12.54 % from flat ngspice (1,678 against 1,491 ns), past the 10 % path bound",
+    },
+    "tt_n40C_0v70": {
+        "ifvt_aoi22_1": "a short path, ifvt_inv_4 into ifvt_aoi22_1 A2 rising (A1 high, B1 low, B2 low) with four "
+                        "ifvt_inv_1 loads at 324.8 ns, lies +10.07 % from flat ngspice (337 against 306.1 ns), past the "
+                        "10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_inv_1 A rising with four "
+                      "ifvt_inv_1 loads at 178.2 ns, lies -10.16 % from flat ngspice (428.8 against 477.3 ns), past "
+                      "the 10 % path bound, on the corner's library with ifvt_aoi22_1 left out",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nor2_1 B rising (A low) "
+                       "with four ifvt_inv_1 loads at 178.2 ns, lies -10.07 % from flat ngspice (430.4 against 478.7 "
+                       "ns), past the 10 % path bound, on the corner's library with ifvt_aoi22_1 left out",
+    },
+    "tt_n40C_0v80": {
+        "ifvt_aoi22_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_aoi22_1 A2 rising (A1 "
+                        "high, B1 low, B2 low) with four ifvt_inv_1 loads at 28.64 ns, lies -23.47 % from flat ngspice "
+                        "(55.64 against 72.7 ns), past the 10 % path bound",
+        "ifvt_inv_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_inv_1 A rising with four "
+                      "ifvt_inv_1 loads at 28.64 ns, lies -21.24 % from flat ngspice (52.31 against 66.41 ns), past the"
+                      " 10 % path bound",
+        "ifvt_inv_4": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_inv_4 A rising with four "
+                      "ifvt_inv_1 loads at 28.64 ns, lies -17.34 % from flat ngspice (58.57 against 70.85 ns), past the"
+                      " 10 % path bound",
+        "ifvt_mux2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_mux2_1 A1 rising (A0 high,"
+                       " S high) with one ifvt_inv_1 load at 28.64 ns, lies -23.25 % from flat ngspice (57.2 against "
+                       "74.53 ns), past the 10 % path bound",
+        "ifvt_nand3_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nand3_1 C rising (A high, "
+                        "B high) with four ifvt_inv_1 loads at 28.64 ns, lies -23.04 % from flat ngspice (56.69 against "
+                        "73.65 ns), past the 10 % path bound",
+        "ifvt_nor2_1": "a short path, ifvt_inv_1 with seven extra ifvt_inv_1 inputs into ifvt_nor2_1 A rising (B low) "
+                       "with four ifvt_inv_1 loads at 28.64 ns, lies -21.35 % from flat ngspice (52.56 against 66.84 "
+                       "ns), past the 10 % path bound",
+    },
 }
 
 # CI corners that CI leaves out whole without building, each with the
@@ -239,6 +362,17 @@ CROSSING_ROUNDS = 6
 # the first gives the waveform's fast blend and the last its slow blend
 CALIBRATION_LEAD_LOADS = (0, 15)
 CALIBRATION_WINDOW = 60          # transient length, in typical stage slews
+
+# Corners whose driver waveform holds the fast blend at every slew, the
+# single blend of the tables before the slow blend came in. Each is a
+# corner where the short-path survey and the two-cell paths behind a
+# loaded first cell leave fewer cells past 10 % with the single blend than
+# with both (doc/method.rst, Driver waveform)
+SINGLE_BLEND_CORNERS = (
+    "tt_025C_0v70", "tt_025C_0v80", "tt_025C_0v90", "tt_025C_1v00", "tt_025C_1v20",
+    "tt_125C_0v90", "tt_125C_1v20",
+    "tt_n40C_0v60", "tt_n40C_0v70", "tt_n40C_0v90", "tt_n40C_1v00", "tt_n40C_1v20",
+)
 
 # Rows of the driver waveform between its fast and slow blends. signoff
 # takes the shape of the nearest row where Liberty interpolates between

@@ -421,7 +421,8 @@ def calibrate_corner(name, run_dir, slew_shares=None):
 
     The members whose driver has a fast input give the fast blend, and
     those whose driver has a slow input the slow blend, each at the
-    geometric mean of its members' real slews.
+    geometric mean of its members' real slews. A corner of
+    settings.SINGLE_BLEND_CORNERS takes the fast blend at both slews.
     """
     slew_shares = hd_unless(slew_shares)
     corner = kit.parse_corner(name)
@@ -446,6 +447,9 @@ def calibrate_corner(name, run_dir, slew_shares=None):
     if not found["fast_slew"] < found["slow_slew"]:
         raise WaveformError(f"{name}: the drivers with a slow input give {found['slow_slew']:.4g} ns, "
                             f"not more than those with a fast input, {found['fast_slew']:.4g} ns")
+    # Hold the fast blend at every slew where the corner takes one blend
+    if name in settings.SINGLE_BLEND_CORNERS:
+        found["slow_blend"] = found["fast_blend"]
     waveform = two_blends(found["fast_blend"], found["fast_slew"], found["slow_blend"], found["slow_slew"],
                           slew_shares)
     errors = _stage_errors(corner, scale, real, waveform, run_dir, slew_shares)
@@ -514,7 +518,10 @@ def write_report(rows, command):
              "give the fast blend, the least squares one in 0 to 1, at the geometric mean of their real "
              f"slews; those from {leads[-1]} extra loads give the slow blend at theirs. Between the two "
              "slews each share's time is linear in the slew, and outside them the edge keeps the nearer "
-             "blend. The last three columns are the family's errors at that waveform. The timed-path "
+             "blend. At the corners of settings.SINGLE_BLEND_CORNERS "
+             f"({', '.join(settings.SINGLE_BLEND_CORNERS)}) the waveform holds the fast blend at every "
+             "slew, and the slow blend column repeats it. The last three columns are the family's errors "
+             "at that waveform. The timed-path "
              "gate uses other circuits, the adders of synth/adder.v and synth/adder16.v.", "",
              "| corner | fast blend | fast slew (ns) | slow blend | slow slew (ns) | ramp mean (%) | "
              "shape mean (%) | mean (%) | rms (%) | worst (%) |",

@@ -11,7 +11,7 @@ from ifvtlut import liberty, paths, sta, synth
 from ifvtlut.liberty import LibertyError
 from ifvtlut.sta import StaError
 
-CORNER = "tt_025C_1v00"
+CORNER = "tt_n40C_1v80"
 LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
 TABLES = ROOT / "build" / "tables" / CORNER
 CHAIN = ROOT / "sta" / "chain.v"

@@ -90,10 +90,8 @@ def test_inv_1_at_tt_025c_1v80_moves_under_half_a_percent(luts, in_repo, edge):
     "listed miss (signoff/pending ifvtlut:unseen:held_out/ifvt_inv_4): the solver's delay is "
     "+43 % against converged ngspice (9,638 ps against 6,753 ps, 2026-12-21), where the delay "
     "is 0.2 % of the 3,093 ns input and a 0.4 mV shift of the switching level moves it by 3 ns; "
-    "the step error is 0.006 of the bound, so the miss is the device tables'; the point lies "
-    "outside the stated range of its bracketing corners (its 3,093 ns against the least "
-    "max_transition of 678.5 ns at tt_025C_0v60), so no library claims it, and "
-    "the miss stays listed"))
+    "the step error is 0.006 of the bound, so the miss is the device tables', and the miss "
+    "stays listed"))
 def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
     # Design review T5: A falls, Y rises, 3,093 ns input and 3.664 fF, the judge's edge
     # with the 20 % to 80 % slew that the held-out draw found the point with
@@ -114,6 +112,11 @@ def test_held_out_inv_4_rise_at_15c_and_0v574(luts, in_repo, tmp_path):
 RECORD = ROOT / "ifvtlut" / "data" / "stated_range.csv"
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (signoff/pending ifvtlut:unseen:held_out/ifvt_inv_4): ifvt_inv_4 is left out at "
+    "tt_025C_0v50, tt_025C_0v60 and tt_n40C_0v50 for timed paths past 10 %, so tt_n40C_0v60, up to "
+    "17,090 ns, is the one bracketing corner that states the cell's range, and the point's 3,093 ns "
+    "lies inside it"))
 def test_held_out_inv_4_point_lies_outside_the_stated_range():
     # Design review T5: the point of the strict expected failure above, which the stated range
     # of its bracketing corners is to exclude

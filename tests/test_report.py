@@ -181,6 +181,21 @@ def test_the_range_section_gives_each_corner_and_each_cut(monkeypatch, tmp_path)
     assert not any("ifvt_inv_4 | 100" in line for line in lines)
 
 
+def test_a_corner_with_every_cell_listed_needs_no_range_record(monkeypatch, tmp_path):
+    monkeypatch.setattr(report.settings, "GRID_TEMP", (25,))
+    monkeypatch.setattr(report.settings, "GRID_VDD", (0.5,))
+    monkeypatch.setattr(report.settings, "LEFT_OUT", {"tt_025C_0v50": {
+        name: "planted figure" for name in report.settings.CELLS}})
+    lines = report.range_lines(tmp_path)
+    print(lines[-4])
+    assert any(line.startswith("| tt_025C_0v50 | - | - | 0 of 6 | every cell left out") for line in lines)
+    # Fail where one cell of the corner is not listed
+    monkeypatch.setattr(report.settings, "LEFT_OUT", {"tt_025C_0v50": {
+        name: "planted figure" for name in report.settings.CELLS[1:]}})
+    with pytest.raises(report.ReportError, match="range.json missing"):
+        report.range_lines(tmp_path)
+
+
 @pytest.mark.parametrize("fault", ("missing", "garbled"))
 def test_a_missing_or_garbled_range_record_fails(monkeypatch, tmp_path, fault):
     monkeypatch.setattr(report.settings, "GRID_TEMP", (25,))

@@ -10,7 +10,7 @@ from conftest import ROOT
 from ifvtlut import kit, liberty, scaling, settings
 
 CASES = ROOT / "tests" / "cases"
-SAMPLE = ROOT / "liberty" / "tt_025C_1v00.lib"
+SAMPLE = ROOT / "liberty" / "tt_n40C_1v80.lib"
 
 
 def figure(slew, load, temp, vdd, kind):
@@ -171,12 +171,12 @@ def _opensta(slew, load, folder):
 
 
 def test_lookup_against_opensta(tmp_path):
-    libraries = {"tt_025C_1v00": scaling.read_libraries(ROOT / "liberty", ["tt_025C_1v00"])["tt_025C_1v00"]}
-    # Inside the index, and past the last slew and load points (10.048 ns, 0.18128 pF)
-    for slew, load in ((0.45, 0.012), (20.0, 0.25)):
+    libraries = {"tt_n40C_1v80": scaling.read_libraries(ROOT / "liberty", ["tt_n40C_1v80"])["tt_n40C_1v80"]}
+    # Inside the index, and past the last slew and load points (1.6478 ns, 0.18128 pF)
+    for slew, load in ((0.5, 0.012), (3.0, 0.25)):
         sta = _opensta(slew, load, tmp_path)
         for edge in ("rise", "fall"):
-            found = scaled(libraries, 25.0, 1.0, slew, load, edge)
+            found = scaled(libraries, -40.0, 1.8, slew, load, edge)
             for kind in scaling.KINDS:
                 print(f"scaling: {slew} ns, {load} pF, {edge} {kind}: {found[kind]:.8g} ns, "
                       f"OpenSTA {sta[(edge, kind)]:.8g} ns")
@@ -187,15 +187,15 @@ def test_lookup_against_opensta(tmp_path):
 # One point by hand from the committed sample
 
 def test_hand_worked_point():
-    # ifvt_inv_1 A to Y fall at tt_025C_1v00, 0.6 ns and 0.012 pF: slew index 0.49291 and
-    # 0.694383 ns, load index 0.0095206 and 0.0134962 pF, cell_fall and fall_transition rows
-    # 7 and 8, columns 6 and 7 of the sample
-    along_slew = (0.6 - 0.49291) / (0.694383 - 0.49291)
+    # ifvt_inv_1 A to Y fall at tt_n40C_1v80, 0.5 ns and 0.012 pF: slew index 0.44785 and
+    # 0.644 ns, load index 0.0095206 and 0.0134962 pF, cell_fall and fall_transition rows
+    # 9 and 10, columns 10 and 11 of the sample, counted from 1
+    along_slew = (0.5 - 0.44785) / (0.644 - 0.44785)
     along_load = (0.012 - 0.0095206) / (0.0134962 - 0.0095206)
-    corners = {"delay": (0.454198229, 0.5066326076, 0.5816635145, 0.6338625606),
-               "slew": (0.1878477042, 0.2530266721, 0.2065560629, 0.2642120438)}
-    libraries = scaling.read_libraries(ROOT / "liberty", ["tt_025C_1v00"])
-    found = scaled(libraries, 25.0, 1.0, 0.6, 0.012)
+    corners = {"delay": (0.1351863207, 0.1637480792, 0.1545203035, 0.1894601746),
+               "slew": (0.1124218654, 0.1294354662, 0.1404860034, 0.1608414493)}
+    libraries = scaling.read_libraries(ROOT / "liberty", ["tt_n40C_1v80"])
+    found = scaled(libraries, -40.0, 1.8, 0.5, 0.012)
     for kind, (low_low, low_high, high_low, high_high) in corners.items():
         by_hand = ((1 - along_slew) * ((1 - along_load) * low_low + along_load * low_high)
                    + along_slew * ((1 - along_load) * high_low + along_load * high_high))
@@ -215,7 +215,7 @@ def test_missing_and_garbled_library(tmp_path):
         scaling.read_libraries(tmp_path, ["tt_025C_1v00"])
     print("scaling: a cut-off library fails")
     (tmp_path / "tt_025C_0v90.lib").write_text(text)
-    with pytest.raises(scaling.ScalingError, match="holds corner tt_025C_1v00, not tt_025C_0v90"):
+    with pytest.raises(scaling.ScalingError, match="holds corner tt_n40C_1v80, not tt_025C_0v90"):
         scaling.read_libraries(tmp_path, ["tt_025C_0v90"])
     print("scaling: a library of another corner fails")
     libraries = synthetic([25.0], [0.9])

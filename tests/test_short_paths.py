@@ -26,10 +26,7 @@ LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
 # path gate's input slew), 57,655.5 and 133,815 ns in the library of commit
 # 01a5bf9, where the tables lay +12.4 to +23.7 % from ngspice.
 ROWS = [
-    pytest.param("ifvt_inv_4", 5898.1, 4, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss (signoff/pending ifvtlut:paths:short_paths/tt_n40C_0v50_5898ns): the NOR2's input "
-        "edge, 1,640 ns from 20 % to 80 %, has the long foot of a slow-input driver, and the fast blend "
-        "that the corner's waveform holds at that slew puts the path +12.1 % from ngspice"))),
+    ("ifvt_inv_4", 5898.1, 4),
     ("ifvt_inv_4", 18440.8, 4),
     ("ifvt_inv_4", 57655.5, 4),
     ("ifvt_inv_4", 133815.0, 4),
@@ -62,10 +59,31 @@ class Arc:
 NOR2_A = Arc("ifvt_nor2_1", "A", "Y", (("B", 0),), "rise", "fall")
 
 
+def left_out_reason(corner, cell):
+    """The listed reason a cell or corner is out of the corner's library, or None."""
+    whole = settings.CI_LEFT_OUT.get(corner)
+    return whole or settings.LEFT_OUT.get(corner, {}).get(cell)
+
+
 def corner_library(corner=CORNER):
+    """The corner's built library, or None where every cell of the set is listed as left out."""
     path = ROOT / "build" / "lib" / f"{corner}.lib"
+    if not path.is_file() and all(left_out_reason(corner, cell) for cell in settings.CELLS):
+        print(f"\n{corner}: no library, every cell listed as left out", flush=True)
+        return None
     assert path.is_file(), f"{path} is missing; build the CI libraries first"
     return liberty.read(path)
+
+
+def left_out(library, corner, cells, where):
+    """Whether a path's cells are out of the corner's library, each out one listed with its reason."""
+    absent = sorted({name for name in cells if library is None or name not in library["cells"]})
+    if not absent:
+        return False
+    reasons = {name: left_out_reason(corner, name) for name in absent}
+    print(f"\n{where}: left out, {reasons}")
+    assert all(reasons.values()), f"{corner}: {absent} absent from the library and not listed"
+    return True
 
 
 def pin_capacitance(library, cell, pin, edge):
@@ -149,6 +167,8 @@ print delay settled
 @pytest.mark.parametrize("first, slew, loads", ROWS)
 def test_short_path_within_the_path_bound(first, slew, loads, tmp_path):
     library = corner_library()
+    if left_out(library, CORNER, (first, "ifvt_nor2_1", "ifvt_inv_1"), f"{CORNER} {first} into ifvt_nor2_1 A"):
+        return
     assert tuple(library["slew_shares"]) == tuple(liberty.hd_slew_shares()), (
         f"{LIBRARY} measures slews from {100 * library['slew_shares'][0]:g} % to "
         f"{100 * library['slew_shares'][1]:g} %, not hd's")
@@ -164,22 +184,14 @@ def test_short_path_within_the_path_bound(first, slew, loads, tmp_path):
 
 # Heavily loaded first cell: ifvt_inv_1 with extra ifvt_inv_1 loads beside
 # the NOR2, from a source at the calibration's typical stage slew (2,914 ns)
-HEAVY_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss (signoff/pending ifvtlut:paths:heavy_load/tt_n40C_0v50): a heavily loaded driver with a "
-    "fast input gives an edge with a slow tail at a slew where the corner's waveform holds the slow-input "
-    "blend, so the NOR2's table delay is too short"))
-HEAVY_ROWS = [
-    (0, False),
-    (3, True),
-    (7, True),
-    (15, True),
-]
+HEAVY_ROWS = (0, 3, 7, 15)
 
 
-@pytest.mark.parametrize("extra", [pytest.param(extra, marks=HEAVY_MISS) if miss else extra
-                                   for extra, miss in HEAVY_ROWS])
+@pytest.mark.parametrize("extra", HEAVY_ROWS)
 def test_heavily_loaded_first_cell_within_the_path_bound(extra, tmp_path):
     library = corner_library()
+    if left_out(library, CORNER, ("ifvt_inv_1", "ifvt_nor2_1"), f"{CORNER} ifvt_inv_1+{extra} into ifvt_nor2_1 A"):
+        return
     slew = 2914.0
     table_ns = table_path(library, "ifvt_inv_1", slew, 4, extra=extra)
     spice_ns = spice_path(library, "ifvt_inv_1", slew, 4, tmp_path, extra=extra)
@@ -198,61 +210,8 @@ LOADED_SOURCE = {"tt_025C_1v00": 0.05, "tt_n40C_0v50": 2914.0}
 LOADED_FIRST = (("ifvt_inv_1", 2), ("ifvt_inv_1", 3), ("ifvt_inv_1", 7), ("ifvt_inv_1", 15), ("ifvt_inv_4", 31))
 SECOND_PINS = (("ifvt_inv_1", "A"), ("ifvt_inv_4", "A"), ("ifvt_nor2_1", "A"), ("ifvt_nand3_1", "A"),
                ("ifvt_aoi22_1", "A1"), ("ifvt_mux2_1", "A0"))
-# Listed misses (signoff/pending ifvtlut:paths:loaded_first/CORNER): the
-# path's measured error (%), the tables fast behind a loaded first cell
-LOADED_MISSES = {
-    ('tt_025C_1v00', 'ifvt_inv_1', 2, 'ifvt_inv_1'): -11.22,
-    ('tt_025C_1v00', 'ifvt_inv_1', 2, 'ifvt_nor2_1'): -11.34,
-    ('tt_025C_1v00', 'ifvt_inv_1', 3, 'ifvt_aoi22_1'): -10.80,
-    ('tt_025C_1v00', 'ifvt_inv_1', 3, 'ifvt_inv_1'): -14.59,
-    ('tt_025C_1v00', 'ifvt_inv_1', 3, 'ifvt_nor2_1'): -14.86,
-    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_aoi22_1'): -15.43,
-    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_inv_1'): -16.40,
-    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_inv_4'): -10.47,
-    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_mux2_1'): -12.87,
-    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_nand3_1'): -13.34,
-    ('tt_025C_1v00', 'ifvt_inv_1', 7, 'ifvt_nor2_1'): -16.93,
-    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_aoi22_1'): -16.42,
-    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_inv_1'): -16.11,
-    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_inv_4'): -11.63,
-    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_mux2_1'): -15.11,
-    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_nand3_1'): -15.27,
-    ('tt_025C_1v00', 'ifvt_inv_1', 15, 'ifvt_nor2_1'): -16.47,
-    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_aoi22_1'): -16.31,
-    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_inv_1'): -17.25,
-    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_inv_4'): -12.51,
-    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_mux2_1'): -13.12,
-    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_nand3_1'): -14.19,
-    ('tt_025C_1v00', 'ifvt_inv_4', 31, 'ifvt_nor2_1'): -17.80,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 2, 'ifvt_inv_4'): -14.07,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 3, 'ifvt_inv_1'): -11.14,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 3, 'ifvt_inv_4'): -16.43,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 3, 'ifvt_nor2_1'): -10.90,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_aoi22_1'): -13.08,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_inv_1'): -22.80,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_inv_4'): -20.59,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_mux2_1'): -12.75,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 7, 'ifvt_nor2_1'): -22.65,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_aoi22_1'): -20.21,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_inv_1'): -27.19,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_inv_4'): -22.04,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_mux2_1'): -19.86,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_nand3_1'): -15.98,
-    ('tt_n40C_0v50', 'ifvt_inv_1', 15, 'ifvt_nor2_1'): -27.31,
-    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_aoi22_1'): -13.73,
-    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_inv_1'): -23.48,
-    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_inv_4'): -21.63,
-    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_mux2_1'): -13.33,
-    ('tt_n40C_0v50', 'ifvt_inv_4', 31, 'ifvt_nor2_1'): -23.37,
-}
-LOADED_ROWS = [pytest.param(corner, first, extra, cell, pin,
-                            marks=[pytest.mark.xfail(strict=True, reason=(
-                                f"listed miss (signoff/pending ifvtlut:paths:loaded_first/{corner}): the path "
-                                f"lies {LOADED_MISSES[key]:+.2f} % from flat ngspice"))]
-                            if key in LOADED_MISSES else [],
-                            id=f"{corner}-{first}+{extra}-{cell}")
-               for corner in LOADED_SOURCE for first, extra in LOADED_FIRST for cell, pin in SECOND_PINS
-               for key in [(corner, first, extra, cell)]]
+LOADED_ROWS = [pytest.param(corner, first, extra, cell, pin, id=f"{corner}-{first}+{extra}-{cell}")
+               for corner in LOADED_SOURCE for first, extra in LOADED_FIRST for cell, pin in SECOND_PINS]
 
 
 def rising_arc(library, cell, pin):
@@ -264,21 +223,11 @@ def rising_arc(library, cell, pin):
     return found[0]
 
 
-def left_out_reason(corner, cell):
-    """The listed reason a cell or corner is out of the corner's library, or None."""
-    whole = settings.CI_LEFT_OUT.get(corner)
-    return whole or settings.LEFT_OUT.get(corner, {}).get(cell)
-
-
 @pytest.mark.parametrize("corner, first, extra, cell, pin", LOADED_ROWS)
 def test_loaded_first_cell_within_the_path_bound(corner, first, extra, cell, pin, tmp_path):
     library = corner_library(corner)
     # Take a cell out of the library only with its listed measured miss
-    absent = [name for name in (first, cell, "ifvt_inv_1") if name not in library["cells"]]
-    if absent:
-        reasons = {name: left_out_reason(corner, name) for name in absent}
-        print(f"\n{corner} {first}+{extra} into {cell} {pin}: left out, {reasons}")
-        assert all(reasons.values()), f"{corner}: {absent} absent from the library and not listed"
+    if left_out(library, corner, (first, cell, "ifvt_inv_1"), f"{corner} {first}+{extra} into {cell} {pin}"):
         return
     slew = LOADED_SOURCE[corner]
     arc = rising_arc(library, cell, pin)

@@ -2,7 +2,7 @@
 
 tests/cases/paths/sta_report.txt is OpenSTA's output of sta/paths.tcl on
 tests/cases/paths/pair.v. The tests that run OpenSTA read
-build/lib/tt_025C_1v00.lib and fail if it is missing. Run with
+build/lib/tt_n40C_1v80.lib and fail if it is missing. Run with
     build/venv/bin/python -m pytest -q -s tests/test_sta.py
 """
 from pathlib import Path
@@ -15,7 +15,7 @@ from ifvtlut.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
-LIBRARY = ROOT / "build" / "lib" / "tt_025C_1v00.lib"
+LIBRARY = ROOT / "build" / "lib" / "tt_n40C_1v80.lib"
 PAIR = {(port, edge) for port in ("out_x", "out_y") for edge in sta.EDGES}
 
 
@@ -114,7 +114,8 @@ def test_sta_reports_the_longer_of_two_paths_in_either_order(long_pin, tmp_path)
         text = text.replace(".A(n3), .B(q)", ".A(q), .B(n3)")
     netlist = tmp_path / "longer.v"
     netlist.write_text(text)
-    found = sta.parse(sta.run(tmp_path, library_file(), netlist, "longer", 0.5, 0.005),
+    # Take an input slew near the corner's stage slews, so the four stages outlast the one
+    found = sta.parse(sta.run(tmp_path, library_file(), netlist, "longer", 0.05, 0.005),
                       {("y", edge) for edge in sta.EDGES})
     for edge in sta.EDGES:
         path = found[("y", edge)]

@@ -11,7 +11,7 @@ from ifvtlut.synth import SynthError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
-CORNER = "tt_025C_1v00"
+CORNER = "tt_n40C_1v80"
 LIBRARY = ROOT / "build" / "lib" / f"{CORNER}.lib"
 
 

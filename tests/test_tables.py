@@ -334,7 +334,7 @@ def test_prune_keeps_every_state_that_was_worst_on_the_first_grid(monkeypatch):
 # Narrow rebuild of a planted fault
 
 def test_narrow_rebuild_keeps_the_other_cells_files_and_records(monkeypatch, tmp_path):
-    corner = "tt_025C_1v00"
+    corner = "tt_n40C_1v80"
     cell_set = tables.CellSet("own", ("ifvt_inv_1", "ifvt_inv_4"), "cells", str(tmp_path))
     folder, _ = tables.corner_paths(corner, tmp_path)
     records = tmp_path / "tables" / corner
@@ -356,7 +356,7 @@ def test_narrow_rebuild_keeps_the_other_cells_files_and_records(monkeypatch, tmp
     assert '"kept"' in record and "planted miss" in record
     assert list(result["misses"]) == ["ifvt_inv_1"]
     # Name only that cell, since another cell of the corner is still written
-    assert "ifvt_inv_1/tt_025C_1v00" in record
+    assert f"ifvt_inv_1/{corner}" in record
     with pytest.raises(circuit.CircuitError):
         tables.build_corner(corner, cell_set, only=("ifvt_nocell_1",))
 

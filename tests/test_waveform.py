@@ -453,7 +453,7 @@ def test_least_squares_blend_refuses(ramp, shape):
 
 # Calibration groups
 
-def _calibration(monkeypatch, slow_seconds):
+def _calibration(monkeypatch, slow_seconds, corner="tt_025C_1v80"):
     """calibrate_corner on made-up members: fast-input drivers at 1 ns, slow-input ones at slow_seconds."""
     count = 2 * len(waveform.MEMBERS)
     slow = np.array([waveform.MEMBERS[key // 2][0] == settings.CALIBRATION_LEAD_LOADS[-1] for key in range(count)])
@@ -473,7 +473,7 @@ def _calibration(monkeypatch, slow_seconds):
     monkeypatch.setattr(waveform.spice, "run", lambda *args, **kwargs: {"calibrate.out": None})
     monkeypatch.setattr(waveform.spice, "read_values", lambda path, names: dict(real))
     monkeypatch.setattr(waveform, "_stage_errors", stage_errors)
-    return waveform.calibrate_corner("tt_025C_1v00", None, HD), seen
+    return waveform.calibrate_corner(corner, None, HD), seen
 
 
 def test_calibration_fits_each_group_at_its_own_slew(monkeypatch):
@@ -485,6 +485,17 @@ def test_calibration_fits_each_group_at_its_own_slew(monkeypatch):
     assert result["fast_slew"] == pytest.approx(1.0)
     assert result["slow_slew"] == pytest.approx(4.0)
     assert isinstance(seen[-1], Shape) and seen[-1].points["slews"] == pytest.approx([1.0, 4.0])
+
+
+def test_calibration_of_a_single_blend_corner_holds_the_fast_blend(monkeypatch):
+    corner = settings.SINGLE_BLEND_CORNERS[0]
+    result, seen = _calibration(monkeypatch, 4e-9, corner)
+    print(f"{corner}: fast {result['fast_blend']} at {result['fast_slew']:.4g} ns, "
+          f"slow {result['slow_blend']} at {result['slow_slew']:.4g} ns")
+    assert result["fast_blend"] == result["slow_blend"] == pytest.approx(0.5)
+    assert result["slow_slew"] == pytest.approx(4.0)
+    rows = seen[-1].points["rows"]
+    assert rows[0] == rows[1]
 
 
 @pytest.mark.parametrize("slow_seconds", (1e-9, 0.5e-9))
