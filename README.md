@@ -68,15 +68,16 @@ yet, each with its reason. No release is cut while it holds a row.
 
 ## Results
 
-Each report names its command and commit. The grid libraries and the whole-grid sign-off come
-from runs on 2026-12-23 on the tree of commit 6184a5f before it was committed (`make grid`, then
-`signoff run signoff/ifvt.toml`), and the short-path survey from the grid of commit 7809901's tree
-before it was committed, whose waveform rows differ from the head's only at the ends of each slew
-span. The unseen points, the timed paths, the inversion voltages and the CI sign-offs come from the
-clean-clone CI run of commit 6184a5f, 2026-12-23. The libraries measure slews from 20 % to 80 %. The scaling study, the
-monotonicity scan and `make paths-all` ran on the libraries of commit 491a8f9, which measured
-slews from 50 % to 90 %, and were not run again. The temperature laws, which use no driver
-waveform, ran on commit 19ed889.
+Each report names its command and commit. The grid libraries and the whole-grid sign-off come from
+runs on 2026-12-26 on the tree of commit f399852 (`make grid`, then `signoff run signoff/ifvt.toml`).
+The short-path survey ran the same day with each driver waveform on builds of the same code with
+every cell present, and again on the final libraries that keep both inverters. The unseen points,
+the timed paths, the inversion voltages and the CI sign-offs come from the clean-clone CI run of
+commit 6184a5f, 2026-12-23, before tt_n40C_0v50 lost its library and tt_025C_1v00 took the single
+blend, and were not run again here. The libraries measure slews from 20 % to 80 %. The scaling
+study, the monotonicity scan and `make paths-all` ran on the libraries of commit 491a8f9, which
+measured slews from 50 % to 90 %, and were not run again. The temperature laws, which use no
+driver waveform, ran on commit 19ed889.
 
 | gate | command | result | report |
 |---|---|---|---|
@@ -89,8 +90,8 @@ waveform, ran on commit 19ed889.
 | temperature laws (second simulation) | `python -m ifvtlut.fit all` | kt1 and ute of seven devices with residuals of at most 3.28 mV and 1.39 %; 8 of the 10 ngspice checks pass, and the two that miss are listed (nfet 0.65/0.15 um's Vth at -40 C lies 2.4 uV past its bound, pfet 1/0.15 um's two-temperature ute 0.088 from the seven-temperature fit) | `reports/fits.md` |
 | inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.987 to 1.655 V with uncertainties of at most 1.70 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
 | monotonicity scan | `python -m ifvtlut.monotonic` | on the tree of 491a8f9 (50 % to 90 % slews), not run again: 39,000 pairs of neighbouring supplies at four points; 15 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.50 V, each confirmed by ngspice; CI's scan of the reference point passes on the head | `reports/monotonic.md` |
-| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib` | every arc and output edge of the library's cells after ifvt_inv_1 or ifvt_inv_4, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew: none past 10 % at 25 corners, worst +9.49 % (tt_125C_0v90); at tt_025C_0v50, tt_125C_0v70 and tt_125C_0v80 paths lay at +10.32 to +12.14 % and the cells that missed are left out, and tt_125C_0v60 holds no ifvt_inv_1 to survey with. At tt_n40C_0v50, 14 of 112 paths lie past 10 % at a 5,898.1 ns input (worst +13.22 %) and 3 at 3,000 ns, listed | this file |
-| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: 29 of the 30 corners have a library, 161 of the 180 cells and corners present, arcs all passed (4203 of 4203); every open row a left-out cell or corner | `reports/grid.md` |
+| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib`, and the two-cell paths behind a loaded first cell of `tests/test_short_paths.py` | every arc and output edge of the set's cells as the second cell after ifvt_inv_1, ifvt_inv_4 or ifvt_inv_1 with seven extra ifvt_inv_1 inputs, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew, at 28 corners with each driver waveform (tt_125C_0v60 holds no ifvt_inv_1 and tt_125C_0v50 no library). With each corner's waveform, 13 corners have paths past 10 % and the 45 cells in them are left out (`settings.LEFT_OUT`); at the other 15 corners the worst is -9.90 % (tt_125C_1v60). Where the survey can still run on a corner's final library, whose slew index follows the cells it keeps, tt_125C_0v80 and tt_125C_1v20 stay within 10 % (worst -9.80 %), and at tt_n40C_0v70 ifvt_inv_1 and ifvt_nor2_1 then lie at -10.16 and -10.07 % and are left out too. Where ifvt_inv_1 is left out the survey cannot run on the final library, and the cells kept there were surveyed only on the build with every cell present. At tt_025C_1v00 (single blend), 29 of the 30 paths behind ifvt_inv_1 with 2 to 15 extra inputs or ifvt_inv_4 with 31 lie within 10 %, the worst -10.23 % (ifvt_inv_1 with 15 into ifvt_inv_1 A), so ifvt_inv_1 is left out there. At tt_n40C_0v50 the same paths lie 20 of 30 past 10 %, the worst -27.31 % (ifvt_inv_1 with 15 into ifvt_nor2_1 A), and every cell misses with either waveform, so the corner has no library | this file |
+| signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: 27 of the 30 corners have a library, 121 of the 180 cells and corners present, arcs all passed (3079 of 3079); every open row a left-out cell or corner | `reports/grid.md` |
 
 Each corner library states the range its tables hold. Where a delay crosses zero under a slow
 input, the 2 ps floor of the bound meets delays that change by hundreds of picoseconds per
@@ -100,29 +101,35 @@ point where ngspice meets them, and `max_transition` (every input pin and
 `default_max_transition`) and each output's `max_capacitance` say where the tables end. A
 library whose range is narrower than the set's own output slews says so in a header comment. Each
 cell must drive four inputs of the set's largest input pin capacitance within `max_transition`,
-or it is left out and listed. Slews are from 20 % to 80 % of the swing, as in hd's Liberty. In the grid build on
-the tree of commit 6184a5f before it was committed (`make grid`, 2026-12-23), eight corners
-state less than the set's span:
+or it is left out and listed. Slews are from 20 % to 80 % of the swing, as in hd's Liberty. In the grid
+build on the tree of commit f399852 (`make grid`, 2026-12-26), these corners hold fewer than six
+cells or state less than the set's span:
 
 | corner | max_transition (ns) | set's output slews (ns) | cells present |
 |---|---|---|---|
-| tt_n40C_0v50 | 239,033 | 290.62 to 261,170 | 6 of 6 |
-| tt_025C_0v60 | 678.5 | 2.122 to 1,796 | 6 of 6 |
-| tt_025C_0v50 | 2,467 | 21.98 to 18,500 | 3 of 6 |
-| tt_125C_0v90 | 5.748 | 0.02069 to 13.63 | 6 of 6 |
-| tt_125C_0v80 | 8.881 | 0.03787 to 29.38 | 5 of 6 |
-| tt_125C_0v70 | 11.92 | 0.1133 to 87.1 | 3 of 6 |
-| tt_125C_0v60 | 9.77 | 0.4665 to 365.1 | 1 of 6 |
+| tt_n40C_0v50 | - | - | 0 of 6 |
+| tt_n40C_0v60 | 17,086 | 54.95 to 17,086 | 1 of 6 |
+| tt_n40C_0v70 | 3,301 | 9.615 to 3,301 | 3 of 6 |
+| tt_n40C_0v80 | - | - | 0 of 6 |
+| tt_025C_0v50 | 2,467 | 21.98 to 18,498 | 2 of 6 |
+| tt_025C_0v60 | 1,796 | 2.122 to 1,796 | 1 of 6 |
+| tt_025C_0v70 | 257.3 | 0.4298 to 257.3 | 1 of 6 |
+| tt_025C_0v80 | 55.53 | 0.121 to 55.53 | 3 of 6 |
+| tt_025C_1v00 | 10.03 | 0.02694 to 10.03 | 5 of 6 |
 | tt_125C_0v50 | 13.51 | 2.441 to 2,480 | 0 of 6 |
+| tt_125C_0v60 | 9.77 | 0.4665 to 365.1 | 1 of 6 |
+| tt_125C_0v70 | 11.92 | 0.1133 to 87.1 | 1 of 6 |
+| tt_125C_0v80 | 8.881 | 0.03787 to 29.38 | 4 of 6 |
+| tt_125C_0v90 | 6.251 | 0.02069 to 14.99 | 4 of 6 |
+| tt_125C_1v20 | 4.519 | 0.01079 to 4.519 | 5 of 6 |
 
 At tt_125C_0v50 the slew axis ends below the delays' zero crossings, where the tables miss
 ngspice, and no cell drives four inputs of ifvt_inv_4 within 13.51 ns, so the corner has no library
-and stands listed, with the adders that ABC cannot map there. At tt_125C_0v60 and tt_125C_0v70 the
-axis ends where the tables miss ngspice by 2.0 and 2.9 ps around a crossing (bound 2 ps), and at
-tt_125C_0v60 only ifvt_inv_4 drives the floor. A cell whose short paths lie past 10 % in the survey
-below is left out (`settings.LEFT_OUT`): ifvt_mux2_1 at tt_n40C_0v60 and tt_125C_0v80, through its
-non_unate S input, and the inverters and ifvt_nor2_1 at tt_025C_0v50, and ifvt_inv_1 and ifvt_nor2_1
-at tt_125C_0v70, behind a slow-input edge. The solver holds the step error of every delay and slew within 0.2 of its
+and stands listed, with the adders that ABC cannot map there. At tt_125C_0v60 the axis ends where
+the tables miss ngspice by 2.0 ps around a crossing (bound 2 ps), and only ifvt_inv_4 drives the
+floor. A cell with a short path or a two-cell path past 10 % in the survey below is left out
+(`settings.LEFT_OUT`), and at tt_n40C_0v50 and tt_n40C_0v80 that is every cell, so they have no
+library and tt_n40C_0v50's adders are listed as not mapped. The solver holds the step error of every delay and slew within 0.2 of its
 bound, and a point that cannot meet that within 20,000 steps ends the stated range below it.
 
 With the solver of commit 20df4b0, before the step levels and the unseen points' tighter
