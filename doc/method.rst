@@ -561,12 +561,12 @@ output with the ``set_load`` capacitor and measures the 50 % to 50 % delay to
 the output's last crossing. Each path must lie within 10 %
 (``settings.PATH_ERROR_PCT``).
 
-The sixteen-bit adder's ten flat decks take five to eight times the four-bit
+The sixteen-bit adder's ten flat decks take five to seventeen times the four-bit
 adder's ngspice time at each corner (``reports/paths_all.md``), so the
 gate, whose budget in CI is 120 s on two cores with the mapping, times it at
-``settings.PATH_ADDER16_CORNERS`` only, tt_025C_1v00, the lowest supply of the
-CI corners with a library, and each other CI corner on the four-bit adder
-alone, with the reason in ``reports/paths.md``.
+``settings.PATH_ADDER16_CORNERS`` only, tt_n40C_1v80, where its decks cost
+least (at tt_025C_1v00 they took 546 s of one core), and each other CI
+corner on the four-bit adder alone, with the reason in ``reports/paths.md``.
 ``make paths-all`` (outside CI) times both designs at every CI corner and
 writes ``reports/paths_all.md``.
 

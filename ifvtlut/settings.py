@@ -171,16 +171,17 @@ CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "t
 # Corners whose sixteen-bit adder paths the gate times, and the reason for
 # each CI corner it leaves to the four-bit adder alone. The Yosys and paths
 # stages have 120 s on two cores together, and the sixteen-bit adder's ten
-# flat decks take five to eight times the four-bit adder's at each corner
-# (reports/paths_all.md, make paths-all), so the gate times it at one
-# corner, tt_025C_1v00, the lowest supply of the CI corners with a library
-PATH_ADDER16_CORNERS = ("tt_025C_1v00",)
-_ADDER16_COST = ("its ten flat decks take five to eight times the four-bit adder's "
-                 "(reports/paths_all.md), and the stage's 120 s on two cores hold them at one corner, "
-                 "tt_025C_1v00")
+# flat decks take five to seventeen times the four-bit adder's at each
+# corner, so the gate times it at one corner, tt_n40C_1v80, the cheapest
+# (153.5 s of one core against 546.4 s at tt_025C_1v00, reports/paths.md
+# of the clean-clone CI run of commit 46d125e and a run of python -m
+# ifvtlut.paths beside it)
+PATH_ADDER16_CORNERS = ("tt_n40C_1v80",)
+_ADDER16_COST = ("its ten flat decks take five to seventeen times the four-bit adder's, and the stage's "
+                 "120 s on two cores hold them at one corner, tt_n40C_1v80, where they cost least")
 PATH_ADDER16_LEFT = {
-    "tt_n40C_1v80": _ADDER16_COST,
     "tt_125C_1v80": _ADDER16_COST,
+    "tt_025C_1v00": _ADDER16_COST,
 }
 KIT_CORNERS = (
     "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
