@@ -208,7 +208,7 @@ Findings of the first step's review
        stated load (T3), the largest index points of the library and of
        the cell.
      - ``tests/test_limits.py`` (OpenSTA on ``sta/chain.v`` at
-       tt_025C_1v00, with the built library and with one cut inside it),
+       tt_n40C_1v80, with the built library and with one cut inside it),
        ``tests/test_liberty.py``.
    * - M4
      - high
@@ -415,9 +415,9 @@ Decisions of the second step
        that corner and the adder maps four cell kinds there again.
        ifvt_inv_1 at tt_125C_0v80 came back after the step levels of
        decision D19 and the whole-grid run (``reports/grid.md``). The list
-       is empty.
+       now holds the cells with a timed path past 10 % (decision D21).
      - ``tests/test_tables.py::test_a_cell_listed_as_left_out_is_recorded_and_not_built``;
-       signoff's arcs check at tt_n40C_0v50 in CI.
+       signoff's liberty check in CI, whose open rows are the listed cells.
    * - D14
      - The LUT sweep runs in two ngspice sessions a device: the body planes up
        to Vbs = 0.6 V in one, and the forward-biased plane at 0.9 V alone.

@@ -173,9 +173,8 @@ CI_CORNERS = ("tt_n40C_1v80", "tt_125C_1v80", "tt_025C_1v00", "tt_n40C_0v50", "t
 # stages have 120 s on two cores together, and the sixteen-bit adder's ten
 # flat decks take five to seventeen times the four-bit adder's at each
 # corner, so the gate times it at one corner, tt_n40C_1v80, the cheapest
-# (153.5 s of one core against 546.4 s at tt_025C_1v00, reports/paths.md
-# of the clean-clone CI run of commit 46d125e and a run of python -m
-# ifvtlut.paths beside it)
+# (108.7 s of one core against 546.4 s at tt_025C_1v00, reports/paths.md
+# of the clean-clone CI runs of commits ccc39b9 and 46d125e)
 PATH_ADDER16_CORNERS = ("tt_n40C_1v80",)
 _ADDER16_COST = ("its ten flat decks take five to seventeen times the four-bit adder's, and the stage's "
                  "120 s on two cores hold them at one corner, tt_n40C_1v80, where they cost least")

@@ -72,20 +72,19 @@ Each report names its command and commit. The grid libraries and the whole-grid 
 runs on 2026-12-26 on the tree of commit f399852 (`make grid`, then `signoff run signoff/ifvt.toml`).
 The short-path survey ran the same day with each driver waveform on builds of the same code with
 every cell present, and again on the final libraries that keep both inverters. The unseen points,
-the timed paths, the inversion voltages and the CI sign-offs come from the clean-clone CI run of
-commit 6184a5f, 2026-12-23, before tt_n40C_0v50 lost its library and tt_025C_1v00 took the single
-blend, and were not run again here. The libraries measure slews from 20 % to 80 %. The scaling
-study, the monotonicity scan and `make paths-all` ran on the libraries of commit 491a8f9, which
-measured slews from 50 % to 90 %, and were not run again. The temperature laws, which use no
-driver waveform, ran on commit 19ed889.
+the timed paths, the inversion voltages, the histograms and the CI sign-offs come from the
+clean-clone CI run of commit ccc39b9, 2026-12-26. The libraries measure slews from 20 % to 80 %.
+The scaling study, the monotonicity scan and `make paths-all` ran on the libraries of commit
+491a8f9, which measured slews from 50 % to 90 %, and were not run again. The temperature laws,
+which use no driver waveform, ran on commit 19ed889.
 
 | gate | command | result | report |
 |---|---|---|---|
-| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, all inside the stated range, worst +2.68 % (ifvt_aoi22_1 B1 to Y, output fall delay, 7.4 C, 0.826 V) | `reports/judge.md` |
-| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst -7.46 % (tt_n40C_0v50), and the sixteen-bit adder's ten worst at tt_n40C_0v50, worst -9.97 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_125C_0v50 has no library, listed | `reports/paths.md` |
+| unseen points (5 % or 2 ps) | `python -m ifvtlut.judge` | 480 of 480 delays and slews of 240 points within bound, worst +2.67 % (ifvt_aoi22_1 B1 to Y, output fall delay, 7.4 C, 0.826 V); 224 points inside the stated range, and 16 where every bracketing corner leaves the cell out, drawn in the whole span | `reports/judge.md` |
+| timed paths (10 %) | `python -m ifvtlut.synth`, then `python -m ifvtlut.paths` | the four-bit adder's worst path to each output for each edge, 10 a corner, worst +3.42 % (tt_n40C_1v80), and the sixteen-bit adder's ten worst at tt_n40C_1v80, worst -1.66 %, each vector found by SAT in the path's cone; every net within its driver's max_capacitance and every path pin within max_transition; tt_n40C_0v50 and tt_125C_0v50 have no library, listed | `reports/paths.md` |
 | timed paths, both adders at every CI corner | `make paths-all` | on the libraries of 491a8f9 (50 % to 90 % slews), not run again: the sixteen-bit adder's ten worst paths at each of the four mapped corners within 10 %, worst -4.40 % (tt_n40C_0v50) | `reports/paths_all.md` |
 | kit median (25 %) | `signoff run signoff/kit.toml` | hd's own netlists of the six cells: 8.2 to 20.3 % over the 16 kit corners, highest at ss_100C_1v40 | `reports/signoff.md` |
-| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open row being tt_125C_0v50, which has no library; faults 3 of 3 caught | `reports/signoff.md` |
+| signoff, CI sample | `signoff run signoff/ci.toml` | SIGNOFF OPEN, the open rows being ifvt_inv_1 at tt_025C_1v00 and the corners without a library, tt_n40C_0v50 and tt_125C_0v50; faults 3 of 3 caught | `reports/signoff.md` |
 | signoff, kit corners | `signoff run signoff/kit.toml` | SIGNOFF PASS | `reports/signoff.md` |
 | temperature laws (second simulation) | `python -m ifvtlut.fit all` | kt1 and ute of seven devices with residuals of at most 3.28 mV and 1.39 %; 8 of the 10 ngspice checks pass, and the two that miss are listed (nfet 0.65/0.15 um's Vth at -40 C lies 2.4 uV past its bound, pfet 1/0.15 um's two-temperature ute 0.088 from the seven-temperature fit) | `reports/fits.md` |
 | inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.987 to 1.655 V with uncertainties of at most 1.70 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |

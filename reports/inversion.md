@@ -4,7 +4,7 @@
 
 You find here, for every arc, input edge and side state of the six cells, the supply V* where f(V) = D(V, 125 C) - D(V, -40 C) changes sign, at the reference point (0.1 ns input, 5 fF). The solver finds it on the VDD grid and bisects each bracket to 1 mV. doc/method.rst gives the method.
 
-Run: `python -m ifvtlut.inversion` on commit 6184a5f, 2026-12-23, 21 s.
+Run: `python -m ifvtlut.inversion` on commit ccc39b9, 2026-12-26, 29 s.
 
 ## Inversion voltages
 
