@@ -238,7 +238,7 @@ with both waveforms:
   with 2 to 31 extra inputs of ``tests/test_short_paths.py``.
 
 A corner takes the single blend where it leaves fewer cells with a path past
-10 %. Where both leave as many, it keeps the two blends. Each cell with a
+10 % (``reports/survey.md`` gives both runs at each corner). Where both leave as many, it keeps the two blends. Each cell with a
 path past 10 % under the corner's waveform is left out of that corner's
 library (``settings.LEFT_OUT``) and listed with its worst path. The slew
 index follows the cells a corner keeps, so the survey runs again on the

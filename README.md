@@ -89,7 +89,7 @@ which use no driver waveform, ran on commit 19ed889.
 | temperature laws (second simulation) | `python -m ifvtlut.fit all` | kt1 and ute of seven devices with residuals of at most 3.28 mV and 1.39 %; 8 of the 10 ngspice checks pass, and the two that miss are listed (nfet 0.65/0.15 um's Vth at -40 C lies 2.4 uV past its bound, pfet 1/0.15 um's two-temperature ute 0.088 from the seven-temperature fit) | `reports/fits.md` |
 | inversion voltages (10 mV ngspice check) | `python -m ifvtlut.inversion` | 19 of the 50 arcs, input edges and side states invert, all output falls, V* from 0.987 to 1.655 V with uncertainties of at most 1.70 mV; ngspice changes sign within 10 mV at the five cells that invert, and keeps ifvt_mux2_1's sign where its f is least | `reports/inversion.md` |
 | monotonicity scan | `python -m ifvtlut.monotonic` | on the tree of 491a8f9 (50 % to 90 % slews), not run again: 39,000 pairs of neighbouring supplies at four points; 15 findings, all ifvt_inv_4's output rise at 125 C with a 1 ns input and 5 fF from 1.80 down to 1.50 V, each confirmed by ngspice; CI's scan of the reference point passes on the head | `reports/monotonic.md` |
-| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib`, and the two-cell paths behind a loaded first cell of `tests/test_short_paths.py` | every arc and output edge of the set's cells as the second cell after ifvt_inv_1, ifvt_inv_4 or ifvt_inv_1 with seven extra ifvt_inv_1 inputs, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew, at 28 corners with each driver waveform (tt_125C_0v60 holds no ifvt_inv_1 and tt_125C_0v50 no library). With each corner's waveform, 13 corners have paths past 10 % and the 45 cells in them are left out (`settings.LEFT_OUT`); at the other 15 corners the worst is -9.90 % (tt_125C_1v60). Where the survey can still run on a corner's final library, whose slew index follows the cells it keeps, tt_125C_0v80 and tt_125C_1v20 stay within 10 % (worst -9.80 %), and at tt_n40C_0v70 ifvt_inv_1 and ifvt_nor2_1 then lie at -10.16 and -10.07 % and are left out too. Where ifvt_inv_1 is left out the survey cannot run on the final library, and the cells kept there were surveyed only on the build with every cell present. At tt_025C_1v00 (single blend), 29 of the 30 paths behind ifvt_inv_1 with 2 to 15 extra inputs or ifvt_inv_4 with 31 lie within 10 %, the worst -10.23 % (ifvt_inv_1 with 15 into ifvt_inv_1 A), so ifvt_inv_1 is left out there. At tt_n40C_0v50 the same paths lie 20 of 30 past 10 %, the worst -27.31 % (ifvt_inv_1 with 15 into ifvt_nor2_1 A), and every cell misses with either waveform, so the corner has no library | this file |
+| short paths (10 %) | `build/venv/bin/python tests/test_short_paths.py build/lib/CORNER.lib`, and the two-cell paths behind a loaded first cell of `tests/test_short_paths.py` | every arc and output edge of the set's cells as the second cell after ifvt_inv_1, ifvt_inv_4 or ifvt_inv_1 with seven extra ifvt_inv_1 inputs, with one or four ifvt_inv_1 loads, at the timed-path gate's input slew, at 28 corners with each driver waveform (tt_125C_0v60 holds no ifvt_inv_1 and tt_125C_0v50 no library). With each corner's waveform, 13 corners have paths past 10 % and the 45 cells in them are left out (`settings.LEFT_OUT`); at the other 15 corners the worst is -9.90 % (tt_125C_1v60). Where the survey can still run on a corner's final library, whose slew index follows the cells it keeps, tt_125C_0v80 and tt_125C_1v20 stay within 10 % (worst -9.80 %), and at tt_n40C_0v70 ifvt_inv_1 and ifvt_nor2_1 then lie at -10.16 and -10.07 % and are left out too. Where ifvt_inv_1 is left out the survey cannot run on the final library, and the cells kept there were surveyed only on the build with every cell present. At tt_025C_1v00 (single blend), 29 of the 30 paths behind ifvt_inv_1 with 2 to 15 extra inputs or ifvt_inv_4 with 31 lie within 10 %, the worst -10.23 % (ifvt_inv_1 with 15 into ifvt_inv_1 A), so ifvt_inv_1 is left out there. At tt_n40C_0v50 the same paths lie 20 of 30 past 10 %, the worst -27.31 % (ifvt_inv_1 with 15 into ifvt_nor2_1 A), and every cell misses with either waveform, so the corner has no library | `reports/survey.md` |
 | signoff, whole grid | `make signoff-grid` | SIGNOFF OPEN: 27 of the 30 corners have a library, 121 of the 180 cells and corners present, arcs all passed (3079 of 3079); every open row a left-out cell or corner | `reports/grid.md` |
 
 Each corner library states the range its tables hold. Where a delay crosses zero under a slow
