@@ -1,10 +1,4 @@
-"""OpenSTA report tests
-
-tests/cases/paths/sta_report.txt is OpenSTA's output of sta/paths.tcl on
-tests/cases/paths/pair.v. The tests that run OpenSTA read
-build/lib/tt_n40C_1v80.lib and fail if it is missing. Run with
-    build/venv/bin/python -m pytest -q -s tests/test_sta.py
-"""
+"""OpenSTA report tests"""
 from pathlib import Path
 
 import pytest

@@ -70,8 +70,9 @@ yet, each with its reason. No release is cut while it holds a row.
 
 Each report names its command and commit. The grid libraries and the whole-grid sign-off come from
 runs on 2026-12-26 on the tree of commit f399852 (`make grid`, then `signoff run signoff/ifvt.toml`).
-The short-path survey ran the same day with each driver waveform on builds of the same code with
-every cell present, and again on the final libraries that keep both inverters. The unseen points,
+The short-path survey ran the same day with each driver waveform on builds of the tree of commit
+077f59a with every cell present, and again on the final libraries of f399852 that keep both
+inverters (`reports/survey.md`). The unseen points,
 the timed paths, the inversion voltages, the histograms and the CI sign-offs come from the
 clean-clone CI run of commit ccc39b9, 2026-12-26. The libraries measure slews from 20 % to 80 %.
 The scaling study, the monotonicity scan and `make paths-all` ran on the libraries of commit
